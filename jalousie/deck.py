@@ -1,0 +1,48 @@
+"""Testbench pieces shared by the benches: drivers, clock sources and the link load."""
+
+DRIVER = """.subckt drive in out vdd vss
+Np1 mid in vdd vdd pmos_rvt l=21n nfin=2
+Nn1 mid in vss vss nmos_rvt l=21n nfin=2
+Np2 out mid vdd vdd pmos_rvt l=21n nfin=4
+Nn2 out mid vss vss nmos_rvt l=21n nfin=4
+cmid mid vss {cwire*cscale}
+.ends
+"""
+
+LINK_LOAD = """clink1 {near} 0 {{100f*cscale}}
+rlink {near} {far} {{100*rscale}}
+clink2 {far} 0 {{100f*cscale}}
+"""
+
+
+def pwl_clock(edges, high, slew=20e-12, start_high=False):
+    """A PWL clock that toggles at each edge time, with linear edges of the given 0-100 % time."""
+    level = high if start_high else 0.0
+    points = [(0.0, level)]
+    for time in edges:
+        points.append((time - slew / 2, level))
+        level = 0.0 if level else high
+        points.append((time + slew / 2, level))
+    return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
+
+
+def reference_edges(period, cycles, first, step_cycle=None, step=0.0):
+    """Rising and falling reference edge times; edges from step_cycle on are moved by step."""
+    edges = []
+    for cycle in range(cycles):
+        shift = step if step_cycle is not None and cycle >= step_cycle else 0.0
+        rise = first + cycle * period + shift
+        edges += [rise, rise + period / 2]
+    return edges
+
+
+def level(name, value, vdd):
+    """A control input held at a logic level through a two-inverter driver."""
+    return f"v{name}_src {name}_src 0 {vdd if value else 0}\nx{name}_drv {name}_src {name} vdrv 0 drive\n"
+
+
+def stepped(name, time, vdd, rise=True, slew=20e-12):
+    """A control input that switches once, through a two-inverter driver."""
+    low, high = (0, vdd) if rise else (vdd, 0)
+    return (f"v{name}_src {name}_src 0 pwl(0 {low} {time - slew / 2:.6e} {low} {time + slew / 2:.6e} {high})\n"
+            f"x{name}_drv {name}_src {name} vdrv 0 drive\n")

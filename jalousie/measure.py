@@ -1,0 +1,154 @@
+"""Edge, error, spur, lock and power measurements on ngspice waveforms."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_waveforms(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: array} with "time"."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no data")
+
+    header = [name.lower() for name in lines[0].split()]
+    columns = {}
+    for name in names:
+        if name.lower() not in header[1:]:
+            raise MeasurementError(f"{path}: no vector {name} (has {' '.join(header[1:])})")
+        columns[name] = header.index(name.lower())
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number: {line.strip()}") from None
+    table = np.array(rows)
+
+    if np.isnan(table).any():
+        raise MeasurementError(f"{path}: NaN in the data")
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+
+    waves = {"time": table[:, 0]}
+    waves.update({name: table[:, column] for name, column in columns.items()})
+    return waves
+
+
+def crossings(time, wave, level, edge):
+    """Times at which wave crosses level on a "rise" or "fall" edge, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    high = wave >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    else:
+        raise MeasurementError(f"unknown edge {edge!r}, expected rise or fall")
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def injected_errors(ref_edges, fb_edges, period):
+    """fb minus ref for the fb edge nearest each reference edge within half a period, NaN where none."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    errors = np.full(len(ref_edges), np.nan)
+    if len(fb_edges) == 0:
+        return errors
+    for cycle, ref in enumerate(ref_edges):
+        after = np.searchsorted(fb_edges, ref)
+        candidates = fb_edges[max(after - 1, 0):after + 1] - ref
+        nearest = candidates[np.argmin(np.abs(candidates))]
+        if abs(nearest) < period / 2:
+            errors[cycle] = nearest
+    return errors
+
+
+def cycles_per_reference(ref_edges, out_edges, offset):
+    """Output edges counted in each window [ref_k + offset, ref_k+1 + offset)."""
+    bounds = np.asarray(ref_edges, dtype=float) + offset
+    counts = np.searchsorted(np.sort(np.asarray(out_edges, dtype=float)), bounds, side="left")
+    return np.diff(counts)
+
+
+def static_error(errors, last=8):
+    """Mean of the last errors."""
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < last:
+        raise MeasurementError(f"static error needs {last} cycles, got {len(errors)}")
+    tail = errors[len(errors) - last:]
+    if np.isnan(tail).any():
+        raise MeasurementError(f"a cycle of the last {last} has no fb edge")
+    return float(tail.mean())
+
+
+def spur_dbc(edges, n):
+    """Reference spur in dBc from output edge times, over the last whole reference cycles of n edges."""
+    edges = np.asarray(edges, dtype=float)
+    whole = len(edges) // n
+    if whole < 2:
+        raise MeasurementError(f"spur needs two reference cycles of {n} edges, got {len(edges)} edges")
+    used = edges[len(edges) - whole * n:]
+
+    # the slope comes from edges one reference cycle apart. A least-squares line over a
+    # few cycles takes up part of the sawtooth and reads about 0.1 dB low at eight cycles.
+    period = np.mean(used[n:] - used[:-n]) / n
+    index = np.arange(len(used))
+    deviation = used - used[0] - period * index
+
+    fundamental = 2 / len(used) * abs(np.sum(deviation * np.exp(-2j * np.pi * index / n)))
+    return 20 * math.log10(math.pi * fundamental / period)
+
+
+def lock(errors, counts, n, window=15e-12, settle=0.5e-12, last=8, clean=32, declare_by=40):
+    """Capture and lock cycles and the locked flag from per-cycle errors and output counts.
+
+    capture_cycle and lock_cycle are None when the errors never stay inside the window.
+    """
+    errors = np.asarray(errors, dtype=float)
+    counts = np.asarray(counts)
+    inside = np.abs(errors) <= window
+
+    outside = np.flatnonzero(~inside)
+    capture = int(outside[-1]) + 1 if len(outside) else 0
+    if capture >= len(errors):
+        return {"locked": 0, "capture_cycle": None, "lock_cycle": None}
+    declared = capture + clean
+
+    tail = errors[capture:][-last:]
+    steady = len(tail) == last and bool(np.all(np.abs(np.diff(tail)) < settle))
+    counted = len(counts) > capture and bool(np.all(counts[capture:] == n))
+
+    locked = int(steady and counted and declared <= declare_by)
+    return {"locked": locked, "capture_cycle": capture, "lock_cycle": declared}
+
+
+def average_power(time, current, vdd, start, stop):
+    """Mean supply power in W over [start, stop] from the ngspice current of the supply source."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"power window {start:g} to {stop:g} s is outside the data "
+                               f"({time[0]:g} to {time[-1]:g} s)")
+
+    inner = (time > start) & (time < stop)
+    span = np.concatenate(([start], time[inner], [stop]))
+    sampled = np.interp(span, time, current)
+    charge = np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(span))
+
+    # ngspice reports the current into the source's positive node, negative when it delivers
+    return float(-vdd * charge / (stop - start))

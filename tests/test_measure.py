@@ -1,0 +1,294 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference,
+                              injected_errors, lock, read_waveforms, spur_dbc, static_error)
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+T_REF = 4e-9
+
+
+def sawtooth(step, n=18, cycles=8, f_out=4.5e9, start=1e-6):
+    periods = np.full(n * cycles, 1 / f_out + step / n)
+    periods[::n] -= step
+    return start + np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def settling(cycles=56, first=30 * PS, gain=0.234, final=1 * PS):
+    return final + (first - final) * (1 - gain) ** np.arange(cycles)
+
+
+# read_waveforms
+
+def test_read_waveforms_columns():
+    waves = read_waveforms(CASES / "wave.txt", ["v(ref)", "i(vdd)"])
+    assert sorted(waves) == ["i(vdd)", "time", "v(ref)"]
+    assert waves["time"] == pytest.approx([0, 1e-12, 3e-12, 4e-12, 8e-12, 10e-12], abs=1e-20)
+    assert waves["v(ref)"] == pytest.approx([0, 0.07, 0.21, 0.28, 0.56, 0.7])
+    assert waves["i(vdd)"][2] == pytest.approx(-8.25e-5)
+
+
+def test_read_waveforms_names_ignore_case():
+    waves = read_waveforms(CASES / "wave.txt", ["V(out)"])
+    assert waves["V(out)"][-1] == pytest.approx(0.14)
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "wave_empty.txt", "wave_garbled.txt",
+                                  "wave_short_row.txt", "wave_truncated.txt",
+                                  "wave_backwards.txt", "wave_repeated.txt", "wave_nan.txt"])
+def test_read_waveforms_rejects_bad_file(name):
+    with pytest.raises(MeasurementError):
+        read_waveforms(CASES / name, ["v(ref)"])
+
+
+def test_read_waveforms_rejects_missing_vector():
+    with pytest.raises(MeasurementError, match="v\\(fb\\)"):
+        read_waveforms(CASES / "wave.txt", ["v(ref)", "v(fb)"])
+
+
+# crossings
+
+def test_crossings_on_ramp():
+    time = np.array([0, 1, 2, 4, 5]) * 1e-9
+    ramp = np.array([0, 0.1, 0.2, 0.4, 0.5])
+    assert crossings(time, ramp, 0.35, "rise") == pytest.approx([3.5e-9])
+    assert len(crossings(time, ramp, 0.35, "fall")) == 0
+    assert crossings(time, ramp[::-1], 0.35, "fall") == pytest.approx([1.25e-9])
+    assert len(crossings(time, ramp[::-1], 0.35, "rise")) == 0
+
+
+def test_crossings_on_sine():
+    f = 1e9
+    time = np.arange(0, 3e-9, 1e-12)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * f * time)
+    rises = crossings(time, wave, 0.525, "rise")
+    falls = crossings(time, wave, 0.525, "fall")
+    assert rises == pytest.approx((np.arange(3) + 1 / 12) / f, abs=0.05 * PS)
+    assert falls == pytest.approx((np.arange(3) + 5 / 12) / f, abs=0.05 * PS)
+
+
+def test_crossings_sample_on_level_counts_once():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 0.5, 1.0, 0.0])
+    assert crossings(time, wave, 0.5, "rise") == pytest.approx([1.0])
+    assert crossings(time, wave, 0.5, "fall") == pytest.approx([2.5])
+
+
+def test_crossings_rejects_unknown_edge():
+    with pytest.raises(MeasurementError):
+        crossings([0, 1], [0, 1], 0.5, "rising")
+
+
+# injected_errors
+
+REF = np.arange(5) * T_REF + 10e-9
+
+
+def test_injected_errors_late_is_positive():
+    assert injected_errors(REF, REF + 3 * PS, T_REF) == pytest.approx(np.full(5, 3 * PS))
+
+
+def test_injected_errors_early_is_negative():
+    assert injected_errors(REF, REF - 3 * PS, T_REF) == pytest.approx(np.full(5, -3 * PS))
+
+
+@pytest.mark.parametrize("offsets", [[2, -5, 0, 7, -1], [-1, 7, 0, -5, 2]])
+def test_injected_errors_per_cycle(offsets):
+    offsets = np.array(offsets) * PS
+    assert injected_errors(REF, REF + offsets, T_REF) == pytest.approx(offsets)
+
+
+@pytest.mark.parametrize("before, after, nearest", [(-4, 6, -4), (-6, 4, 4)])
+def test_injected_errors_takes_nearest(before, after, nearest):
+    fb = np.sort(np.concatenate((REF + before * PS, REF + after * PS)))
+    assert injected_errors(REF, fb, T_REF) == pytest.approx(np.full(5, nearest * PS))
+
+
+def test_injected_errors_nan_without_edge():
+    fb = np.array([REF[0] + 1 * PS, REF[2] + 0.6 * T_REF, REF[3] - 2 * PS])
+    errors = injected_errors(REF, fb, T_REF)
+    assert errors[[0, 3]] == pytest.approx([1 * PS, -2 * PS])
+    assert np.isnan(errors[[1, 2, 4]]).all()
+
+
+# cycles_per_reference
+
+def test_cycles_per_reference_counts():
+    ref = np.arange(4) * 72.0
+    out = np.arange(0, 288, 4.0) + 1
+    assert list(cycles_per_reference(ref, out, 0)) == [18, 18, 18]
+    assert list(cycles_per_reference(ref, np.delete(out, 20), 0)) == [18, 17, 18]
+    assert list(cycles_per_reference(ref, np.sort(np.append(out, 100.5)), 0)) == [18, 19, 18]
+
+
+def test_cycles_per_reference_window_is_half_open():
+    ref = np.array([0.0, 10.0, 20.0])
+    out = np.array([2.0, 5.0, 12.0])
+    assert list(cycles_per_reference(ref, out, 2.0)) == [2, 1]
+    assert list(cycles_per_reference(ref, out, 0.0)) == [2, 1]
+    assert list(cycles_per_reference(ref, out, -8.0)) == [0, 2]
+
+
+# static_error
+
+def test_static_error_mean_of_last():
+    errors = np.array([10, 9, 1, 2, 3, 4, 5, 6, 7, 8]) * PS
+    assert static_error(errors) == pytest.approx(4.5 * PS)
+    assert static_error(errors, last=4) == pytest.approx(6.5 * PS)
+    assert static_error(-errors, last=4) == pytest.approx(-6.5 * PS)
+
+
+def test_static_error_ignores_nan_before_tail():
+    errors = np.array([np.nan] + [2] * 8) * PS
+    assert static_error(errors) == pytest.approx(2 * PS)
+
+
+def test_static_error_rejects_nan_and_short():
+    with pytest.raises(MeasurementError):
+        static_error(np.array([1] * 7 + [np.nan]) * PS)
+    with pytest.raises(MeasurementError):
+        static_error(np.ones(7) * PS)
+
+
+# spur_dbc
+
+@pytest.mark.parametrize("cycles, skip", [(8, 0), (3, 0), (8, 5), (20, 1)])
+def test_spur_design_relation(cycles, skip):
+    assert round(spur_dbc(sawtooth(3.95 * PS, cycles=cycles)[skip:], 18), 1) == -35.0
+
+
+def test_spur_sign_of_step_does_not_matter():
+    assert spur_dbc(sawtooth(-3.95 * PS), 18) == pytest.approx(spur_dbc(sawtooth(3.95 * PS), 18))
+
+
+def test_spur_double_step_is_6db_higher():
+    rise = spur_dbc(sawtooth(7.9 * PS), 18) - spur_dbc(sawtooth(3.95 * PS), 18)
+    assert rise == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_spur_other_n():
+    relation = 20 * math.log10(3.5e9 * 3 * PS)
+    assert spur_dbc(sawtooth(3 * PS, n=14, f_out=3.5e9), 14) == pytest.approx(relation, abs=0.1)
+
+
+def test_spur_clean_grid_is_low():
+    assert spur_dbc(sawtooth(0.0), 18) < -150
+
+
+def test_spur_needs_two_reference_cycles():
+    with pytest.raises(MeasurementError):
+        spur_dbc(sawtooth(3.95 * PS)[:35], 18)
+    spur_dbc(sawtooth(3.95 * PS)[:36], 18)
+
+
+# lock
+
+COUNTS = np.full(56, 18)
+
+
+def test_lock_settling_run():
+    result = lock(settling(), COUNTS, 18)
+    assert result == {"locked": 1, "capture_cycle": 3, "lock_cycle": 35}
+
+
+def test_lock_negative_start():
+    result = lock(-settling(), COUNTS, 18)
+    assert result == {"locked": 1, "capture_cycle": 3, "lock_cycle": 35}
+
+
+@pytest.mark.parametrize("count", [17, 19])
+def test_lock_missed_count_after_capture(count):
+    counts = COUNTS.copy()
+    counts[45] = count
+    assert lock(settling(), counts, 18)["locked"] == 0
+
+
+def test_lock_ignores_counts_before_capture():
+    counts = COUNTS.copy()
+    counts[1] = 17
+    assert lock(settling(), counts, 18)["locked"] == 1
+
+
+def test_lock_wrong_multiplication():
+    assert lock(settling(), COUNTS, 16)["locked"] == 0
+
+
+@pytest.mark.parametrize("rate, locked", [(0.6, 0), (-0.6, 0), (0.4, 1), (-0.4, 1)])
+def test_lock_drift(rate, locked):
+    errors = settling()
+    errors[-8:] += rate * PS * np.arange(8)
+    assert lock(errors, COUNTS, 18)["locked"] == locked
+
+
+def test_lock_tail_outside_window():
+    errors = settling()
+    errors[-8:] = 16 * PS
+    assert lock(errors, COUNTS, 18) == {"locked": 0, "capture_cycle": None, "lock_cycle": None}
+
+
+@pytest.mark.parametrize("first, second", [(20, -16), (-16, 20)])
+def test_lock_capture_after_last_outlier(first, second):
+    errors = settling()
+    errors[4] = first * PS
+    errors[6] = second * PS
+    assert lock(errors, COUNTS, 18) == {"locked": 1, "capture_cycle": 7, "lock_cycle": 39}
+
+
+@pytest.mark.parametrize("last_outside, locked", [(7, 1), (8, 0)])
+def test_lock_declare_by(last_outside, locked):
+    errors = settling()
+    errors[last_outside] = 20 * PS
+    result = lock(errors, COUNTS, 18)
+    assert result["lock_cycle"] == last_outside + 33
+    assert result["locked"] == locked
+
+
+def test_lock_nan_counts_as_outside():
+    errors = settling()
+    errors[5] = np.nan
+    assert lock(errors, COUNTS, 18)["capture_cycle"] == 6
+    errors[-1] = np.nan
+    assert lock(errors, COUNTS, 18)["locked"] == 0
+
+
+# average_power
+
+def nonuniform(stop, steps=400, seed=3):
+    inner = np.sort(np.random.default_rng(seed).uniform(0, stop, steps))
+    return np.concatenate(([0.0], inner, [stop]))
+
+
+def test_average_power_constant():
+    time = nonuniform(10e-9)
+    current = np.full_like(time, -1e-3)
+    assert average_power(time, current, 0.7, 1.3e-9, 8.9e-9) == pytest.approx(0.7e-3)
+    assert average_power(time, -current, 0.7, 1.3e-9, 8.9e-9) == pytest.approx(-0.7e-3)
+
+
+def test_average_power_ramp_between_samples():
+    time = nonuniform(10e-9)
+    current = -1e-3 * time / 10e-9
+    assert average_power(time, current, 0.7, 2.5e-9, 7.3e-9) == pytest.approx(0.7 * 0.49e-3)
+
+
+@pytest.mark.parametrize("on", [-2e-3, 0.0])
+def test_average_power_square_wave(on):
+    off = -2e-3 - on
+    corners = [0.0, 0.1, 0.37, 0.5, 0.501, 0.8, 0.999]
+    levels = [on, on, on, on, off, off, off]
+    time = np.concatenate([np.array(corners) + cycle for cycle in range(10)] + [[10.0]]) * 1e-9
+    current = np.array(levels * 10 + [on])
+    average = on * 0.501 + off * 0.499
+    assert average_power(time, current, 0.7, 0, 10e-9) == pytest.approx(-0.7 * average)
+
+
+def test_average_power_rejects_window_outside_data():
+    time = np.linspace(0, 1e-9, 11)
+    current = np.full_like(time, -1e-3)
+    for start, stop in [(-1e-12, 1e-9), (0, 1.1e-9), (0.5e-9, 0.5e-9), (0.6e-9, 0.4e-9)]:
+        with pytest.raises(MeasurementError):
+            average_power(time, current, 0.7, start, stop)
