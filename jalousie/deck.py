@@ -9,6 +9,14 @@ cmid mid vss {cwire*cscale}
 .ends
 """
 
+TIES = """vtie_hi_src tie_hi_src 0 0
+Ntie_hi_p tie_hi tie_hi_src vdrv vdrv pmos_rvt l=21n nfin=2
+Ntie_hi_n tie_hi tie_hi_src 0 0 nmos_rvt l=21n nfin=2
+vtie_lo_src tie_lo_src 0 {vdd}
+Ntie_lo_p tie_lo tie_lo_src vdrv vdrv pmos_rvt l=21n nfin=2
+Ntie_lo_n tie_lo tie_lo_src 0 0 nmos_rvt l=21n nfin=2
+"""
+
 LINK_LOAD = """clink1 {near} 0 {{100f*cscale}}
 rlink {near} {far} {{100*rscale}}
 clink2 {far} 0 {{100f*cscale}}
@@ -34,11 +42,6 @@ def reference_edges(period, cycles, first, step_cycle=None, step=0.0):
         rise = first + cycle * period + shift
         edges += [rise, rise + period / 2]
     return edges
-
-
-def level(name, value, vdd):
-    """A control input held at a logic level through a two-inverter driver."""
-    return f"v{name}_src {name}_src 0 {vdd if value else 0}\nx{name}_drv {name}_src {name} vdrv 0 drive\n"
 
 
 def stepped(name, time, vdd, rise=True, slew=20e-12):

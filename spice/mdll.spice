@@ -2,13 +2,13 @@
 
 .subckt mdll ref_pad clk_out mon_clk vctrl mult0 mult1 band0 band1 band2 band3
 + inj_en pfd_en preset acq_up acq_dn bias_en early late ref_lost vdd vss
-.param cint=6.8p
+.param cint=3p
 
 xrefin ref_pad ref ref_pfd vdd vss refin
 xbias ref bias_en icp iamp vpre vdd vss bias
 xpfd ref_pfd fb pfd_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb acq_up acq_dn preset icp vpre vctrl rep vbp vdd vss cp
-xamp vctrl rep vbp iamp vdd vss opamp
+xamp rep vctrl vbp iamp vdd vss opamp
 xline x line t1 t2 t3 vctrl band0 band1 band2 band3 vdd vss dline
 xmux line ref sel selb x vdd vss injmux
 xsel t1 t2 t3 line mult0 mult1 inj_en sel selb fb vdd vss selcnt

@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Delay-line bench: free-running ring frequency per band at the ends of the vctrl window."""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+# run as a script, this folder leads sys.path, and a bench named like a standard module
+# (select.py) would then shadow it, so the folder is dropped
+if __name__ == "__main__":
+    sys.path = [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
+sys.path.insert(0, str(HERE.parent))
+
+from jalousie import ngspice  # noqa: E402
+
+BANDS = range(16)
+WINDOW = (0.30, 0.50)
+KD_BAND = 8
+KD_STEP = 0.02
+FIRST_RISE = 2
+MEASURED_CYCLES = 2
+
+# stop time of the first point, about eight periods of band 0 at 0.50 V at the slow corner
+FIRST_STOP = 1.5e-9
+STOP_PERIODS = 1.2 * (FIRST_RISE + MEASURED_CYCLES)
+SLOWDOWN_PER_VOLT = 10
+SLOWDOWN_PER_BAND = 0.15
+
+
+def subcircuits(text, names):
+    """The .subckt blocks of the given cells, so that another cell's netlist can't break this deck."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b.*?$", text):
+        found[match[1].lower()] = match[0]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"no .subckt for {', '.join(missing)} in the netlist")
+    return "\n".join(found[name] for name in names)
+
+
+def driver(name, level, out, stages=2):
+    """A chain of kit inverters between a bench source and a block pin."""
+    nets = [f"{name}_in"] + [f"{name}_{stage}" for stage in range(1, stages)] + [out]
+    lines = [f"V{name} {nets[0]} 0 {level}"]
+    for stage in range(stages):
+        lines += [f"N{name}p{stage} {nets[stage + 1]} {nets[stage]} vdd vdd pmos_rvt l=21n nfin=2",
+                  f"N{name}n{stage} {nets[stage + 1]} {nets[stage]} 0 0 nmos_rvt l=21n nfin=2"]
+    lines += [f"C{name}w{stage} {net} 0 {{cwire*cscale}}" for stage, net in enumerate(nets[1:-1], 1)]
+    return lines
+
+
+def load(name, node, fins):
+    out = f"{name}_o"
+    return [f"N{name}p {out} {node} vdd vdd pmos_rvt l=21n nfin={fins}",
+            f"N{name}n {out} {node} 0 0 nmos_rvt l=21n nfin={fins}",
+            f"C{name}w {out} 0 {{cwire*cscale}}"]
+
+
+def deck(header, netlist, points, first_stop=FIRST_STOP):
+    """Ring deck whose control block runs one transient per (band, vctrl) point in order.
+
+    first_stop must hold four periods of the first point. Later stop times follow from the
+    periods already measured.
+    """
+    supply = ngspice.vdd(header)
+    half = supply / 2
+    lines = ["* dline closed through injmux, free-running", header.strip(),
+             subcircuits(netlist, ["dline", "injmux"]), "",
+             "Vsupply vdd 0 {vdd}", "Vctrl vctrl 0 0.4"]
+
+    # static inputs through real drivers, one inverter for the band bits
+    lines += driver("sel", 0, "sel")
+    lines += driver("selb", supply, "selb")
+    lines += driver("ref", 0, "ref")
+    for bit in range(4):
+        lines += driver(f"band{bit}", supply, f"band{bit}", stages=1)
+
+    lines += ["Xline x line t1 t2 t3 vctrl band0 band1 band2 band3 vdd 0 dline",
+              "Xmux line ref sel selb x vdd 0 injmux"]
+
+    # output buffer input on x, counter clocks on the taps
+    lines += load("buffer", "x", 3)
+    for tap in ("t1", "t2", "t3"):
+        lines += load(f"count_{tap}", tap, 2)
+
+    for net in ["x", "line", "t1", "t2", "t3", "ref", "sel", "selb", "band0", "band1", "band2", "band3"]:
+        lines.append(f"Cw_{net} {net} 0 {{cwire*cscale}}")
+
+    lines += [f".ic v(x)=0 v(t1)={supply} v(t2)=0 v(t3)={supply} v(line)=0",
+              ".options method=trap", ".save v(line)", "", ".control", "set noaskquit",
+              f"set stop = {first_stop:g}"]
+
+    # bands run from fast to slow, so the last period bounds the next stop time
+    previous = None
+    for index, (band, vctrl) in enumerate(points):
+        first = previous is None or vctrl != previous[1]
+        if previous is not None:
+            if first:
+                lines.append(f"let stop = {1 + SLOWDOWN_PER_VOLT * abs(previous[1] - vctrl):.3f} * $group")
+            else:
+                lines.append(f"let stop = {1 + SLOWDOWN_PER_BAND * max(band - previous[0] - 1, 0):.3f} * $stop")
+            lines.append("set stop = $&stop")
+        lines.append(f"alter Vctrl dc={vctrl}")
+        for bit in range(4):
+            lines.append(f"alter Vband{bit} dc={0 if band >> bit & 1 else supply}")
+        lines += ["tran 1p $stop 0 1p uic",
+                  "let reached = time[length(time)-1]",
+                  f"meas tran first when v(line)={half} rise={FIRST_RISE}",
+                  f"meas tran last when v(line)={half} rise={FIRST_RISE + MEASURED_CYCLES}",
+                  f"let period = (last - first) / {MEASURED_CYCLES}",
+                  f"echo point {index} $stop $&reached $&period",
+                  f"let stop = {STOP_PERIODS} * period",
+                  "set stop = $&stop"]
+        if first:
+            lines.append("set group = $&stop")
+        lines.append("destroy all")
+        previous = (band, vctrl)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def band_frequencies(header, netlist, folder, vctrl_values, bands, name="line", first_stop=FIRST_STOP):
+    """Free-running frequency in Hz for every band and vctrl, as {(band, vctrl): f}. One ngspice run."""
+    points = [(band, vctrl) for vctrl in sorted(vctrl_values, reverse=True) for band in sorted(bands)]
+    log = ngspice.run(deck(header, netlist, points, first_stop), folder, name)
+    results = {}
+    for index, stop, reached, period in re.findall(r"(?m)^point (\d+) (\S+) (\S+) (\S+)\s*$", log):
+        band, vctrl = points[int(index)]
+        if float(reached) < float(stop) * 0.999:
+            raise ngspice.SimulationError(f"{name}: band {band} at {vctrl} V stopped at {reached} s of {stop} s")
+        if not float(period) > 0:
+            raise ngspice.SimulationError(f"{name}: band {band} at {vctrl} V gave no period")
+        results[(band, vctrl)] = 1 / float(period)
+    if len(results) != len(points):
+        raise ngspice.SimulationError(f"{name}: {len(results)} of {len(points)} points measured; see {name}.log")
+    return results
+
+
+def search(header, netlist, folder, vctrl, target, bands=BANDS):
+    """Band nearest the target with vctrl at its preset, and the free-running vctrl that meets the target there."""
+    preset = band_frequencies(header, netlist, folder, [vctrl], bands, "search")
+    band = min(bands, key=lambda code: abs(math.log(preset[(code, vctrl)] / target)))
+
+    # quadratic through three periods, then a secant across 4 mV around its root
+    step = 0.03
+    curve = band_frequencies(header, netlist, folder, [vctrl - step, vctrl + step], [band], "curve",
+                             first_stop=STOP_PERIODS * 1.2 / preset[(band, vctrl)])
+    voltages = [vctrl - step, vctrl, vctrl + step]
+    periods = [1 / curve[(band, vctrl - step)], 1 / preset[(band, vctrl)], 1 / curve[(band, vctrl + step)]]
+    a, b, c = _quadratic(voltages, periods, 1 / target)
+    if a == 0 or b * b < 4 * a * c:
+        roots = [-c / b]
+    else:
+        roots = [(-b + sign * math.sqrt(b * b - 4 * a * c)) / (2 * a) for sign in (1, -1)]
+    estimate = min(roots, key=lambda root: abs(root - vctrl))
+    if not WINDOW[0] - 0.05 < estimate < WINDOW[1] + 0.05:
+        raise ngspice.SimulationError(f"band {band} meets {target / 1e9:.3f} GHz only at vctrl {estimate:.3f} V")
+
+    spread = 0.002
+    refine = band_frequencies(header, netlist, folder, [estimate - spread, estimate + spread], [band], "refine",
+                              first_stop=STOP_PERIODS * 1.2 / target)
+    (v0, f0), (v1, f1) = [(v, refine[(band, v)]) for v in (estimate - spread, estimate + spread)]
+    return band, v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+
+
+def _quadratic(x, y, level):
+    """Coefficients of the parabola through three points, shifted down by level."""
+    (x0, x1, x2), (y0, y1, y2) = x, y
+    a = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+    b = (y1 - y0) / (x1 - x0) - a * (x0 + x1)
+    return a, b, y0 - a * x0 * x0 - b * x0 - level
+
+
+def figures(frequencies, low=WINDOW[0], high=WINDOW[1]):
+    """fmin, fmax in GHz and the least overlap in % between each band and the next slower one."""
+    bands = sorted({band for band, _ in frequencies})
+    values = [frequencies[(band, vctrl)] for band in bands for vctrl in (low, high)]
+    overlap = min(100 * (frequencies[(band + 1, high)] / frequencies[(band, low)] - 1)
+                  for band in bands[:-1])
+    return min(values) / 1e9, max(values) / 1e9, overlap
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default="/tmp/runs/line", help="run folder when SIGNOFF_DIR is unset")
+    parser.add_argument("--corner", help="corner of the limits file, in place of SIGNOFF_HEADER")
+    parser.add_argument("--temp", type=float, help="temperature in C, in place of SIGNOFF_TEMP")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder)
+    temp = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
+    header = ngspice.header(args.corner, temp=temp)
+    started = time.process_time()
+    try:
+        netlist = ngspice.netlist()
+        frequencies = band_frequencies(header, netlist, folder, WINDOW, BANDS, "line")
+        slopes = band_frequencies(header, netlist, folder, (0.40 - KD_STEP, 0.40 + KD_STEP), [KD_BAND], "kd",
+                                  first_stop=STOP_PERIODS / frequencies[(KD_BAND, WINDOW[0])])
+    except ngspice.SimulationError as error:
+        print(f"line: {error}", file=sys.stderr)
+        return 1
+    cpu = time.process_time() - started + sum(os.times()[2:4])
+
+    print(f"band   f at {WINDOW[0]:.2f} V   f at {WINDOW[1]:.2f} V   (GHz, schematic)")
+    for band in BANDS:
+        print(f"{band:4d}   {frequencies[(band, WINDOW[0])] / 1e9:12.3f}   {frequencies[(band, WINDOW[1])] / 1e9:12.3f}")
+    slow, fast = (1 / slopes[(KD_BAND, 0.40 - KD_STEP)], 1 / slopes[(KD_BAND, 0.40 + KD_STEP)])
+    print(f"band {KD_BAND} period {slow * 1e12:.1f} ps at {0.40 - KD_STEP:.2f} V and {fast * 1e12:.1f} ps at {0.40 + KD_STEP:.2f} V")
+    print(f"cpu time {cpu:.0f} s")
+
+    fmin, fmax, overlap = figures(frequencies)
+    print(f"fmin_ghz = {fmin:.4f}")
+    print(f"fmax_ghz = {fmax:.4f}")
+    print(f"overlap_pct = {overlap:.2f}")
+    print(f"kd_ps_per_v = {(slow - fast) / (2 * KD_STEP) * 1e12:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+"""Charge pump and replica amplifier bench: currents, match, acquisition, preset, pulse charge, replica loop."""
+
+import argparse
+import os
+import re
+import resource
+import sys
+import tempfile
+from pathlib import Path
+
+# the bench folder holds a select.py, which would shadow the standard module
+sys.path[0] = str(Path(__file__).resolve().parent.parent)
+from jalousie import ngspice
+
+POINTS = (0.30, 0.34, 0.40, 0.46, 0.50)
+PERIOD = 4e-9
+WIDTH = 20e-12
+CYCLES = 4
+VPRE = 0.40
+
+DRIVER = """.subckt driver a y vdd vss
+Np1 m a vdd vdd pmos_lvt l=21n nfin=4
+Nn1 m a vss vss nmos_lvt l=21n nfin=3
+Np2 y m vdd vdd pmos_lvt l=21n nfin=4
+Nn2 y m vss vss nmos_lvt l=21n nfin=3
+.ends
+"""
+
+LOGIC = ("up", "upb", "dn", "dnb", "acq_up", "acq_dn", "preset")
+
+
+def deck(title, header, body, control, icp):
+    drivers = "\n".join(f"xdrive_{name} {name}_in {name} vdd vss driver" for name in LOGIC)
+    return f"""{title}
+{header}
+{ngspice.netlist()}
+{DRIVER}
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+iicp vdd icp {icp}
+iiamp vdd iamp {icp}
+xcp up upb dn dnb acq_up acq_dn preset icp vpre vctrl vrep vpg vdd vss cp
+cwvrep vrep vss {{cwire*cscale}}
+cwvpg vpg vss {{cwire*cscale}}
+{drivers}
+{body}
+.control
+{control}
+.endc
+.end
+"""
+
+
+def levels(**high):
+    return "\n".join(f"v{name} {name}_in 0 {{{'vdd' if high.get(name) else '0'}}}" for name in LOGIC)
+
+
+def values(log, name):
+    return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)]
+
+
+def currents(header, folder, icp):
+    """Replica loop closed at idle, then up alone and down alone with vpg and vrep held where the loop left them."""
+    sweep = "\n".join(f"alter vctrl dc = {point}\nop\nprint i(vctrl) v(vrep) v(vpg)" for point in POINTS)
+    closed = deck("* pump: idle operating points", header,
+                  levels(upb=1, dnb=1) + f"\nxamp vrep vctrl vpg iamp vdd vss opamp\nvpre vpre 0 {VPRE}\nvctrl vctrl 0 {POINTS[0]}",
+                  "option gmin=1e-15\n" + sweep, icp)
+    log = ngspice.run(closed, folder, "idle")
+    idle = values(log, "i\\(vctrl\\)")
+    vrep = values(log, "v\\(vrep\\)")
+    vpg = values(log, "v\\(vpg\\)")
+
+    # a steady single-sided state sends icp into vrep through the idle side's dump path,
+    # so the loop is opened and its idle bias is held, as it is over a pulse of tens of ps
+    results = {}
+    for state, high in (("up", dict(up=1, dnb=1)), ("dn", dict(upb=1, dn=1))):
+        steps = "\n".join(f"alter vctrl dc = {point}\nalter vholdpg dc = {gate}\nalter vholdrep dc = {rep}\nop\nprint i(vctrl)"
+                          for point, gate, rep in zip(POINTS, vpg, vrep))
+        held = deck(f"* pump: {state} alone", header,
+                    levels(**high) + f"\nxamp vrep vctrl vpgopen iamp vdd vss opamp\nvholdpg vpg 0 {vpg[0]}\nvholdrep vrep 0 {vrep[0]}\n"
+                    f"vpre vpre 0 {VPRE}\nvctrl vctrl 0 {POINTS[0]}", "option gmin=1e-15\n" + steps, icp)
+        results[state] = values(ngspice.run(held, folder, f"{state}_alone"), "i\\(vctrl\\)")
+
+    acquisition = {}
+    for state, high in (("acq_up", dict(upb=1, dnb=1, acq_up=1)), ("acq_dn", dict(upb=1, dnb=1, acq_dn=1))):
+        acq = deck(f"* pump: {state}", header,
+                   levels(**high) + f"\nxamp vrep vctrl vpg iamp vdd vss opamp\nvpre vpre 0 {VPRE}\nvctrl vctrl 0 {POINTS[0]}",
+                   "option gmin=1e-15\n" + "\n".join(f"alter vctrl dc = {point}\nop\nprint i(vctrl)" for point in POINTS), icp)
+        acquisition[state] = values(ngspice.run(acq, folder, state), "i\\(vctrl\\)")
+    return idle, vrep, vpg, results, acquisition
+
+
+def pulse_charge(header, folder, icp, point):
+    """Net charge a cycle with up and dn both pulsing 20 ps, vctrl held by a source through 100 ohm on c_int."""
+    def pulse(name, inverted):
+        low, high = ("vdd", "0") if inverted else ("0", "vdd")
+        return f"v{name} {name}_in 0 pulse({{{low}}} {{{high}}} 1n 10p 10p {WIDTH - 10e-12:.4e} {PERIOD:.4e})"
+    stop = 1e-9 + CYCLES * PERIOD
+    start = stop - PERIOD - 0.5e-9
+    body = "\n".join([pulse("up", False), pulse("upb", True), pulse("dn", False), pulse("dnb", True),
+                      "vacq_up acq_up_in 0 0", "vacq_dn acq_dn_in 0 0", "vpreset preset_in 0 0",
+                      "xamp vrep vctrl vpg iamp vdd vss opamp", f"vpre vpre 0 {point}",
+                      f"vhold hold 0 {point}", "rhold hold vctrl 100", "cint vctrl 0 {7p*cscale}", ".options method=trap"])
+    control = f"""tran 1p {stop:.4e} 0
+let charge = integ(i(vhold))
+meas tran qstart find charge at={start:.4e}
+meas tran qend find charge at={start + PERIOD:.4e}
+let reached = time[length(time)-1]
+print reached"""
+    log = ngspice.run(deck(f"* pump: pulse charge at {point} V", header, body, control, icp), folder, f"pulse_{int(point * 100)}", stop=stop)
+    return values(log, "qend")[-1] - values(log, "qstart")[-1]
+
+
+def preset_settling(header, folder, icp):
+    """Time from preset rising until vctrl on c_int stays within 1 mV of vpre."""
+    worst = 0.0
+    for target in (0.30, 0.50):
+        for start in ("0", "vdd"):
+            body = "\n".join(["vup up_in 0 0", "vupb upb_in 0 {vdd}", "vdn dn_in 0 0", "vdnb dnb_in 0 {vdd}",
+                              "vacq_up acq_up_in 0 0", "vacq_dn acq_dn_in 0 0", "vpreset preset_in 0 pwl(0 0 1n 0 1.01n {vdd})",
+                              "xamp vrep vctrl vpg iamp vdd vss opamp", f"vpre vpre 0 {target}", "cint vctrl 0 {7p*cscale}",
+                              f".ic v(vctrl)={{{start}}}", ".options method=trap"])
+            edge = target - 1e-3 if start == "0" else target + 1e-3
+            control = f"""tran 20p 301n uic
+meas tran settled when v(vctrl)={edge} cross=last
+let reached = time[length(time)-1]
+print reached"""
+            log = ngspice.run(deck("* pump: preset", header, body, control, icp), folder, f"preset_{int(target * 100)}_{start}", stop=301e-9)
+            worst = max(worst, values(log, "settled")[-1] - 1e-9)
+    return worst
+
+
+def replica_loop(header, folder, icp):
+    """Loop gain broken at the amplifier input, and the amplifier gain into the pump gates."""
+    rows = []
+    for point in POINTS:
+        body = "\n".join([levels(upb=1, dnb=1), "xamp inpbreak vctrl vpg iamp vdd vss opamp",
+                          "lbreak vrep inpbreak 1e6", "cinject inpbreak inject 1", "vinject inject 0 dc 0 ac 1",
+                          f"vpre vpre 0 {VPRE}", f"vctrl vctrl 0 {point}"])
+        control = """ac dec 40 1e3 1e11
+let loop = -v(vrep)/v(inpbreak)
+let loopdb = db(loop)
+let ampdb = db(v(vpg)/v(inpbreak))
+meas ac gain0 find loopdb at=1e3
+meas ac amp0 find ampdb at=1e3
+let loopphase = 180/pi*cph(loop)
+meas ac unity when loopdb=0
+meas ac phase find loopphase when loopdb=0"""
+        log = ngspice.run(deck(f"* pump: replica loop at {point} V", header, body, control, icp), folder, f"loop_{int(point * 100)}")
+        rows.append((values(log, "gain0")[-1], values(log, "amp0")[-1], values(log, "unity")[-1], 180 + values(log, "phase")[-1]))
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", nargs="?", help="tt, ss or ff; signoff's header when left out")
+    parser.add_argument("--temp", type=float, help="temperature instead of the corner's own")
+    parser.add_argument("--icp", default="5u", help="bias current into icp and iamp")
+    parser.add_argument("--dir", help="run folder")
+    args = parser.parse_args()
+
+    header = ngspice.header(args.corner, args.temp)
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pump_"))
+    temperature = re.search(r"(?m)^\.temp (\S+)", header)[1]
+    label = f"{args.corner or 'signoff'} {temperature} C, icp {args.icp}"
+
+    idle, vrep, vpg, held, acquisition = currents(header, folder, args.icp)
+    print(f"pump currents, {label}")
+    print(" vctrl   up (uA)   dn (uA)   match (%)   idle (nA)   vrep-vctrl (mV)   vpg (V)   acq_up (nA)   acq_dn (nA)")
+    for k, point in enumerate(POINTS):
+        up, down = held["up"][k], -held["dn"][k]
+        print(f"  {point:.2f}  {up * 1e6:8.3f}  {down * 1e6:8.3f}  {(up - down) / (0.5 * (up + down)) * 100:10.3f}"
+              f"  {idle[k] * 1e9:10.3f}  {(vrep[k] - point) * 1e3:16.2f}  {vpg[k]:8.3f}"
+              f"  {(acquisition['acq_up'][k] - idle[k]) * 1e9:12.1f}  {-(acquisition['acq_dn'][k] - idle[k]) * 1e9:12.1f}")
+
+    icp = 0.5 * (held["up"][2] - held["dn"][2])
+    print(f"pulse charge, both 20 ps at 250 MHz, {label}")
+    print(" vctrl   net charge (aC/cycle)   equivalent offset (ps)")
+    for point in (0.30, 0.40, 0.50):
+        charge = pulse_charge(header, folder, args.icp, point)
+        print(f"  {point:.2f}  {charge * 1e18:22.2f}  {charge / icp * 1e12:23.3f}")
+
+    print(f"preset settling to 1 mV on 7 pF, worst of vpre 0.30 and 0.50 V from 0 and vdd: {preset_settling(header, folder, args.icp) * 1e9:.1f} ns")
+
+    print(f"replica loop, {label}")
+    print(" vctrl   loop gain (dB)   amplifier gain (dB)   unity (MHz)   phase margin (deg)")
+    for point, (loop, amplifier, unity, margin) in zip(POINTS, replica_loop(header, folder, args.icp)):
+        print(f"  {point:.2f}  {loop:14.1f}  {amplifier:19.1f}  {unity / 1e6:12.1f}  {margin:18.1f}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu time: {usage.ru_utime + usage.ru_stime:.1f} s, runs in {folder}")
+
+
+if __name__ == "__main__":
+    main()

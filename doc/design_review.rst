@@ -1,0 +1,163 @@
+Design review
+=============
+
+The plan was given to reviewers with no part in it, together with the specification and its locked
+limits. They worked concrete cases through it by hand and reported only faults that they could show.
+The table keeps each fault with its severity, the fix that the design now carries, and the test or run
+that covers it. Where that test or run is not built yet, the table says so and the item stands in
+``signoff/pending`` under a key without a colon.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - critical
+     - Peaking read from ``G/(z - 1 + G)`` is 0 dB at every G, so the row could never fail. Over all
+       output edges the reference-to-output transfer crosses 1 dB near G = 0.30, and the first
+       spread (0.21 to 0.34) broke it at the top.
+     - Peaking is taken from the jitter transfer over every output edge. G is centred at 0.234 and
+       must stay within 0.182 to 0.30 over corners, bands and N.
+     - Not built yet: the phase-domain model, its transfer routine with a unit test against an
+       edge-by-edge calculation, and the ``bandwidth_*`` and ``peaking`` rows (key ``model``).
+   * - R2
+     - critical
+     - Enabling injection and the PFD after a rising reference edge lets ``x = !ref`` rise at the
+       falling edge and the PFD pump down for 1.9 ns, so the ring ends up 13 % slow.
+     - ``inj_en`` is launched on a falling reference edge, the counter holds ``sel`` high until the
+       next rising edge restarts the ring, and the PFD is enabled one falling edge later.
+     - The behavioural loop and the ``loop`` bench start with this hand-over at ``tt``. The logic
+       bench case and the hand-over runs at every corner are not built yet (keys ``logic``,
+       ``handover``).
+   * - R3
+     - critical
+     - A select window one ring period wide opens and closes on ``line`` transitions. It stalls the
+       ring, gives a false ``fb`` edge 192 ps early, or stretches the next period by about 25 ps.
+     - ``sel`` is half a ring period wide, with edges a quarter period either side of the replaced
+       edge, clocked from delay-line taps ahead of ``x``. ``fben`` gates ``fb`` and switches only
+       while ``line`` is low.
+     - ``benches/select.py`` at ``tt``: delay line, mux and counter with the reference edge swept
+       over ±T/4. The same sweep at the other corners and temperature ends is not built yet
+       (key ``select-corners``).
+   * - R4
+     - critical
+     - A start 20 mV off lock is about 20 % in frequency, far outside the ±40 ps injection range,
+       and a longer run breaks the 30-minute limit of one bench run.
+     - The loop starts at the searched band with ``vctrl`` within 0.5 mV of lock, taken from the
+       delay line's curve in the same run, and with a 30 ps phase error. It runs 56 reference
+       cycles and must declare lock by cycle 40.
+     - The ``loop`` bench prints ``start_offset_mv``, ``lock_cycle`` and ``cpu_s``. It runs at
+       every corner in ``signoff run``.
+   * - R5
+     - critical
+     - The replica amplifier corrects only systematic mismatch. With 15 mV per device the up and
+       down currents differ by about 30 % sigma, which is 12 ps sigma of static error through a
+       40 ps reset overlap.
+     - Pump compliance is 0.30 to 0.50 V, the freed headroom goes to resistor degeneration, the
+       sources, replica and amplifier inputs are split into 16 or more instances, and the reset
+       overlap is 15 to 20 ps. The row ``static_error_mismatch`` holds the result.
+     - Not built yet: the ``offset`` bench over fixed seeds (key ``offset``).
+   * - R6
+     - major
+     - A 15 mV offset on one starved edge moves it by about 3.4 ps, a duty error of 2.1 % sigma
+       before the buffer.
+     - Every starving device is split into 8 or more instances. The ``duty`` bench drives the mux
+       and buffer from the free-running delay line.
+     - Not built yet: the ``duty`` bench over fixed seeds (key ``duty``).
+   * - R7
+     - major
+     - A 64-cycle acquisition window resolves only 0.69 % at N = 18, against a capture range
+       near 1 %.
+     - Acquisition uses ``Icp/128``, computes its drive from each count and ends with a 256-cycle
+       window that must land within ±2 counts of 32N.
+     - Not built yet: the logic and its bench around the model (key ``logic``).
+   * - R8
+     - major
+     - A stopped reference leaves ``lock`` asserted, stops the ring and lets ``dn`` pull ``vctrl``
+       far down.
+     - ``refdet`` clears ``lock``, ``inj_en`` and the PFD enable asynchronously and presets
+       ``vctrl``. The logic reruns the whole start-up when the reference returns.
+     - ``refdet`` is built and checked at ``tt`` by ``benches/refdet_check.py``. The logic cases and
+       the bench at the crossings are not built yet (key ``logic``).
+   * - R9
+     - major
+     - Writing ``mult`` from 16 to 18 while locked closes the counter 500 ps late, and a band step
+       of 2 % exceeds the injection range.
+     - A write to ``mult``, ``band`` or ``band_override`` drops injection and the PFD in the same
+       cycle and restarts from the bias step. ``mult`` reaches the counter only while it is held.
+     - Not built yet: the logic bench cases (key ``logic``).
+   * - R10
+     - major
+     - In strong inversion the beta multiplier's current follows the square of ``f_ref·C_sw`` and
+       brings back a 1.5 to 1 spread from the capacitors alone.
+     - The beta multiplier runs in weak inversion. ``vpre`` comes from a replica starving device
+       fed from the same bias.
+     - ``benches/bias.py`` prints ``Icp`` and ``vpre`` at each corner. The ``bandwidth_*`` rows are
+       not built yet (key ``model``).
+
+Second review
+-------------
+
+The second review found five cases by reading the plan and the specification. Each held for the
+plan as written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R11
+     - major
+     - A relock skipped the control-voltage preset. One missing reference pulse leaves ``dn`` on for
+       4 ns, which slows the ring by about 23 %, and the band search then runs from that voltage and
+       can stop in ``cal_fail`` with a healthy reference.
+     - After loss of lock the logic drops ``inj_en`` and the PFD enable, presets ``vctrl`` to
+       ``vpre`` and only then searches (see the logic description in the reference manual).
+     - Not built yet: a logic bench case with one missing reference pulse (key ``logic``).
+   * - R12
+     - major
+     - At 125 °C the leakage drift of an idle ring moves the 256-cycle count by about 4 counts
+       between windows, against an exit band of ±2, so acquisition retries and can exceed 4 µs
+       with nothing to end it.
+     - Final windows of 128 cycles with an exit band of ±1 count, the expected leakage drift added
+       to each trim, a budget of retries, and ``cal_fail`` on a timeout. The lock model includes
+       leakage.
+     - Not built yet: the logic and the lock model (keys ``logic``, ``model``).
+   * - R13
+     - major
+     - A threshold offset in the weak-inversion beta multiplier adds directly to ``n·U_T·ln(K)``.
+       With one device against eight, 3 sigma leaves almost no bias, and even 16 instances give
+       ±35 % in ``Icp``, which pushes G out of its range.
+     - The bias carries a mismatch budget inside the G range, met with its ratio ``K`` and repeated
+       instances of the pair (see the bias section of the reference manual).
+     - Not built yet: start-up and G over fixed mismatch seeds at both temperature ends
+       (key ``bias-mismatch``).
+   * - R14
+     - major
+     - A phase step is removed at once by injection, so the step response hardly depends on G. A
+       model with G = 0.234 agrees within 20 % with a loop at G = 0.36, which peaks above 1 dB.
+     - The step is applied after settling, and only the response after the first corrected edge is
+       compared, with the settled baseline removed and the difference scaled to that response's
+       own peak.
+     - Not built yet: ``model_agreement`` in the ``loop`` bench (key ``model``).
+   * - R15
+     - major
+     - The band search runs the prescaler with the ring free at ``vpre``, which at 125 °C can
+       exceed the 4.8 GHz where the prescaler rows stop. A dropped edge reads low and drives the
+       search the wrong way.
+     - The ``prescaler`` bench drives the prescaler through the output buffer and also checks
+       exact division at 6.4 GHz, the top of the monitor clock's range.
+     - ``benches/prescaler.py`` prints ``ratio_min_fast`` and ``ratio_max_fast`` at every corner
+       and both temperature ends in ``signoff run``.

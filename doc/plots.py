@@ -1,0 +1,60 @@
+"""Datasheet plots: tuning curves at tt and the lock transient at tt, N = 18 (schematic)."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from jalousie import measure, ngspice  # noqa: E402
+
+import line  # noqa: E402
+import loop  # noqa: E402
+
+RUNS = ROOT / "build" / "runs"
+
+
+def tuning_curves():
+    header, cells = ngspice.header("tt"), ngspice.netlist()
+    controls = np.linspace(0.30, 0.50, 6)
+    table = line.band_frequencies(header, cells, RUNS / "plots-line", list(controls), list(range(16)))
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+    for band in range(16):
+        axes.plot(controls, [table[band, control] / 1e9 for control in controls], color=plt.cm.viridis(band / 15), lw=1)
+    axes.axhspan(3.4, 4.6, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("ring frequency (GHz)")
+    axes.set_title("delay line, 16 bands, tt 0.70 V 25 C (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "tuning_tt.png")
+
+
+def lock_transient():
+    folder = RUNS / "loop-tt-18"
+    names = [f"v({probe})" for probe in loop.PROBES] + ["i(vdd)"]
+    waves = measure.read_waveforms(folder / "waves.txt", names)
+    edges = loop.edges_of(waves, ngspice.vdd(ngspice.header("tt")))
+    errors = loop.errors_after_restart(edges)
+    cycles = np.arange(1, len(errors) + 1)
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.4), dpi=110)
+    top.plot((waves["time"] - loop.FIRST_EDGE) / loop.T_REF, waves["v(vctrl)"] * 1e3, lw=1)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot(cycles, errors * 1e12, "o-", ms=3, lw=1)
+    bottom.axhspan(-15, 15, color="0.9", zorder=0)
+    bottom.set_ylabel("injected-edge error (ps)")
+    bottom.set_xlabel("reference cycle")
+    top.set_title("lock from a 30 ps phase step, N = 18, tt (schematic, loop bench)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "lock_tt_n18.png")
+
+
+if __name__ == "__main__":
+    tuning_curves()
+    lock_transient()
