@@ -1,6 +1,7 @@
 PYTHON ?= python3
 XSCHEM ?= xschem
 MULT ?= 18
+SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
@@ -25,15 +26,15 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 select: netlist
-	$(PYTHON) benches/select.py
+	$(PYTHON) benches/select_window.py
 
 behavioural:
 	$(PYTHON) benches/behavioural_check.py
 
 signoff: netlist
-	signoff run signoff/mdll.toml
+	signoff run signoff/mdll.toml -j $(SIGNOFF_JOBS)
 
-test: netlist unit select behavioural signoff
+test: netlist unit behavioural select signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -21,11 +21,15 @@ MULT_CODE = {14: 0, 16: 1, 18: 2}
 CYCLES = 56
 PHASE_STEP = -30e-12
 START_OFFSET = 0.0
-PROBES = ["xdut.ref", "xdut.line", "xdut.x", "clk_far", "vctrl", "xdut.up", "xdut.dn", "xdut.sel"]
+PROBES = ["xdut.ref", "xdut.ref_pfd", "xdut.fb", "xdut.line", "xdut.x", "clk_far", "vctrl", "xdut.up", "xdut.dn"]
 
 
-def testbench(cells, header, mult, band, vctrl, bias_state, cycles, pfd=True, step=0.0, probes=PROBES):
-    """The closed loop (or, with pfd off, the loop with its pump idle) started by the R2 hand-over."""
+def testbench(cells, header, mult, band, vctrl, bias_state, cycles, pfd=True, step=0.0, probes=PROBES, state=None):
+    """The closed loop (or, with pfd off, the loop with its pump idle) started by the R2 hand-over.
+
+    With no state the deck solves the stalled loop's operating point and prints every node. With a
+    state it starts the transient from those nodes, vctrl and the settled bias set over them.
+    """
     vdd = ngspice.vdd(header)
     stop = FIRST_EDGE + (cycles + 0.25) * T_REF
     edges = deck.reference_edges(T_REF, cycles + 1, FIRST_EDGE, step_cycle=1, step=step)
@@ -54,7 +58,12 @@ def testbench(cells, header, mult, band, vctrl, bias_state, cycles, pfd=True, st
 
     # start state
     start = {"vctrl": vctrl} | {f"xdut.{node}": value for node, value in bias_state.items()}
-    lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
+    if state is None:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
+        lines.append(".control\nop\nprint all\n.endc\n.end")
+        return "\n".join(lines), 0.0
+    start = state | start
+    lines.append(".ic " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
 
     saved = " ".join(f"v({probe})" for probe in probes)
     lines.append(f".save {saved} i(vdd)")
@@ -73,17 +82,36 @@ print reached
 
 def edges_of(waves, vdd):
     half = vdd / 2
-    return {
-        "ref": measure.crossings(waves["time"], waves["v(xdut.ref)"], half, "rise"),
-        "line": measure.crossings(waves["time"], waves["v(xdut.line)"], half, "rise"),
-        "x": measure.crossings(waves["time"], waves["v(xdut.x)"], half, "fall"),
-        "out": measure.crossings(waves["time"], waves["v(clk_far)"], half, "rise"),
-    }
+    rising = {name: measure.crossings(waves["time"], waves[f"v({probe})"], half, "rise")
+              for name, probe in (("ref", "xdut.ref"), ("ref_pfd", "xdut.ref_pfd"), ("fb", "xdut.fb"), ("out", "clk_far"))}
+    return rising | {"x": measure.crossings(waves["time"], waves["v(xdut.x)"], half, "fall")}
 
 
 def errors_after_restart(edges):
-    """Injected-edge errors from the first compared reference edge on (the first edge only restarts the ring)."""
-    return measure.injected_errors(edges["ref"][1:], edges["line"], T_REF)
+    """Phase error at the PFD inputs, fb against the reference, from the first compared edge on.
+
+    The first reference edge only restarts the ring.
+    """
+    return measure.injected_errors(edges["ref_pfd"][1:], edges["fb"], T_REF)
+
+
+def stalled_state(cells, header, folder, mult, band, vctrl, bias_state):
+    """Node voltages of the stalled loop before the hand-over, from one operating point.
+
+    With the bias nodes held at their settled values the operating point converges only near some
+    vctrl values, so a few nearby ones are tried. Every transient then starts from this one state.
+    """
+    for nudge in (0.0, 0.2e-3, -0.2e-3, 0.5e-3, -0.5e-3, 1e-3, -1e-3):
+        text, _ = testbench(cells, header, mult, band, vctrl + nudge, bias_state, cycles=1)
+        try:
+            log = ngspice.run(text, folder, "stalled")
+        except ngspice.SimulationError:
+            continue
+        state = {name: float(value) for name, value in re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)$", log)
+                 if not name.startswith(("i(", "v(")) and "#" not in name}
+        if len(state) > 50:
+            return state
+    raise ngspice.SimulationError(f"no operating point of the stalled loop near vctrl {vctrl:.4f} V")
 
 
 def run_loop(cells, header, folder, name, **settings):
@@ -93,7 +121,7 @@ def run_loop(cells, header, folder, name, **settings):
     return waves
 
 
-def lock_point(cells, header, folder, mult, band, guess, bias_state, spread=2e-3):
+def lock_point(cells, header, folder, mult, band, guess, bias_state, state, spread=2e-3):
     """vctrl at which the ring's own edge meets the reference, from two open-loop runs with the pump idle.
 
     The first cycle after the restart from a stalled ring runs about 13 ps long, so the error of the
@@ -102,7 +130,7 @@ def lock_point(cells, header, folder, mult, band, guess, bias_state, spread=2e-3
     points = []
     for index, vctrl in enumerate((guess - spread, guess + spread)):
         waves = run_loop(cells, header, folder, f"curve{index}", mult=mult, band=band, vctrl=vctrl,
-                         bias_state=bias_state, cycles=2, pfd=False)
+                         bias_state=bias_state, cycles=2, pfd=False, state=state)
         errors = errors_after_restart(edges_of(waves, ngspice.vdd(header)))
         if len(errors) < 2 or np.isnan(errors[1]):
             raise ngspice.SimulationError(f"open-loop run at vctrl {vctrl:.4f} V found no replaced edge")
@@ -124,12 +152,14 @@ def figures(waves, header, mult, vctrl_start):
     spur_edges = edges["out"][(edges["out"] >= window[0]) & (edges["out"] < window[1])]
     spur_edges = spur_edges[: (len(spur_edges) // mult) * mult]
     vctrl_end = float(np.mean(waves["v(vctrl)"][waves["time"] >= window[0]]))
+    never = float("nan")
     return {
         "locked": state["locked"],
-        "lock_cycle": state["lock_cycle"],
-        "capture_cycle": state["capture_cycle"],
+        "lock_cycle": never if state["lock_cycle"] is None else state["lock_cycle"],
+        "capture_cycle": never if state["capture_cycle"] is None else state["capture_cycle"],
         "first_error_ps": errors[0] * 1e12,
-        "static_error_ps": measure.static_error(errors) * 1e12,
+        "final_error_ps": measure.static_error(errors) * 1e12,
+        "static_error_ps": measure.injection_step(edges["ref"], edges["x"], mult) * 1e12,
         "spur_dbc": measure.spur_dbc(spur_edges, mult),
         "power_mw": measure.average_power(waves["time"], waves["i(vdd)"], vdd, *window) * 1e3,
         "start_offset_mv": (vctrl_start - vctrl_end) * 1e3,
@@ -157,21 +187,22 @@ def main():
     bias_figures, bias_state, _ = bias.simulate(header, cells, folder)
     vpre = bias_figures["vpre_v"]
     band, guess = line.search(header, cells, folder, vpre, options.mult * F_REF)
-    vctrl, points = lock_point(cells, header, folder, options.mult, band, guess, bias_state)
+    state = stalled_state(cells, header, folder, options.mult, band, guess, bias_state)
+    vctrl, points = lock_point(cells, header, folder, options.mult, band, guess, bias_state, state)
     for vctrl_point, error in points:
         print(f"curve: vctrl {vctrl_point:.5f} V error {error * 1e12:.2f} ps")
 
     if options.slice:
         begun = _children_cpu()
         run_loop(cells, header, folder, "slice", mult=options.mult, band=band, vctrl=vctrl + START_OFFSET,
-                 bias_state=bias_state, cycles=2, step=PHASE_STEP)
+                 bias_state=bias_state, cycles=2, step=PHASE_STEP, state=state)
         spent = _children_cpu() - begun
         print(f"slice_cpu_s = {spent:.1f}")
         print(f"projected_cpu_s = {spent * CYCLES / 2:.0f}")
         return
 
     waves = run_loop(cells, header, folder, "loop", mult=options.mult, band=band, vctrl=vctrl + START_OFFSET,
-                     bias_state=bias_state, cycles=CYCLES, step=PHASE_STEP)
+                     bias_state=bias_state, cycles=CYCLES, step=PHASE_STEP, state=state)
     results = figures(waves, header, options.mult, vctrl + START_OFFSET)
     results |= {"band": band, "vpre_v": vpre, "cpu_s": time.process_time() - started + _children_cpu()}
     for name, value in results.items():

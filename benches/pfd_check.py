@@ -185,22 +185,14 @@ def threshold(rows, flag, sign):
     return (max(low) + min(high)) / 2
 
 
-def measure(corner, folder, cells):
-    level = vdd(corner)
-
-    # path difference of the two inputs, from one cycle at zero lead
-    periods = [T_REF] * (ENABLE_CYCLE + 1)
-    deck, stop = testbench(cells, corner, [0] * len(periods), periods, PATH_GUESS)
-    run(deck, folder, "calibrate", stop=stop)
-    rows = cycles(read_waveforms(Path(folder) / "waves.txt", PROBES), level, periods)
-    path = PATH_GUESS - rows[-1]["lead"]
-
-    # main sweep
+def sweep():
+    """Leads and periods of the main run: disabled cycles, set leads, small leads, then the window sweep."""
     leads = [0] * ENABLE_CYCLE + LEADS + SMALL + WINDOW + [-lead for lead in WINDOW]
     periods = [T_REF] * (ENABLE_CYCLE + len(LEADS)) + [T_SWEEP] * (len(leads) - ENABLE_CYCLE - len(LEADS))
-    deck, stop = testbench(cells, corner, leads, periods, path)
-    run(deck, folder, "sweep", stop=stop)
-    rows = cycles(read_waveforms(Path(folder) / "waves.txt", PROBES), level, periods)
+    return leads, periods
+
+
+def summarise(rows):
     idle, rows = rows[:ENABLE_CYCLE], rows[ENABLE_CYCLE:]
     figures = {}
 
@@ -216,6 +208,7 @@ def measure(corner, folder, cells):
 
     # overlap, widths and skews
     figures["overlap_ps"] = 1e12 * (min(lock["up_fall"], lock["dn_fall"]) - max(lock["up_rise"], lock["dn_rise"]))
+    figures["lock_peak_mv"] = 1e3 * min(lock["up_peak"], lock["dn_peak"])
     for row in rows[:len(LEADS)]:
         tag = f"{round(1e12 * row['lead']):+d}".replace("+", "p").replace("-", "m")
         figures[f"lead_{tag}_ps"] = 1e12 * row["lead"]
@@ -227,23 +220,42 @@ def measure(corner, folder, cells):
                   row["dn_rise"] - row["dnb_fall"], row["dn_fall"] - row["dnb_rise"]]
     figures["skew_max_ps"] = 1e12 * max(abs(value) for value in skews)
 
-    # dead zone: the pump sees the width difference with a gain near one down to the smallest lead
-    gains = []
-    for row in rows[len(LEADS):len(LEADS) + len(SMALL)]:
-        difference = (row["up_fall"] - row["up_rise"]) - (row["dn_fall"] - row["dn_rise"])
-        gains.append((abs(row["lead"]), difference / row["lead"]))
-    passing = [lead for lead, gain in gains if gain > 0.5]
-    failing = [lead for lead, gain in gains if gain <= 0.5]
+    # dead zone: the width difference, less its value at zero lead, against the lead
+    def difference(row):
+        return (row["up_fall"] - row["up_rise"]) - (row["dn_fall"] - row["dn_rise"])
+
+    offset = difference(lock)
+    gains = [(abs(row["lead"]), (difference(row) - offset) / row["lead"])
+             for row in rows[len(LEADS):len(LEADS) + len(SMALL)]]
+    failing = [lead for lead, gain in gains if gain < 0.5]
+    figures["width_offset_ps"] = 1e12 * offset
     figures["dead_zone_ps"] = 1e12 * max(failing) if failing else 0.0
-    figures["gain_min_small"] = min(gain for _, gain in gains)
-    figures["smallest_resolved_ps"] = 1e12 * min(passing) if passing else float("nan")
+    figures["small_gain_min"] = min(gain for _, gain in gains)
+    figures["small_gain_max"] = max(gain for _, gain in gains)
+    figures["smallest_lead_ps"] = 1e12 * min(lead for lead, _ in gains)
 
     # lock window
-    sweep = rows[len(LEADS) + len(SMALL):]
-    figures["early_threshold_ps"] = 1e12 * threshold(sweep, "early", +1)
-    figures["late_threshold_ps"] = -1e12 * threshold(sweep, "late", -1)
+    window = rows[len(LEADS) + len(SMALL):]
+    figures["early_threshold_ps"] = 1e12 * threshold(window, "early", +1)
+    figures["late_threshold_ps"] = -1e12 * threshold(window, "late", -1)
     figures["wrong_flags"] = sum(1 for row in rows if (row["early"] and row["lead"] < 0) or (row["late"] and row["lead"] > 0))
     return figures
+
+
+def measure(corner, folder, cells):
+    level = vdd(corner)
+
+    # path difference of the two inputs, from one cycle at zero lead
+    periods = [T_REF] * (ENABLE_CYCLE + 1)
+    deck, stop = testbench(cells, corner, [0] * len(periods), periods, PATH_GUESS)
+    run(deck, folder, "calibrate", stop=stop)
+    rows = cycles(read_waveforms(Path(folder) / "waves.txt", PROBES), level, periods)
+    path = PATH_GUESS - rows[-1]["lead"]
+
+    leads, periods = sweep()
+    deck, stop = testbench(cells, corner, leads, periods, path)
+    run(deck, folder, "sweep", stop=stop)
+    return summarise(cycles(read_waveforms(Path(folder) / "waves.txt", PROBES), level, periods))
 
 
 def main():

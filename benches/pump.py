@@ -138,17 +138,29 @@ def replica_loop(header, folder, icp):
         body = "\n".join([levels(upb=1, dnb=1), "xamp inpbreak vctrl vpg iamp vdd vss opamp",
                           "lbreak vrep inpbreak 1e6", "cinject inpbreak inject 1", "vinject inject 0 dc 0 ac 1",
                           f"vpre vpre 0 {VPRE}", f"vctrl vctrl 0 {point}"])
-        control = """ac dec 40 1e3 1e11
+        name = f"loop_{int(point * 100)}"
+        control = f"""ac dec 40 1e3 1e11
 let loop = -v(vrep)/v(inpbreak)
+let amplifier = v(vpg)/v(inpbreak)
 let loopdb = db(loop)
-let ampdb = db(v(vpg)/v(inpbreak))
-meas ac gain0 find loopdb at=1e3
-meas ac amp0 find ampdb at=1e3
 let loopphase = 180/pi*cph(loop)
-meas ac unity when loopdb=0
-meas ac phase find loopphase when loopdb=0"""
-        log = ngspice.run(deck(f"* pump: replica loop at {point} V", header, body, control, icp), folder, f"loop_{int(point * 100)}")
-        rows.append((values(log, "gain0")[-1], values(log, "amp0")[-1], values(log, "unity")[-1], 180 + values(log, "phase")[-1]))
+let amplifierdb = db(amplifier)
+wrdata {name}.txt loopdb loopphase amplifierdb"""
+        ngspice.run(deck(f"* pump: replica loop at {point} V", header, body, control, icp), folder, name)
+        frequency, gain, phase, amplifier = [], [], [], []
+        for line in (Path(folder) / f"{name}.txt").read_text().split("\n"):
+            fields = line.split()
+            if len(fields) == 6:
+                frequency.append(float(fields[0])); gain.append(float(fields[1]))
+                phase.append(float(fields[3])); amplifier.append(float(fields[5]))
+        crossing = next((k for k in range(1, len(gain)) if gain[k - 1] >= 0 > gain[k]), None)
+        if crossing is None:
+            rows.append((gain[0], amplifier[0], float("nan"), float("nan")))
+            continue
+        share = gain[crossing - 1] / (gain[crossing - 1] - gain[crossing])
+        unity = frequency[crossing - 1] + share * (frequency[crossing] - frequency[crossing - 1])
+        margin = 180 + phase[crossing - 1] + share * (phase[crossing] - phase[crossing - 1])
+        rows.append((gain[0], amplifier[0], unity, margin))
     return rows
 
 
@@ -156,14 +168,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner", nargs="?", help="tt, ss or ff; signoff's header when left out")
     parser.add_argument("--temp", type=float, help="temperature instead of the corner's own")
-    parser.add_argument("--icp", default="5u", help="bias current into icp and iamp")
+    parser.add_argument("--icp", help="bias current into icp and iamp, 5 uA scaled by T and cscale when left out")
     parser.add_argument("--dir", help="run folder")
     args = parser.parse_args()
 
     header = ngspice.header(args.corner, args.temp)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pump_"))
-    temperature = re.search(r"(?m)^\.temp (\S+)", header)[1]
-    label = f"{args.corner or 'signoff'} {temperature} C, icp {args.icp}"
+    temperature = float(re.search(r"(?m)^\.temp (\S+)", header)[1])
+    if args.icp is None:
+        cscale = float(re.search(r"(?m)^\.param cscale=(\S+)", header)[1])
+        bias = 5e-6 * (temperature + 273.15) / 298.15 * cscale
+    else:
+        bias = float(args.icp.rstrip("uU")) * (1e-6 if args.icp[-1] in "uU" else 1)
+    args.icp = f"{bias:.4g}"
+    label = f"{args.corner or 'signoff'} {temperature:g} C, icp {bias * 1e6:.2f} uA"
 
     idle, vrep, vpg, held, acquisition = currents(header, folder, args.icp)
     print(f"pump currents, {label}")

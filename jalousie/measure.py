@@ -96,6 +96,27 @@ def static_error(errors, last=8):
     return float(tail.mean())
 
 
+def injection_step(ref_edges, out_edges, n, last=8):
+    """Static error of the injected edge from the output periods, in s, mean over the last reference cycles.
+
+    The injected edge is the first output edge after each reference edge. A static error moves it
+    against where the ring would have put its own edge, so the period that ends on it differs from
+    the free-running periods that follow by exactly that error (positive when the injected edge is late).
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    out_edges = np.sort(np.asarray(out_edges, dtype=float))
+    if len(ref_edges) < last + 1:
+        raise MeasurementError(f"injection step needs {last + 1} reference edges, got {len(ref_edges)}")
+    steps = []
+    for ref in ref_edges[-last - 1:-1]:
+        injected = np.searchsorted(out_edges, ref)
+        if injected < 1 or injected + n > len(out_edges):
+            raise MeasurementError("the output edges do not cover the reference cycles measured")
+        free = np.diff(out_edges[injected:injected + n])
+        steps.append(out_edges[injected] - out_edges[injected - 1] - free.mean())
+    return float(np.mean(steps))
+
+
 def spur_dbc(edges, n):
     """Reference spur in dBc from output edge times, over the last whole reference cycles of n edges."""
     edges = np.asarray(edges, dtype=float)

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference,
+from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference, injection_step,
                               injected_errors, lock, read_waveforms, spur_dbc, static_error)
 
 CASES = Path(__file__).parent / "cases"
@@ -292,3 +292,38 @@ def test_average_power_rejects_window_outside_data():
     for start, stop in [(-1e-12, 1e-9), (0, 1.1e-9), (0.5e-9, 0.5e-9), (0.6e-9, 0.4e-9)]:
         with pytest.raises(MeasurementError):
             average_power(time, current, 0.7, start, stop)
+
+
+def stepped_edges(step, n=18, f_out=4.5e9, cycles=12, ref_delay=5e-12):
+    """Output edges whose injected edge sits step away from the ring's own timing, and the reference edges."""
+    period = (1 / 250e6 - step) / n
+    out, ref, start = [], [], 0.0
+    for cycle in range(cycles):
+        injected = start
+        ref.append(injected - ref_delay)
+        out += [injected + k * period for k in range(n)]
+        start = injected + n * period + step
+    return np.array(ref), np.array(out)
+
+
+@pytest.mark.parametrize("step", [2e-12, -2e-12, 4.5e-12])
+def test_injection_step_known(step):
+    ref, out = stepped_edges(step)
+    assert injection_step(ref, out, 18) == pytest.approx(step, abs=1e-15)
+
+
+def test_injection_step_factor_and_sign():
+    ref, out = stepped_edges(3e-12)
+    value = injection_step(ref, out, 18)
+    assert abs(value - 6e-12) > 1e-12 and abs(value + 3e-12) > 1e-12
+
+
+def test_injection_step_clean_grid():
+    ref, out = stepped_edges(0.0)
+    assert abs(injection_step(ref, out, 18)) < 1e-16
+
+
+def test_injection_step_too_few():
+    ref, out = stepped_edges(2e-12, cycles=6)
+    with pytest.raises(MeasurementError):
+        injection_step(ref, out, 18)

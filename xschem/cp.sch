@@ -200,7 +200,7 @@ C {lab_pin.sym} 2420 400 0 1 {name=l140 lab=vss}
 C {asap7/res.sym} 2560 400 0 0 {name=Rrsink value=2.5k}
 C {lab_pin.sym} 2560 370 0 0 {name=l141 lab=srsink}
 C {lab_pin.sym} 2560 430 0 0 {name=l142 lab=vss}
-T {up sources, 16 x 2 slvt fins; 1k drops 40 mv, what the 0.5 v top of the range leaves at ss} 0 510 0 0 0.2 0.2 {}
+T {up sources, 16 x 2 slvt fins; 500 ohms drops 20 mv, what 60 ua leaves below vdd - 0.5 v at ss} 0 510 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 600 0 0 {name=Nsrca model=pmos_slvt l=21n nfin=2}
 C {lab_pin.sym} 20 570 0 1 {name=l143 lab=ssrc}
 C {lab_pin.sym} -20 600 0 0 {name=l144 lab=vpg}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 2420 570 0 1 {name=l203 lab=ssrc}
 C {lab_pin.sym} 2380 600 0 0 {name=l204 lab=vpg}
 C {lab_pin.sym} 2420 630 0 1 {name=l205 lab=nup}
 C {lab_pin.sym} 2420 600 0 1 {name=l206 lab=vdd}
-C {asap7/res.sym} 2560 600 0 0 {name=Rsrc value=1k}
+C {asap7/res.sym} 2560 600 0 0 {name=Rsrc value=500}
 C {lab_pin.sym} 2560 570 0 0 {name=l207 lab=vdd}
 C {lab_pin.sym} 2560 630 0 0 {name=l208 lab=ssrc}
 T {replica sources, a copy of the up sources} 0 710 0 0 0.2 0.2 {}
@@ -365,48 +365,48 @@ C {lab_pin.sym} 2420 770 0 1 {name=l269 lab=srsrc}
 C {lab_pin.sym} 2380 800 0 0 {name=l270 lab=vpg}
 C {lab_pin.sym} 2420 830 0 1 {name=l271 lab=rup}
 C {lab_pin.sym} 2420 800 0 1 {name=l272 lab=vdd}
-C {asap7/res.sym} 2560 800 0 0 {name=Rrsrc value=1k}
+C {asap7/res.sym} 2560 800 0 0 {name=Rrsrc value=500}
 C {lab_pin.sym} 2560 770 0 0 {name=l273 lab=vdd}
 C {lab_pin.sym} 2560 830 0 0 {name=l274 lab=srsrc}
-T {steering pairs, off current dumped to vrep; 8p/4n slvt fins keep the drop near 50 mv at the range ends} 0 910 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1000 0 0 {name=Nswup model=pmos_slvt l=21n nfin=8}
+T {steering pairs, off current dumped to vrep. 16 lvt fins up, 6 slvt down: 40 mv at 60 ua, and lvt holds the off up switch to 2 na at 125 c} 0 910 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 1000 0 0 {name=Nswup model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 20 970 0 1 {name=l275 lab=nup}
 C {lab_pin.sym} -20 1000 0 0 {name=l276 lab=upb}
 C {lab_pin.sym} 20 1030 0 1 {name=l277 lab=vctrl}
 C {lab_pin.sym} 20 1000 0 1 {name=l278 lab=vdd}
-C {asap7/pfet.sym} 160 1000 0 0 {name=Nswupdump model=pmos_slvt l=21n nfin=8}
+C {asap7/pfet.sym} 160 1000 0 0 {name=Nswupdump model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 180 970 0 1 {name=l279 lab=nup}
 C {lab_pin.sym} 140 1000 0 0 {name=l280 lab=up}
 C {lab_pin.sym} 180 1030 0 1 {name=l281 lab=vrep}
 C {lab_pin.sym} 180 1000 0 1 {name=l282 lab=vdd}
-C {asap7/nfet.sym} 320 1000 0 0 {name=Nswdn model=nmos_slvt l=21n nfin=4}
+C {asap7/nfet.sym} 320 1000 0 0 {name=Nswdn model=nmos_slvt l=21n nfin=6}
 C {lab_pin.sym} 340 970 0 1 {name=l283 lab=vctrl}
 C {lab_pin.sym} 300 1000 0 0 {name=l284 lab=dn}
 C {lab_pin.sym} 340 1030 0 1 {name=l285 lab=ndn}
 C {lab_pin.sym} 340 1000 0 1 {name=l286 lab=vss}
-C {asap7/nfet.sym} 480 1000 0 0 {name=Nswdndump model=nmos_slvt l=21n nfin=4}
+C {asap7/nfet.sym} 480 1000 0 0 {name=Nswdndump model=nmos_slvt l=21n nfin=6}
 C {lab_pin.sym} 500 970 0 1 {name=l287 lab=vrep}
 C {lab_pin.sym} 460 1000 0 0 {name=l288 lab=dnb}
 C {lab_pin.sym} 500 1030 0 1 {name=l289 lab=ndn}
 C {lab_pin.sym} 500 1000 0 1 {name=l290 lab=vss}
 T {always-on replica switches, sized as the pairs} 0 1110 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1200 0 0 {name=Nswrsrc model=pmos_slvt l=21n nfin=8}
+C {asap7/pfet.sym} 0 1200 0 0 {name=Nswrsrc model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 20 1170 0 1 {name=l291 lab=rup}
 C {lab_pin.sym} -20 1200 0 0 {name=l292 lab=vss}
 C {lab_pin.sym} 20 1230 0 1 {name=l293 lab=vrep}
 C {lab_pin.sym} 20 1200 0 1 {name=l294 lab=vdd}
-C {asap7/nfet.sym} 160 1200 0 0 {name=Nswrsink model=nmos_slvt l=21n nfin=4}
+C {asap7/nfet.sym} 160 1200 0 0 {name=Nswrsink model=nmos_slvt l=21n nfin=6}
 C {lab_pin.sym} 180 1170 0 1 {name=l295 lab=vrep}
 C {lab_pin.sym} 140 1200 0 0 {name=l296 lab=vdd}
 C {lab_pin.sym} 180 1230 0 1 {name=l297 lab=rdn}
 C {lab_pin.sym} 180 1200 0 1 {name=l298 lab=vss}
-T {acquisition, 1-fin units; 575k and 312k set icp/128} 0 1310 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 0 1400 0 0 {name=Nacqsink model=nmos_rvt l=21n nfin=1}
+T {acquisition, 1-fin units run long (84n sink, 42n source) to sit near the pump density; 450k and 170k set icp/128} 0 1310 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 0 1400 0 0 {name=Nacqsink model=nmos_rvt l=84n nfin=1}
 C {lab_pin.sym} 20 1370 0 1 {name=l299 lab=nacq}
 C {lab_pin.sym} -20 1400 0 0 {name=l300 lab=icp}
 C {lab_pin.sym} 20 1430 0 1 {name=l301 lab=sacqn}
 C {lab_pin.sym} 20 1400 0 1 {name=l302 lab=vss}
-C {asap7/res.sym} 160 1400 0 0 {name=Racqn value=575k}
+C {asap7/res.sym} 160 1400 0 0 {name=Racqn value=450k}
 C {lab_pin.sym} 160 1370 0 0 {name=l303 lab=sacqn}
 C {lab_pin.sym} 160 1430 0 0 {name=l304 lab=vss}
 C {asap7/nfet.sym} 320 1400 0 0 {name=Nswacqdn model=nmos_rvt l=42n nfin=1}
@@ -414,12 +414,12 @@ C {lab_pin.sym} 340 1370 0 1 {name=l305 lab=vctrl}
 C {lab_pin.sym} 300 1400 0 0 {name=l306 lab=acq_dn}
 C {lab_pin.sym} 340 1430 0 1 {name=l307 lab=nacq}
 C {lab_pin.sym} 340 1400 0 1 {name=l308 lab=vss}
-C {asap7/pfet.sym} 480 1400 0 0 {name=Nacqsrc model=pmos_slvt l=21n nfin=1}
+C {asap7/pfet.sym} 480 1400 0 0 {name=Nacqsrc model=pmos_slvt l=42n nfin=1}
 C {lab_pin.sym} 500 1370 0 1 {name=l309 lab=sacqp}
 C {lab_pin.sym} 460 1400 0 0 {name=l310 lab=vpg}
 C {lab_pin.sym} 500 1430 0 1 {name=l311 lab=pacq}
 C {lab_pin.sym} 500 1400 0 1 {name=l312 lab=vdd}
-C {asap7/res.sym} 640 1400 0 0 {name=Racqp value=312k}
+C {asap7/res.sym} 640 1400 0 0 {name=Racqp value=170k}
 C {lab_pin.sym} 640 1370 0 0 {name=l313 lab=vdd}
 C {lab_pin.sym} 640 1430 0 0 {name=l314 lab=sacqp}
 C {asap7/nfet.sym} 800 1400 0 0 {name=Nswacqup model=nmos_slvt l=21n nfin=2}

@@ -157,7 +157,7 @@ C {lab_pin.sym} 1120 230 0 0 {name=l108 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1120 360 0 0 {name=CW3}
 C {lab_pin.sym} 1120 350 0 0 {name=l109 sig_type=std_logic lab=sn1}
 C {lab_pin.sym} 1120 370 0 0 {name=l110 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1240 230 0 0 {name=C10 value=1.25f}
+C {asap7/cap.sym} 1240 230 0 0 {name=C10 value=1.55f}
 C {lab_pin.sym} 1240 200 0 0 {name=l111 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1240 260 0 0 {name=l112 sig_type=std_logic lab=cb10}
 C {asap7/nfet.sym} 1220 320 0 0 {name=Ns10 model=nmos_lvt l=21n nfin=1}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1240 320 0 1 {name=l116 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1290 290 0 0 {name=CW4}
 C {lab_pin.sym} 1290 280 0 0 {name=l117 sig_type=std_logic lab=cb10}
 C {lab_pin.sym} 1290 300 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1380 230 0 0 {name=C11 value=2.5f}
+C {asap7/cap.sym} 1380 230 0 0 {name=C11 value=3.1f}
 C {lab_pin.sym} 1380 200 0 0 {name=l119 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1380 260 0 0 {name=l120 sig_type=std_logic lab=cb11}
 C {asap7/nfet.sym} 1360 320 0 0 {name=Ns11 model=nmos_lvt l=21n nfin=2}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1380 320 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1430 290 0 0 {name=CW5}
 C {lab_pin.sym} 1430 280 0 0 {name=l125 sig_type=std_logic lab=cb11}
 C {lab_pin.sym} 1430 300 0 0 {name=l126 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1520 230 0 0 {name=C12 value=5f}
+C {asap7/cap.sym} 1520 230 0 0 {name=C12 value=6.2f}
 C {lab_pin.sym} 1520 200 0 0 {name=l127 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1520 260 0 0 {name=l128 sig_type=std_logic lab=cb12}
 C {asap7/nfet.sym} 1500 320 0 0 {name=Ns12 model=nmos_lvt l=21n nfin=4}
@@ -190,7 +190,7 @@ C {lab_pin.sym} 1520 320 0 1 {name=l132 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1570 290 0 0 {name=CW6}
 C {lab_pin.sym} 1570 280 0 0 {name=l133 sig_type=std_logic lab=cb12}
 C {lab_pin.sym} 1570 300 0 0 {name=l134 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1660 230 0 0 {name=C13 value=10f}
+C {asap7/cap.sym} 1660 230 0 0 {name=C13 value=12.4f}
 C {lab_pin.sym} 1660 200 0 0 {name=l135 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 1660 260 0 0 {name=l136 sig_type=std_logic lab=cb13}
 C {asap7/nfet.sym} 1640 320 0 0 {name=Ns13 model=nmos_lvt l=21n nfin=8}
@@ -304,7 +304,7 @@ C {lab_pin.sym} 1120 630 0 0 {name=l216 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1120 760 0 0 {name=CW9}
 C {lab_pin.sym} 1120 750 0 0 {name=l217 sig_type=std_logic lab=sn2}
 C {lab_pin.sym} 1120 770 0 0 {name=l218 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1240 630 0 0 {name=C20 value=1.25f}
+C {asap7/cap.sym} 1240 630 0 0 {name=C20 value=1.55f}
 C {lab_pin.sym} 1240 600 0 0 {name=l219 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1240 660 0 0 {name=l220 sig_type=std_logic lab=cb20}
 C {asap7/nfet.sym} 1220 720 0 0 {name=Ns20 model=nmos_lvt l=21n nfin=1}
@@ -315,7 +315,7 @@ C {lab_pin.sym} 1240 720 0 1 {name=l224 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1290 690 0 0 {name=CW10}
 C {lab_pin.sym} 1290 680 0 0 {name=l225 sig_type=std_logic lab=cb20}
 C {lab_pin.sym} 1290 700 0 0 {name=l226 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1380 630 0 0 {name=C21 value=2.5f}
+C {asap7/cap.sym} 1380 630 0 0 {name=C21 value=3.1f}
 C {lab_pin.sym} 1380 600 0 0 {name=l227 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1380 660 0 0 {name=l228 sig_type=std_logic lab=cb21}
 C {asap7/nfet.sym} 1360 720 0 0 {name=Ns21 model=nmos_lvt l=21n nfin=2}
@@ -326,7 +326,7 @@ C {lab_pin.sym} 1380 720 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1430 690 0 0 {name=CW11}
 C {lab_pin.sym} 1430 680 0 0 {name=l233 sig_type=std_logic lab=cb21}
 C {lab_pin.sym} 1430 700 0 0 {name=l234 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1520 630 0 0 {name=C22 value=5f}
+C {asap7/cap.sym} 1520 630 0 0 {name=C22 value=6.2f}
 C {lab_pin.sym} 1520 600 0 0 {name=l235 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1520 660 0 0 {name=l236 sig_type=std_logic lab=cb22}
 C {asap7/nfet.sym} 1500 720 0 0 {name=Ns22 model=nmos_lvt l=21n nfin=4}
@@ -337,7 +337,7 @@ C {lab_pin.sym} 1520 720 0 1 {name=l240 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1570 690 0 0 {name=CW12}
 C {lab_pin.sym} 1570 680 0 0 {name=l241 sig_type=std_logic lab=cb22}
 C {lab_pin.sym} 1570 700 0 0 {name=l242 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1660 630 0 0 {name=C23 value=10f}
+C {asap7/cap.sym} 1660 630 0 0 {name=C23 value=12.4f}
 C {lab_pin.sym} 1660 600 0 0 {name=l243 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1660 660 0 0 {name=l244 sig_type=std_logic lab=cb23}
 C {asap7/nfet.sym} 1640 720 0 0 {name=Ns23 model=nmos_lvt l=21n nfin=8}
@@ -444,7 +444,7 @@ C {lab_pin.sym} 1120 1030 0 0 {name=l324 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1120 1160 0 0 {name=CW15}
 C {lab_pin.sym} 1120 1150 0 0 {name=l325 sig_type=std_logic lab=sn3}
 C {lab_pin.sym} 1120 1170 0 0 {name=l326 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1240 1030 0 0 {name=C30 value=1.25f}
+C {asap7/cap.sym} 1240 1030 0 0 {name=C30 value=1.55f}
 C {lab_pin.sym} 1240 1000 0 0 {name=l327 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 1240 1060 0 0 {name=l328 sig_type=std_logic lab=cb30}
 C {asap7/nfet.sym} 1220 1120 0 0 {name=Ns30 model=nmos_lvt l=21n nfin=1}
@@ -455,7 +455,7 @@ C {lab_pin.sym} 1240 1120 0 1 {name=l332 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1290 1090 0 0 {name=CW16}
 C {lab_pin.sym} 1290 1080 0 0 {name=l333 sig_type=std_logic lab=cb30}
 C {lab_pin.sym} 1290 1100 0 0 {name=l334 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1380 1030 0 0 {name=C31 value=2.5f}
+C {asap7/cap.sym} 1380 1030 0 0 {name=C31 value=3.1f}
 C {lab_pin.sym} 1380 1000 0 0 {name=l335 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 1380 1060 0 0 {name=l336 sig_type=std_logic lab=cb31}
 C {asap7/nfet.sym} 1360 1120 0 0 {name=Ns31 model=nmos_lvt l=21n nfin=2}
@@ -466,7 +466,7 @@ C {lab_pin.sym} 1380 1120 0 1 {name=l340 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1430 1090 0 0 {name=CW17}
 C {lab_pin.sym} 1430 1080 0 0 {name=l341 sig_type=std_logic lab=cb31}
 C {lab_pin.sym} 1430 1100 0 0 {name=l342 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1520 1030 0 0 {name=C32 value=5f}
+C {asap7/cap.sym} 1520 1030 0 0 {name=C32 value=6.2f}
 C {lab_pin.sym} 1520 1000 0 0 {name=l343 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 1520 1060 0 0 {name=l344 sig_type=std_logic lab=cb32}
 C {asap7/nfet.sym} 1500 1120 0 0 {name=Ns32 model=nmos_lvt l=21n nfin=4}
@@ -477,7 +477,7 @@ C {lab_pin.sym} 1520 1120 0 1 {name=l348 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1570 1090 0 0 {name=CW18}
 C {lab_pin.sym} 1570 1080 0 0 {name=l349 sig_type=std_logic lab=cb32}
 C {lab_pin.sym} 1570 1100 0 0 {name=l350 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1660 1030 0 0 {name=C33 value=10f}
+C {asap7/cap.sym} 1660 1030 0 0 {name=C33 value=12.4f}
 C {lab_pin.sym} 1660 1000 0 0 {name=l351 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 1660 1060 0 0 {name=l352 sig_type=std_logic lab=cb33}
 C {asap7/nfet.sym} 1640 1120 0 0 {name=Ns33 model=nmos_lvt l=21n nfin=8}
@@ -584,7 +584,7 @@ C {lab_pin.sym} 1120 1430 0 0 {name=l432 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1120 1560 0 0 {name=CW21}
 C {lab_pin.sym} 1120 1550 0 0 {name=l433 sig_type=std_logic lab=sn4}
 C {lab_pin.sym} 1120 1570 0 0 {name=l434 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1240 1430 0 0 {name=C40 value=1.25f}
+C {asap7/cap.sym} 1240 1430 0 0 {name=C40 value=1.55f}
 C {lab_pin.sym} 1240 1400 0 0 {name=l435 sig_type=std_logic lab=line}
 C {lab_pin.sym} 1240 1460 0 0 {name=l436 sig_type=std_logic lab=cb40}
 C {asap7/nfet.sym} 1220 1520 0 0 {name=Ns40 model=nmos_lvt l=21n nfin=1}
@@ -595,7 +595,7 @@ C {lab_pin.sym} 1240 1520 0 1 {name=l440 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1290 1490 0 0 {name=CW22}
 C {lab_pin.sym} 1290 1480 0 0 {name=l441 sig_type=std_logic lab=cb40}
 C {lab_pin.sym} 1290 1500 0 0 {name=l442 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1380 1430 0 0 {name=C41 value=2.5f}
+C {asap7/cap.sym} 1380 1430 0 0 {name=C41 value=3.1f}
 C {lab_pin.sym} 1380 1400 0 0 {name=l443 sig_type=std_logic lab=line}
 C {lab_pin.sym} 1380 1460 0 0 {name=l444 sig_type=std_logic lab=cb41}
 C {asap7/nfet.sym} 1360 1520 0 0 {name=Ns41 model=nmos_lvt l=21n nfin=2}
@@ -606,7 +606,7 @@ C {lab_pin.sym} 1380 1520 0 1 {name=l448 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1430 1490 0 0 {name=CW23}
 C {lab_pin.sym} 1430 1480 0 0 {name=l449 sig_type=std_logic lab=cb41}
 C {lab_pin.sym} 1430 1500 0 0 {name=l450 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1520 1430 0 0 {name=C42 value=5f}
+C {asap7/cap.sym} 1520 1430 0 0 {name=C42 value=6.2f}
 C {lab_pin.sym} 1520 1400 0 0 {name=l451 sig_type=std_logic lab=line}
 C {lab_pin.sym} 1520 1460 0 0 {name=l452 sig_type=std_logic lab=cb42}
 C {asap7/nfet.sym} 1500 1520 0 0 {name=Ns42 model=nmos_lvt l=21n nfin=4}
@@ -617,7 +617,7 @@ C {lab_pin.sym} 1520 1520 0 1 {name=l456 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1570 1490 0 0 {name=CW24}
 C {lab_pin.sym} 1570 1480 0 0 {name=l457 sig_type=std_logic lab=cb42}
 C {lab_pin.sym} 1570 1500 0 0 {name=l458 sig_type=std_logic lab=vss}
-C {asap7/cap.sym} 1660 1430 0 0 {name=C43 value=10f}
+C {asap7/cap.sym} 1660 1430 0 0 {name=C43 value=12.4f}
 C {lab_pin.sym} 1660 1400 0 0 {name=l459 sig_type=std_logic lab=line}
 C {lab_pin.sym} 1660 1460 0 0 {name=l460 sig_type=std_logic lab=cb43}
 C {asap7/nfet.sym} 1640 1520 0 0 {name=Ns43 model=nmos_lvt l=21n nfin=8}

@@ -192,7 +192,7 @@ C {lab_pin.sym} 4980 170 0 1 {name=l141 lab=out}
 C {lab_pin.sym} 4940 200 0 0 {name=l142 lab=inn}
 C {lab_pin.sym} 4980 230 0 1 {name=l143 lab=tail}
 C {lab_pin.sym} 4980 200 0 1 {name=l144 lab=vss}
-T {loads, 2 x 3 slvt fins a side; 40k cuts their offset and puts the mirror near vpg} 0 310 0 0 0.2 0.2 {}
+T {loads, 2 x 3 slvt fins a side; 30k cuts their offset and keeps the mirror near vpg up to 8 ua} 0 310 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 400 0 0 {name=Nmirrora model=pmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 20 370 0 1 {name=l145 lab=smirror}
 C {lab_pin.sym} -20 400 0 0 {name=l146 lab=mirror}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 180 370 0 1 {name=l149 lab=smirror}
 C {lab_pin.sym} 140 400 0 0 {name=l150 lab=mirror}
 C {lab_pin.sym} 180 430 0 1 {name=l151 lab=mirror}
 C {lab_pin.sym} 180 400 0 1 {name=l152 lab=vdd}
-C {asap7/res.sym} 320 400 0 0 {name=Rmirror value=40k}
+C {asap7/res.sym} 320 400 0 0 {name=Rmirror value=30k}
 C {lab_pin.sym} 320 370 0 0 {name=l153 lab=vdd}
 C {lab_pin.sym} 320 430 0 0 {name=l154 lab=smirror}
 C {asap7/pfet.sym} 480 400 0 0 {name=Nloada model=pmos_slvt l=21n nfin=3}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 660 370 0 1 {name=l159 lab=sout}
 C {lab_pin.sym} 620 400 0 0 {name=l160 lab=mirror}
 C {lab_pin.sym} 660 430 0 1 {name=l161 lab=out}
 C {lab_pin.sym} 660 400 0 1 {name=l162 lab=vdd}
-C {asap7/res.sym} 800 400 0 0 {name=Rout value=40k}
+C {asap7/res.sym} 800 400 0 0 {name=Rout value=30k}
 C {lab_pin.sym} 800 370 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 800 430 0 0 {name=l164 lab=sout}
 T {wire load} 0 510 0 0 0.2 0.2 {}

@@ -20,55 +20,55 @@ C {lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=pad_b}
 C {lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=ref_pad}
 C {lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {ref driver, about 45 fins of load with the 24-fin mux input} 200 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 240 0 0 0 {name=NPref model=pmos_rvt l=21n nfin=12}
-C {lab_pin.sym} 260 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 0 0 0 {name=l10 sig_type=std_logic lab=pad_b}
-C {lab_pin.sym} 260 30 0 1 {name=l11 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 260 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 240 100 0 0 {name=NNref model=nmos_rvt l=21n nfin=12}
-C {lab_pin.sym} 260 70 0 1 {name=l13 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 220 100 0 0 {name=l14 sig_type=std_logic lab=pad_b}
-C {lab_pin.sym} 260 130 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {copy of the fb gate pair, same sizes and input pin so ref_pfd matches fb} 440 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 480 0 0 0 {name=NPgate model=pmos_rvt l=21n nfin=2}
-C {lab_pin.sym} 500 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 0 0 0 {name=l18 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 500 30 0 1 {name=l19 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 500 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 480 100 0 0 {name=NPgate_en model=pmos_rvt l=21n nfin=2}
-C {lab_pin.sym} 500 70 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 100 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 130 0 1 {name=l23 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 500 100 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 480 200 0 0 {name=NNgate model=nmos_rvt l=21n nfin=2}
-C {lab_pin.sym} 500 170 0 1 {name=l25 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 460 200 0 0 {name=l26 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 500 230 0 1 {name=l27 sig_type=std_logic lab=gate_s}
-C {lab_pin.sym} 500 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 480 300 0 0 {name=NNgate_en model=nmos_rvt l=21n nfin=2}
-C {lab_pin.sym} 500 270 0 1 {name=l29 sig_type=std_logic lab=gate_s}
-C {lab_pin.sym} 460 300 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 330 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {asap7/pfet.sym} 480 400 0 0 {name=NPpfd model=pmos_rvt l=21n nfin=2}
-C {lab_pin.sym} 500 370 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 400 0 0 {name=l34 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 500 430 0 1 {name=l35 sig_type=std_logic lab=ref_pfd}
-C {lab_pin.sym} 500 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 480 500 0 0 {name=NNpfd model=nmos_rvt l=21n nfin=2}
-C {lab_pin.sym} 500 470 0 1 {name=l37 sig_type=std_logic lab=ref_pfd}
-C {lab_pin.sym} 460 500 0 0 {name=l38 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 500 530 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 500 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {wire load on every local net} 680 -120 0 0 0.2 0.2 {}
-C {asap7/cwire.sym} 720 0 0 0 {name=CW1}
-C {lab_pin.sym} 720 -10 0 1 {name=l41 sig_type=std_logic lab=pad_b}
-C {lab_pin.sym} 720 10 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {asap7/cwire.sym} 720 60 0 0 {name=CW2}
-C {lab_pin.sym} 720 50 0 1 {name=l43 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 720 70 0 1 {name=l44 sig_type=std_logic lab=vss}
-C {asap7/cwire.sym} 720 120 0 0 {name=CW3}
-C {lab_pin.sym} 720 110 0 1 {name=l45 sig_type=std_logic lab=gate_s}
-C {lab_pin.sym} 720 130 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {ref driver, about 45 fins of load with the 24-fin mux input} 300 -120 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 340 0 0 0 {name=NPref model=pmos_rvt l=21n nfin=12}
+C {lab_pin.sym} 360 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 0 0 0 {name=l10 sig_type=std_logic lab=pad_b}
+C {lab_pin.sym} 360 30 0 1 {name=l11 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 360 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 340 100 0 0 {name=NNref model=nmos_rvt l=21n nfin=12}
+C {lab_pin.sym} 360 70 0 1 {name=l13 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 320 100 0 0 {name=l14 sig_type=std_logic lab=pad_b}
+C {lab_pin.sym} 360 130 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 100 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {copy of the fb gate pair, same sizes and input pin so ref_pfd matches fb} 640 -120 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 680 0 0 0 {name=NPgate model=pmos_rvt l=21n nfin=2}
+C {lab_pin.sym} 700 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 0 0 0 {name=l18 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 700 30 0 1 {name=l19 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 700 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 680 100 0 0 {name=NPgate_en model=pmos_rvt l=21n nfin=2}
+C {lab_pin.sym} 700 70 0 1 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 100 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 130 0 1 {name=l23 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 700 100 0 1 {name=l24 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 680 200 0 0 {name=NNgate model=nmos_rvt l=21n nfin=2}
+C {lab_pin.sym} 700 170 0 1 {name=l25 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 660 200 0 0 {name=l26 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 700 230 0 1 {name=l27 sig_type=std_logic lab=gate_s}
+C {lab_pin.sym} 700 200 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 680 300 0 0 {name=NNgate_en model=nmos_rvt l=21n nfin=2}
+C {lab_pin.sym} 700 270 0 1 {name=l29 sig_type=std_logic lab=gate_s}
+C {lab_pin.sym} 660 300 0 0 {name=l30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 330 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 300 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 680 400 0 0 {name=NPpfd model=pmos_rvt l=21n nfin=2}
+C {lab_pin.sym} 700 370 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 400 0 0 {name=l34 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 700 430 0 1 {name=l35 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 700 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 680 500 0 0 {name=NNpfd model=nmos_rvt l=21n nfin=2}
+C {lab_pin.sym} 700 470 0 1 {name=l37 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 660 500 0 0 {name=l38 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 700 530 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 500 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {wire load on every local net} 980 -120 0 0 0.2 0.2 {}
+C {asap7/cwire.sym} 1020 0 0 0 {name=CW1}
+C {lab_pin.sym} 1020 -10 0 1 {name=l41 sig_type=std_logic lab=pad_b}
+C {lab_pin.sym} 1020 10 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 1020 60 0 0 {name=CW2}
+C {lab_pin.sym} 1020 50 0 1 {name=l43 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 1020 70 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 1020 120 0 0 {name=CW3}
+C {lab_pin.sym} 1020 110 0 1 {name=l45 sig_type=std_logic lab=gate_s}
+C {lab_pin.sym} 1020 130 0 1 {name=l46 sig_type=std_logic lab=vss}

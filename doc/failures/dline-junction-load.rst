@@ -11,5 +11,5 @@ loaded each output about as much as the 5.4 fF fixed capacitor that the stage th
 
 The stage was resized on the schematic netlist itself. The fixed load capacitor was removed and
 the bank switches were halved to 1, 2, 4 and 8 fins. With the bottom-plate switch described in
-"Delay line taps far from 50 % duty" and a bank unit of 1.25 fF, band 7 runs at 4.10 GHz at 0.40 V
+"Delay line taps far from 50 % duty" and a bank unit of 1.55 fF, band 6 runs at 4.05 GHz at 0.40 V
 (tt, 25 °C) and band 0 at 0.50 V reaches 5.12 GHz at ss, 125 °C.

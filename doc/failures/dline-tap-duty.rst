@@ -19,6 +19,7 @@ cycles:
 ===========================  ======  ======  ======  ======  ========
 case                         ``x``   ``t1``  ``t2``  ``t3``  ``line``
 ===========================  ======  ======  ======  ======  ========
-tt, 25 °C, band 9, 0.40 V    50.0 %  49.6 %  49.9 %  49.5 %  50.0 %
-ff, -40 °C, band 15, 0.30 V  50.3 %  51.3 %  48.9 %  50.7 %  49.1 %
+tt, 25 °C, band 7, 0.40 V    50.0 %  49.6 %  49.9 %  49.5 %  49.9 %
+tt, 25 °C, band 15, 0.40 V   50.0 %  49.6 %  49.8 %  49.4 %  49.9 %
+ff, -40 °C, band 15, 0.30 V  50.3 %  51.3 %  49.0 %  50.6 %  49.1 %
 ===========================  ======  ======  ======  ======  ========

@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Select counter bench: delay line, injection mux and selcnt with the reference edge swept over +-T/4."""
+
+import sys
+from pathlib import Path
+
+# this file shares its name with the standard select module, which subprocess imports
+HERE = Path(__file__).resolve().parent
+sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
+sys.path.insert(0, str(HERE.parent))
+
+import argparse  # noqa: E402
+import os  # noqa: E402
+import re  # noqa: E402
+import time  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+from jalousie import deck, ngspice  # noqa: E402
+from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa: E402
+
+MULT_CODE = {14: 0, 16: 1, 18: 2}
+SHORTEST = 1 / 4.6e9
+VCTRL = 0.40
+RELEASE = 0.4e-9
+RESTART = 0.7e-9
+FREE_RUN = 3.6e-9
+SKIP = 2
+PERIOD_LIMIT = 1e-12
+DELAY_LIMIT = 2e-12
+PROBES = ["ref", "x", "line", "fb", "sel", "selb", "xsel.fben"]
+
+
+def subcircuits(text, names):
+    found = {match[1].lower(): match[0] for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b.*?$", text)}
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"no .subckt for {', '.join(missing)} in the netlist")
+    return "\n".join(found[name] for name in names)
+
+
+def testbench(header, cells, mult, band, vctrl, ref_edges, stop):
+    vdd = ngspice.vdd(header)
+    code = MULT_CODE[mult]
+    lines = [f"* select counter, N = {mult}", header.strip(), cells, deck.DRIVER,
+             f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", f"vctrl vctrl 0 {vctrl}"]
+
+    # reference and inj_en through kit drivers, static controls on the shared ties
+    tied = {"mult0": code & 1, "mult1": code >> 1} | {f"band{bit}": band >> bit & 1 for bit in range(4)}
+    nets = {port: "tie_hi" if level else "tie_lo" for port, level in tied.items()}
+    lines += [f"vref ref_src 0 {deck.pwl_clock(ref_edges, vdd)}", "xref_drv ref_src ref vdrv 0 drive",
+              deck.stepped("inj_en", RELEASE, vdd), deck.TIES]
+
+    lines += ["xline x line t1 t2 t3 vctrl {band0} {band1} {band2} {band3} vdd 0 dline".format(**nets),
+              "xmux line ref sel selb x vdd 0 injmux",
+              "xsel t1 t2 t3 line {mult0} {mult1} inj_en sel selb fb vdd 0 selcnt".format(**nets)]
+
+    # output buffer input on x, pfd input on fb
+    for name, node, fins in (("buf", "x", 3), ("pfd", "fb", 2)):
+        lines += [f"N{name}p {name}_o {node} vdd vdd pmos_rvt l=21n nfin={fins}",
+                  f"N{name}n {name}_o {node} 0 0 nmos_rvt l=21n nfin={fins}",
+                  f"c{name}_o {name}_o 0 {{cwire*cscale}}"]
+    lines += [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in
+              ("x", "line", "t1", "t2", "t3", "ref", "sel", "selb", "fb", "inj_en", "tie_hi", "tie_lo")]
+
+    # start from the stalled ring of the hold state; the counter's dynamic nodes leave the
+    # operating point unsolvable at -40 C, and the hold loads them anyway before the release
+    lines.append(f".ic v(x)={vdd} v(t1)=0 v(t2)={vdd} v(t3)=0 v(line)={vdd} v(sel)={vdd} v(selb)=0")
+
+    saved = " ".join(f"v({probe})" for probe in PROBES)
+    lines += [".options method=trap", f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12", f"tran 1p {stop:.6e} uic", f"wrdata waves.txt {saved}",
+              "let reached = time[length(time)-1]", "print reached", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(header, cells, folder, name, mult, band, vctrl, ref_edges, stop):
+    folder = Path(folder) / name
+    ngspice.run(testbench(header, cells, mult, band, vctrl, ref_edges, stop), folder, name, stop=stop)
+    waves = read_waveforms(folder / "waves.txt", [f"v({probe})" for probe in PROBES])
+    half = ngspice.vdd(header) / 2
+    edges = {}
+    for probe in PROBES:
+        for kind in ("rise", "fall"):
+            edges[probe, kind] = crossings(waves["time"], waves[f"v({probe})"], half, kind)
+    return edges
+
+
+def near(times, centre, span):
+    return times[(times >= centre - span) & (times < centre + span)]
+
+
+def free_period(edges):
+    """Mean x period after the restart, with the counter still far from N."""
+    falls = edges["x", "fall"][edges["x", "fall"] > RESTART]
+    periods = np.diff(falls)[SKIP:]
+    periods = periods[: len(periods) // 2 * 2]
+    if len(periods) < 6:
+        raise MeasurementError(f"free run gave {len(periods)} periods")
+    return float(periods.mean())
+
+
+def free_run(header, cells, folder, band, vctrl):
+    edges = simulate(header, cells, folder, f"free{band}", 18, band, vctrl, [RESTART], RESTART + FREE_RUN)
+    return free_period(edges)
+
+
+def pick_band(header, cells, folder, vctrl):
+    """The fastest band whose free-running period is at least SHORTEST, by bisection (band 0 is the fastest)."""
+    low, high, periods = -1, 15, {}
+    while high - low > 1:
+        middle = (low + high) // 2
+        periods[middle] = free_run(header, cells, folder, middle, vctrl)
+        low, high = (middle, high) if periods[middle] < SHORTEST else (low, middle)
+    if high not in periods:
+        periods[high] = free_run(header, cells, folder, high, vctrl)
+    return high, periods[high]
+
+
+def on_grid(time):
+    """Source corners on whole picoseconds: corners between the simulator's steps have made it stall."""
+    return round(time * 1e12) * 1e-12
+
+
+def reference_edges(period, mult, offset, cycles):
+    """The restart edge, then rising edges N*T + d apart, each falling halfway to the next."""
+    spacing = mult * period + offset
+    rises = [on_grid(RESTART + cycle * spacing) for cycle in range(cycles + 1)]
+    toggles = [on_grid(time + shift) for time in rises for shift in (0.0, spacing / 2)]
+    return rises, toggles, on_grid(rises[-1] + (mult - 0.5) * period)
+
+
+def check(edges, ref, period, mult, delay_ref):
+    """Figures and faults of the injection at ref and the N-1 ring periods after it."""
+    faults = []
+    falls = near(edges["x", "fall"], ref, period / 2)
+    fb = near(edges["fb", "rise"], ref, mult * period / 2)
+    line = near(edges["line", "rise"], ref, period / 2)
+    if len(falls) != 1:
+        faults.append(f"{len(falls)} x falls near ref")
+    if len(fb) != 1:
+        faults.append(f"{len(fb)} fb edges")
+    if len(falls) != 1 or len(line) != 1:
+        return {"faults": faults}
+    injected, replaced = falls[0], line[0]
+    delay = injected - ref
+    if abs(delay - delay_ref) > DELAY_LIMIT:
+        faults.append(f"x {delay * 1e12:.1f} ps after ref")
+
+    after = edges["x", "fall"][edges["x", "fall"] > injected][: mult - 1]
+    errors = np.diff(np.concatenate(([injected], after))) - period
+    if len(errors) < mult - 1:
+        faults.append(f"{len(errors)} ring periods after the injection")
+    elif np.abs(errors).max() > PERIOD_LIMIT:
+        faults.append(f"period off by {errors[np.abs(errors).argmax()] * 1e12:+.2f} ps")
+
+    def last_before(times, limit):
+        times = times[(times < limit) & (times > limit - period)]
+        return times[-1] if len(times) else np.nan
+
+    def first_after(times, limit):
+        times = times[(times > limit) & (times < limit + 1.5 * period)]
+        return times[0] if len(times) else np.nan
+
+    return {
+        "faults": faults, "delay": delay, "errors": errors,
+        "sel": (last_before(edges["sel", "rise"], replaced) - replaced, first_after(edges["sel", "fall"], replaced) - replaced),
+        "fben": (last_before(edges["xsel.fben", "rise"], replaced) - replaced,
+                 first_after(edges["xsel.fben", "fall"], replaced) - replaced),
+    }
+
+
+def case(header, cells, folder, mult, band, vctrl, period, offset, cycles):
+    """One run from the hold state; the checks cover every reference edge after the restart."""
+    rises, toggles, stop = reference_edges(period, mult, offset, cycles)
+    name = f"n{mult}_{'m' if offset < 0 else 'p'}{abs(offset) * 1e12:.0f}"
+    edges = simulate(header, cells, folder, name, mult, band, vctrl, toggles, stop)
+    refs = [near(edges["ref", "rise"], rise, period / 2) for rise in rises]
+    if any(len(ref) != 1 for ref in refs):
+        raise MeasurementError(f"{name}: the reference at the mux lost or gained an edge")
+    restart = near(edges["x", "fall"], refs[0][0], period / 2)
+    if len(restart) != 1:
+        raise MeasurementError(f"{name}: the restart edge gave {len(restart)} x falls")
+    delay_ref = restart[0] - refs[0][0]
+    results = [check(edges, ref[0], period, mult, delay_ref) for ref in refs[1:]]
+    merged = {"faults": sorted({fault for result in results for fault in result["faults"]})}
+    if all("errors" in result for result in results):
+        merged.update(results[0])
+        merged["errors"] = np.concatenate([result["errors"] for result in results])
+        merged["faults"] = sorted({fault for result in results for fault in result["faults"]})
+    return merged
+
+
+def report(mult, offset, result, period):
+    text = f"N = {mult:2d}  d = {offset * 1e12:+6.1f} ps ({offset / period:+.3f} T)"
+    if "errors" in result:
+        sel, fben, errors = result["sel"], result["fben"], result["errors"]
+        text += (f"  x {result['delay'] * 1e12:5.1f} ps after ref"
+                 f"  sel {sel[0] * 1e12:+5.0f} {sel[1] * 1e12:+5.0f} ps"
+                 f"  fben {fben[0] * 1e12:+5.0f} {fben[1] * 1e12:+5.0f} ps")
+        if len(errors):
+            text += f"  periods {errors.min() * 1e12:+.2f} to {errors.max() * 1e12:+.2f} ps"
+    return text + ("  fail: " + ", ".join(result["faults"]) if result["faults"] else "  pass")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner of the limits file, in place of SIGNOFF_HEADER")
+    parser.add_argument("--temp", type=float, help="temperature in C")
+    parser.add_argument("--mult", type=int, nargs="+", default=[18, 16, 14], choices=sorted(MULT_CODE))
+    parser.add_argument("--points", type=int, nargs="+", default=[7, 3, 3],
+                        help="reference offsets per N, in the order of --mult")
+    parser.add_argument("--cycles", type=int, default=2, help="checked reference cycles per case")
+    parser.add_argument("--band", type=int, help="delay-line band, by default the fastest at or below 4.6 GHz")
+    parser.add_argument("--vctrl", type=float, default=VCTRL)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "/tmp/runs/select")
+    args = parser.parse_args()
+
+    header = ngspice.header(args.corner, temp=args.temp)
+    started = time.process_time()
+    passed = failed = 0
+    try:
+        cells = subcircuits(ngspice.netlist(), ["dline", "injmux", "selcnt"])
+
+        # free-running period: one restart edge, then the counter is left short of N
+        if args.band is None:
+            band, period = pick_band(header, cells, args.folder, args.vctrl)
+        else:
+            band, period = args.band, free_run(header, cells, args.folder, args.band, args.vctrl)
+        print(f"free-running period {period * 1e12:.2f} ps ({1e-9 / period:.3f} GHz), band {band}, "
+              f"vctrl {args.vctrl:.3f} V (schematic)")
+
+        for mult, points in zip(args.mult, args.points + args.points[-1:] * len(args.mult)):
+            offsets = np.linspace(-period / 4, period / 4, points) if points > 1 else [0.0]
+            for offset in offsets:
+                result = case(header, cells, args.folder, mult, band, args.vctrl, period, offset, args.cycles)
+                print(report(mult, offset, result, period), flush=True)
+                failed += bool(result["faults"])
+                passed += not result["faults"]
+    except (ngspice.SimulationError, MeasurementError) as error:
+        print(f"select: {error}", file=sys.stderr)
+        print(f"{passed} passed, {failed + 1} failed")
+        return 1
+
+    print(f"cpu time {time.process_time() - started + sum(os.times()[2:4]):.0f} s")
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,58 @@
+import pytest
+
+from jalousie import netlist, ngspice
+
+BLOCK = """.subckt stage a y vdd vss
+N1a s a vss vss nmos_slvt l=42n nfin=3
+N1b s a vss vss nmos_slvt l=42n nfin=3
+N1c s a vss vss nmos_slvt l=42n nfin=3
+N2 s a vss vss nmos_slvt l=42n nfin=2
+N3 y a s vss nmos_slvt l=21n nfin=3
+N4 y a vdd vdd pmos_slvt l=21n nfin=3 m=2
+N5 y a vdd vdd pmos_slvt l=21n nfin=3 m=2
+c1 y vss 1f
+.ends
+.subckt other a vss
+N1 a a vss vss nmos_slvt l=42n nfin=3
+.ends
+.subckt third a vss
+N1 a a vss vss nmos_slvt l=42n nfin=3
+N2 a a vss vss nmos_slvt l=42n nfin=3
+.ends
+"""
+
+
+def test_merges_exact_copies_only():
+    merged = netlist.merge_parallel(BLOCK).split("\n")
+    assert "N1a s a vss vss nmos_slvt l=42n nfin=3 m=3" in merged
+    assert "N2 s a vss vss nmos_slvt l=42n nfin=2" in merged
+    assert "N3 y a s vss nmos_slvt l=21n nfin=3" in merged
+    assert not any(line.startswith(("N1b", "N1c")) for line in merged)
+
+
+def test_leaves_given_multipliers_and_passives():
+    merged = netlist.merge_parallel(BLOCK)
+    assert "N4 y a vdd vdd pmos_slvt l=21n nfin=3 m=2\nN5 y a vdd vdd pmos_slvt l=21n nfin=3 m=2" in merged
+    assert "c1 y vss 1f" in merged
+
+
+def test_never_merges_across_subcircuits():
+    merged = netlist.merge_parallel(BLOCK)
+    assert ".subckt other a vss\nN1 a a vss vss nmos_slvt l=42n nfin=3\n.ends" in merged
+    assert ".subckt third a vss\nN1 a a vss vss nmos_slvt l=42n nfin=3 m=2\n.ends" in merged
+
+
+def test_device_count_kept():
+    assert netlist.devices(BLOCK) == netlist.devices(netlist.merge_parallel(BLOCK)) == 12
+
+
+def test_merged_current_equals_repeated(tmp_path):
+    header = ngspice.header("tt")
+    repeated = "\n".join(f"N{index} d g 0 0 nmos_slvt l=42n nfin=3" for index in range(8))
+    currents = []
+    for body in (repeated, netlist.merge_parallel(repeated)):
+        deck = f"* merge\n{header}\nvd d 0 0.35\nvg g 0 0.4\n{body}\n.control\nop\nprint -i(vd)\n.endc\n.end\n"
+        log = ngspice.run(deck, tmp_path, "merge")
+        currents.append(float(log.split("-i(vd) = ")[1].split()[0]))
+    assert currents[0] > 1e-5
+    assert currents[1] == pytest.approx(currents[0], rel=1e-9)
