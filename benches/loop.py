@@ -24,7 +24,7 @@ START_OFFSET = 0.0
 PROBES = ["xdut.ref", "xdut.ref_pfd", "xdut.fb", "xdut.line", "xdut.x", "clk_far", "vctrl", "xdut.up", "xdut.dn"]
 
 
-def testbench(cells, header, mult, band, vctrl, bias_state, cycles, pfd=True, step=0.0, probes=PROBES, state=None):
+def testbench(cells, header, mult, band, vctrl, bias_state, cycles, pfd=True, step=0.0, probes=PROBES, state=None, uic=False):
     """The closed loop (or, with pfd off, the loop with its pump idle) started by the R2 hand-over.
 
     With no state the deck solves the stalled loop's operating point and prints every node. With a
@@ -71,7 +71,7 @@ def testbench(cells, header, mult, band, vctrl, bias_state, cycles, pfd=True, st
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 1p {stop:.6e}
+tran 1p {stop:.6e}{' uic' if uic else ''}
 wrdata waves.txt {saved} i(vdd)
 let reached = time[length(time)-1]
 print reached
@@ -96,13 +96,16 @@ def errors_after_restart(edges):
 
 
 def stalled_state(cells, header, folder, mult, band, vctrl, bias_state):
-    """Node voltages of the stalled loop before the hand-over, from one operating point.
+    """Node voltages of the stalled loop before the hand-over, from one operating point, and whether
+    the transients must start from them with uic.
 
-    With the bias nodes held at their settled values the operating point converges only near some
-    vctrl values, so a few nearby ones are tried. Every transient then starts from this one state.
+    The switched-capacitor resistor of the bias is open at DC, so with its nodes held at their settled
+    values the operating point converges only near some vctrl values. A few nearby ones are tried.
+    Failing those, the operating point is solved with the bias free and every transient starts from
+    it with uic, the settled bias set over it.
     """
-    for nudge in (0.0, 0.2e-3, -0.2e-3, 0.5e-3, -0.5e-3, 1e-3, -1e-3):
-        text, _ = testbench(cells, header, mult, band, vctrl + nudge, bias_state, cycles=1)
+    for nudge, held in ((0.0, bias_state), (0.2e-3, bias_state), (-0.2e-3, bias_state), (0.0, {})):
+        text, _ = testbench(cells, header, mult, band, vctrl + nudge, held, cycles=1)
         try:
             log = ngspice.run(text, folder, "stalled")
         except ngspice.SimulationError:
@@ -110,7 +113,7 @@ def stalled_state(cells, header, folder, mult, band, vctrl, bias_state):
         state = {name: float(value) for name, value in re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)$", log)
                  if not name.startswith(("i(", "v(")) and "#" not in name}
         if len(state) > 50:
-            return state
+            return state, not held
     raise ngspice.SimulationError(f"no operating point of the stalled loop near vctrl {vctrl:.4f} V")
 
 
@@ -121,7 +124,7 @@ def run_loop(cells, header, folder, name, **settings):
     return waves
 
 
-def lock_point(cells, header, folder, mult, band, guess, bias_state, state, spread=2e-3):
+def lock_point(cells, header, folder, mult, band, guess, bias_state, state, uic, spread=2e-3):
     """vctrl at which the ring's own edge meets the reference, from two open-loop runs with the pump idle.
 
     The first cycle after the restart from a stalled ring runs about 13 ps long, so the error of the
@@ -130,7 +133,7 @@ def lock_point(cells, header, folder, mult, band, guess, bias_state, state, spre
     points = []
     for index, vctrl in enumerate((guess - spread, guess + spread)):
         waves = run_loop(cells, header, folder, f"curve{index}", mult=mult, band=band, vctrl=vctrl,
-                         bias_state=bias_state, cycles=2, pfd=False, state=state)
+                         bias_state=bias_state, cycles=2, pfd=False, state=state, uic=uic)
         errors = errors_after_restart(edges_of(waves, ngspice.vdd(header)))
         if len(errors) < 2 or np.isnan(errors[1]):
             raise ngspice.SimulationError(f"open-loop run at vctrl {vctrl:.4f} V found no replaced edge")
@@ -187,24 +190,24 @@ def main():
     bias_figures, bias_state, _ = bias.simulate(header, cells, folder)
     vpre = bias_figures["vpre_v"]
     band, guess = line.search(header, cells, folder, vpre, options.mult * F_REF)
-    state = stalled_state(cells, header, folder, options.mult, band, guess, bias_state)
-    vctrl, points = lock_point(cells, header, folder, options.mult, band, guess, bias_state, state)
+    state, uic = stalled_state(cells, header, folder, options.mult, band, guess, bias_state)
+    vctrl, points = lock_point(cells, header, folder, options.mult, band, guess, bias_state, state, uic)
     for vctrl_point, error in points:
         print(f"curve: vctrl {vctrl_point:.5f} V error {error * 1e12:.2f} ps")
 
     if options.slice:
         begun = _children_cpu()
         run_loop(cells, header, folder, "slice", mult=options.mult, band=band, vctrl=vctrl + START_OFFSET,
-                 bias_state=bias_state, cycles=2, step=PHASE_STEP, state=state)
+                 bias_state=bias_state, cycles=2, step=PHASE_STEP, state=state, uic=uic)
         spent = _children_cpu() - begun
         print(f"slice_cpu_s = {spent:.1f}")
         print(f"projected_cpu_s = {spent * CYCLES / 2:.0f}")
         return
 
     waves = run_loop(cells, header, folder, "loop", mult=options.mult, band=band, vctrl=vctrl + START_OFFSET,
-                     bias_state=bias_state, cycles=CYCLES, step=PHASE_STEP, state=state)
+                     bias_state=bias_state, cycles=CYCLES, step=PHASE_STEP, state=state, uic=uic)
     results = figures(waves, header, options.mult, vctrl + START_OFFSET)
-    results |= {"band": band, "vpre_v": vpre, "cpu_s": time.process_time() - started + _children_cpu()}
+    results |= {"band": band, "vpre_v": vpre, "started_uic": int(uic), "cpu_s": time.process_time() - started + _children_cpu()}
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,31 +1,27 @@
 """Reference receiver, phase-frequency detector and lock-window detector on one bench."""
 
+import argparse
+import os
+import re
+import resource
 import sys
 from pathlib import Path
 
-# benches/ holds select.py, which would shadow the standard module that subprocess imports
-HERE = Path(__file__).resolve().parent
-sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
-sys.path.insert(0, str(HERE.parent))
+import numpy as np
 
-import argparse  # noqa: E402
-import os  # noqa: E402
-import re  # noqa: E402
-import resource  # noqa: E402
-
-import numpy as np  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jalousie import deck  # noqa: E402
 from jalousie.measure import crossings, read_waveforms  # noqa: E402
 from jalousie.ngspice import SimulationError, header, netlist, run, vdd  # noqa: E402
 
 T_REF = 4e-9
+# the sweeps run at 1 ns a cycle to save time; the first cycles at 4 ns show that the flags hold
 T_SWEEP = 1e-9
 FIRST_EDGE = 2e-9
 EDGE = 20e-12
 FB_WIDTH = 125e-12
 ENABLE_CYCLE = 2
-PATH_GUESS = 0.0
 
 NETS = ["ref_pad", "ref", "ref_pfd", "fb_pad", "line", "fb", "en", "up", "upb", "dn", "dnb", "early", "late", "ref_lost"]
 PROBES = [f"v({name})" for name in NETS if name not in ("fb_pad", "line", "en", "ref_lost")]
@@ -48,7 +44,7 @@ Nn vss a vss vss nmos_lvt l=21n nfin=20
 Np vdd a vdd vdd pmos_lvt l=21n nfin=16
 .ends
 
-.subckt gate a y vdd vss
+.subckt fb_gate a y vdd vss
 Np1 g a vdd vdd pmos_rvt l=21n nfin=2
 Np2 g vdd vdd vdd pmos_rvt l=21n nfin=2
 Nn1 g a s vss nmos_rvt l=21n nfin=2
@@ -114,7 +110,7 @@ def testbench(cells, corner, leads, periods, path):
 
     # blocks under test
     lines.append("xrefin ref_pad ref ref_pfd vdd 0 refin")
-    lines.append("xgate line fb vdd 0 gate")
+    lines.append("xgate line fb vdd 0 fb_gate")
     lines.append("xpfd ref_pfd fb en up upb dn dnb vdd 0 pfd")
     lines.append("xwin up dn early late vdd 0 lockwin")
 
@@ -123,8 +119,8 @@ def testbench(cells, corner, leads, periods, path):
     lines.append("xline_load line vdd 0 line_input")
     lines.append("xbias_load ref vdd 0 bias_clock")
     lines.append("xdet ref ref_lost vdd 0 refdet")
-    lines += [f"Nsw_{name} vdd {name} vdd vdd pmos_slvt l=21n nfin=8" for name in ("up", "upb")]
-    lines += [f"Nsw_{name} 0 {name} 0 0 nmos_slvt l=21n nfin=4" for name in ("dn", "dnb")]
+    lines += [f"Nsw_{name} vdd {name} vdd vdd pmos_lvt l=21n nfin=16" for name in ("up", "upb")]
+    lines += [f"Nsw_{name} 0 {name} 0 0 nmos_slvt l=21n nfin=6" for name in ("dn", "dnb")]
     lines.append("Nearly_load 0 early 0 0 nmos_rvt l=21n nfin=2")
     lines.append("Nlate_load 0 late 0 0 nmos_rvt l=21n nfin=2")
     lines += [f"Cw_{name} {name} 0 {{cwire*cscale}}" for name in NETS]
@@ -234,7 +230,12 @@ def summarise(rows):
     figures["small_gain_max"] = max(gain for _, gain in gains)
     figures["smallest_lead_ps"] = 1e12 * min(lead for lead, _ in gains)
 
-    # lock window
+    # lock window; at 4 ns a cycle the flags must be right at 0 and +-30 ps
+    for row in rows[:len(LEADS)]:
+        lead = 1e12 * row["lead"]
+        if abs(lead) < 1 or abs(lead) > 25:
+            if row["early"] != (lead > 25) or row["late"] != (lead < -25):
+                raise SimulationError(f"lock window: wrong flags at a lead of {lead:.1f} ps")
     window = rows[len(LEADS) + len(SMALL):]
     figures["early_threshold_ps"] = 1e12 * threshold(window, "early", +1)
     figures["late_threshold_ps"] = -1e12 * threshold(window, "late", -1)
@@ -247,14 +248,14 @@ def measure(corner, folder, cells):
 
     # path difference of the two inputs, from one cycle at zero lead
     periods = [T_REF] * (ENABLE_CYCLE + 1)
-    deck, stop = testbench(cells, corner, [0] * len(periods), periods, PATH_GUESS)
-    run(deck, folder, "calibrate", stop=stop)
+    text, stop = testbench(cells, corner, [0] * len(periods), periods, 0.0)
+    run(text, folder, "calibrate", stop=stop)
     rows = cycles(read_waveforms(Path(folder) / "waves.txt", PROBES), level, periods)
-    path = PATH_GUESS - rows[-1]["lead"]
+    path = -rows[-1]["lead"]
 
     leads, periods = sweep()
-    deck, stop = testbench(cells, corner, leads, periods, path)
-    run(deck, folder, "sweep", stop=stop)
+    text, stop = testbench(cells, corner, leads, periods, path)
+    run(text, folder, "sweep", stop=stop)
     return summarise(cycles(read_waveforms(Path(folder) / "waves.txt", PROBES), level, periods))
 
 
@@ -263,7 +264,7 @@ def main():
     parser.add_argument("corner", nargs="?", help="tt, ss or ff; the signoff header when left out")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float, help="supply in V, for the crossings outside the corners")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/runs/pfd"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "/tmp/runs/pfd/check")
     args = parser.parse_args()
     corner = header(args.corner, temp=args.temp)
     if args.vdd is not None:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Charge pump and replica amplifier bench: currents, match, acquisition, preset, pulse charge, replica loop."""
+"""Bench of the replica-biased charge pump and its amplifier."""
 
 import argparse
 import os
@@ -9,8 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-# the bench folder holds a select.py, which would shadow the standard module
-sys.path[0] = str(Path(__file__).resolve().parent.parent)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jalousie import ngspice
 
 POINTS = (0.30, 0.34, 0.40, 0.46, 0.50)
@@ -71,8 +70,8 @@ def currents(header, folder, icp):
     vrep = values(log, "v\\(vrep\\)")
     vpg = values(log, "v\\(vpg\\)")
 
-    # a steady single-sided state sends icp into vrep through the idle side's dump path,
-    # so the loop is opened and its idle bias is held, as it is over a pulse of tens of ps
+    # a steady single-sided state leaves the pump current of the idle side's dump path in vrep,
+    # so the loop is opened and its idle bias held, as it stays over a pulse of tens of ps
     results = {}
     for state, high in (("up", dict(up=1, dnb=1)), ("dn", dict(upb=1, dn=1))):
         steps = "\n".join(f"alter vctrl dc = {point}\nalter vholdpg dc = {gate}\nalter vholdrep dc = {rep}\nop\nprint i(vctrl)"
@@ -151,8 +150,10 @@ wrdata {name}.txt loopdb loopphase amplifierdb"""
         for line in (Path(folder) / f"{name}.txt").read_text().split("\n"):
             fields = line.split()
             if len(fields) == 6:
-                frequency.append(float(fields[0])); gain.append(float(fields[1]))
-                phase.append(float(fields[3])); amplifier.append(float(fields[5]))
+                frequency.append(float(fields[0]))
+                gain.append(float(fields[1]))
+                phase.append(float(fields[3]))
+                amplifier.append(float(fields[5]))
         crossing = next((k for k in range(1, len(gain)) if gain[k - 1] >= 0 > gain[k]), None)
         if crossing is None:
             rows.append((gain[0], amplifier[0], float("nan"), float("nan")))

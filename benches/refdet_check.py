@@ -1,19 +1,15 @@
 """Missing-reference detector: timeout with the reference stopped high and low, and recovery."""
 
+import argparse
+import os
+import re
+import resource
 import sys
 from pathlib import Path
 
-# benches/ holds select.py, which would shadow the standard module that subprocess imports
-HERE = Path(__file__).resolve().parent
-sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
-sys.path.insert(0, str(HERE.parent))
+import numpy as np
 
-import argparse  # noqa: E402
-import os  # noqa: E402
-import re  # noqa: E402
-import resource  # noqa: E402
-
-import numpy as np  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from jalousie import deck  # noqa: E402
 from jalousie.measure import crossings, read_waveforms  # noqa: E402
@@ -73,8 +69,8 @@ print reached
 
 def measure(corner, folder, cells):
     level = vdd(corner)
-    deck, stop, rising, falling = testbench(cells, corner)
-    run(deck, folder, "refdet", stop=stop)
+    text, stop, rising, falling = testbench(cells, corner)
+    run(text, folder, "refdet", stop=stop)
     waves = read_waveforms(Path(folder) / "waves.txt", ["v(ref)", "v(ref_lost)"])
     time, lost = waves["time"], waves["v(ref_lost)"]
     ref_rise = crossings(time, waves["v(ref)"], level / 2, "rise")
@@ -112,7 +108,7 @@ def main():
     parser.add_argument("corner", nargs="?", help="tt, ss or ff; the signoff header when left out")
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float, help="supply in V, for the crossings outside the corners")
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/runs/refdet"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "/tmp/runs/pfd/refdet")
     args = parser.parse_args()
     corner = header(args.corner, temp=args.temp)
     if args.vdd is not None:

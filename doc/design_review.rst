@@ -44,9 +44,10 @@ First review
      - ``sel`` is half a ring period wide, with edges a quarter period either side of the replaced
        edge, clocked from delay-line taps ahead of ``x``. ``fben`` gates ``fb`` and switches only
        while ``line`` is low.
-     - ``benches/select.py`` at ``tt``: delay line, mux and counter with the reference edge swept
-       over ±T/4. The same sweep at the other corners and temperature ends is not built yet
-       (key ``select-corners``).
+     - ``benches/select_window.py`` at ``tt``: delay line, mux and counter with the reference edge
+       swept over ±T/4. With the first-cut counter only the centred edge keeps every other period
+       within 1 ps, and the misses are listed (key ``select-window``). The same sweep at the other
+       corners and temperature ends is not built yet (key ``select-corners``).
    * - R4
      - critical
      - A start 20 mV off lock is about 20 % in frequency, far outside the ±40 ps injection range,
@@ -64,7 +65,10 @@ First review
      - Pump compliance is 0.30 to 0.50 V, the freed headroom goes to resistor degeneration, the
        sources, replica and amplifier inputs are split into 16 or more instances, and the reset
        overlap is 15 to 20 ps. The row ``static_error_mismatch`` holds the result.
-     - Not built yet: the ``offset`` bench over fixed seeds (key ``offset``).
+     - Not built yet: the ``offset`` bench over fixed seeds (key ``offset``). The pump's own
+       bench over 40 seeds at tt gives 1.5 ps sigma of static error from the amplifier's offset alone
+       (4.4 ps at 3 sigma, about 9 ps at ff), so the first-cut pump misses this budget
+       (``benches/pump.py``, schematic).
    * - R6
      - major
      - A 15 mV offset on one starved edge moves it by about 3.4 ps, a duty error of 2.1 % sigma
@@ -142,8 +146,9 @@ plan as written.
        ±35 % in ``Icp``, which pushes G out of its range.
      - The bias carries a mismatch budget inside the G range, met with its ratio ``K`` and repeated
        instances of the pair (see the bias section of the reference manual).
-     - Not built yet: start-up and G over fixed mismatch seeds at both temperature ends
-       (key ``bias-mismatch``).
+     - Still open: over 20 fixed seeds at tt the first-cut bias spreads 39 % at 3 sigma, mostly from
+       its output mirror (``benches/bias.py``, schematic). The run at both temperature ends and the
+       fix are not built yet (key ``bias-mismatch``).
    * - R14
      - major
      - A phase step is removed at once by injection, so the step response hardly depends on G. A

@@ -1,14 +1,15 @@
 Charge pump: up switch leakage at ss, 125 °C
 ============================================
 
-In the pump bench at ss, 125 °C, with ``vpre`` at 0.40 V, the idle current into ``vctrl`` is 5.9 nA
-at 0.50 V, 2.4 nA at 0.46 V and 0.5 nA at 0.40 V, against the 5 nA that the static-error table allows
-for leakage on the control node.
+With slvt up switches the idle current into ``vctrl`` at ss, 125 °C reached 5.9 nA at 0.50 V with
+8 fins (pump bench, ``icp`` 5 µA, ``vpre`` 0.40 V) and 10 nA with the 12 fins that the corner's bias
+current needs. That is above the 5 nA that the static-error table allows for leakage on the control
+node, and at 0.50 V it added 39 aC a cycle to the pulse charge.
 
-The off up switch is slvt with its gate at ``vdd``. It has the dump switch's 50 mV across it and only
-0.11 V of reverse gate drive at the top of the range. The preset switch adds about 2 nA when ``vpre``
-is 60 mV above ``vctrl``.
+The off up switch has the dump switch's drop, about 50 mV, across it and only 0.11 V of reverse gate
+drive at the top of the range. The preset switch adds about 2 nA when ``vpre`` is 60 mV above
+``vctrl``.
 
-lvt up switches cut the leakage to 1 nA, but the weaker lvt pair steers late at the low end of the
-range and left -21 aC a cycle at ss, 0.30 V, so slvt stayed. The pulse deck integrates over the whole
-cycle, leakage included, and stays within 8 aC at every corner.
+The up switches are now 16 lvt fins, which give the same drop. The pump bench gives 1.2 nA at 0.50 V
+and 0.5 nA at 0.46 V at ss. lvt steers later at the low end of the range, which shows as -16 and
+-17 aC a cycle (0.41 and 0.30 ps) at 0.30 V at tt and ss.

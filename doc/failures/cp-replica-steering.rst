@@ -11,7 +11,7 @@ current during the pulse. The net charge was -47 to -64 aC a cycle (1.2 to 1.6 p
 
 The replica switches are always on again. With only 100 fF from ``vpg`` to ``vrep`` the same deck
 still gave -27 aC at 0.50 V from a 6 mV kick, so ``vrep`` now carries 1 pF and the compensation is
-300 fF, and a pulse moves ``vrep`` by well under 1 mV. The pump bench gives -8 to +8 aC a cycle at
+300 fF, and a pulse moves ``vrep`` by well under 1 mV. The pump bench gives -17 to +4 aC a cycle at
 every corner.
 
 A steady single-sided state still unbalances ``vrep``. The PFD never holds one side on for more than
