@@ -271,7 +271,55 @@ The figures it prints are:
    * - ``cpu_s``
      - CPU time of the whole bench
 
-LOOP_RESULTS
+The rehearsal of CI on commit 80a80c7 gave these figures (``signoff run``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, N = 18
+     - tt, N = 16
+     - ss, N = 18
+   * - ``locked``
+     - 0
+     - 0
+     - 1
+   * - ``capture_cycle``, ``lock_cycle``
+     - 12, 44
+     - 12, 44
+     - 1, 33
+   * - ``start_offset_mv``
+     - -0.47
+     - -0.19
+     - -0.05
+   * - ``static_error_ps``
+     - +1.24
+     - +1.80
+     - -0.67
+   * - ``spur_dbc``
+     - -36.3
+     - -35.8
+     - -36.4
+   * - ``power_mw``
+     - 0.88
+     - 0.82
+     - 0.85
+   * - ``cpu_s``
+     - 2164
+     - 2377
+     - 2161
+
+At tt and N = 14, and at ff, the operating point of the stalled loop failed in that run. The bench
+has since gained the fallback described above, which was checked at tt, N = 14 as far as the lock
+point, but not through a whole closed loop.
+
+At tt the loop misses lock by cycle 40. The first correction of the 30 ps step brings the error to
+6 ps, but the step drives ``up`` alone for about 40 ps, which likely moves the pump's replica node,
+and while the replica loop recovers the pump sinks more than it sources (inferred from ``vctrl``,
+since the replica nodes were not saved). ``vctrl`` falls by about 2.4 mV over
+the next four cycles and the error grows back to 36 ps before it decays by about 0.85 a cycle. The
+pump needs a replica loop that recovers within a reference cycle, or a replica that an unbalanced
+pulse does not disturb.
 
 Not built yet
 -------------

@@ -56,7 +56,8 @@ First review
        delay line's curve in the same run, and with a 30 ps phase error. It runs 56 reference
        cycles and must declare lock by cycle 40.
      - The ``loop`` bench prints ``start_offset_mv``, ``lock_cycle`` and ``cpu_s``. It runs at
-       every corner in ``signoff run``.
+       every corner in ``signoff run``. With the first-cut pump the loop at tt declares lock only at
+       cycle 44, and one corner takes about 36 minutes of CPU; both stand in ``signoff/pending``.
    * - R5
      - critical
      - The replica amplifier corrects only systematic mismatch. With 15 mV per device the up and

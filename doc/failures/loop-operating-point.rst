@@ -13,3 +13,6 @@ point converges, but the bias then starts far from its settled state.
 The bench now solves one operating point of the stalled loop, trying a few nearby ``vctrl`` values
 until it converges, and starts every later run from all of that solution's node voltages, with
 ``vctrl`` and the settled bias set over them.
+
+At ff, -40 °C, neither form converges (checked at N = 18 after the rehearsal of CI on commit
+80a80c7), so the loop has no figure there yet. That stays open in ``signoff/pending``.

@@ -26,7 +26,31 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic simulations (no layout exists), in the rehearsal of CI on
+commit 80a80c7 (`signoff run signoff/mdll.toml`, benches `line`, `prescaler` and `loop`). The loop
+figures are at N = 18 unless a row says otherwise. Rows without a figure are listed, with their
+reasons, in `signoff/pending`.
+
+| row | limit | figure | corner | status |
+|---|---|---|---|---|
+| lowest frequency over all bands | at most 3.4 GHz | 2.05 GHz (highest of the corners) | ff, 125 °C | met |
+| highest frequency over all bands | at least 4.6 GHz | 5.12 GHz (lowest of the corners) | ss, 125 °C | met |
+| least overlap of adjacent bands | at least 3 % | 47.0 % | ss, 125 °C | met |
+| prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | all | met |
+| prescaler divide ratio at 6.4 GHz | 8 | 8 at every corner and temperature end | all | project's own check |
+| lock at typical, N = 18 | locked | not locked: error inside ±15 ps from cycle 12, lock declared at cycle 44, after cycle 40 | tt | missed |
+| lock at typical, N = 16 | locked | not locked: inside ±15 ps from cycle 12, lock declared at cycle 44 | tt | missed |
+| lock at typical, N = 14 | locked | no figure: the operating point failed in this run; the bench has a fallback since, checked as far as the lock point | tt | not run |
+| lock at every corner | locked | locked at cycle 33 at ss; tt as above; no figure at ff, where no operating point of the stalled loop converges | all | missed |
+| static error of the injected edge | ±5 ps | +1.24 ps (tt), -0.67 ps (ss) | tt, ss | met where run |
+| reference spur | at most -35 dBc | -36.3 dBc (tt), -36.4 dBc (ss) | tt, ss | met where run |
+| power | at most 9 mW | 0.88 mW | tt | met |
+
+The whole transistor loop took 2,164 s of CPU at tt and 2,161 s at ss for one run (bias settling,
+band search, operating point, two open-loop runs and 56 closed-loop reference cycles), with five such
+runs sharing the machine. That is over the 30 minutes that one corner may take, and the two-run form
+that replaces it is not built yet. A two-cycle slice of the closed loop alone, timed at tt on an
+earlier netlist, projected 2,654 s. The slice at ss was not run.
 
 ## Commands
 
