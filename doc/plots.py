@@ -23,7 +23,7 @@ RUNS = ROOT / "build" / "runs"
 
 def tuning_curves():
     header, cells = ngspice.header("tt"), ngspice.netlist()
-    controls = np.linspace(0.30, 0.50, 6)
+    controls = np.linspace(0.30, 0.50, 5)
     table = line.band_frequencies(header, cells, RUNS / "plots-line", list(controls), list(range(16)))
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
     for band in range(16):
@@ -48,9 +48,9 @@ def lock_transient():
     top.set_ylabel("vctrl (mV)")
     bottom.plot(cycles, errors * 1e12, "o-", ms=3, lw=1)
     bottom.axhspan(-15, 15, color="0.9", zorder=0)
-    bottom.set_ylabel("injected-edge error (ps)")
+    bottom.set_ylabel("error at the PFD (ps)")
     bottom.set_xlabel("reference cycle")
-    top.set_title("lock from a 30 ps phase step, N = 18, tt (schematic, loop bench)", fontsize=9)
+    top.set_title("30 ps step, N = 18, tt (schematic, loop bench, commit 80a80c7)", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_tt_n18.png")
 

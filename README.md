@@ -49,7 +49,9 @@ reasons, in `signoff/pending`.
 The whole transistor loop took 2,164 s of CPU at tt and 2,161 s at ss for one run (bias settling,
 band search, operating point, two open-loop runs and 56 closed-loop reference cycles), with five such
 runs sharing the machine. That is over the 30 minutes that one corner may take, and the two-run form
-that replaces it is not built yet. A two-cycle slice of the closed loop alone, timed at tt on an
+that replaces it is not built yet. `doc/tuning_tt.png` shows the sixteen tuning curves at tt from the
+`line` bench's deck, and `doc/lock_tt_n18.png` the lock transient at tt, N = 18, from the rehearsal's
+loop run (both from the schematic, made by `doc/plots.py`). A two-cycle slice of the closed loop alone, timed at tt on an
 earlier netlist, projected 2,654 s. The slice at ss was not run.
 
 ## Commands
