@@ -9,8 +9,9 @@ The 30 ps phase step makes one ``up`` pulse about 40 ps long with no matching ``
 cause is that the pump steers its off current into the replica node, so the pulse moves that node,
 and the replica loop then takes several reference cycles to return while the down sinks outweigh
 the up sources. The replica nodes were not saved in these runs, so this is inferred from ``vctrl``.
-``vctrl`` fell by about 2.4 mV over four cycles after the first correction, and the error grew from
-6 ps back to 36 ps.
+``vctrl`` fell by about 0.9 mV at the first compared edge itself, although that error asked for an up
+correction, and by about 2.4 mV over the next four cycles, while the error grew from 6 ps back to
+36 ps (``doc/lock_tt_n18.png``).
 
 No fix is in yet. The pump needs a replica loop that settles within one reference cycle, or
 steering that leaves the replica node alone. The row stands in ``signoff/pending``.
