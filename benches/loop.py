@@ -20,7 +20,6 @@ FIRST_EDGE = 2e-9
 MULT_CODE = {14: 0, 16: 1, 18: 2}
 CYCLES = 56
 PHASE_STEP = -30e-12
-START_OFFSET = 0.0
 PROBES = ["xdut.ref", "xdut.ref_pfd", "xdut.fb", "xdut.line", "xdut.x", "clk_far", "vctrl", "xdut.up", "xdut.dn"]
 
 
@@ -197,16 +196,16 @@ def main():
 
     if options.slice:
         begun = _children_cpu()
-        run_loop(cells, header, folder, "slice", mult=options.mult, band=band, vctrl=vctrl + START_OFFSET,
+        run_loop(cells, header, folder, "slice", mult=options.mult, band=band, vctrl=vctrl,
                  bias_state=bias_state, cycles=2, step=PHASE_STEP, state=state, uic=uic)
         spent = _children_cpu() - begun
         print(f"slice_cpu_s = {spent:.1f}")
         print(f"projected_cpu_s = {spent * CYCLES / 2:.0f}")
         return
 
-    waves = run_loop(cells, header, folder, "loop", mult=options.mult, band=band, vctrl=vctrl + START_OFFSET,
+    waves = run_loop(cells, header, folder, "loop", mult=options.mult, band=band, vctrl=vctrl,
                      bias_state=bias_state, cycles=CYCLES, step=PHASE_STEP, state=state, uic=uic)
-    results = figures(waves, header, options.mult, vctrl + START_OFFSET)
+    results = figures(waves, header, options.mult, vctrl)
     results |= {"band": band, "vpre_v": vpre, "started_uic": int(uic), "cpu_s": time.process_time() - started + _children_cpu()}
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
