@@ -181,7 +181,7 @@ def analyse(case, waves, curve):
         check("R4", capture is not None and capture + 1 <= 8,
               f"offset {case['offset'] * 1e3:+.1f} mV, step {case['step'] * 1e12:.0f} ps, "
               f"inside 15 ps from cycle {capture + 1 if capture is not None else 'never'}")
-        check("lock", state["locked"], f"declared at cycle {state['lock_cycle']}")
+        check("lock", state["locked"], "steady over the last 8 cycles, N output cycles in every cycle after capture")
 
     if "polarity" in case["checks"]:
         before, after = np.interp([ref[0] - 200e-12, ref[0] + 200e-12], t, waves["vctrl"])

@@ -34,11 +34,11 @@ def pwl_clock(edges, high, slew=20e-12, start_high=False):
     return "pwl(" + " ".join(f"{time:.6e} {value:g}" for time, value in points) + ")"
 
 
-def reference_edges(period, cycles, first, step_cycle=None, step=0.0):
-    """Rising and falling reference edge times; edges from step_cycle on are moved by step."""
+def reference_edges(period, cycles, first, steps=()):
+    """Rising and falling reference edge times; from each (cycle, shift) of steps on, the edges move by shift."""
     edges = []
     for cycle in range(cycles):
-        shift = step if step_cycle is not None and cycle >= step_cycle else 0.0
+        shift = sum(amount for start, amount in steps if cycle >= start)
         rise = first + cycle * period + shift
         edges += [rise, rise + period / 2]
     return edges

@@ -47,6 +47,33 @@ def read_waveforms(path, names):
     return waves
 
 
+def final_values(path):
+    """Every vector of a wrdata file at its last time point, as {name: value}, time columns left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no data")
+    header = [name.lower() for name in lines[0].split()]
+    fields = lines[-1].split()
+    if len(fields) != len(header):
+        raise MeasurementError(f"{path}: {len(fields)} fields in the last row, expected {len(header)}")
+    values = {}
+    for name, field in zip(header, fields):
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasurementError(f"{path}: not a number: {field}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: {name} is {field}")
+        if name != "time":
+            if name in values:
+                raise MeasurementError(f"{path}: {name} appears twice")
+            values[name] = value
+    return values
+
+
 def crossings(time, wave, level, edge):
     """Times at which wave crosses level on a "rise" or "fall" edge, linearly interpolated."""
     time = np.asarray(time, dtype=float)
@@ -135,27 +162,29 @@ def spur_dbc(edges, n):
     return 20 * math.log10(math.pi * fundamental / period)
 
 
-def lock(errors, counts, n, window=15e-12, settle=0.5e-12, last=8, clean=32, declare_by=40):
-    """Capture and lock cycles and the locked flag from per-cycle errors and output counts.
+def lock(errors, counts, n, step_cycle=None, window=15e-12, settle=0.5e-12, last=8, start_within=12, step_within=8):
+    """Lock from per-cycle errors and output counts, for a run that may take a phase step at step_cycle.
 
-    capture_cycle and lock_cycle are None when the errors never stay inside the window.
+    capture_cycle is the first cycle from which the error stays inside the window (up to the step), and
+    recapture_cycles the cycles after the step until it stays inside to the end; None where it never does.
     """
     errors = np.asarray(errors, dtype=float)
     counts = np.asarray(counts)
-    inside = np.abs(errors) <= window
+    end = len(errors) if step_cycle is None else step_cycle
+    if not 0 < end <= len(errors) or len(errors) - (0 if step_cycle is None else step_cycle) < last:
+        raise MeasurementError(f"{len(errors)} cycles with a step at cycle {step_cycle} leave no {last} settled cycles")
 
-    outside = np.flatnonzero(~inside)
-    capture = int(outside[-1]) + 1 if len(outside) else 0
-    if capture >= len(errors):
-        return {"locked": 0, "capture_cycle": None, "lock_cycle": None}
-    declared = capture + clean
+    def capture(segment):
+        outside = np.flatnonzero(~(np.abs(segment) <= window))
+        first = int(outside[-1]) + 1 if len(outside) else 0
+        return first if first < len(segment) else None
 
-    tail = errors[capture:][-last:]
-    steady = len(tail) == last and bool(np.all(np.abs(np.diff(tail)) < settle))
-    counted = len(counts) > capture and bool(np.all(counts[capture:] == n))
-
-    locked = int(steady and counted and declared <= declare_by)
-    return {"locked": locked, "capture_cycle": capture, "lock_cycle": declared}
+    first = capture(errors[:end])
+    again = 0 if step_cycle is None else capture(errors[step_cycle:])
+    steady = bool(np.all(np.abs(np.diff(errors[-last:])) < settle))
+    counted = first is not None and len(counts) > first and bool(np.all(counts[first:] == n))
+    locked = int(steady and counted and again is not None and first <= start_within and again <= step_within)
+    return {"locked": locked, "capture_cycle": first, "recapture_cycles": again}
 
 
 def average_power(time, current, vdd, start, stop):

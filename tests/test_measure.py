@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference, injection_step,
-                              injected_errors, lock, read_waveforms, spur_dbc, static_error)
+from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference, final_values,
+                              injection_step, injected_errors, lock, read_waveforms, spur_dbc, static_error)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -48,6 +48,18 @@ def test_read_waveforms_rejects_bad_file(name):
 def test_read_waveforms_rejects_missing_vector():
     with pytest.raises(MeasurementError, match="v\\(fb\\)"):
         read_waveforms(CASES / "wave.txt", ["v(ref)", "v(fb)"])
+
+
+# final_values
+
+def test_final_values_last_row():
+    assert final_values(CASES / "state.txt") == {"a": 0.3, "xdut.rep": 0.4, "v1#branch": -2e-6}
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "wave_empty.txt", "state_short.txt", "state_nan.txt", "state_twice.txt"])
+def test_final_values_rejects_bad_file(name):
+    with pytest.raises(MeasurementError):
+        final_values(CASES / name)
 
 
 # crossings
@@ -187,72 +199,97 @@ def test_spur_needs_two_reference_cycles():
 
 # lock
 
-COUNTS = np.full(56, 18)
+COUNTS = np.full(32, 18)
+STEP = 12
 
 
-def test_lock_settling_run():
-    result = lock(settling(), COUNTS, 18)
-    assert result == {"locked": 1, "capture_cycle": 3, "lock_cycle": 35}
+def stepped(cycles=32, step=STEP, gain=0.234, first=30 * PS, jump=-30 * PS, final=1 * PS):
+    errors = settling(cycles, first, gain, final)
+    after = np.arange(cycles - step)
+    errors[step:] += np.where(after == 0, jump, -gain * jump * (1 - gain) ** (after - 1.0))
+    return errors
 
 
-def test_lock_negative_start():
-    result = lock(-settling(), COUNTS, 18)
-    assert result == {"locked": 1, "capture_cycle": 3, "lock_cycle": 35}
+def test_lock_stepped_run():
+    assert lock(stepped(), COUNTS, 18, STEP) == {"locked": 1, "capture_cycle": 3, "recapture_cycles": 1}
+
+
+def test_lock_negative_start_and_step():
+    assert lock(-stepped(), COUNTS, 18, STEP) == {"locked": 1, "capture_cycle": 3, "recapture_cycles": 1}
+
+
+def test_lock_without_step():
+    assert lock(settling(24), COUNTS[:24], 18) == {"locked": 1, "capture_cycle": 3, "recapture_cycles": 0}
 
 
 @pytest.mark.parametrize("count", [17, 19])
 def test_lock_missed_count_after_capture(count):
     counts = COUNTS.copy()
-    counts[45] = count
-    assert lock(settling(), counts, 18)["locked"] == 0
+    counts[20] = count
+    assert lock(stepped(), counts, 18, STEP)["locked"] == 0
 
 
 def test_lock_ignores_counts_before_capture():
     counts = COUNTS.copy()
     counts[1] = 17
-    assert lock(settling(), counts, 18)["locked"] == 1
+    assert lock(stepped(), counts, 18, STEP)["locked"] == 1
 
 
 def test_lock_wrong_multiplication():
-    assert lock(settling(), COUNTS, 16)["locked"] == 0
+    assert lock(stepped(), COUNTS, 16, STEP)["locked"] == 0
 
 
 @pytest.mark.parametrize("rate, locked", [(0.6, 0), (-0.6, 0), (0.4, 1), (-0.4, 1)])
 def test_lock_drift(rate, locked):
-    errors = settling()
+    errors = stepped()
     errors[-8:] += rate * PS * np.arange(8)
-    assert lock(errors, COUNTS, 18)["locked"] == locked
+    assert lock(errors, COUNTS, 18, STEP)["locked"] == locked
 
 
 def test_lock_tail_outside_window():
-    errors = settling()
+    errors = stepped()
     errors[-8:] = 16 * PS
-    assert lock(errors, COUNTS, 18) == {"locked": 0, "capture_cycle": None, "lock_cycle": None}
+    assert lock(errors, COUNTS, 18, STEP) == {"locked": 0, "capture_cycle": 3, "recapture_cycles": None}
 
 
 @pytest.mark.parametrize("first, second", [(20, -16), (-16, 20)])
 def test_lock_capture_after_last_outlier(first, second):
-    errors = settling()
+    errors = stepped()
     errors[4] = first * PS
     errors[6] = second * PS
-    assert lock(errors, COUNTS, 18) == {"locked": 1, "capture_cycle": 7, "lock_cycle": 39}
+    assert lock(errors, COUNTS, 18, STEP) == {"locked": 1, "capture_cycle": 7, "recapture_cycles": 1}
 
 
-@pytest.mark.parametrize("last_outside, locked", [(7, 1), (8, 0)])
-def test_lock_declare_by(last_outside, locked):
-    errors = settling()
+@pytest.mark.parametrize("last_outside, locked", [(11, 1), (12, 0)])
+def test_lock_capture_within_twelve_cycles(last_outside, locked):
+    errors = stepped(step=16)
     errors[last_outside] = 20 * PS
-    result = lock(errors, COUNTS, 18)
-    assert result["lock_cycle"] == last_outside + 33
+    result = lock(errors, COUNTS, 18, 16)
+    assert result["capture_cycle"] == last_outside + 1
+    assert result["locked"] == locked
+
+
+@pytest.mark.parametrize("last_outside, locked", [(STEP + 7, 1), (STEP + 8, 0)])
+def test_lock_recapture_within_eight_cycles(last_outside, locked):
+    errors = stepped()
+    errors[last_outside] = -20 * PS
+    result = lock(errors, COUNTS, 18, STEP)
+    assert result["recapture_cycles"] == last_outside - STEP + 1
     assert result["locked"] == locked
 
 
 def test_lock_nan_counts_as_outside():
-    errors = settling()
+    errors = stepped()
     errors[5] = np.nan
-    assert lock(errors, COUNTS, 18)["capture_cycle"] == 6
+    assert lock(errors, COUNTS, 18, STEP)["capture_cycle"] == 6
     errors[-1] = np.nan
-    assert lock(errors, COUNTS, 18)["locked"] == 0
+    assert lock(errors, COUNTS, 18, STEP)["locked"] == 0
+
+
+@pytest.mark.parametrize("step", [0, 25, 32, 40])
+def test_lock_rejects_step_without_settled_tail(step):
+    with pytest.raises(MeasurementError):
+        lock(stepped(), COUNTS, 18, step)
 
 
 # average_power
