@@ -20,7 +20,6 @@ PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 CYCLES = 78
 ENABLE_AT = 10e-9
-STOP = CYCLES * PERIOD
 STEP = "2p"
 TOLERANCE = 0.01
 FINAL_CYCLES = 20
@@ -51,13 +50,13 @@ def internal_nets(block):
     return nets
 
 
-def deck(header, netlist):
+def deck(header, netlist, cycles=CYCLES, step=STEP):
     supply = ngspice.vdd(header)
     block = subcircuit(netlist, "bias")
     nets = internal_nets(block)
     lines = ["* bias generator, enabled at 10 ns with the reference running", header.strip(), DRIVER, block, "",
              "vsupply vdd 0 {vdd}", "vdrv vdrv 0 {vdd}",
-             f"vref_src ref_src 0 {pwl_clock(reference_edges(PERIOD, CYCLES, FIRST_EDGE), supply)}",
+             f"vref_src ref_src 0 {pwl_clock(reference_edges(PERIOD, cycles, FIRST_EDGE), supply)}",
              "xref_drv ref_src ref vdrv 0 drive",
              stepped("en", ENABLE_AT, supply).strip(),
              "xbias ref en icp iamp vpre vdd 0 bias"]
@@ -65,7 +64,7 @@ def deck(header, netlist):
         lines += [f"v{name}_meter {name} {name}_load 0", f"n{name}_load {name}_load {name}_load 0 0 {device}"]
     lines += [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in ["ref", "en", "icp", "iamp", "vpre"]]
 
-    lines += [".options method=trap", f".tran {STEP} {STOP:.6g} 0 {STEP}", ".control", "set noaskquit",
+    lines += [".options method=trap", f".tran {step} {cycles * PERIOD:.6g} 0 {step}", ".control", "set noaskquit",
               "set wr_singlescale", "set wr_vecnames", "run",
               "let reached = time[length(time)-1]", "print reached",
               "wrdata bias.txt v(en) i(vicp_meter) i(viamp_meter) v(vpre)",
@@ -102,10 +101,10 @@ def settling(starts, period, series, since, tolerance=TOLERANCE, final_cycles=FI
     return finals, max(settled - since, 0.0)
 
 
-def simulate(header, netlist, folder):
+def simulate(header, netlist, folder, cycles=CYCLES, step=STEP):
     """Run the bench in folder: figures, final inner-net voltages {"xbias.net": volts}, nA drawn with en low."""
     folder = Path(folder)
-    log = ngspice.run(deck(header, netlist), folder, "bias", stop=STOP)
+    log = ngspice.run(deck(header, netlist, cycles, step), folder, "bias", stop=cycles * PERIOD)
     state = {name: float(value) for name, value in re.findall(r"(?m)^state (\S+) (\S+)\s*$", log)}
     expected = len(internal_nets(subcircuit(netlist, "bias")))
     if len(state) != expected:

@@ -1,8 +1,7 @@
-"""Whole transistor loop at one corner: band search, lock point, then the closed loop from a phase error."""
+"""Whole transistor loop at one corner: band search, a held start, the lock point, then the closed loop."""
 
 import argparse
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -16,22 +15,49 @@ from jalousie import deck, measure, netlist, ngspice  # noqa: E402
 
 F_REF = 250e6
 T_REF = 1 / F_REF
-FIRST_EDGE = 2e-9
 MULT_CODE = {14: 0, 16: 1, 18: 2}
-CYCLES = 56
-PHASE_STEP = -30e-12
-PROBES = ["xdut.ref", "xdut.ref_pfd", "xdut.fb", "xdut.line", "xdut.x", "clk_far", "vctrl", "xdut.up", "xdut.dn"]
+NEVER = 1.0
+
+# held start: ring stalled by inj_en low, vctrl held by the bench switch
+BIAS_CYCLES = 60
+HOLD_CYCLES = 20
+HOLD_FIRST_EDGE = 1e-9
+HOLD_STEPS = ("10p", "5p", "2p")
+HOLD_DRIFT = 50e-6
+HOLD_EXTENSIONS = 2
+EXTENSION_CYCLES = 8
+
+# runs from the held state; time zero is a quarter period before a rising reference edge
+RUN_STEPS = ("2p", "1p")
+RESTART = T_REF / 4
+RELEASE = 0.3e-9
+INJECT = 0.5e-9
+ENABLE = RESTART + T_REF / 2 + 0.1e-9
+
+# closed run: compared cycles from the first compared edge
+START_ERROR = -30e-12
+STEP_CYCLE = 10
+PHASE_STEP = 30e-12
+SETTLE_AFTER_STEP = 10
+MEASURED = 8
+COMPARED = STEP_CYCLE + SETTLE_AFTER_STEP + MEASURED
+REPLICA_LIMIT = 1e-3
+
+PROBES = ["xdut.ref", "xdut.ref_pfd", "xdut.fb", "xdut.line", "xdut.x", "clk_far", "vctrl", "xdut.up", "xdut.dn",
+          "xdut.rep", "xdut.vbp"]
+SETTLED = ["vctrl", "xdut.rep", "xdut.vbp", "xdut.vpre"]
 
 
-def testbench(cells, header, mult, band, vctrl, bias_state, cycles, pfd=True, step=0.0, probes=PROBES, state=None, uic=False):
-    """The closed loop (or, with pfd off, the loop with its pump idle) started by the R2 hand-over.
+def testbench(cells, header, mult, band, level, edges, stop, step, release=NEVER, inject=NEVER, enable=NEVER,
+              start=None, state=None, tail=None):
+    """The loop, with vctrl held at level by a bench switch until release, inj_en rising at inject and
+    pfd_en at enable.
 
-    With no state the deck solves the stalled loop's operating point and prints every node. With a
-    state it starts the transient from those nodes, vctrl and the settled bias set over them.
+    A deck with start begins from those node voltages with uic, every other node at zero. A deck with
+    state begins from every node of a held run, each held by .ic while ngspice solves only what the
+    state does not name. With tail, every vector is written for the last tail seconds.
     """
     vdd = ngspice.vdd(header)
-    stop = FIRST_EDGE + (cycles + 0.25) * T_REF
-    edges = deck.reference_edges(T_REF, cycles + 1, FIRST_EDGE, step_cycle=1, step=step)
     code = MULT_CODE[mult]
     lines = [f"* transistor loop, N = {mult}", header, cells, f".include {ngspice.ROOT / 'spice' / 'mdll.spice'}", deck.DRIVER]
 
@@ -40,13 +66,11 @@ def testbench(cells, header, mult, band, vctrl, bias_state, cycles, pfd=True, st
 
     # reference, hand-over and tied controls
     lines.append(f"vref ref_src 0 {deck.pwl_clock(edges, vdd)}\nxref_drv ref_src ref_pad vdrv 0 drive")
-    lines.append(deck.stepped("inj_en", FIRST_EDGE - T_REF / 4, vdd))
-    lines.append(deck.stepped("pfd_en", FIRST_EDGE + T_REF / 2, vdd) if pfd else "")
+    lines.append(deck.stepped("inj_en", inject, vdd))
+    lines.append(deck.stepped("pfd_en", enable, vdd))
     lines.append(deck.TIES)
     tied = {"mult0": code & 1, "mult1": code >> 1, "preset": 0, "acq_up": 0, "acq_dn": 0, "bias_en": 1}
     tied |= {f"band{bit}": band >> bit & 1 for bit in range(4)}
-    if not pfd:
-        tied["pfd_en"] = 0
     ports = ["ref_pad", "clk_out", "mon_clk", "vctrl", "mult0", "mult1", "band0", "band1", "band2", "band3", "inj_en",
              "pfd_en", "preset", "acq_up", "acq_dn", "bias_en", "early", "late", "ref_lost", "vdd", "0"]
     nets = [("tie_hi" if tied[port] else "tie_lo") if port in tied else port for port in ports]
@@ -55,28 +79,90 @@ def testbench(cells, header, mult, band, vctrl, bias_state, cycles, pfd=True, st
     lines.append("xdut " + " ".join(nets) + " mdll")
     lines.append(deck.LINK_LOAD.format(near="clk_out", far="clk_far"))
 
-    # start state
-    start = {"vctrl": vctrl} | {f"xdut.{node}": value for node, value in bias_state.items()}
-    if state is None:
-        lines.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in start.items()))
-        lines.append(".control\nop\nprint all\n.endc\n.end")
-        return "\n".join(lines), 0.0
-    start = state | start
-    lines.append(".ic " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
+    # bench switch on vctrl
+    lines.append(f"vset vset 0 {level:.7f}")
+    lines.append(deck.stepped("hold", release, vdd, rise=False) + deck.stepped("holdb", release, vdd))
+    lines += ["Nhold_n vctrl hold vset 0 nmos_lvt l=21n nfin=4", "Nhold_p vctrl holdb vset vdrv pmos_lvt l=21n nfin=4",
+              "chold vset 0 {cwire*cscale}"]
 
-    saved = " ".join(f"v({probe})" for probe in probes)
-    lines.append(f".save {saved} i(vdd)")
-    lines.append(f""".control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-tran 1p {stop:.6e}{' uic' if uic else ''}
-wrdata waves.txt {saved} i(vdd)
-let reached = time[length(time)-1]
-print reached
-.endc
-.end""")
-    return "\n".join(lines), stop
+    # start
+    uic = ""
+    if start is not None:
+        lines.append(".ic " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
+        uic = " uic"
+    elif state is not None:
+        sources = [line.split() for line in "\n".join(lines[5:]).splitlines() if line.startswith(("v", "V"))]
+        driven = {words[1].lower() for words in sources}
+        held = {node: value for node, value in state.items() if node not in driven and node != "vctrl"}
+        lines.append(".ic " + " ".join(f"v({node})={value:.8g}" for node, value in held.items()))
+
+    # transient
+    lines.append(".options method=trap")
+    if tail is None:
+        saved = " ".join(f"v({probe})" for probe in PROBES) + " i(vdd)"
+        lines += [f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                  f"tran 1p {stop:.6e} 0 {step}{uic}", f"wrdata waves.txt {saved}"]
+    else:
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+                  f"tran 1p {stop:.6e} {stop - tail:.6e} {step}{uic}", "wrdata state.txt all"]
+    lines += ["let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
+    return "\n".join(lines)
+
+
+def run(cells, header, folder, name, stop, steps, **settings):
+    """One run in its own folder, and the steps from the one that served on.
+
+    A run that stalls with a timestep too small is repeated at the next smaller step.
+    """
+    folder = Path(folder) / name
+    for step in steps:
+        try:
+            ngspice.run(testbench(cells, header, stop=stop, step=step, **settings), folder, name, stop=stop)
+            return folder, steps[steps.index(step):]
+        except ngspice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == steps[-1]:
+                raise
+            print(f"{name}: timestep too small with a {step} step, run again")
+
+
+def hold(cells, header, folder, mult, band, level, bias_state):
+    """The loop held with inj_en low and vctrl on the bench switch, from the settled bias.
+
+    Returns every node voltage at the end, a quarter period before a rising reference edge, and the
+    drift of the slow nodes over the last reference cycle. A hold that has not settled is carried on
+    from where it stopped, a bounded number of times.
+    """
+    edges = deck.reference_edges(T_REF, HOLD_CYCLES + 1, HOLD_FIRST_EDGE)
+    stop = HOLD_FIRST_EDGE + (HOLD_CYCLES - 0.25) * T_REF
+    start = {f"xdut.{node}": value for node, value in bias_state.items()} | {"vctrl": level, "xdut.rep": level}
+    start |= bench_levels(ngspice.vdd(header))
+    where, steps = run(cells, header, folder, "hold", stop, mult=mult, band=band, level=level, edges=edges,
+                       steps=HOLD_STEPS, start=start, tail=T_REF)
+    for extension in range(HOLD_EXTENSIONS + 1):
+        tail = measure.read_waveforms(where / "state.txt", SETTLED)
+        drift = {node: float(tail[node][-1] - tail[node][0]) for node in SETTLED}
+        state = {node: value for node, value in measure.final_values(where / "state.txt").items() if "#" not in node}
+        offset = state["xdut.rep"] - state["vctrl"]
+        if extension == HOLD_EXTENSIONS or (abs(offset) <= REPLICA_LIMIT / 2 and abs(drift["xdut.rep"]) <= HOLD_DRIFT):
+            return state, drift
+        print(f"hold: rep - vctrl {offset * 1e3:+.3f} mV, moving {drift['xdut.rep'] * 1e6:+.1f} uV a cycle, held longer")
+        where, steps = run(cells, header, folder, f"hold{extension + 1}", EXTENSION_CYCLES * T_REF, mult=mult,
+                           band=band, level=level, edges=restart_edges(EXTENSION_CYCLES), steps=steps, state=state,
+                           tail=T_REF)
+
+
+def bench_levels(vdd):
+    """Ties and drivers as they stand at time zero, so that a start with uic does not toggle them."""
+    levels = {"tie_hi": vdd, "tie_lo": 0.0, "ref_pad": 0.0}
+    for name, high in (("ref", False), ("inj_en", False), ("pfd_en", False), ("hold", True), ("holdb", False)):
+        levels[f"x{name}_drv.mid"] = 0.0 if high else vdd
+        if name != "ref":
+            levels[name] = vdd if high else 0.0
+    return levels
+
+
+def restart_edges(cycles, steps=()):
+    return deck.reference_edges(T_REF, cycles + 1, RESTART, steps)
 
 
 def edges_of(waves, vdd):
@@ -94,86 +180,78 @@ def errors_after_restart(edges):
     return measure.injected_errors(edges["ref_pfd"][1:], edges["fb"], T_REF)
 
 
-def stalled_state(cells, header, folder, mult, band, vctrl, bias_state):
-    """Node voltages of the stalled loop before the hand-over, from one operating point, and whether
-    the transients must start from them with uic.
+def read(folder):
+    return measure.read_waveforms(Path(folder) / "waves.txt", [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
 
-    The switched-capacitor resistor of the bias is open at DC, so with its nodes held at their settled
-    values the operating point converges only near some vctrl values. A few nearby ones are tried.
-    Failing those, the operating point is solved with the bias free and every transient starts from
-    it with uic, the settled bias set over it.
+
+def open_loop_error(cells, header, folder, mult, band, level, state):
+    """Error of the second injected cycle with the pump idle, vctrl at level.
+
+    The first cycle after the restart from a stalled ring runs long, so the error of the second
+    cycle, the first one injected into a running ring, is the one that counts.
     """
-    for nudge, held in ((0.0, bias_state), (0.2e-3, bias_state), (-0.2e-3, bias_state), (0.0, {})):
-        text, _ = testbench(cells, header, mult, band, vctrl + nudge, held, cycles=1)
-        try:
-            log = ngspice.run(text, folder, "stalled")
-        except ngspice.SimulationError:
-            continue
-        state = {name: float(value) for name, value in re.findall(r"(?m)^([a-z_][\w.]*) = (\S+)$", log)
-                 if not name.startswith(("i(", "v(")) and "#" not in name}
-        if len(state) > 50:
-            return state, not held
-    raise ngspice.SimulationError(f"no operating point of the stalled loop near vctrl {vctrl:.4f} V")
+    stop = RESTART + (2.25) * T_REF
+    where, _ = run(cells, header, folder, "open", stop, mult=mult, band=band, level=level, edges=restart_edges(2),
+                steps=RUN_STEPS, release=RELEASE, inject=INJECT, state=state)
+    errors = errors_after_restart(edges_of(read(where), ngspice.vdd(header)))
+    if len(errors) < 2 or np.isnan(errors[1]):
+        raise ngspice.SimulationError(f"open-loop run at vctrl {level:.4f} V found no replaced edge")
+    return float(errors[1])
 
 
-def run_loop(cells, header, folder, name, **settings):
-    text, stop = testbench(cells, header, **settings)
-    ngspice.run(text, folder, name, stop=stop)
-    waves = measure.read_waveforms(Path(folder) / "waves.txt", [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
-    return waves
-
-
-def lock_point(cells, header, folder, mult, band, guess, bias_state, state, uic, spread=2e-3):
-    """vctrl at which the ring's own edge meets the reference, from two open-loop runs with the pump idle.
-
-    The first cycle after the restart from a stalled ring runs about 13 ps long, so the error of the
-    second cycle, the first one injected into a running ring, is the one that counts.
-    """
-    points = []
-    for index, vctrl in enumerate((guess - spread, guess + spread)):
-        waves = run_loop(cells, header, folder, f"curve{index}", mult=mult, band=band, vctrl=vctrl,
-                         bias_state=bias_state, cycles=2, pfd=False, state=state, uic=uic)
-        errors = errors_after_restart(edges_of(waves, ngspice.vdd(header)))
-        if len(errors) < 2 or np.isnan(errors[1]):
-            raise ngspice.SimulationError(f"open-loop run at vctrl {vctrl:.4f} V found no replaced edge")
-        points.append((vctrl, float(errors[1])))
-    (v0, e0), (v1, e1) = points
-    if e0 == e1:
-        raise ngspice.SimulationError("the delay line does not respond to vctrl")
-    return v0 - e0 * (v1 - v0) / (e1 - e0), points
-
-
-def figures(waves, header, mult, vctrl_start):
+def figures(waves, header, mult, level):
     vdd = ngspice.vdd(header)
     edges = edges_of(waves, vdd)
     errors = errors_after_restart(edges)
     counts = measure.cycles_per_reference(edges["ref"][1:], edges["x"], -T_REF / (2 * mult))
-    state = measure.lock(errors, counts, mult)
+    state = measure.lock(errors, counts, mult, STEP_CYCLE)
     last = edges["ref"][-1]
-    window = (last - 8 * T_REF, last)
+    window = (last - MEASURED * T_REF, last)
     spur_edges = edges["out"][(edges["out"] >= window[0]) & (edges["out"] < window[1])]
     spur_edges = spur_edges[: (len(spur_edges) // mult) * mult]
-    vctrl_end = float(np.mean(waves["v(vctrl)"][waves["time"] >= window[0]]))
+    settled = waves["time"] >= window[0]
+    vctrl_end = float(np.mean(waves["v(vctrl)"][settled]))
+    enabled = float(np.interp(ENABLE, waves["time"], waves["v(xdut.rep)"] - waves["v(vctrl)"]))
     never = float("nan")
-    return {
+    results = {
         "locked": state["locked"],
-        "lock_cycle": never if state["lock_cycle"] is None else state["lock_cycle"],
         "capture_cycle": never if state["capture_cycle"] is None else state["capture_cycle"],
+        "recapture_cycles": never if state["recapture_cycles"] is None else state["recapture_cycles"],
         "first_error_ps": errors[0] * 1e12,
+        "step_error_ps": errors[STEP_CYCLE] * 1e12,
         "final_error_ps": measure.static_error(errors) * 1e12,
         "static_error_ps": measure.injection_step(edges["ref"], edges["x"], mult) * 1e12,
         "spur_dbc": measure.spur_dbc(spur_edges, mult),
         "power_mw": measure.average_power(waves["time"], waves["i(vdd)"], vdd, *window) * 1e3,
-        "start_offset_mv": (vctrl_start - vctrl_end) * 1e3,
+        "start_offset_mv": (level - vctrl_end) * 1e3,
         "vctrl_lock_v": vctrl_end,
+        "replica_offset_mv": enabled * 1e3,
+        "vbp_v": float(np.interp(ENABLE, waves["time"], waves["v(xdut.vbp)"])),
     }
+    return results, errors, period_profile(edges, mult)
+
+
+def period_profile(edges, mult):
+    """Mean deviation of each output period from the mean, by position after the injected edge, last cycles."""
+    refs = edges["ref"][-MEASURED - 1:-1]
+    x = np.sort(edges["x"])
+    rows = []
+    for ref in refs:
+        injected = np.searchsorted(x, ref)
+        rows.append(np.diff(x[injected - 1:injected + mult]))
+    periods = np.array(rows)
+    return periods.mean(axis=0) - periods.mean()
+
+
+def cpu():
+    usage = os.times()
+    return usage.children_user + usage.children_system
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="corner of the limits file, when run outside signoff")
     parser.add_argument("--mult", type=int, default=int(os.environ.get("SIGNOFF_MULT", 18)))
-    parser.add_argument("--slice", action="store_true", help="time a two-cycle slice of the closed loop and project the whole run")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args()
     corner = options.corner or os.environ.get("SIGNOFF_CORNER", "tt")
@@ -182,38 +260,57 @@ def main():
     header = ngspice.header(options.corner)
     cells = netlist.merge_parallel(ngspice.netlist())
     started = time.process_time()
+    spent = {}
 
     import bias
     import line
 
-    bias_figures, bias_state, _ = bias.simulate(header, cells, folder)
+    # bias and band
+    mark = cpu()
+    bias_figures, bias_state, _ = bias.simulate(header, cells, folder / "bias", cycles=BIAS_CYCLES, step=HOLD_STEPS[0])
     vpre = bias_figures["vpre_v"]
-    band, guess = line.search(header, cells, folder, vpre, options.mult * F_REF)
-    state, uic = stalled_state(cells, header, folder, options.mult, band, guess, bias_state)
-    vctrl, points = lock_point(cells, header, folder, options.mult, band, guess, bias_state, state, uic)
-    for vctrl_point, error in points:
-        print(f"curve: vctrl {vctrl_point:.5f} V error {error * 1e12:.2f} ps")
+    spent["bias"], mark = cpu() - mark, cpu()
+    band, guess, slope = line.search(header, cells, folder / "search", vpre, options.mult * F_REF)
+    spent["search"], mark = cpu() - mark, cpu()
 
-    if options.slice:
-        begun = _children_cpu()
-        run_loop(cells, header, folder, "slice", mult=options.mult, band=band, vctrl=vctrl,
-                 bias_state=bias_state, cycles=2, step=PHASE_STEP, state=state, uic=uic)
-        spent = _children_cpu() - begun
-        print(f"slice_cpu_s = {spent:.1f}")
-        print(f"projected_cpu_s = {spent * CYCLES / 2:.0f}")
-        return
+    # held start at the free-running guess
+    state, drift = hold(cells, header, folder, options.mult, band, guess, bias_state)
+    spent["hold"], mark = cpu() - mark, cpu()
+    offset = state["xdut.rep"] - state["vctrl"]
+    print(f"held start: rep - vctrl {offset * 1e3:+.3f} mV, "
+          + ", ".join(f"{node} {state[node]:.5f} V moving {drift[node] * 1e6:+.1f} uV a cycle" for node in SETTLED))
+    if abs(offset) > REPLICA_LIMIT:
+        raise ngspice.SimulationError(f"the replica is {offset * 1e3:+.2f} mV from vctrl at the end of the held run")
 
-    waves = run_loop(cells, header, folder, "loop", mult=options.mult, band=band, vctrl=vctrl,
-                     bias_state=bias_state, cycles=CYCLES, step=PHASE_STEP, state=state, uic=uic)
-    results = figures(waves, header, options.mult, vctrl)
-    results |= {"band": band, "vpre_v": vpre, "started_uic": int(uic), "cpu_s": time.process_time() - started + _children_cpu()}
+    # lock point from the ring's own edge and the delay line's slope
+    error = open_loop_error(cells, header, folder, options.mult, band, guess, state)
+    level = guess - error / (options.mult * slope)
+    spent["open"], mark = cpu() - mark, cpu()
+    print(f"open loop: vctrl {guess:.5f} V error {error * 1e12:+.2f} ps, slope {options.mult * slope * 1e9:.2f} ps/mV, "
+          f"lock point {level:.5f} V")
+
+    # closed loop from the same held state, vctrl and the replica moved to the lock point
+    moved = state | {"xdut.rep": state["xdut.rep"] + level - guess}
+    shifts = ((1, START_ERROR), (1 + STEP_CYCLE, PHASE_STEP))
+    stop = RESTART + (COMPARED + 0.25) * T_REF
+    where, _ = run(cells, header, folder, "closed", stop, mult=options.mult, band=band, level=level,
+                edges=restart_edges(COMPARED, shifts), steps=RUN_STEPS, release=RELEASE, inject=INJECT, enable=ENABLE,
+                state=moved)
+    spent["closed"] = cpu() - mark
+    results, errors, profile = figures(read(where), header, options.mult, level)
+
+    for cycle, value in enumerate(errors):
+        print(f"cycle {cycle:2d} error {value * 1e12:+8.2f} ps")
+    print("period deviation by position after the injected edge (ps): "
+          + " ".join(f"{value * 1e12:+.2f}" for value in profile))
+    if abs(results["replica_offset_mv"]) > REPLICA_LIMIT * 1e3:
+        raise ngspice.SimulationError(f"the replica is {results['replica_offset_mv']:+.2f} mV from vctrl when the PFD is enabled")
+
+    results |= {"band": band, "vpre_v": vpre}
+    results |= {f"cpu_{stage}_s": value for stage, value in spent.items()}
+    results["cpu_s"] = time.process_time() - started + cpu()
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-
-
-def _children_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":
