@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop slice unit select behavioural signoff test plots
+.PHONY: all netlist loop unit select behavioural signoff checks pending test plots
 
 all: netlist
 
@@ -19,9 +19,6 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/asap7/*.sym) xschem/xschem
 loop: netlist
 	$(PYTHON) benches/loop.py --corner tt --mult $(MULT)
 
-slice: netlist
-	$(PYTHON) benches/loop.py --corner ss --mult 18 --slice
-
 unit:
 	$(PYTHON) -m pytest -q tests
 
@@ -34,9 +31,15 @@ behavioural:
 signoff: netlist
 	signoff run signoff/mdll.toml -j $(SIGNOFF_JOBS)
 
-test: netlist unit behavioural select signoff
+# the select test runs beside the sign-off
+checks: netlist
+	$(MAKE) --no-print-directory -j2 -Otarget select signoff
+
+pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+test: netlist unit behavioural checks pending
 
 plots: netlist
 	$(PYTHON) doc/plots.py

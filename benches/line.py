@@ -17,7 +17,7 @@ if __name__ == "__main__":
     sys.path = [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
 sys.path.insert(0, str(HERE.parent))
 
-from jalousie import ngspice  # noqa: E402
+from jalousie import netlist as netlists, ngspice  # noqa: E402
 
 BANDS = range(16)
 WINDOW = (0.30, 0.50)
@@ -31,6 +31,14 @@ FIRST_STOP = 1.5e-9
 STOP_PERIODS = 1.2 * (FIRST_RISE + MEASURED_CYCLES)
 SLOWDOWN_PER_VOLT = 10
 SLOWDOWN_PER_BAND = 0.15
+
+# time step: 1 ps, or with cycle_steps a point may take its period over cycle_steps, judged by a
+# faster point already measured. 150 steps a cycle keep every period within 0.03 % of the all-1 ps
+# run at every corner (100 moved them 0.06 %), and a ring stepped at 5.1 ps aborted, so no step
+# exceeds 3 ps.
+STEP = 1e-12
+CYCLE_STEPS = 150
+STEP_CEILING = 3e-12
 
 
 def subcircuits(text, names):
@@ -62,16 +70,28 @@ def load(name, node, fins):
             f"C{name}w {out} 0 {{cwire*cscale}}"]
 
 
-def deck(header, netlist, points, first_stop=FIRST_STOP):
+def step_lines(period, cycle_steps):
+    """Control lines that set the variable step to the period variable over cycle_steps, within STEP and STEP_CEILING."""
+    return [f"let step = ${period} / {cycle_steps:g}",
+            f"let step = step * (step gt {STEP:g}) + {STEP:g} * (step le {STEP:g})",
+            f"let step = step * (step lt {STEP_CEILING:g}) + {STEP_CEILING:g} * (step ge {STEP_CEILING:g})",
+            "set step = $&step"]
+
+
+def deck(header, netlist, points, first_stop=FIRST_STOP, cycle_steps=None):
     """Ring deck whose control block runs one transient per (band, vctrl) point in order.
 
     first_stop must hold four periods of the first point. Later stop times follow from the
-    periods already measured.
+    periods already measured. Every step is STEP unless cycle_steps is given: then each later
+    point takes the period of the point before it in its group, or of the first point of the
+    group before for a group's first point, over cycle_steps, within STEP and STEP_CEILING.
+    Groups must run from high vctrl to low and bands from fast to slow, so that period is
+    never longer than the point's own. Repeated transistors are merged: the run has no mismatch.
     """
     supply = ngspice.vdd(header)
     half = supply / 2
     lines = ["* dline closed through injmux, free-running", header.strip(),
-             subcircuits(netlist, ["dline", "injmux"]), "",
+             netlists.merge_parallel(subcircuits(netlist, ["dline", "injmux"])), "",
              "Vsupply vdd 0 {vdd}", "Vctrl vctrl 0 0.4"]
 
     # static inputs through real drivers, one inverter for the band bits
@@ -106,29 +126,39 @@ def deck(header, netlist, points, first_stop=FIRST_STOP):
             else:
                 lines.append(f"let stop = {1 + SLOWDOWN_PER_BAND * max(band - previous[0] - 1, 0):.3f} * $stop")
             lines.append("set stop = $&stop")
+        if cycle_steps and previous is not None:
+            lines += step_lines("lead" if first else "prior", cycle_steps)
+        else:
+            lines.append(f"set step = {STEP:g}")
         lines.append(f"alter Vctrl dc={vctrl}")
         for bit in range(4):
             lines.append(f"alter Vband{bit} dc={0 if band >> bit & 1 else supply}")
-        lines += ["tran 1p $stop 0 1p uic",
+        lines += ["tran 1p $stop 0 $step uic",
                   "let reached = time[length(time)-1]",
                   f"meas tran first when v(line)={half} rise={FIRST_RISE}",
                   f"meas tran last when v(line)={half} rise={FIRST_RISE + MEASURED_CYCLES}",
                   f"let period = (last - first) / {MEASURED_CYCLES}",
                   f"echo point {index} $stop $&reached $&period",
+                  f"echo step {index} $step",
+                  "set prior = $&period",
                   f"let stop = {STOP_PERIODS} * period",
                   "set stop = $&stop"]
         if first:
-            lines.append("set group = $&stop")
+            lines += ["set group = $&stop", "set lead = $&period"]
         lines.append("destroy all")
         previous = (band, vctrl)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def band_frequencies(header, netlist, folder, vctrl_values, bands, name="line", first_stop=FIRST_STOP):
-    """Free-running frequency in Hz for every band and vctrl, as {(band, vctrl): f}. One ngspice run."""
+def band_frequencies(header, netlist, folder, vctrl_values, bands, name="line", first_stop=FIRST_STOP,
+                     cycle_steps=None):
+    """Free-running frequency in Hz for every band and vctrl, as {(band, vctrl): f}. One ngspice run.
+
+    cycle_steps lets a point's step grow with its period (see deck); without it every step is STEP.
+    """
     points = [(band, vctrl) for vctrl in sorted(vctrl_values, reverse=True) for band in sorted(bands)]
-    log = ngspice.run(deck(header, netlist, points, first_stop), folder, name)
+    log = ngspice.run(deck(header, netlist, points, first_stop, cycle_steps), folder, name)
     results = {}
     for index, stop, reached, period in re.findall(r"(?m)^point (\d+) (\S+) (\S+) (\S+)\s*$", log):
         band, vctrl = points[int(index)]
@@ -143,8 +173,9 @@ def band_frequencies(header, netlist, folder, vctrl_values, bands, name="line", 
 
 
 def search(header, netlist, folder, vctrl, target, bands=BANDS):
-    """Band nearest the target with vctrl at its preset, and the free-running vctrl that meets the target there."""
-    preset = band_frequencies(header, netlist, folder, [vctrl], bands, "search")
+    """Band nearest the target with vctrl at its preset, the free-running vctrl that meets the target there,
+    and the slope of the ring period against vctrl at that point."""
+    preset = band_frequencies(header, netlist, folder, [vctrl], bands, "search", cycle_steps=CYCLE_STEPS)
     band = min(bands, key=lambda code: abs(math.log(preset[(code, vctrl)] / target)))
 
     # quadratic through three periods, then a secant across 4 mV around its root
@@ -166,7 +197,7 @@ def search(header, netlist, folder, vctrl, target, bands=BANDS):
     refine = band_frequencies(header, netlist, folder, [estimate - spread, estimate + spread], [band], "refine",
                               first_stop=STOP_PERIODS * 1.2 / target)
     (v0, f0), (v1, f1) = [(v, refine[(band, v)]) for v in (estimate - spread, estimate + spread)]
-    return band, v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    return band, v0 + (target - f0) * (v1 - v0) / (f1 - f0), (1 / f1 - 1 / f0) / (v1 - v0)
 
 
 def _quadratic(x, y, level):
@@ -199,7 +230,8 @@ def main():
     started = time.process_time()
     try:
         netlist = ngspice.netlist()
-        frequencies = band_frequencies(header, netlist, folder, WINDOW, BANDS, "line")
+        frequencies = band_frequencies(header, netlist, folder, WINDOW, BANDS, "line", cycle_steps=CYCLE_STEPS)
+        # both kd points keep the 1 ps step, so that their difference carries no change of step
         slopes = band_frequencies(header, netlist, folder, (0.40 - KD_STEP, 0.40 + KD_STEP), [KD_BAND], "kd",
                                   first_stop=STOP_PERIODS / frequencies[(KD_BAND, WINDOW[0])])
     except ngspice.SimulationError as error:

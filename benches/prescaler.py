@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
+"""Prescaler bench: divide ratio from 3.3 to 6.4 GHz, and duty, delay and current at 4.5 GHz behind outbuf."""
+
+import argparse
 import os
 import random
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +21,12 @@ DUTY_GHZ = 4.5
 SETTLE = 2
 COUNTED = 10
 PROBES = ["v(x)", "v(clk_out)", "v(far)", "v(mon_clk)", "i(vbuf)", "i(vpre)"]
+
+# maximum time step. The ratio runs only count edges: they take the kit's 50 steps a cycle, up to
+# 4 ps (the delay line's ring aborted at 5.1 ps). The duty run keeps 1 ps for its timing figures.
+RATIO_CYCLE_STEPS = 50
+RATIO_STEP = 4e-12
+DUTY_STEP = 1e-12
 
 # prescaler nets whose power-up value is drawn for each run
 STATE_NETS = ["clkb", "div2", "div4", "div8", "monb"] + [
@@ -44,7 +54,7 @@ def power_up_state(seed):
     return ".ic " + " ".join(f"v(xpre.{net})={draw.choice(levels)}" for net in STATE_NETS)
 
 
-def deck(header, cells, ghz, cycles, seed, data):
+def deck(header, cells, ghz, cycles, seed, data, step=DUTY_STEP):
     period = 1e-9 / ghz
     edge = 15e-12
     return f"""prescaler behind outbuf at {ghz} GHz
@@ -83,7 +93,7 @@ Cwsink sink vss {{cwire*cscale}}
 {power_up_state(seed)}
 
 .options method=trap
-.tran 1p {cycles * period:.6g} 0 1p
+.tran 1p {cycles * period:.6g} 0 {step:g}
 .control
 run
 let reached = time[length(time)-1]
@@ -96,10 +106,14 @@ wrdata {data} {" ".join(PROBES)}
 """
 
 
-def simulate(folder, header, cells, ghz, cycles, seed):
+def ratio_step(ghz):
+    return min(1e-9 / ghz / RATIO_CYCLE_STEPS, RATIO_STEP)
+
+
+def simulate(folder, header, cells, ghz, cycles, seed, step=DUTY_STEP):
     name = f"prescaler_{ghz:g}ghz".replace(".", "p")
     data = f"{name}.txt"
-    text = deck(header, cells, ghz, cycles, seed, data)
+    text = deck(header, cells, ghz, cycles, seed, data, step)
     ngspice.run(text, folder, name, stop=cycles * 1e-9 / ghz)
     return read_waveforms(Path(folder) / data, PROBES)
 
@@ -161,13 +175,21 @@ def far_end(waves, vdd, ghz):
 
 
 def main():
-    if os.environ.get("SIGNOFF_HEADER"):
-        header = ngspice.header()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", nargs="?", help="corner of the limits file, in place of SIGNOFF_HEADER")
+    parser.add_argument("--temp", type=float, help="temperature in C, in place of SIGNOFF_TEMP")
+    parser.add_argument("--folder", default="/tmp/runs/prescaler", help="run folder when SIGNOFF_DIR is unset")
+    args = parser.parse_args()
+
+    corner = args.corner
+    if os.environ.get("SIGNOFF_HEADER") and corner is None:
+        header = ngspice.header(temp=args.temp)
     else:
-        corner = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_CORNER", "tt")
-        header = ngspice.header(corner, temp=os.environ.get("SIGNOFF_TEMP"))
-    folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/runs/prescaler"))
+        temp = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
+        header = ngspice.header(corner or os.environ.get("SIGNOFF_CORNER", "tt"), temp=temp)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder)
     folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
     cells = ngspice.netlist()
     check_state_nets(cells)
     vdd = ngspice.vdd(header)
@@ -176,15 +198,16 @@ def main():
     # each run starts the prescaler from its own drawn state
     ratios = {}
     for seed, ghz in enumerate(RATIO_GHZ + (FAST_GHZ,), start=1):
-        waves = simulate(folder, header, cells, ghz, cycles, seed)
+        waves = simulate(folder, header, cells, ghz, cycles, seed, ratio_step(ghz))
         ratios[ghz] = divide_ratios(waves, vdd, ghz)
     counted = np.concatenate([ratios[ghz] for ghz in RATIO_GHZ])
 
-    waves = simulate(folder, header, cells, DUTY_GHZ, 8 * (SETTLE + 2), 0)
+    waves = simulate(folder, header, cells, DUTY_GHZ, 8 * (SETTLE + 2), 0, DUTY_STEP)
     duty, near, delay, rise, fall = far_end(waves, vdd, DUTY_GHZ)
     start, stop = SETTLE * 8e-9 / DUTY_GHZ, waves["time"][-1]
     current = {block: average_power(waves["time"], waves[f"i({source})"], vdd, start, stop) / vdd
                for block, source in (("outbuf", "vbuf"), ("prescaler", "vpre"))}
+    cpu = time.process_time() - started + sum(os.times()[2:4])
 
     print(f"ratio_min = {counted.min():g}")
     print(f"ratio_max = {counted.max():g}")
@@ -195,6 +218,7 @@ def main():
           f"far end 20 to 80 % rise {rise * 1e12:.1f} ps and fall {fall * 1e12:.1f} ps")
     print(f"supply current at {DUTY_GHZ} GHz: outbuf {current['outbuf'] * 1e3:.3f} mA, "
           f"prescaler {current['prescaler'] * 1e3:.4f} mA")
+    print(f"cpu time {cpu:.0f} s")
 
 
 if __name__ == "__main__":

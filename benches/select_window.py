@@ -16,7 +16,7 @@ import time  # noqa: E402
 
 import numpy as np  # noqa: E402
 
-from jalousie import deck, ngspice  # noqa: E402
+from jalousie import deck, netlist, ngspice  # noqa: E402
 from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa: E402
 
 MULT_CODE = {14: 0, 16: 1, 18: 2}
@@ -220,7 +220,7 @@ def main():
     started = time.process_time()
     passed = failed = 0
     try:
-        cells = subcircuits(ngspice.netlist(), ["dline", "injmux", "selcnt"])
+        cells = netlist.merge_parallel(subcircuits(ngspice.netlist(), ["dline", "injmux", "selcnt"]))
 
         # free-running period: one restart edge, then the counter is left short of N
         if args.band is None:

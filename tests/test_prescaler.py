@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -58,3 +59,16 @@ def test_far_end_still():
     still["v(far)"] = np.zeros_like(still["time"])
     with pytest.raises(MeasurementError):
         prescaler.far_end(still, VDD, GHZ)
+
+
+@pytest.mark.parametrize("ghz", prescaler.RATIO_GHZ + (prescaler.FAST_GHZ,))
+def test_ratio_step_keeps_fifty_steps_a_cycle(ghz):
+    step = prescaler.ratio_step(ghz)
+    assert 1e-12 <= step <= 4e-12
+    assert 50 * step <= 1e-9 / ghz * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("step", [1e-12, 3e-12])
+def test_deck_takes_step(step):
+    text = prescaler.deck(".param vdd=0.7", "", GHZ, 32, 0, "data.txt", step)
+    assert re.search(rf"(?m)^\.tran 1p \S+ 0 {step:g}$", text)
