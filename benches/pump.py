@@ -17,6 +17,9 @@ PERIOD = 4e-9
 WIDTH = 20e-12
 CYCLES = 4
 VPRE = 0.40
+SETTLE_EDGE = 5e-9
+SETTLE_STOP = 255e-9
+SETTLE_HOLD = 50e-9
 
 DRIVER = """.subckt driver a y vdd vss
 Np1 m a vdd vdd pmos_lvt l=21n nfin=4
@@ -130,6 +133,56 @@ print reached"""
     return worst
 
 
+def replica_settling(header, folder, icp, cint, tolerance=1e-3):
+    """Time from a preset edge until vrep stays within 1 mV of vctrl and vctrl within 1 mV of vpre, None if never.
+
+    Each case starts from the operating point at one compliance end and presets to the other.
+    """
+    rows = []
+    for first, second in ((0.30, 0.50), (0.50, 0.30)):
+        name = f"replica_{int(first * 100)}_{int(second * 100)}_{cint}"
+        idle = [line for line in levels(upb=1, dnb=1).split("\n") if not line.startswith("vpreset ")]
+        body = "\n".join(idle + [f"vpreset preset_in 0 pwl(0 0 {SETTLE_EDGE:.4e} 0 {SETTLE_EDGE + 10e-12:.4e} {{vdd}})",
+                                  "xamp vrep vctrl vpg iamp vdd vss opamp", f"vpre vpre 0 {second}",
+                                  f"cint vctrl vss {{{cint}*cscale}}", f".ic v(vctrl)={first}", ".options method=trap"])
+        control = f"""tran 20p {SETTLE_STOP:.4e} 0
+wrdata {name}.txt v(preset) v(vctrl) v(vrep) v(vpg)
+let reached = time[length(time)-1]
+print reached"""
+        ngspice.run(deck(f"* pump: replica settling after preset {first} to {second} V on {cint}", header, body, control, icp),
+                    folder, name, stop=SETTLE_STOP)
+        time, preset, vctrl, vrep, vpg = [], [], [], [], []
+        for line in (Path(folder) / f"{name}.txt").read_text().split("\n"):
+            fields = line.split()
+            if len(fields) == 8:
+                time.append(float(fields[0]))
+                preset.append(float(fields[1]))
+                vctrl.append(float(fields[3]))
+                vrep.append(float(fields[5]))
+                vpg.append(float(fields[7]))
+        supply = ngspice.vdd(header)
+        edge = next(time[k - 1] + (0.5 * supply - preset[k - 1]) / (preset[k] - preset[k - 1]) * (time[k] - time[k - 1])
+                    for k in range(1, len(time)) if preset[k - 1] < 0.5 * supply <= preset[k])
+        before = max(k for k in range(len(time)) if time[k] <= SETTLE_EDGE)
+        replica = [r - c for r, c in zip(vrep, vctrl)]
+        preset_error = [c - second for c in vctrl]
+
+        def settled(offset):
+            outside = [k for k in range(len(time)) if time[k] > edge and
+                       (abs(replica[k] - offset) > tolerance or abs(preset_error[k]) > tolerance)]
+            if not outside:
+                return 0.0
+            last = outside[-1]
+            if last == len(time) - 1 or time[-1] - time[last] < SETTLE_HOLD:
+                return None
+            return time[last + 1] - edge
+
+        rows.append(dict(first=first, second=second, settling=settled(0.0), to_final=settled(replica[-1]),
+                         start_rep=replica[before], start_vpg=vpg[before], end_rep=replica[-1], end_vpg=vpg[-1],
+                         end_pre=preset_error[-1], name=name))
+    return rows
+
+
 def replica_loop(header, folder, icp):
     """Loop gain broken at the amplifier input, and the amplifier gain into the pump gates."""
     rows = []
@@ -201,6 +254,32 @@ def main():
         print(f"  {point:.2f}  {charge * 1e18:22.2f}  {charge / icp * 1e12:23.3f}")
 
     print(f"preset settling to 1 mV on 7 pF, worst of vpre 0.30 and 0.50 V from 0 and vdd: {preset_settling(header, folder, args.icp) * 1e9:.1f} ns")
+
+    cscale = float(re.search(r"(?m)^\.param cscale=(\S+)", header)[1])
+    print(f"replica settling after preset, vrep within 1 mV of vctrl and vctrl within 1 mV of vpre, {label}")
+    print(f"{'C_int (pF)':>12}{'vctrl (V)':>14}  {'settled (ns)':>14}  {'to final (ns)':>14}  {'before: vrep-vctrl (mV)':>23}"
+          f"  {'vpg (V)':>7}  {'end: vrep-vctrl (mV)':>20}  {'vpg (V)':>7}")
+    cases = []
+    for cint, use in (("3p", "loop"), ("7p", "bench")):
+        for row in replica_settling(header, folder, args.icp, cint):
+            cases.append((cint, use, row))
+            settled = "not settled" if row["settling"] is None else f"{row['settling'] * 1e9:.1f}"
+            final = "not settled" if row["to_final"] is None else f"{row['to_final'] * 1e9:.1f}"
+            print(f"  {float(cint[:-1]) * cscale:4.1f} {use:5}  {row['first']:.2f} to {row['second']:.2f}  {settled:>14}  {final:>14}"
+                  f"  {row['start_rep'] * 1e3:23.2f}  {row['start_vpg']:7.3f}  {row['end_rep'] * 1e3:20.2f}  {row['end_vpg']:7.3f}")
+    missed = [(cint, row) for cint, use, row in cases if row["settling"] is None]
+    worst = {}
+    for cint, use, row in cases:
+        if row["settling"] is not None and (cint not in worst or row["settling"] > worst[cint][0]):
+            worst[cint] = (row["settling"], row)
+    if missed:
+        names = "; ".join(f"{row['first']:.2f} to {row['second']:.2f} V on {cint}F*cscale (vrep-vctrl ends at {row['end_rep'] * 1e3:.2f} mV, "
+                          f"waveforms {Path(folder) / (row['name'] + '.txt')})" for cint, row in missed)
+        print(f"replica settling after preset, worst of both directions: NOT SETTLED to 1 mV: {names}")
+    else:
+        print(f"replica settling after preset, worst of both directions: {worst['3p'][0] * 1e9:.1f} ns on the loop's C_int, 3p*cscale "
+              f"({worst['3p'][1]['first']:.2f} to {worst['3p'][1]['second']:.2f} V); {worst['7p'][0] * 1e9:.1f} ns on the bench's 7p*cscale "
+              f"({worst['7p'][1]['first']:.2f} to {worst['7p'][1]['second']:.2f} V)")
 
     print(f"replica loop, {label}")
     print(" vctrl   loop gain (dB)   amplifier gain (dB)   unity (MHz)   phase margin (deg)")
