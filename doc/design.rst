@@ -133,8 +133,9 @@ The loop constants at tt, 25 °C, are:
      - 1018 ps/V of ring period at band 8, 0.40 V
      - ``line`` bench
    * - G
-     - about 0.21, from the decay of the error by 0.78 to 0.81 a cycle after the first correction
-     - ``loop`` bench, N = 14, 16 and 18
+     - about 0.23, from the decay of the error by about 0.77 a cycle after the 30 ps step, whose
+       first correction is 0.24 of the step; N·K_D at the lock point is 14 ps/mV
+     - ``loop`` bench, N = 18 (run ``/tmp/runs/loop5_tt18``)
    * - ``vpre``
      - 0.390 V
      - ``benches/bias.py``
@@ -212,7 +213,9 @@ The SystemVerilog controller is not built yet. It must follow this sequence:
 
 #. After reset, ``ref_lost`` or loss of lock, ``inj_en`` and ``pfd_en`` are dropped, the bias is
    enabled and settles, and ``vctrl`` is preset to ``vpre``. A relock always starts here, never at
-   the band search, because a missing reference pulse can leave ``vctrl`` far from ``vpre``.
+   the band search, because a missing reference pulse can leave ``vctrl`` far from ``vpre``. The
+   PFD must never be enabled before the pump's replica loop has followed the last preset or
+   acquisition step (first review of the transistor loop, R16).
 #. The band search runs with the ring free and the pump idle. It counts ``mon_clk`` over 32
    reference cycles a step. The prescaler must divide exactly at every free-running frequency that
    the search meets, which the ``prescaler`` bench checks up to 6.4 GHz.
@@ -229,16 +232,66 @@ The SystemVerilog controller is not built yet. It must follow this sequence:
 
 The transistor ``loop`` bench drives this hand-over itself through inverter drivers.
 
+The replica's wait was measured by ``benches/pump.py``, which presets ``vctrl`` through the pump's
+own switch from one end of the compliance to the other, starting settled at the first end, and
+times the edge until ``rep`` stays within 1 mV of ``vctrl`` and ``vctrl`` within 1 mV of ``vpre``
+(C_int of 3 pF scaled by ``cscale``, ideal ``vpre``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.30 to 0.50 V (ns)
+     - 0.50 to 0.30 V (ns)
+   * - tt, 25 °C
+     - 21.9
+     - 25.3
+   * - ss, 125 °C
+     - never within 1 mV
+     - 37.8
+   * - ff, -40 °C
+     - 24.7
+     - 26.9
+
+At ss, 0.50 V the replica loop has 15.8 dB of gain and holds ``rep`` 1.13 mV below ``vctrl`` however
+long it waits. That is the compliance problem of R18, and it stays open. In the chip ``vpre`` comes
+from the bias replica, whose output resistance lengthens the preset, which this bench does not
+include. The logic, not built yet, must wait longer than these figures after each preset before it
+enables the PFD. Sixteen reference cycles (64 ns) cover them with some margin.
+
 Transistor loop
 ---------------
 
-The ``loop`` bench runs the whole loop on transistors at one corner and one N. It first runs the
-bias bench to settle the switched-capacitor bias, searches the band whose free-running frequency at
-``vpre`` is nearest N·250 MHz, and solves the operating point of the stalled loop. Two open-loop
-runs with the pump idle then give the error of the first injected cycle at two values of ``vctrl``,
-and the lock point follows by interpolation. The closed loop starts there, with the hand-over above
-and the reference moved 30 ps early from the first compared edge, and runs 56 reference cycles with
-trap integration and a 1 ps step.
+The ``loop`` bench runs the whole loop on transistors at one corner and one N. No run starts from a
+DC solution of the stalled loop (reviews R16 and R19). The runs are:
+
+#. The bias alone runs 60 reference cycles with a 10 ps maximum step, which gives ``vpre`` and the
+   settled voltages of its inner nodes.
+#. The band search runs the delay line closed through the mux at ``vctrl`` equal to ``vpre`` in every
+   band, picks the band nearest N·250 MHz, and finds the free-running ``vctrl`` that meets it and the
+   slope of the ring period there (``line`` decks).
+#. The held run starts with ``uic`` from the settled bias, with ``vctrl`` and ``rep`` at that
+   ``vctrl`` and every tie and driver at its level. The ring is stalled by ``inj_en`` low, the PFD
+   is off, a bench switch of two kit transistors holds ``vctrl`` and the reference runs. After 80 ns
+   with a 10 ps maximum step it writes every node voltage a quarter period before a rising
+   reference edge. Where ``rep`` is not yet within 0.5 mV of ``vctrl`` and still, the hold is carried
+   on for 32 ns, at most twice. The bench fails when ``rep`` then stands more than 1 mV from ``vctrl``.
+#. The open-loop run starts from all those node voltages, each held by ``.ic`` while ngspice solves
+   only the devices' inner nodes, so no node starts at zero. The switch lets go at 0.3 ns, ``inj_en``
+   rises at 0.5 ns and the rising reference edge at 1 ns restarts the ring. The error of the second
+   cycle with the pump idle, divided by N times the slope of the ring period, gives the lock point.
+#. The closed run starts from the same node voltages with ``vctrl`` and ``rep`` moved to the lock
+   point and the same hand-over, and ``pfd_en`` rises after the next falling reference edge, so the
+   first comparison is against the ring's own edge. The reference is 30 ps early from the first
+   compared edge on, and steps 30 ps late at compared cycle 10. The run holds 29 reference cycles:
+   the restart, 10 cycles to settle, the step, 10 cycles to settle and 8 measured cycles.
+
+The held stretch takes a 10 ps step because nothing in it is faster than the reference edges. A run
+that stalls with a timestep too small is repeated at the next smaller step (5 and 2 ps for the hold,
+1 ps for the others); at ff, -40 °C the hold needs 5 ps. The runs with the ring running take a 2 ps
+step, which is 111 steps a period at 4.5 GHz. Against a 1 ps step it lengthens every ring period by
+about 0.09 ps, which cancels in the static error and moves the open-loop error of 18 periods by
+0.8 ps, or 0.05 mV of ``vctrl`` (tt, N = 18, runs ``/tmp/exp/A`` and ``/tmp/exp/B``).
 
 Repeated instances only average mismatch, and this run carries none, so the bench merges instances
 that share every terminal, model and size into one device with a multiplier. BSIM-CMG scales every
@@ -252,13 +305,16 @@ The figures it prints are:
    * - figure
      - meaning
    * - ``locked``
-     - 1 when every reference cycle after capture holds exactly N output cycles, the error at the PFD
-       inputs stays within ±15 ps for the last 8 cycles and changes by less than 0.5 ps a cycle, and
-       lock would be declared by cycle 40
-   * - ``capture_cycle``, ``lock_cycle``
-     - first cycle from which the error stays within ±15 ps, and that cycle plus 32
+     - 1 when the error at the PFD inputs is inside ±15 ps within 12 cycles of the start and within 8
+       cycles of the step, every cycle after capture holds exactly N output cycles, and the last 8
+       cycles change by less than 0.5 ps a cycle
+   * - ``capture_cycle``, ``recapture_cycles``
+     - first compared cycle from which the error stays inside ±15 ps up to the step, and the cycles
+       after the step until it stays inside to the end
    * - ``start_offset_mv``
      - start ``vctrl`` less its mean over the last 8 cycles
+   * - ``replica_offset_mv``, ``vbp_v``
+     - ``rep`` less ``vctrl``, and ``vbp``, when ``pfd_en`` rises
    * - ``static_error_ps``
      - the period ending on the injected edge less the free-running periods, over the last 8 cycles
        (positive when the injected edge is late)
@@ -268,58 +324,77 @@ The figures it prints are:
      - 250 MHz component of the output edge times at the far end of the link load
    * - ``power_mw``
      - supply power of the core over the last 8 cycles, buffer and prescaler included
-   * - ``cpu_s``
-     - CPU time of the whole bench
+   * - ``cpu_s``, ``cpu_STAGE_s``
+     - CPU time of the whole bench and of each stage
 
-The rehearsal of CI on commit 80a80c7 gave these figures (``signoff run``, schematic):
+The bench also prints the error of every compared cycle and the mean deviation of each output period
+from the mean period by its position after the injected edge.
+
+Runs of the bench in this form, before it was committed (schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt, N = 18
+     - tt, N = 14
      - tt, N = 16
-     - ss, N = 18
+     - tt, N = 18
+     - ff, N = 18
    * - ``locked``
-     - 0
-     - 0
      - 1
-   * - ``capture_cycle``, ``lock_cycle``
-     - 12, 44
-     - 12, 44
-     - 1, 33
+     - 1
+     - 1
+     - 1
+   * - ``capture_cycle``, ``recapture_cycles``
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 2, 1
    * - ``start_offset_mv``
-     - -0.47
-     - -0.19
+     - -0.03
      - -0.05
+     - -0.04
+     - -0.28
+   * - ``replica_offset_mv``
+     - +0.17
+     - +0.16
+     - +0.15
+     - -0.08
    * - ``static_error_ps``
-     - +1.24
-     - +1.80
-     - -0.67
+     - +0.94
+     - +1.47
+     - +0.91
+     - +0.99
    * - ``spur_dbc``
-     - -36.3
-     - -35.8
+     - -37.4
      - -36.4
+     - -37.1
+     - -32.1
    * - ``power_mw``
-     - 0.88
+     - 0.76
      - 0.82
-     - 0.85
+     - 0.88
+     - 0.83
    * - ``cpu_s``
-     - 2164
-     - 2377
-     - 2161
+     - 993
+     - 936
+     - 997
+     - 1156
 
-At tt and N = 14, and at ff, the operating point of the stalled loop failed in that run. The bench
-has since gained the fallback described above, which was checked at tt, N = 14 as far as the lock
-point, but not through a whole closed loop.
+The runs are ``/tmp/runs/loop5_tt14``, ``loop5_tt16``, ``loop5_tt18`` and ``loop5_ff18``, with five
+loop runs sharing the machine. Their hold was 60 ns before it was carried on once for 48 ns. The
+bench now holds 80 ns first and carries on for 32 ns, so its figures can differ from these in their
+last digits; ``signoff run`` repeats them.
 
-At tt the loop misses lock by cycle 40. The first correction of the 30 ps step brings the error to
-6 ps, but the step drives ``up`` alone for about 40 ps, which likely moves the pump's replica node,
-and while the replica loop recovers the pump sinks more than it sources (inferred from ``vctrl``,
-since the replica nodes were not saved). ``vctrl`` falls by about 2.4 mV over
-the next four cycles and the error grows back to 36 ps before it decays by about 0.85 a cycle. The
-pump needs a replica loop that recovers within a reference cycle, or a replica that an unbalanced
-pulse does not disturb.
+At ss, 125 °C the lock point is 0.499 V, at the top of the pump's compliance. The replica loop then
+holds ``rep`` 2.4 mV above ``vctrl`` however long the hold lasts, and the bench stops there. That is
+review R18, which the work on corners takes up.
+
+At tt the period ending on the injected edge is 0.86 ps long and the one after it 0.97 ps long, and
+every other period lies within 0.43 ps, alternating by about 0.3 ps between odd and even periods
+(N = 18). At ff, -40 °C the period after the injected edge is 2.96 ps long and the alternation
+0.6 ps, which puts the spur at -32.1 dBc. Both come with the select counter's switching (review R23),
+not with the static error, which is +0.99 ps there.
 
 Not built yet
 -------------

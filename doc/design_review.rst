@@ -53,11 +53,11 @@ First review
      - A start 20 mV off lock is about 20 % in frequency, far outside the ±40 ps injection range,
        and a longer run breaks the 30-minute limit of one bench run.
      - The loop starts at the searched band with ``vctrl`` within 0.5 mV of lock, taken from the
-       delay line's curve in the same run, and with a 30 ps phase error. It runs 56 reference
-       cycles and must declare lock by cycle 40.
-     - The ``loop`` bench prints ``start_offset_mv``, ``lock_cycle`` and ``cpu_s``. It runs at
-       every corner in ``signoff run``. With the first-cut pump the loop at tt declares lock only at
-       cycle 44, and one corner takes about 36 minutes of CPU; both stand in ``signoff/pending``.
+       delay line's curve in the same run and the ring's own edge with the pump idle, and with a
+       30 ps phase error. The closed run is bounded as R17 says.
+     - The ``loop`` bench prints ``start_offset_mv``, ``capture_cycle`` and ``cpu_s`` and runs at
+       every corner in ``signoff run``. At tt the start is 0.03 to 0.05 mV from lock and at ff
+       0.28 mV.
    * - R5
      - critical
      - The replica amplifier corrects only systematic mismatch. With 15 mV per device the up and
@@ -167,3 +167,95 @@ plan as written.
        exact division at 6.4 GHz, the top of the monitor clock's range.
      - ``benches/prescaler.py`` prints ``ratio_min_fast`` and ``ratio_max_fast`` at every corner
        and both temperature ends in ``signoff run``.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first landed loop was read as netlists, waveforms, the pending list and the failure notes, and
+two runs were added to check causes (the whole loop with the replica nodes saved, and the pump with
+its amplifier alone). Items R18 and R20 to R23 belong to the work on corners and are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R16
+     - critical
+     - The loop missed lock at tt because it started with the pump's replica loop far from its
+       operating point (``rep`` at 3 mV and ``vbp`` at 695 mV with ``vctrl`` at 390 mV), taken from a
+       DC solution of the stalled loop. For about 14 reference cycles the pump sank more than it
+       sourced and the error grew from 6 to 36 ps. An unbalanced pulse does not disturb a settled
+       replica.
+     - Every loop run starts from a held transient in which the ring is stalled by ``inj_en`` low,
+       ``vctrl`` is held by a bench switch and the bias and the replica loop settle. The start-up
+       sequence waits for the replica loop after bias enable and after each preset before the PFD
+       is enabled.
+     - The ``loop`` bench prints ``rep`` less ``vctrl`` and ``vbp`` when the PFD is enabled and fails
+       beyond 1 mV. At tt it reads +0.15 to +0.17 mV and the loop locks from the first corrected
+       cycle. ``benches/pump.py`` presets ``vctrl`` from each end of its range and prints the
+       replica's settling time (25 ns at tt, 38 ns at ss, 27 ns at ff). At ss, 0.50 V it never comes
+       within 1 mV, which belongs to R18.
+   * - R17
+     - critical
+     - One loop run cost 36 to 49 CPU-minutes, CI ran five of them after an 18-minute select test,
+       and the whole of CI took about 80 minutes on 8 cores. A 2-core machine would pass the 120
+       minutes at which CI is stopped.
+     - The closed run holds 29 reference cycles: the restart, 10 to settle from a 30 ps error, a
+       30 ps phase step, 10 to settle again and 8 measured, with a 2 ps step. The held stretch runs
+       with a 10 ps step, the block benches merge repeated instances, and the select test runs
+       beside the sign-off.
+     - The ``loop`` bench prints the CPU of each stage (997 s at tt and 1,156 s at ff, N = 18, with
+       five runs sharing the machine). ``.ci/run`` prints its total CPU against 150 CPU-minutes.
+   * - R18
+     - critical
+     - The lock point follows ``vpre`` to both ends of the 0.30 to 0.50 V compliance (0.32 V at
+       ff, -40 °C, 0.50 V at ss, 125 °C), and at ss, 125 °C the bands reach 4.6 GHz only at the top
+       of the compliance.
+     - Keep the lock point at least 40 mV inside the compliance at every corner and crossing, with
+       the bands carrying the corner spread.
+     - Not built yet (keys ``compliance``, ``pump-compliance-replica``). The loop bench stops at ss
+       because of it.
+   * - R19
+     - major
+     - The loop's start depended on a DC solution of the stalled loop with the switched-capacitor
+       bias held by ``.ic``. It failed at ff and once at tt, N = 14, and it is no state that the
+       circuit passes through.
+     - The held transient starts with ``uic`` from the settled bias, ``vctrl``, ``rep`` and the bench's
+       ties and drivers. The later runs start from every node voltage at its end, held by ``.ic``
+       while ngspice solves only the devices' inner nodes, so no node starts at zero.
+     - The ``loop`` bench at every corner and N in CI. It ran at tt (N = 14, 16, 18) and ff; at ss
+       it stops on R18.
+   * - R20
+     - major
+     - Amplifier offset sets the random static error, 4.4 ps at 3 sigma at tt and about 9 ps at ff
+       in the pump bench, mostly from charge that the steering nodes share at the replica's level.
+     - Not chosen yet.
+     - Not built yet: the ``offset`` bench (key ``offset``).
+   * - R21
+     - major
+     - The PFD reset overlap (13.7 to 25.1 ps) and the lock window (10.7 to 20.8 ps) are gate
+       delays that spread 2 to 1 over corners.
+     - Not chosen yet.
+     - Still open (key ``pfd-corners``).
+   * - R22
+     - major
+     - G sits near 0.2 at tt and is expected near 0.15 to 0.19 at ss, 125 °C, under the 0.182 that
+       8 MHz needs. Early reference edges stretch a period or lose ``fb``.
+     - ``Icp/C_int`` must track the delay line's gain at the lock point, and the select window's
+       early side must widen.
+     - Not built yet: the ``model`` bench and the select test at every corner (keys ``model``,
+       ``select-corners``).
+   * - R23
+     - major
+     - The period that ends just before the injected edge was 3.1 ps short and the one ending on it
+       4.1 ps long at tt, N = 18, which set the spur at -36.3 dBc rather than the static error.
+     - Keep the select window's switching off the ring's timing nodes.
+     - The ``loop`` bench prints the period deviation by position after the injected edge. From the
+       held start the tt pattern is +0.86 and +0.97 ps on the periods ending on and after the
+       injected edge (-37.1 dBc), and at ff +0.93 and +2.96 ps with a 0.6 ps odd-even alternation
+       (-32.1 dBc, a missed row). The fix is not built yet (key ``select-doublet``).

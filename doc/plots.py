@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jalousie import measure, ngspice  # noqa: E402
+from jalousie import ngspice  # noqa: E402
 
 import line  # noqa: E402
 import loop  # noqa: E402
@@ -37,20 +37,21 @@ def tuning_curves():
 
 
 def lock_transient():
-    folder = RUNS / "loop-tt-18"
-    names = [f"v({probe})" for probe in loop.PROBES] + ["i(vdd)"]
-    waves = measure.read_waveforms(folder / "waves.txt", names)
+    folder = RUNS / "loop-tt-18" / "closed"
+    waves = loop.read(folder)
     edges = loop.edges_of(waves, ngspice.vdd(ngspice.header("tt")))
     errors = loop.errors_after_restart(edges)
-    cycles = np.arange(1, len(errors) + 1)
+    cycles = np.arange(len(errors))
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4.4), dpi=110)
-    top.plot((waves["time"] - loop.FIRST_EDGE) / loop.T_REF, waves["v(vctrl)"] * 1e3, lw=1)
+    top.plot((waves["time"] - loop.RESTART) / loop.T_REF - 1, waves["v(vctrl)"] * 1e3, lw=1)
     top.set_ylabel("vctrl (mV)")
     bottom.plot(cycles, errors * 1e12, "o-", ms=3, lw=1)
     bottom.axhspan(-15, 15, color="0.9", zorder=0)
+    bottom.axvline(loop.STEP_CYCLE, color="0.6", lw=0.8, ls="--")
+    bottom.set_ylim(-35, 35)
     bottom.set_ylabel("error at the PFD (ps)")
-    bottom.set_xlabel("reference cycle")
-    top.set_title("30 ps step, N = 18, tt (schematic, loop bench, commit 80a80c7)", fontsize=8)
+    bottom.set_xlabel("compared reference cycle")
+    top.set_title("30 ps start error and 30 ps step, N = 18, tt (schematic, loop bench)", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "lock_tt_n18.png")
 

@@ -10,9 +10,12 @@ bench holds with ``.ic`` are not a DC solution of the block. Whether Newton find
 around them depends on small changes elsewhere. Without those initial conditions the operating
 point converges, but the bias then starts far from its settled state.
 
-The bench now solves one operating point of the stalled loop, trying a few nearby ``vctrl`` values
-until it converges, and starts every later run from all of that solution's node voltages, with
-``vctrl`` and the settled bias set over them.
+The bench then solved one operating point of the stalled loop, trying a few nearby ``vctrl`` values
+until it converged, and started every later run from all of that solution's node voltages. At ff,
+-40 °C, neither form converged (checked at N = 18 after the rehearsal of CI on commit 80a80c7), and
+the solution itself was no state that the circuit passes through: it left the pump's replica far
+from its operating point (see the note on lock at tt).
 
-At ff, -40 °C, neither form converges (checked at N = 18 after the rehearsal of CI on commit
-80a80c7), so the loop has no figure there yet. That stays open in ``signoff/pending``.
+No DC solution of the stalled loop is used now. The held run starts with ``uic`` and settles in a
+transient, and every later run starts from all of its node voltages (see the transistor loop in
+the reference manual).

@@ -5,13 +5,16 @@ In the rehearsal of CI on commit 80a80c7 the whole transistor loop at tt did not
 at N = 16 and 18 (``loop`` bench, schematic). The error came inside ±15 ps only at cycle 12, so lock
 would be declared at cycle 44. At ss, N = 18, the same bench locked at cycle 33.
 
-The 30 ps phase step makes one ``up`` pulse about 40 ps long with no matching ``dn``. The likely
-cause is that the pump steers its off current into the replica node, so the pulse moves that node,
-and the replica loop then takes several reference cycles to return while the down sinks outweigh
-the up sources. The replica nodes were not saved in these runs, so this is inferred from ``vctrl``.
-``vctrl`` fell by about 0.9 mV at the first compared edge itself, although that error asked for an up
-correction, and by about 2.4 mV over the next four cycles, while the error grew from 6 ps back to
-36 ps (``doc/lock_tt_n18.png``).
+This note first blamed the 30 ps step, which makes one ``up`` pulse about 40 ps long with no
+matching ``dn``, for disturbing the pump's replica node. That was inferred from ``vctrl`` alone and
+was wrong. A run of the same loop with the replica nodes saved showed the start state instead:
+the bench took its start from a DC solution of the stalled loop, in which ``rep`` sat at 3 mV and
+``vbp`` at 695 mV while ``vctrl`` was at 390 mV, so the up sources were nearly off. The replica loop
+needed about 55 ns to slew back, and until then every cycle pumped down against a positive error.
+With the replica settled, the pump alone moves ``rep`` by 0.3 mV after the long ``up`` pulse and
+shares 2 aC a cycle afterwards.
 
-No fix is in yet. The pump needs a replica loop that settles within one reference cycle, or
-steering that leaves the replica node alone. The row stands in ``signoff/pending``.
+The bench now starts every closed run from a held transient in which the bias and the replica loop
+have settled (see the transistor loop in the reference manual). In its first run at tt, N = 18,
+``rep`` was 0.14 mV from ``vctrl`` when the PFD was enabled, the error came inside ±15 ps from the
+first corrected cycle, and the loop locked (run ``/tmp/runs/loop2_tt18``, schematic).

@@ -26,10 +26,13 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from schematic simulations (no layout exists), in the rehearsal of CI on
-commit 80a80c7 (`signoff run signoff/mdll.toml`, benches `line`, `prescaler` and `loop`). The loop
-figures are at N = 18 unless a row says otherwise. Rows without a figure are listed, with their
-reasons, in `signoff/pending`.
+Every figure below comes from schematic simulations (no layout exists). The loop figures come from
+`benches/loop.py` runs of this design made before it was committed, with a 60 ns hold where the
+bench now holds 80 ns (run folders `/tmp/runs/loop5_tt14`, `loop5_tt16`, `loop5_tt18`, `loop5_ss18`
+and `loop5_ff18`), and the block figures from the `line` and `prescaler` benches at every corner and
+both temperature ends (`/tmp/runs/line-prescaler-cpu/new1` and `new2`). `make test` runs all of them
+again. Rows without a figure are listed, with their reasons, in
+`signoff/pending`.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
@@ -38,35 +41,30 @@ reasons, in `signoff/pending`.
 | least overlap of adjacent bands | at least 3 % | 47.0 % | ss, 125 °C | met |
 | prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | all | met |
 | prescaler divide ratio at 6.4 GHz | 8 | 8 at every corner and temperature end | all | project's own check |
-| lock at typical, N = 18 | locked | not locked: error inside ±15 ps from cycle 12, lock declared at cycle 44, after cycle 40 | tt | missed |
-| lock at typical, N = 16 | locked | not locked: inside ±15 ps from cycle 12, lock declared at cycle 44 | tt | missed |
-| lock at typical, N = 14 | locked | no figure: the operating point failed in this run; the bench has a fallback since, checked as far as the lock point | tt | not run |
-| lock at every corner | locked | locked at cycle 33 at ss; tt as above; no figure at ff, where no operating point of the stalled loop converges | all | missed |
-| static error of the injected edge | ±5 ps | +1.24 ps (tt), -0.67 ps (ss) | tt, ss | met where run |
-| reference spur | at most -35 dBc | -36.3 dBc (tt), -36.4 dBc (ss) | tt, ss | met where run |
+| lock at typical, N = 14, 16 and 18 | locked | locked at each, inside ±15 ps from the first corrected cycle and within one cycle of the 30 ps step | tt | met |
+| lock at every corner, N = 18 | locked | locked at tt and ff; at ss the bench stops because the pump's replica sits 2.4 mV from `vctrl` at the top of its compliance | all | missed at ss |
+| static error of the injected edge | ±5 ps | +0.91 ps (tt), +0.99 ps (ff); no figure at ss | tt, ff | met where run |
+| reference spur | at most -35 dBc | -37.1 dBc (tt), -32.1 dBc (ff); no figure at ss | tt, ff | missed at ff |
 | power | at most 9 mW | 0.88 mW | tt | met |
 
-The whole transistor loop took 2,164 s of CPU at tt and 2,161 s at ss for one run (bias settling,
-band search, operating point, two open-loop runs and 56 closed-loop reference cycles), with five such
-runs sharing the machine. That is over the 30 minutes that one corner may take, and the two-run form
-that replaces it is not built yet. `doc/tuning_tt.png` shows the sixteen tuning curves at tt from the
-`line` bench's deck, and `doc/lock_tt_n18.png` the lock transient at tt, N = 18, from the rehearsal's
-loop run (both from the schematic, made by `doc/plots.py`). A two-cycle slice of the closed loop alone, timed at tt on an
-earlier netlist, projected 2,654 s. The slice at ss was not run.
+One transistor loop run at N = 18 took 997 CPU-seconds at tt and 1,156 at ff (where the hold needs a
+5 ps step), with five such runs sharing the machine, against 20 CPU-minutes for one run. `doc/tuning_tt.png` shows the sixteen tuning curves at tt from
+the `line` bench's deck, and `doc/lock_tt_n18.png` the closed run at tt, N = 18, with its 30 ps
+start error and 30 ps step (both from the schematic, made by `doc/plots.py`).
 
 ## Commands
 
 `make loop` builds the netlists from the xschem schematics and runs the whole transistor loop at the
-typical corner (`MULT=14`, `16` or `18`, default 18). It prints lock, the cycle of lock, the start
-offset, the static error, the spur, the power and the CPU time.
+typical corner (`MULT=14`, `16` or `18`, default 18). It prints lock, the cycles of capture, the start
+offset, the static error, the spur, the power and the CPU time of each stage.
 
-`make test` builds from source, runs the unit tests, the select-window test, the behavioural loop
-check and `signoff run signoff/mdll.toml` whole, and prints `signoff/pending`. This is the command
-that CI runs (`.ci/run`, which installs the Python packages of `requirements.txt` in a virtual
-environment first).
+`make test` builds from source, runs the unit tests and the behavioural loop check, then the
+select-window test beside `signoff run signoff/mdll.toml` whole, and prints `signoff/pending`. This is
+the command that CI runs (`.ci/run`, which installs the Python packages of `requirements.txt` in a
+virtual environment first and prints its own CPU time at the end).
 
-Other targets: `make netlist`, `make slice` (the timed two-cycle slice of the closed loop at the slow
-corner), `make plots` (the PNG plots in `doc/`).
+Other targets: `make netlist`, `make select` (the select-window test alone), `make plots` (the PNG
+plots in `doc/`).
 
 ## Sign-off
 
