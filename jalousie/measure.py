@@ -10,8 +10,8 @@ class MeasurementError(ValueError):
     pass
 
 
-def read_waveforms(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: array} with "time"."""
+def _table(path):
+    """Header names, lowered, and the rows of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -20,12 +20,6 @@ def read_waveforms(path, names):
         raise MeasurementError(f"{path}: no data")
 
     header = [name.lower() for name in lines[0].split()]
-    columns = {}
-    for name in names:
-        if name.lower() not in header[1:]:
-            raise MeasurementError(f"{path}: no vector {name} (has {' '.join(header[1:])})")
-        columns[name] = header.index(name.lower())
-
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -41,36 +35,26 @@ def read_waveforms(path, names):
         raise MeasurementError(f"{path}: NaN in the data")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time does not increase")
+    return header, table
 
+
+def read_waveforms(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: array} with "time"."""
+    header, table = _table(path)
     waves = {"time": table[:, 0]}
-    waves.update({name: table[:, column] for name, column in columns.items()})
+    for name in names:
+        if name.lower() not in header[1:]:
+            raise MeasurementError(f"{path}: no vector {name} (has {' '.join(header[1:])})")
+        waves[name] = table[:, header.index(name.lower())]
     return waves
 
 
 def final_values(path):
     """Every vector of a wrdata file at its last time point, as {name: value}, time columns left out."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise MeasurementError(f"{path}: no data")
-    header = [name.lower() for name in lines[0].split()]
-    fields = lines[-1].split()
-    if len(fields) != len(header):
-        raise MeasurementError(f"{path}: {len(fields)} fields in the last row, expected {len(header)}")
-    values = {}
-    for name, field in zip(header, fields):
-        try:
-            value = float(field)
-        except ValueError:
-            raise MeasurementError(f"{path}: not a number: {field}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: {name} is {field}")
-        if name != "time":
-            if name in values:
-                raise MeasurementError(f"{path}: {name} appears twice")
-            values[name] = value
+    header, table = _table(path)
+    values = {name: value for name, value in zip(header, table[-1].tolist()) if name != "time"}
+    if len(values) != len(header) - header.count("time"):
+        raise MeasurementError(f"{path}: a vector appears twice")
     return values
 
 
