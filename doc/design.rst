@@ -135,7 +135,7 @@ The loop constants at tt, 25 °C, are:
    * - G
      - about 0.23, from the decay of the error by about 0.77 a cycle after the 30 ps step, whose
        first correction is 0.24 of the step; N·K_D at the lock point is 14 ps/mV
-     - ``loop`` bench, N = 18 (run ``/tmp/runs/loop5_tt18``)
+     - ``loop`` bench, tt, N = 18, in the rehearsal of CI on commit 2fe124a
    * - ``vpre``
      - 0.390 V
      - ``benches/bias.py``
@@ -289,9 +289,10 @@ DC solution of the stalled loop (reviews R16 and R19). The runs are:
 The held stretch takes a 10 ps step because nothing in it is faster than the reference edges. A run
 that stalls with a timestep too small is repeated at the next smaller step (5 and 2 ps for the hold,
 1 ps for the others); at ff, -40 °C the hold needs 5 ps. The runs with the ring running take a 2 ps
-step, which is 111 steps a period at 4.5 GHz. Against a 1 ps step it lengthens every ring period by
-about 0.09 ps, which cancels in the static error and moves the open-loop error of 18 periods by
-0.8 ps, or 0.05 mV of ``vctrl`` (tt, N = 18, runs ``/tmp/exp/A`` and ``/tmp/exp/B``).
+step, which is 111 steps a period at 4.5 GHz. Against a 1 ps step it lengthened every free-running
+period by about 0.09 ps and moved the open-loop error of 18 periods by 0.8 ps, or 0.05 mV of
+``vctrl`` (tt, N = 18, open-loop runs ``/tmp/exp/A`` and ``/tmp/exp/B``). The closed run was not
+repeated at 1 ps.
 
 Repeated instances only average mismatch, and this run carries none, so the bench merges instances
 that share every terminal, model and size into one device with a multiplier. BSIM-CMG scales every
@@ -305,9 +306,9 @@ The figures it prints are:
    * - figure
      - meaning
    * - ``locked``
-     - 1 when the error at the PFD inputs is inside ±15 ps within 12 cycles of the start and within 8
-       cycles of the step, every cycle after capture holds exactly N output cycles, and the last 8
-       cycles change by less than 0.5 ps a cycle
+     - 1 when the error at the PFD inputs is inside ±15 ps within 12 cycles of the start (so before
+       the step) and within 8 cycles of the step, every cycle after capture holds exactly N output
+       cycles, and the last 8 cycles change by less than 0.5 ps a cycle
    * - ``capture_cycle``, ``recapture_cycles``
      - first compared cycle from which the error stays inside ±15 ps up to the step, and the cycles
        after the step until it stays inside to the end
@@ -330,7 +331,7 @@ The figures it prints are:
 The bench also prints the error of every compared cycle and the mean deviation of each output period
 from the mean period by its position after the injected edge.
 
-Runs of the bench in this form, before it was committed (schematic):
+The rehearsal of CI on commit 2fe124a gave these figures (``signoff run``, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -376,15 +377,14 @@ Runs of the bench in this form, before it was committed (schematic):
      - 0.88
      - 0.83
    * - ``cpu_s``
-     - 993
-     - 936
-     - 997
-     - 1156
+     - 930
+     - 929
+     - 908
+     - 1130
 
-The runs are ``/tmp/runs/loop5_tt14``, ``loop5_tt16``, ``loop5_tt18`` and ``loop5_ff18``, with five
-loop runs sharing the machine. Their hold was 60 ns before it was carried on once for 48 ns. The
-bench now holds 80 ns first and carries on for 32 ns, so its figures can differ from these in their
-last digits; ``signoff run`` repeats them.
+The five loop runs shared the machine with the select test. At tt and ff the hold was carried on
+once, at tt because ``rep`` still moved about 60 µV a cycle after 80 ns. At ss it was carried on
+twice and the bench stopped.
 
 At ss, 125 °C the lock point is 0.499 V, at the top of the pump's compliance. The replica loop then
 holds ``rep`` 2.4 mV above ``vctrl`` however long the hold lasts, and the bench stops there. That is

@@ -26,13 +26,11 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from schematic simulations (no layout exists). The loop figures come from
-`benches/loop.py` runs of this design made before it was committed, with a 60 ns hold where the
-bench now holds 80 ns (run folders `/tmp/runs/loop5_tt14`, `loop5_tt16`, `loop5_tt18`, `loop5_ss18`
-and `loop5_ff18`), and the block figures from the `line` and `prescaler` benches at every corner and
-both temperature ends (`/tmp/runs/line-prescaler-cpu/new1` and `new2`). `make test` runs all of them
-again. Rows without a figure are listed, with their reasons, in
-`signoff/pending`.
+Every figure below comes from schematic simulations (no layout exists), in the rehearsal of CI on
+commit 2fe124a (`.ci/run` from a clean clone with an empty HOME, `signoff run signoff/mdll.toml`
+whole, benches `line`, `prescaler` and `loop`), whose last line was `SIGNOFF OPEN` and which took
+98.4 CPU-minutes in all. The loop figures are at N = 18 unless a row says otherwise. Rows without a
+figure are listed, with their reasons, in `signoff/pending`.
 
 | row | limit | figure | corner | status |
 |---|---|---|---|---|
@@ -47,10 +45,13 @@ again. Rows without a figure are listed, with their reasons, in
 | reference spur | at most -35 dBc | -37.1 dBc (tt), -32.1 dBc (ff); no figure at ss | tt, ff | missed at ff |
 | power | at most 9 mW | 0.88 mW | tt | met |
 
-One transistor loop run at N = 18 took 997 CPU-seconds at tt and 1,156 at ff (where the hold needs a
-5 ps step), with five such runs sharing the machine, against 20 CPU-minutes for one run. `doc/tuning_tt.png` shows the sixteen tuning curves at tt from
-the `line` bench's deck, and `doc/lock_tt_n18.png` the closed run at tt, N = 18, with its 30 ps
-start error and 30 ps step (both from the schematic, made by `doc/plots.py`).
+One transistor loop run took 908 to 930 CPU-seconds at tt and 1,130 at ff, N = 18 (where the held
+run needs a 5 ps step), with the five loop runs and the select test sharing the machine, against 20
+CPU-minutes for one run. `doc/tuning_tt.png` shows the sixteen tuning curves at tt from the `line`
+bench's deck, and `doc/lock_tt_n18.png` the closed run at tt, N = 18, with its 30 ps start error and
+30 ps step. Both come from the schematic and are made by `doc/plots.py`. The lock plot was made from
+a run of the loop bench before commit 2fe124a that differed only in a shorter hold, and whose static
+error and spur agree with the rehearsal's within 0.001 ps and 0.001 dB.
 
 ## Commands
 
