@@ -60,6 +60,7 @@ def testbench(cells, header, mult, band, level, edges, stop, step, release=NEVER
     vdd = ngspice.vdd(header)
     code = MULT_CODE[mult]
     lines = [f"* transistor loop, N = {mult}", header, cells, f".include {ngspice.ROOT / 'spice' / 'mdll.spice'}", deck.DRIVER]
+    bench = len(lines)
 
     # supplies
     lines += [f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}"]
@@ -91,7 +92,7 @@ def testbench(cells, header, mult, band, level, edges, stop, step, release=NEVER
         lines.append(".ic " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
         uic = " uic"
     elif state is not None:
-        sources = [line.split() for line in "\n".join(lines[5:]).splitlines() if line.startswith(("v", "V"))]
+        sources = [line.split() for line in "\n".join(lines[bench:]).splitlines() if line.startswith(("v", "V"))]
         driven = {words[1].lower() for words in sources}
         held = {node: value for node, value in state.items() if node not in driven and node != "vctrl"}
         lines.append(".ic " + " ".join(f"v({node})={value:.8g}" for node, value in held.items()))
@@ -161,8 +162,8 @@ def bench_levels(vdd):
     return levels
 
 
-def restart_edges(cycles, steps=()):
-    return deck.reference_edges(T_REF, cycles + 1, RESTART, steps)
+def restart_edges(cycles, shifts=()):
+    return deck.reference_edges(T_REF, cycles + 1, RESTART, shifts)
 
 
 def edges_of(waves, vdd):
@@ -190,9 +191,9 @@ def open_loop_error(cells, header, folder, mult, band, level, state):
     The first cycle after the restart from a stalled ring runs long, so the error of the second
     cycle, the first one injected into a running ring, is the one that counts.
     """
-    stop = RESTART + (2.25) * T_REF
+    stop = RESTART + 2.25 * T_REF
     where, _ = run(cells, header, folder, "open", stop, mult=mult, band=band, level=level, edges=restart_edges(2),
-                steps=RUN_STEPS, release=RELEASE, inject=INJECT, state=state)
+                   steps=RUN_STEPS, release=RELEASE, inject=INJECT, state=state)
     errors = errors_after_restart(edges_of(read(where), ngspice.vdd(header)))
     if len(errors) < 2 or np.isnan(errors[1]):
         raise ngspice.SimulationError(f"open-loop run at vctrl {level:.4f} V found no replaced edge")
@@ -294,8 +295,8 @@ def main():
     shifts = ((1, START_ERROR), (1 + STEP_CYCLE, PHASE_STEP))
     stop = RESTART + (COMPARED + 0.25) * T_REF
     where, _ = run(cells, header, folder, "closed", stop, mult=options.mult, band=band, level=level,
-                edges=restart_edges(COMPARED, shifts), steps=RUN_STEPS, release=RELEASE, inject=INJECT, enable=ENABLE,
-                state=moved)
+                   edges=restart_edges(COMPARED, shifts), steps=RUN_STEPS, release=RELEASE, inject=INJECT, enable=ENABLE,
+                   state=moved)
     spent["closed"] = cpu() - mark
     results, errors, profile = figures(read(where), header, options.mult, level)
 
