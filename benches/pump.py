@@ -179,7 +179,7 @@ print reached"""
 
         rows.append(dict(first=first, second=second, settling=settled(0.0), to_final=settled(replica[-1]),
                          start_rep=replica[before], start_vpg=vpg[before], end_rep=replica[-1], end_vpg=vpg[-1],
-                         end_pre=preset_error[-1], name=name))
+                         name=name))
     return rows
 
 
