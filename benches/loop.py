@@ -70,10 +70,10 @@ def testbench(cells, header, mult, band, level, edges, stop, step, release=NEVER
     lines.append(deck.stepped("inj_en", inject, vdd))
     lines.append(deck.stepped("pfd_en", enable, vdd))
     lines.append(deck.TIES)
-    tied = {"mult0": code & 1, "mult1": code >> 1, "preset": 0, "acq_up": 0, "acq_dn": 0, "bias_en": 1}
+    tied = {"mult0": code & 1, "mult1": code >> 1, "free_run": 0, "preset": 0, "acq_up": 0, "acq_dn": 0, "bias_en": 1}
     tied |= {f"band{bit}": band >> bit & 1 for bit in range(4)}
     ports = ["ref_pad", "clk_out", "mon_clk", "vctrl", "mult0", "mult1", "band0", "band1", "band2", "band3", "inj_en",
-             "pfd_en", "preset", "acq_up", "acq_dn", "bias_en", "early", "late", "ref_lost", "vdd", "0"]
+             "free_run", "pfd_en", "preset", "acq_up", "acq_dn", "bias_en", "early", "late", "ref_lost", "vdd", "0"]
     nets = [("tie_hi" if tied[port] else "tie_lo") if port in tied else port for port in ports]
 
     # core and link load
@@ -249,12 +249,13 @@ def cpu():
     return usage.children_user + usage.children_system
 
 
-def main():
+def main(argv=None, compare=None):
+    """The loop at one corner. compare(header, cells, folder, bias_figures, mult, level, slope, errors) may add figures."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="corner of the limits file, when run outside signoff")
     parser.add_argument("--mult", type=int, default=int(os.environ.get("SIGNOFF_MULT", 18)))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    options = parser.parse_args()
+    options = parser.parse_args(argv)
     corner = options.corner or os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(options.folder or ngspice.ROOT / "build" / "runs" / f"loop-{corner}-{options.mult}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -308,15 +309,20 @@ def main():
         raise ngspice.SimulationError(f"the replica is {results['replica_offset_mv']:+.2f} mV from vctrl when the PFD is enabled")
 
     results |= {"band": band, "vpre_v": vpre}
+    if compare is not None:
+        mark = cpu()
+        results |= compare(header, cells, folder, bias_figures, options.mult, level, slope, errors)
+        spent["model"] = cpu() - mark
     results |= {f"cpu_{stage}_s": value for stage, value in spent.items()}
     results["cpu_s"] = time.process_time() - started + cpu()
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (ngspice.SimulationError, measure.MeasurementError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -39,21 +39,21 @@ def subcircuits(text, names):
     return "\n".join(found[name] for name in names)
 
 
-def testbench(header, cells, mult, band, vctrl, ref_edges, stop):
+def testbench(header, cells, mult, band, vctrl, ref_edges, stop, free=False):
     vdd = ngspice.vdd(header)
     code = MULT_CODE[mult]
     lines = [f"* select counter, N = {mult}", header.strip(), cells, deck.DRIVER,
              f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", f"vctrl vctrl 0 {vctrl}"]
 
     # reference and inj_en through kit drivers, static controls on the shared ties
-    tied = {"mult0": code & 1, "mult1": code >> 1} | {f"band{bit}": band >> bit & 1 for bit in range(4)}
+    tied = {"mult0": code & 1, "mult1": code >> 1, "free": int(free)} | {f"band{bit}": band >> bit & 1 for bit in range(4)}
     nets = {port: "tie_hi" if level else "tie_lo" for port, level in tied.items()}
     lines += [f"vref ref_src 0 {deck.pwl_clock(ref_edges, vdd)}", "xref_drv ref_src ref vdrv 0 drive",
               deck.stepped("inj_en", RELEASE, vdd), deck.TIES]
 
     lines += ["xline x line t1 t2 t3 vctrl {band0} {band1} {band2} {band3} vdd 0 dline".format(**nets),
               "xmux line ref sel selb x vdd 0 injmux",
-              "xsel t1 t2 t3 line {mult0} {mult1} inj_en sel selb fb vdd 0 selcnt".format(**nets)]
+              "xsel t1 t2 t3 line {mult0} {mult1} inj_en {free} sel selb fb vdd 0 selcnt".format(**nets)]
 
     # output buffer input on x, pfd input on fb
     for name, node, fins in (("buf", "x", 3), ("pfd", "fb", 2)):
@@ -74,9 +74,9 @@ def testbench(header, cells, mult, band, vctrl, ref_edges, stop):
     return "\n".join(lines)
 
 
-def simulate(header, cells, folder, name, mult, band, vctrl, ref_edges, stop):
+def simulate(header, cells, folder, name, mult, band, vctrl, ref_edges, stop, free=False):
     folder = Path(folder) / name
-    ngspice.run(testbench(header, cells, mult, band, vctrl, ref_edges, stop), folder, name, stop=stop)
+    ngspice.run(testbench(header, cells, mult, band, vctrl, ref_edges, stop, free), folder, name, stop=stop)
     waves = read_waveforms(folder / "waves.txt", [f"v({probe})" for probe in PROBES])
     half = ngspice.vdd(header) / 2
     edges = {}
@@ -103,6 +103,25 @@ def free_period(edges):
 def free_run(header, cells, folder, band, vctrl):
     edges = simulate(header, cells, folder, f"free{band}", 18, band, vctrl, [RESTART], RESTART + FREE_RUN)
     return free_period(edges)
+
+
+def free_mode(header, cells, folder, band, vctrl, period):
+    """free high with the counter running, as in the band search: the ring must run on line with sel
+    low and keep the period that it has with the counter counting towards an injection."""
+    edges = simulate(header, cells, folder, f"search{band}", 18, band, vctrl, [RESTART], RESTART + FREE_RUN, free=True)
+    faults = []
+    # the start leaves sel high from the stalled ring's initial condition, so it may fall once at first
+    if any(np.any(edges["sel", kind] > RELEASE) for kind in ("rise", "fall")):
+        faults.append("sel switched")
+    falls = edges["x", "fall"][edges["x", "fall"] > RESTART]
+    periods = np.diff(falls)[SKIP:]
+    if len(periods) < 6:
+        faults.append(f"{len(periods)} periods")
+        return np.nan, faults
+    searched = float(periods.mean())
+    if abs(searched - period) > PERIOD_LIMIT:
+        faults.append(f"period {searched * 1e12:.2f} ps against {period * 1e12:.2f} ps")
+    return searched, faults
 
 
 def pick_band(header, cells, folder, vctrl):
@@ -229,6 +248,11 @@ def main():
             band, period = args.band, free_run(header, cells, args.folder, args.band, args.vctrl)
         print(f"free-running period {period * 1e12:.2f} ps ({1e-9 / period:.3f} GHz), band {band}, "
               f"vctrl {args.vctrl:.3f} V (schematic)")
+        searched, faults = free_mode(header, cells, args.folder, band, args.vctrl, period)
+        print(f"search mode (free high, counter running): period {searched * 1e12:.2f} ps"
+              + ("  fail: " + ", ".join(faults) if faults else "  pass"))
+        failed += bool(faults)
+        passed += not faults
 
         for mult, points in zip(args.mult, args.points + args.points[-1:] * len(args.mult)):
             offsets = np.linspace(-period / 4, period / 4, points) if points > 1 else [0.0]

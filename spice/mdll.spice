@@ -1,8 +1,8 @@
 * jalousie-clock core
 
 .subckt mdll ref_pad clk_out mon_clk vctrl mult0 mult1 band0 band1 band2 band3
-+ inj_en pfd_en preset acq_up acq_dn bias_en early late ref_lost vdd vss
-.param cint=3p
++ inj_en free_run pfd_en preset acq_up acq_dn bias_en early late ref_lost vdd vss
+.param cint=2.6p
 
 xrefin ref_pad ref ref_pfd vdd vss refin
 xbias ref bias_en icp iamp vpre vdd vss bias
@@ -11,13 +11,13 @@ xcp up upb dn dnb acq_up acq_dn preset icp vpre vctrl rep vbp vdd vss cp
 xamp rep vctrl vbp iamp vdd vss opamp
 xline x line t1 t2 t3 vctrl band0 band1 band2 band3 vdd vss dline
 xmux line ref sel selb x vdd vss injmux
-xsel t1 t2 t3 line mult0 mult1 inj_en sel selb fb vdd vss selcnt
+xsel t1 t2 t3 line mult0 mult1 inj_en free_run sel selb fb vdd vss selcnt
 xwin up dn early late vdd vss lockwin
 xdet ref ref_lost vdd vss refdet
 xbuf x clk_out vdd vss outbuf
 xpre clk_out mon_clk vdd vss prescaler
 
-* loop filter
+* loop filter, sized from the measured N*K_D and Icp for G near 0.234 at tt
 cint vctrl vss {cint*cscale}
 
 * wire load

@@ -11,6 +11,7 @@ C {ipin.sym} -300 -80 0 1 {name=p3 lab=line}
 C {ipin.sym} -300 -40 0 1 {name=p4 lab=mult0}
 C {ipin.sym} -300 0 0 1 {name=p5 lab=mult1}
 C {ipin.sym} -300 40 0 1 {name=p6 lab=inj_en}
+C {ipin.sym} -300 280 0 1 {name=p12 lab=free}
 C {opin.sym} -300 80 0 0 {name=p7 lab=sel}
 C {opin.sym} -300 120 0 0 {name=p8 lab=selb}
 C {opin.sym} -300 160 0 0 {name=p9 lab=fb}
@@ -476,7 +477,9 @@ C {lab_pin.sym} 660 3490 0 1 {name=l349 sig_type=std_logic lab=arm_n2}
 C {lab_pin.sym} 620 3520 0 0 {name=l350 sig_type=std_logic lab=z}
 C {lab_pin.sym} 660 3550 0 1 {name=l351 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 3520 0 1 {name=l352 sig_type=std_logic lab=vss}
-T {selb = !(z arm) and sel, sized for the mux's 16-fin and 12-fin select gates} 0 3680 0 0 0.2 0.2 {}
+T {selb = !(z arm !free) and sel, sized for the mux's 16-fin and 12-fin select gates
+free holds selb high with the count held, so the ring runs on line for the band search
+the free foot is wide so that the opening edge of sel hardly moves} 0 3680 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 3840 0 0 {name=Nspa model=pmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 20 3810 0 1 {name=l353 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 3840 0 0 {name=l354 sig_type=std_logic lab=z}
@@ -495,7 +498,7 @@ C {lab_pin.sym} 340 3840 0 1 {name=l364 sig_type=std_logic lab=vss}
 C {asap7/nfet.sym} 480 3840 0 0 {name=Nsnb model=nmos_lvt l=21n nfin=14}
 C {lab_pin.sym} 500 3810 0 1 {name=l365 sig_type=std_logic lab=selb_n}
 C {lab_pin.sym} 460 3840 0 0 {name=l366 sig_type=std_logic lab=arm}
-C {lab_pin.sym} 500 3870 0 1 {name=l367 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 3870 0 1 {name=l367 sig_type=std_logic lab=selb_n2}
 C {lab_pin.sym} 500 3840 0 1 {name=l368 sig_type=std_logic lab=vss}
 C {asap7/pfet.sym} 640 3840 0 0 {name=Nsip model=pmos_lvt l=21n nfin=10}
 C {lab_pin.sym} 660 3810 0 1 {name=l369 sig_type=std_logic lab=vdd}
@@ -507,6 +510,26 @@ C {lab_pin.sym} 820 3810 0 1 {name=l373 sig_type=std_logic lab=sel}
 C {lab_pin.sym} 780 3840 0 0 {name=l374 sig_type=std_logic lab=selb}
 C {lab_pin.sym} 820 3870 0 1 {name=l375 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 3840 0 1 {name=l376 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 960 3840 0 0 {name=Nsnf model=nmos_lvt l=21n nfin=28}
+C {lab_pin.sym} 980 3810 0 1 {name=l513 sig_type=std_logic lab=selb_n2}
+C {lab_pin.sym} 940 3840 0 0 {name=l514 sig_type=std_logic lab=freeb}
+C {lab_pin.sym} 980 3870 0 1 {name=l515 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 3840 0 1 {name=l516 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 1120 3840 0 0 {name=Nspf model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 1140 3810 0 1 {name=l517 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 3840 0 0 {name=l518 sig_type=std_logic lab=freeb}
+C {lab_pin.sym} 1140 3870 0 1 {name=l519 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 1140 3840 0 1 {name=l520 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 1280 3840 0 0 {name=Nfrp model=pmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 1300 3810 0 1 {name=l521 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 3840 0 0 {name=l522 sig_type=std_logic lab=free}
+C {lab_pin.sym} 1300 3870 0 1 {name=l523 sig_type=std_logic lab=freeb}
+C {lab_pin.sym} 1300 3840 0 1 {name=l524 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 1440 3840 0 0 {name=Nfrn model=nmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 1460 3810 0 1 {name=l525 sig_type=std_logic lab=freeb}
+C {lab_pin.sym} 1420 3840 0 0 {name=l526 sig_type=std_logic lab=free}
+C {lab_pin.sym} 1460 3870 0 1 {name=l527 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 3840 0 1 {name=l528 sig_type=std_logic lab=vss}
 T {fb gate pair, repeated exactly in refin} 0 4000 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 4160 0 0 {name=Nfpa model=pmos_rvt l=21n nfin=2}
 C {lab_pin.sym} 20 4130 0 1 {name=l377 sig_type=std_logic lab=vdd}
@@ -707,3 +730,9 @@ C {lab_pin.sym} 600 4810 0 0 {name=l510 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 700 4800 0 0 {name=CW56}
 C {lab_pin.sym} 700 4790 0 0 {name=l511 sig_type=std_logic lab=fb_n}
 C {lab_pin.sym} 700 4810 0 0 {name=l512 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 800 4800 0 0 {name=CW57}
+C {lab_pin.sym} 800 4790 0 0 {name=l529 sig_type=std_logic lab=freeb}
+C {lab_pin.sym} 800 4810 0 0 {name=l530 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 900 4800 0 0 {name=CW58}
+C {lab_pin.sym} 900 4790 0 0 {name=l531 sig_type=std_logic lab=selb_n2}
+C {lab_pin.sym} 900 4810 0 0 {name=l532 sig_type=std_logic lab=vss}
