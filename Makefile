@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit select behavioural signoff checks pending test plots
+.PHONY: all netlist loop unit select behavioural logic model plant-case signoff checks pending test plots
 
 all: netlist
 
@@ -27,6 +27,16 @@ select: netlist
 
 behavioural:
 	$(PYTHON) benches/behavioural_check.py
+
+logic:
+	$(PYTHON) benches/logic.py
+
+model: netlist
+	$(PYTHON) benches/model.py --corner tt
+
+# the logic bench's plant at tt, measured on the blocks
+plant-case: netlist
+	$(PYTHON) benches/model.py --corner tt --parameters tests/cases/plant_tt.json
 
 signoff: netlist
 	signoff run signoff/mdll.toml -j $(SIGNOFF_JOBS)
