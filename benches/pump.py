@@ -260,7 +260,8 @@ def main():
     print(f"{'C_int (pF)':>12}{'vctrl (V)':>14}  {'settled (ns)':>14}  {'to final (ns)':>14}  {'before: vrep-vctrl (mV)':>23}"
           f"  {'vpg (V)':>7}  {'end: vrep-vctrl (mV)':>20}  {'vpg (V)':>7}")
     cases = []
-    for cint, use in (("3p", "loop"), ("7p", "bench")):
+    loop_cint = re.search(r"(?m)^\.param cint=(\S+)", (Path(__file__).resolve().parent.parent / "spice" / "mdll.spice").read_text())[1]
+    for cint, use in ((loop_cint, "loop"), ("7p", "bench")):
         for row in replica_settling(header, folder, args.icp, cint):
             cases.append((cint, use, row))
             settled = "not settled" if row["settling"] is None else f"{row['settling'] * 1e9:.1f}"
@@ -277,8 +278,8 @@ def main():
                           f"waveforms {Path(folder) / (row['name'] + '.txt')})" for cint, row in missed)
         print(f"replica settling after preset, worst of both directions: NOT SETTLED to 1 mV: {names}")
     else:
-        print(f"replica settling after preset, worst of both directions: {worst['3p'][0] * 1e9:.1f} ns on the loop's C_int, 3p*cscale "
-              f"({worst['3p'][1]['first']:.2f} to {worst['3p'][1]['second']:.2f} V); {worst['7p'][0] * 1e9:.1f} ns on the bench's 7p*cscale "
+        print(f"replica settling after preset, worst of both directions: {worst[loop_cint][0] * 1e9:.1f} ns on the loop's C_int, {loop_cint}*cscale "
+              f"({worst[loop_cint][1]['first']:.2f} to {worst[loop_cint][1]['second']:.2f} V); {worst['7p'][0] * 1e9:.1f} ns on the bench's 7p*cscale "
               f"({worst['7p'][1]['first']:.2f} to {worst['7p'][1]['second']:.2f} V)")
 
     print(f"replica loop, {label}")

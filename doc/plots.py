@@ -1,5 +1,8 @@
-"""Datasheet plots: tuning curves at tt and the lock transient at tt, N = 18 (schematic)."""
+"""Datasheet plots: tuning curves and the lock transient at tt, N = 18 (schematic), and the phase noise by
+source at tt, N = 18 (model, estimated from .noise and sensitivities)."""
 
+import json
+import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from jalousie import ngspice  # noqa: E402
+from jalousie import model, ngspice  # noqa: E402
 
 import line  # noqa: E402
 import loop  # noqa: E402
@@ -56,6 +59,28 @@ def lock_transient():
     figure.savefig(ROOT / "doc" / "lock_tt_n18.png")
 
 
+def phase_noise():
+    folder = RUNS / "model-tt"
+    subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--corner", "tt", "--folder", str(folder)],
+                   check=True)
+    fitted = json.loads((folder / "jitter.json").read_text())
+    sources = {key: fitted["sources"][key] for key in model.SOURCES}
+    total, parts = model.jitter(fitted["gain"], 18, loop.F_REF, sources, kd=fitted["kd"], icp=fitted["icp"],
+                                c_int=fitted["c_int"])
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+    for name, part in parts.items():
+        band = (part["frequency"] >= 1e4) & (part["frequency"] <= 125e6)
+        axes.semilogx(part["frequency"][band], part["dbc_hz"][band], lw=1,
+                      label=f"{name.replace('_', ' ')} {part['rms'] * 1e12:.2f} ps")
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    axes.legend(fontsize=7, frameon=False)
+    axes.set_title(f"4.5 GHz, tt, estimate from .noise and sensitivities: {total * 1e12:.2f} ps rms", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "phase_noise_tt_n18.png")
+
+
 if __name__ == "__main__":
     tuning_curves()
     lock_transient()
+    phase_noise()

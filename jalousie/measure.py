@@ -171,6 +171,33 @@ def lock(errors, counts, n, step_cycle=None, window=15e-12, settle=0.5e-12, last
     return {"locked": locked, "capture_cycle": first, "recapture_cycles": again}
 
 
+def step_agreement(errors, step_cycle, gain, last=8):
+    """Largest gap between a phase-step response and the loop model's, in % of the response's own peak.
+
+    The reference steps at step_cycle. The settled baseline, fitted over the last errors, is removed,
+    the model e_k = G·A·(1 - G)^(k - 1) is driven by the step A that the run itself shows at step_cycle,
+    and only the cycles after the first corrected edge count, because injection removes the step at
+    once and the bare step would hide the loop gain.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if not 0 < gain < 1:
+        raise MeasurementError(f"loop gain {gain} outside 0 to 1")
+    if step_cycle < 0 or len(errors) - step_cycle - 1 < last or np.isnan(errors[step_cycle:]).any():
+        raise MeasurementError(f"{len(errors)} cycles with a step at cycle {step_cycle} leave no response of {last} cycles")
+    # the tail still holds a little of the response, so the baseline is fitted with it, by least squares
+    cycles = np.arange(1, len(errors) - step_cycle)
+    decay = gain * (1 - gain) ** (cycles - 1)
+    weight = 1 + decay[-last:]
+    baseline = np.sum(weight * (errors[-last:] + decay[-last:] * errors[step_cycle])) / np.sum(weight ** 2)
+    step = baseline - errors[step_cycle]
+    response = errors[step_cycle + 1:] - baseline
+    predicted = step * decay
+    peak = np.max(np.abs(response))
+    if not peak > 0:
+        raise MeasurementError("the step left no response")
+    return float(100 * np.max(np.abs(response - predicted)) / peak)
+
+
 def average_power(time, current, vdd, start, stop):
     """Mean supply power in W over [start, stop] from the ngspice current of the supply source."""
     time = np.asarray(time, dtype=float)

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference, final_values,
-                              injection_step, injected_errors, lock, read_waveforms, spur_dbc, static_error)
+                              injection_step, injected_errors, lock, read_waveforms, spur_dbc, static_error,
+                              step_agreement)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -364,3 +365,47 @@ def test_injection_step_too_few():
     ref, out = stepped_edges(2e-12, cycles=6)
     with pytest.raises(MeasurementError):
         injection_step(ref, out, 18)
+
+
+def step_run(gain, step=30e-12, baseline=1e-12, step_cycle=10, after=18):
+    errors = [baseline] * step_cycle + [baseline - step]
+    errors += [baseline + gain * step * (1 - gain) ** (k - 1) for k in range(1, after)]
+    return np.array(errors)
+
+
+def test_step_agreement_same_gain_is_zero():
+    assert step_agreement(step_run(0.2, baseline=0.0), 10, 0.2) < 0.01
+    assert step_agreement(step_run(0.2, baseline=2e-12), 10, 0.2) < 0.01
+
+
+def test_step_agreement_wrong_gain():
+    # response peak G*A; model 0.25 against run 0.2 differs by 0.05*A at the first corrected edge
+    errors = step_run(0.2, baseline=0.0, after=60)
+    assert step_agreement(errors, 10, 0.25) == pytest.approx(25, abs=0.5)
+    assert step_agreement(errors, 10, 0.1) == pytest.approx(50, abs=0.5)
+
+
+def test_step_agreement_removes_baseline():
+    # a baseline left in would read as a gap of baseline over the peak
+    shifted = step_agreement(step_run(0.2, baseline=1e-12, after=60), 10, 0.2)
+    assert shifted < 1
+
+
+def test_step_agreement_sign_of_step():
+    errors = step_run(0.2, baseline=0.0)
+    assert step_agreement(-errors, 10, 0.2) < 0.01
+    flipped = errors.copy()
+    flipped[11:] = -flipped[11:]
+    assert step_agreement(flipped, 10, 0.2) > 150
+
+
+@pytest.mark.parametrize("errors, cycle, gain", [
+    (step_run(0.2)[:15], 10, 0.2),
+    (step_run(0.2), 10, 1.2),
+    (step_run(0.2), 10, 0.0),
+    (np.where(np.arange(28) == 14, np.nan, step_run(0.2)), 10, 0.2),
+    (np.zeros(28), 10, 0.2),
+])
+def test_step_agreement_rejects(errors, cycle, gain):
+    with pytest.raises(MeasurementError):
+        step_agreement(errors, cycle, gain)
