@@ -67,8 +67,8 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
      - 8
    * - ``selcnt``
      - TSPC counter clocked from the delay-line taps, ``sel``, ``fben`` and the gated ``fb``
-     - ``t1 t2 t3 line mult0 mult1 inj_en sel selb fb``
-     - 100
+     - ``t1 t2 t3 line mult0 mult1 inj_en free sel selb fb``
+     - 104
    * - ``lockwin``
      - two flip-flops with 15 ps delays that flag an error outside ±15 ps
      - ``up dn early late``
@@ -103,6 +103,10 @@ The control inputs, and their codes, are:
      - bank code, 0 is the fastest band and 15 the slowest
    * - ``inj_en``
      - low holds the counter in its injection state (count zero, ``sel`` high, ``fben`` low)
+   * - ``free_run``
+     - high holds ``sel`` low, so nothing is injected and the ring runs on ``line``; the band search
+       and the acquisition run with ``free_run`` and ``inj_en`` both high, so that the counter loads
+       the taps as it does in lock
    * - ``pfd_en``
      - low holds ``up`` and ``dn`` low
    * - ``preset``
@@ -206,36 +210,256 @@ Over 20 fixed mismatch seeds at tt, 25 °C, the bias current spread is 13 % sigm
 mostly from the output mirror (``benches/bias.py``, schematic). That is beyond the room that the G
 range leaves, and it stays open until the bias is split further (second review, R13).
 
-Start-up and logic
-------------------
+Controller
+----------
 
-The SystemVerilog controller is not built yet. It must follow this sequence:
+The controller ``mdll_ctrl`` is synchronous SystemVerilog in ``rtl/``, one module a file. It runs on
+``ref`` (250 MHz), except the monitor counter, which runs on ``mon_clk`` (the output clock divided by
+8, up to 800 MHz). The two domains are joined only by a 12-bit Gray count and a two-flop
+synchroniser. The controller presets the loop, searches the band, trims ``vctrl`` to the target
+frequency, hands the ring over to injection and the PFD, declares lock and watches the output
+frequency.
 
-#. After reset, ``ref_lost`` or loss of lock, ``inj_en`` and ``pfd_en`` are dropped, the bias is
-   enabled and settles, and ``vctrl`` is preset to ``vpre``. A relock always starts here, never at
-   the band search, because a missing reference pulse can leave ``vctrl`` far from ``vpre``. The
-   PFD must never be enabled before the pump's replica loop has followed the last preset or
-   acquisition step (first review of the transistor loop, R16).
-#. The band search runs with the ring free and the pump idle. It counts ``mon_clk`` over 32
-   reference cycles a step. The prescaler must divide exactly at every free-running frequency that
-   the search meets, which the ``prescaler`` bench checks up to 6.4 GHz.
-#. Acquisition drives ``acq_up`` or ``acq_dn`` for a number of cycles computed from each count. Its
-   final windows are 128 cycles long with an exit band of ±1 count, each trim includes the expected
-   leakage drift of the idle ring, the retries have a budget, and running out of it sets
-   ``cal_fail``.
-#. ``inj_en`` rises while ``ref`` is low. The counter starts counting at the rising reference edge
-   that restarts the ring, so ``inj_en`` must not rise within half a ring period of the falling
-   reference edge, or the counter must synchronise it to the ring, because a late ring edge after
-   the falling edge would otherwise be counted (behavioural loop). ``pfd_en`` rises on the next
-   falling edge.
-#. Lock is declared after 32 consecutive cycles with neither ``early`` nor ``late``.
+``inj_en``, ``free_run``, ``pfd_en`` and the sampling of ``early`` and ``late`` are clocked on the
+falling edge of ``ref``. Every other flop is clocked on the rising edge. Synthesis with yosys infers no latch.
 
-The transistor ``loop`` bench drives this hand-over itself through inverter drivers.
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - function
+   * - ``ref``
+     - in
+     - 1
+     - reference clock, 4 ns, clock of the controller
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``mon_clk``
+     - in
+     - 1
+     - prescaler output, the output clock divided by 8
+   * - ``ref_lost``
+     - in
+     - 1
+     - missing-reference detector, asynchronous
+   * - ``early``, ``late``
+     - in
+     - 1
+     - lock-window flags of the last comparison, sampled on the falling edge of ``ref``
+   * - ``reg_wr``
+     - in
+     - 1
+     - register write strobe, sampled on the rising edge of ``ref``
+   * - ``reg_addr``
+     - in
+     - 2
+     - register address
+   * - ``reg_wdata``
+     - in
+     - 16
+     - write data
+   * - ``reg_rdata``
+     - out
+     - 16
+     - read data of ``reg_addr``, combinational
+   * - ``bias_en``
+     - out
+     - 1
+     - runs the bias generator, low only during reset
+   * - ``preset``
+     - out
+     - 1
+     - ties ``vctrl`` to ``vpre``
+   * - ``acq_up``, ``acq_dn``
+     - out
+     - 1
+     - acquisition current ``Icp/128`` into or out of ``vctrl``, never both
+   * - ``inj_en``
+     - out
+     - 1
+     - launched on a falling edge of ``ref``, low holds the select counter in its injection state
+   * - ``free_run``
+     - out
+     - 1
+     - launched on a falling edge of ``ref``, high during the band search and acquisition, lets the
+       ring run on its own line with the select counter held
+   * - ``pfd_en``
+     - out
+     - 1
+     - launched on the falling edge after the one that raised ``inj_en``
+   * - ``band``
+     - out
+     - 4
+     - capacitor bank code, 0 is the fastest band
+   * - ``mult``
+     - out
+     - 2
+     - 0 gives N = 14, 1 gives 16, 2 and 3 give 18, changes only while ``inj_en`` is low
+   * - ``lock``
+     - out
+     - 1
+     - locked
+   * - ``cal_fail``
+     - out
+     - 1
+     - calibration failed, held until reset, ``ref_lost`` or a restarting write
+   * - ``mon_err``
+     - out
+     - 1
+     - the last monitor window was outside ±0.6 %
+
+Registers
+~~~~~~~~~
+
+The registers are 16 bits wide. Bits not listed read as zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - access
+     - bits
+     - reset
+   * - 0
+     - ``ctrl``
+     - RW
+     - [1:0] ``mult``, [2] ``relock``, [3] ``band_override``, [4] ``monitor_en``
+     - ``0x0015`` (N = 16, ``relock``, ``monitor_en``)
+   * - 1
+     - ``band``
+     - RW
+     - [3:0] forced band when written and band in use when read, [7:4] forced band
+     - forced band 8
+   * - 2
+     - ``status``
+     - R, bit 1 W1C
+     - [0] ``lock``, [1] ``lol``, [2] ``cal_fail``, [3] ``ref_lost`` (synchronised), [4] ``mon_err``,
+       [7:5] state
+     - 0
+   * - 3
+     - ``mon_count``
+     - R
+     - [11:0] count of the last monitor window, [15] a window has completed
+     - 0
+
+A write to ``ctrl`` that changes ``mult`` or ``band_override``, and every write to ``band``, restarts
+the sequence at the preset. Writes that change only ``relock`` or ``monitor_en`` take effect without
+a restart. ``lol`` is set by a loss of lock and by a lock that ``ref_lost`` cleared, and a write of 1
+to bit 1 of ``status`` clears it. A loss of lock in the same cycle as the clearing write wins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state code
+     - state
+   * - 0
+     - reset (also while ``ref_lost`` holds the sequence)
+   * - 1
+     - preset
+   * - 2
+     - band search
+   * - 3
+     - acquisition
+   * - 4
+     - hand-over
+   * - 5
+     - track, injecting, with ``lock`` once declared
+   * - 6
+     - fail
+
+Clocks and resets
+~~~~~~~~~~~~~~~~~
+
+``rst_n`` is released through a two-flop synchroniser in each domain. The registers, the monitor and
+the synchronisers in the ``ref`` domain are reset by ``rst_n`` alone. The sequence and the lock
+detector are reset by ``rst_n`` and by ``ref_lost`` through a third synchroniser, so ``ref_lost``
+clears ``lock``, ``inj_en``, ``pfd_en`` and ``cal_fail`` and raises ``preset`` at once, without a
+clock, and the sequence restarts at the preset two rising ``ref`` edges after ``ref_lost`` falls.
+The register contents and ``bias_en`` are kept through ``ref_lost``.
+
+The ``mon_clk`` domain holds a 12-bit binary counter and its Gray code in a register, which changes one
+bit per ``mon_clk`` edge. The ``ref`` domain samples the Gray code through two flops and converts it
+back, so every window count of the search, the acquisition and the monitor is a difference of two
+synchronised counts, correct to one count and two ``ref`` cycles late.
+
+Sequence
+~~~~~~~~
+
+All cycle counts are ``ref`` cycles.
+
+#. Preset. After reset, ``ref_lost``, a loss of lock with ``relock`` set, a failed attempt or a
+   restarting write, ``inj_en`` and ``pfd_en`` are low, ``preset`` is high and the sequence waits 48
+   cycles for the bias and ``vctrl`` to settle.
+#. Band search. ``inj_en`` and ``free_run`` rise together, so the select counter counts as it does in
+   lock while ``sel`` stays low and the ring runs on its own line. With ``band_override`` clear, a
+   binary search sets each trial band from bit 3 down to bit 0 with ``preset`` still high. After each trial band it waits 2 cycles and counts ``mon_clk``
+   over 32 cycles. A count above 4·N (56, 64 or 72) means the ring is too fast, so the bit is kept
+   and the band code rises. With ``band_override`` set the forced band is used and the search is
+   skipped.
+#. Acquisition. ``preset`` falls. The acquisition starts on the band that the search ended on, or on
+   the slow band above it when the search's count of that band lay nearer the target. Each window
+   counts ``mon_clk`` and gives the error ``e = count - W·N/8``. The first two windows are 32 cycles
+   long and the later (final) windows 128 cycles, and errors are taken in counts of a final window,
+   so a count of a short window weighs 4. After each window ``acq_dn`` (``e`` > 0) or ``acq_up``
+   (``e`` < 0) is driven for ``round(k·|e|)`` cycles plus the learnt drift, at most 127 cycles, and
+   the next window starts 2 cycles after the last pulse. The gain ``k`` starts at 2.13, 1.86 and
+   1.65 cycles a count for N = 14, 16 and 18, which is 0.21 % of frequency a cycle, and is held
+   between 0.75 and 10.
+
+   The gain is learnt from the first final window on, by a 16-step division that delays the trim by
+   17 cycles. From the second final window on, when the trims of the last two window intervals
+   differ by at least 8 cycles and the difference of their changes in error is at least 8 counts (6
+   when both intervals lie between final windows), whether measured or expected at the gain in use,
+   ``k`` becomes the ratio of the two differences.
+   The drift is then set to the whole part of the last change that this gain does not explain.
+   Otherwise a single trim of at least 8 cycles, net of the drift, that should have moved the error
+   by 8 counts after a short window or 6 after a final one, or any trim of at least 2 cycles that
+   moved it by 6 counts or more between final windows, gives ``k`` as the trim over the change. That
+   value replaces ``k`` only outside 5/8 to 8/5 of it, and a change against the trim doubles ``k``.
+   Pairs of final windows that teach no gain teach the drift of the idle ring, the first difference
+   whole and later ones at half weight.
+
+   The acquisition ends when a final window from the second one on has ``|e|`` ≤ 1 count, unless a
+   single trim has just changed ``k`` before any drift was learnt. A last trim then removes that
+   window's error and the drift expected until the hand-over (0.625 of a window interval). After 4
+   final windows without an exit, ``cal_fail`` is set. If the search ended on band 0 or 15 and the
+   first window is outside 1 % of its target, ``cal_fail`` is set at once.
+#. Hand-over. ``inj_en`` and ``free_run`` fall as the acquisition ends, so the counter is held at
+   zero with ``sel`` high, the ring follows ``ref``, and no edge of its own is in flight when the
+   counter is released. At least 16 cycles after ``preset`` fell or
+   after the last acquisition pulse, so that the pump's replica has settled, ``inj_en`` rises on a
+   falling ``ref`` edge. The next rising edge
+   restarts the ring, and ``pfd_en`` rises on the falling edge after it, so the first comparison is
+   against the ring's own edge.
+#. Track. ``lock`` is declared after 32 consecutive compared cycles with neither ``early`` nor
+   ``late``. Once locked, 4 flagged cycles among the last 16 compared cycles are a loss of lock,
+   which clears ``lock`` and sets ``lol``. With ``relock`` set the sequence restarts at the preset,
+   never at the band search, because a missing reference pulse can leave ``vctrl`` far from
+   ``vpre``. Without ``relock`` the loop keeps tracking and may declare lock again.
+
+If ``lock`` is not declared within 256 cycles of ``pfd_en`` rising, the attempt fails. With
+``relock`` set the sequence restarts at the preset, at most 3 attempts in a row, and then sets
+``cal_fail``. Without ``relock`` the first failed attempt sets ``cal_fail``. While ``cal_fail`` is
+set, ``inj_en``, ``free_run``, ``pfd_en``, ``acq_up``, ``acq_dn`` and ``lock`` are low and ``preset`` is
+high.
+
+A restarting write drops ``inj_en`` and ``pfd_en`` on the same falling edge, half a cycle after the
+rising edge that took the write, and clears ``lock`` on that rising edge. ``mult`` follows ``ctrl``
+only while ``inj_en`` and its request are both low.
 
 The replica's wait was measured by ``benches/pump.py``, which presets ``vctrl`` through the pump's
 own switch from one end of the compliance to the other, starting settled at the first end, and
 times the edge until ``rep`` stays within 1 mV of ``vctrl`` and ``vctrl`` within 1 mV of ``vpre``
-(C_int of 3 pF scaled by ``cscale``, ideal ``vpre``, schematic):
+(C_int of 3 pF scaled by ``cscale``, ideal ``vpre``, schematic, before C_int became 2.5 pF; not
+rerun since):
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +480,506 @@ times the edge until ``rep`` stays within 1 mV of ``vctrl`` and ``vctrl`` within
 At ss, 0.50 V the replica loop has 15.8 dB of gain and holds ``rep`` 1.13 mV below ``vctrl`` however
 long it waits. That is the compliance problem of R18, and it stays open. In the chip ``vpre`` comes
 from the bias replica, whose output resistance lengthens the preset, which this bench does not
-include. The logic, not built yet, must wait longer than these figures after each preset before it
-enables the PFD. Sixteen reference cycles (64 ns) cover them with some margin.
+include. The controller waits 16 reference cycles (64 ns) after the last preset or acquisition pulse
+before it raises ``inj_en``, and ``pfd_en`` follows a cycle later, which covers these figures with
+some margin.
+
+Frequency monitor
+~~~~~~~~~~~~~~~~~
+
+While ``monitor_en`` and ``lock`` are set, the monitor counts ``mon_clk`` over back-to-back windows
+of 1,024 cycles. The expected count is 128·N (1,792, 2,048 or 2,304), and ``mon_err`` is set when the
+count differs from it by more than 10, 12 or 13 counts (the largest whole count within 0.6 %). An
+error of ±1 % is 18 to 23 counts and ±0.25 % is 5 to 6 counts, so both are decided with margin
+against the one count of quantisation. ``mon_err`` and ``mon_count`` hold the last completed window
+while the monitor is stopped.
+
+Verification
+~~~~~~~~~~~~
+
+``benches/logic.py`` (``make logic``) synthesises the RTL with yosys and fails on any latch, then
+runs the cocotb cases in ``benches/logic_cases.py`` on Icarus, closed around the phase-domain plant
+``jalousie/plant.py`` with the band table of ``tests/cases/plant_tt.json``. The testbench
+(``benches/logic_world.py``) steps the plant once a reference period with the controls as they stood
+at the rising edge. It sets ``early`` and ``late`` 0.1 ns after the edge, raises ``ref_lost`` 12 ns
+after the last rising edge, and makes ``mon_clk`` toggle every 4 output cycles, with each period's
+output cycles spread evenly and the fraction carried on. The phase of ``mon_clk`` at the start comes
+from a fixed seed for each run. With ``--cold-start PARAMETERS.json --mult N`` the bench runs one
+cold start and prints ``lock_us``, the time from the release of ``rst_n`` to ``lock``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - what is checked
+   * - reset
+     - every input driven to X and then Z, reset asserted and released with the clocks running, then no
+       output bit X or Z at any ``reg_addr``
+   * - cold start, N = 14, 16 and 18
+     - lock within 4 µs of the release of reset, no ``cal_fail``, ``inj_en`` rising only with the
+       free-running error within 1 %, ``vctrl`` moving at most one acquisition step across the
+       hand-over, ``pfd_en`` rising at least 16 cycles after the last ``preset`` or acquisition pulse,
+       ``inj_en``, ``free_run`` and ``pfd_en`` changing only on falling ``ref`` edges, lock only after 32 clean
+       compared cycles, register contents
+   * - bands out of reach
+     - ``cal_fail``, never ``lock`` and ``inj_en`` held low, with every band 10 % fast and with every band
+       10 % slow
+   * - no lock
+     - three attempts and then ``cal_fail`` with ``relock``, one without, for a lock window of zero
+   * - search errors
+     - the cold-start rules and an exit within one count, with tables shifted to leave ±1.3 % and
+       ±2.0 % at the band nearest the target, searched and forced, cold and at 5 nA of leakage
+   * - reference held
+     - ``lock`` falling within 16 ns of the last edge and returning within 4 µs of the reference, with
+       ``ref`` held low and then high for 2 µs while locked
+   * - writes while locked
+     - ``inj_en`` and ``pfd_en`` dropping on the same edge, no comparison before the new hand-over,
+       ``mult`` changing only with ``inj_en`` low and lock within 4 µs, for ``mult`` 16 to 18 and 18 to
+       14 and the band up and down by one
+   * - missing pulse
+     - lock held through reference steps of +20 ps and -20 ps, then loss of lock, relock from the preset
+       within 4 µs without ``cal_fail``, and ``lol`` set and then cleared by a write of 1, for one
+       reference pulse missing while locked
+   * - cold start at ss and ff
+     - the cold-start rules at N = 14, 16 and 18 on the plants measured at ss, 125 °C and ff, -40 °C
+       (``tests/cases/plant_ss.json`` and ``plant_ff.json``)
+   * - hot leakage
+     - exit within one count, lock within 4 µs and no ``cal_fail``, at 5 nA and 20 nA discharging,
+       N = 14 and 18, on the tt plant, and at 20 nA on the ss plant at N = 14 and 18
+   * - monitor
+     - ±1 % and ±0.25 % output frequency errors while locked at every N
+
+The plan's hot leakage is 5 nA at 125 °C, and the pump bench measures 0.86 nA at ss, 125 °C. Cases
+at 20 nA are stress cases. Their misses are printed as ``stress_misses`` and listed in
+``signoff/pending``, and only the other checks count into ``failures``. With ``inj_en`` and
+``free_run`` both low the plant's ring follows the reference, and with ``free_run`` high nothing is
+injected, so a search or an acquisition in the wrong mode fails the cold-start checks.
+
+Phase-domain model
+------------------
+
+The loop is modelled one reference cycle at a time in the phase domain. ``jalousie/model.py`` holds
+the loop's transfers, its step response and the random-jitter estimate, and ``jalousie/plant.py``
+holds the plant that the controller's testbench closes its loops around. Both are NumPy and SciPy,
+take SI units and use fixed seeds.
+
+Loop gain and bandwidth
+~~~~~~~~~~~~~~~~~~~~~~~
+
+An error ``e`` of the compared edge (ring edge minus reference edge) moves ``vctrl`` by
+``Icp·e/C_int`` and each of the next N ring periods by ``K_D`` times that, so the ring's error
+after N periods changes by ``-G·e`` with
+
+    G = N·|K_D|·Icp/C_int
+
+where ``K_D`` is the slope of the ring period against ``vctrl`` (s/V). The compared errors follow
+``H(z) = G/(z - 1 + G)`` at ``z = exp(j2πf/f_ref)``. The bandwidth is the frequency at which
+``|H|`` falls to ``1/√2``, found by root search. For small G it tends to
+``f_ref·G/(2π·sqrt(1 - G))``, which is 0.3 % low at G = 0.234.
+
+A reference that steps later by ``s`` at compared cycle 0 is injected at once, so the ring's own
+edge arrives ``s`` early there and its period is then corrected. The compared errors are
+
+    e_0 = -s,    e_k = G·s·(1 - G)^(k-1) for k >= 1
+
+and their sum from k = 1 on is ``s``. The plant gives the same sequence within 0.2 % of the step.
+
+Jitter transfer and peaking
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``H(z)`` never peaks, so peaking is judged on the transfer from the reference phase to all output
+edges. For a reference phase ``x_m = A·z^m`` the compared error is
+``e_(m+1) = x_m - x_(m+1) + N·δ_m`` and the period deviation follows
+``N·δ_(m+1) = N·δ_m - G·e_(m+1)``, so ``N·δ_m = D·z^m`` with
+
+    D = G·A·(z - 1)/(z - 1 + G)
+
+Edge k of cycle m (k = 0 is the injected edge) deviates by ``x_m + (k/N)·D·z^m``. Referred to its
+own time ``(m + k/N)/f_ref``, its transfer is
+
+    T_k(f) = (1 + (k/N)·G·(z - 1)/(z - 1 + G))·exp(-j2πf·k/(N·f_ref))
+
+and the transfer over all edges is the mean of ``T_k`` over k, which is the amplitude that a sine
+fitted to the whole edge sequence would give. A unit test compares it with edge times simulated
+cycle by cycle for a sinusoidal reference. Peaking is the largest ``20·log10|T|`` up to
+``f_ref/2``, taken on a grid of 2,000 points and refined around the largest point by a bounded
+search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - G
+     - bandwidth (MHz)
+     - peaking at N = 14, 16, 18 (dB)
+     - peak near (MHz)
+   * - 0.182
+     - 8.02
+     - 0.61, 0.61, 0.62
+     - 20
+   * - 0.234
+     - 10.67
+     - 0.77, 0.78, 0.78
+     - 24
+   * - 0.30
+     - 14.34
+     - 0.98, 0.99, 0.99
+     - 29
+
+The range of G from 0.182 to 0.30 therefore keeps the bandwidth at 8 MHz or more and the peaking
+under 1 dB at every N.
+
+Random jitter
+~~~~~~~~~~~~~
+
+Jitter is estimated by simulating the deviations of the output edges over 2^18 reference cycles
+(1.05 ms, so that the Welch segments resolve 7.6 kHz, below the band's 10 kHz) with seeded
+Gaussian noise. The ring restarts on the injected edge, so edge k of a cycle carries the
+injected edge's deviation, k/N of the loop's correction, and the sum of the first k ring period
+deviations of that cycle. The sources and their units are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - unit
+     - enters as
+   * - ``ring_white``
+     - s²
+     - variance of each ring period's white deviation
+   * - ``ring_flicker``
+     - s²
+     - h in ``S(f) = h/f``, the one-sided PSD of the sequence of ring period deviations, continuous
+       over the injected edges
+   * - ``pump_charge``
+     - C
+     - rms charge on C_int each reference cycle, equal to an error of ``q/Icp`` seconds (``icp``, or
+       ``kd`` and ``c_int``, must be given)
+   * - ``reference_path``
+     - s
+     - white jitter of the injected edge, which the ring carries through its cycle
+   * - ``buffer``
+     - s
+     - white jitter added on every output edge
+
+The edge deviations form a sequence at ``N·f_ref``. Its one-sided PSD ``S(f)`` in s²/Hz is
+estimated by Welch with Hann segments of an eighth of the record overlapped by half. The output
+phase noise is ``L(f) = (2π·N·f_ref)²·S(f)/2`` in dBc/Hz, and the random jitter is
+
+    σ = sqrt(2·∫L(f) df)/(2π·N·f_ref) = sqrt(∫S(f) df),  from 10 kHz to 125 MHz
+
+Each source is also run alone with its own random stream, so the parts add in squares to the total
+within the estimate's scatter and doubling a source doubles its part exactly. Note that white
+jitter on every edge spreads up to ``N·f_ref/2``, so only ``125 MHz/(N·f_ref/2)`` of its variance
+falls in the band (about a quarter of the rms at N = 18). The absolute jitter of each part, the rms of
+the whole edge sequence, is reported beside it. For white ring noise alone it is
+
+    σ_abs² = σ_w²·((N - 1)/2 + G·N/(2 - G)·(N - 1)(2N - 1)/(6N²))
+
+or 3.04·σ_w at N = 18 and G = 0.234, because the deviation grows for N periods and is reset at the
+injected edge.
+
+Plant
+~~~~~
+
+The plant advances one reference period for each rising reference edge, with the controls as
+sampled at that edge, and returns the cycle's output cycles, flags, compared error and ``vctrl``.
+The ring's frequency is interpolated linearly in ``vctrl`` from the band table and held at the
+table's ends. ``K_D`` is the slope of the ring period on the table segment that holds ``vctrl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - effect on ``vctrl`` and the ring
+   * - ``preset`` high
+     - ``vctrl`` relaxes towards ``vpre`` with ``preset_tau``
+   * - ``acq_up`` or ``acq_dn`` high
+     - ``vctrl`` moves by ``±Icp/128·T_ref/C_int`` in the period
+   * - every period
+     - ``vctrl`` moves by ``leakage·T_ref/C_int``
+   * - ``inj_en`` low, ``free_run`` high
+     - the counter is held and the ring runs free, ``output_cycles`` is ``f_ring·T_ref``
+   * - ``inj_en`` and ``free_run`` low
+     - the counter holds ``sel`` high and the ring follows the reference, one output cycle a period
+   * - ``free_run`` high with ``inj_en`` high
+     - ``sel`` stays low, so nothing is injected
+   * - first edge with ``inj_en`` high
+     - the ring restarts on the reference with no comparison; with ``pfd_en`` already high the PFD
+       pumps half a ring period late (R2)
+   * - later edges, ``pfd_en`` high
+     - ``e = N/f_ring - T_ref`` plus any carried phase is compared, ``vctrl`` moves by ``Icp·e/C_int``,
+       and ``early`` or ``late`` is set outside ±``window``
+   * - later edges, ``|e| <= capture``
+     - the ring restarts on the reference and makes exactly N cycles
+   * - later edges, ``|e| > capture``
+     - the injection is missed and the ring keeps its phase, wrapped into ±``T_ref/2``
+   * - missing reference edge, ``pfd_en`` high
+     - no injection, ``dn`` is held from ``fb`` to the next edge, ``vctrl`` falls by
+       ``Icp·(T_ref - e)/C_int`` and ``early`` is set
+   * - ``pfd_en`` high with ``inj_en`` low
+     - ``fb`` is gated off, so ``up`` is held for the whole period
+   * - ``bias_en`` low
+     - no pump or acquisition current, and ``vpre`` is 0 V
+
+``ref_shift`` makes the edge arrive that much later than one period after the last edge, and every
+later edge keeps the shift, so a single call with ``ref_shift`` is a reference phase step. The
+plant keeps ``vctrl`` between the rails and draws no random numbers. Its parameters are read from
+and written to JSON with every field, and a missing, garbled or incomplete file raises
+``ParameterError``.
+
+Random jitter estimate
+----------------------
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the random
+jitter of the loop is estimated. ``benches/noise.py`` measures how much each noisy node of the ring,
+the reference path and the output buffer moves an edge per coulomb, takes the noise current into that
+node from ``.noise`` at bias points of the cycle, and combines the two. It also takes the output
+current noise of the pump. The five figures it returns are the noise inputs of the phase-domain model
+(``jalousie/model.py``, ``jitter``). Every figure is an estimate from ``.noise`` and simulated
+sensitivities with the kit's default noise parameters. The ASAP7 model cards carry no noise
+parameters, so the BSIM-CMG defaults apply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+     - unit
+   * - ``ring_white``
+     - variance of one output period of the free-running ring (two passes of its five stages)
+     - s²
+   * - ``ring_flicker``
+     - h in S_τ(f) = h/f, the one-sided spectrum of the sequence of period deviations
+     - s²
+   * - ``pump_charge``
+     - rms noise charge that the pump puts on C_int in one reference cycle
+     - C
+   * - ``reference_path``
+     - rms white jitter that ``refin`` and the mux's reference path add to the injected edge
+     - s
+   * - ``buffer``
+     - rms white jitter that ``outbuf`` adds to every edge at the far end of the link load
+     - s
+
+Spectra are one-sided. A white current of level S (A²/Hz) therefore has the autocorrelation
+(S/2)·δ(t). The spectrum of the period deviations is scaled so that a white sequence of variance σ²
+has the level 2σ²T, with T the output period.
+
+Method
+~~~~~~
+
+Impulse sensitivity
+^^^^^^^^^^^^^^^^^^^
+
+The ring is the ``line`` bench's deck (``dline`` closed through ``injmux``, the same drivers and loads,
+merged instances) at the band and ``vctrl`` that ``line.search`` finds, with the cells flattened so that
+every inner net can be named. One transient carries 46 kicks of 0.1 fC, each a 2 ps trapezoid of
+current. Thirty-two go into ``t2`` and fourteen into ``x``, two periods apart, at phases that crowd
+around the node's two transitions and still cover the whole period. A kick-free run of the same deck
+carries the same sources at zero amplitude, so both runs share every breakpoint and time step. The
+offset of the kicked run's ``line`` edges against the kick-free ones, averaged over the last rising
+and falling edge before each kick, steps at each kick. That step per coulomb is the impulse
+sensitivity h(τ) in s/C, at the phase τ of the kick on the kick-free cycle less the offset already
+gathered. A 47th kick of 0.2 fC just ahead of the rising edge of ``t2`` is compared with the 0.1 fC
+kicks interpolated to its phase.
+
+The reference path and the buffer are driven, so a kick moves only the next observed edge, and its
+shift per coulomb is h there. The reference deck is ``refin`` and the mux with ``sel`` high, driving
+the delay line, with the reference fed through the loop bench's two-inverter driver at a 0.3 ns
+period. It kicks ``pad_b``, ``ref`` and ``x`` (12 each, one a cycle) and observes ``t1``. The buffer deck
+is the prescaler bench's driver, ``outbuf``, the 100 fF, 100 Ω, 100 fF link load and the prescaler's
+input inverter at the ring frequency. It kicks ``s1``, ``s2``, ``s3`` and ``clk_out`` (20 each) and observes
+the far end.
+
+Noise at the cycle's bias points
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A short kick-free run gives the voltages of every net at 20 instants of one cycle (16 for the driven
+paths), placed like the kicks. At each instant a ``.noise`` deck holds every kicked node and every port
+net of the cells with a voltage source at its value, and forces every inner net to its value through
+a 1 GH inductor, so that each device sits at its bias in the cycle while its noise still moves the
+inner nets. The noise current into each held kicked node is read through a sense source and a
+current-controlled source from 10 kHz to 10 GHz. Its white level W and flicker coefficient F of
+W + F/f are solved at 1 GHz and 10 kHz. The default solver is kept, because KLU breaks ``.noise``.
+
+The shared PMOS bias ``vp`` of the four starved stages is held in that deck, and an ac run gives the
+current into ``t2`` per volt on it. A second deck leaves ``vp`` free and takes its noise voltage up to
+100 GHz.
+
+Combination
+^^^^^^^^^^^
+
+The white period variance is
+
+  σ² = 4 ∫ h_t2(τ)² S_t2(τ)/2 dτ + ∫ h_x(τ)² S_x(τ)/2 dτ + σ²_vp
+
+over one period, with h and S interpolated linearly between kicks and instants. ``t2`` stands for the
+four starved stage outputs and ``x`` for the mux output, each integral holding both edges of its node.
+Because ``vp`` moves the four starved stages at once, its part is taken from s(τ), the sum over the
+stages of h·g, with g the current per volt on ``vp`` and each stage a fifth of a period after the one
+before it. With C_k the Fourier coefficients of s over a period and S_vp the noise spectrum of ``vp``,
+σ²_vp = Σ_k |C_k|² S_vp(|k|/T) / (2T). The noise of ``vp`` is 3 dB down at about 3.4 GHz, so its higher
+harmonics count only in part.
+
+The flicker coefficient takes the period-averaged sensitivity over each half of the cycle, the half
+nearest a node's falling edge and the half nearest its rising edge. Each side of a stage conducts
+around its own edge, and the two sides' flicker sources are independent, so
+
+  h = 4 Σ_halves (∫ h_t2 √F_t2 dτ)² + Σ_halves (∫ h_x √F_x dτ)² + C_0² F_vp.
+
+The pump deck holds ``up`` and ``dn`` on through drivers with the amplifier closing the replica loop,
+holds ``vctrl`` at the lock point through a sense source, and feeds ``icp`` and ``iamp`` from ideal
+currents of 5 µA at tt. With W its white level at 1 GHz, the charge of one overlap of 18 ps (the PFD's
+reset overlap at tt) is √(W/2 · 18 ps). The flicker part over 10 kHz to 125 MHz is printed beside it.
+
+For the two driven paths the white variance of each observed edge is the sum of ∫ h² S/2 dτ over the
+kicks that moved that edge, with τ counted back from that edge, so that an edge near the end of the
+input cycle keeps one axis. ``reference_path`` is the edge that follows the rising reference edge,
+which is the injected one. ``buffer`` is the rms of the rising and falling far-end edges. The kick method
+is used for both, rather than a noise voltage over the slew, because a held DC point mid-transition
+puts an inverter at its highest gain, which the real edge never sees.
+
+Assumptions
+~~~~~~~~~~~
+
+* The four starved stages are alike, so ``t2`` stands for ``t1``, ``t3`` and ``line``, and the stages are a
+  fifth of a period apart in the ``vp`` sum. ``line`` drives the mux where the other three drive a
+  stage and a counter clock, which this neglects.
+* Device noise at a bias point is taken as quasi-static, with the nets forced to their transient
+  voltages. The gate-to-drain coupling of the loads into a held node is left out.
+* The ring's own device noise is taken at its 1 GHz level. From 1 to 10 GHz the noise power into ``t2``
+  rises by 10 to 24 % and that into ``x`` moves by less than 5 %, so the white variance of the stages
+  may read up to about a tenth low.
+* The pump's current noise is taken as white over the 18 ps overlap. Near 56 MHz the replica loop
+  raises it by up to 2.3 times in power, which adds 1.4 aC rms to the charge of one overlap against
+  18.1 aC. The bias generator is outside the pump deck (ideal ``icp``), and so are the select counter
+  and the PFD.
+* Every figure uses the BSIM-CMG default noise parameters. The check below shows that they give a
+  plausible thermal level, not that they match a process.
+
+Device check
+~~~~~~~~~~~~
+
+An lvt NMOS of 4 fins at 0.45 V gate and 0.7 V drain has g_m = 426 µS and a white drain current noise
+of 6.97e-24 A²/Hz, which is 4kT·γ·g_m with γ = 0.99. Its flicker corner is 4.6 MHz. A device of
+m = 4 gives the same noise as four separate instances, which the merged instances rely on.
+
+Figures at tt
+~~~~~~~~~~~~~
+
+tt, 25 °C, N = 18. ``line.search`` from a preset of 0.390 V gives band 4 and a free-running ``vctrl`` of
+0.3895 V, and the ring period there is 222.8 ps. The loop bench's lock point is 0.3904 V, which
+shortens the period by 0.7 ps. Run folder ``/tmp/runs/noise/tt`` (search in
+``search``, kicks and noise decks beside it, printed figures in ``/tmp/runs/noise/tt.out``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - ``ring_white``
+     - 8.18e-26 s² (0.286 ps rms per period)
+   * - ``ring_flicker``
+     - 1.69e-29 s²
+   * - ``pump_charge``
+     - 1.81e-17 C
+   * - ``reference_path``
+     - 86.5 fs
+   * - ``buffer``
+     - 67.1 fs (72.0 fs rising, 61.9 fs falling)
+
+The parts of the ring figures are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - white (s²)
+     - flicker (s²)
+   * - one starved stage (``t2``)
+     - 1.24e-26
+     - 5.9e-31
+   * - mux (``x``)
+     - 8.05e-27
+     - 1.67e-30
+   * - ``vp``, four stages together
+     - 2.43e-26
+     - 1.29e-29
+
+The bias of the starved stages sets most of the flicker and almost a third of the white variance. The
+largest sensitivities are 4.67 ps/fC at ``t2`` and 3.95 ps/fC at ``x``.
+
+The pump's white level is 3.65e-23 A²/Hz, and its flicker part over the band adds 0.08 aC against
+18.1 aC. The estimate took 178.8 CPU-seconds with two ngspice processes, and the search before it
+36.5 (215.3 in all). An earlier run (``/tmp/runs/noise/tt18``), with 12 kicks a node in the buffer
+and no junction areas on the bench's own inverters, took 205.7 and 48.4. The machine is shared, and
+CPU time moves between runs.
+
+Checks
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - result
+   * - 0.2 fC kick against the 0.1 fC kicks at the same phase
+     - ratio 1.010
+   * - offset spread over the last edges before each kick (recovery)
+     - at most 5.6 fs, against shifts of up to 0.47 ps
+   * - 40 instants instead of 20 (``/tmp/runs/noise/check/dense40``)
+     - ``t2`` white 0.9 % lower, flicker 0.1 % lower, ``x`` white 0.5 % lower, flicker 7 % lower
+   * - seeded white current into ``t2`` in a transient, against ∫ h² S/2 dτ
+     - measured over predicted 0.97 (one period), 0.99 (two), 1.11 (five), 1.18 (ten), 1.03 (twenty)
+
+The last check (``/tmp/runs/noise/check/injected.py``) drives ``t2`` of the free-running ring with a
+seeded PWL current (seed 11) of 3.3e-22 A²/Hz sampled every 2 ps for 300 periods, which the kicks
+predict to add 0.443 ps rms to each period. The variance of the edge-to-edge time over m periods,
+divided by m, is compared with that prediction. Its statistical error is about 8 % at one period and
+grows with m as fewer spans are independent. A factor of 2 in the spectrum convention or in h would
+show as 0.5 or 2. The checks used the ring runs of ``/tmp/runs/noise/tt18``, whose ring deck is the
+same as the final run's.
+
+``tests/test_noise.py`` checks the arithmetic: shifts recovered from synthetic edge lists, a seeded
+white current through a known sensitivity against ∫ h² S/2 dτ, the harmonic sum against the direct
+integral, the split of the flicker halves, the spectrum fit and the pump charge, and garbled or
+missing input.
+
+Model bench
+-----------
+
+``benches/model.py`` is the ``model`` bench. At each corner it measures the blocks on their own
+decks through the corner's header and netlist, fits the model and prints its figures. Run with
+``--loop`` it is the ``loop`` bench, which goes on to the whole transistor loop and compares the loop's
+phase-step response with the model's at the same corner.
+
+#. The bias alone (60 reference cycles, ``benches/bias.py``) gives ``vpre`` and the bias current.
+#. The pump with that bias current (``benches/pump.py``) gives the up and down currents from 0.30 to
+   0.50 V, whose mean is ``Icp``, and the idle current into ``vctrl``, which the plant takes as its
+   leakage.
+#. The delay line closed through the mux gives the frequency of every band at ``vpre`` and 50 mV
+   either side. That table is the plant's ring.
+#. For each N the bands that the search can end on are the band nearest N·250 MHz at ``vpre`` and any
+   other within one count of a 32-cycle window. On each, the lock point and the slope of the ring
+   period are measured on the delay line 2 mV either side of the table's estimate, moved at most
+   twice until the secant's lock point lies within 0.5 mV of the centre.
+#. ``G = N·|K_D|·Icp/C_int`` at each lock point gives the bandwidth and the peaking, and the figures
+   are the least and most over N and those bands.
+#. The controller's cold start around the plant at N = 14, 16 and 18 (``benches/logic.py
+   --cold-start``) gives the lock time from reset. A corner where a cold start ends without lock
+   prints no ``lock_us``, so its row reads as missed.
+#. At tt the noise of the ring, pump, reference path and buffer (``benches/noise.py``) feeds the
+   jitter estimate at N = 18 and its searched band. The other corners print no jitter, because the
+   row binds at tt only.
+
+``tests/cases/plant_tt.json``, the plant of the logic bench, is written by the same bench
+(``make plant-case``, which runs ``benches/model.py --corner tt --parameters``).
+
+The ``loop`` bench takes ``Icp`` at its own lock point from the pump and ``K_D`` from its own search,
+and prints ``model_gain`` and ``agreement_pct``. Injection removes a reference phase step at once, so
+only the cycles after the first corrected edge are compared. A baseline fitted over the last 8
+cycles is removed, the model is driven by the step that the run itself shows, and the largest gap is
+taken as a share of the response's own peak (``jalousie/measure.py``, ``step_agreement``).
 
 Transistor loop
 ---------------

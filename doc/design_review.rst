@@ -26,17 +26,21 @@ First review
        spread (0.21 to 0.34) broke it at the top.
      - Peaking is taken from the jitter transfer over every output edge. G is centred at 0.234 and
        must stay within 0.182 to 0.30 over corners, bands and N.
-     - Not built yet: the phase-domain model, its transfer routine with a unit test against an
-       edge-by-edge calculation, and the ``bandwidth_*`` and ``peaking`` rows (key ``model``).
+     - ``tests/test_model.py`` compares the transfer over all edges with edge times simulated cycle
+       by cycle, and checks 0.78 dB at G = 0.234 and 0.99 dB at G = 0.30. The ``model`` bench
+       prints ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db`` over N and the bands in use at every
+       corner.
    * - R2
      - critical
      - Enabling injection and the PFD after a rising reference edge lets ``x = !ref`` rise at the
        falling edge and the PFD pump down for 1.9 ns, so the ring ends up 13 % slow.
      - ``inj_en`` is launched on a falling reference edge, the counter holds ``sel`` high until the
        next rising edge restarts the ring, and the PFD is enabled one falling edge later.
-     - The behavioural loop and the ``loop`` bench start with this hand-over at ``tt``. The logic
-       bench case and the hand-over runs at every corner are not built yet (keys ``logic``,
-       ``handover``).
+     - The logic bench checks at every cold start that ``inj_en``, ``free_run`` and ``pfd_en`` change
+       only on falling reference edges and that ``vctrl`` moves less than one acquisition step across
+       the hand-over. The behavioural loop and the ``loop`` bench start with this hand-over at ``tt``.
+       The transistor hand-over at every corner, with ``inj_en`` launched as the logic launches it, is
+       not built yet (key ``handover``).
    * - R3
      - critical
      - A select window one ring period wide opens and closes on ``line`` transitions. It stalls the
@@ -83,30 +87,35 @@ First review
        near 1 %.
      - Acquisition uses ``Icp/128``, computes its drive from each count and ends with a 256-cycle
        window that must land within ±2 counts of 32N.
-     - Not built yet: the logic and its bench around the model (key ``logic``).
+     - Logic bench cases with ±1.3 % and ±2.0 % left by the search, random window phase and hot
+       leakage, checking that ``inj_en`` rises only inside 1 % and that lock comes within 4 µs. The
+       ``lock_time`` row from the cold start at every corner.
    * - R8
      - major
      - A stopped reference leaves ``lock`` asserted, stops the ring and lets ``dn`` pull ``vctrl``
        far down.
      - ``refdet`` clears ``lock``, ``inj_en`` and the PFD enable asynchronously and presets
        ``vctrl``. The logic reruns the whole start-up when the reference returns.
-     - ``refdet`` is built and checked at ``tt`` by ``benches/refdet_check.py``. The logic cases and
-       the bench at the crossings are not built yet (key ``logic``).
+     - ``refdet`` is built and checked at ``tt`` by ``benches/refdet_check.py``. Logic bench cases
+       hold ``ref`` low and high for 2 µs while locked: ``lock`` falls within 16 ns and returns within
+       4 µs. The ``refdet`` run at the crossings is still open (key ``refdet-crossing``).
    * - R9
      - major
      - Writing ``mult`` from 16 to 18 while locked closes the counter 500 ps late, and a band step
        of 2 % exceeds the injection range.
      - A write to ``mult``, ``band`` or ``band_override`` drops injection and the PFD in the same
        cycle and restarts from the bias step. ``mult`` reaches the counter only while it is held.
-     - Not built yet: the logic bench cases (key ``logic``).
+     - Logic bench cases write ``mult`` 16 to 18 and 18 to 14 and the band up and down by one while
+       locked, and check that both enables drop on one edge, that no comparison comes before the new
+       hand-over, that ``mult`` changes only with ``inj_en`` low and that lock returns within 4 µs.
    * - R10
      - major
      - In strong inversion the beta multiplier's current follows the square of ``f_ref·C_sw`` and
        brings back a 1.5 to 1 spread from the capacitors alone.
      - The beta multiplier runs in weak inversion. ``vpre`` comes from a replica starving device
        fed from the same bias.
-     - ``benches/bias.py`` prints ``Icp`` and ``vpre`` at each corner. The ``bandwidth_*`` rows are
-       not built yet (key ``model``).
+     - ``benches/bias.py`` prints ``Icp`` and ``vpre`` at each corner, and the ``model`` bench the
+       ``bandwidth_*`` rows from them.
 
 Second review
 -------------
@@ -130,7 +139,8 @@ plan as written.
        can stop in ``cal_fail`` with a healthy reference.
      - After loss of lock the logic drops ``inj_en`` and the PFD enable, presets ``vctrl`` to
        ``vpre`` and only then searches (see the logic description in the reference manual).
-     - Not built yet: a logic bench case with one missing reference pulse (key ``logic``).
+     - A logic bench case drops one reference pulse while locked and checks the relock from the
+       preset within 4 µs without ``cal_fail``.
    * - R12
      - major
      - At 125 °C the leakage drift of an idle ring moves the 256-cycle count by about 4 counts
@@ -139,7 +149,11 @@ plan as written.
      - Final windows of 128 cycles with an exit band of ±1 count, the expected leakage drift added
        to each trim, a budget of retries, and ``cal_fail`` on a timeout. The lock model includes
        leakage.
-     - Not built yet: the logic and the lock model (keys ``logic``, ``model``).
+     - Logic bench cases at 5 nA and 20 nA of discharging leakage, N = 14 and 18: exit within one
+       count, lock within 4 µs, no ``cal_fail``. The plant carries the leakage measured by the pump
+       bench into the ``lock_time`` cold start at every corner. The first cut exited on the first
+       final window and handed over outside capture, and its drift estimate absorbed the trim's gain
+       error; both are mended (failure notes on the logic).
    * - R13
      - major
      - A threshold offset in the weak-inversion beta multiplier adds directly to ``n·U_T·ln(K)``.
@@ -157,7 +171,10 @@ plan as written.
      - The step is applied after settling, and only the response after the first corrected edge is
        compared, with the settled baseline removed and the difference scaled to that response's
        own peak.
-     - Not built yet: ``model_agreement`` in the ``loop`` bench (key ``model``).
+     - The ``loop`` bench prints ``agreement_pct``: the gap between the response after the first
+       corrected edge, less a baseline fitted over the last 8 cycles, and the model's response at the
+       G fitted from the blocks, scaled to the response's peak (``jalousie/measure.py``, with tests
+       that a G wrong by a quarter reads 25 %).
    * - R15
      - major
      - The band search runs the prescaler with the ring free at ``vpre``, which at 125 °C can
