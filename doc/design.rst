@@ -128,27 +128,33 @@ The loop constants at tt, 25 °C, are:
      - value
      - source
    * - ``Icp``
-     - 40 µA, a mirror of 8 on the bias current of 5 µA
-     - ``benches/bias.py`` and ``benches/pump.py``
+     - 39.1 to 39.2 µA at the lock points, a mirror of 8 on the bias current of 5.0 µA
+     - ``model`` bench (bias and pump decks)
    * - C_int
-     - 3 pF
-     - chosen from the loop runs below
-   * - ``K_D``
-     - 1018 ps/V of ring period at band 8, 0.40 V
-     - ``line`` bench
+     - 2.6 pF
+     - chosen for G near 0.234 from the model bench, below
+   * - ``N·K_D``
+     - 13.9 to 17.6 ps/mV at the lock points of the bands in use
+     - ``model`` bench (delay-line decks)
    * - G
-     - about 0.23, from the decay of the error by about 0.77 a cycle after the 30 ps step, whose
-       first correction is 0.24 of the step; N·K_D at the lock point is 14 ps/mV
-     - ``loop`` bench, tt, N = 18, in the rehearsal of CI on commit 2fe124a
+     - 0.209 to 0.264 over N = 14, 16, 18 and the bands in use
+     - ``model`` bench
    * - ``vpre``
      - 0.390 V
      - ``benches/bias.py``
 
-The plan sized C_int at 7 pF for a ring period that moves 1 % per mV. The drawn delay line moves a
-third of that, so C_int is 3 pF. The spread of G over corners is not measured yet. The delay line
-alone gives ``N·K_D`` from 0.52 to 0.68 of its typical value at ss, 125 °C and from 1.19 to 1.30 at
-ff, -40 °C (``line`` bench), against a bias current that follows ``T·cscale``, so the bandwidth rows
-will need the model to confirm the range 0.182 to 0.30.
+The plan sized C_int at 7 pF for a ring period that moves 1 % per mV, and the drawn delay line
+moves a third of that. C_int was first 3 pF, which gave G from 0.179 to 0.221 at tt and a least
+bandwidth of 7.85 MHz at N = 18, under the 8 MHz row (model bench at tt, ``/tmp/runs/lead/model-tt``).
+At 2.5 pF G ran from 0.217 to 0.275, and the peaking reached 0.90 dB at N = 14, band 7
+(``/tmp/runs/lead/model2-tt``). 2.6 pF puts the geometric middle of the tt range at 0.235.
+
+G moves with ``vctrl`` at the lock point, because ``K_D`` grows as the starving current falls. N = 14
+can end on band 7 or 8, whose lock points are 0.379 and 0.400 V, and G is 0.264 and 0.210 there. Over
+the corners G is far from centred (review R22): 0.057 to 0.093 at ss, 125 °C, where the lock point
+sits near the top of the compliance and ``N·K_D`` falls to 3.3 to 5.3 ps/mV, and 0.44 to 0.49 at ff,
+-40 °C, where it rises to 37 to 40 ps/mV at 0.32 V. ``Icp/C_int`` follows only the temperature, so
+the bandwidth and peaking rows miss at ss and ff.
 
 Delay line and bands
 --------------------
@@ -981,6 +987,59 @@ only the cycles after the first corrected edge are compared. A baseline fitted o
 cycles is removed, the model is driven by the step that the run itself shows, and the largest gap is
 taken as a share of the response's own peak (``jalousie/measure.py``, ``step_agreement``).
 
+The rehearsal of CI on commit d7dff00 gave these model figures (``signoff run``, ``model`` bench,
+from the schematic blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt, 25 °C
+     - ss, 125 °C
+     - ff, -40 °C
+   * - G over N and the bands in use
+     - 0.182 to 0.30 (design range)
+     - 0.209 to 0.264
+     - 0.057 to 0.093
+     - 0.442 to 0.486
+   * - ``bw_min_mhz``
+     - at least 8
+     - 9.36
+     - 2.35
+     - 23.9
+   * - ``bw_max_mhz``
+     - at most 20
+     - 12.3
+     - 3.90
+     - 27.5
+   * - ``peaking_db``
+     - at most 1
+     - 0.86
+     - 0.33
+     - 1.57
+   * - ``lock_us``, longest of N = 14, 16, 18
+     - at most 4
+     - 2.49
+     - 3.15
+     - 3.05
+   * - ``jitter_ps`` (estimate), N = 18
+     - at most 3.5
+     - 0.66
+     - not run
+     - not run
+   * - ``cpu_s``
+     -
+     - 350
+     - 136
+     - 143
+
+At ss, N = 16 the search can also end on band 4, whose lock point lies above the table's 0.54 V, and
+that band is left out of the figures. The jitter estimate at tt splits into 0.646 ps from the ring's
+white noise, 0.060 ps from its flicker, 0.074 ps from the pump, 0.077 ps from the reference path and
+0.016 ps from the buffer within the band. ``doc/phase_noise_tt_n18.png`` shows the same parts as phase
+noise (``doc/plots.py``, a model bench run at tt).
+
 Transistor loop
 ---------------
 
@@ -1047,13 +1106,18 @@ The figures it prints are:
      - 250 MHz component of the output edge times at the far end of the link load
    * - ``power_mw``
      - supply power of the core over the last 8 cycles, buffer and prescaler included
+   * - ``model_gain``
+     - G of the model at the run's own lock point, from the pump's ``Icp`` and the search's ``K_D``
+   * - ``agreement_pct``
+     - the gap between the run's phase-step response and the model's, as described under the model
+       bench
    * - ``cpu_s``, ``cpu_STAGE_s``
      - CPU time of the whole bench and of each stage
 
 The bench also prints the error of every compared cycle and the mean deviation of each output period
 from the mean period by its position after the injected edge.
 
-The rehearsal of CI on commit 2fe124a gave these figures (``signoff run``, schematic):
+The rehearsal of CI on commit d7dff00 gave these figures (``signoff run``, schematic, C_int 2.6 pF):
 
 .. list-table::
    :header-rows: 1
@@ -1072,55 +1136,65 @@ The rehearsal of CI on commit 2fe124a gave these figures (``signoff run``, schem
      - 1, 1
      - 1, 1
      - 1, 1
-     - 2, 1
+     - 2, 2
    * - ``start_offset_mv``
-     - -0.03
      - -0.05
-     - -0.04
-     - -0.28
+     - -0.06
+     - -0.06
+     - -0.29
    * - ``replica_offset_mv``
-     - +0.17
      - +0.16
      - +0.15
-     - -0.08
+     - +0.15
+     - -0.09
    * - ``static_error_ps``
-     - +0.94
-     - +1.47
-     - +0.91
-     - +0.99
+     - +2.11
+     - +1.84
+     - +1.05
+     - +1.74
    * - ``spur_dbc``
-     - -37.4
-     - -36.4
-     - -37.1
-     - -32.1
+     - -36.0
+     - -35.7
+     - -36.5
+     - -31.2
    * - ``power_mw``
      - 0.76
      - 0.82
      - 0.88
      - 0.83
+   * - ``model_gain``
+     - 0.212
+     - 0.210
+     - 0.211
+     - 0.443
+   * - ``agreement_pct``
+     - 13.9
+     - 14.8
+     - 14.8
+     - 13.1
    * - ``cpu_s``
-     - 930
-     - 929
-     - 908
-     - 1130
+     - 965
+     - 957
+     - 964
+     - 1205
 
-The five loop runs shared the machine with the select test. At tt and ff the hold was carried on
-once, at tt because ``rep`` still moved about 60 µV a cycle after 80 ns. At ss it was carried on
-twice and the bench stopped.
+The five loop runs shared the machine with the model, logic and block benches and the select test.
+At ff, -40 °C one run took 1,205 CPU-seconds, 5 over the 20 CPU-minutes that one run may take, and
+that margin is listed. At ss, 125 °C the hold was carried on twice and the bench stopped, because
+the replica holds ``rep`` 2.43 mV above ``vctrl`` at the top of the pump's compliance (review R18).
 
-At ss, 125 °C the lock point is 0.499 V, at the top of the pump's compliance. The replica loop then
-holds ``rep`` 2.4 mV above ``vctrl`` however long the hold lasts, and the bench stops there. That is
-review R18, which the work on corners takes up.
-
-At tt the period ending on the injected edge is 0.86 ps long and the one after it 0.97 ps long, and
-every other period lies within 0.43 ps, alternating by about 0.3 ps between odd and even periods
-(N = 18). At ff, -40 °C the period after the injected edge is 2.96 ps long and the alternation
-0.6 ps, which puts the spur at -32.1 dBc. Both come with the select counter's switching (review R23),
-not with the static error, which is +0.99 ps there.
+C_int went from 3 to 2.6 pF in this rehearsal. At tt the static error rose from +0.91 to +1.05 ps at
+N = 18 (+0.94 to +2.11 ps at N = 14) and the spur from -37.1 to -36.5 dBc. The periods ending on and
+after the injected edge are +0.99 and +0.98 ps long at tt, N = 18, and +1.65 and +2.93 ps at ff,
+with a 0.7 ps odd-even alternation there, which sets the spur at ff (review R23). The transistor
+response to the 30 ps step decays faster in its second cycle than a single pole would, so the model
+at its own G reads 13 to 15 % from it, against 20 %. An earlier run at tt, N = 18 with C_int at
+3 pF read 15.1 % (``/tmp/runs/lead/loop-tt18``).
 
 Not built yet
 -------------
 
-The phase-domain model, the logic, the ``duty`` and ``offset`` benches, the runs at the crossings,
-the doubled wire load and the four planted faults are not built yet. ``signoff/pending`` lists each
-of them and every row that they judge.
+The ``duty`` and ``offset`` benches, the runs at the crossings, the doubled wire load, the OpenROAD
+flow of the logic, the datasheet, and the circuit and layout faults beyond the two planted ones are
+not built yet. G is centred at tt only, and the transistor hand-over as the controller drives it is
+not run at any corner. ``signoff/pending`` lists each of them and every row that they judge.

@@ -226,8 +226,9 @@ its amplifier alone). Items R18 and R20 to R23 belong to the work on corners and
        30 ps phase step, 10 to settle again and 8 measured, with a 2 ps step. The held stretch runs
        with a 10 ps step, the block benches merge repeated instances, and the select test runs
        beside the sign-off.
-     - The ``loop`` bench prints the CPU of each stage (997 s at tt and 1,156 s at ff, N = 18, with
-       five runs sharing the machine). ``.ci/run`` prints its total CPU against 150 CPU-minutes.
+     - The ``loop`` bench prints the CPU of each stage. In the rehearsal of CI on d7dff00 it took 957
+       to 965 s at tt and 1,205 s at ff, N = 18, 5 s over the limit with the machine shared (key
+       ``loop-cpu``). ``.ci/run`` prints its total CPU against 150 CPU-minutes.
    * - R18
      - critical
      - The lock point follows ``vpre`` to both ends of the 0.30 to 0.50 V compliance (0.32 V at
@@ -265,8 +266,12 @@ its amplifier alone). Items R18 and R20 to R23 belong to the work on corners and
        8 MHz needs. Early reference edges stretch a period or lose ``fb``.
      - ``Icp/C_int`` must track the delay line's gain at the lock point, and the select window's
        early side must widen.
-     - Not built yet: the ``model`` bench and the select test at every corner (keys ``model``,
-       ``select-corners``).
+     - The ``model`` bench prints G over N and the bands in use at every corner. C_int of 2.6 pF
+       centres tt (G 0.21 to 0.26 expected from the run at 2.5 pF), but ss, 125 °C gives 0.057 to
+       0.093 and ff, -40 °C 0.44 to 0.49, because ``N·K_D`` at the lock point moves 5 to 1 while
+       ``Icp/C_int`` follows only the temperature. ``Icp/C_int`` does not yet track the delay line's
+       gain, and the bandwidth and peaking rows miss at ss and ff (``signoff/pending``). The select
+       test at every corner is not built yet (key ``select-corners``).
    * - R23
      - major
      - The period that ends just before the injected edge was 3.1 ps short and the one ending on it
@@ -276,3 +281,39 @@ its amplifier alone). Items R18 and R20 to R23 belong to the work on corners and
        held start the tt pattern is +0.86 and +0.97 ps on the periods ending on and after the
        injected edge (-37.1 dBc), and at ff +0.93 and +2.96 ps with a 0.6 ps odd-even alternation
        (-32.1 dBc, a missed row). The fix is not built yet (key ``select-doublet``).
+
+Found while building the logic
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R24
+     - critical
+     - The plan runs the band search and the acquisition with ``inj_en`` low and the ring free, but
+       ``inj_en`` low holds ``sel`` high, so the ring follows the reference and every search would
+       count 250 MHz and end in ``cal_fail``. A counter held at zero also loads the taps unlike a
+       counting one, so a ring measured with it held runs 0.86 % slower than in lock at tt.
+     - The select counter has a ``free`` input that holds ``sel`` low. The controller runs the search
+       and the acquisition with ``inj_en`` and ``free_run`` both high, so the counter counts as in
+       lock, and drops both for the hand-over wait (the select counter's failure note).
+     - The search-mode case of ``benches/select_window.py`` (period within 1 ps of the counting
+       ring's, ``sel`` quiet) at tt. The logic bench's plant follows the reference with both low and
+       injects nothing with ``free_run`` high, so the cold starts fail in the wrong mode. The
+       transistor hand-over from this mode at every corner is not built yet (key ``handover``).
+   * - R25
+     - major
+     - The acquisition trim assumed 0.21 % of frequency a trim cycle, while the measured plant gives
+       about G/128: 0.045 % at ss, 125 °C and 0.38 % at ff, -40 °C. The cold start ran out of its
+       retries and ended in ``cal_fail`` at N = 14 and 18 at both corners.
+     - The controller learns the trim gain from the windows it measures, within 0.75 to 10 cycles a
+       count, and the trim cap is 127 cycles (the logic's failure notes).
+     - The logic bench's cold starts on the plants measured at ss and ff, and the ``lock_time`` row
+       from the cold start at every corner.
+

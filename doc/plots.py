@@ -59,22 +59,31 @@ def lock_transient():
     figure.savefig(ROOT / "doc" / "lock_tt_n18.png")
 
 
-def phase_noise():
+def phase_noise(measure=True):
     folder = RUNS / "model-tt"
-    subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--corner", "tt", "--folder", str(folder)],
-                   check=True)
+    if measure:
+        subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--corner", "tt", "--folder", str(folder)],
+                       check=True)
     fitted = json.loads((folder / "jitter.json").read_text())
     sources = {key: fitted["sources"][key] for key in model.SOURCES}
     total, parts = model.jitter(fitted["gain"], 18, loop.F_REF, sources, kd=fitted["kd"], icp=fitted["icp"],
                                 c_int=fitted["c_int"])
-    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
+    figure, axes = plt.subplots(figsize=(5, 4.2), dpi=110)
+    edges = np.geomspace(1e4, 125e6, 61)
     for name, part in parts.items():
-        band = (part["frequency"] >= 1e4) & (part["frequency"] <= 125e6)
-        axes.semilogx(part["frequency"][band], part["dbc_hz"][band], lw=1,
-                      label=f"{name.replace('_', ' ')} {part['rms'] * 1e12:.2f} ps")
+        # mean power in log-spaced bins, because the Welch estimate scatters by several dB
+        power = 10 ** (part["dbc_hz"] / 10)
+        index = np.digitize(part["frequency"], edges)
+        centres, levels = [], []
+        for bin_index in range(1, len(edges)):
+            inside = index == bin_index
+            if inside.any():
+                centres.append(np.sqrt(edges[bin_index - 1] * edges[bin_index]))
+                levels.append(10 * np.log10(power[inside].mean()))
+        axes.semilogx(centres, levels, lw=1.2, label=f"{name.replace('_', ' ')} {part['rms'] * 1e12:.2f} ps")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.legend(fontsize=7, frameon=False)
+    axes.legend(fontsize=7, frameon=False, loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=3)
     axes.set_title(f"4.5 GHz, tt, estimate from .noise and sensitivities: {total * 1e12:.2f} ps rms", fontsize=8)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "phase_noise_tt_n18.png")

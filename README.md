@@ -26,46 +26,60 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from schematic simulations (no layout exists), in the rehearsal of CI on
-commit 2fe124a (`.ci/run` from a clean clone with an empty HOME, `signoff run signoff/mdll.toml`
-whole, benches `line`, `prescaler` and `loop`), whose last line was `SIGNOFF OPEN` and which took
-98.4 CPU-minutes in all. The loop figures are at N = 18 unless a row says otherwise. Rows without a
-figure are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the rehearsal of CI on commit d7dff00 (`.ci/run` from a clean clone
+with an empty HOME, `signoff run signoff/mdll.toml` whole), whose last line was `SIGNOFF OPEN`. The
+column "from" says whether a figure comes from the schematic (transistor benches; no layout exists),
+from the phase-domain model fitted to the schematic blocks at the same corner, or from the logic
+simulated in Icarus. The loop figures are at N = 18 unless a row says otherwise. Rows that miss, and
+rows without a figure, are listed with their reasons in `signoff/pending`.
 
-| row | limit | figure | corner | status |
-|---|---|---|---|---|
-| lowest frequency over all bands | at most 3.4 GHz | 2.05 GHz (highest of the corners) | ff, 125 °C | met |
-| highest frequency over all bands | at least 4.6 GHz | 5.12 GHz (lowest of the corners) | ss, 125 °C | met |
-| least overlap of adjacent bands | at least 3 % | 47.0 % | ss, 125 °C | met |
-| prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | all | met |
-| prescaler divide ratio at 6.4 GHz | 8 | 8 at every corner and temperature end | all | project's own check |
-| lock at typical, N = 14, 16 and 18 | locked | locked at each, inside ±15 ps from the first corrected cycle and within one cycle of the 30 ps step | tt | met |
-| lock at every corner, N = 18 | locked | locked at tt and ff; at ss the bench stops because the pump's replica sits 2.4 mV from `vctrl` at the top of its compliance | all | missed at ss |
-| static error of the injected edge | ±5 ps | +0.91 ps (tt), +0.99 ps (ff); no figure at ss | tt, ff | met where run |
-| reference spur | at most -35 dBc | -37.1 dBc (tt), -32.1 dBc (ff); no figure at ss | tt, ff | missed at ff |
-| power | at most 9 mW | 0.88 mW | tt | met |
+| row | limit | figure | corner | from (bench) | status |
+|---|---|---|---|---|---|
+| lowest frequency over all bands | at most 3.4 GHz | 2.05 GHz (highest of the corners) | ff, 125 °C | schematic (`line`) | met |
+| highest frequency over all bands | at least 4.6 GHz | 5.12 GHz (lowest of the corners) | ss, 125 °C | schematic (`line`) | met |
+| least overlap of adjacent bands | at least 3 % | 47.0 % | ss, 125 °C | schematic (`line`) | met |
+| prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | all | schematic (`prescaler`) | met |
+| bandwidth, least over N and bands in use | at least 8 MHz | 9.36 MHz (tt), 2.35 MHz (ss), 23.9 MHz (ff) | all | model (`model`) | missed at ss |
+| bandwidth, most over N and bands in use | at most 20 MHz | 12.3 MHz (tt), 3.90 MHz (ss), 27.5 MHz (ff) | all | model (`model`) | missed at ff |
+| peaking of the jitter transfer on all edges | at most 1 dB | 0.86 dB (tt), 0.33 dB (ss), 1.57 dB (ff) | all | model (`model`) | missed at ff |
+| lock from preset codes, longest N | at most 4 µs | 2.49 µs (tt), 3.15 µs (ss), 3.05 µs (ff) | all | model with the logic in Icarus (`model`) | met |
+| random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 0.66 ps rms, an estimate from `.noise` and sensitivities | tt | model (`model`) | met (stretch 2.8 ps met) |
+| lock at typical, N = 14, 16 and 18 | locked | locked at each, inside ±15 ps from the first corrected cycle and within one cycle of the 30 ps step | tt | schematic (`loop`) | met |
+| lock at every corner | locked | locked at tt and ff; at ss the bench stops because the pump's replica sits 2.43 mV from `vctrl` at the top of its compliance | all | schematic (`loop`) | missed at ss |
+| static error of the injected edge | ±5 ps | +1.05 ps (tt), +1.74 ps (ff); no figure at ss | tt, ff | schematic (`loop`) | met where run |
+| reference spur | at most -35 dBc | -36.5 dBc (tt), -31.2 dBc (ff); no figure at ss | tt, ff | schematic (`loop`) | missed at ff |
+| power | at most 9 mW | 0.88 mW | tt | schematic (`loop`) | met |
+| model against the loop, phase step | at most 20 % | 14.8 % (tt), 13.1 % (ff); no figure at ss | tt, ff | schematic and model (`loop`) | met where run |
+| logic bench failures | 0 | 0 of the checks (2 stress misses listed apart) | none | logic (`logic`) | met |
+| unknown outputs after reset | 0 | 0 | none | logic (`logic`) | met |
+| monitor misses of ±1 % | 0 | 0 | none | logic (`logic`) | met |
+| monitor flags of ±0.25 % | 0 | 0 | none | logic (`logic`) | met |
 
-One transistor loop run took 908 to 930 CPU-seconds at tt and 1,130 at ff, N = 18 (where the held
-run needs a 5 ps step), with the five loop runs and the select test sharing the machine, against 20
-CPU-minutes for one run. `doc/tuning_tt.png` shows the sixteen tuning curves at tt from the `line`
-bench's deck, and `doc/lock_tt_n18.png` the closed run at tt, N = 18, with its 30 ps start error and
-30 ps step. Both come from the schematic and are made by `doc/plots.py`. The lock plot was made from
-a run of the loop bench before commit 2fe124a that differed only in a shorter hold, and whose static
-error and spur agree with the rehearsal's within 0.001 ps and 0.001 dB.
+The two planted faults, a lock detector that ignores `late` and a pump whose bias diode carries
+half its degeneration, were each caught (FAULTS). The whole of `.ci/run` took CI_CPU CPU-minutes,
+against 150. One transistor loop run took LOOP_CPU, against the 20 CPU-minutes that one run may take, and the model bench MODEL_CPU
+at tt and about 140 at ss and ff. `doc/tuning_tt.png` shows the sixteen tuning curves at tt from the
+`line` bench's deck and `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic, made with
+C_int at 3 pF before it became 2.6 pF), and `doc/phase_noise_tt_n18.png` the phase noise by source
+at tt, N = 18 (model, estimated from `.noise` and sensitivities). All three are made by
+`doc/plots.py`.
 
 ## Commands
 
 `make loop` builds the netlists from the xschem schematics and runs the whole transistor loop at the
-typical corner (`MULT=14`, `16` or `18`, default 18). It prints lock, the cycles of capture, the start
-offset, the static error, the spur, the power and the CPU time of each stage.
+typical corner (`MULT=14`, `16` or `18`, default 18). `make model` runs the model bench at tt, which
+measures the blocks, fits the phase-domain model and prints bandwidth, peaking, lock time and the
+jitter estimate. `make logic` synthesises the controller with Yosys and runs its cocotb bench on
+Icarus around the phase-domain plant.
 
 `make test` builds from source, runs the unit tests and the behavioural loop check, then the
 select-window test beside `signoff run signoff/mdll.toml` whole, and prints `signoff/pending`. This is
 the command that CI runs (`.ci/run`, which installs the Python packages of `requirements.txt` in a
 virtual environment first and prints its own CPU time at the end).
 
-Other targets: `make netlist`, `make select` (the select-window test alone), `make plots` (the PNG
-plots in `doc/`).
+Other targets: `make netlist`, `make select` (the select-window test alone), `make plant-case` (the
+logic bench's plant at tt, `tests/cases/plant_tt.json`, measured on the blocks), `make plots` (the
+PNG plots in `doc/`).
 
 ## Sign-off
 
@@ -75,5 +89,5 @@ the typical, slow and fast corners. Only a run whose last line is `SIGNOFF PASS`
 Until every row is met, the last line is `SIGNOFF OPEN`, and every open item stands with its reason
 in `signoff/pending`, which CI prints.
 
-The tools used in place are ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, and Python 3 with
-NumPy, SciPy, Matplotlib and pytest.
+The tools used in place are ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem, Yosys, Icarus
+Verilog, and Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb.
