@@ -1,6 +1,10 @@
-"""Netlist rewriting for runs that carry no mismatch."""
+"""Netlist rewriting: merged copies for runs without mismatch, threshold offsets for runs with it."""
 
 import re
+
+import numpy as np
+
+SIGMA = 0.015
 
 
 def _lines(text):
@@ -43,3 +47,21 @@ def devices(text):
             factor = next((word.split("=", 1)[1] for word in words if word.lower().startswith("m=")), "1")
             total += int(float(factor))
     return total
+
+
+def with_mismatch(text, seed, sigma=SIGMA):
+    """Every transistor instance with its own threshold offset (delvtrand), normal with the given sigma in volts.
+
+    The offsets are drawn in netlist order from the seed, so a seed always gives the same die. A
+    subcircuit carries its offsets in its definition, so a deck must place each mismatched cell once.
+    """
+    generator = np.random.default_rng(seed)
+    out = []
+    for line in _lines(text):
+        words = line.split()
+        if words and words[0][0] in "Nn":
+            if any(word.lower().startswith(("m=", "delvtrand=")) for word in words):
+                raise ValueError(f"a mismatched instance must stand alone: {line.strip()}")
+            line = f"{line} delvtrand={generator.normal(0.0, sigma):.6f}"
+        out.append(line)
+    return "\n".join(out)

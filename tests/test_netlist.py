@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from jalousie import netlist, ngspice
@@ -56,3 +57,40 @@ def test_merged_current_equals_repeated(tmp_path):
         currents.append(float(log.split("-i(vd) = ")[1].split()[0]))
     assert currents[0] > 1e-5
     assert currents[1] == pytest.approx(currents[0], rel=1e-9)
+
+
+SINGLE = """.subckt pair a b vss
+N1 a a vss vss nmos_slvt l=42n nfin=4
+N2 b a vss vss nmos_slvt l=42n nfin=4
+c1 a vss 1f
+.ends
+"""
+
+
+def offsets(text):
+    return [float(word.split("=")[1]) for line in text.split("\n") for word in line.split() if word.startswith("delvtrand=")]
+
+
+def test_mismatch_gives_every_transistor_an_offset_and_leaves_passives():
+    text = netlist.with_mismatch(SINGLE, seed=1)
+    assert len(offsets(text)) == 2
+    assert "c1 a vss 1f" in text
+    assert text.split("\n")[1].startswith("N1 a a vss vss nmos_slvt l=42n nfin=4 delvtrand=")
+
+
+def test_mismatch_repeats_with_the_seed_and_differs_between_seeds():
+    assert netlist.with_mismatch(SINGLE, seed=3) == netlist.with_mismatch(SINGLE, seed=3)
+    assert offsets(netlist.with_mismatch(SINGLE, seed=3)) != offsets(netlist.with_mismatch(SINGLE, seed=4))
+
+
+def test_mismatch_sigma_is_the_one_asked_for():
+    many = ".subckt big a vss\n" + "\n".join(f"N{index} a a vss vss nmos_slvt l=42n nfin=1" for index in range(4000)) + "\n.ends\n"
+    assert abs(np.std(offsets(netlist.with_mismatch(many, seed=5))) - 0.015) < 0.0008
+    assert abs(np.std(offsets(netlist.with_mismatch(many, seed=5, sigma=0.030))) - 0.030) < 0.0016
+
+
+def test_mismatch_refuses_merged_or_already_offset_instances():
+    with pytest.raises(ValueError):
+        netlist.with_mismatch(netlist.merge_parallel(BLOCK), seed=1)
+    with pytest.raises(ValueError):
+        netlist.with_mismatch(netlist.with_mismatch(SINGLE, seed=1), seed=2)
