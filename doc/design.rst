@@ -156,6 +156,80 @@ sits near the top of the compliance and ``N·K_D`` falls to 3.3 to 5.3 ps/mV, an
 -40 °C, where it rises to 37 to 40 ps/mV at 0.32 V. ``Icp/C_int`` follows only the temperature, so
 the bandwidth and peaking rows miss at ss and ff.
 
+The attempts on G over the corners so far are:
+
+#. C_int from 3 pF to 2.6 pF. It centres tt (G 0.21 to 0.26) and leaves the ratio of ss and ff to tt
+   as it was (``model`` bench in the rehearsal of CI).
+#. The control path with a differential pair, a divider preset level and a loop-gain trim (Control
+   path). It is planned and reviewed, and a prototype on the schematic shows the spread that the
+   trim must take up (gain 0.24 to 0.41 %/mV at ss, 125 °C against 0.76 to 1.05 at tt). It is not
+   built yet.
+
+Control path (planned)
+----------------------
+
+The lock point and G above follow the threshold voltage, because ``vctrl`` drives the starving
+gates directly and ``vpre`` is the gate voltage of a starving device fed from the bias (reviews R18
+and R22). The control path below replaces that. It has been through the review of the changed
+control path (R26 to R34) but is not built yet.
+
+``vctrl`` drives one gate of an slvt NMOS differential pair in the delay line, and the other gate
+sits at the preset level. The pair's tail is a mirror of the bias current, so it follows
+``n·U_T·ln(K)·f_ref·C_sw`` like ``Icp``. The drain current on the ``vctrl`` side,
+``I1 = I_T/(1 + exp(-(vctrl - vpre)/(n·U_T)))``, feeds a low-density slvt PMOS diode ``vm`` (its
+match sits on the other drain), whose mirror biases the NMOS diode ``vn`` of the starving NMOS
+devices, and a mirror of ``vn`` biases the PMOS diode ``vp`` of the starving PMOS devices. The
+mirrors keep ratios of at most 3 and are degenerated, and the pair runs at about 0.1 µA a fin, deep
+in weak inversion. With ``vctrl = vpre`` the pair splits its tail evenly whatever the threshold, so
+the band search, which runs at the preset, leaves the lock point within the trim of half a band step
+of ``vpre``.
+
+``vpre`` is 4/7 of the supply from a resistive divider, 0.380 to 0.420 V with no process or
+temperature term. The preset switch charges C_int from the divider's tap, and the start-up waits
+200 ns after the preset before the first search window. The pair's reference gate is filtered from
+``vpre`` by 10 MΩ and 2 pF, and a switch closed while ``preset`` is high bypasses the filter, so
+supply ripple does not reach the ring while the start-up stays short. The bank's steps are at most
+5 %, so the trim after the search stays within 17 mV of ``vpre`` where the delay line's gain is
+lowest, and the lock point stays inside 0.363 to 0.437 V.
+
+With ``K = d ln f/d vctrl = α/(2·n·U_T)`` at balance, where ``α = d ln f/d ln I1`` is how strongly
+the ring is starved at the lock point, and ``N·T_ring = T_ref`` at lock,
+
+``G = T_ref·K·Icp/C_int = 4·ln(K_bias)·α·C_sw/C_int``
+
+for a mirror of 8 in the pump, so ``n·U_T`` and the capacitor spread cancel and only α is left. α is
+low where the ring runs close to its unstarved speed, which at ss, 125 °C it must to reach 4.6 GHz.
+A loop-gain trim therefore sets ``Icp`` in sixteen geometric steps of 13 % over 6 to 1. Between the
+last two 128-cycle acquisition windows the controller closes the main up source for one reference
+cycle, reads G from the count change ``2·128·G``, and sets the code nearest G = 0.234. C_int is set
+so that code 0 gives 0.234 at ff, -40 °C, where the gain is largest.
+
+A prototype of the control path on the present delay line, with slvt inverters, 21 nm starving
+devices, a tail of 7.5 µA scaled with absolute temperature and ``cscale`` from an ideal source, and
+``vpre`` held at 0.40 V, gave these free-running frequencies (schematic, ``/tmp/proto/pair1_*``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band 0 at 0.36, 0.40, 0.44 V (GHz)
+     - band 8 at 0.36, 0.40, 0.44 V (GHz)
+     - gain at 0.40 V (%/mV)
+   * - tt, 25 °C
+     - 3.65, 5.58, 6.71
+     - 1.66, 2.85, 3.75
+     - 0.76 to 1.05
+   * - ss, 125 °C
+     - 4.77, 5.42, 5.76
+     - 2.44, 3.01, 3.33
+     - 0.24 to 0.41
+
+The gain at ss, 125 °C is a third of the gain at tt, which is the α that the trim must make up. The
+pair kept ``vm`` at 0.34 V there. Earlier forms of the prototype, whose pair drained straight into
+the diode of the starving PMOS devices, left 36 to 74 mV across the pair at ss, 125 °C, and the gain
+fell to 0.05 to 0.14 %/mV (``/tmp/proto/pair_*``), the fault that the review found with rvt diodes
+(R26).
+
 Delay line and bands
 --------------------
 
@@ -1196,5 +1270,5 @@ Not built yet
 
 The ``duty`` and ``offset`` benches, the runs at the crossings, the doubled wire load, the OpenROAD
 flow of the logic, the datasheet, and the circuit and layout faults beyond the two planted ones are
-not built yet. G is centred at tt only, and the transistor hand-over as the controller drives it is
-not run at any corner. ``signoff/pending`` lists each of them and every row that they judge.
+not built yet. G is centred at tt only, the control path of the changed plan (Control path) is not
+built, and the transistor hand-over as the controller drives it is not run at any corner. ``signoff/pending`` lists each of them and every row that they judge.

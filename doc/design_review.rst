@@ -317,3 +317,105 @@ Found while building the logic
      - The logic bench's cold starts on the plants measured at ss and ff, and the ``lock_time`` row
        from the cold start at every corner.
 
+
+Review of the changed control path
+----------------------------------
+
+R18 and R22 change the architecture: ``vctrl`` drives the delay line through a differential pair
+against a fixed preset level, and a loop-gain trim sets the pump current (Design, "Control path",
+which gives the plan as it stands after this review). The first form of that plan went to a
+reviewer with no part in it, together with the specification and the kit notes only. The reviewer
+built benches from the plan's sizes and ran DC sweeps of the control path over every corner,
+temperature end, supply end and capacitor scale, operating points of the preset cell, one
+``.noise`` and AC run at tt and preset transients into C_int. The ring, the pump and the closed
+loop were not run. Every fix below is in the plan. None of it is built yet, so every test or run
+below stands under the keys ``compliance`` and ``control-path`` in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R26
+     - critical
+     - With rvt diodes on the pair's drains at ss, 125 °C, 0.665 V, the pair keeps 42 to 48 mV
+       across it at balance, its gain falls to 1.7 to 2.9 /V, and with α = 0.2 the line can speed up
+       by 2 to 3 %, less than half a band step.
+     - The pair is folded: its drains feed slvt PMOS diodes at a low current density (``vm`` and its
+       match), and mirrors of ``vm`` make ``vn`` and then ``vp`` at the starving devices' own
+       density. A schematic check of this form kept ``vm`` at 0.34 V at ss, 125 °C.
+     - DC bench of the control path at ss, 125 °C, 0.665 V, ``vctrl`` from 0.30 to 0.50 V, at least
+       0.1 V across the pair and ±5 % of frequency reachable.
+   * - R27
+     - major
+     - ``vpre`` from self-biased inverters spreads from 0.3545 to 0.4459 V over corners,
+       temperatures and supplies, because it follows the supply at 0.60 V/V.
+     - ``vpre`` is 4/7 of the supply from a resistive divider, a ratio with no process or
+       temperature term, so 0.380 to 0.420 V. The remaining spread is carried in the lock-point
+       budget (R28).
+     - Operating point of the bias over every corner, temperature end and supply end, with
+       ``vpre`` inside 0.380 to 0.420 V.
+   * - R28
+     - major
+     - At ss, 125 °C, 0.735 V and capacitor scale 1.2 the line's gain is 0.145 %/mV, and closing
+       +4 % takes ``vctrl`` to 0.479 V, 21 mV from the 0.50 V limit.
+     - Bank steps of at most 5 %, so the trim after the search is at most 2.5 % and
+       ``vctrl`` stays within 17 mV of ``vpre`` where the gain is 0.15 %/mV. With R27 the lock point
+       stays inside 0.363 to 0.437 V.
+     - The ``line`` bench prints each band at ``vpre`` and at 0.34 and 0.46 V, and the loop bench
+       prints ``vpre`` and the lock point at every corner and at the crossings.
+   * - R29
+     - major
+     - The pair at 0.78 µA a fin is in moderate inversion (slope factor 1.35 to 1.70), so ``n·U_T``
+       does not cancel between the pair and the bias. With α of 0.2 to 0.7 the untrimmed G spreads
+       5.6 to 1 against the trim's 3.5 to 1, and ss, 125 °C, 0.665 V reaches only G = 0.146 at the
+       top code (6.3 MHz).
+     - The pair runs at about 0.1 µA a fin (slope factor 1.07 to 1.09 in the review's run), and the
+       trim spans 6 to 1 in sixteen geometric steps of 13 %. The model is fitted from the measured
+       gain against ``vctrl``, never from ``1/(2·n·U_T)``.
+     - The ``model`` bench's bandwidth and peaking rows at every corner with the trim code that the
+       logic picks.
+   * - R30
+     - minor
+     - The plan's budget gave untrimmed G as 0.13 to 0.36, while its own rule for C_int gives 0.067
+       to 0.234, and a trim that only raises G could not lower 0.36.
+     - C_int is set once, so that code 0 gives G = 0.234 at the largest gain (ff, -40 °C), and the
+       budget is derived from it.
+     - The ``model`` bench at ff, -40 °C at code 0.
+   * - R31
+     - major
+     - The plan gave no way to measure G. The acquisition current moves the count by 2·W·G/128 a
+       cycle in a window of W cycles, at most 1.05 counts at ss even for W = 1,000.
+     - Between the last two 128-cycle acquisition windows the main up source is closed for one
+       reference cycle, which moves the count by 2·128·G (about 11 counts at ss before the trim),
+       and the controller picks the code from that. No window is added.
+     - Logic bench around the model with G at ±20 % of each corner's value, checking the chosen code
+       against the ideal one.
+   * - R32
+     - major
+     - ``vpre`` brings the supply into the ring: the starving current moves 0.70 %/mV of supply, and
+       1 mV of ripple at 250 MHz gives sidebands of about -36.8 dBc.
+     - The pair's reference gate is filtered from ``vpre`` (10 MΩ and 2 pF, 20 µs), and a switch
+       closed while ``preset`` is high bypasses the filter, so the start-up is not slowed. The loop
+       follows slow supply movement through ``vctrl``.
+     - AC bench from the supply to the starving current at every corner, and one loop run with a
+       1 mV, 250 MHz tone on the supply.
+   * - R33
+     - major
+     - The control path puts 26 pA/√Hz into one stage's 150 µA starving current at tt, common to
+       every stage, about 3.3 ps rms over a reference period against 0.2 ps from the starving devices.
+     - The mirrors keep ratios of at most 3 and are degenerated, the pair runs at a larger current,
+       and the path's ``.noise`` sources enter the model's jitter sum with a budget of 1 ps.
+     - ``.noise`` of the control path at every corner, feeding the ``model`` bench's jitter estimate.
+   * - R34
+     - major
+     - Presetting 9 pF from ``vpre`` takes 121 to 135 ns to 1 mV at ss, -40 °C, 0.665 V, so ``vctrl``
+       is still 10 to 15 mV off when the search starts 60 ns after the preset.
+     - The start-up waits 200 ns after the preset before the first search window, and the lock-time
+       budget carries it.
+     - Start-up bench at ss, -40 °C, 0.665 V that checks ``vctrl - vpre`` when the first window
+       opens.
