@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit select behavioural logic model plant-case signoff checks pending test plots
+.PHONY: all netlist loop unit select behavioural logic model plant-case signoff wire2 checks pending test plots
 
 all: netlist
 
@@ -40,6 +40,10 @@ plant-case: netlist
 
 signoff: netlist
 	signoff run signoff/mdll.toml -j $(SIGNOFF_JOBS)
+
+# every bench with the wire load doubled, the stand-in for layout; outside CI for its time
+wire2: netlist
+	signoff run signoff/mdll.toml -D wire=2 -j $(SIGNOFF_JOBS)
 
 # the select test runs beside the sign-off
 checks: netlist

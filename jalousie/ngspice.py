@@ -41,7 +41,23 @@ def header(name=None, temp=None):
         text = "\n".join(lines) + "\n"
     if temp is not None:
         text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
-    return text
+    return wire_scaled(text, os.environ.get("JALOUSIE_WIRE", "1"))
+
+
+def wire_scaled(text, factor):
+    """The header with its estimated wire load multiplied by factor, the stand-in for layout."""
+    try:
+        factor = float(factor)
+    except ValueError:
+        raise SimulationError(f"wire load factor {factor!r} is not a number") from None
+    if not factor > 0:
+        raise SimulationError(f"wire load factor {factor} must be positive")
+    found = re.findall(r"(?m)^\.param cwire=(\d+(?:\.\d*)?)f\s*$", text)
+    if len(found) != 1:
+        raise SimulationError("the header must set cwire once, in fF")
+    if factor == 1:
+        return text
+    return re.sub(r"(?m)^\.param cwire=.*$", f".param cwire={float(found[0]) * factor:g}f", text)
 
 
 def vdd(text):
