@@ -15,7 +15,7 @@ from jalousie import ngspice  # noqa: E402
 from jalousie.deck import DRIVER, pwl_clock, reference_edges, stepped  # noqa: E402
 from jalousie.measure import MeasurementError, read_waveforms  # noqa: E402
 
-PORTS = ["ref", "en", "icp", "iamp", "vpre", "vdd", "vss"]
+PORTS = ["ref", "en", "icp", "iamp", "iline", "vpre", "vdd", "vss"]
 PERIOD = 4e-9
 FIRST_EDGE = 1e-9
 CYCLES = 78
@@ -25,8 +25,8 @@ TOLERANCE = 0.01
 FINAL_CYCLES = 20
 STATE_FILE = "bias_state.txt"
 
-# bias diodes of the pump and the amplifier
-LOADS = {"icp": "nmos_rvt l=42n nfin=2", "iamp": "nmos_lvt l=42n nfin=8"}
+# bias diodes of the pump, the amplifier and the delay line's tail
+LOADS = {"icp": "nmos_rvt l=42n nfin=2", "iamp": "nmos_lvt l=42n nfin=8", "iline": "nmos_slvt l=42n nfin=2"}
 
 
 def subcircuit(text, name):
@@ -59,15 +59,15 @@ def deck(header, netlist, cycles=CYCLES, step=STEP):
              f"vref_src ref_src 0 {pwl_clock(reference_edges(PERIOD, cycles, FIRST_EDGE), supply)}",
              "xref_drv ref_src ref vdrv 0 drive",
              stepped("en", ENABLE_AT, supply).strip(),
-             "xbias ref en icp iamp vpre vdd 0 bias"]
+             "xbias ref en icp iamp iline vpre vdd 0 bias"]
     for name, device in LOADS.items():
         lines += [f"v{name}_meter {name} {name}_load 0", f"n{name}_load {name}_load {name}_load 0 0 {device}"]
-    lines += [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in ["ref", "en", "icp", "iamp", "vpre"]]
+    lines += [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in ["ref", "en", "icp", "iamp", "iline", "vpre"]]
 
     lines += [".options method=trap", f".tran {step} {cycles * PERIOD:.6g} 0 {step}", ".control", "set noaskquit",
               "set wr_singlescale", "set wr_vecnames", "run",
               "let reached = time[length(time)-1]", "print reached",
-              "wrdata bias.txt v(en) i(vicp_meter) i(viamp_meter) v(vpre)",
+              "wrdata bias.txt v(en) i(vicp_meter) i(viamp_meter) i(viline_meter) v(vpre)",
               "let last = length(time) - 1"]
 
     # final state of every inner net, for a later deck's .ic
@@ -111,20 +111,22 @@ def simulate(header, netlist, folder, cycles=CYCLES, step=STEP):
         raise MeasurementError(f"{len(state)} of {expected} inner nets in the log")
     (folder / STATE_FILE).write_text("".join(f"{name} {value:.6g}\n" for name, value in state.items()))
 
-    waves = read_waveforms(folder / "bias.txt", ["v(en)", "i(vicp_meter)", "i(viamp_meter)", "v(vpre)"])
+    waves = read_waveforms(folder / "bias.txt", ["v(en)", "i(vicp_meter)", "i(viamp_meter)", "i(viline_meter)", "v(vpre)"])
     t = waves["time"]
     supply = ngspice.vdd(header)
     enabled = t[np.argmax(waves["v(en)"] > supply / 2)]
     starts = np.arange(FIRST_EDGE, t[-1] - PERIOD, PERIOD)
     series = {"icp": cycle_means(t, waves["i(vicp_meter)"], starts, PERIOD),
               "iamp": cycle_means(t, waves["i(viamp_meter)"], starts, PERIOD),
+              "iline": cycle_means(t, waves["i(viline_meter)"], starts, PERIOD),
               "vpre": cycle_means(t, waves["v(vpre)"], starts, PERIOD)}
     finals, settle = settling(starts[starts > enabled], PERIOD,
                               {name: values[starts > enabled] for name, values in series.items()}, enabled)
     disabled = (starts + PERIOD < enabled) & (starts > FIRST_EDGE)
-    figures = {"icp_ua": finals["icp"] * 1e6, "iamp_ua": finals["iamp"] * 1e6, "vpre_v": finals["vpre"],
+    figures = {"icp_ua": finals["icp"] * 1e6, "iamp_ua": finals["iamp"] * 1e6, "iline_ua": finals["iline"] * 1e6,
+               "vpre_v": finals["vpre"],
                "settle_ns": settle * 1e9}
-    leakage = {name: series[name][disabled].mean() * 1e9 for name in ("icp", "iamp")}
+    leakage = {name: series[name][disabled].mean() * 1e9 for name in ("icp", "iamp", "iline")}
     return figures, state, leakage
 
 
@@ -152,7 +154,7 @@ def main():
     cpu = time.process_time() - started + sum(os.times()[2:4])
 
     print(f"cpu time {cpu:.0f} s, schematic")
-    print(f"with en low: icp {leakage['icp']:.2f} nA, iamp {leakage['iamp']:.2f} nA")
+    print(f"with en low: icp {leakage['icp']:.2f} nA, iamp {leakage['iamp']:.2f} nA, iline {leakage['iline']:.2f} nA")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0

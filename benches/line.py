@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Delay-line bench: free-running ring frequency per band at the ends of the vctrl window."""
+"""Delay-line bench: free-running ring frequency per band at the preset level and the ends of the lock window."""
 
 import argparse
 import math
@@ -7,6 +7,7 @@ import os
 import re
 import sys
 import time
+from collections import namedtuple
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -16,11 +17,15 @@ HERE = Path(__file__).resolve().parent
 if __name__ == "__main__":
     sys.path = [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
 sys.path.insert(0, str(HERE.parent))
+sys.path.append(str(HERE))
 
 from jalousie import netlist as netlists, ngspice  # noqa: E402
 
 BANDS = range(16)
-WINDOW = (0.30, 0.50)
+
+# the lock point stays within SPAN of the preset level, and the preset level within 0.38 to 0.42 V, so
+# the lock window keeps 40 mV inside the pump's 0.30 to 0.50 V compliance
+SPAN = 0.04
 KD_BAND = 8
 KD_STEP = 0.02
 FIRST_RISE = 2
@@ -29,7 +34,7 @@ MEASURED_CYCLES = 2
 # stop time of the first point, about eight periods of band 0 at 0.50 V at the slow corner
 FIRST_STOP = 1.5e-9
 STOP_PERIODS = 1.2 * (FIRST_RISE + MEASURED_CYCLES)
-SLOWDOWN_PER_VOLT = 10
+SLOWDOWN_PER_VOLT = 80
 SLOWDOWN_PER_BAND = 0.15
 
 # time step: 1 ps, or with cycle_steps a point may take its period over cycle_steps, judged by a
@@ -39,6 +44,12 @@ SLOWDOWN_PER_BAND = 0.15
 STEP = 1e-12
 CYCLE_STEPS = 150
 STEP_CEILING = 3e-12
+
+BIAS_CYCLES = 60
+BIAS_STEP = "10p"
+
+# preset level and tail feed of the delay line, from the bias block at the corner
+Bias = namedtuple("Bias", "vpre itail")
 
 
 def subcircuits(text, names):
@@ -78,7 +89,14 @@ def step_lines(period, cycle_steps):
             "set step = $&step"]
 
 
-def deck(header, netlist, points, first_stop=FIRST_STOP, cycle_steps=None):
+def bias_point(header, netlist, folder):
+    """The bias block's preset level and tail feed at the corner, settled."""
+    import bias
+    figures, _, _ = bias.simulate(header, netlist, Path(folder), cycles=BIAS_CYCLES, step=BIAS_STEP)
+    return Bias(figures["vpre_v"], figures["iline_ua"] * 1e-6), figures
+
+
+def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None):
     """Ring deck whose control block runs one transient per (band, vctrl) point in order.
 
     first_stop must hold four periods of the first point. Later stop times follow from the
@@ -92,16 +110,20 @@ def deck(header, netlist, points, first_stop=FIRST_STOP, cycle_steps=None):
     half = supply / 2
     lines = ["* dline closed through injmux, free-running", header.strip(),
              netlists.merge_parallel(subcircuits(netlist, ["dline", "injmux"])), "",
-             "Vsupply vdd 0 {vdd}", "Vctrl vctrl 0 0.4"]
+             "Vsupply vdd 0 {vdd}", "Vctrl vctrl 0 0.4", f"Vpre vpre 0 {bias.vpre:.6g}",
+             f"Itail vdd itail {bias.itail:.6g}"]
 
     # static inputs through real drivers, one inverter for the band bits
     lines += driver("sel", 0, "sel")
     lines += driver("selb", supply, "selb")
     lines += driver("ref", 0, "ref")
+
+    # preset high bypasses the reference filter, which would take 20 us to charge
+    lines += driver("preset", 0, "preset")
     for bit in range(4):
         lines += driver(f"band{bit}", supply, f"band{bit}", stages=1)
 
-    lines += ["Xline x line t1 t2 t3 vctrl band0 band1 band2 band3 vdd 0 dline",
+    lines += ["Xline x line t1 t2 t3 vctrl vpre itail preset band0 band1 band2 band3 vdd 0 dline",
               "Xmux line ref sel selb x vdd 0 injmux"]
 
     # output buffer input on x, counter clocks on the taps
@@ -109,7 +131,7 @@ def deck(header, netlist, points, first_stop=FIRST_STOP, cycle_steps=None):
     for tap in ("t1", "t2", "t3"):
         lines += load(f"count_{tap}", tap, 2)
 
-    for net in ["x", "line", "t1", "t2", "t3", "ref", "sel", "selb", "band0", "band1", "band2", "band3"]:
+    for net in ["x", "line", "t1", "t2", "t3", "ref", "sel", "selb", "vpre", "itail", "preset", "band0", "band1", "band2", "band3"]:
         lines.append(f"Cw_{net} {net} 0 {{cwire*cscale}}")
 
     lines += [f".ic v(x)=0 v(t1)={supply} v(t2)=0 v(t3)={supply} v(line)=0",
@@ -151,14 +173,14 @@ def deck(header, netlist, points, first_stop=FIRST_STOP, cycle_steps=None):
     return "\n".join(lines)
 
 
-def band_frequencies(header, netlist, folder, vctrl_values, bands, name="line", first_stop=FIRST_STOP,
+def band_frequencies(header, netlist, folder, vctrl_values, bands, bias, name="line", first_stop=FIRST_STOP,
                      cycle_steps=None):
     """Free-running frequency in Hz for every band and vctrl, as {(band, vctrl): f}. One ngspice run.
 
     cycle_steps lets a point's step grow with its period (see deck); without it every step is STEP.
     """
     points = [(band, vctrl) for vctrl in sorted(vctrl_values, reverse=True) for band in sorted(bands)]
-    log = ngspice.run(deck(header, netlist, points, first_stop, cycle_steps), folder, name)
+    log = ngspice.run(deck(header, netlist, points, bias, first_stop, cycle_steps), folder, name)
     results = {}
     for index, stop, reached, period in re.findall(r"(?m)^point (\d+) (\S+) (\S+) (\S+)\s*$", log):
         band, vctrl = points[int(index)]
@@ -172,15 +194,16 @@ def band_frequencies(header, netlist, folder, vctrl_values, bands, name="line", 
     return results
 
 
-def search(header, netlist, folder, vctrl, target, bands=BANDS):
+def search(header, netlist, folder, bias, target, bands=BANDS):
     """Band nearest the target with vctrl at its preset, the free-running vctrl that meets the target there,
     and the slope of the ring period against vctrl at that point."""
-    preset = band_frequencies(header, netlist, folder, [vctrl], bands, "search", cycle_steps=CYCLE_STEPS)
+    vctrl = bias.vpre
+    preset = band_frequencies(header, netlist, folder, [vctrl], bands, bias, "search", cycle_steps=CYCLE_STEPS)
     band = min(bands, key=lambda code: abs(math.log(preset[(code, vctrl)] / target)))
 
     # quadratic through three periods, then a secant across 4 mV around its root
-    step = 0.03
-    curve = band_frequencies(header, netlist, folder, [vctrl - step, vctrl + step], [band], "curve",
+    step = 0.015
+    curve = band_frequencies(header, netlist, folder, [vctrl - step, vctrl + step], [band], bias, "curve",
                              first_stop=STOP_PERIODS * 1.2 / preset[(band, vctrl)])
     voltages = [vctrl - step, vctrl, vctrl + step]
     periods = [1 / curve[(band, vctrl - step)], 1 / preset[(band, vctrl)], 1 / curve[(band, vctrl + step)]]
@@ -190,11 +213,11 @@ def search(header, netlist, folder, vctrl, target, bands=BANDS):
     else:
         roots = [(-b + sign * math.sqrt(b * b - 4 * a * c)) / (2 * a) for sign in (1, -1)]
     estimate = min(roots, key=lambda root: abs(root - vctrl))
-    if not WINDOW[0] - 0.05 < estimate < WINDOW[1] + 0.05:
+    if not abs(estimate - vctrl) <= SPAN:
         raise ngspice.SimulationError(f"band {band} meets {target / 1e9:.3f} GHz only at vctrl {estimate:.3f} V")
 
     spread = 0.002
-    refine = band_frequencies(header, netlist, folder, [estimate - spread, estimate + spread], [band], "refine",
+    refine = band_frequencies(header, netlist, folder, [estimate - spread, estimate + spread], [band], bias, "refine",
                               first_stop=STOP_PERIODS * 1.2 / target)
     (v0, f0), (v1, f1) = [(v, refine[(band, v)]) for v in (estimate - spread, estimate + spread)]
     return band, v0 + (target - f0) * (v1 - v0) / (f1 - f0), (1 / f1 - 1 / f0) / (v1 - v0)
@@ -208,7 +231,7 @@ def _quadratic(x, y, level):
     return a, b, y0 - a * x0 * x0 - b * x0 - level
 
 
-def figures(frequencies, low=WINDOW[0], high=WINDOW[1]):
+def figures(frequencies, low, high):
     """fmin, fmax in GHz and the least overlap in % between each band and the next slower one."""
     bands = sorted({band for band, _ in frequencies})
     values = [frequencies[(band, vctrl)] for band in bands for vctrl in (low, high)]
@@ -230,27 +253,36 @@ def main():
     started = time.process_time()
     try:
         netlist = ngspice.netlist()
-        frequencies = band_frequencies(header, netlist, folder, WINDOW, BANDS, "line", cycle_steps=CYCLE_STEPS)
+        bias, bias_figures = bias_point(header, netlist, folder / "bias")
+        levels = (bias.vpre - SPAN, bias.vpre, bias.vpre + SPAN)
+        frequencies = band_frequencies(header, netlist, folder, levels, BANDS, bias, "line", cycle_steps=CYCLE_STEPS)
         # both kd points keep the 1 ps step, so that their difference carries no change of step
-        slopes = band_frequencies(header, netlist, folder, (0.40 - KD_STEP, 0.40 + KD_STEP), [KD_BAND], "kd",
-                                  first_stop=STOP_PERIODS / frequencies[(KD_BAND, WINDOW[0])])
+        kd_points = (bias.vpre - KD_STEP, bias.vpre + KD_STEP)
+        slopes = band_frequencies(header, netlist, folder, kd_points, [KD_BAND], bias, "kd",
+                                  first_stop=STOP_PERIODS / frequencies[(KD_BAND, levels[0])])
     except ngspice.SimulationError as error:
         print(f"line: {error}", file=sys.stderr)
         return 1
     cpu = time.process_time() - started + sum(os.times()[2:4])
 
-    print(f"band   f at {WINDOW[0]:.2f} V   f at {WINDOW[1]:.2f} V   (GHz, schematic)")
+    print(f"preset level {bias.vpre:.4f} V, tail feed {bias.itail * 1e6:.3f} uA (bias block, schematic)")
+    print(f"band   f at {levels[0]:.3f} V   f at vpre   f at {levels[2]:.3f} V   (GHz, schematic)")
     for band in BANDS:
-        print(f"{band:4d}   {frequencies[(band, WINDOW[0])] / 1e9:12.3f}   {frequencies[(band, WINDOW[1])] / 1e9:12.3f}")
-    slow, fast = (1 / slopes[(KD_BAND, 0.40 - KD_STEP)], 1 / slopes[(KD_BAND, 0.40 + KD_STEP)])
-    print(f"band {KD_BAND} period {slow * 1e12:.1f} ps at {0.40 - KD_STEP:.2f} V and {fast * 1e12:.1f} ps at {0.40 + KD_STEP:.2f} V")
+        row = [frequencies[(band, level)] / 1e9 for level in levels]
+        print(f"{band:4d}   {row[0]:12.3f}   {row[1]:9.3f}   {row[2]:12.3f}")
+    steps = [100 * (frequencies[(band, bias.vpre)] / frequencies[(band + 1, bias.vpre)] - 1) for band in BANDS[:-1]]
+    print(f"band steps at vpre {min(steps):.2f} to {max(steps):.2f} %")
+    slow, fast = (1 / slopes[(KD_BAND, kd_points[0])], 1 / slopes[(KD_BAND, kd_points[1])])
+    print(f"band {KD_BAND} period {slow * 1e12:.1f} ps at {kd_points[0]:.3f} V and {fast * 1e12:.1f} ps at {kd_points[1]:.3f} V")
     print(f"cpu time {cpu:.0f} s")
 
-    fmin, fmax, overlap = figures(frequencies)
+    fmin, fmax, overlap = figures(frequencies, levels[0], levels[2])
     print(f"fmin_ghz = {fmin:.4f}")
     print(f"fmax_ghz = {fmax:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
     print(f"kd_ps_per_v = {(slow - fast) / (2 * KD_STEP) * 1e12:.1f}")
+    print(f"vpre_v = {bias.vpre:.4f}")
+    print(f"step_max_pct = {max(steps):.2f}")
     return 0
 
 

@@ -43,6 +43,9 @@ MEASURED = 8
 COMPARED = STEP_CYCLE + SETTLE_AFTER_STEP + MEASURED
 REPLICA_LIMIT = 1e-3
 
+# share of a ring period over N cycles that the select window follows (review R3)
+REACH = 0.25
+
 PROBES = ["xdut.ref", "xdut.ref_pfd", "xdut.fb", "xdut.line", "xdut.x", "clk_far", "vctrl", "xdut.up", "xdut.dn",
           "xdut.rep", "xdut.vbp"]
 SETTLED = ["vctrl", "xdut.rep", "xdut.vbp", "xdut.vpre"]
@@ -185,19 +188,24 @@ def read(folder):
     return measure.read_waveforms(Path(folder) / "waves.txt", [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
 
 
-def open_loop_error(cells, header, folder, mult, band, level, state):
-    """Error of the second injected cycle with the pump idle, vctrl at level.
+def open_loop_error(cells, header, folder, mult, band, level, state, name="open"):
+    """Error of the second injected cycle with the pump idle, vctrl at level, and the ring's own period.
 
     The first cycle after the restart from a stalled ring runs long, so the error of the second
-    cycle, the first one injected into a running ring, is the one that counts.
+    cycle, the first one injected into a running ring, is the one that counts. The period is the
+    median of the ring's periods in the first cycle after the restart, before any edge is replaced.
     """
     stop = RESTART + 2.25 * T_REF
-    where, _ = run(cells, header, folder, "open", stop, mult=mult, band=band, level=level, edges=restart_edges(2),
+    where, _ = run(cells, header, folder, name, stop, mult=mult, band=band, level=level, edges=restart_edges(2),
                    steps=RUN_STEPS, release=RELEASE, inject=INJECT, state=state)
-    errors = errors_after_restart(edges_of(read(where), ngspice.vdd(header)))
+    edges = edges_of(read(where), ngspice.vdd(header))
+    errors = errors_after_restart(edges)
+    ref = edges["ref"]
+    own = edges["x"][(edges["x"] > ref[0]) & (edges["x"] < ref[1])] if len(ref) > 1 else np.array([])
+    period = float(np.median(np.diff(own[2:]))) if len(own) > 4 else float("nan")
     if len(errors) < 2 or np.isnan(errors[1]):
-        raise ngspice.SimulationError(f"open-loop run at vctrl {level:.4f} V found no replaced edge")
-    return float(errors[1])
+        return float("nan"), period
+    return float(errors[1]), period
 
 
 def figures(waves, header, mult, level):
@@ -272,7 +280,8 @@ def main(argv=None, compare=None):
     bias_figures, bias_state, _ = bias.simulate(header, cells, folder / "bias", cycles=BIAS_CYCLES, step=HOLD_STEPS[0])
     vpre = bias_figures["vpre_v"]
     spent["bias"], mark = cpu() - mark, cpu()
-    band, guess, slope = line.search(header, cells, folder / "search", vpre, options.mult * F_REF)
+    supplied = line.Bias(vpre, bias_figures["iline_ua"] * 1e-6)
+    band, guess, slope = line.search(header, cells, folder / "search", supplied, options.mult * F_REF)
     spent["search"], mark = cpu() - mark, cpu()
 
     # held start at the free-running guess
@@ -284,8 +293,22 @@ def main(argv=None, compare=None):
     if abs(offset) > REPLICA_LIMIT:
         raise ngspice.SimulationError(f"the replica is {offset * 1e3:+.2f} mV from vctrl at the end of the held run")
 
-    # lock point from the ring's own edge and the delay line's slope
-    error = open_loop_error(cells, header, folder, options.mult, band, guess, state)
+    # lock point from the ring's own edge and the delay line's slope. The free-running guess comes
+    # from a deck with stand-in loads on the taps; where the ring in the whole loop misses the target
+    # by more than the select window can follow, the guess is first moved by its own period
+    error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state)
+    target = T_REF / options.mult
+    if np.isnan(error) or abs(options.mult * (period - target)) > REACH * target:
+        if np.isnan(period):
+            raise ngspice.SimulationError(f"open-loop run at vctrl {guess:.4f} V found no ring period")
+        moved_guess = guess + (target - period) / slope
+        print(f"open loop: ring period {period * 1e12:.2f} ps at vctrl {guess:.5f} V against {target * 1e12:.2f} ps, "
+              f"moved to {moved_guess:.5f} V")
+        state = state | {"vctrl": moved_guess, "xdut.rep": state["xdut.rep"] + moved_guess - guess}
+        guess = moved_guess
+        error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state, "open_moved")
+        if np.isnan(error):
+            raise ngspice.SimulationError(f"open-loop run at vctrl {guess:.4f} V found no replaced edge")
     level = guess - error / (options.mult * slope)
     spent["open"], mark = cpu() - mark, cpu()
     print(f"open loop: vctrl {guess:.5f} V error {error * 1e12:+.2f} ps, slope {options.mult * slope * 1e9:.2f} ps/mV, "

@@ -25,16 +25,13 @@ sys.path.append(str(HERE))
 from jalousie import measure, model, ngspice, plant  # noqa: E402
 from jalousie import netlist as netlists  # noqa: E402
 
-import bias  # noqa: E402
 import line  # noqa: E402
 import pump  # noqa: E402
 
 F_REF = 250e6
 MULTS = (14, 16, 18)
-GRID = (-0.05, 0.0, 0.05)
+GRID = (-0.04, 0.0, 0.04)
 KD_SPREAD = 0.002
-BIAS_CYCLES = 60
-BIAS_STEP = "10p"
 TOP = HERE.parent / "spice" / "mdll.spice"
 
 
@@ -88,13 +85,13 @@ def lock_point(table, band, target):
     return 0.5 * (low + high)
 
 
-def refine(header, cells, folder, band, estimate, target, name):
+def refine(header, cells, folder, band, estimate, target, name, bias):
     """Lock point and d(ring period)/d(vctrl) in s/V from free-running points 2 mV either side,
     moved again, at most twice, where the secant's lock point lands over 0.5 mV from the centre."""
     centre = estimate
     for attempt in range(3):
         points = (centre - KD_SPREAD, centre + KD_SPREAD)
-        frequency = line.band_frequencies(header, cells, folder, points, [band], f"{name}_{attempt}",
+        frequency = line.band_frequencies(header, cells, folder, points, [band], bias, f"{name}_{attempt}",
                                           first_stop=line.STOP_PERIODS * 1.2 / target)
         (v0, f0), (v1, f1) = [(v, frequency[(band, v)]) for v in points]
         level = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
@@ -107,20 +104,20 @@ def refine(header, cells, folder, band, estimate, target, name):
 
 def measure_blocks(header, cells, folder):
     """Bias, pump and delay line at the corner, as plant parameters."""
-    figures, _, _ = bias.simulate(header, cells, folder / "bias", cycles=BIAS_CYCLES, step=BIAS_STEP)
-    vpre = figures["vpre_v"]
+    bias, figures = line.bias_point(header, cells, folder / "bias")
+    vpre = bias.vpre
     icp, idle = pump_current(header, folder / "pump", figures["icp_ua"] * 1e-6)
     # the table spans the acquisition's reach around vpre; refine() finds each lock point on the line itself
     grid = [round(vpre + offset, 4) for offset in GRID]
-    frequencies = line.band_frequencies(header, cells, folder / "line", grid, line.BANDS, "table",
+    frequencies = line.band_frequencies(header, cells, folder / "line", grid, line.BANDS, bias, "table",
                                         cycle_steps=line.CYCLE_STEPS)
     table = [[frequencies[(band, vctrl)] for vctrl in grid] for band in line.BANDS]
     parameters = plant.Parameters(vctrl=grid, frequency=table, icp=icp(vpre), c_int=c_int(header), vpre=vpre,
                                   leakage=idle(vpre), f_ref=F_REF)
-    return parameters, icp, idle, figures
+    return parameters, icp, idle, figures, bias
 
 
-def loop_gains(header, cells, folder, parameters, icp):
+def loop_gains(header, cells, folder, parameters, icp, bias):
     """G at the lock point of every band in use at every N, with the slope measured there."""
     rows = []
     for n in MULTS:
@@ -129,7 +126,7 @@ def loop_gains(header, cells, folder, parameters, icp):
             if estimate is None:
                 rows.append({"n": n, "band": band, "vctrl": None})
                 continue
-            vctrl, slope = refine(header, cells, folder / "slope", band, estimate, n * F_REF, f"slope_{n}_{band}")
+            vctrl, slope = refine(header, cells, folder / "slope", band, estimate, n * F_REF, f"slope_{n}_{band}", bias)
             gain = model.gain(n, slope, icp(vctrl), parameters.c_int)
             rows.append({"n": n, "band": band, "vctrl": vctrl, "kd": slope, "icp": icp(vctrl), "gain": gain,
                          "bandwidth": model.bandwidth(gain, F_REF), "peaking": model.peaking_db(gain, n, F_REF)})
@@ -151,12 +148,12 @@ def cold_start(parameters, folder, n):
     return float(found[0]) * 1e-6 if found else None
 
 
-def random_jitter(header, cells, folder, parameters, gains):
+def random_jitter(header, cells, folder, parameters, gains, bias):
     """Random jitter estimate at N = 18 and its searched band, from .noise and sensitivities."""
     import noise
 
     row = next(row for row in gains if row["n"] == 18 and row["vctrl"] is not None)
-    sources = noise.estimate(header, cells, folder / "noise", row["band"], row["vctrl"])
+    sources = noise.estimate(header, cells, folder / "noise", row["band"], row["vctrl"], bias)
     total, parts = model.jitter(row["gain"], 18, F_REF, {key: sources[key] for key in model.SOURCES},
                                 kd=row["kd"], icp=row["icp"], c_int=parameters.c_int)
     return total, parts, sources
@@ -201,13 +198,13 @@ def main():
 
     # blocks
     mark = cpu()
-    parameters, icp, idle, bias_figures = measure_blocks(header, cells, folder)
+    parameters, icp, idle, bias_figures, bias = measure_blocks(header, cells, folder)
     spent["blocks"], mark = cpu() - mark, cpu()
     if options.parameters:
         parameters.dump(options.parameters)
         print(f"plant parameters at {corner} written to {options.parameters}")
         return 0
-    gains = loop_gains(header, cells, folder, parameters, icp)
+    gains = loop_gains(header, cells, folder, parameters, icp, bias)
     spent["slopes"], mark = cpu() - mark, cpu()
 
     print(f"corner {corner}: vpre {parameters.vpre:.4f} V, bias {bias_figures['icp_ua']:.3f} uA, "
@@ -247,7 +244,7 @@ def main():
 
     # random jitter, bound at tt only
     if corner == "tt":
-        total, parts, sources = random_jitter(header, cells, folder, parameters, gains)
+        total, parts, sources = random_jitter(header, cells, folder, parameters, gains, bias)
         spent["noise"] = cpu() - mark
         print("random jitter by source, 10 kHz to 125 MHz, N = 18 (estimate from .noise and sensitivities, "
               "default BSIM-CMG noise parameters):")

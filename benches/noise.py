@@ -29,7 +29,7 @@ F_REF = 250e6
 BAND = (1e4, 125e6)
 
 # band search preset, bias bench at tt
-VPRE = 0.390
+COMMON = ("xline_vn", "xline_vp")
 
 # time step, 200 a ring cycle
 STEP = 1e-12
@@ -136,10 +136,16 @@ def kit_inverter(name, a, z, nfin_n, nfin_p, flavour="lvt"):
 
 
 def line_cells(cells):
-    dline = dict(x="x", line="line", t1="t1", t2="t2", t3="t3", vctrl="vctrl", vdd="vdd", vss="0",
+    dline = dict(x="x", line="line", t1="t1", t2="t2", t3="t3", vctrl="vctrl", vpre="vpre", itail="itail", preset="preset",
+                 vdd="vdd", vss="0",
                  **{f"band{bit}": f"band{bit}" for bit in range(4)})
     mux = dict(line="line", ref="ref", sel="sel", selb="selb", x="x", vdd="vdd", vss="0")
     return flatten(cells, "dline", "xline", dline) + flatten(cells, "injmux", "xmux", mux)
+
+
+def line_sources(vctrl, bias, supply):
+    """Control and preset levels of the delay line; preset high bypasses its 20 us reference filter."""
+    return {"vctrl": vctrl, "vpre": bias.vpre, "preset": supply}
 
 
 def line_bench(supply, band, select):
@@ -154,18 +160,19 @@ def line_bench(supply, band, select):
     return lines
 
 
-def ring(cells, header, band, vctrl, period):
+def ring(cells, header, band, vctrl, period, bias):
     supply = ngspice.vdd(header)
     nets = ["x", "line", "t1", "t2", "t3", "ref", "sel", "selb"] + [f"band{bit}" for bit in range(4)]
     bench = line_bench(supply, band, select=False) + line.driver("ref", 0, "ref")
     bench.append(f".ic v(x)=0 v(t1)={supply} v(t2)=0 v(t3)={supply} v(line)=0")
     ports = ["x", "line", "t1", "t2", "t3", "vctrl", "ref", "sel", "selb"] + [f"band{bit}" for bit in range(4)]
-    return Circuit("ring", line_cells(cells), [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets], bench, ports,
+    passives = [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets] + [f"Itail vdd itail {bias.itail:.6g}"]
+    return Circuit("ring", line_cells(cells), passives, bench, ports,
                    kicked=list(RING_KICKS), observe="line", period=period, free_running=True,
-                   common=["xline_vp"], sources={"vctrl": vctrl})
+                   common=list(COMMON), sources=line_sources(vctrl, bias, supply))
 
 
-def reference(cells, header, band, vctrl):
+def reference(cells, header, band, vctrl, bias):
     """refin and the mux's reference path driving the delay line, sel high."""
     supply = ngspice.vdd(header)
     period = REFERENCE_PERIOD
@@ -177,9 +184,10 @@ def reference(cells, header, band, vctrl):
     bench += line_bench(supply, band, select=True) + kit_inverter("pfd_ref", "ref_pfd", "pfd_ref_o", 2, 2, "rvt")
     nets = ["x", "line", "t1", "t2", "t3", "ref", "ref_pfd", "ref_pad", "sel", "selb"] + [f"band{bit}" for bit in range(4)]
     ports = ["ref_pad", "ref", "ref_pfd", "x", "line", "t1", "t2", "t3", "vctrl", "sel", "selb"] + [f"band{bit}" for bit in range(4)]
-    return Circuit("reference", devices, [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets], bench, ports,
+    passives = [f"Cw_{net} {net} 0 {{cwire*cscale}}" for net in nets] + [f"Itail vdd itail {bias.itail:.6g}"]
+    return Circuit("reference", devices, passives, bench, ports,
                    kicked=["xrefin_pad_b", "ref", "x"], observe="t1", period=period, free_running=False,
-                   sources={"vctrl": vctrl}, window=(0.0, 0.6))
+                   sources=line_sources(vctrl, bias, supply), window=(0.0, 0.6))
 
 
 def buffer(cells, header, period):
@@ -252,7 +260,7 @@ def noise_deck(circuit, header, states, common_held=True):
             lines.append(f"Vhold_{net} {net} 0 0")
     for net in circuit.common:
         if common_held:
-            lines.append(f"Vhold_{net} {net} 0 0 ac 1")
+            lines.append(f"Vhold_{net} {net} 0 0 ac 0")
     for net in forced:
         lines += [f"Lforce_{net} {net} force_{net} {FORCE_HENRY:g}", f"Vforce_{net} force_{net} 0 0"]
 
@@ -271,10 +279,12 @@ def noise_deck(circuit, header, states, common_held=True):
             plot += 2
             lines += [f"noise v({output}) Vnoise_in dec {points} {low:g} {high:g}", f"setplot noise{plot - 1}",
                       f"wrdata {circuit.name}_{index}_{net}.txt onoise_spectrum"]
-        if common_held and circuit.common:
-            lines.append("ac lin 1 1e6 1e6")
-            for net in circuit.kicked:
-                lines += [f"let gain = real(v(meas_{net}))", f"echo gain {index} {net} $&gain"]
+        if common_held:
+            for common in circuit.common:
+                lines += [f"alter @Vhold_{common}[acmag] = 1", "ac lin 1 1e6 1e6"]
+                for net in circuit.kicked:
+                    lines += [f"let gain = real(v(meas_{net}))", f"echo gain {index} {common} {net} $&gain"]
+                lines.append(f"alter @Vhold_{common}[acmag] = 0")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -583,12 +593,16 @@ def noise_levels(circuit, folder, count, nets):
     return levels
 
 
-def gains(log, count, nets):
-    found = {(int(index), net): float(value) for index, net, value in re.findall(r"(?m)^gain (\d+) (\S+) (\S+)\s*$", log)}
-    missing = [(index, net) for index in range(count) for net in nets if (index, net) not in found]
+def gains(log, count, commons, nets):
+    """Current into each kicked net per volt on each common net, as {common: {net: one value per instant}}."""
+    found = {(int(index), common, net): float(value)
+             for index, common, net, value in re.findall(r"(?m)^gain (\d+) (\S+) (\S+) (\S+)\s*$", log)}
+    missing = [(index, common, net) for index in range(count) for common in commons for net in nets
+               if (index, common, net) not in found]
     if missing:
-        raise MeasurementError(f"no ac gain for {len(missing)} instants and nets")
-    return {net: np.array([found[(index, net)] for index in range(count)]) for net in nets}
+        raise MeasurementError(f"no ac gain for {len(missing)} instants, common nets and nets")
+    return {common: {net: np.array([found[(index, common, net)] for index in range(count)]) for net in nets}
+            for common in commons}
 
 
 def pump_deck(header, cells, vctrl):
@@ -630,9 +644,9 @@ def kelvin(header):
     return float(re.search(r"(?m)^\.temp (\S+)", header)[1]) + 273.15
 
 
-def ring_chain(header, cells, folder, band, vctrl, period_ready):
+def ring_chain(header, cells, folder, band, vctrl, bias, period_ready):
     supply = ngspice.vdd(header)
-    circuit = ring(cells, header, band, vctrl, RING_GUESS)
+    circuit = ring(cells, header, band, vctrl, RING_GUESS, bias)
     waves = probe(circuit, header, folder, RING_LEAD + 4)
     layout = plan(circuit, waves, supply, RING_KICKS)
     period_ready.set_result(layout["period"])
@@ -644,7 +658,7 @@ def ring_chain(header, cells, folder, band, vctrl, period_ready):
     count = len(layout["states"])
     log = ngspice.run(noise_deck(circuit, header, layout["states"]), folder, "ring_noise")
     own = noise_levels(circuit, folder, count, circuit.kicked)
-    gain = gains(log, count, circuit.kicked)
+    gain = gains(log, count, circuit.common, circuit.kicked)
     ngspice.run(noise_deck(circuit, header, layout["states"], common_held=False), folder, "ring_common")
     common = noise_levels(circuit, folder, count, circuit.common)
 
@@ -666,21 +680,28 @@ def ring_chain(header, cells, folder, band, vctrl, period_ready):
         white += weights[node] * part_white
         flicker += weights[node] * part_flicker
 
-    # vp moves the four starved stages together
+    # vn and vp move the four starved stages together. Both follow the pair's current, so their
+    # parts are added as fully correlated, which bounds the common noise from above
     chosen = (nodes == "t2") & regular
-    net = circuit.common[0]
     shifts = [step * period / 5 for step in range(STARVED_STAGES)]
-    grid, total = coherent_sum(tau[chosen], sensitivity[chosen], layout["instants"], gain["t2"], period, shifts)
-    common_white, common_flicker = float(np.mean(common[net][0])), float(np.mean(common[net][1]))
-    spectra = [read_waveforms(Path(folder) / f"ring_{index}_{net}.txt", ["onoise_spectrum"]) for index in range(count)]
-    frequency = spectra[0]["time"]
-    density = np.sqrt(np.mean([spectrum["onoise_spectrum"] ** 2 for spectrum in spectra], axis=0))
-    figures["ring_white_vp_s2"] = harmonic_variance(total, period, frequency, density, common_white)
-    figures["ring_flicker_vp_s2"] = float((np.sum(total) * period / len(grid)) ** 2 * common_flicker)
-    figures["vp_white_v2_per_hz"] = common_white
-    figures["vp_flicker_v2"] = common_flicker
-    figures["ring_white"] = white + figures["ring_white_vp_s2"]
-    figures["ring_flicker"] = flicker + figures["ring_flicker_vp_s2"]
+    common_white = common_flicker = 0.0
+    for net in circuit.common:
+        grid, total = coherent_sum(tau[chosen], sensitivity[chosen], layout["instants"], gain[net]["t2"], period, shifts)
+        level_white, level_flicker = float(np.mean(common[net][0])), float(np.mean(common[net][1]))
+        spectra = [read_waveforms(Path(folder) / f"ring_{index}_{net}.txt", ["onoise_spectrum"]) for index in range(count)]
+        frequency = spectra[0]["time"]
+        density = np.sqrt(np.mean([spectrum["onoise_spectrum"] ** 2 for spectrum in spectra], axis=0))
+        name = net.removeprefix("xline_")
+        figures[f"ring_white_{name}_s2"] = harmonic_variance(total, period, frequency, density, level_white)
+        figures[f"ring_flicker_{name}_s2"] = float((np.sum(total) * period / len(grid)) ** 2 * level_flicker)
+        figures[f"{name}_white_v2_per_hz"] = level_white
+        figures[f"{name}_flicker_v2"] = level_flicker
+        common_white += math.sqrt(figures[f"ring_white_{name}_s2"])
+        common_flicker += math.sqrt(figures[f"ring_flicker_{name}_s2"])
+    figures["ring_white_common_s2"] = common_white ** 2
+    figures["ring_flicker_common_s2"] = common_flicker ** 2
+    figures["ring_white"] = white + figures["ring_white_common_s2"]
+    figures["ring_flicker"] = flicker + figures["ring_flicker_common_s2"]
     figures["ring_white_instants"] = float(count)
     return figures
 
@@ -713,7 +734,7 @@ def driven_chain(circuit, header, folder, counts, name):
         f"{name}_kicks": float(len(nodes)), f"{name}_peak_h_s_per_c": float(np.max(np.abs(sensitivity)))}
 
 
-def side_chain(header, cells, folder, band, vctrl, period_ready):
+def side_chain(header, cells, folder, band, vctrl, bias, period_ready):
     figures = {}
 
     log = ngspice.run(device_deck(header), folder, "device")
@@ -734,7 +755,7 @@ def side_chain(header, cells, folder, band, vctrl, period_ready):
     figures["pump_charge"] = window_charge(white, OVERLAP)
     figures["pump_flicker_charge_c"] = OVERLAP * math.sqrt(flicker * math.log(BAND[1] / BAND[0]))
 
-    path = driven_chain(reference(cells, header, band, vctrl), header, folder,
+    path = driven_chain(reference(cells, header, band, vctrl, bias), header, folder,
                         {"xrefin_pad_b": REFERENCE_KICKS, "ref": REFERENCE_KICKS, "x": REFERENCE_KICKS}, "reference")
     figures |= path
     figures["reference_path"] = path["reference_rise_s"]
@@ -747,15 +768,15 @@ def side_chain(header, cells, folder, band, vctrl, period_ready):
     return figures
 
 
-def estimate(header, netlist, folder, band, vctrl):
+def estimate(header, netlist, folder, band, vctrl, bias):
     """The five noise inputs of the phase-domain model at one corner, band and vctrl, with their details."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cells = netlists.merge_parallel(netlist)
     period_ready = Future()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ring_job = pool.submit(ring_chain, header, cells, folder, band, vctrl, period_ready)
-        side_job = pool.submit(side_chain, header, cells, folder, band, vctrl, period_ready)
+        ring_job = pool.submit(ring_chain, header, cells, folder, band, vctrl, bias, period_ready)
+        side_job = pool.submit(side_chain, header, cells, folder, band, vctrl, bias, period_ready)
         try:
             figures = ring_job.result()
         except Exception as error:
@@ -782,9 +803,10 @@ def main():
     try:
         header = ngspice.header(args.corner, temp=temp)
         netlist = ngspice.netlist()
-        band, vctrl, slope = line.search(header, netlist, folder / "search", VPRE, args.mult * F_REF)
+        bias, _ = line.bias_point(header, netlist, folder / "bias")
+        band, vctrl, slope = line.search(header, netlist, folder / "search", bias, args.mult * F_REF)
         searched = time.process_time() - started + sum(os.times()[2:4])
-        figures = estimate(header, netlist, folder, band, vctrl)
+        figures = estimate(header, netlist, folder, band, vctrl, bias)
     except (ngspice.SimulationError, MeasurementError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

@@ -8,6 +8,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != HERE]
 sys.path.insert(0, str(HERE.parent))
+sys.path.append(str(HERE))
 
 import argparse  # noqa: E402
 import os  # noqa: E402
@@ -19,9 +20,13 @@ import numpy as np  # noqa: E402
 from jalousie import deck, netlist, ngspice  # noqa: E402
 from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa: E402
 
+import line  # noqa: E402
+
 MULT_CODE = {14: 0, 16: 1, 18: 2}
 SHORTEST = 1 / 4.6e9
-VCTRL = 0.40
+
+# preset level and tail feed of the delay line, from the bias block at the corner
+BIAS = None
 RELEASE = 0.4e-9
 RESTART = 0.7e-9
 FREE_RUN = 3.6e-9
@@ -43,7 +48,8 @@ def testbench(header, cells, mult, band, vctrl, ref_edges, stop, free=False):
     vdd = ngspice.vdd(header)
     code = MULT_CODE[mult]
     lines = [f"* select counter, N = {mult}", header.strip(), cells, deck.DRIVER,
-             f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", f"vctrl vctrl 0 {vctrl}"]
+             f"vdd vdd 0 {vdd}", f"vdrv vdrv 0 {vdd}", f"vctrl vctrl 0 {vctrl}",
+             f"vpre vpre 0 {BIAS.vpre:.6g}", f"itail vdd itail {BIAS.itail:.6g}"]
 
     # reference and inj_en through kit drivers, static controls on the shared ties
     tied = {"mult0": code & 1, "mult1": code >> 1, "free": int(free)} | {f"band{bit}": band >> bit & 1 for bit in range(4)}
@@ -51,7 +57,8 @@ def testbench(header, cells, mult, band, vctrl, ref_edges, stop, free=False):
     lines += [f"vref ref_src 0 {deck.pwl_clock(ref_edges, vdd)}", "xref_drv ref_src ref vdrv 0 drive",
               deck.stepped("inj_en", RELEASE, vdd), deck.TIES]
 
-    lines += ["xline x line t1 t2 t3 vctrl {band0} {band1} {band2} {band3} vdd 0 dline".format(**nets),
+    # preset high bypasses the delay line's reference filter, which would take 20 us to charge
+    lines += ["xline x line t1 t2 t3 vctrl vpre itail tie_hi {band0} {band1} {band2} {band3} vdd 0 dline".format(**nets),
               "xmux line ref sel selb x vdd 0 injmux",
               "xsel t1 t2 t3 line {mult0} {mult1} inj_en {free} sel selb fb vdd 0 selcnt".format(**nets)]
 
@@ -61,7 +68,7 @@ def testbench(header, cells, mult, band, vctrl, ref_edges, stop, free=False):
                   f"N{name}n {name}_o {node} 0 0 nmos_rvt l=21n nfin={fins}",
                   f"c{name}_o {name}_o 0 {{cwire*cscale}}"]
     lines += [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in
-              ("x", "line", "t1", "t2", "t3", "ref", "sel", "selb", "fb", "inj_en", "tie_hi", "tie_lo")]
+              ("x", "line", "t1", "t2", "t3", "ref", "sel", "selb", "fb", "inj_en", "tie_hi", "tie_lo", "vpre", "itail")]
 
     # start from the stalled ring of the hold state; the counter's dynamic nodes leave the
     # operating point unsolvable at -40 C, and the hold loads them anyway before the release
@@ -231,14 +238,18 @@ def main():
                         help="reference offsets per N, in the order of --mult")
     parser.add_argument("--cycles", type=int, default=2, help="checked reference cycles per case")
     parser.add_argument("--band", type=int, help="delay-line band, by default the fastest at or below 4.6 GHz")
-    parser.add_argument("--vctrl", type=float, default=VCTRL)
+    parser.add_argument("--vctrl", type=float, help="control voltage, by default the preset level")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "/tmp/runs/select")
     args = parser.parse_args()
 
     header = ngspice.header(args.corner, temp=args.temp)
     started = time.process_time()
     passed = failed = 0
+    global BIAS
     try:
+        BIAS, _ = line.bias_point(header, ngspice.netlist(), Path(args.folder) / "bias")
+        if args.vctrl is None:
+            args.vctrl = BIAS.vpre
         cells = netlist.merge_parallel(subcircuits(ngspice.netlist(), ["dline", "injmux", "selcnt"]))
 
         # free-running period: one restart edge, then the counter is left short of N

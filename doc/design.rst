@@ -7,7 +7,9 @@ Design
 jalousie-clock is a multiplying delay-locked loop on ASAP7 that turns a 250 MHz reference into the
 3.5, 4.0 or 4.5 GHz forwarded clock of a die-to-die link (N = 14, 16 or 18). A ring of five
 inverting stages runs at N times the reference. Four of the stages are the current-starved delay
-line ``dline``, and the fifth is the inverting injection mux ``injmux``. Once every N ring cycles the
+line ``dline``, and the fifth is the inverting injection mux ``injmux``. ``vctrl`` sets the starving
+current through a differential pair against a fixed preset level, so the lock point stays at that
+level whatever the threshold voltage, and the capacitor bank's sixteen bands carry the corner spread. Once every N ring cycles the
 select counter ``selcnt`` raises ``sel`` for half a ring period, and the mux replaces the ring's own
 rising ``line`` edge with the clean reference edge, so ring noise never builds up for longer than
 one reference period.
@@ -54,13 +56,14 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
      - 40
    * - ``bias``
      - weak-inversion beta multiplier with a switched-capacitor resistor clocked by ``ref``, start-up,
-       and the ``vpre`` replica
-     - ``ref en icp iamp vpre``
-     - 44
+       the delay line's tail feed, and the preset level from a divider of the supply
+     - ``ref en icp iamp iline vpre``
+     - 48
    * - ``dline``
-     - four current-starved stages with a 4-bit bank on each output
-     - ``x line t1 t2 t3 vctrl band0..band3``
-     - 96
+     - differential pair against the preset level, four current-starved stages with a 4-bit bank on
+       each output
+     - ``x line t1 t2 t3 vctrl vpre itail preset band0..band3``
+     - 165
    * - ``injmux``
      - inverting mux, ``x = !line`` or ``x = !ref``, both paths alike
      - ``line ref sel selb x``
@@ -110,7 +113,7 @@ The control inputs, and their codes, are:
    * - ``pfd_en``
      - low holds ``up`` and ``dn`` low
    * - ``preset``
-     - high ties ``vctrl`` to ``vpre``
+     - high ties ``vctrl`` to ``vpre`` and bypasses the delay line's reference filter
    * - ``acq_up``, ``acq_dn``
      - high source or sink ``Icp/128``
    * - ``bias_en``
@@ -128,154 +131,125 @@ The loop constants at tt, 25 °C, are:
      - value
      - source
    * - ``Icp``
-     - 39.1 to 39.2 µA at the lock points, a mirror of 8 on the bias current of 5.0 µA
+     - 39.2 µA at the lock points, a mirror of 8 on the bias current of 5.0 µA
      - ``model`` bench (bias and pump decks)
    * - C_int
-     - 2.6 pF
-     - chosen for G near 0.234 from the model bench, below
+     - 7.8 pF
+     - chosen for G near 0.234 at tt from the model bench, below
    * - ``N·K_D``
-     - 13.9 to 17.6 ps/mV at the lock points of the bands in use
+     - 41.4 to 45.4 ps/mV at the lock points of the bands in use
      - ``model`` bench (delay-line decks)
    * - G
-     - 0.209 to 0.264 over N = 14, 16, 18 and the bands in use
+     - 0.208 to 0.228 over N = 14, 16, 18 and the bands in use
      - ``model`` bench
    * - ``vpre``
-     - 0.390 V
-     - ``benches/bias.py``
+     - 0.400 V
+     - ``model`` bench (bias deck)
+   * - lock points
+     - 0.3995 to 0.4013 V
+     - ``model`` bench
 
-The plan sized C_int at 7 pF for a ring period that moves 1 % per mV, and the drawn delay line
-moves a third of that. C_int was first 3 pF, which gave G from 0.179 to 0.221 at tt and a least
-bandwidth of 7.85 MHz at N = 18, under the 8 MHz row (model bench at tt, ``/tmp/runs/lead/model-tt``).
-At 2.5 pF G ran from 0.217 to 0.275, and the peaking reached 0.90 dB at N = 14, band 7
-(``/tmp/runs/lead/model2-tt``). 2.6 pF puts the geometric middle of the tt range at 0.235.
-
-G moves with ``vctrl`` at the lock point, because ``K_D`` grows as the starving current falls. N = 14
-can end on band 7 or 8, whose lock points are 0.379 and 0.400 V, and G is 0.264 and 0.210 there. Over
-the corners G is far from centred (review R22): 0.057 to 0.093 at ss, 125 °C, where the lock point
-sits near the top of the compliance and ``N·K_D`` falls to 3.3 to 5.3 ps/mV, and 0.44 to 0.49 at ff,
--40 °C, where it rises to 37 to 40 ps/mV at 0.32 V. ``Icp/C_int`` follows only the temperature, so
-the bandwidth and peaking rows miss at ss and ff.
+These figures come from the model bench at tt on the schematic (``/tmp/lead-runs/model-tt``).
+With the delay line driven through the pair, ``N·K_D = T_ref·α/(2·n·U_T)``, where α is the share of
+the ring's delay that the starving current sets. α is near 0.65 at tt, near 1 at ff, -40 °C, where
+the ring is fully starved, and near 0.3 at ss, 125 °C, where even the unstarved ring reaches only
+5.5 to 6 GHz on band 0. Without the loop-gain trim of the control path, G therefore spreads about
+3 to 1 between ff and ss (Control path), against 8.6 to 1 when ``vctrl`` drove the starving gates.
 
 The attempts on G over the corners so far are:
 
 #. C_int from 3 pF to 2.6 pF. It centres tt (G 0.21 to 0.26) and leaves the ratio of ss and ff to tt
    as it was (``model`` bench in the rehearsal of CI).
-#. The control path with a differential pair, a divider preset level and a loop-gain trim (Control
-   path). It is planned and reviewed, and a prototype on the schematic shows the spread that the
-   trim must take up (gain 0.24 to 0.41 %/mV at ss, 125 °C against 0.76 to 1.05 at tt). It is not
-   built yet.
+#. The control path with a differential pair and a divider preset level (Control path), built
+   without its loop-gain trim. It removes the threshold from the lock point and the temperature
+   from ``K·Icp``, and leaves α, which spreads G about 3 to 1 between ff, -40 °C and ss, 125 °C
+   (``line`` bench gains of 2.0 and 0.38 %/mV at band 8 against 1.17 at tt).
+#. The loop-gain trim, planned and reviewed (R29 to R31), not built yet.
 
-Control path (planned)
-----------------------
+Control path
+------------
 
-The lock point and G above follow the threshold voltage, because ``vctrl`` drives the starving
-gates directly and ``vpre`` is the gate voltage of a starving device fed from the bias (reviews R18
-and R22). The control path below replaces that. It has been through the review of the changed
-control path (R26 to R34) but is not built yet.
+``vctrl`` drives one gate of an slvt NMOS differential pair in the delay line, 8 instances of 72
+fins a side at l = 42 nm, and the other gate sits at the filtered preset level ``vref``. The tail is a
+mirror of 16 on the bias block's tail feed ``iline`` (7.5 µA at tt, following ``T·cscale`` like
+``Icp``), 120 µA at tt, so the pair runs at about 0.1 µA a fin, deep in weak inversion. The drain
+current on the ``vctrl`` side, ``I1 = I_T/(1 + exp(-(vctrl - vref)/(n·U_T)))``, feeds a slvt PMOS
+diode ``vm`` of 32 fins at a low density, and a matching diode sits on the other drain, so the pair
+keeps about 0.1 V across it at ss, 125 °C, 0.665 V (review R26). A mirror of ``vm`` feeds the NMOS
+diode ``vn`` of the starving NMOS devices, and a mirror of ``vn`` feeds the PMOS diode ``vp`` of the
+starving PMOS devices. Both diodes have a third of the fins of one stage's starving devices.
 
-``vctrl`` drives one gate of an slvt NMOS differential pair in the delay line, and the other gate
-sits at the preset level. The pair's tail is a mirror of the bias current, so it follows
-``n·U_T·ln(K)·f_ref·C_sw`` like ``Icp``. The drain current on the ``vctrl`` side,
-``I1 = I_T/(1 + exp(-(vctrl - vpre)/(n·U_T)))``, feeds a low-density slvt PMOS diode ``vm`` (its
-match sits on the other drain), whose mirror biases the NMOS diode ``vn`` of the starving NMOS
-devices, and a mirror of ``vn`` biases the PMOS diode ``vp`` of the starving PMOS devices. The
-mirrors keep ratios of at most 3 and are degenerated, and the pair runs at about 0.1 µA a fin, deep
-in weak inversion. With ``vctrl = vpre`` the pair splits its tail evenly whatever the threshold, so
-the band search, which runs at the preset, leaves the lock point within the trim of half a band step
-of ``vpre``.
+``vpre`` is 4/7 of the supply from a divider of 6 kΩ and 8 kΩ in the bias block, a ratio with no
+process or temperature term, so 0.380 to 0.420 V over the supply (review R27). The preset switch
+charges C_int from it through the divider's 3.4 kΩ, well within the 48 reference cycles (192 ns)
+that the sequence holds the preset before the first search window (R34). The pair's reference gate
+is filtered from ``vpre`` by 10 MΩ and 2 pF, and a transmission gate closed while ``preset`` is high
+bypasses the filter, so the reference follows a new preset at once and supply ripple stays off the
+ring afterwards (R32).
 
-``vpre`` is 4/7 of the supply from a resistive divider, 0.380 to 0.420 V with no process or
-temperature term. The preset switch charges C_int from the divider's tap, and the start-up waits
-200 ns after the preset before the first search window. The pair's reference gate is filtered from
-``vpre`` by 10 MΩ and 2 pF, and a switch closed while ``preset`` is high bypasses the filter, so
-supply ripple does not reach the ring while the start-up stays short. The bank's steps are at most
-5 %, so the trim after the search stays within 17 mV of ``vpre`` where the delay line's gain is
-lowest, and the lock point stays inside 0.363 to 0.437 V.
+The band search runs with ``vctrl`` held at ``vpre``, so the lock point sits within the trim of half a
+band step of ``vpre``: 0.3995 to 0.4013 V at tt (``model`` bench). Half the largest band step, 3.6 %,
+at the least gain of the delay line, 0.38 %/mV at band 8 at ss, 125 °C, is 9 mV (``line`` bench), so
+the lock point stays within 0.37 to 0.43 V at every corner, 40 mV inside the pump's compliance.
 
-With ``K = d ln f/d vctrl = α/(2·n·U_T)`` at balance, where ``α = d ln f/d ln I1`` is how strongly
-the ring is starved at the lock point, and ``N·T_ring = T_ref`` at lock,
+With ``K = d ln f/d vctrl = α/(2·n·U_T)`` at balance, where ``α = d ln f/d ln I1``, and
+``N·T_ring = T_ref`` at lock,
 
 ``G = T_ref·K·Icp/C_int = 4·ln(K_bias)·α·C_sw/C_int``
 
 for a mirror of 8 in the pump, so ``n·U_T`` and the capacitor spread cancel and only α is left. α is
 low where the ring runs close to its unstarved speed, which at ss, 125 °C it must to reach 4.6 GHz.
-A loop-gain trim therefore sets ``Icp`` in sixteen geometric steps of 13 % over 6 to 1. Between the
-last two 128-cycle acquisition windows the controller closes the main up source for one reference
-cycle, reads G from the count change ``2·128·G``, and sets the code nearest G = 0.234. C_int is set
-so that code 0 gives 0.234 at ff, -40 °C, where the gain is largest.
+A loop-gain trim is planned to take up that spread (review R29 to R31, not built): ``Icp`` in sixteen
+geometric steps of 13 % over 6 to 1, set from the count change of one reference cycle of the full up
+current between the last two 128-cycle acquisition windows. With it, C_int would be set so that the
+lowest code gives 0.234 at ff, -40 °C.
 
-A prototype of the control path on the present delay line, with slvt inverters, 21 nm starving
-devices, a tail of 7.5 µA scaled with absolute temperature and ``cscale`` from an ideal source, and
-``vpre`` held at 0.40 V, gave these free-running frequencies (schematic, ``/tmp/proto/pair1_*``):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - band 0 at 0.36, 0.40, 0.44 V (GHz)
-     - band 8 at 0.36, 0.40, 0.44 V (GHz)
-     - gain at 0.40 V (%/mV)
-   * - tt, 25 °C
-     - 3.65, 5.58, 6.71
-     - 1.66, 2.85, 3.75
-     - 0.76 to 1.05
-   * - ss, 125 °C
-     - 4.77, 5.42, 5.76
-     - 2.44, 3.01, 3.33
-     - 0.24 to 0.41
-
-The gain at ss, 125 °C is a third of the gain at tt, which is the α that the trim must make up. The
-pair kept ``vm`` at 0.34 V there. Earlier forms of the prototype, whose pair drained straight into
-the diode of the starving PMOS devices, left 36 to 74 mV across the pair at ss, 125 °C, and the gain
-fell to 0.05 to 0.14 %/mV (``/tmp/proto/pair_*``), the fault that the review found with rvt diodes
-(R26).
+The noise of the control path is common to the four starved stages. The model bench adds its parts
+through ``vn`` and ``vp`` as fully correlated, which bounds it from above: the ring's white jitter
+at tt, N = 18 is 2.66 ps rms of the 2.68 ps total (``model`` bench, an estimate from ``.noise`` and
+sensitivities with the kit's default noise parameters), against 0.65 ps when ``vctrl`` drove the
+starving gates. The mirrors are not degenerated yet (R33).
 
 Delay line and bands
 --------------------
 
-Each stage is an lvt inverter of 24 fins a side, starved by eight slvt instances of 3 fins (NMOS,
-gate on ``vctrl``) and eight of 6 fins (PMOS, gate from an internal replica), with l = 42 nm for lower
-flicker noise. The bank hangs 1.55, 3.1, 6.2 and 12.4 fF from each stage output, with the switch at
-the capacitor's bottom plate so that an open switch leaves no floating plate.
+Each stage is an slvt inverter of 24 fins a side, starved by eight slvt instances of 3 fins (NMOS,
+gate on ``vn``) and eight of 6 fins (PMOS, gate on ``vp``), at the minimum length so that the ring is
+still starved at 4.6 GHz at ss, 125 °C. The bank hangs 0.9, 1.8, 3.6 and 7.2 fF from each stage
+output, with the switch at the capacitor's bottom plate so that an open switch leaves no floating
+plate.
 
-The ``line`` bench closes the delay line through the mux and measures the free-running frequency in
-every band at ``vctrl`` = 0.30 and 0.50 V, the ends of the pump's compliance.
+The ``line`` bench runs the bias block for the corner's ``vpre`` and tail feed, closes the delay line
+through the mux and measures the free-running frequency in every band at ``vpre`` and 40 mV either
+side of it, the window that holds every lock point. The range and overlap rows are judged over that
+window. The figures below are the free-running frequencies at ``vpre`` from the first runs of the control
+path at each corner's own temperature (``/tmp/lead-runs/line-*``). Targets of 3.5 to 4.5 GHz fall on
+bands 4 to 10 at tt, 4 to 9 at ss, 125 °C and 0 to 5 at ff, -40 °C. The steps exceed 5 % only between
+the fastest bands.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - fmin (GHz)
-     - fmax (GHz)
-     - least overlap (%)
+     - ``vpre`` (V)
+     - band 0 at ``vpre`` (GHz)
+     - band 15 at ``vpre`` (GHz)
+     - band steps at ``vpre`` (%)
    * - tt, 25 °C
-     - 1.216
-     - 7.179
-     - 71.8
-   * - tt, -40 °C
-     - 1.112
-     - 7.768
-     - 93.3
-   * - tt, 125 °C
-     - 1.402
-     - 6.630
-     - 49.8
+     - 0.400
+     - 5.904
+     - 2.857
+     - 3.3 to 7.1
    * - ss, 125 °C
-     - 0.941
-     - 5.121
-     - 47.0
-   * - ss, -40 °C
-     - 0.709
-     - 5.933
-     - 94.5
+     - 0.380
+     - 5.561
+     - 2.835
+     - 3.2 to 6.7
    * - ff, -40 °C
-     - 1.716
-     - 9.885
-     - 95.6
-   * - ff, 125 °C
-     - 2.047
-     - 8.344
-     - 55.1
+     - 0.420
+     - 4.657
+     - 2.290
+     - 3.1 to 6.9
 
 Bias
 ----
@@ -283,8 +257,8 @@ Bias
 The beta multiplier is an rvt pair (l = 42 nm) with a ratio K of 64 and eight instances a side, whose
 resistor is a 180 fF capacitor switched by two non-overlapping phases made from ``ref``. Its output
 follows ``T·cscale`` within about 2 % over the corners, so ``Icp/C_int`` holds its ratio while the
-capacitors spread. ``vpre`` is the gate voltage of a one-fin copy of the delay line's NMOS starving
-device fed from the same bias.
+capacitors spread. Six units of the output mirror feed the delay line's tail (``iline``), and a
+divider of the supply makes ``vpre`` (Control path).
 
 Over 20 fixed mismatch seeds at tt, 25 °C, the bias current spread is 13 % sigma, 39 % at 3 sigma,
 mostly from the output mirror (``benches/bias.py``, schematic). That is beyond the room that the G

@@ -328,8 +328,9 @@ reviewer with no part in it, together with the specification and the kit notes o
 built benches from the plan's sizes and ran DC sweeps of the control path over every corner,
 temperature end, supply end and capacitor scale, operating points of the preset cell, one
 ``.noise`` and AC run at tt and preset transients into C_int. The ring, the pump and the closed
-loop were not run. Every fix below is in the plan. None of it is built yet, so every test or run
-below stands under the keys ``compliance`` and ``control-path`` in ``signoff/pending``.
+loop were not run. Every fix below is in the plan. The control path is built without the loop-gain
+trim (R29 to R31) and without degenerated mirrors (R33). Each test or run that is not built yet stands
+under the key ``control-path`` in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -348,8 +349,8 @@ below stands under the keys ``compliance`` and ``control-path`` in ``signoff/pen
      - The pair is folded: its drains feed slvt PMOS diodes at a low current density (``vm`` and its
        match), and mirrors of ``vm`` make ``vn`` and then ``vp`` at the starving devices' own
        density. A schematic check of this form kept ``vm`` at 0.34 V at ss, 125 °C.
-     - DC bench of the control path at ss, 125 °C, 0.665 V, ``vctrl`` from 0.30 to 0.50 V, at least
-       0.1 V across the pair and ±5 % of frequency reachable.
+     - Built. The ``line`` bench reaches -18 to +8 % of frequency from ``vpre`` within ±40 mV at
+       ss, 125 °C (band 8). The DC bench of the control path is not built.
    * - R27
      - major
      - ``vpre`` from self-biased inverters spreads from 0.3545 to 0.4459 V over corners,
@@ -357,8 +358,8 @@ below stands under the keys ``compliance`` and ``control-path`` in ``signoff/pen
      - ``vpre`` is 4/7 of the supply from a resistive divider, a ratio with no process or
        temperature term, so 0.380 to 0.420 V. The remaining spread is carried in the lock-point
        budget (R28).
-     - Operating point of the bias over every corner, temperature end and supply end, with
-       ``vpre`` inside 0.380 to 0.420 V.
+     - Built. The ``line`` bench prints ``vpre`` from the bias block at every corner and temperature
+       end (0.380, 0.400 and 0.420 V at ss, tt and ff).
    * - R28
      - major
      - At ss, 125 °C, 0.735 V and capacitor scale 1.2 the line's gain is 0.145 %/mV, and closing
@@ -366,8 +367,10 @@ below stands under the keys ``compliance`` and ``control-path`` in ``signoff/pen
      - Bank steps of at most 5 %, so the trim after the search is at most 2.5 % and
        ``vctrl`` stays within 17 mV of ``vpre`` where the gain is 0.15 %/mV. With R27 the lock point
        stays inside 0.363 to 0.437 V.
-     - The ``line`` bench prints each band at ``vpre`` and at 0.34 and 0.46 V, and the loop bench
-       prints ``vpre`` and the lock point at every corner and at the crossings.
+     - Steps of up to 7.1 % remain between the fastest bands, where no target falls at tt. The
+       ``line`` bench prints each band at ``vpre`` and 40 mV either side and judges the range rows
+       over that window, and the ``model`` and loop benches print ``vpre`` and the lock point. The
+       crossings are not run.
    * - R29
      - major
      - The pair at 0.78 µA a fin is in moderate inversion (slope factor 1.35 to 1.70), so ``n·U_T``
@@ -377,15 +380,15 @@ below stands under the keys ``compliance`` and ``control-path`` in ``signoff/pen
      - The pair runs at about 0.1 µA a fin (slope factor 1.07 to 1.09 in the review's run), and the
        trim spans 6 to 1 in sixteen geometric steps of 13 %. The model is fitted from the measured
        gain against ``vctrl``, never from ``1/(2·n·U_T)``.
-     - The ``model`` bench's bandwidth and peaking rows at every corner with the trim code that the
-       logic picks.
+     - The pair is built at 0.1 µA a fin. The trim is not built, and the bandwidth and peaking rows
+       stay open at ss (``signoff/pending``).
    * - R30
      - minor
      - The plan's budget gave untrimmed G as 0.13 to 0.36, while its own rule for C_int gives 0.067
        to 0.234, and a trim that only raises G could not lower 0.36.
      - C_int is set once, so that code 0 gives G = 0.234 at the largest gain (ff, -40 °C), and the
        budget is derived from it.
-     - The ``model`` bench at ff, -40 °C at code 0.
+     - C_int is 7.8 pF, set for tt while there is no trim (Loop design).
    * - R31
      - major
      - The plan gave no way to measure G. The acquisition current moves the count by 2·W·G/128 a
@@ -393,8 +396,7 @@ below stands under the keys ``compliance`` and ``control-path`` in ``signoff/pen
      - Between the last two 128-cycle acquisition windows the main up source is closed for one
        reference cycle, which moves the count by 2·128·G (about 11 counts at ss before the trim),
        and the controller picks the code from that. No window is added.
-     - Logic bench around the model with G at ±20 % of each corner's value, checking the chosen code
-       against the ideal one.
+     - Not built (key ``control-path``).
    * - R32
      - major
      - ``vpre`` brings the supply into the ring: the starving current moves 0.70 %/mV of supply, and
@@ -402,20 +404,19 @@ below stands under the keys ``compliance`` and ``control-path`` in ``signoff/pen
      - The pair's reference gate is filtered from ``vpre`` (10 MΩ and 2 pF, 20 µs), and a switch
        closed while ``preset`` is high bypasses the filter, so the start-up is not slowed. The loop
        follows slow supply movement through ``vctrl``.
-     - AC bench from the supply to the starving current at every corner, and one loop run with a
-       1 mV, 250 MHz tone on the supply.
+     - The filter and its bypass are built. The AC bench and the supply tone run are not built.
    * - R33
      - major
      - The control path puts 26 pA/√Hz into one stage's 150 µA starving current at tt, common to
        every stage, about 3.3 ps rms over a reference period against 0.2 ps from the starving devices.
      - The mirrors keep ratios of at most 3 and are degenerated, the pair runs at a larger current,
        and the path's ``.noise`` sources enter the model's jitter sum with a budget of 1 ps.
-     - ``.noise`` of the control path at every corner, feeding the ``model`` bench's jitter estimate.
+     - The ``model`` bench adds the noise of ``vn`` and ``vp`` to the ring's as fully correlated:
+       2.68 ps rms at tt, N = 18, against the 3.5 ps row. The degeneration is not built.
    * - R34
      - major
      - Presetting 9 pF from ``vpre`` takes 121 to 135 ns to 1 mV at ss, -40 °C, 0.665 V, so ``vctrl``
        is still 10 to 15 mV off when the search starts 60 ns after the preset.
-     - The start-up waits 200 ns after the preset before the first search window, and the lock-time
-       budget carries it.
-     - Start-up bench at ss, -40 °C, 0.665 V that checks ``vctrl - vpre`` when the first window
-       opens.
+     - The sequence already holds the preset for 48 reference cycles (192 ns) before the first search
+       window, and the divider's 3.4 kΩ presets 7.8 pF with a time constant of 27 ns.
+     - The start-up bench at ss, -40 °C, 0.665 V is not built (key ``control-path``).

@@ -8,6 +8,7 @@ C {ipin.sym} -200 0 0 0 {name=p1 lab=ref}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=en}
 C {opin.sym} -200 80 0 0 {name=p3 lab=icp}
 C {opin.sym} -200 120 0 0 {name=p4 lab=iamp}
+C {opin.sym} -400 120 0 0 {name=p8 lab=iline}
 C {opin.sym} -200 160 0 0 {name=p5 lab=vpre}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vss}
@@ -160,17 +161,6 @@ C {lab_pin.sym} 1740 720 0 0 {name=l113 lab=pmirror}
 C {lab_pin.sym} 1780 720 0 1 {name=l114 lab=vdd}
 C {lab_pin.sym} 1780 690 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 1780 750 0 1 {name=l116 lab=iamp}
-T {ring starving device cut to one fin, fed about its lock density (12 ua a fin at 0.40 v)} 0 880 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 960 0 0 {name=NPR model=pmos_slvt l=84n nfin=9}
-C {lab_pin.sym} -20 960 0 0 {name=l117 lab=pmirror}
-C {lab_pin.sym} 20 960 0 1 {name=l118 lab=vdd}
-C {lab_pin.sym} 20 930 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} 20 990 0 1 {name=l120 lab=vpre}
-C {asap7/nfet.sym} 160 960 0 0 {name=NMR model=nmos_slvt l=42n nfin=1}
-C {lab_pin.sym} 140 960 0 0 {name=l121 lab=vpre}
-C {lab_pin.sym} 180 960 0 1 {name=l122 lab=vss}
-C {lab_pin.sym} 180 930 0 1 {name=l123 lab=vpre}
-C {lab_pin.sym} 180 990 0 1 {name=l124 lab=vss}
 T {i = f * csw * v(tail), 8-fin switches settle csw within a phase at ss} 0 1120 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 1200 0 0 {name=NMS1 model=nmos_rvt l=21n nfin=8}
 C {lab_pin.sym} -20 1200 0 0 {name=l125 lab=phi1}
@@ -288,3 +278,45 @@ C {lab_pin.sym} 960 2650 0 1 {name=l204 lab=vss}
 C {asap7/cwire.sym} 1080 2640 0 0 {name=CW10}
 C {lab_pin.sym} 1080 2630 0 1 {name=l205 lab=tail}
 C {lab_pin.sym} 1080 2650 0 1 {name=l206 lab=vss}
+T {delay-line tail feed, six units (7.5 ua at 25 c)} 0 2890 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 3000 0 0 {name=NPLa model=pmos_slvt l=84n nfin=1}
+C {lab_pin.sym} 20 2970 0 1 {name=l207 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 3000 0 0 {name=l208 sig_type=std_logic lab=pmirror}
+C {lab_pin.sym} 20 3030 0 1 {name=l209 sig_type=std_logic lab=iline}
+C {lab_pin.sym} 20 3000 0 1 {name=l210 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 160 3000 0 0 {name=NPLb model=pmos_slvt l=84n nfin=1}
+C {lab_pin.sym} 180 2970 0 1 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 3000 0 0 {name=l212 sig_type=std_logic lab=pmirror}
+C {lab_pin.sym} 180 3030 0 1 {name=l213 sig_type=std_logic lab=iline}
+C {lab_pin.sym} 180 3000 0 1 {name=l214 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 320 3000 0 0 {name=NPLc model=pmos_slvt l=84n nfin=1}
+C {lab_pin.sym} 340 2970 0 1 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 3000 0 0 {name=l216 sig_type=std_logic lab=pmirror}
+C {lab_pin.sym} 340 3030 0 1 {name=l217 sig_type=std_logic lab=iline}
+C {lab_pin.sym} 340 3000 0 1 {name=l218 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 480 3000 0 0 {name=NPLd model=pmos_slvt l=84n nfin=1}
+C {lab_pin.sym} 500 2970 0 1 {name=l219 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 3000 0 0 {name=l220 sig_type=std_logic lab=pmirror}
+C {lab_pin.sym} 500 3030 0 1 {name=l221 sig_type=std_logic lab=iline}
+C {lab_pin.sym} 500 3000 0 1 {name=l222 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 640 3000 0 0 {name=NPLe model=pmos_slvt l=84n nfin=1}
+C {lab_pin.sym} 660 2970 0 1 {name=l223 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 3000 0 0 {name=l224 sig_type=std_logic lab=pmirror}
+C {lab_pin.sym} 660 3030 0 1 {name=l225 sig_type=std_logic lab=iline}
+C {lab_pin.sym} 660 3000 0 1 {name=l226 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 800 3000 0 0 {name=NPLf model=pmos_slvt l=84n nfin=1}
+C {lab_pin.sym} 820 2970 0 1 {name=l227 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 3000 0 0 {name=l228 sig_type=std_logic lab=pmirror}
+C {lab_pin.sym} 820 3030 0 1 {name=l229 sig_type=std_logic lab=iline}
+C {lab_pin.sym} 820 3000 0 1 {name=l230 sig_type=std_logic lab=vdd}
+T {preset level, 4/7 of the supply: a ratio with no process or temperature
+term. 3.4 k thevenin presets c_int within the 48-cycle preset} 0 3130 0 0 0.2 0.2 {}
+C {asap7/res.sym} 0 3240 0 0 {name=Rtop value=6k}
+C {lab_pin.sym} 0 3210 0 1 {name=l231 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 3270 0 1 {name=l232 sig_type=std_logic lab=vpre}
+C {asap7/res.sym} 160 3240 0 0 {name=Rbot value=8k}
+C {lab_pin.sym} 160 3210 0 1 {name=l233 sig_type=std_logic lab=vpre}
+C {lab_pin.sym} 160 3270 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 320 3240 0 0 {name=CWL}
+C {lab_pin.sym} 320 3230 0 0 {name=l235 sig_type=std_logic lab=iline}
+C {lab_pin.sym} 320 3250 0 0 {name=l236 sig_type=std_logic lab=vss}
