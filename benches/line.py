@@ -78,13 +78,14 @@ def step_lines(period, cycle_steps):
             "set step = $&step"]
 
 
-def deck(header, netlist, points, first_stop=FIRST_STOP, cycle_steps=None):
+def deck(header, netlist, points, first_stop=FIRST_STOP, cycle_steps=None, first_step=STEP):
     """Ring deck whose control block runs one transient per (band, vctrl) point in order.
 
-    first_stop must hold four periods of the first point. Later stop times follow from the
-    periods already measured. Every step is STEP unless cycle_steps is given: then each later
-    point takes the period of the point before it in its group, or of the first point of the
-    group before for a group's first point, over cycle_steps, within STEP and STEP_CEILING.
+    first_stop must hold four periods of the first point, which steps at first_step. Later stop
+    times follow from the periods already measured. Every later step is STEP unless cycle_steps is
+    given: then each later point takes the period of the point before it in its group, or of the
+    first point of the group before for a group's first point, over cycle_steps, within STEP and
+    STEP_CEILING.
     Groups must run from high vctrl to low and bands from fast to slow, so that period is
     never longer than the point's own. Repeated transistors are merged: the run has no mismatch.
     """
@@ -129,7 +130,7 @@ def deck(header, netlist, points, first_stop=FIRST_STOP, cycle_steps=None):
         if cycle_steps and previous is not None:
             lines += step_lines("lead" if first else "prior", cycle_steps)
         else:
-            lines.append(f"set step = {STEP:g}")
+            lines.append(f"set step = {STEP if previous else first_step:g}")
         lines.append(f"alter Vctrl dc={vctrl}")
         for bit in range(4):
             lines.append(f"alter Vband{bit} dc={0 if band >> bit & 1 else supply}")
@@ -152,13 +153,13 @@ def deck(header, netlist, points, first_stop=FIRST_STOP, cycle_steps=None):
 
 
 def band_frequencies(header, netlist, folder, vctrl_values, bands, name="line", first_stop=FIRST_STOP,
-                     cycle_steps=None):
+                     cycle_steps=None, first_step=STEP):
     """Free-running frequency in Hz for every band and vctrl, as {(band, vctrl): f}. One ngspice run.
 
     cycle_steps lets a point's step grow with its period (see deck); without it every step is STEP.
     """
     points = [(band, vctrl) for vctrl in sorted(vctrl_values, reverse=True) for band in sorted(bands)]
-    log = ngspice.run(deck(header, netlist, points, first_stop, cycle_steps), folder, name)
+    log = ngspice.run(deck(header, netlist, points, first_stop, cycle_steps, first_step), folder, name)
     results = {}
     for index, stop, reached, period in re.findall(r"(?m)^point (\d+) (\S+) (\S+) (\S+)\s*$", log):
         band, vctrl = points[int(index)]

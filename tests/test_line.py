@@ -49,6 +49,12 @@ def test_fixed_step_without_cycle_steps():
     assert len(re.findall(r"(?m)^tran 1p \$stop 0 \$step uic$", text)) == len(POINTS)
 
 
+def test_first_step():
+    text = line.deck(HEADER, CELLS, POINTS, cycle_steps=150, first_step=3e-12)
+    assert re.findall(r"(?m)^set step = (\S+)$", text)[0] == "3e-12"
+    assert line.deck(HEADER, CELLS, POINTS, first_step=3e-12).count("set step = 1e-12") == len(POINTS) - 1
+
+
 def test_step_follows_a_faster_point():
     text = line.deck(HEADER, CELLS, POINTS, cycle_steps=150)
     sources = re.findall(r"(?m)^(?:set step = 1e-12|let step = \$(\w+) / 150)$", text)
