@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit select behavioural logic model plant-case signoff wire2 checks pending test plots
+.PHONY: all netlist loop unit pump-gain select behavioural logic model plant-case signoff wire2 checks pending test plots
 
 all: netlist
 
@@ -21,6 +21,10 @@ loop: netlist
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the pump's gain from its bias input at tt, which the pump fault must break
+pump-gain: netlist
+	$(PYTHON) benches/pump_gain.py
 
 select: netlist
 	$(PYTHON) benches/select_window.py
@@ -53,7 +57,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: netlist unit behavioural checks pending
+test: netlist unit pump-gain behavioural checks pending
 
 plots: netlist
 	$(PYTHON) doc/plots.py

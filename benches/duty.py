@@ -70,7 +70,7 @@ def testbench(header, netlist, band, level, seed, stop, step, start=None, tail=N
     """The ring free-running at one band and control voltage, driving outbuf into the link load.
 
     With seed, every transistor instance of injmux and outbuf has its own offset. Without start,
-    the ring starts with uic from the line bench's levels. With start {node: volts}, each node
+    the ring starts from the operating point with the line bench's levels held. With start {node: volts}, each node
     that no source drives is held by .ic while ngspice solves the devices' inner nodes. With tail,
     every vector is written over the last tail seconds, else clk_out and x.
     """
@@ -97,20 +97,19 @@ def testbench(header, netlist, band, level, seed, stop, step, start=None, tail=N
                                                                "monitor")]
 
     if start is None:
+        # the operating point with the ring nodes held settles the delay line's control path and filters
         lines.append(f".ic v(x)=0 v(t1)={supply} v(t2)=0 v(t3)={supply} v(line)=0")
-        uic = " uic"
     else:
         driven = {words[1].lower() for words in map(str.split, lines) if words and words[0][0] in "Vv"}
         lines.append(".ic " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()
                                        if node.lower() not in driven))
-        uic = ""
 
     lines += [".options method=trap", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12"]
     if tail is None:
-        lines += [f"tran 1p {stop:.6e} 0 {step}{uic}", "wrdata waves.txt v(clk_out) v(x)"]
+        lines += [f"tran 1p {stop:.6e} 0 {step}", "wrdata waves.txt v(clk_out) v(x)"]
     else:
-        lines += [f"tran 1p {stop:.6e} {stop - tail:.6e} {step}{uic}", "wrdata state.txt all"]
+        lines += [f"tran 1p {stop:.6e} {stop - tail:.6e} {step}", "wrdata state.txt all"]
     lines += ["let reached = time[length(time)-1]", "print reached", ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -96,6 +96,34 @@ def bias_point(header, netlist, folder):
     return Bias(figures["vpre_v"], figures["iline_ua"] * 1e-6), figures
 
 
+CONTROL_NETS = ("itail", "tgate", "tail", "vref", "vm", "vq", "vn", "vp", "presetb")
+
+
+def control_state(header, netlist, folder, bias, vctrl):
+    """Operating point of the delay line's control path at vctrl with preset high, as {net: volts}.
+
+    A deck that must start with uic takes these, because the tail and reference filters and the
+    tail diode would otherwise charge from zero for tens of ns.
+    """
+    supply = ngspice.vdd(header)
+    lines = ["* delay line control path, operating point", header.strip(),
+             netlists.merge_parallel(subcircuits(netlist, ["dline"])), "",
+             "Vsupply vdd 0 {vdd}", f"Vctrl vctrl 0 {vctrl:.6g}", f"Vpre vpre 0 {bias.vpre:.6g}",
+             f"Itail vdd itail {bias.itail:.6g}", f"Vpreset preset 0 {supply}", "Vx x 0 0"]
+    lines += [f"Vband{bit} band{bit} 0 0" for bit in range(4)]
+    lines += ["Xline x line t1 t2 t3 vctrl vpre itail preset band0 band1 band2 band3 vdd 0 dline",
+              ".control", "op"]
+    for net in CONTROL_NETS:
+        lines += [f"let level = v({'itail' if net == 'itail' else 'xline.' + net})", f"echo control {net} $&level"]
+    lines += [".endc", ".end", ""]
+    log = ngspice.run("\n".join(lines), folder, "control")
+    found = dict(re.findall(r"(?m)^control (\S+) (\S+)\s*$", log))
+    missing = [net for net in CONTROL_NETS if net not in found]
+    if missing:
+        raise ngspice.SimulationError(f"control: no operating point for {', '.join(missing)}")
+    return {net: float(found[net]) for net in CONTROL_NETS}
+
+
 def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None, first_step=STEP):
     """Ring deck whose control block runs one transient per (band, vctrl) point in order.
 
@@ -105,7 +133,8 @@ def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None,
     first point of the group before for a group's first point, over cycle_steps, within STEP and
     STEP_CEILING.
     Groups must run from high vctrl to low and bands from fast to slow, so that period is
-    never longer than the point's own. Repeated transistors are merged: the run has no mismatch.
+    never longer than the point's own. Repeated transistors are merged: the run has no mismatch. Each point starts from the operating point
+    with the ring nodes held at their .ic levels, so the control path starts settled.
     """
     supply = ngspice.vdd(header)
     half = supply / 2
@@ -120,7 +149,7 @@ def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None,
     lines += driver("ref", 0, "ref")
 
     # preset high bypasses the reference filter, which would take 20 us to charge
-    lines += driver("preset", 0, "preset")
+    lines += driver("preset", supply, "preset")
     for bit in range(4):
         lines += driver(f"band{bit}", supply, f"band{bit}", stages=1)
 
@@ -156,7 +185,7 @@ def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None,
         lines.append(f"alter Vctrl dc={vctrl}")
         for bit in range(4):
             lines.append(f"alter Vband{bit} dc={0 if band >> bit & 1 else supply}")
-        lines += ["tran 1p $stop 0 $step uic",
+        lines += ["tran 1p $stop 0 $step",
                   "let reached = time[length(time)-1]",
                   f"meas tran first when v(line)={half} rise={FIRST_RISE}",
                   f"meas tran last when v(line)={half} rise={FIRST_RISE + MEASURED_CYCLES}",

@@ -188,7 +188,7 @@ def read(folder):
     return measure.read_waveforms(Path(folder) / "waves.txt", [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
 
 
-def open_loop_error(cells, header, folder, mult, band, level, state, name="open"):
+def open_loop_error(cells, header, folder, mult, band, level, state, name="open", steps=RUN_STEPS):
     """Error of the second injected cycle with the pump idle, vctrl at level, and the ring's own period.
 
     The first cycle after the restart from a stalled ring runs long, so the error of the second
@@ -197,7 +197,7 @@ def open_loop_error(cells, header, folder, mult, band, level, state, name="open"
     """
     stop = RESTART + 2.25 * T_REF
     where, _ = run(cells, header, folder, name, stop, mult=mult, band=band, level=level, edges=restart_edges(2),
-                   steps=RUN_STEPS, release=RELEASE, inject=INJECT, state=state)
+                   steps=steps, release=RELEASE, inject=INJECT, state=state)
     edges = edges_of(read(where), ngspice.vdd(header))
     errors = errors_after_restart(edges)
     ref = edges["ref"]
@@ -263,6 +263,7 @@ def main(argv=None, compare=None):
     parser.add_argument("--corner", help="corner of the limits file, when run outside signoff")
     parser.add_argument("--mult", type=int, default=int(os.environ.get("SIGNOFF_MULT", 18)))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--steps", nargs="+", default=list(RUN_STEPS), help="largest steps of the open and closed runs, tried in order")
     options = parser.parse_args(argv)
     corner = options.corner or os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(options.folder or ngspice.ROOT / "build" / "runs" / f"loop-{corner}-{options.mult}")
@@ -296,7 +297,7 @@ def main(argv=None, compare=None):
     # lock point from the ring's own edge and the delay line's slope. The free-running guess comes
     # from a deck with stand-in loads on the taps; where the ring in the whole loop misses the target
     # by more than the select window can follow, the guess is first moved by its own period
-    error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state)
+    error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state, steps=options.steps)
     target = T_REF / options.mult
     if np.isnan(error) or abs(options.mult * (period - target)) > REACH * target:
         if np.isnan(period):
@@ -306,7 +307,7 @@ def main(argv=None, compare=None):
               f"moved to {moved_guess:.5f} V")
         state = state | {"vctrl": moved_guess, "xdut.rep": state["xdut.rep"] + moved_guess - guess}
         guess = moved_guess
-        error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state, "open_moved")
+        error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state, "open_moved", options.steps)
         if np.isnan(error):
             raise ngspice.SimulationError(f"open-loop run at vctrl {guess:.4f} V found no replaced edge")
     level = guess - error / (options.mult * slope)
@@ -319,7 +320,7 @@ def main(argv=None, compare=None):
     shifts = ((1, START_ERROR), (1 + STEP_CYCLE, PHASE_STEP))
     stop = RESTART + (COMPARED + 0.25) * T_REF
     where, _ = run(cells, header, folder, "closed", stop, mult=options.mult, band=band, level=level,
-                   edges=restart_edges(COMPARED, shifts), steps=RUN_STEPS, release=RELEASE, inject=INJECT, enable=ENABLE,
+                   edges=restart_edges(COMPARED, shifts), steps=options.steps, release=RELEASE, inject=INJECT, enable=ENABLE,
                    state=moved)
     spent["closed"] = cpu() - mark
     results, errors, profile = figures(read(where), header, options.mult, level)

@@ -27,6 +27,7 @@ SHORTEST = 1 / 4.6e9
 
 # preset level and tail feed of the delay line, from the bias block at the corner
 BIAS = None
+CONTROL = None
 RELEASE = 0.4e-9
 RESTART = 0.7e-9
 FREE_RUN = 3.6e-9
@@ -73,6 +74,10 @@ def testbench(header, cells, mult, band, vctrl, ref_edges, stop, free=False):
     # start from the stalled ring of the hold state; the counter's dynamic nodes leave the
     # operating point unsolvable at -40 C, and the hold loads them anyway before the release
     lines.append(f".ic v(x)={vdd} v(t1)=0 v(t2)={vdd} v(t3)=0 v(line)={vdd} v(sel)={vdd} v(selb)=0")
+
+    # the delay line's control path from its operating point, which uic would start at zero
+    lines.append(".ic " + " ".join(f"v({net if net == 'itail' else 'xline.' + net})={value:.6g}"
+                                   for net, value in CONTROL.items()))
 
     saved = " ".join(f"v({probe})" for probe in PROBES)
     lines += [".options method=trap", f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -250,6 +255,8 @@ def main():
         BIAS, _ = line.bias_point(header, ngspice.netlist(), Path(args.folder) / "bias")
         if args.vctrl is None:
             args.vctrl = BIAS.vpre
+        global CONTROL
+        CONTROL = line.control_state(header, ngspice.netlist(), Path(args.folder) / "bias", BIAS, args.vctrl)
         cells = netlist.merge_parallel(subcircuits(ngspice.netlist(), ["dline", "injmux", "selcnt"]))
 
         # free-running period: one restart edge, then the counter is left short of N

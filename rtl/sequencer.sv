@@ -183,7 +183,9 @@ module sequencer (
     // exit only once a drift has been learnt, from the second final window on. A window inside one
     // count can still hand over a leaky ring outside the capture range.
     exit_window = window >= 3'd3 && error_magnitude <= 13'd1 && (drift_known || !retuned);
-    capture_fail = window == 3'd0 && edge_band && 20'(error_magnitude) * 20'd100 > 20'(target);
+    // an edge band fails only when the error points past the bank: band 0 still slow, band 15 still fast
+    capture_fail = window == 3'd0 && edge_band && 20'(error_magnitude) * 20'd100 > 20'(target)
+                && (band == 4'd0 ? error < 0 : error > 0);
     budget_spent = window == 3'(LAST_WINDOW) && !exit_window;
 
     // drift of the idle ring, learnt between final windows whose trim taught no gain. Later

@@ -287,7 +287,8 @@ def test_nominal_ring_starts_cold_and_writes_its_state():
     assert "Vpre vpre 0 0.4" in text and "Itail vdd itail 7.5e-06" in text
     assert "Xmux line ref sel selb x vdd 0 injmux" in text and "Xbuf x clk_out vdd 0 outbuf" in text
     assert re.search(r"(?m)^rlink clk_out far \{100\*rscale\}$", text)
-    assert "tran 1p 1.000000e-09 5.000000e-10 5p uic" in text and "wrdata state.txt all" in text
+    assert "tran 1p 1.000000e-09 5.000000e-10 5p" in text and "wrdata state.txt all" in text
+    assert " uic" not in text
 
 
 def test_select_inputs_hold_the_ring_on_line():

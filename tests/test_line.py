@@ -47,7 +47,7 @@ def test_fixed_step_without_cycle_steps():
     text = line.deck(HEADER, CELLS, POINTS, BIAS)
     assert re.findall(r"(?m)^set step = (\S+)$", text) == ["1e-12"] * len(POINTS)
     assert "let step" not in text
-    assert len(re.findall(r"(?m)^tran 1p \$stop 0 \$step uic$", text)) == len(POINTS)
+    assert len(re.findall(r"(?m)^tran 1p \$stop 0 \$step$", text)) == len(POINTS)
 
 
 def test_first_step():
