@@ -23,30 +23,32 @@ from jalousie import netlist as netlists, ngspice  # noqa: E402
 
 BANDS = range(16)
 
-# the lock point stays within SPAN of the preset level, and the preset level within 0.38 to 0.42 V, so
-# the lock window keeps 40 mV inside the pump's 0.30 to 0.50 V compliance
-SPAN = 0.04
+# the lock point stays within half a band step of the preset level, at most 9 mV where the delay line's
+# gain is least (ss, 125 C), and the window holds twice that. With the preset level inside 0.38 to
+# 0.42 V it keeps 60 mV inside the pump's 0.30 to 0.50 V compliance
+SPAN = 0.02
 KD_BAND = 8
-KD_STEP = 0.02
+KD_STEP = 0.01
 FIRST_RISE = 2
 MEASURED_CYCLES = 2
 
 # stop time of the first point, about eight periods of band 0 at 0.50 V at the slow corner
 FIRST_STOP = 1.5e-9
 STOP_PERIODS = 1.2 * (FIRST_RISE + MEASURED_CYCLES)
-SLOWDOWN_PER_VOLT = 80
+SLOWDOWN_PER_VOLT = 120
 SLOWDOWN_PER_BAND = 0.15
 
 # time step: 1 ps, or with cycle_steps a point may take its period over cycle_steps, judged by a
-# faster point already measured. 150 steps a cycle keep every period within 0.03 % of the all-1 ps
-# run at every corner (100 moved them 0.06 %), and a ring stepped at 5.1 ps aborted, so no step
-# exceeds 3 ps.
+# faster point already measured. 100 steps a cycle keep every period within 0.06 % of the all-1 ps
+# run at every corner (150 kept 0.03 % at half again the CPU), and a ring stepped at 5.1 ps aborted,
+# so no step exceeds 3 ps.
 STEP = 1e-12
-CYCLE_STEPS = 150
+CYCLE_STEPS = 100
 STEP_CEILING = 3e-12
 
-BIAS_CYCLES = 60
-BIAS_STEP = "10p"
+# 48 cycles hold the 75 ns settling of the bias at ss, 125 C and the 20 cycles that are averaged
+BIAS_CYCLES = 48
+BIAS_STEPS = ("40p", "20p", "10p")
 
 # preset level and tail feed of the delay line, from the bias block at the corner
 Bias = namedtuple("Bias", "vpre itail")
@@ -92,8 +94,14 @@ def step_lines(period, cycle_steps):
 def bias_point(header, netlist, folder):
     """The bias block's preset level and tail feed at the corner, settled."""
     import bias
-    figures, _, _ = bias.simulate(header, netlist, Path(folder), cycles=BIAS_CYCLES, step=BIAS_STEP)
-    return Bias(figures["vpre_v"], figures["iline_ua"] * 1e-6), figures
+    for step in BIAS_STEPS:
+        try:
+            figures, _, _ = bias.simulate(header, netlist, Path(folder), cycles=BIAS_CYCLES, step=step)
+            return Bias(figures["vpre_v"], figures["iline_ua"] * 1e-6), figures
+        except ngspice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == BIAS_STEPS[-1]:
+                raise
+            print(f"bias: timestep too small with a {step} step, run again")
 
 
 CONTROL_NETS = ("itail", "tgate", "tail", "vref", "vm", "vq", "vn", "vp", "presetb")

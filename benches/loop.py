@@ -48,7 +48,7 @@ REACH = 0.25
 
 PROBES = ["xdut.ref", "xdut.ref_pfd", "xdut.fb", "xdut.line", "xdut.x", "clk_far", "vctrl", "xdut.up", "xdut.dn",
           "xdut.rep", "xdut.vbp"]
-SETTLED = ["vctrl", "xdut.rep", "xdut.vbp", "xdut.vpre"]
+SETTLED = ["vctrl", "xdut.rep", "xdut.vbp", "xdut.vpre", "xdut.xline.tgate"]
 
 
 def testbench(cells, header, mult, band, level, edges, stop, step, release=NEVER, inject=NEVER, enable=NEVER,
@@ -129,7 +129,7 @@ def run(cells, header, folder, name, stop, steps, **settings):
             print(f"{name}: timestep too small with a {step} step, run again")
 
 
-def hold(cells, header, folder, mult, band, level, bias_state):
+def hold(cells, header, folder, mult, band, level, bias_state, control):
     """The loop held with inj_en low and vctrl on the bench switch, from the settled bias.
 
     Returns every node voltage at the end, a quarter period before a rising reference edge, and the
@@ -139,6 +139,10 @@ def hold(cells, header, folder, mult, band, level, bias_state):
     edges = deck.reference_edges(T_REF, HOLD_CYCLES + 1, HOLD_FIRST_EDGE)
     stop = HOLD_FIRST_EDGE + (HOLD_CYCLES - 0.25) * T_REF
     start = {f"xdut.{node}": value for node, value in bias_state.items()} | {"vctrl": level, "xdut.rep": level}
+
+    # the delay line's control path from its operating point, since its filters settle over tens of ns
+    start |= {"xdut.iline" if net == "itail" else f"xdut.xline.{net}": value for net, value in control.items()
+              if net != "presetb"}
     start |= bench_levels(ngspice.vdd(header))
     where, steps = run(cells, header, folder, "hold", stop, mult=mult, band=band, level=level, edges=edges,
                        steps=HOLD_STEPS, start=start, tail=T_REF)
@@ -147,7 +151,8 @@ def hold(cells, header, folder, mult, band, level, bias_state):
         drift = {node: float(tail[node][-1] - tail[node][0]) for node in SETTLED}
         state = {node: value for node, value in measure.final_values(where / "state.txt").items() if "#" not in node}
         offset = state["xdut.rep"] - state["vctrl"]
-        if extension == HOLD_EXTENSIONS or (abs(offset) <= REPLICA_LIMIT / 2 and abs(drift["xdut.rep"]) <= HOLD_DRIFT):
+        if extension == HOLD_EXTENSIONS or (abs(offset) <= REPLICA_LIMIT / 2 and abs(drift["xdut.rep"]) <= HOLD_DRIFT
+                                            and abs(drift["xdut.xline.tgate"]) <= HOLD_DRIFT):
             return state, drift
         print(f"hold: rep - vctrl {offset * 1e3:+.3f} mV, moving {drift['xdut.rep'] * 1e6:+.1f} uV a cycle, held longer")
         where, steps = run(cells, header, folder, f"hold{extension + 1}", EXTENSION_CYCLES * T_REF, mult=mult,
@@ -286,7 +291,8 @@ def main(argv=None, compare=None):
     spent["search"], mark = cpu() - mark, cpu()
 
     # held start at the free-running guess
-    state, drift = hold(cells, header, folder, options.mult, band, guess, bias_state)
+    control = line.control_state(header, cells, folder / "control", supplied, guess)
+    state, drift = hold(cells, header, folder, options.mult, band, guess, bias_state, control)
     spent["hold"], mark = cpu() - mark, cpu()
     offset = state["xdut.rep"] - state["vctrl"]
     print(f"held start: rep - vctrl {offset * 1e3:+.3f} mV, "

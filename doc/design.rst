@@ -220,8 +220,8 @@ output, with the switch at the capacitor's bottom plate so that an open switch l
 plate.
 
 The ``line`` bench runs the bias block for the corner's ``vpre`` and tail feed, closes the delay line
-through the mux and measures the free-running frequency in every band at ``vpre`` and 40 mV either
-side of it, the window that holds every lock point. The range and overlap rows are judged over that
+through the mux and measures the free-running frequency in every band at ``vpre`` and 20 mV either
+side of it, twice the farthest that a lock point sits from ``vpre``. The range and overlap rows are judged over that
 window. The figures below are the free-running frequencies at ``vpre`` from the first runs of the control
 path at each corner's own temperature (``/tmp/lead-runs/line-*``). Targets of 3.5 to 4.5 GHz fall on
 bands 4 to 10 at tt, 4 to 9 at ss, 125 °C and 0 to 5 at ff, -40 °C. The steps exceed 5 % only between
@@ -484,8 +484,8 @@ All cycle counts are ``ref`` cycles.
    The acquisition ends when a final window from the second one on has ``|e|`` ≤ 1 count, unless a
    single trim has just changed ``k`` before any drift was learnt. A last trim then removes that
    window's error and the drift expected until the hand-over (0.625 of a window interval). After 4
-   final windows without an exit, ``cal_fail`` is set. If the search ended on band 0 or 15 and the
-   first window is outside 1 % of its target, ``cal_fail`` is set at once.
+   final windows without an exit, ``cal_fail`` is set. If the search ended on band 0 still slow, or
+   on band 15 still fast, by more than 1 % in the first window, ``cal_fail`` is set at once.
 #. Hand-over. ``inj_en`` and ``free_run`` fall as the acquisition ends, so the counter is held at
    zero with ``sel`` high, the ring follows ``ref``, and no edge of its own is in flight when the
    counter is released. At least 16 cycles after ``preset`` fell or

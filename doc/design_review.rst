@@ -349,8 +349,8 @@ under the key ``control-path`` in ``signoff/pending``.
      - The pair is folded: its drains feed slvt PMOS diodes at a low current density (``vm`` and its
        match), and mirrors of ``vm`` make ``vn`` and then ``vp`` at the starving devices' own
        density. A schematic check of this form kept ``vm`` at 0.34 V at ss, 125 °C.
-     - Built. The ``line`` bench reaches -18 to +8 % of frequency from ``vpre`` within ±40 mV at
-       ss, 125 °C (band 8). The DC bench of the control path is not built.
+     - Built. The ``line`` bench reaches ±7 % of frequency from ``vpre`` within ±20 mV at ss,
+       125 °C (band 8). The DC bench of the control path is not built.
    * - R27
      - major
      - ``vpre`` from self-biased inverters spreads from 0.3545 to 0.4459 V over corners,
@@ -368,7 +368,7 @@ under the key ``control-path`` in ``signoff/pending``.
        ``vctrl`` stays within 17 mV of ``vpre`` where the gain is 0.15 %/mV. With R27 the lock point
        stays inside 0.363 to 0.437 V.
      - Steps of up to 7.1 % remain between the fastest bands, where no target falls at tt. The
-       ``line`` bench prints each band at ``vpre`` and 40 mV either side and judges the range rows
+       ``line`` bench prints each band at ``vpre`` and 20 mV either side and judges the range rows
        over that window, and the ``model`` and loop benches print ``vpre`` and the lock point. The
        crossings are not run.
    * - R29
