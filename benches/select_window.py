@@ -32,6 +32,9 @@ RELEASE = 0.4e-9
 RESTART = 0.7e-9
 FREE_RUN = 3.6e-9
 SKIP = 2
+
+# largest time step; 1 ps moved no period by more than 0.1 ps against 2 ps at tt, N = 18
+STEP = "2p"
 PERIOD_LIMIT = 1e-12
 DELAY_LIMIT = 2e-12
 PROBES = ["ref", "x", "line", "fb", "sel", "selb", "xsel.fben"]
@@ -81,7 +84,7 @@ def testbench(header, cells, mult, band, vctrl, ref_edges, stop, free=False):
 
     saved = " ".join(f"v({probe})" for probe in PROBES)
     lines += [".options method=trap", f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=12", f"tran 1p {stop:.6e} uic", f"wrdata waves.txt {saved}",
+              "option numdgt=12", f"tran 1p {stop:.6e} 0 {STEP} uic", f"wrdata waves.txt {saved}",
               "let reached = time[length(time)-1]", "print reached", ".endc", ".end", ""]
     return "\n".join(lines)
 
