@@ -1,0 +1,373 @@
+#!/usr/bin/env python3
+"""Static error of the injected edge under threshold mismatch, over fixed seeds."""
+
+import argparse
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from jalousie import deck, ngspice  # noqa: E402
+from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa: E402
+from jalousie.netlist import SIGMA, with_mismatch  # noqa: E402
+
+SEEDS = range(1, 21)
+WORKERS = 2
+
+T_REF = 4e-9
+C_INT = "2.6p"
+BIAS = 5e-6
+RING_HALF = 111e-12
+
+# short cycles, each with sel high around its edge as the select counter drives it: a first edge
+# that brings the dynamic nodes to their running state, then two compared edges; the idle current
+# makes up the rest of each reference period, and the run stops before the last falling edges,
+# which move well under 1 aC
+CYCLE = 400e-12
+FIRST = 150e-12
+LEAD = 100e-12
+HIGH = 250e-12
+TAIL = 220e-12
+SEL_RISE = -10e-12
+SPAN = 3e-12
+NOMINAL_SPAN = 20e-12
+EDGE = 20e-12
+
+# the default charge tolerance (10 fC) lets the step run past the gate edges, and a cycle's charge
+# then moves by tens of aC with the step; at 50 aC the static error of six seeds stays within
+# 0.2 ps rms of a run at 1 aC, at a third of its CPU
+STEP = "50p"
+CHARGE_TOLERANCE = 5e-17
+
+PATH_CELLS = ["refin", "pfd", "cp", "opamp", "injmux"]
+GATE_DEVICES = ("Nfpa", "Nfpb", "Nfna", "Nfnb", "Nfip", "Nfin")
+PROBES = ["charge", "v(x)", "i(vmeter)"]
+
+SOURCE = """.subckt source in out vdd vss pfins=4 nfins=4
+Np out in vdd vdd pmos_rvt l=21n nfin={pfins}
+Nn out in vss vss nmos_rvt l=21n nfin={nfins}
+.ends
+
+.subckt line_source in out vdd vss
+Np out in vdd vdd pmos_slvt l=21n nfin=1
+Nn out in vss vss nmos_slvt l=21n nfin=1
+.ends
+"""
+
+
+def subcircuit(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text)
+    if not match:
+        raise ngspice.SimulationError(f"no .subckt {name} in the netlist")
+    return match[0]
+
+
+def feedback_gate(text):
+    """The fb gate pair of the select counter as its own subcircuit, fben as a pin."""
+    found = {}
+    for line in subcircuit(text, "selcnt").splitlines():
+        words = line.split()
+        if words and words[0] in GATE_DEVICES:
+            found[words[0]] = line
+    missing = [name for name in GATE_DEVICES if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"selcnt has no {', '.join(missing)}")
+    return "\n".join([".subckt fbgate line fben fb vdd vss", *(found[name] for name in GATE_DEVICES),
+                      "Cw1 fbn vss {cwire*cscale}", "Cw2 fb_n vss {cwire*cscale}", ".ends"])
+
+
+def path_cells(text, seed=None, sigma=SIGMA):
+    """The blocks between the reference and the pump, each instance with its own offset for a seed."""
+    cells = "\n".join([*(subcircuit(text, name) for name in PATH_CELLS), feedback_gate(text)])
+    return cells if seed is None else with_mismatch(cells, seed, sigma)
+
+
+def vpre_branch(text):
+    """The bias cell's vpre diode line and its current as a multiple of icp, from the fins of the two mirrors."""
+    diode, fins = None, {"vpre": 0, "icp": 0}
+    for line in subcircuit(text, "bias").splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "Nn":
+            continue
+        size = re.search(r"\bnfin=(\d+)", line)
+        if words[5].startswith("nmos") and words[1] == words[2] == "vpre":
+            diode = line
+        elif words[5].startswith("pmos") and words[1] in fins and size:
+            fins[words[1]] += int(size[1])
+    if diode is None or not all(fins.values()):
+        raise ngspice.SimulationError("no vpre diode or mirror in the bias cell")
+    return diode, fins["vpre"] / fins["icp"]
+
+
+def bias_current(header):
+    """The bias generator's output, which follows T times cscale from 5 uA at 25 C."""
+    temperature = float(re.search(r"(?m)^\.temp (\S+)", header)[1])
+    cscale = float(re.search(r"(?m)^\.param cscale=(\S+)", header)[1])
+    return BIAS * (temperature + 273.15) / 298.15 * cscale
+
+
+def lock_point(header, text, folder):
+    """vpre at the bench's bias current, where the band search leaves vctrl.
+
+    From zero the solver can land on a root above the supply, so vpre starts at half the supply.
+    """
+    diode, ratio = vpre_branch(text)
+    supply = ngspice.vdd(header)
+    words = diode.split()
+    lines = ["* offset: vpre diode", header.strip(), f"{words[0]} vpre vpre 0 0 {' '.join(words[5:])}",
+             f"ivpre 0 vpre {ratio * bias_current(header):.6g}", f".nodeset v(vpre)={supply / 2:g}", ".control", "op", "print v(vpre)", ".endc", ".end"]
+    log = ngspice.run("\n".join(lines), folder, "vpre")
+    found = re.findall(r"(?m)^v\(vpre\)\s*=\s*(\S+)", log)
+    if not found or not 0 < float(found[-1]) < supply:
+        raise MeasurementError(f"vpre run gave {found[-1] if found else 'no value'}")
+    return float(found[-1])
+
+
+def schedule(offsets):
+    """Edge times of the reference, line and sel sources; offsets[k] is the line edge less the reference edge of cycle k.
+
+    sel stays low in the first cycle, whose edge goes through the line path.
+    """
+    ref, line, sel = [], [], []
+    for cycle, offset in enumerate(offsets):
+        start = FIRST + cycle * CYCLE
+        ref += [start, start + HIGH]
+        line += [start + offset, start + offset + HIGH]
+        if cycle:
+            sel += [start + SEL_RISE, start + HIGH]
+    return dict(ref=ref, line=line, sel=sel, stop=FIRST + (len(offsets) - 1) * CYCLE + TAIL)
+
+
+def gate_load(net, kind, flavour, fins):
+    rail = "vdd" if kind == "p" else "0"
+    return f"Nload_{net}_{kind} {rail} {net} {rail} {rail} {kind}mos_{flavour} l=21n nfin={fins}"
+
+
+def source(name, edges, level, cell="source pfins=4 nfins=4"):
+    """A PWL edge through one kit inverter, so the source's PWL is the inverse of the node's."""
+    return [f"v{name} {name}_src 0 {deck.pwl_clock(edges, level, EDGE, start_high=True)}",
+            f"xsrc_{name} {name}_src {name} vdrv 0 {cell}"]
+
+
+def loads():
+    """Next stages: delay line and buffer on x, counter on line, bias and refdet on ref, lock window on up and dn."""
+    lines = [gate_load("x", "p", "lvt", 28), gate_load("x", "n", "lvt", 27), gate_load("line", "n", "lvt", 10),
+             gate_load("ref", "p", "rvt", 6), gate_load("ref", "n", "rvt", 7)]
+    return lines + [gate_load(net, kind, "lvt", 3) for net in ("up", "dn") for kind in "pn"]
+
+
+def wires(nets):
+    return [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
+
+
+def testbench(header, cells, point, offsets, start=None):
+    """The path cells with vctrl held at point, the pump charge through vmeter, x loaded as in the ring.
+
+    start, node voltages by name, guides the operating point; a run without it writes its own to op.txt.
+    """
+    level = ngspice.vdd(header)
+    edges = schedule(offsets)
+    current = bias_current(header)
+    lines = [f"* offset: pfd, pump and mux, vctrl {point:.4f} V", header.strip(), cells, SOURCE, deck.TIES,
+             f"vdd vdd 0 {level}", f"vdrv vdrv 0 {level}"]
+
+    # sources, each through a kit inverter; line's gives about the 32 ps (20 to 80 %) of the ring's line at tt
+    lines += source("ref_pad", edges["ref"], level)
+    lines += source("line", edges["line"], level, "line_source")
+    lines += source("sel", edges["sel"], level, "source pfins=3 nfins=3")
+    lines += [f"vselb_src selb_src 0 {deck.pwl_clock(edges['sel'], level, EDGE)}",
+              "xsrc_selb selb_src selb vdrv 0 source pfins=3 nfins=3"]
+
+    # blocks under test
+    lines += ["xrefin ref_pad ref ref_pfd vdd 0 refin",
+              "xgate line tie_hi fb vdd 0 fbgate",
+              "xpfd ref_pfd fb tie_hi up upb dn dnb vdd 0 pfd",
+              "xcp up upb dn dnb tie_lo tie_lo tie_lo icp vpre pump rep vbp vdd 0 cp",
+              "xamp rep vctrl vbp iamp vdd 0 opamp",
+              "xmux line ref sel selb x vdd 0 injmux"]
+
+    # bias currents, the held control voltage and the charge meter
+    lines += [f"iicp vdd icp {current:.6g}", f"iiamp vdd iamp {current:.6g}", f"vpre vpre 0 {point:.6f}",
+              "vmeter pump vctrl 0", f"vhold hold 0 {point:.6f}", "rhold hold vctrl 100", f"cint vctrl 0 {{{C_INT}*cscale}}"]
+    lines += loads()
+    lines += wires(("ref_pad", "ref", "ref_pfd", "fb", "line", "x", "sel", "selb", "up", "upb", "dn", "dnb", "icp", "iamp",
+                    "vpre", "rep", "vbp"))
+
+    # gmin stepping fails on this deck and source stepping converges at once
+    if start:
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
+    lines += [f".options method=trap gminsteps=0 chgtol={CHARGE_TOLERANCE:g}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=12"]
+    if not start:
+        lines += ["op", "wrdata op.txt all"]
+    lines += [f"tran 1p {edges['stop']:.6e} 0 {STEP}", "let charge = integ(i(vmeter))",
+              f"wrdata waves.txt {' '.join(PROBES)}", "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
+    return "\n".join(lines), edges
+
+
+def windows(count):
+    """Bounds of each short cycle, from LEAD before its reference edge to LEAD before the next, the last to TAIL after."""
+    bounds = [FIRST - LEAD + cycle * CYCLE for cycle in range(count)]
+    return bounds + [FIRST + (count - 1) * CYCLE + TAIL]
+
+
+def cycle_charges(time, charge, count):
+    """Charge of each short cycle's window."""
+    bounds = windows(count)
+    if time[0] > bounds[0] or time[-1] < bounds[-1] * (1 - 1e-9):
+        raise MeasurementError("the run does not cover every cycle")
+    return np.diff(np.interp(bounds, time, charge))
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the charge a reference period is zero, by a line through two points."""
+    (first, second), (low, high) = offsets, charges
+    if not np.all(np.isfinite([first, second, low, high])) or first == second:
+        raise MeasurementError(f"no zero from offsets {offsets} and charges {charges}")
+    slope = (high - low) / (second - first)
+    if slope <= 0:
+        raise MeasurementError(f"charge falls as fb moves later ({slope * 1e6:.3g} aC/ps)")
+    return first - low / slope
+
+
+def first_edge(edges, start, stop):
+    inside = edges[(edges >= start) & (edges < stop)]
+    if not len(inside):
+        raise MeasurementError(f"no x edge between {start * 1e12:.1f} and {stop * 1e12:.1f} ps")
+    return float(inside[0])
+
+
+def path_delays(waves, edges, level):
+    """Line-path delay in the first cycle and reference-path delay over the others, each from its source edge to x falling."""
+    falls = crossings(waves["time"], waves["v(x)"], level / 2, "fall")
+    line = edges["line"][0]
+    line_path = first_edge(falls, line - CYCLE / 4, line + CYCLE / 2) - line
+    ref_path = np.mean([first_edge(falls, edge - CYCLE / 4, edge + CYCLE / 2) - edge for edge in edges["ref"][2::2]])
+    return float(ref_path), float(line_path)
+
+
+def compared_charges(waves, count):
+    """Charge a reference period of each compared cycle: the short cycle's own and the idle current for the rest."""
+    idle = waves["i(vmeter)"][0]
+    lengths = np.diff(windows(count))
+    return (cycle_charges(waves["time"], waves["charge"], count) + idle * (T_REF - lengths))[1:]
+
+
+def statistics(errors):
+    """Mean, sample sigma, the row's figure (the larger of |mean| and 3 sigma) and the worst seed."""
+    seeds = list(errors)
+    values = np.array([errors[seed] for seed in seeds], dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"statistics need two or more finite errors, got {values.tolist()}")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    worst = seeds[int(np.argmax(np.abs(values)))]
+    return dict(mean=mean, sigma=sigma, figure=max(abs(mean), 3 * sigma), worst=worst, worst_error=errors[worst])
+
+
+def operating_point(path):
+    """Node voltages of an operating point written by wrdata, device-internal nodes and branch currents left out.
+
+    wrdata repeats the first vector as the scale of an operating point, so a name may appear twice.
+    """
+    path = Path(path)
+    lines = path.read_text().split("\n") if path.is_file() else []
+    if len(lines) < 2 or len(lines[0].split()) != len(lines[1].split()) or not lines[0].split():
+        raise MeasurementError(f"{path}: no operating point")
+    try:
+        values = [float(field) for field in lines[1].split()]
+    except ValueError:
+        raise MeasurementError(f"{path}: not a number in the operating point") from None
+    return {name: value for name, value in zip(lines[0].split(), values) if "#" not in name}
+
+
+def simulate(header, cells, folder, name, point, offsets, start=None):
+    """One run: charges of the compared cycles, both path delays, and the operating point for a run without start."""
+    level = ngspice.vdd(header)
+    bench, edges = testbench(header, cells, point, offsets, start)
+    run_folder = Path(folder) / name
+    ngspice.run(bench, run_folder, name, stop=edges["stop"])
+    waves = read_waveforms(run_folder / "waves.txt", PROBES)
+    ref_path, line_path = path_delays(waves, edges, level)
+    result = dict(charges=compared_charges(waves, len(offsets)).tolist(), ref_delay=ref_path, line_delay=line_path)
+    if start is None:
+        result["start"] = operating_point(run_folder / "op.txt")
+    return result
+
+
+def settle(result, zero, slope):
+    result.update(zero=zero, slope=slope, error=result["ref_delay"] - zero - result["line_delay"])
+    return result
+
+
+def nominal_search(header, text, folder, point):
+    """The circuit without mismatch, compared either side of its zero: the zero, the slope and the operating point."""
+    cells = path_cells(text)
+    offsets = [-NOMINAL_SPAN, -NOMINAL_SPAN, NOMINAL_SPAN]
+    first = simulate(header, cells, folder, "nominal_wide", point, offsets)
+    centre = zero_offset(offsets[1:], first["charges"])
+    offsets = [centre - SPAN, centre - SPAN, centre + SPAN]
+    result = simulate(header, cells, folder, "nominal", point, offsets, first["start"])
+    result["start"] = first["start"]
+    slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
+    return settle(result, zero_offset(offsets[1:], result["charges"]), slope)
+
+
+def seed_search(header, text, folder, seed, point, nominal):
+    """Compared edges SPAN either side of the nominal zero, and the line through the two charges."""
+    offsets = [nominal["zero"] - SPAN, nominal["zero"] - SPAN, nominal["zero"] + SPAN]
+    result = simulate(header, path_cells(text, seed), folder, f"seed{seed}", point, offsets, nominal["start"])
+    slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
+    return settle(result, zero_offset(offsets[1:], result["charges"]), slope)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner of the limits file, in place of SIGNOFF_HEADER")
+    parser.add_argument("--temp", type=float, help="temperature in C, in place of SIGNOFF_TEMP")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, for a quick look")
+    parser.add_argument("--folder", default="/tmp/runs/offset", help="run folder when SIGNOFF_DIR is unset")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder)
+    temp = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
+    started = time.process_time()
+    try:
+        header = ngspice.header(args.corner, temp=temp)
+        text = ngspice.netlist()
+        point = lock_point(header, text, folder)
+        nominal = nominal_search(header, text, folder, point)
+        seeds = list(SEEDS)[:args.seeds]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            runs = list(pool.map(lambda seed: seed_search(header, text, folder, seed, point, nominal), seeds))
+        results = dict(zip(seeds, runs))
+        summary = statistics({seed: result["error"] for seed, result in results.items()})
+    except (ngspice.SimulationError, MeasurementError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    cpu = time.process_time() - started + sum(os.times()[2:4])
+
+    print(f"static error of the injected edge, vctrl {point:.4f} V, bias {bias_current(header) * 1e6:.2f} uA, "
+          f"{len(seeds)} seeds at {SIGMA * 1e3:g} mV, schematic")
+    print(" seed   zero (ps)   ref path (ps)   line path (ps)   error (ps)")
+    for seed, result in [("nominal", nominal), *results.items()]:
+        print(f"{seed:>8}  {result['zero'] * 1e12:9.3f}  {result['ref_delay'] * 1e12:14.3f}  "
+              f"{result['line_delay'] * 1e12:15.3f}  {result['error'] * 1e12:11.3f}")
+    print(f"worst seed {summary['worst']}: {summary['worst_error'] * 1e12:+.3f} ps")
+    print(f"error_nominal_ps = {nominal['error'] * 1e12:.4f}")
+    print(f"error_mean_ps = {summary['mean'] * 1e12:.4f}")
+    print(f"error_sigma_ps = {summary['sigma'] * 1e12:.4f}")
+    print(f"error_worst_ps = {summary['worst_error'] * 1e12:.4f}")
+    print(f"error_3sigma_ps = {summary['figure'] * 1e12:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
