@@ -145,9 +145,11 @@ def schedule(offsets):
     return dict(ref=ref, line=line, sel=sel, stop=FIRST + (len(offsets) - 1) * CYCLE + TAIL)
 
 
-def gate_load(net, kind, flavour, fins):
-    rail = "vdd" if kind == "p" else "0"
-    return f"Nload_{net}_{kind} {rail} {net} {rail} {rail} {kind}mos_{flavour} l=21n nfin={fins}"
+def load(net, flavour, pfins, nfins):
+    """The next stage's input as a kit inverter with a wire-loaded output."""
+    return [f"Nload_{net}_p {net}_load {net} vdd vdd pmos_{flavour} l=21n nfin={pfins}",
+            f"Nload_{net}_n {net}_load {net} 0 0 nmos_{flavour} l=21n nfin={nfins}",
+            f"Cload_{net} {net}_load 0 {{cwire*cscale}}"]
 
 
 def source(name, edges, level, cell="source pfins=4 nfins=4"):
@@ -158,19 +160,19 @@ def source(name, edges, level, cell="source pfins=4 nfins=4"):
 
 def loads():
     """Next stages: delay line and buffer on x, counter on line, bias and refdet on ref, lock window on up and dn."""
-    lines = [gate_load("x", "p", "lvt", 28), gate_load("x", "n", "lvt", 27), gate_load("line", "n", "lvt", 10),
-             gate_load("ref", "p", "rvt", 6), gate_load("ref", "n", "rvt", 7)]
-    return lines + [gate_load(net, kind, "lvt", 3) for net in ("up", "dn") for kind in "pn"]
+    lines = load("x", "lvt", 28, 27) + load("line", "lvt", 1, 10) + load("ref", "rvt", 6, 7)
+    return lines + load("up", "lvt", 3, 3) + load("dn", "lvt", 3, 3)
 
 
 def wires(nets):
     return [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
 
 
-def testbench(header, cells, point, offsets, start=None):
+def testbench(header, cells, point, offsets, start=None, write_op=False, stepping=False, transient=True):
     """The path cells with vctrl held at point, the pump charge through vmeter, x loaded as in the ring.
 
-    start, node voltages by name, guides the operating point; a run without it writes its own to op.txt.
+    start, node voltages by name, guides the operating point, which write_op or a run without transient
+    writes to op.txt.
     """
     level = ngspice.vdd(header)
     edges = schedule(offsets)
@@ -200,15 +202,18 @@ def testbench(header, cells, point, offsets, start=None):
     lines += wires(("ref_pad", "ref", "ref_pfd", "fb", "line", "x", "sel", "selb", "up", "upb", "dn", "dnb", "icp", "iamp",
                     "vpre", "rep", "vbp"))
 
-    # gmin stepping fails on this deck and source stepping converges at once
+    # gmin stepping mostly fails on this deck where source stepping converges at once, so it is
+    # tried only after source stepping alone has failed
     if start:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
-    lines += [f".options method=trap gminsteps=0 chgtol={CHARGE_TOLERANCE:g}", ".control", "set wr_singlescale",
+    lines += [f".options method=trap{'' if stepping else ' gminsteps=0'} chgtol={CHARGE_TOLERANCE:g}", ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12"]
-    if not start:
+    if write_op or not transient:
         lines += ["op", "wrdata op.txt all"]
-    lines += [f"tran 1p {edges['stop']:.6e} 0 {STEP}", "let charge = integ(i(vmeter))",
-              f"wrdata waves.txt {' '.join(PROBES)}", "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
+    if transient:
+        lines += [f"tran 1p {edges['stop']:.6e} 0 {STEP}", "let charge = integ(i(vmeter))",
+                  f"wrdata waves.txt {' '.join(PROBES)}", "let reached = time[length(time)-1]", "print reached"]
+    lines += [".endc", ".end"]
     return "\n".join(lines), edges
 
 
@@ -287,16 +292,20 @@ def operating_point(path):
     return {name: value for name, value in zip(lines[0].split(), values) if "#" not in name}
 
 
-def simulate(header, cells, folder, name, point, offsets, start=None):
-    """One run: charges of the compared cycles, both path delays, and the operating point for a run without start."""
+def simulate(header, cells, folder, name, point, offsets, start=None, keep=False):
+    """One run: charges of the compared cycles, both path delays, and with keep the run's own operating point."""
     level = ngspice.vdd(header)
-    bench, edges = testbench(header, cells, point, offsets, start)
     run_folder = Path(folder) / name
-    ngspice.run(bench, run_folder, name, stop=edges["stop"])
+    try:
+        bench, edges = testbench(header, cells, point, offsets, start, keep)
+        ngspice.run(bench, run_folder, name, stop=edges["stop"])
+    except ngspice.SimulationError:
+        bench, edges = testbench(header, cells, point, offsets, start, keep, stepping=True)
+        ngspice.run(bench, run_folder, name, stop=edges["stop"])
     waves = read_waveforms(run_folder / "waves.txt", PROBES)
     ref_path, line_path = path_delays(waves, edges, level)
     result = dict(charges=compared_charges(waves, len(offsets)).tolist(), ref_delay=ref_path, line_delay=line_path)
-    if start is None:
+    if keep:
         result["start"] = operating_point(run_folder / "op.txt")
     return result
 
@@ -306,11 +315,23 @@ def settle(result, zero, slope):
     return result
 
 
+def room_operating_point(header, cells, folder, point):
+    """The operating point at 25 C, which guides the solver where neither kind of stepping converges (-40 C)."""
+    room = re.sub(r"(?m)^\.temp .*$", ".temp 25", header)
+    run_folder = Path(folder) / "room"
+    try:
+        ngspice.run(testbench(room, cells, point, [0.0], transient=False)[0], run_folder, "room")
+    except ngspice.SimulationError:
+        ngspice.run(testbench(room, cells, point, [0.0], stepping=True, transient=False)[0], run_folder, "room")
+    return operating_point(run_folder / "op.txt")
+
+
 def nominal_search(header, text, folder, point):
     """The circuit without mismatch, compared either side of its zero: the zero, the slope and the operating point."""
     cells = path_cells(text)
     offsets = [-NOMINAL_SPAN, -NOMINAL_SPAN, NOMINAL_SPAN]
-    first = simulate(header, cells, folder, "nominal_wide", point, offsets)
+    first = simulate(header, cells, folder, "nominal_wide", point, offsets, room_operating_point(header, cells, folder, point),
+                     keep=True)
     centre = zero_offset(offsets[1:], first["charges"])
     offsets = [centre - SPAN, centre - SPAN, centre + SPAN]
     result = simulate(header, cells, folder, "nominal", point, offsets, first["start"])
