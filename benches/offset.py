@@ -26,16 +26,19 @@ C_INT = "2.6p"
 BIAS = 5e-6
 RING_HALF = 111e-12
 
-# short cycles, each with sel high around its edge as the select counter drives it: a first edge
-# that brings the dynamic nodes to their running state, then two compared edges; the idle current
-# makes up the rest of each reference period, and the run stops before the last falling edges,
-# which move well under 1 aC
+# short cycles, each with sel high around its edge as the select counter drives it, and the idle
+# current for the rest of each reference period. The run starts with ref and line high and lets
+# them fall first: a first edge from the low operating point came out up to 11 aC apart from the
+# next, and one after a fall within 1.5 aC. It stops before the last falling edges, which move well
+# under 1 aC.
 CYCLE = 400e-12
-FIRST = 150e-12
+FALL = 100e-12
+FIRST = 350e-12
 LEAD = 100e-12
 HIGH = 250e-12
 TAIL = 220e-12
 SEL_RISE = -10e-12
+LINE_EDGE = 100e-12
 SPAN = 3e-12
 NOMINAL_SPAN = 20e-12
 EDGE = 20e-12
@@ -45,6 +48,7 @@ EDGE = 20e-12
 # 0.2 ps rms of a run at 1 aC, at a third of its CPU
 STEP = "50p"
 CHARGE_TOLERANCE = 5e-17
+SHUNT = 1e11
 
 PATH_CELLS = ["refin", "pfd", "cp", "opamp", "injmux"]
 GATE_DEVICES = ("Nfpa", "Nfpb", "Nfna", "Nfnb", "Nfip", "Nfin")
@@ -131,18 +135,17 @@ def lock_point(header, text, folder):
 
 
 def schedule(offsets):
-    """Edge times of the reference, line and sel sources; offsets[k] is the line edge less the reference edge of cycle k.
+    """Source edges for compared cycles whose line edge trails the reference edge by offsets[k].
 
-    sel stays low in the first cycle, whose edge goes through the line path.
+    ref and line start high and fall at FALL; sel starts low.
     """
-    ref, line, sel = [], [], []
-    for cycle, offset in enumerate(offsets):
-        start = FIRST + cycle * CYCLE
+    starts = [FIRST + cycle * CYCLE for cycle in range(len(offsets))]
+    ref, line, sel = [FALL], [FALL], []
+    for start, offset in zip(starts, offsets):
         ref += [start, start + HIGH]
         line += [start + offset, start + offset + HIGH]
-        if cycle:
-            sel += [start + SEL_RISE, start + HIGH]
-    return dict(ref=ref, line=line, sel=sel, stop=FIRST + (len(offsets) - 1) * CYCLE + TAIL)
+        sel += [start + SEL_RISE, start + HIGH]
+    return dict(ref=ref, line=line, sel=sel, starts=starts, stop=starts[-1] + TAIL)
 
 
 def load(net, flavour, pfins, nfins):
@@ -152,9 +155,9 @@ def load(net, flavour, pfins, nfins):
             f"Cload_{net} {net}_load 0 {{cwire*cscale}}"]
 
 
-def source(name, edges, level, cell="source pfins=4 nfins=4"):
+def source(name, edges, level, cell="source pfins=4 nfins=4", high=False):
     """A PWL edge through one kit inverter, so the source's PWL is the inverse of the node's."""
-    return [f"v{name} {name}_src 0 {deck.pwl_clock(edges, level, EDGE, start_high=True)}",
+    return [f"v{name} {name}_src 0 {deck.pwl_clock(edges, level, EDGE, start_high=not high)}",
             f"xsrc_{name} {name}_src {name} vdrv 0 {cell}"]
 
 
@@ -181,8 +184,8 @@ def testbench(header, cells, point, offsets, start=None, write_op=False, steppin
              f"vdd vdd 0 {level}", f"vdrv vdrv 0 {level}"]
 
     # sources, each through a kit inverter; line's gives about the 32 ps (20 to 80 %) of the ring's line at tt
-    lines += source("ref_pad", edges["ref"], level)
-    lines += source("line", edges["line"], level, "line_source")
+    lines += source("ref_pad", edges["ref"], level, high=True)
+    lines += source("line", edges["line"], level, "line_source", high=True)
     lines += source("sel", edges["sel"], level, "source pfins=3 nfins=3")
     lines += [f"vselb_src selb_src 0 {deck.pwl_clock(edges['sel'], level, EDGE)}",
               "xsrc_selb selb_src selb vdrv 0 source pfins=3 nfins=3"]
@@ -202,11 +205,14 @@ def testbench(header, cells, point, offsets, start=None, write_op=False, steppin
     lines += wires(("ref_pad", "ref", "ref_pfd", "fb", "line", "x", "sel", "selb", "up", "upb", "dn", "dnb", "icp", "iamp",
                     "vpre", "rep", "vbp"))
 
-    # gmin stepping mostly fails on this deck where source stepping converges at once, so it is
-    # tried only after source stepping alone has failed
+    # from a guide, gmin stepping mostly fails where source stepping converges at once; without one
+    # the reverse holds at -40 C. Neither converges there without a path to ground from the nodes
+    # that the cold devices leave floating, and 100 Gohm on every node moves a reference period's
+    # charge by well under 0.1 aC.
     if start:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
-    lines += [f".options method=trap{'' if stepping else ' gminsteps=0'} chgtol={CHARGE_TOLERANCE:g}", ".control", "set wr_singlescale",
+    lines += [f".options method=trap{'' if stepping or not start else ' gminsteps=0'} rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}",
+              ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12"]
     if write_op or not transient:
         lines += ["op", "wrdata op.txt all"]
@@ -215,6 +221,20 @@ def testbench(header, cells, point, offsets, start=None, write_op=False, steppin
                   f"wrdata waves.txt {' '.join(PROBES)}", "let reached = time[length(time)-1]", "print reached"]
     lines += [".endc", ".end"]
     return "\n".join(lines), edges
+
+
+def line_bench(header, cells):
+    """One line edge through the mux with sel low, the ring's own edge, on the same cells, loads and source."""
+    level = ngspice.vdd(header)
+    stop = LINE_EDGE + CYCLE / 2
+    lines = ["* offset: line path of the mux", header.strip(), cells, SOURCE, deck.TIES, f"vdd vdd 0 {level}",
+             f"vdrv vdrv 0 {level}", *source("line", [LINE_EDGE], level, "line_source"),
+             "xgate line tie_hi fb vdd 0 fbgate", "xmux line tie_lo tie_lo tie_hi x vdd 0 injmux",
+             *load("x", "lvt", 28, 27), *load("line", "lvt", 1, 10), *wires(("fb", "line", "x")),
+             f".options method=trap rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}", ".control", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=12", f"tran 1p {stop:.6e} 0 {STEP}", "wrdata line.txt v(x)",
+             "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
+    return "\n".join(lines), stop
 
 
 def windows(count):
@@ -249,20 +269,23 @@ def first_edge(edges, start, stop):
     return float(inside[0])
 
 
-def path_delays(waves, edges, level):
-    """Line-path delay in the first cycle and reference-path delay over the others, each from its source edge to x falling."""
+def reference_delay(waves, edges, level):
+    """Mean delay from each compared reference edge at its source to x falling."""
     falls = crossings(waves["time"], waves["v(x)"], level / 2, "fall")
-    line = edges["line"][0]
-    line_path = first_edge(falls, line - CYCLE / 4, line + CYCLE / 2) - line
-    ref_path = np.mean([first_edge(falls, edge - CYCLE / 4, edge + CYCLE / 2) - edge for edge in edges["ref"][2::2]])
-    return float(ref_path), float(line_path)
+    return float(np.mean([first_edge(falls, start - CYCLE / 4, start + CYCLE / 2) - start for start in edges["starts"]]))
+
+
+def line_delay(waves, level):
+    """Delay from the line source's edge to x falling in the line-path run."""
+    falls = crossings(waves["time"], waves["v(x)"], level / 2, "fall")
+    return first_edge(falls, LINE_EDGE - CYCLE / 4, LINE_EDGE + CYCLE / 2) - LINE_EDGE
 
 
 def compared_charges(waves, count):
     """Charge a reference period of each compared cycle: the short cycle's own and the idle current for the rest."""
     idle = waves["i(vmeter)"][0]
     lengths = np.diff(windows(count))
-    return (cycle_charges(waves["time"], waves["charge"], count) + idle * (T_REF - lengths))[1:]
+    return cycle_charges(waves["time"], waves["charge"], count) + idle * (T_REF - lengths)
 
 
 def statistics(errors):
@@ -293,7 +316,7 @@ def operating_point(path):
 
 
 def simulate(header, cells, folder, name, point, offsets, start=None, keep=False):
-    """One run: charges of the compared cycles, both path delays, and with keep the run's own operating point."""
+    """One run: the compared cycles' charges, the reference path's delay, and with keep the run's operating point."""
     level = ngspice.vdd(header)
     run_folder = Path(folder) / name
     try:
@@ -303,49 +326,44 @@ def simulate(header, cells, folder, name, point, offsets, start=None, keep=False
         bench, edges = testbench(header, cells, point, offsets, start, keep, stepping=True)
         ngspice.run(bench, run_folder, name, stop=edges["stop"])
     waves = read_waveforms(run_folder / "waves.txt", PROBES)
-    ref_path, line_path = path_delays(waves, edges, level)
-    result = dict(charges=compared_charges(waves, len(offsets)).tolist(), ref_delay=ref_path, line_delay=line_path)
+    result = dict(charges=compared_charges(waves, len(offsets)).tolist(), ref_delay=reference_delay(waves, edges, level))
     if keep:
         result["start"] = operating_point(run_folder / "op.txt")
     return result
 
 
-def settle(result, zero, slope):
-    result.update(zero=zero, slope=slope, error=result["ref_delay"] - zero - result["line_delay"])
+def line_path(header, cells, folder, name):
+    bench, stop = line_bench(header, cells)
+    run_folder = Path(folder) / name
+    ngspice.run(bench, run_folder, "line", stop=stop)
+    return line_delay(read_waveforms(run_folder / "line.txt", ["v(x)"]), ngspice.vdd(header))
+
+
+def settle(result, zero, slope, line):
+    result.update(zero=zero, slope=slope, line_delay=line, error=result["ref_delay"] - zero - line)
     return result
-
-
-def room_operating_point(header, cells, folder, point):
-    """The operating point at 25 C, which guides the solver where neither kind of stepping converges (-40 C)."""
-    room = re.sub(r"(?m)^\.temp .*$", ".temp 25", header)
-    run_folder = Path(folder) / "room"
-    try:
-        ngspice.run(testbench(room, cells, point, [0.0], transient=False)[0], run_folder, "room")
-    except ngspice.SimulationError:
-        ngspice.run(testbench(room, cells, point, [0.0], stepping=True, transient=False)[0], run_folder, "room")
-    return operating_point(run_folder / "op.txt")
 
 
 def nominal_search(header, text, folder, point):
     """The circuit without mismatch, compared either side of its zero: the zero, the slope and the operating point."""
     cells = path_cells(text)
-    offsets = [-NOMINAL_SPAN, -NOMINAL_SPAN, NOMINAL_SPAN]
-    first = simulate(header, cells, folder, "nominal_wide", point, offsets, room_operating_point(header, cells, folder, point),
-                     keep=True)
-    centre = zero_offset(offsets[1:], first["charges"])
-    offsets = [centre - SPAN, centre - SPAN, centre + SPAN]
+    offsets = [-NOMINAL_SPAN, NOMINAL_SPAN]
+    first = simulate(header, cells, folder, "nominal_wide", point, offsets, keep=True)
+    centre = zero_offset(offsets, first["charges"])
+    offsets = [centre - SPAN, centre + SPAN]
     result = simulate(header, cells, folder, "nominal", point, offsets, first["start"])
     result["start"] = first["start"]
     slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
-    return settle(result, zero_offset(offsets[1:], result["charges"]), slope)
+    return settle(result, zero_offset(offsets, result["charges"]), slope, line_path(header, cells, folder, "nominal"))
 
 
 def seed_search(header, text, folder, seed, point, nominal):
     """Compared edges SPAN either side of the nominal zero, and the line through the two charges."""
-    offsets = [nominal["zero"] - SPAN, nominal["zero"] - SPAN, nominal["zero"] + SPAN]
-    result = simulate(header, path_cells(text, seed), folder, f"seed{seed}", point, offsets, nominal["start"])
+    cells = path_cells(text, seed)
+    offsets = [nominal["zero"] - SPAN, nominal["zero"] + SPAN]
+    result = simulate(header, cells, folder, f"seed{seed}", point, offsets, nominal["start"])
     slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
-    return settle(result, zero_offset(offsets[1:], result["charges"]), slope)
+    return settle(result, zero_offset(offsets, result["charges"]), slope, line_path(header, cells, folder, f"seed{seed}"))
 
 
 def main():

@@ -40,56 +40,61 @@ N{name}2 a b vss vss nmos_lvt l=21n nfin=2
 NETLIST = PATH + SELCNT + BIAS
 
 
-def waves_for(offsets, zero, slope, ref_path, line_path, idle=0.0):
-    """Synthetic run: each cycle's charge steps at its edge by slope times (offset - zero), x falls after each edge."""
+def waves_for(offsets, zero, slope, ref_path, idle=0.0):
+    """Synthetic run: each cycle's charge steps after its edge by slope times (offset - zero), x falls after each edge."""
     edges = offset.schedule(offsets)
     time = np.linspace(0.0, edges["stop"], 20001)
     charge = idle * time
-    for cycle, shift in enumerate(offsets):
-        start = offset.FIRST + cycle * offset.CYCLE
-        charge = charge + slope * (shift - zero) * (time >= start + 50e-12)
-    falls = [edges["line"][0] + line_path] + [edge + ref_path for edge in edges["ref"][2::2]]
     x = np.full_like(time, LEVEL)
-    for fall in falls:
-        x = np.where((time >= fall) & (time < fall + 100e-12), 0.0, x)
+    for start, shift in zip(edges["starts"], offsets):
+        charge = charge + slope * (shift - zero) * (time >= start + 50e-12)
+        x = np.where((time >= start + ref_path) & (time < start + ref_path + 100e-12), 0.0, x)
     return dict(time=time, charge=charge, **{"v(x)": x, "i(vmeter)": np.full_like(time, idle)}), edges
 
 
-def test_charges_and_paths_known_answer():
-    offsets = [3e-12, 3e-12, 9e-12]
-    waves, edges = waves_for(offsets, zero=5e-12, slope=40e-6, ref_path=46e-12, line_path=44e-12)
+def test_charges_and_reference_path_known_answer():
+    offsets = [3e-12, 9e-12]
+    waves, edges = waves_for(offsets, zero=5e-12, slope=40e-6, ref_path=46e-12)
     charges = offset.compared_charges(waves, len(offsets))
     assert charges == pytest.approx([-80e-18, 160e-18], abs=1e-21)
-    assert offset.zero_offset(offsets[1:], charges) == pytest.approx(5e-12, abs=1e-15)
-    assert offset.path_delays(waves, edges, LEVEL) == pytest.approx((46e-12, 44e-12), abs=1e-13)
+    assert offset.zero_offset(offsets, charges) == pytest.approx(5e-12, abs=1e-15)
+    assert offset.reference_delay(waves, edges, LEVEL) == pytest.approx(46e-12, abs=1e-13)
 
 
 def test_charges_add_the_idle_current_over_the_rest_of_a_reference_period():
-    offsets = [3e-12, 3e-12, 9e-12]
+    offsets = [3e-12, 9e-12]
     idle = 1e-9
-    waves, _ = waves_for(offsets, zero=5e-12, slope=40e-6, ref_path=46e-12, line_path=44e-12, idle=idle)
+    waves, _ = waves_for(offsets, zero=5e-12, slope=40e-6, ref_path=46e-12, idle=idle)
     charges = offset.compared_charges(waves, len(offsets))
     assert charges == pytest.approx([-80e-18 + idle * offset.T_REF, 160e-18 + idle * offset.T_REF], abs=1e-21)
 
 
+def test_line_delay_known_answer():
+    time = np.linspace(0.0, offset.LINE_EDGE + 200e-12, 4001)
+    x = np.where(time < offset.LINE_EDGE + 48e-12, LEVEL, 0.0)
+    assert offset.line_delay({"time": time, "v(x)": x}, LEVEL) == pytest.approx(48e-12, abs=1e-13)
+    with pytest.raises(MeasurementError):
+        offset.line_delay({"time": time, "v(x)": np.full_like(time, LEVEL)}, LEVEL)
+
+
 def test_error_sign_follows_the_paths():
-    early = offset.settle(dict(ref_delay=40e-12, line_delay=45e-12), zero=2e-12, slope=40e-6)
-    late = offset.settle(dict(ref_delay=45e-12, line_delay=40e-12), zero=2e-12, slope=40e-6)
+    early = offset.settle(dict(ref_delay=40e-12), zero=2e-12, slope=40e-6, line=45e-12)
+    late = offset.settle(dict(ref_delay=45e-12), zero=2e-12, slope=40e-6, line=40e-12)
     assert early["error"] == pytest.approx(-7e-12)
     assert late["error"] == pytest.approx(3e-12)
 
 
-def test_path_delays_need_every_x_edge():
-    offsets = [0.0, 0.0, 6e-12]
-    waves, edges = waves_for(offsets, zero=2e-12, slope=40e-6, ref_path=40e-12, line_path=45e-12)
-    waves["v(x)"] = np.where(waves["time"] > edges["ref"][2] - 50e-12, LEVEL, waves["v(x)"])
+def test_reference_delay_needs_every_x_edge():
+    offsets = [0.0, 6e-12]
+    waves, edges = waves_for(offsets, zero=2e-12, slope=40e-6, ref_path=40e-12)
+    waves["v(x)"] = np.where(waves["time"] > edges["starts"][1] - 50e-12, LEVEL, waves["v(x)"])
     with pytest.raises(MeasurementError):
-        offset.path_delays(waves, edges, LEVEL)
+        offset.reference_delay(waves, edges, LEVEL)
 
 
 def test_charges_reject_a_short_run():
-    offsets = [0.0, 0.0, 6e-12]
-    waves, edges = waves_for(offsets, zero=2e-12, slope=40e-6, ref_path=40e-12, line_path=45e-12)
+    offsets = [0.0, 6e-12]
+    waves, edges = waves_for(offsets, zero=2e-12, slope=40e-6, ref_path=40e-12)
     keep = waves["time"] < edges["stop"] - offset.CYCLE / 2
     short = {name: values[keep] for name, values in waves.items()}
     with pytest.raises(MeasurementError):
@@ -181,12 +186,14 @@ def test_path_cells_give_every_instance_its_own_offset():
     assert "delvtrand" not in offset.path_cells(NETLIST)
 
 
-def test_schedule_keeps_sel_low_in_the_first_cycle():
-    edges = offset.schedule([1e-12, 2e-12, 3e-12])
-    assert edges["ref"][0::2] == pytest.approx([offset.FIRST + k * offset.CYCLE for k in range(3)])
-    assert edges["line"][0::2] == pytest.approx([offset.FIRST + k * offset.CYCLE + (k + 1) * 1e-12 for k in range(3)])
-    assert len(edges["sel"]) == 4 and edges["sel"][0] > edges["ref"][1]
-    assert edges["stop"] < edges["ref"][-1]
+def test_schedule_starts_high_and_pulses_sel_around_each_edge():
+    edges = offset.schedule([1e-12, 2e-12])
+    assert edges["starts"] == pytest.approx([offset.FIRST, offset.FIRST + offset.CYCLE])
+    assert edges["ref"][0] == edges["line"][0] == offset.FALL < edges["starts"][0] - offset.LEAD
+    assert edges["ref"][1::2] == pytest.approx(edges["starts"])
+    assert edges["line"][1::2] == pytest.approx([edges["starts"][0] + 1e-12, edges["starts"][1] + 2e-12])
+    assert edges["sel"][0::2] == pytest.approx([start + offset.SEL_RISE for start in edges["starts"]])
+    assert edges["starts"][-1] < edges["stop"] < edges["ref"][-1]
 
 
 def test_testbench_places_each_block_once():
@@ -194,8 +201,9 @@ def test_testbench_places_each_block_once():
     text, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12])
     for name in ["refin", "pfd", "cp", "opamp", "injmux", "fbgate"]:
         assert sum(line.split()[-1] == name for line in text.splitlines() if line.startswith("x")) == 1
-    assert "wrdata op.txt" not in text and ".nodeset" not in text and "gminsteps=0" in text
+    assert "wrdata op.txt" not in text and ".nodeset" not in text and "gminsteps" not in text
     guided, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], start={"rep": 0.39, "xcp.nup": 0.43}, write_op=True)
     assert ".nodeset v(rep)=0.39 v(xcp.nup)=0.43" in guided and "wrdata op.txt all" in guided
-    stepped, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], stepping=True)
+    assert "gminsteps=0" in guided
+    stepped, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], start={"rep": 0.39}, stepping=True)
     assert "gminsteps" not in stepped
