@@ -48,7 +48,7 @@ EDGE = 20e-12
 # 0.2 ps rms of a run at 1 aC, at a third of its CPU
 STEP = "50p"
 CHARGE_TOLERANCE = 5e-17
-SHUNT = 1e11
+SHUNT = 1e10
 
 PATH_CELLS = ["refin", "pfd", "cp", "opamp", "injmux"]
 GATE_DEVICES = ("Nfpa", "Nfpb", "Nfna", "Nfnb", "Nfip", "Nfin")
@@ -207,8 +207,8 @@ def testbench(header, cells, point, offsets, start=None, write_op=False, steppin
 
     # from a guide, gmin stepping mostly fails where source stepping converges at once; without one
     # the reverse holds at -40 C. Neither converges there without a path to ground from the nodes
-    # that the cold devices leave floating, and 100 Gohm on every node moves a reference period's
-    # charge by well under 0.1 aC.
+    # that the cold devices leave floating; 10 Gohm on every node (100 Gohm left one seed at ff
+    # without a solution) adds under 0.2 aC to a reference period's charge.
     if start:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
     lines += [f".options method=trap{'' if stepping or not start else ' gminsteps=0'} rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}",
