@@ -24,22 +24,54 @@ C {lab_pin.sym} 20 70 0 1 {name=l5 sig_type=std_logic lab=xa_up}
 C {lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 130 0 1 {name=l7 sig_type=std_logic lab=a_up}
 C {lab_pin.sym} 20 100 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 0 200 0 0 {name=NNarm_rst_up model=nmos_slvt l=21n nfin=5}
+C {asap7/nfet.sym} 0 200 0 0 {name=NNarm_rst_up model=nmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 20 170 0 1 {name=l9 sig_type=std_logic lab=a_up}
 C {lab_pin.sym} -20 200 0 0 {name=l10 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 20 230 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l12 sig_type=std_logic lab=vss}
+T {NNarm_rst_up as five 1-fin units: it set 0.72 ps of the up edge per 15 mV, the largest share of the pfd's static error} 0 740 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 0 800 0 0 {name=NNarm_rst_upb model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 20 770 0 1 {name=l187 sig_type=std_logic lab=a_up}
+C {lab_pin.sym} -20 800 0 0 {name=l188 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 20 830 0 1 {name=l189 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 800 0 1 {name=l190 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 160 800 0 0 {name=NNarm_rst_upc model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 180 770 0 1 {name=l191 sig_type=std_logic lab=a_up}
+C {lab_pin.sym} 140 800 0 0 {name=l192 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 180 830 0 1 {name=l193 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 800 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 320 800 0 0 {name=NNarm_rst_upd model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 340 770 0 1 {name=l195 sig_type=std_logic lab=a_up}
+C {lab_pin.sym} 300 800 0 0 {name=l196 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 340 830 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 800 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 480 800 0 0 {name=NNarm_rst_upe model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 500 770 0 1 {name=l199 sig_type=std_logic lab=a_up}
+C {lab_pin.sym} 460 800 0 0 {name=l200 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 500 830 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 800 0 1 {name=l202 sig_type=std_logic lab=vss}
 T {up evaluate, 5-fin slvt pull-up in the reset loop, rvt clock device keeps b high between edges} 300 -120 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 340 0 0 0 {name=NPeval_up model=pmos_slvt l=21n nfin=5}
 C {lab_pin.sym} 360 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l14 sig_type=std_logic lab=a_up}
 C {lab_pin.sym} 360 30 0 1 {name=l15 sig_type=std_logic lab=b_up}
 C {lab_pin.sym} 360 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 340 100 0 0 {name=NNeval_clk_up model=nmos_rvt l=21n nfin=3}
+C {asap7/nfet.sym} 340 100 0 0 {name=NNeval_clk_up model=nmos_rvt l=21n nfin=1}
 C {lab_pin.sym} 360 70 0 1 {name=l17 sig_type=std_logic lab=b_up}
 C {lab_pin.sym} 320 100 0 0 {name=l18 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 360 130 0 1 {name=l19 sig_type=std_logic lab=yb_up}
 C {lab_pin.sym} 360 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {NNeval_clk_up as three 1-fin units: 0.51 ps of the up edge per 15 mV} 340 940 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 340 1000 0 0 {name=NNeval_clk_upb model=nmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 360 970 0 1 {name=l203 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 320 1000 0 0 {name=l204 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 360 1030 0 1 {name=l205 sig_type=std_logic lab=yb_up}
+C {lab_pin.sym} 360 1000 0 1 {name=l206 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 500 1000 0 0 {name=NNeval_clk_upc model=nmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 520 970 0 1 {name=l207 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 480 1000 0 0 {name=l208 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 520 1030 0 1 {name=l209 sig_type=std_logic lab=yb_up}
+C {lab_pin.sym} 520 1000 0 1 {name=l210 sig_type=std_logic lab=vss}
 C {asap7/nfet.sym} 340 200 0 0 {name=NNeval_arm_up model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 360 170 0 1 {name=l21 sig_type=std_logic lab=yb_up}
 C {lab_pin.sym} 320 200 0 0 {name=l22 sig_type=std_logic lab=a_up}
@@ -109,22 +141,54 @@ C {lab_pin.sym} 1720 70 0 1 {name=l69 sig_type=std_logic lab=xa_dn}
 C {lab_pin.sym} 1680 100 0 0 {name=l70 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1720 130 0 1 {name=l71 sig_type=std_logic lab=a_dn}
 C {lab_pin.sym} 1720 100 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 1700 200 0 0 {name=NNarm_rst_dn model=nmos_slvt l=21n nfin=5}
+C {asap7/nfet.sym} 1700 200 0 0 {name=NNarm_rst_dn model=nmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 1720 170 0 1 {name=l73 sig_type=std_logic lab=a_dn}
 C {lab_pin.sym} 1680 200 0 0 {name=l74 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 1720 230 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 200 0 1 {name=l76 sig_type=std_logic lab=vss}
+T {NNarm_rst_dn as five 1-fin units, as on the up side} 1700 740 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1700 800 0 0 {name=NNarm_rst_dnb model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1720 770 0 1 {name=l211 sig_type=std_logic lab=a_dn}
+C {lab_pin.sym} 1680 800 0 0 {name=l212 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1720 830 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 800 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1860 800 0 0 {name=NNarm_rst_dnc model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1880 770 0 1 {name=l215 sig_type=std_logic lab=a_dn}
+C {lab_pin.sym} 1840 800 0 0 {name=l216 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 1880 830 0 1 {name=l217 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 800 0 1 {name=l218 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 2020 800 0 0 {name=NNarm_rst_dnd model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 2040 770 0 1 {name=l219 sig_type=std_logic lab=a_dn}
+C {lab_pin.sym} 2000 800 0 0 {name=l220 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2040 830 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2040 800 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 2180 800 0 0 {name=NNarm_rst_dne model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 2200 770 0 1 {name=l223 sig_type=std_logic lab=a_dn}
+C {lab_pin.sym} 2160 800 0 0 {name=l224 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 2200 830 0 1 {name=l225 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 800 0 1 {name=l226 sig_type=std_logic lab=vss}
 T {dn evaluate, 5-fin slvt pull-up in the reset loop, rvt clock device keeps b high between edges} 2000 -120 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 2040 0 0 0 {name=NPeval_dn model=pmos_slvt l=21n nfin=5}
 C {lab_pin.sym} 2060 -30 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l78 sig_type=std_logic lab=a_dn}
 C {lab_pin.sym} 2060 30 0 1 {name=l79 sig_type=std_logic lab=b_dn}
 C {lab_pin.sym} 2060 0 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 2040 100 0 0 {name=NNeval_clk_dn model=nmos_rvt l=21n nfin=3}
+C {asap7/nfet.sym} 2040 100 0 0 {name=NNeval_clk_dn model=nmos_rvt l=21n nfin=1}
 C {lab_pin.sym} 2060 70 0 1 {name=l81 sig_type=std_logic lab=b_dn}
 C {lab_pin.sym} 2020 100 0 0 {name=l82 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 2060 130 0 1 {name=l83 sig_type=std_logic lab=yb_dn}
 C {lab_pin.sym} 2060 100 0 1 {name=l84 sig_type=std_logic lab=vss}
+T {NNeval_clk_dn as three 1-fin units, as on the up side} 2040 940 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 2040 1000 0 0 {name=NNeval_clk_dnb model=nmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 2060 970 0 1 {name=l227 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 2020 1000 0 0 {name=l228 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 2060 1030 0 1 {name=l229 sig_type=std_logic lab=yb_dn}
+C {lab_pin.sym} 2060 1000 0 1 {name=l230 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 2200 1000 0 0 {name=NNeval_clk_dnc model=nmos_rvt l=21n nfin=1}
+C {lab_pin.sym} 2220 970 0 1 {name=l231 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 2180 1000 0 0 {name=l232 sig_type=std_logic lab=fb}
+C {lab_pin.sym} 2220 1030 0 1 {name=l233 sig_type=std_logic lab=yb_dn}
+C {lab_pin.sym} 2220 1000 0 1 {name=l234 sig_type=std_logic lab=vss}
 C {asap7/nfet.sym} 2040 200 0 0 {name=NNeval_arm_dn model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 2060 170 0 1 {name=l85 sig_type=std_logic lab=yb_dn}
 C {lab_pin.sym} 2020 200 0 0 {name=l86 sig_type=std_logic lab=a_dn}
