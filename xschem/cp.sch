@@ -369,26 +369,50 @@ C {asap7/res.sym} 2560 800 0 0 {name=Rrsrc value=500}
 C {lab_pin.sym} 2560 770 0 0 {name=l273 lab=vdd}
 C {lab_pin.sym} 2560 830 0 0 {name=l274 lab=srsrc}
 T {steering pairs, off current dumped to vrep. 16 lvt fins up, 6 slvt down: 40 mv at 60 ua, and lvt holds the off up switch to 2 na at 125 c} 0 910 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 1000 0 0 {name=Nswup model=pmos_lvt l=21n nfin=16}
+C {asap7/pfet.sym} 0 1000 0 0 {name=Nswup model=pmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 20 970 0 1 {name=l275 lab=nup}
 C {lab_pin.sym} -20 1000 0 0 {name=l276 lab=upb}
 C {lab_pin.sym} 20 1030 0 1 {name=l277 lab=vctrl}
 C {lab_pin.sym} 20 1000 0 1 {name=l278 lab=vdd}
-C {asap7/pfet.sym} 160 1000 0 0 {name=Nswupdump model=pmos_lvt l=21n nfin=16}
+T {Nswup as two 8-fin units: 0.44 ps per 15 mV on one instance} 0 2140 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 2200 0 0 {name=Nswupb model=pmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 20 2170 0 1 {name=l367 lab=nup}
+C {lab_pin.sym} -20 2200 0 0 {name=l368 lab=upb}
+C {lab_pin.sym} 20 2230 0 1 {name=l369 lab=vctrl}
+C {lab_pin.sym} 20 2200 0 1 {name=l370 lab=vdd}
+C {asap7/pfet.sym} 160 1000 0 0 {name=Nswupdump model=pmos_lvt l=21n nfin=8}
 C {lab_pin.sym} 180 970 0 1 {name=l279 lab=nup}
 C {lab_pin.sym} 140 1000 0 0 {name=l280 lab=up}
 C {lab_pin.sym} 180 1030 0 1 {name=l281 lab=vrep}
 C {lab_pin.sym} 180 1000 0 1 {name=l282 lab=vdd}
-C {asap7/nfet.sym} 320 1000 0 0 {name=Nswdn model=nmos_slvt l=21n nfin=6}
+T {Nswupdump as two 8-fin units, as Nswup} 160 2290 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 160 2350 0 0 {name=Nswupdumpb model=pmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 180 2320 0 1 {name=l371 lab=nup}
+C {lab_pin.sym} 140 2350 0 0 {name=l372 lab=up}
+C {lab_pin.sym} 180 2380 0 1 {name=l373 lab=vrep}
+C {lab_pin.sym} 180 2350 0 1 {name=l374 lab=vdd}
+C {asap7/nfet.sym} 320 1000 0 0 {name=Nswdn model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 340 970 0 1 {name=l283 lab=vctrl}
 C {lab_pin.sym} 300 1000 0 0 {name=l284 lab=dn}
 C {lab_pin.sym} 340 1030 0 1 {name=l285 lab=ndn}
 C {lab_pin.sym} 340 1000 0 1 {name=l286 lab=vss}
-C {asap7/nfet.sym} 480 1000 0 0 {name=Nswdndump model=nmos_slvt l=21n nfin=6}
+T {Nswdn as two 3-fin units: 0.20 ps per 15 mV on one instance} 320 2440 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 320 2500 0 0 {name=Nswdnb model=nmos_slvt l=21n nfin=3}
+C {lab_pin.sym} 340 2470 0 1 {name=l375 lab=vctrl}
+C {lab_pin.sym} 300 2500 0 0 {name=l376 lab=dn}
+C {lab_pin.sym} 340 2530 0 1 {name=l377 lab=ndn}
+C {lab_pin.sym} 340 2500 0 1 {name=l378 lab=vss}
+C {asap7/nfet.sym} 480 1000 0 0 {name=Nswdndump model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 500 970 0 1 {name=l287 lab=vrep}
 C {lab_pin.sym} 460 1000 0 0 {name=l288 lab=dnb}
 C {lab_pin.sym} 500 1030 0 1 {name=l289 lab=ndn}
 C {lab_pin.sym} 500 1000 0 1 {name=l290 lab=vss}
+T {Nswdndump as two 3-fin units: 0.39 ps per 15 mV on one instance} 480 2590 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 480 2650 0 0 {name=Nswdndumpb model=nmos_slvt l=21n nfin=3}
+C {lab_pin.sym} 500 2620 0 1 {name=l379 lab=vrep}
+C {lab_pin.sym} 460 2650 0 0 {name=l380 lab=dnb}
+C {lab_pin.sym} 500 2680 0 1 {name=l381 lab=ndn}
+C {lab_pin.sym} 500 2650 0 1 {name=l382 lab=vss}
 T {always-on replica switches, sized as the pairs} 0 1110 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 0 1200 0 0 {name=Nswrsrc model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 20 1170 0 1 {name=l291 lab=rup}
