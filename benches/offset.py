@@ -44,10 +44,10 @@ NOMINAL_SPAN = 20e-12
 EDGE = 20e-12
 
 # the default charge tolerance (10 fC) lets the step run past the gate edges, and a cycle's charge
-# then moves by tens of aC with the step; at 50 aC the static error of six seeds stays within
-# 0.2 ps rms of a run at 1 aC, at a third of its CPU
+# then moves by tens of aC with the step; at 70 aC the static error of six seeds stayed within
+# 0.3 ps of a run at 1 aC, at a third of its CPU
 STEP = "50p"
-CHARGE_TOLERANCE = 5e-17
+CHARGE_TOLERANCE = 7e-17
 SHUNT = 1e10
 
 PATH_CELLS = ["refin", "pfd", "cp", "opamp", "injmux"]
@@ -205,13 +205,13 @@ def testbench(header, cells, point, offsets, start=None, write_op=False, steppin
     lines += wires(("ref_pad", "ref", "ref_pfd", "fb", "line", "x", "sel", "selb", "up", "upb", "dn", "dnb", "icp", "iamp",
                     "vpre", "rep", "vbp"))
 
-    # from a guide, gmin stepping mostly fails where source stepping converges at once; without one
-    # the reverse holds at -40 C. Neither converges there without a path to ground from the nodes
-    # that the cold devices leave floating; 10 Gohm on every node (100 Gohm left one seed at ff
-    # without a solution) adds under 0.2 aC to a reference period's charge.
+    # gmin stepping mostly fails on this deck where source stepping converges at once, and at -40 C
+    # neither converges without a path to ground from the nodes that the cold devices leave
+    # floating; 10 Gohm on every node (100 Gohm left one seed at ff without a solution) adds under
+    # 0.2 aC to a reference period's charge
     if start:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
-    lines += [f".options method=trap{'' if stepping or not start else ' gminsteps=0'} rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}",
+    lines += [f".options method=trap{'' if stepping else ' gminsteps=0'} rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}",
               ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12"]
     if write_op or not transient:

@@ -201,7 +201,7 @@ def test_testbench_places_each_block_once():
     text, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12])
     for name in ["refin", "pfd", "cp", "opamp", "injmux", "fbgate"]:
         assert sum(line.split()[-1] == name for line in text.splitlines() if line.startswith("x")) == 1
-    assert "wrdata op.txt" not in text and ".nodeset" not in text and "gminsteps" not in text
+    assert "wrdata op.txt" not in text and ".nodeset" not in text and "gminsteps=0" in text
     guided, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], start={"rep": 0.39, "xcp.nup": 0.43}, write_op=True)
     assert ".nodeset v(rep)=0.39 v(xcp.nup)=0.43" in guided and "wrdata op.txt all" in guided
     assert "gminsteps=0" in guided
