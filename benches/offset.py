@@ -2,6 +2,7 @@
 """Static error of the injected edge under threshold mismatch, over fixed seeds."""
 
 import argparse
+import hashlib
 import os
 import re
 import sys
@@ -87,10 +88,28 @@ def feedback_gate(text):
                       "Cw1 fbn vss {cwire*cscale}", "Cw2 fb_n vss {cwire*cscale}", ".ends"])
 
 
+def instance_seed(seed, cell, name):
+    return int.from_bytes(hashlib.sha256(f"{seed} {cell} {name}".encode()).digest()[:8], "big")
+
+
 def path_cells(text, seed=None, sigma=SIGMA):
-    """The blocks between the reference and the pump, each instance with its own offset for a seed."""
+    """The blocks between the reference and the pump, each instance with its own offset for a seed.
+
+    Each instance draws from its own seed, made from the die's seed, its cell and its name, so that
+    a die keeps its offsets on every instance that a design change leaves in place.
+    """
     cells = "\n".join([*(subcircuit(text, name) for name in PATH_CELLS), feedback_gate(text)])
-    return cells if seed is None else with_mismatch(cells, seed, sigma)
+    if seed is None:
+        return cells
+    lines, cell = [], None
+    for line in cells.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        if words and words[0][0] in "Nn":
+            line = with_mismatch(line, instance_seed(seed, cell, words[0]), sigma)
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def vpre_branch(text):

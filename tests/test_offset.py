@@ -207,3 +207,19 @@ def test_testbench_places_each_block_once():
     assert "gminsteps=0" in guided
     stepped, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], start={"rep": 0.39}, stepping=True)
     assert "gminsteps" not in stepped
+
+
+def test_path_cells_keep_each_offset_when_an_instance_is_added():
+    grown = NETLIST.replace("Npfd2 a b vss vss nmos_lvt l=21n nfin=2\n",
+                            "Npfd2 a b vss vss nmos_lvt l=21n nfin=2\nNpfd3 a b vss vss nmos_lvt l=21n nfin=2\n")
+    before = [line for line in offset.path_cells(NETLIST, seed=5).splitlines() if line.startswith("N")]
+    after = [line for line in offset.path_cells(grown, seed=5).splitlines() if line.startswith("N")]
+    assert [line for line in after if not line.startswith("Npfd3")] == before
+    assert len(set(line.split("delvtrand=")[1] for line in after)) == len(after)
+
+
+def test_path_cells_offsets_have_the_stated_sigma():
+    values = [float(line.split("delvtrand=")[1]) for seed in range(200)
+              for line in offset.path_cells(NETLIST, seed=seed).splitlines() if line.startswith("N")]
+    assert np.std(values) == pytest.approx(offset.SIGMA, rel=0.05)
+    assert abs(np.mean(values)) < 0.1 * offset.SIGMA
