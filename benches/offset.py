@@ -25,7 +25,6 @@ WORKERS = 2
 T_REF = 4e-9
 C_INT = "2.6p"
 BIAS = 5e-6
-RING_HALF = 111e-12
 
 # short cycles, each with sel high around its edge as the select counter drives it, and the idle
 # current for the rest of each reference period. The run starts with ref and line high and lets
@@ -42,11 +41,12 @@ SEL_RISE = -10e-12
 LINE_EDGE = 100e-12
 SPAN = 3e-12
 NOMINAL_SPAN = 20e-12
+SEARCHES = 3
 EDGE = 20e-12
 
 # the default charge tolerance (10 fC) lets the step run past the gate edges, and a cycle's charge
-# then moves by tens of aC with the step; at 70 aC the static error of six seeds stayed within
-# 0.3 ps of a run at 1 aC, at a third of its CPU
+# then moves by tens of aC with the step; at 70 aC six seeds at tt, -40 C came within 0.64 ps
+# (0.3 ps rms) of a run at 1 aC, at 40 % of its CPU
 STEP = "50p"
 CHARGE_TOLERANCE = 7e-17
 SHUNT = 1e10
@@ -113,20 +113,19 @@ def path_cells(text, seed=None, sigma=SIGMA):
 
 
 def vpre_branch(text):
-    """The bias cell's vpre diode line and its current as a multiple of icp, from the fins of the two mirrors."""
-    diode, fins = None, {"vpre": 0, "icp": 0}
+    """The bias cell's icp mirror devices, its vpre mirror device and its vpre diode, as netlist lines."""
+    branch = {"icp": [], "vpre": [], "diode": []}
     for line in subcircuit(text, "bias").splitlines():
         words = line.split()
         if len(words) < 6 or words[0][0] not in "Nn":
             continue
-        size = re.search(r"\bnfin=(\d+)", line)
         if words[5].startswith("nmos") and words[1] == words[2] == "vpre":
-            diode = line
-        elif words[5].startswith("pmos") and words[1] in fins and size:
-            fins[words[1]] += int(size[1])
-    if diode is None or not all(fins.values()):
+            branch["diode"].append(line)
+        elif words[5].startswith("pmos") and words[1] in ("icp", "vpre"):
+            branch[words[1]].append(line)
+    if not all(branch.values()) or len(branch["diode"]) > 1:
         raise ngspice.SimulationError("no vpre diode or mirror in the bias cell")
-    return diode, fins["vpre"] / fins["icp"]
+    return branch
 
 
 def bias_current(header):
@@ -139,13 +138,21 @@ def bias_current(header):
 def lock_point(header, text, folder):
     """vpre at the bench's bias current, where the band search leaves vctrl.
 
-    From zero the solver can land on a root above the supply, so vpre starts at half the supply.
+    The icp mirror devices, drawn as a diode, take the bias current, and the vpre mirror device
+    feeds the diode from their gate, so vpre keeps the headroom of its mirror (ss, 125 C). From zero
+    the solver can land on a root above the supply, so vpre starts at half the supply.
     """
-    diode, ratio = vpre_branch(text)
+    branch = vpre_branch(text)
     supply = ngspice.vdd(header)
-    words = diode.split()
-    lines = ["* offset: vpre diode", header.strip(), f"{words[0]} vpre vpre 0 0 {' '.join(words[5:])}",
-             f"ivpre 0 vpre {ratio * bias_current(header):.6g}", f".nodeset v(vpre)={supply / 2:g}", ".control", "op", "print v(vpre)", ".endc", ".end"]
+    lines = ["* offset: vpre branch", header.strip(), f"vdd vdd 0 {supply}"]
+    for line in branch["icp"]:
+        words = line.split()
+        lines.append(" ".join([words[0], "pmirror", *words[2:4], "vdd", *words[5:]]).replace(" vss ", " 0 "))
+    for line in branch["vpre"] + branch["diode"]:
+        words = line.split()
+        lines.append(" ".join([words[0], *[{"vss": "0"}.get(node, node) for node in words[1:5]], *words[5:]]))
+    lines += [f"ibias pmirror 0 {bias_current(header):.6g}", f".nodeset v(vpre)={supply / 2:g} v(pmirror)={supply / 2:g}",
+              ".control", "op", "print v(vpre)", ".endc", ".end"]
     log = ngspice.run("\n".join(lines), folder, "vpre")
     found = re.findall(r"(?m)^v\(vpre\)\s*=\s*(\S+)", log)
     if not found or not 0 < float(found[-1]) < supply:
@@ -377,12 +384,26 @@ def nominal_search(header, text, folder, point):
 
 
 def seed_search(header, text, folder, seed, point, nominal):
-    """Compared edges SPAN either side of the nominal zero, and the line through the two charges."""
+    """Compared edges SPAN either side of the nominal zero and the line through the two charges.
+
+    Where the zero lies beyond twice SPAN, or the charge hardly moves with the offset, the pair moves
+    to the zero, or along the nominal slope, at most twice.
+    """
     cells = path_cells(text, seed)
-    offsets = [nominal["zero"] - SPAN, nominal["zero"] + SPAN]
-    result = simulate(header, cells, folder, f"seed{seed}", point, offsets, nominal["start"])
-    slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
-    return settle(result, zero_offset(offsets, result["charges"]), slope, line_path(header, cells, folder, f"seed{seed}"))
+    centre = nominal["zero"]
+    for attempt in range(SEARCHES):
+        offsets = [centre - SPAN, centre + SPAN]
+        name = f"seed{seed}" if attempt == 0 else f"seed{seed}_{attempt + 1}"
+        result = simulate(header, cells, folder, name, point, offsets, nominal["start"])
+        slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
+        if slope > nominal["slope"] / 4:
+            zero = zero_offset(offsets, result["charges"])
+            if abs(zero - centre) <= 2 * SPAN:
+                return settle(result, zero, slope, line_path(header, cells, folder, f"seed{seed}"))
+            centre = zero
+        else:
+            centre -= np.mean(result["charges"]) / nominal["slope"]
+    raise MeasurementError(f"seed {seed}: no zero of the charge within {SEARCHES} searches, last near {centre * 1e12:.1f} ps")
 
 
 def main():

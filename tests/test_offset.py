@@ -160,10 +160,11 @@ def test_operating_point_rejects_a_missing_file(tmp_path):
         offset.operating_point(tmp_path / "op.txt")
 
 
-def test_vpre_branch_reads_the_diode_and_the_mirror_ratio():
-    diode, ratio = offset.vpre_branch(NETLIST)
-    assert diode.split()[0] == "NMR"
-    assert ratio == pytest.approx(9 / 4)
+def test_vpre_branch_reads_the_mirrors_and_the_diode():
+    branch = offset.vpre_branch(NETLIST)
+    assert [line.split()[0] for line in branch["icp"]] == ["NPCa", "NPCb", "NPCc", "NPCd"]
+    assert [line.split()[0] for line in branch["vpre"]] == ["NPR"]
+    assert [line.split()[0] for line in branch["diode"]] == ["NMR"]
     with pytest.raises(ngspice.SimulationError):
         offset.vpre_branch(NETLIST.replace("NMR vpre vpre", "NMR vpre ngate"))
 
@@ -223,3 +224,31 @@ def test_path_cells_offsets_have_the_stated_sigma():
               for line in offset.path_cells(NETLIST, seed=seed).splitlines() if line.startswith("N")]
     assert np.std(values) == pytest.approx(offset.SIGMA, rel=0.05)
     assert abs(np.mean(values)) < 0.1 * offset.SIGMA
+
+
+def fake_runs(monkeypatch, charge):
+    calls = []
+
+    def simulate(header, cells, folder, name, point, offsets, start=None, keep=False):
+        calls.append(offsets)
+        return dict(charges=[charge(shift) for shift in offsets], ref_delay=40e-12)
+
+    monkeypatch.setattr(offset, "simulate", simulate)
+    monkeypatch.setattr(offset, "line_path", lambda *args: 45e-12)
+    monkeypatch.setattr(offset, "path_cells", lambda text, seed=None: "")
+    return calls
+
+
+def test_seed_search_moves_to_a_far_zero(monkeypatch):
+    calls = fake_runs(monkeypatch, lambda shift: 40e-6 * (shift - 20e-12))
+    result = offset.seed_search("", "", "", 1, 0.4, dict(zero=0.0, slope=40e-6, start={}))
+    assert result["zero"] == pytest.approx(20e-12)
+    assert result["error"] == pytest.approx(40e-12 - 20e-12 - 45e-12)
+    assert len(calls) == 2
+
+
+def test_seed_search_gives_up_on_a_flat_charge(monkeypatch):
+    calls = fake_runs(monkeypatch, lambda shift: -500e-18)
+    with pytest.raises(MeasurementError):
+        offset.seed_search("", "", "", 1, 0.4, dict(zero=0.0, slope=40e-6, start={}))
+    assert len(calls) == offset.SEARCHES
