@@ -257,8 +257,8 @@ def line_bench(header, cells):
              f"vdrv vdrv 0 {level}", *source("line", [LINE_EDGE], level, "line_source"),
              "xgate line tie_hi fb vdd 0 fbgate", "xmux line tie_lo tie_lo tie_hi x vdd 0 injmux",
              *load("x", "lvt", 28, 27), *load("line", "lvt", 1, 10), *wires(("fb", "line", "x")),
-             f".options method=trap rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}", ".control", "set wr_singlescale", "set wr_vecnames",
-             "option numdgt=12", f"tran 1p {stop:.6e} 0 {STEP}", "wrdata line.txt v(x)",
+             f".options method=trap rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}", ".control", "set wr_singlescale",
+             "set wr_vecnames", "option numdgt=12", f"tran 1p {stop:.6e} 0 {STEP}", "wrdata line.txt v(x)",
              "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
     return "\n".join(lines), stop
 
@@ -403,7 +403,8 @@ def seed_search(header, text, folder, seed, point, nominal):
             centre = zero
         else:
             centre -= np.mean(result["charges"]) / nominal["slope"]
-    raise MeasurementError(f"seed {seed}: no zero of the charge within {SEARCHES} searches, last near {centre * 1e12:.1f} ps")
+    raise MeasurementError(f"seed {seed}: no zero of the charge within {SEARCHES} searches, "
+                           f"last near {centre * 1e12:.1f} ps")
 
 
 def main():
