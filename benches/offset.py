@@ -1,0 +1,453 @@
+#!/usr/bin/env python3
+"""Static error of the injected edge under threshold mismatch, over fixed seeds."""
+
+import argparse
+import hashlib
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+from jalousie import deck, ngspice  # noqa: E402
+from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa: E402
+from jalousie.netlist import SIGMA, with_mismatch  # noqa: E402
+
+SEEDS = range(1, 21)
+WORKERS = 2
+
+T_REF = 4e-9
+C_INT = "2.6p"
+BIAS = 5e-6
+
+# short cycles, each with sel high around its edge as the select counter drives it, and the idle
+# current for the rest of each reference period. The run starts with ref and line high and lets
+# them fall first: a first edge from the low operating point came out up to 11 aC apart from the
+# next, and one after a fall within 1.5 aC. It stops before the last falling edges, which move well
+# under 1 aC.
+CYCLE = 400e-12
+FALL = 100e-12
+FIRST = 350e-12
+LEAD = 100e-12
+HIGH = 250e-12
+TAIL = 220e-12
+SEL_RISE = -10e-12
+LINE_EDGE = 100e-12
+SPAN = 3e-12
+NOMINAL_SPAN = 20e-12
+SEARCHES = 3
+EDGE = 20e-12
+
+# the default charge tolerance (10 fC) lets the step run past the gate edges, and a cycle's charge
+# then moves by tens of aC with the step; at 70 aC six seeds at tt, -40 C came within 0.64 ps
+# (0.3 ps rms) of a run at 1 aC, at 40 % of its CPU
+STEP = "50p"
+CHARGE_TOLERANCE = 7e-17
+SHUNT = 1e10
+
+PATH_CELLS = ["refin", "pfd", "cp", "opamp", "injmux"]
+GATE_DEVICES = ("Nfpa", "Nfpb", "Nfna", "Nfnb", "Nfip", "Nfin")
+PROBES = ["charge", "v(x)", "i(vmeter)"]
+
+SOURCE = """.subckt source in out vdd vss pfins=4 nfins=4
+Np out in vdd vdd pmos_rvt l=21n nfin={pfins}
+Nn out in vss vss nmos_rvt l=21n nfin={nfins}
+.ends
+
+.subckt line_source in out vdd vss
+Np out in vdd vdd pmos_slvt l=21n nfin=1
+Nn out in vss vss nmos_slvt l=21n nfin=1
+.ends
+"""
+
+
+def subcircuit(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text)
+    if not match:
+        raise ngspice.SimulationError(f"no .subckt {name} in the netlist")
+    return match[0]
+
+
+def feedback_gate(text):
+    """The fb gate pair of the select counter as its own subcircuit, fben as a pin."""
+    found = {}
+    for line in subcircuit(text, "selcnt").splitlines():
+        words = line.split()
+        if words and words[0] in GATE_DEVICES:
+            found[words[0]] = line
+    missing = [name for name in GATE_DEVICES if name not in found]
+    if missing:
+        raise ngspice.SimulationError(f"selcnt has no {', '.join(missing)}")
+    return "\n".join([".subckt fbgate line fben fb vdd vss", *(found[name] for name in GATE_DEVICES),
+                      "Cw1 fbn vss {cwire*cscale}", "Cw2 fb_n vss {cwire*cscale}", ".ends"])
+
+
+def instance_seed(seed, cell, name):
+    return int.from_bytes(hashlib.sha256(f"{seed} {cell} {name}".encode()).digest()[:8], "big")
+
+
+def path_cells(text, seed=None, sigma=SIGMA):
+    """The blocks between the reference and the pump, each instance with its own offset for a seed.
+
+    Each instance draws from its own seed, made from the die's seed, its cell and its name, so that
+    a die keeps its offsets on every instance that a design change leaves in place.
+    """
+    cells = "\n".join([*(subcircuit(text, name) for name in PATH_CELLS), feedback_gate(text)])
+    if seed is None:
+        return cells
+    lines, cell = [], None
+    for line in cells.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        if words and words[0][0] in "Nn":
+            line = with_mismatch(line, instance_seed(seed, cell, words[0]), sigma)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def vpre_branch(text):
+    """The bias cell's icp mirror devices, its vpre mirror device and its vpre diode, as netlist lines."""
+    branch = {"icp": [], "vpre": [], "diode": []}
+    for line in subcircuit(text, "bias").splitlines():
+        words = line.split()
+        if len(words) < 6 or words[0][0] not in "Nn":
+            continue
+        if words[5].startswith("nmos") and words[1] == words[2] == "vpre":
+            branch["diode"].append(line)
+        elif words[5].startswith("pmos") and words[1] in ("icp", "vpre"):
+            branch[words[1]].append(line)
+    if not all(branch.values()) or len(branch["diode"]) > 1:
+        raise ngspice.SimulationError("no vpre diode or mirror in the bias cell")
+    return branch
+
+
+def bias_current(header):
+    """The bias generator's output, which follows T times cscale from 5 uA at 25 C."""
+    temperature = float(re.search(r"(?m)^\.temp (\S+)", header)[1])
+    cscale = float(re.search(r"(?m)^\.param cscale=(\S+)", header)[1])
+    return BIAS * (temperature + 273.15) / 298.15 * cscale
+
+
+def lock_point(header, text, folder):
+    """vpre at the bench's bias current, where the band search leaves vctrl.
+
+    The icp mirror devices, drawn as a diode, take the bias current, and the vpre mirror device
+    feeds the diode from their gate, so vpre keeps the headroom of its mirror (ss, 125 C). From zero
+    the solver can land on a root above the supply, so vpre starts at half the supply.
+    """
+    branch = vpre_branch(text)
+    supply = ngspice.vdd(header)
+    lines = ["* offset: vpre branch", header.strip(), f"vdd vdd 0 {supply}"]
+    for line in branch["icp"]:
+        words = line.split()
+        lines.append(" ".join([words[0], "pmirror", *words[2:4], "vdd", *words[5:]]).replace(" vss ", " 0 "))
+    for line in branch["vpre"] + branch["diode"]:
+        words = line.split()
+        lines.append(" ".join([words[0], *[{"vss": "0"}.get(node, node) for node in words[1:5]], *words[5:]]))
+    lines += [f"ibias pmirror 0 {bias_current(header):.6g}", f".nodeset v(vpre)={supply / 2:g} v(pmirror)={supply / 2:g}",
+              ".control", "op", "print v(vpre)", ".endc", ".end"]
+    log = ngspice.run("\n".join(lines), folder, "vpre")
+    found = re.findall(r"(?m)^v\(vpre\)\s*=\s*(\S+)", log)
+    if not found or not 0 < float(found[-1]) < supply:
+        raise MeasurementError(f"vpre run gave {found[-1] if found else 'no value'}")
+    return float(found[-1])
+
+
+def schedule(offsets):
+    """Source edges for compared cycles whose line edge trails the reference edge by offsets[k].
+
+    ref and line start high and fall at FALL; sel starts low.
+    """
+    starts = [FIRST + cycle * CYCLE for cycle in range(len(offsets))]
+    ref, line, sel = [FALL], [FALL], []
+    for start, offset in zip(starts, offsets):
+        ref += [start, start + HIGH]
+        line += [start + offset, start + offset + HIGH]
+        sel += [start + SEL_RISE, start + HIGH]
+    return dict(ref=ref, line=line, sel=sel, starts=starts, stop=starts[-1] + TAIL)
+
+
+def load(net, flavour, pfins, nfins):
+    """The next stage's input as a kit inverter with a wire-loaded output."""
+    return [f"Nload_{net}_p {net}_load {net} vdd vdd pmos_{flavour} l=21n nfin={pfins}",
+            f"Nload_{net}_n {net}_load {net} 0 0 nmos_{flavour} l=21n nfin={nfins}",
+            f"Cload_{net} {net}_load 0 {{cwire*cscale}}"]
+
+
+def source(name, edges, level, cell="source pfins=4 nfins=4", high=False):
+    """A PWL edge through one kit inverter, so the source's PWL is the inverse of the node's."""
+    return [f"v{name} {name}_src 0 {deck.pwl_clock(edges, level, EDGE, start_high=not high)}",
+            f"xsrc_{name} {name}_src {name} vdrv 0 {cell}"]
+
+
+def loads():
+    """Next stages: delay line and buffer on x, counter on line, bias and refdet on ref, lock window on up and dn."""
+    lines = load("x", "lvt", 28, 27) + load("line", "lvt", 1, 10) + load("ref", "rvt", 6, 7)
+    return lines + load("up", "lvt", 3, 3) + load("dn", "lvt", 3, 3)
+
+
+def wires(nets):
+    return [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
+
+
+def testbench(header, cells, point, offsets, start=None, write_op=False, stepping=False, transient=True):
+    """The path cells with vctrl held at point, the pump charge through vmeter, x loaded as in the ring.
+
+    start, node voltages by name, guides the operating point, which write_op or a run without transient
+    writes to op.txt.
+    """
+    level = ngspice.vdd(header)
+    edges = schedule(offsets)
+    current = bias_current(header)
+    lines = [f"* offset: pfd, pump and mux, vctrl {point:.4f} V", header.strip(), cells, SOURCE, deck.TIES,
+             f"vdd vdd 0 {level}", f"vdrv vdrv 0 {level}"]
+
+    # sources, each through a kit inverter; line's gives about the 32 ps (20 to 80 %) of the ring's line at tt
+    lines += source("ref_pad", edges["ref"], level, high=True)
+    lines += source("line", edges["line"], level, "line_source", high=True)
+    lines += source("sel", edges["sel"], level, "source pfins=3 nfins=3")
+    lines += [f"vselb_src selb_src 0 {deck.pwl_clock(edges['sel'], level, EDGE)}",
+              "xsrc_selb selb_src selb vdrv 0 source pfins=3 nfins=3"]
+
+    # blocks under test
+    lines += ["xrefin ref_pad ref ref_pfd vdd 0 refin",
+              "xgate line tie_hi fb vdd 0 fbgate",
+              "xpfd ref_pfd fb tie_hi up upb dn dnb vdd 0 pfd",
+              "xcp up upb dn dnb tie_lo tie_lo tie_lo icp vpre pump rep vbp vdd 0 cp",
+              "xamp rep vctrl vbp iamp vdd 0 opamp",
+              "xmux line ref sel selb x vdd 0 injmux"]
+
+    # bias currents, the held control voltage and the charge meter
+    lines += [f"iicp vdd icp {current:.6g}", f"iiamp vdd iamp {current:.6g}", f"vpre vpre 0 {point:.6f}",
+              "vmeter pump vctrl 0", f"vhold hold 0 {point:.6f}", "rhold hold vctrl 100", f"cint vctrl 0 {{{C_INT}*cscale}}"]
+    lines += loads()
+    lines += wires(("ref_pad", "ref", "ref_pfd", "fb", "line", "x", "sel", "selb", "up", "upb", "dn", "dnb", "icp", "iamp",
+                    "vpre", "rep", "vbp"))
+
+    # gmin stepping mostly fails on this deck where source stepping converges at once, and at -40 C
+    # neither converges without a path to ground from the nodes that the cold devices leave
+    # floating; 10 Gohm on every node (100 Gohm left one seed at ff without a solution) adds under
+    # 0.2 aC to a reference period's charge
+    if start:
+        lines.append(".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
+    lines += [f".options method=trap{'' if stepping else ' gminsteps=0'} rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}",
+              ".control", "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=12"]
+    if write_op or not transient:
+        lines += ["op", "wrdata op.txt all"]
+    if transient:
+        lines += [f"tran 1p {edges['stop']:.6e} 0 {STEP}", "let charge = integ(i(vmeter))",
+                  f"wrdata waves.txt {' '.join(PROBES)}", "let reached = time[length(time)-1]", "print reached"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines), edges
+
+
+def line_bench(header, cells):
+    """One line edge through the mux with sel low, the ring's own edge, on the same cells, loads and source."""
+    level = ngspice.vdd(header)
+    stop = LINE_EDGE + CYCLE / 2
+    lines = ["* offset: line path of the mux", header.strip(), cells, SOURCE, deck.TIES, f"vdd vdd 0 {level}",
+             f"vdrv vdrv 0 {level}", *source("line", [LINE_EDGE], level, "line_source"),
+             "xgate line tie_hi fb vdd 0 fbgate", "xmux line tie_lo tie_lo tie_hi x vdd 0 injmux",
+             *load("x", "lvt", 28, 27), *load("line", "lvt", 1, 10), *wires(("fb", "line", "x")),
+             f".options method=trap rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}", ".control", "set wr_singlescale",
+             "set wr_vecnames", "option numdgt=12", f"tran 1p {stop:.6e} 0 {STEP}", "wrdata line.txt v(x)",
+             "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
+    return "\n".join(lines), stop
+
+
+def windows(count):
+    """Bounds of each short cycle, from LEAD before its reference edge to LEAD before the next, the last to TAIL after."""
+    bounds = [FIRST - LEAD + cycle * CYCLE for cycle in range(count)]
+    return bounds + [FIRST + (count - 1) * CYCLE + TAIL]
+
+
+def cycle_charges(time, charge, count):
+    """Charge of each short cycle's window."""
+    bounds = windows(count)
+    if time[0] > bounds[0] or time[-1] < bounds[-1] * (1 - 1e-9):
+        raise MeasurementError("the run does not cover every cycle")
+    return np.diff(np.interp(bounds, time, charge))
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the charge a reference period is zero, by a line through two points."""
+    (first, second), (low, high) = offsets, charges
+    if not np.all(np.isfinite([first, second, low, high])) or first == second:
+        raise MeasurementError(f"no zero from offsets {offsets} and charges {charges}")
+    slope = (high - low) / (second - first)
+    if slope <= 0:
+        raise MeasurementError(f"charge falls as fb moves later ({slope * 1e6:.3g} aC/ps)")
+    return first - low / slope
+
+
+def first_edge(edges, start, stop):
+    inside = edges[(edges >= start) & (edges < stop)]
+    if not len(inside):
+        raise MeasurementError(f"no x edge between {start * 1e12:.1f} and {stop * 1e12:.1f} ps")
+    return float(inside[0])
+
+
+def reference_delay(waves, edges, level):
+    """Mean delay from each compared reference edge at its source to x falling."""
+    falls = crossings(waves["time"], waves["v(x)"], level / 2, "fall")
+    return float(np.mean([first_edge(falls, start - CYCLE / 4, start + CYCLE / 2) - start for start in edges["starts"]]))
+
+
+def line_delay(waves, level):
+    """Delay from the line source's edge to x falling in the line-path run."""
+    falls = crossings(waves["time"], waves["v(x)"], level / 2, "fall")
+    return first_edge(falls, LINE_EDGE - CYCLE / 4, LINE_EDGE + CYCLE / 2) - LINE_EDGE
+
+
+def compared_charges(waves, count):
+    """Charge a reference period of each compared cycle: the short cycle's own and the idle current for the rest."""
+    idle = waves["i(vmeter)"][0]
+    lengths = np.diff(windows(count))
+    return cycle_charges(waves["time"], waves["charge"], count) + idle * (T_REF - lengths)
+
+
+def statistics(errors):
+    """Mean, sample sigma, the row's figure (the larger of |mean| and 3 sigma) and the worst seed."""
+    seeds = list(errors)
+    values = np.array([errors[seed] for seed in seeds], dtype=float)
+    if len(values) < 2 or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"statistics need two or more finite errors, got {values.tolist()}")
+    mean, sigma = float(values.mean()), float(values.std(ddof=1))
+    worst = seeds[int(np.argmax(np.abs(values)))]
+    return dict(mean=mean, sigma=sigma, figure=max(abs(mean), 3 * sigma), worst=worst, worst_error=errors[worst])
+
+
+def operating_point(path):
+    """Node voltages of an operating point written by wrdata, device-internal nodes and branch currents left out.
+
+    wrdata repeats the first vector as the scale of an operating point, so a name may appear twice.
+    """
+    path = Path(path)
+    lines = path.read_text().split("\n") if path.is_file() else []
+    if len(lines) < 2 or len(lines[0].split()) != len(lines[1].split()) or not lines[0].split():
+        raise MeasurementError(f"{path}: no operating point")
+    try:
+        values = [float(field) for field in lines[1].split()]
+    except ValueError:
+        raise MeasurementError(f"{path}: not a number in the operating point") from None
+    return {name: value for name, value in zip(lines[0].split(), values) if "#" not in name}
+
+
+def simulate(header, cells, folder, name, point, offsets, start=None, keep=False):
+    """One run: the compared cycles' charges, the reference path's delay, and with keep the run's operating point."""
+    level = ngspice.vdd(header)
+    run_folder = Path(folder) / name
+    try:
+        bench, edges = testbench(header, cells, point, offsets, start, keep)
+        ngspice.run(bench, run_folder, name, stop=edges["stop"])
+    except ngspice.SimulationError:
+        bench, edges = testbench(header, cells, point, offsets, start, keep, stepping=True)
+        ngspice.run(bench, run_folder, name, stop=edges["stop"])
+    waves = read_waveforms(run_folder / "waves.txt", PROBES)
+    result = dict(charges=compared_charges(waves, len(offsets)).tolist(), ref_delay=reference_delay(waves, edges, level))
+    if keep:
+        result["start"] = operating_point(run_folder / "op.txt")
+    return result
+
+
+def line_path(header, cells, folder, name):
+    bench, stop = line_bench(header, cells)
+    run_folder = Path(folder) / name
+    ngspice.run(bench, run_folder, "line", stop=stop)
+    return line_delay(read_waveforms(run_folder / "line.txt", ["v(x)"]), ngspice.vdd(header))
+
+
+def settle(result, zero, slope, line):
+    result.update(zero=zero, slope=slope, line_delay=line, error=result["ref_delay"] - zero - line)
+    return result
+
+
+def nominal_search(header, text, folder, point):
+    """The circuit without mismatch, compared either side of its zero: the zero, the slope and the operating point."""
+    cells = path_cells(text)
+    offsets = [-NOMINAL_SPAN, NOMINAL_SPAN]
+    first = simulate(header, cells, folder, "nominal_wide", point, offsets, keep=True)
+    centre = zero_offset(offsets, first["charges"])
+    offsets = [centre - SPAN, centre + SPAN]
+    result = simulate(header, cells, folder, "nominal", point, offsets, first["start"])
+    result["start"] = first["start"]
+    slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
+    return settle(result, zero_offset(offsets, result["charges"]), slope, line_path(header, cells, folder, "nominal"))
+
+
+def seed_search(header, text, folder, seed, point, nominal):
+    """Compared edges SPAN either side of the nominal zero and the line through the two charges.
+
+    Where the zero lies beyond twice SPAN, or the charge hardly moves with the offset, the pair moves
+    to the zero, or along the nominal slope, at most twice.
+    """
+    cells = path_cells(text, seed)
+    centre = nominal["zero"]
+    for attempt in range(SEARCHES):
+        offsets = [centre - SPAN, centre + SPAN]
+        name = f"seed{seed}" if attempt == 0 else f"seed{seed}_{attempt + 1}"
+        result = simulate(header, cells, folder, name, point, offsets, nominal["start"])
+        slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
+        if slope > nominal["slope"] / 4:
+            zero = zero_offset(offsets, result["charges"])
+            if abs(zero - centre) <= 2 * SPAN:
+                return settle(result, zero, slope, line_path(header, cells, folder, f"seed{seed}"))
+            centre = zero
+        else:
+            centre -= np.mean(result["charges"]) / nominal["slope"]
+    raise MeasurementError(f"seed {seed}: no zero of the charge within {SEARCHES} searches, "
+                           f"last near {centre * 1e12:.1f} ps")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="corner of the limits file, in place of SIGNOFF_HEADER")
+    parser.add_argument("--temp", type=float, help="temperature in C, in place of SIGNOFF_TEMP")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, for a quick look")
+    parser.add_argument("--folder", default="/tmp/runs/offset", help="run folder when SIGNOFF_DIR is unset")
+    args = parser.parse_args()
+
+    folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder)
+    temp = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
+    started = time.process_time()
+    try:
+        header = ngspice.header(args.corner, temp=temp)
+        text = ngspice.netlist()
+        point = lock_point(header, text, folder)
+        nominal = nominal_search(header, text, folder, point)
+        seeds = list(SEEDS)[:args.seeds]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            runs = list(pool.map(lambda seed: seed_search(header, text, folder, seed, point, nominal), seeds))
+        results = dict(zip(seeds, runs))
+        summary = statistics({seed: result["error"] for seed, result in results.items()})
+    except (ngspice.SimulationError, MeasurementError) as error:
+        print(f"offset: {error}", file=sys.stderr)
+        return 1
+    cpu = time.process_time() - started + sum(os.times()[2:4])
+
+    print(f"static error of the injected edge, vctrl {point:.4f} V, bias {bias_current(header) * 1e6:.2f} uA, "
+          f"{len(seeds)} seeds at {SIGMA * 1e3:g} mV, schematic")
+    print(" seed   zero (ps)   ref path (ps)   line path (ps)   error (ps)")
+    for seed, result in [("nominal", nominal), *results.items()]:
+        print(f"{seed:>8}  {result['zero'] * 1e12:9.3f}  {result['ref_delay'] * 1e12:14.3f}  "
+              f"{result['line_delay'] * 1e12:15.3f}  {result['error'] * 1e12:11.3f}")
+    print(f"worst seed {summary['worst']}: {summary['worst_error'] * 1e12:+.3f} ps")
+    print(f"error_nominal_ps = {nominal['error'] * 1e12:.4f}")
+    print(f"error_mean_ps = {summary['mean'] * 1e12:.4f}")
+    print(f"error_sigma_ps = {summary['sigma'] * 1e12:.4f}")
+    print(f"error_worst_ps = {summary['worst_error'] * 1e12:.4f}")
+    print(f"error_3sigma_ps = {summary['figure'] * 1e12:.4f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
