@@ -112,20 +112,25 @@ def path_cells(text, seed=None, sigma=SIGMA):
     return "\n".join(lines)
 
 
-def vpre_branch(text):
-    """The bias cell's icp mirror devices, its vpre mirror device and its vpre diode, as netlist lines."""
-    branch = {"icp": [], "vpre": [], "diode": []}
+def divider(text):
+    """Top and bottom resistances of the bias cell's vpre divider, in ohms before rscale."""
+    found = {}
     for line in subcircuit(text, "bias").splitlines():
         words = line.split()
-        if len(words) < 6 or words[0][0] not in "Nn":
+        if len(words) < 4 or words[0][0] not in "Rr":
             continue
-        if words[5].startswith("nmos") and words[1] == words[2] == "vpre":
-            branch["diode"].append(line)
-        elif words[5].startswith("pmos") and words[1] in ("icp", "vpre"):
-            branch[words[1]].append(line)
-    if not all(branch.values()) or len(branch["diode"]) > 1:
-        raise ngspice.SimulationError("no vpre diode or mirror in the bias cell")
-    return branch
+        nodes = set(words[1:3])
+        value = re.match(r"\{?\s*([0-9.]+)([kKmM]?)", words[3])
+        if not value:
+            raise ngspice.SimulationError(f"bias: unreadable resistor {line.strip()}")
+        ohms = float(value[1]) * {"": 1, "k": 1e3, "K": 1e3, "m": 1e6, "M": 1e6}[value[2]]
+        if nodes == {"vdd", "vpre"}:
+            found.setdefault("top", []).append(ohms)
+        elif nodes == {"vpre", "vss"}:
+            found.setdefault("bottom", []).append(ohms)
+    if set(found) != {"top", "bottom"} or any(len(values) != 1 for values in found.values()):
+        raise ngspice.SimulationError("no single vpre divider in the bias cell")
+    return found["top"][0], found["bottom"][0]
 
 
 def bias_current(header):
@@ -136,28 +141,12 @@ def bias_current(header):
 
 
 def lock_point(header, text, folder):
-    """vpre at the bench's bias current, where the band search leaves vctrl.
+    """vpre, where the band search leaves vctrl: the bias cell's divider of the supply.
 
-    The icp mirror devices, drawn as a diode, take the bias current, and the vpre mirror device
-    feeds the diode from their gate, so vpre keeps the headroom of its mirror (ss, 125 C). From zero
-    the solver can land on a root above the supply, so vpre starts at half the supply.
+    Both resistors scale with rscale, so the ratio alone sets it.
     """
-    branch = vpre_branch(text)
-    supply = ngspice.vdd(header)
-    lines = ["* offset: vpre branch", header.strip(), f"vdd vdd 0 {supply}"]
-    for line in branch["icp"]:
-        words = line.split()
-        lines.append(" ".join([words[0], "pmirror", *words[2:4], "vdd", *words[5:]]).replace(" vss ", " 0 "))
-    for line in branch["vpre"] + branch["diode"]:
-        words = line.split()
-        lines.append(" ".join([words[0], *[{"vss": "0"}.get(node, node) for node in words[1:5]], *words[5:]]))
-    lines += [f"ibias pmirror 0 {bias_current(header):.6g}", f".nodeset v(vpre)={supply / 2:g} v(pmirror)={supply / 2:g}",
-              ".control", "op", "print v(vpre)", ".endc", ".end"]
-    log = ngspice.run("\n".join(lines), folder, "vpre")
-    found = re.findall(r"(?m)^v\(vpre\)\s*=\s*(\S+)", log)
-    if not found or not 0 < float(found[-1]) < supply:
-        raise MeasurementError(f"vpre run gave {found[-1] if found else 'no value'}")
-    return float(found[-1])
+    top, bottom = divider(text)
+    return ngspice.vdd(header) * bottom / (top + bottom)
 
 
 def schedule(offsets):

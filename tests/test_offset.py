@@ -23,13 +23,13 @@ Nfip fb fbn vdd vdd pmos_rvt l=21n nfin=2
 Nfin fb fbn vss vss nmos_rvt l=21n nfin=2
 .ends
 """
-BIAS = """.subckt bias ref en icp iamp vpre vdd vss
+BIAS = """.subckt bias ref en icp iamp iline vpre vdd vss
 NPCa icp pmirror vdd vdd pmos_slvt l=84n nfin=1
 NPCb icp pmirror vdd vdd pmos_slvt l=84n nfin=1
 NPCc icp pmirror vdd vdd pmos_slvt l=84n nfin=1
 NPCd icp pmirror vdd vdd pmos_slvt l=84n nfin=1
-NPR vpre pmirror vdd vdd pmos_slvt l=84n nfin=9
-NMR vpre vpre vss vss nmos_slvt l=42n nfin=1
+Rtop vdd vpre {6k *rscale}
+Rbot vpre vss {8k *rscale}
 .ends
 """
 PATH = "".join(f""".subckt {name} a b vdd vss
@@ -160,13 +160,15 @@ def test_operating_point_rejects_a_missing_file(tmp_path):
         offset.operating_point(tmp_path / "op.txt")
 
 
-def test_vpre_branch_reads_the_mirrors_and_the_diode():
-    branch = offset.vpre_branch(NETLIST)
-    assert [line.split()[0] for line in branch["icp"]] == ["NPCa", "NPCb", "NPCc", "NPCd"]
-    assert [line.split()[0] for line in branch["vpre"]] == ["NPR"]
-    assert [line.split()[0] for line in branch["diode"]] == ["NMR"]
+def test_divider_reads_the_vpre_resistors():
+    assert offset.divider(NETLIST) == (6e3, 8e3)
+    assert offset.lock_point(".param vdd=0.7\n", NETLIST, None) == pytest.approx(0.4)
+    swapped = NETLIST.replace("Rtop vdd vpre {6k", "Rtop vdd vpre {8k").replace("Rbot vpre vss {8k", "Rbot vpre vss {6k")
+    assert offset.lock_point(".param vdd=0.7\n", swapped, None) == pytest.approx(0.3)
     with pytest.raises(ngspice.SimulationError):
-        offset.vpre_branch(NETLIST.replace("NMR vpre vpre", "NMR vpre ngate"))
+        offset.divider(NETLIST.replace("Rbot vpre vss", "Rbot vpre ngate"))
+    with pytest.raises(ngspice.SimulationError):
+        offset.divider(NETLIST.replace("Rtop vdd vpre {6k *rscale}", "Rtop vdd vpre {abc *rscale}"))
 
 
 def test_feedback_gate_takes_the_gate_pair_only():
