@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit pump-gain select behavioural logic model plant-case signoff wire2 checks pending test plots
+.PHONY: all netlist loop unit pump-gain offset duty select behavioural logic model plant-case signoff wire2 checks pending test plots
 
 all: netlist
 
@@ -44,6 +44,14 @@ plant-case: netlist
 
 signoff: netlist
 	signoff run signoff/mdll.toml -j $(SIGNOFF_JOBS)
+
+# static error over mismatch seeds at tt, outside CI for its time
+offset: netlist
+	$(PYTHON) benches/offset.py --corner tt --temp 125
+
+# duty over mismatch seeds at tt
+duty: netlist
+	$(PYTHON) benches/duty.py --corner tt --temp 125
 
 # every bench with the wire load doubled, the stand-in for layout; outside CI for its time
 wire2: netlist

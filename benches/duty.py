@@ -28,6 +28,7 @@ from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa
 F_REF = 250e6
 MULTS = (14, 16, 18)
 SEEDS = range(1, 21)
+LIMITS = (47, 53)
 SIGMA = 0.015
 
 # 48 cycles hold the 75 ns settling of vpre at ss, 125 C and the 20 cycles that are averaged
@@ -274,6 +275,8 @@ def main():
     parser.add_argument("--folder", default="/tmp/runs/duty", help="run folder when SIGNOFF_DIR is unset")
     parser.add_argument("--corner", help="corner of the limits file, in place of SIGNOFF_HEADER")
     parser.add_argument("--temp", type=float, help="temperature in C, in place of SIGNOFF_TEMP")
+    parser.add_argument("--nominal", action="store_true",
+                        help="the ring without offsets only, failing outside the rows' 47 to 53 %%")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder)
@@ -307,7 +310,9 @@ def main():
             state, period, nominal = start_state(where / "state.txt", supply)
 
             print(f"band {band} for N = {mult}: nominal ring {1e-9 / period:.3f} GHz, clk_out {nominal:.3f} %")
-            for seed in SEEDS:
+            if args.nominal:
+                clk_out[mult, None] = nominal
+            for seed in [] if args.nominal else SEEDS:
                 where, steps = simulate(header, netlist, folder / f"n{mult}", f"seed{seed}", band, level, seed,
                                         (LEAD + MEASURED) * SLACK * period, steps, start=state)
                 waves = read_waveforms(where / "waves.txt", ["v(clk_out)", "v(x)"])
@@ -320,6 +325,12 @@ def main():
         print(f"duty: {error}", file=sys.stderr)
         return 1
 
+    if args.nominal:
+        print(f"nominal duty {low:.3f} to {high:.3f} %, cpu {cpu() - started:.1f} s")
+        if not LIMITS[0] <= low <= high <= LIMITS[1]:
+            print(f"duty outside {LIMITS[0]:g} to {LIMITS[1]:g} %")
+            return 1
+        return 0
     print(f"{len(SEEDS)} seeds at {SIGMA * 1e3:g} mV on every transistor instance of injmux and outbuf")
     print(f"min_pct = {low:.3f}")
     print(f"max_pct = {high:.3f}")

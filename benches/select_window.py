@@ -33,8 +33,8 @@ RESTART = 0.7e-9
 FREE_RUN = 3.6e-9
 SKIP = 2
 
-# largest time step; 1 ps moved no period by more than 0.1 ps against 2 ps at tt, N = 18
-STEP = "2p"
+# largest time steps, tried in order where ngspice finds the step too small
+STEPS = ("2p", "1p")
 PERIOD_LIMIT = 1e-12
 DELAY_LIMIT = 2e-12
 PROBES = ["ref", "x", "line", "fb", "sel", "selb", "xsel.fben"]
@@ -48,7 +48,7 @@ def subcircuits(text, names):
     return "\n".join(found[name] for name in names)
 
 
-def testbench(header, cells, mult, band, vctrl, ref_edges, stop, free=False):
+def testbench(header, cells, mult, band, vctrl, ref_edges, stop, free=False, step=STEPS[0]):
     vdd = ngspice.vdd(header)
     code = MULT_CODE[mult]
     lines = [f"* select counter, N = {mult}", header.strip(), cells, deck.DRIVER,
@@ -84,14 +84,20 @@ def testbench(header, cells, mult, band, vctrl, ref_edges, stop, free=False):
 
     saved = " ".join(f"v({probe})" for probe in PROBES)
     lines += [".options method=trap", f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=12", f"tran 1p {stop:.6e} 0 {STEP} uic", f"wrdata waves.txt {saved}",
+              "option numdgt=12", f"tran 1p {stop:.6e} 0 {step} uic", f"wrdata waves.txt {saved}",
               "let reached = time[length(time)-1]", "print reached", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def simulate(header, cells, folder, name, mult, band, vctrl, ref_edges, stop, free=False):
     folder = Path(folder) / name
-    ngspice.run(testbench(header, cells, mult, band, vctrl, ref_edges, stop, free), folder, name, stop=stop)
+    for step in STEPS:
+        try:
+            ngspice.run(testbench(header, cells, mult, band, vctrl, ref_edges, stop, free, step), folder, name, stop=stop)
+            break
+        except ngspice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == STEPS[-1]:
+                raise
     waves = read_waveforms(folder / "waves.txt", [f"v({probe})" for probe in PROBES])
     half = ngspice.vdd(header) / 2
     edges = {}

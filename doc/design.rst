@@ -1088,6 +1088,61 @@ white noise, 0.060 ps from its flicker, 0.074 ps from the pump, 0.077 ps from th
 0.016 ps from the buffer within the band. ``doc/phase_noise_tt_n18.png`` shows the same parts as phase
 noise (``doc/plots.py``, a model bench run at tt).
 
+Duty and static error under mismatch
+------------------------------------
+
+The ``duty`` bench measures the duty cycle at ``clk_out`` into the link load. The bias block gives
+``vpre`` and the tail feed, and for each N the band whose free-running frequency at ``vpre`` is
+nearest N·250 MHz is taken, as the band search takes it. The ring then runs free at ``vpre`` in that
+band with ``sel`` low, driving ``outbuf`` into the 100 fF, 100 Ω, 100 fF π load. Each of 20 fixed
+seeds gives every transistor instance of ``injmux`` and ``outbuf`` its own threshold offset of 15 mV
+sigma and runs from the settled state of the ring without offsets. The duty is the high time over the
+period at half the supply over three whole cycles, which must agree within 0.25 %. The bench prints the
+least and greatest value over the seeds and N = 14, 16 and 18 at each corner and temperature end. The
+delay line carries no offsets in it, because its unmerged instances would double the CPU of each run.
+With ``--nominal`` it runs the ring without offsets only and fails outside 47 to 53 %, which is how
+the planted buffer fault is judged while ``duty_high`` misses at ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - least (%)
+     - greatest (%)
+     - source
+   * - tt, 125 °C
+     - 49.03
+     - 52.46
+     - ``/tmp/lead-runs/duty-tt2``
+   * - ss, -40 °C
+     - 48.90
+     - 53.13
+     - ``/tmp/lead-runs/duty-ss-40``
+   * - ss, 125 °C
+     - 47.12
+     - 52.30
+     - ``/tmp/lead-runs/duty-ss125``
+
+These come from the schematic with the pair-driven delay line. Before it, the bench read 52.96 % at
+ss, -40 °C, where the nominal duty at N = 18 has moved from 50.82 to 51.14 %. With offsets on every
+delay-line instance as well, one run of the first delay line at N = 18 read 53.27 % at ss, -40 °C and
+46.88 % at ss, 125 °C, so the spread of the delay line's own edges is still to be added.
+
+The ``offset`` bench (``make offset``, outside CI for its CPU) holds the reference receiver, the
+PFD, the pump with its amplifier, the injection mux and the select counter's ``fb`` gate pair. Every
+instance carries its own offset of 15 mV sigma over 20 fixed dies, each drawn from a seed made from
+the die, the cell and the instance name, so a die keeps its offsets across design changes. ``vctrl``
+is held at ``vpre`` from the bias cell's divider. Each die is compared at two offsets of ``line``
+against ``ref``, 3 ps either side of the nominal die's zero, and a line through the two pump charges
+gives the offset of zero charge. The static error is the reference path's delay to ``x`` less that
+zero and the line path's delay. The bench prints the mean, sigma, the worst die and
+``error_3sigma_ps``, the larger of the mean's magnitude and three sigma. With 20 dies sigma carries
+about 16 % of sampling error. The figure is 9.40 and 8.69 ps at tt (-40 and 125 °C), 12.35 and
+12.64 ps at ss, and 8.64 and 6.79 ps at ff (schematic, before the pair-driven delay line, which the
+bench does not hold), and 8.77 ps at tt, 125 °C after it, against 5 ps. One block mismatched at a
+time at tt gives sigma of 1.45 ps from the mux, 1.37 ps from the PFD, 1.25 ps from the ``fb`` gate
+pair, 0.87 ps from the gate copy, 0.82 ps from the pump and 0.75 ps from the amplifier.
+
 Transistor loop
 ---------------
 
@@ -1242,7 +1297,8 @@ at its own G reads 13 to 15 % from it, against 20 %. An earlier run at tt, N = 1
 Not built yet
 -------------
 
-The ``duty`` and ``offset`` benches, the runs at the crossings, the doubled wire load, the OpenROAD
-flow of the logic, the datasheet, and the circuit and layout faults beyond the two planted ones are
-not built yet. G is centred at tt only, the control path of the changed plan (Control path) is not
-built, and the transistor hand-over as the controller drives it is not run at any corner. ``signoff/pending`` lists each of them and every row that they judge.
+The runs at the crossings, the doubled wire load, the OpenROAD flow of the logic, the datasheet
+and the layout fault are not built yet, and the ``offset`` bench runs outside CI. The loop-gain trim
+of the control path is not built, so G holds its range at tt and ff only, and the transistor
+hand-over as the controller drives it is not run at any corner. ``signoff/pending`` lists each of
+them and every row that they judge.

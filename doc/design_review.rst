@@ -190,7 +190,8 @@ Review of the first transistor loop
 
 The first landed loop was read as netlists, waveforms, the pending list and the failure notes, and
 two runs were added to check causes (the whole loop with the replica nodes saved, and the pump with
-its amplifier alone). Items R18 and R20 to R23 belong to the work on corners and are open.
+its amplifier alone). Items R18 and R20 to R23 belong to the work on corners. R18 is built, and
+R20 to R23 are open.
 
 .. list-table::
    :header-rows: 1
@@ -236,8 +237,10 @@ its amplifier alone). Items R18 and R20 to R23 belong to the work on corners and
        of the compliance.
      - Keep the lock point at least 40 mV inside the compliance at every corner and crossing, with
        the bands carrying the corner spread.
-     - Not built yet (keys ``compliance``, ``pump-compliance-replica``). The loop bench stops at ss
-       because of it.
+     - Built as the pair-driven control path (review of the changed control path). The ``line``
+       bench prints ``vpre`` and every band at ``vpre`` and 20 mV either side at every corner, and the
+       loop bench locks within 3 mV of ``vpre`` at tt and ff, N = 18 (0.4023 and 0.4201 V). The
+       crossings are not run (key ``crossings``).
    * - R19
      - major
      - The loop's start depended on a DC solution of the stalled loop with the switched-capacitor
@@ -252,8 +255,14 @@ its amplifier alone). Items R18 and R20 to R23 belong to the work on corners and
      - major
      - Amplifier offset sets the random static error, 4.4 ps at 3 sigma at tt and about 9 ps at ff
        in the pump bench, mostly from charge that the steering nodes share at the replica's level.
-     - Not chosen yet.
-     - Not built yet: the ``offset`` bench (key ``offset``).
+     - The ``offset`` bench found the amplifier a minor part: with one block mismatched at a time
+       at tt, sigma is 1.45 ps from the injection mux, 1.37 ps from the PFD, 1.25 ps from the select
+       counter's ``fb`` gate pair, 0.87 ps from the reference receiver's gate copy, 0.82 ps from the
+       pump and 0.75 ps from the amplifier. The PFD's reset and evaluate devices, the gate copy and
+       the pump's steering switches are split into instances.
+     - The ``offset`` bench gives 6.8 to 12.6 ps at 3 sigma over 20 dies against 5 ps (8.55 ps at tt,
+       25 °C after three attempts, from 10.16). It runs outside CI for time, and the mux and the
+       ``fb`` gate pair wait for their own split (keys ``offset-mux-gate``, ``offset-ci``).
    * - R21
      - major
      - The PFD reset overlap (13.7 to 25.1 ps) and the lock window (10.7 to 20.8 ps) are gate
@@ -269,9 +278,11 @@ its amplifier alone). Items R18 and R20 to R23 belong to the work on corners and
      - The ``model`` bench prints G over N and the bands in use at every corner. C_int of 2.6 pF
        centres tt (G 0.21 to 0.26 expected from the run at 2.5 pF), but ss, 125 °C gives 0.057 to
        0.093 and ff, -40 °C 0.44 to 0.49, because ``N·K_D`` at the lock point moves 5 to 1 while
-       ``Icp/C_int`` follows only the temperature. ``Icp/C_int`` does not yet track the delay line's
-       gain, and the bandwidth and peaking rows miss at ss and ff (``signoff/pending``). The select
-       test at every corner is not built yet (key ``select-corners``).
+       ``Icp/C_int`` follows only the temperature. With the pair-driven control path
+       ``n·U_T`` cancels and G spreads only with the ring's starving share: 0.072 to 0.097 at ss,
+       0.208 to 0.228 at tt and 0.280 to 0.314 at ff (C_int 7.8 pF). ``bandwidth_low`` misses at ss
+       and ``peaking`` at ff by 0.03 dB until the loop-gain trim lands (R29 to R31). The select test at
+       every corner is not built yet (key ``select-corners``).
    * - R23
      - major
      - The period that ends just before the injected edge was 3.1 ps short and the one ending on it
