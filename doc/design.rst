@@ -185,7 +185,9 @@ charges C_int from it through the divider's 3.4 kΩ, well within the 48 referenc
 that the sequence holds the preset before the first search window (R34). The pair's reference gate
 is filtered from ``vpre`` by 10 MΩ and 2 pF, and a transmission gate closed while ``preset`` is high
 bypasses the filter, so the reference follows a new preset at once and supply ripple stays off the
-ring afterwards (R32).
+ring afterwards (R32). The tail mirror's gate is filtered from ``iline`` by 20 kΩ and 200 fF, which
+cuts the bias block's switched-capacitor ripple at 250 MHz about sixfold, and the same ``preset``
+bypasses it.
 
 The band search runs with ``vctrl`` held at ``vpre``, so the lock point sits within the trim of half a
 band step of ``vpre``: 0.3995 to 0.4013 V at tt (``model`` bench). Half the largest band step, 3.6 %,

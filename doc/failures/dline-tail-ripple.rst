@@ -10,5 +10,10 @@ The bias current comes from a capacitor switched at the reference, and its outpu
 The pump never saw it, because it conducts for tens of ps a cycle. The tail of the pair does, and
 the starving current follows the tail, so the ring's frequency moved with the ripple.
 
-The tail mirror's gate is now filtered by 100 kΩ and 200 fF (20 ns) inside the delay line, and a
-transmission gate closed while ``preset`` is high bypasses the filter, as it does for the reference.
+The tail mirror's gate is now filtered inside the delay line, and a transmission gate closed while
+``preset`` is high bypasses the filter, as it does for the reference. With 100 kΩ and 200 fF (20 ns)
+the steady ramp was gone and the spur read -33.5 dBc (tt, N = 18), but the filter node recovered so
+slowly from the start of the held run that the tail was still moving 128 µV a reference cycle when
+the loop closed, and the phase-step response lagged the model by a cycle (46 % against the 20 %
+agreement row). 20 kΩ (4 ns) still cuts the ripple about sixfold and settles within a reference
+period.

@@ -7,7 +7,9 @@ current-starved delay stages and the injection mux) runs at N times the referenc
 ring cycles the mux replaces the ring's own edge with the clean reference edge. A replica-biased
 charge pump trims the ring delay until the ring's own edge meets the reference edge, so the injected
 edge carries no static error without any trim. The loop is type 1, and its only filter is the
-integrating capacitor on the control node.
+integrating capacitor on the control node. The control node drives the delay line through a
+differential pair against a preset level of 4/7 of the supply, so the lock point stays at that level
+at every corner and the capacitor bank's sixteen bands carry the spread of the ring.
 
 ```
             +--------+ up/dn +------------+  vctrl  +--------------------------------------+
@@ -18,7 +20,7 @@ integrating capacitor on the control node.
         |   selcnt (TSPC /N) <---+----------------  injmux (inverting NAND) --------+
         |      | sel, fben                                  |
         +------+------------------------------------------->+--> outbuf --> link clock load
-  bias (SC beta multiplier, vpre replica)  refdet  lockwin (early/late)  prescaler /8 --> logic
+  bias (SC beta multiplier, tail feed, vpre divider)  refdet  lockwin (early/late)  prescaler /8 --> logic
 ```
 
 The design is described in the reference manual under `doc/`, which starts with `doc/design.rst`.
