@@ -1102,8 +1102,9 @@ sigma and runs from the settled state of the ring without offsets. The duty is t
 period at half the supply over three whole cycles, which must agree within 0.25 %. The bench prints the
 least and greatest value over the seeds and N = 14, 16 and 18 at each corner and temperature end. The
 delay line carries no offsets in it, because its unmerged instances would double the CPU of each run.
-With ``--nominal`` it runs the ring without offsets only and fails outside 47 to 53 %, which is how
-the planted buffer fault is judged while ``duty_high`` misses at ss.
+With ``--nominal`` it runs the ring without offsets only and fails outside 47 to 53 %. The bench runs
+outside CI for its CPU (``make duty``), and the nominal check at tt judges the planted buffer fault in
+CI.
 
 .. list-table::
    :header-rows: 1
