@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit pump-gain offset duty select behavioural logic model plant-case signoff wire2 checks pending test plots
+.PHONY: all netlist loop unit pump-gain offset duty crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
 
 all: netlist
 
@@ -52,6 +52,12 @@ offset: netlist
 # duty over mismatch seeds at tt
 duty: netlist
 	$(PYTHON) benches/duty.py --corner tt --temp 125
+
+CROSSINGS_DIR ?= /tmp/runs/crossings
+
+# each block's shortest bench at the crossings outside the corners; outside CI for its time
+crossings: netlist
+	$(PYTHON) benches/crossings.py --folder $(CROSSINGS_DIR) $(CROSSINGS_ARGS)
 
 # every bench with the wire load doubled, the stand-in for layout; outside CI for its time
 wire2: netlist

@@ -1146,6 +1146,128 @@ bench does not hold), and 8.77 ps at tt, 125 °C after it, against 5 ps. One blo
 time at tt gives sigma of 1.45 ps from the mux, 1.37 ps from the PFD, 1.25 ps from the ``fb`` gate
 pair, 0.87 ps from the gate copy, 0.82 ps from the pump and 0.75 ps from the amplifier.
 
+Crossings
+---------
+
+Each block's shortest testbench is run once, outside CI, at four crossings of the corners
+(``make crossings``, ``benches/crossings.py``). A crossing keeps a corner of the limits file and moves
+only what the table names, and ``cwire`` stays at 0.15 fF. The script writes the corner header, runs
+each bench on it in a folder of its own, and judges the figures that a row names. A bench that exits
+non-zero fails. ``pump_gain`` runs at tt alone and is not part of the set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - temperature
+     - supply
+     - rscale and cscale
+   * - ``ss_cold``
+     - ss
+     - -40 °C
+     - 0.665 V
+     - 1.2
+   * - ``ff_hot_low``
+     - ff
+     - 125 °C
+     - 0.665 V
+     - 0.8
+   * - ``ss_fast_rc``
+     - ss
+     - 125 °C
+     - 0.665 V
+     - 0.8
+   * - ``ff_slow_rc``
+     - ff
+     - -40 °C
+     - 0.735 V
+     - 1.2
+
+The run on commit 2d27cb8, with the pair-driven delay line and the tail filter at 100 kΩ, gave these
+figures (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ``ss_cold``
+     - ``ff_hot_low``
+     - ``ss_fast_rc``
+     - ``ff_slow_rc``
+   * - ``line.fmin_ghz``
+     - at most 3.4
+     - 1.49
+     - 3.00
+     - 2.62
+     - 1.53
+   * - ``line.fmax_ghz``
+     - at least 4.6
+     - 5.91
+     - 6.89
+     - 5.52
+     - 7.28
+   * - ``line.overlap_pct``
+     - at least 3
+     - 47.0
+     - 25.1
+     - 14.7
+     - 79.2
+   * - ``line.step_max_pct``
+     -
+     - 8.35
+     - 4.93
+     - 5.03
+     - 8.56
+   * - ``line.vpre_v``
+     -
+     - 0.38
+     - 0.38
+     - 0.38
+     - 0.42
+   * - ``prescaler.ratio_min``, ``ratio_max``
+     - 7.99 to 8.01
+     - 8, 8
+     - 8, 8
+     - not run
+     - not run
+   * - ``duty.min_pct``
+     - at least 47
+     - 48.90
+     - 49.37
+     - 48.03
+     - 50.23
+   * - ``duty.max_pct``
+     - at most 53
+     - 53.13 (missed)
+     - 52.62
+     - 52.37
+     - 52.85
+   * - ``refdet.timeout_ns``
+     -
+     - bench fails
+     - 6.10
+     - 9.33
+     - 12.83
+   * - ``bias.settle_ns``
+     -
+     - 79.0
+     - 39.0
+     - 47.0
+     - 75.0
+
+The upper duty row misses at ``ss_cold`` by 0.13 %, on seed 5 at N = 18. That header is also the ss
+corner at the row's own -40 °C, so the sign-off point is the same. At ``ss_cold`` the reference
+detector's bench fails, because ``ref_lost`` does not rise within the 60 ns that the reference is
+held high. Every other judged row is met. At ``ss_cold`` the pump holds ``rep`` within 0.34 mV of
+``vctrl`` from 0.30 to 0.50 V with at least 70.9° of phase margin in the replica loop, and the PFD
+shows a reset overlap of 22.2 ps, lock-window thresholds of +20.3 and -17.3 ps, and no wrong flags.
+The largest band step at ``vpre`` reaches 8.6 % at ``ff_slow_rc``. The pump and PFD benches ran at
+``ss_cold`` only and the prescaler at ``ss_cold`` and ``ff_hot_low``, because the whole set takes about
+104 CPU-minutes, most of it in the pump (612 CPU-seconds) and the PFD bench (436). The benches that
+ran took 48.6 CPU-minutes.
+
 Transistor loop
 ---------------
 
@@ -1300,8 +1422,8 @@ at its own G reads 13 to 15 % from it, against 20 %. An earlier run at tt, N = 1
 Not built yet
 -------------
 
-The runs at the crossings, the doubled wire load, the OpenROAD flow of the logic, the datasheet
-and the layout fault are not built yet, and the ``offset`` bench runs outside CI. The loop-gain trim
+The pump, PFD and prescaler benches at three of the crossings, the doubled wire load's run, the
+OpenROAD flow of the logic, the datasheet and the layout fault are not built yet, and the ``offset`` bench runs outside CI. The loop-gain trim
 of the control path is not built, so G holds its range at tt and ff only, and the transistor
 hand-over as the controller drives it is not run at any corner. ``signoff/pending`` lists each of
 them and every row that they judge.
