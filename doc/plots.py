@@ -26,8 +26,10 @@ RUNS = ROOT / "build" / "runs"
 
 def tuning_curves():
     header, cells = ngspice.header("tt"), ngspice.netlist()
-    controls = np.linspace(0.30, 0.50, 5)
-    table = line.band_frequencies(header, cells, RUNS / "plots-line", list(controls), list(range(16)))
+    bias, _ = line.bias_point(header, cells, RUNS / "plots-line" / "bias")
+    controls = np.round(np.linspace(bias.vpre - 0.04, bias.vpre + 0.04, 5), 4)
+    table = line.band_frequencies(header, cells, RUNS / "plots-line", list(controls), list(range(16)), bias,
+                                  cycle_steps=line.CYCLE_STEPS)
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=110)
     for band in range(16):
         axes.plot(controls, [table[band, control] / 1e9 for control in controls], color=plt.cm.viridis(band / 15), lw=1)

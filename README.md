@@ -74,14 +74,18 @@ measures the blocks, fits the phase-domain model and prints bandwidth, peaking, 
 jitter estimate. `make logic` synthesises the controller with Yosys and runs its cocotb bench on
 Icarus around the phase-domain plant.
 
-`make test` builds from source, runs the unit tests and the behavioural loop check, then the
-select-window test beside `signoff run signoff/mdll.toml` whole, and prints `signoff/pending`. This is
+`make test` builds from source, runs the unit tests, the pump's gain check and the behavioural loop
+check, then the select-window test beside `signoff run signoff/mdll.toml` whole, and prints
+`signoff/pending`. This is
 the command that CI runs (`.ci/run`, which installs the Python packages of `requirements.txt` in a
 virtual environment first and prints its own CPU time at the end).
 
 Other targets: `make netlist`, `make select` (the select-window test alone), `make plant-case` (the
-logic bench's plant at tt, `tests/cases/plant_tt.json`, measured on the blocks), `make plots` (the
-PNG plots in `doc/`).
+logic bench's plant at tt, `tests/cases/plant_tt.json`, measured on the blocks), `make duty` and
+`make offset` (the mismatch benches at tt, 125 °C, which run outside CI for their CPU time),
+`make crossings` (each block's shortest bench at the crossings of the corners), `make wire2` (the
+whole sign-off with every wire load doubled, standing in for layout), and `make plots` (the PNG
+plots in `doc/`).
 
 ## Sign-off
 
