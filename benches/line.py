@@ -132,7 +132,7 @@ def control_state(header, netlist, folder, bias, vctrl):
     return {net: float(found[net]) for net in CONTROL_NETS}
 
 
-def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None, first_step=STEP):
+def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None, first_step=STEP, control=None):
     """Ring deck whose control block runs one transient per (band, vctrl) point in order.
 
     first_stop must hold four periods of the first point, which steps at first_step. Later stop
@@ -172,6 +172,9 @@ def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None,
     for net in ["x", "line", "t1", "t2", "t3", "ref", "sel", "selb", "vpre", "itail", "preset", "band0", "band1", "band2", "band3"]:
         lines.append(f"Cw_{net} {net} 0 {{cwire*cscale}}")
 
+    if control is not None:
+        lines.append(".ic " + " ".join(f"v({'itail' if net == 'itail' else 'Xline.' + net})={value:.6g}"
+                                       for net, value in control.items()))
     lines += [f".ic v(x)=0 v(t1)={supply} v(t2)=0 v(t3)={supply} v(line)=0",
               ".options method=trap", ".save v(line)", "", ".control", "set noaskquit",
               f"set stop = {first_stop:g}"]
@@ -193,7 +196,7 @@ def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None,
         lines.append(f"alter Vctrl dc={vctrl}")
         for bit in range(4):
             lines.append(f"alter Vband{bit} dc={0 if band >> bit & 1 else supply}")
-        lines += ["tran 1p $stop 0 $step",
+        lines += ["tran 1p $stop 0 $step" + (" uic" if control is not None else ""),
                   "let reached = time[length(time)-1]",
                   f"meas tran first when v(line)={half} rise={FIRST_RISE}",
                   f"meas tran last when v(line)={half} rise={FIRST_RISE + MEASURED_CYCLES}",
@@ -207,7 +210,9 @@ def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None,
             lines += ["set group = $&stop", "set lead = $&period"]
         lines.append("destroy all")
         previous = (band, vctrl)
-    lines += [".endc", ".end", ""]
+
+    # quit here, or batch mode goes on to an operating point of its own, which fails at ss, -40 C
+    lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -218,7 +223,16 @@ def band_frequencies(header, netlist, folder, vctrl_values, bands, bias, name="l
     cycle_steps lets a point's step grow with its period (see deck); without it every step is STEP.
     """
     points = [(band, vctrl) for vctrl in sorted(vctrl_values, reverse=True) for band in sorted(bands)]
-    log = ngspice.run(deck(header, netlist, points, bias, first_stop, cycle_steps, first_step), folder, name)
+    try:
+        log = ngspice.run(deck(header, netlist, points, bias, first_stop, cycle_steps, first_step), folder, name)
+    except ngspice.SimulationError as error:
+        # where the operating point with the ring held fails (ss, -40 C), the run starts with uic from
+        # the control path's own operating point instead
+        if "ngspice failed" not in str(error):
+            raise
+        control = control_state(header, netlist, folder, bias, bias.vpre)
+        log = ngspice.run(deck(header, netlist, points, bias, first_stop, cycle_steps, first_step, control), folder,
+                          name)
     results = {}
     for index, stop, reached, period in re.findall(r"(?m)^point (\d+) (\S+) (\S+) (\S+)\s*$", log):
         band, vctrl = points[int(index)]
