@@ -137,19 +137,20 @@ The loop constants at tt, 25 °C, are:
      - 7.8 pF
      - chosen for G near 0.234 at tt from the model bench, below
    * - ``N·K_D``
-     - 41.4 to 45.4 ps/mV at the lock points of the bands in use
+     - 41.3 to 49.2 ps/mV at the lock points of the bands in use
      - ``model`` bench (delay-line decks)
    * - G
-     - 0.208 to 0.228 over N = 14, 16, 18 and the bands in use
+     - 0.207 to 0.247 over N = 14, 16, 18 and the bands in use
      - ``model`` bench
    * - ``vpre``
      - 0.400 V
      - ``model`` bench (bias deck)
    * - lock points
-     - 0.3995 to 0.4013 V
+     - 0.3974 to 0.4019 V
      - ``model`` bench
 
-These figures come from the model bench at tt on the schematic (``/tmp/lead-runs/model-tt``).
+These figures come from the model bench at tt on the schematic, in the rehearsal of CI on commit
+d738c93.
 With the delay line driven through the pair, ``N·K_D = T_ref·α/(2·n·U_T)``, where α is the share of
 the ring's delay that the starving current sets. α is near 0.65 at tt, near 1 at ff, -40 °C, where
 the ring is fully starved, and near 0.3 at ss, 125 °C, where even the unstarved ring reaches only
@@ -190,7 +191,7 @@ cuts the bias block's switched-capacitor ripple at 250 MHz about sixfold, and th
 bypasses it.
 
 The band search runs with ``vctrl`` held at ``vpre``, so the lock point sits within the trim of half a
-band step of ``vpre``: 0.3995 to 0.4013 V at tt (``model`` bench). Half the largest band step, 3.6 %,
+band step of ``vpre``: 0.3974 to 0.4019 V at tt (``model`` bench). Half the largest band step, 3.6 %,
 at the least gain of the delay line, 0.38 %/mV at band 8 at ss, 125 °C, is 9 mV (``line`` bench), so
 the lock point stays within 0.37 to 0.43 V at every corner, 40 mV inside the pump's compliance.
 
@@ -208,9 +209,9 @@ lowest code gives 0.234 at ff, -40 °C.
 
 The noise of the control path is common to the four starved stages. The model bench adds its parts
 through ``vn`` and ``vp`` as fully correlated, which bounds it from above: the ring's white jitter
-at tt, N = 18 is 2.66 ps rms of the 2.68 ps total (``model`` bench, an estimate from ``.noise`` and
-sensitivities with the kit's default noise parameters), against 0.65 ps when ``vctrl`` drove the
-starving gates. The mirrors are not degenerated yet (R33).
+at tt, N = 18 is 1.96 ps rms of the 1.98 ps total (``model`` bench in the rehearsal of CI on commit
+d738c93, an estimate from ``.noise`` and sensitivities with the kit's default noise parameters),
+against 0.65 ps when ``vctrl`` drove the starving gates. The mirrors are not degenerated yet (R33).
 
 Delay line and bands
 --------------------
@@ -606,8 +607,9 @@ cold start and prints ``lock_us``, the time from the release of ``rst_n`` to ``l
      - ±1 % and ±0.25 % output frequency errors while locked at every N
 
 The plan's hot leakage is 5 nA at 125 °C, and the pump bench measures 0.86 nA at ss, 125 °C. Cases
-at 20 nA are stress cases. Their misses are printed as ``stress_misses`` and listed in
-``signoff/pending``, and only the other checks count into ``failures``. With ``inj_en`` and
+at 20 nA are stress cases. Their misses are printed as ``stress_misses`` and would be listed in
+``signoff/pending``, and only the other checks count into ``failures``. With the plants measured on
+the pair-driven delay line no stress case misses (the rehearsal of CI on commit 0c2c9cd). With ``inj_en`` and
 ``free_run`` both low the plant's ring follows the reference, and with ``free_run`` high nothing is
 injected, so a search or an acquisition in the wrong mode fails the cold-start checks.
 
@@ -1009,11 +1011,12 @@ decks through the corner's header and netlist, fits the model and prints its fig
 ``--loop`` it is the ``loop`` bench, which goes on to the whole transistor loop and compares the loop's
 phase-step response with the model's at the same corner.
 
-#. The bias alone (60 reference cycles, ``benches/bias.py``) gives ``vpre`` and the bias current.
+#. The bias alone (48 reference cycles, ``benches/bias.py``) gives ``vpre``, the tail feed and the bias
+   current.
 #. The pump with that bias current (``benches/pump.py``) gives the up and down currents from 0.30 to
    0.50 V, whose mean is ``Icp``, and the idle current into ``vctrl``, which the plant takes as its
    leakage.
-#. The delay line closed through the mux gives the frequency of every band at ``vpre`` and 50 mV
+#. The delay line closed through the mux gives the frequency of every band at ``vpre`` and 40 mV
    either side. That table is the plant's ring.
 #. For each N the bands that the search can end on are the band nearest N·250 MHz at ``vpre`` and any
    other within one count of a 32-cycle window. On each, the lock point and the slope of the ring
@@ -1037,8 +1040,8 @@ only the cycles after the first corrected edge are compared. A baseline fitted o
 cycles is removed, the model is driven by the step that the run itself shows, and the largest gap is
 taken as a share of the response's own peak (``jalousie/measure.py``, ``step_agreement``).
 
-The rehearsal of CI on commit d7dff00 gave these model figures (``signoff run``, ``model`` bench,
-from the schematic blocks):
+The rehearsals of CI on commits 0c2c9cd and d738c93 gave these model figures (``signoff run``, ``model`` bench,
+from the schematic blocks, with the pair-driven delay line and C_int at 7.8 pF):
 
 .. list-table::
    :header-rows: 1
@@ -1050,45 +1053,46 @@ from the schematic blocks):
      - ff, -40 °C
    * - G over N and the bands in use
      - 0.182 to 0.30 (design range)
-     - 0.209 to 0.264
-     - 0.057 to 0.093
-     - 0.442 to 0.486
+     - 0.207 to 0.247
+     - 0.072 to 0.097
+     - 0.303 to 0.331
    * - ``bw_min_mhz``
      - at least 8
-     - 9.36
-     - 2.35
-     - 23.9
+     - 9.29
+     - 2.98
+     - 14.5
    * - ``bw_max_mhz``
      - at most 20
-     - 12.3
-     - 3.90
-     - 27.5
+     - 11.4
+     - 4.06
+     - 16.2
    * - ``peaking_db``
      - at most 1
-     - 0.86
-     - 0.33
-     - 1.57
+     - 0.81
+     - 0.34
+     - 1.08
    * - ``lock_us``, longest of N = 14, 16, 18
      - at most 4
-     - 2.49
-     - 3.15
-     - 3.05
+     - 2.36
+     - 2.88
+     - 2.37
    * - ``jitter_ps`` (estimate), N = 18
      - at most 3.5
-     - 0.66
+     - 1.98
      - not run
      - not run
    * - ``cpu_s``
      -
-     - 350
-     - 136
-     - 143
+     - 446
+     - 216
+     - 241
 
-At ss, N = 16 the search can also end on band 4, whose lock point lies above the table's 0.54 V, and
-that band is left out of the figures. The jitter estimate at tt splits into 0.646 ps from the ring's
-white noise, 0.060 ps from its flicker, 0.074 ps from the pump, 0.077 ps from the reference path and
-0.016 ps from the buffer within the band. ``doc/phase_noise_tt_n18.png`` shows the same parts as phase
-noise (``doc/plots.py``, a model bench run at tt).
+Before the control path (commit d7dff00, C_int 2.6 pF) G was 0.209 to 0.264 at tt, 0.057 to 0.093 at
+ss and 0.442 to 0.486 at ff, with a jitter estimate of 0.66 ps at tt. The noise bench runs the delay
+line with ``preset`` high, so its estimate carries the tail feed and the reference without their
+filters, and it adds the noise of ``vn`` and ``vp`` as fully correlated, both of which bound the
+control path's part from above. ``doc/phase_noise_tt_n18.png`` shows the parts as phase noise
+(``doc/plots.py``, from the model bench's run at tt).
 
 Duty and static error under mismatch
 ------------------------------------
@@ -1345,7 +1349,8 @@ The figures it prints are:
 The bench also prints the error of every compared cycle and the mean deviation of each output period
 from the mean period by its position after the injected edge.
 
-The rehearsal of CI on commit d7dff00 gave these figures (``signoff run``, schematic, C_int 2.6 pF):
+The rehearsal of CI on commit 0c2c9cd gave these figures (``signoff run``, schematic, with the
+pair-driven delay line and C_int at 7.8 pF):
 
 .. list-table::
    :header-rows: 1
@@ -1364,60 +1369,65 @@ The rehearsal of CI on commit d7dff00 gave these figures (``signoff run``, schem
      - 1, 1
      - 1, 1
      - 1, 1
-     - 2, 2
+     - 1, 1
    * - ``start_offset_mv``
-     - -0.05
-     - -0.06
-     - -0.06
-     - -0.29
+     - -0.00
+     - -0.00
+     - -0.00
+     - -0.16
    * - ``replica_offset_mv``
-     - +0.16
-     - +0.15
-     - +0.15
-     - -0.09
+     - +0.21
+     - +0.21
+     - +0.22
+     - +0.00
+   * - ``vctrl_lock_v``
+     - 0.4015
+     - 0.4003
+     - 0.4023
+     - 0.4201
    * - ``static_error_ps``
-     - +2.11
-     - +1.84
-     - +1.05
-     - +1.74
+     - +2.97
+     - +2.95
+     - +2.32
+     - +4.06
    * - ``spur_dbc``
-     - -36.0
-     - -35.7
-     - -36.5
-     - -31.2
+     - -34.3
+     - -33.6
+     - -34.3
+     - -28.7
    * - ``power_mw``
-     - 0.76
-     - 0.82
-     - 0.88
-     - 0.83
+     - 0.93
+     - 0.99
+     - 1.06
+     - 0.96
    * - ``model_gain``
-     - 0.212
-     - 0.210
-     - 0.211
-     - 0.443
+     - 0.230
+     - 0.228
+     - 0.208
+     - 0.302
    * - ``agreement_pct``
-     - 13.9
-     - 14.8
-     - 14.8
-     - 13.1
+     - 45.1
+     - 44.5
+     - 47.0
+     - 45.5
    * - ``cpu_s``
-     - 965
-     - 957
-     - 964
-     - 1205
+     - 1119
+     - 1166
+     - 1203
+     - 1472
 
-The five loop runs shared the machine with the model, logic and block benches and the select test.
-At ff, -40 °C one run took 1,205 CPU-seconds, 5 over the 20 CPU-minutes that one run may take, and
-that margin is listed. At ss, 125 °C the hold was carried on twice and the bench stopped, because
-the replica holds ``rep`` 2.43 mV above ``vctrl`` at the top of the pump's compliance (review R18).
+The lock points sit within 3 mV of ``vpre`` (0.400 V at tt, 0.420 V at ff), 60 mV or more inside the
+pump's compliance. At ss, 125 °C the bench stops at the end of the held run, because the pump's
+replica holds ``rep`` 1.30 mV above ``vctrl`` at 0.378 V, over the 1 mV that the start needs. The
+periods ending on and after the injected edge run +2.2 and +1.0 ps long at tt, N = 18, and the odd
+and even periods alternate by about 0.3 ps, which sets the spur (review R23). The response to the
+30 ps step lags the model by about a cycle (the failure note on the step lag), so the agreement reads
+45 to 47 % against 20 %. The loop runs shared the machine with the other benches, and at ff one
+took 1,472 CPU-seconds against the 20 CPU-minutes that one run may take, which stays listed.
 
-C_int went from 3 to 2.6 pF in this rehearsal. At tt the static error rose from +0.91 to +1.05 ps at
-N = 18 (+0.94 to +2.11 ps at N = 14) and the spur from -37.1 to -36.5 dBc. The periods ending on and
-after the injected edge are +0.99 and +0.98 ps long at tt, N = 18, and +1.65 and +2.93 ps at ff,
-with a 0.7 ps odd-even alternation there, which sets the spur at ff (review R23). The transistor
-response to the 30 ps step decays faster in its second cycle than a single pole would, so the model
-at its own G reads 13 to 15 % from it, against 20 %. An earlier run at tt, N = 18 with C_int at
-3 pF read 15.1 % (``/tmp/runs/lead/loop-tt18``).
+Before the control path (commit d7dff00, C_int 2.6 pF) the loop locked at tt and ff with static
+errors of +1.05 to +2.11 ps, spurs of -35.7 to -36.5 dBc at tt and -31.2 dBc at ff, and agreements
+of 13 to 15 %.
 
 Not built yet
 -------------

@@ -280,8 +280,8 @@ R20 to R23 are open.
        0.093 and ff, -40 °C 0.44 to 0.49, because ``N·K_D`` at the lock point moves 5 to 1 while
        ``Icp/C_int`` follows only the temperature. With the pair-driven control path
        ``n·U_T`` cancels and G spreads only with the ring's starving share: 0.072 to 0.097 at ss,
-       0.208 to 0.228 at tt and 0.280 to 0.314 at ff (C_int 7.8 pF). ``bandwidth_low`` misses at ss
-       and ``peaking`` at ff by 0.03 dB until the loop-gain trim lands (R29 to R31). The select test at
+       0.207 to 0.247 at tt and 0.303 to 0.331 at ff (C_int 7.8 pF). ``bandwidth_low`` misses at ss
+       and ``peaking`` at ff by 0.08 dB until the loop-gain trim lands (R29 to R31). The select test at
        every corner is not built yet (key ``select-corners``).
    * - R23
      - major
@@ -423,7 +423,7 @@ under the key ``control-path`` in ``signoff/pending``.
      - The mirrors keep ratios of at most 3 and are degenerated, the pair runs at a larger current,
        and the path's ``.noise`` sources enter the model's jitter sum with a budget of 1 ps.
      - The ``model`` bench adds the noise of ``vn`` and ``vp`` to the ring's as fully correlated:
-       2.68 ps rms at tt, N = 18, against the 3.5 ps row. The degeneration is not built.
+       1.98 ps rms at tt, N = 18, against the 3.5 ps row. The degeneration is not built.
    * - R34
      - major
      - Presetting 9 pF from ``vpre`` takes 121 to 135 ns to 1 mV at ss, -40 °C, 0.665 V, so ``vctrl``

@@ -12,3 +12,9 @@ levels, which settles the control path and both filters before the ring is relea
 select-window test keeps ``uic`` because the counter's dynamic nodes leave its operating point
 unsolvable at -40 °C, and takes the control path's levels from an operating point of the delay line
 alone (``line.control_state``).
+
+At ss, -40 °C the operating point with the ring nodes held failed for one point of the ``line``
+bench's deck in the rehearsal of CI (``Transient op failed``), and the bench stopped. A deck whose run
+fails now runs again with ``uic`` from the control path's own operating point (``control_state``),
+which the delay line alone solves at every corner. At ss, -40 °C that run gives 1.50 to 5.97 GHz and
+an overlap of 43.8 % (``line`` bench, 274 CPU-seconds with the failed first run).

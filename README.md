@@ -28,43 +28,48 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from the rehearsal of CI on commit d7dff00 (`.ci/run` from a clean clone
-with an empty HOME, `signoff run signoff/mdll.toml` whole), whose last line was `SIGNOFF OPEN`. The
-column "from" says whether a figure comes from the schematic (transistor benches; no layout exists),
-from the phase-domain model fitted to the schematic blocks at the same corner, or from the logic
-simulated in Icarus. The loop figures are at N = 18 unless a row says otherwise. Rows that miss, and
-rows without a figure, are listed with their reasons in `signoff/pending`.
+Every figure below comes from the rehearsals of CI on commits 0c2c9cd and d738c93 (`.ci/run` from a clean clone
+with an empty HOME, `signoff run signoff/mdll.toml` whole), the second of which ended `SIGNOFF OPEN` (the first stopped on the `line` bench at ss, -40 °C,
+mended in d738c93), except the duty and static-error rows, whose benches run outside CI (`make duty`, `make offset`) and
+whose runs the manual names. The column "from" says whether a figure comes from the schematic
+(transistor benches; no layout exists), from the phase-domain model fitted to the schematic blocks at
+the same corner, or from the logic simulated in Icarus. The loop figures are at N = 18 unless a row
+says otherwise. Rows that miss, and rows without a figure, are listed with their reasons in
+`signoff/pending`.
 
 | row | limit | figure | corner | from (bench) | status |
 |---|---|---|---|---|---|
-| lowest frequency over all bands | at most 3.4 GHz | 2.05 GHz (highest of the corners) | ff, 125 °C | schematic (`line`) | met |
-| highest frequency over all bands | at least 4.6 GHz | 5.12 GHz (lowest of the corners) | ss, 125 °C | schematic (`line`) | met |
-| least overlap of adjacent bands | at least 3 % | 47.0 % | ss, 125 °C | schematic (`line`) | met |
+| lowest frequency over all bands, ±20 mV about `vpre` | at most 3.4 GHz | 2.96 GHz (highest of the corners) | ff, 125 °C | schematic (`line`) | met |
+| highest frequency over all bands, ±20 mV about `vpre` | at least 4.6 GHz | 5.75 GHz (lowest of the corners) | ss, 125 °C | schematic (`line`) | met |
+| least overlap of adjacent bands | at least 3 % | 7.05 % | ss, 125 °C | schematic (`line`) | met |
 | prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | all | schematic (`prescaler`) | met |
-| bandwidth, least over N and bands in use | at least 8 MHz | 9.36 MHz (tt), 2.35 MHz (ss), 23.9 MHz (ff) | all | model (`model`) | missed at ss |
-| bandwidth, most over N and bands in use | at most 20 MHz | 12.3 MHz (tt), 3.90 MHz (ss), 27.5 MHz (ff) | all | model (`model`) | missed at ff |
-| peaking of the jitter transfer on all edges | at most 1 dB | 0.86 dB (tt), 0.33 dB (ss), 1.57 dB (ff) | all | model (`model`) | missed at ff |
-| lock from preset codes, longest N | at most 4 µs | 2.49 µs (tt), 3.15 µs (ss), 3.05 µs (ff) | all | model with the logic in Icarus (`model`) | met |
-| random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 0.66 ps rms, an estimate from `.noise` and sensitivities | tt | model (`model`) | met (stretch 2.8 ps met) |
-| lock at typical, N = 14, 16 and 18 | locked | locked at each, inside ±15 ps from the first corrected cycle and within one cycle of the 30 ps step | tt | schematic (`loop`) | met |
-| lock at every corner | locked | locked at tt and ff; at ss the bench stops because the pump's replica sits 2.43 mV from `vctrl` at the top of its compliance | all | schematic (`loop`) | missed at ss |
-| static error of the injected edge | ±5 ps | +1.05 ps (tt), +1.74 ps (ff); no figure at ss | tt, ff | schematic (`loop`) | met where run |
-| reference spur | at most -35 dBc | -36.5 dBc (tt), -31.2 dBc (ff); no figure at ss | tt, ff | schematic (`loop`) | missed at ff |
-| power | at most 9 mW | 0.88 mW | tt | schematic (`loop`) | met |
-| model against the loop, phase step | at most 20 % | 14.8 % (tt), 13.1 % (ff); no figure at ss | tt, ff | schematic and model (`loop`) | met where run |
-| logic bench failures | 0 | 0 of the checks (2 stress misses listed apart) | none | logic (`logic`) | met |
+| bandwidth, least over N and bands in use | at least 8 MHz | 9.29 MHz (tt), 2.98 MHz (ss), 14.5 MHz (ff) | all | model (`model`) | missed at ss |
+| bandwidth, most over N and bands in use | at most 20 MHz | 11.4 MHz (tt), 4.06 MHz (ss), 16.2 MHz (ff) | all | model (`model`) | met |
+| peaking of the jitter transfer on all edges | at most 1 dB | 0.81 dB (tt), 0.34 dB (ss), 1.08 dB (ff) | all | model (`model`) | missed at ff |
+| lock from preset codes, longest N | at most 4 µs | 2.36 µs (tt), 2.88 µs (ss), 2.37 µs (ff) | all | model with the logic in Icarus (`model`) | met |
+| random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 1.98 ps rms, an estimate from `.noise` and sensitivities | tt | model (`model`) | met (stretch 2.8 ps met) |
+| lock at typical, N = 14, 16 and 18 | locked | locked at each | tt | schematic (`loop`) | met |
+| lock at every corner | locked | locked at tt and ff; at ss the bench stops because the pump's replica holds `rep` 1.30 mV from `vctrl` | all | schematic (`loop`) | missed at ss |
+| static error of the injected edge | ±5 ps | +2.32 ps (tt), +4.06 ps (ff); no figure at ss | tt, ff | schematic (`loop`) | met where run |
+| reference spur | at most -35 dBc | -34.3 dBc (tt), -28.7 dBc (ff); no figure at ss | tt, ff | schematic (`loop`) | missed |
+| power | at most 9 mW | 1.06 mW | tt | schematic (`loop`) | met |
+| model against the loop, phase step | at most 20 % | 47.0 % (tt), 45.5 % (ff); no figure at ss | tt, ff | schematic and model (`loop`) | missed |
+| duty cycle, worst of 20 seeds | 47 to 53 % | 47.12 % (ss, 125 °C) to 53.13 % (ss, -40 °C) | tt, ss | schematic (`duty`, outside CI) | missed at ss, -40 °C |
+| static error, 3 sigma of 20 dies | at most 5 ps | 8.77 ps (tt, 125 °C); 6.8 to 12.6 ps over the corners before the control path | all | schematic (`offset`, outside CI) | missed |
+| logic bench failures | 0 | 0 of the checks, and no stress miss | none | logic (`logic`) | met |
 | unknown outputs after reset | 0 | 0 | none | logic (`logic`) | met |
 | monitor misses of ±1 % | 0 | 0 | none | logic (`logic`) | met |
 | monitor flags of ±0.25 % | 0 | 0 | none | logic (`logic`) | met |
 
-The two planted faults, a lock detector that ignores `late` and a pump whose bias diode carries
-half its degeneration, were each caught (FAULTS). The whole of `.ci/run` took CI_CPU CPU-minutes,
-against 150. One transistor loop run took LOOP_CPU, against the 20 CPU-minutes that one run may take, and the model bench MODEL_CPU
-at tt and about 140 at ss and ff. `doc/tuning_tt.png` shows the sixteen tuning curves at tt from the
-`line` bench's deck and `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic, made with
-C_int at 3 pF before it became 2.6 pF), and `doc/phase_noise_tt_n18.png` the phase noise by source
-at tt, N = 18 (model, estimated from `.noise` and sensitivities). All three are made by
-`doc/plots.py`.
+The three planted faults were each caught: a lock detector that ignores `late` (by the logic bench),
+a pump whose bias resistor is halved (by the pump's own gain check at tt), and an output buffer whose
+third pull-up is drawn for one edge only (by the duty bench's nominal check at tt). The
+whole of `.ci/run` took CI_CPU CPU-minutes in the rehearsal on d738c93, against 150 (138.7 on
+0c2c9cd). One transistor loop run took 1,197 to 1,233 CPU-seconds at tt and LOOP_FF at ff there,
+against the 20 CPU-minutes that one run may take, which stays listed (`loop-cpu`). `doc/tuning_tt.png` shows the sixteen
+tuning curves at tt about `vpre`, `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic,
+with the pair-driven delay line), and `doc/phase_noise_tt_n18.png` the phase noise by source at tt,
+N = 18 (model, estimated from `.noise` and sensitivities). All three are made by `doc/plots.py`.
 
 ## Commands
 
