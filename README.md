@@ -64,8 +64,9 @@ says otherwise. Rows that miss, and rows without a figure, are listed with their
 The three planted faults were each caught: a lock detector that ignores `late` (by the logic bench),
 a pump whose bias resistor is halved (by the pump's own gain check at tt), and an output buffer whose
 third pull-up is drawn for one edge only (by the duty bench's nominal check at tt). The
-whole of `.ci/run` took CI_CPU CPU-minutes in the rehearsal on d738c93, against 150 (138.7 on
-0c2c9cd). One transistor loop run took 1,197 to 1,233 CPU-seconds at tt and LOOP_FF at ff there,
+whole of `.ci/run` took 154.2 CPU-minutes in the rehearsal on d738c93, over the 150 allowed, and
+138.7 on 0c2c9cd, with the machine shared by other runs both times; the overrun is listed
+(`ci-cpu`). One transistor loop run took 1,197 to 1,233 CPU-seconds at tt and 1,516 at ff there,
 against the 20 CPU-minutes that one run may take, which stays listed (`loop-cpu`). `doc/tuning_tt.png` shows the sixteen
 tuning curves at tt about `vpre`, `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic,
 with the pair-driven delay line), and `doc/phase_noise_tt_n18.png` the phase noise by source at tt,
