@@ -19,6 +19,9 @@ from jalousie import deck, ngspice  # noqa: E402
 from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa: E402
 from jalousie.netlist import SIGMA, with_mismatch  # noqa: E402
 
+sys.path.append(str(HERE))
+from bias import subcircuit  # noqa: E402
+
 SEEDS = range(1, 21)
 WORKERS = 2
 
@@ -65,13 +68,6 @@ Np out in vdd vdd pmos_slvt l=21n nfin=1
 Nn out in vss vss nmos_slvt l=21n nfin=1
 .ends
 """
-
-
-def subcircuit(text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b.*?$", text)
-    if not match:
-        raise ngspice.SimulationError(f"no .subckt {name} in the netlist")
-    return match[0]
 
 
 def feedback_gate(text):
