@@ -210,9 +210,7 @@ def deck(header, netlist, points, bias, first_stop=FIRST_STOP, cycle_steps=None,
             lines += ["set group = $&stop", "set lead = $&period"]
         lines.append("destroy all")
         previous = (band, vctrl)
-
-    # quit here, or batch mode goes on to an operating point of its own, which fails at ss, -40 C
-    lines += ["quit", ".endc", ".end", ""]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
