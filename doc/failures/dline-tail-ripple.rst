@@ -14,6 +14,6 @@ The tail mirror's gate is now filtered inside the delay line, and a transmission
 ``preset`` is high bypasses the filter, as it does for the reference. With 100 kΩ and 200 fF (20 ns)
 the steady ramp was gone and the spur read -33.5 dBc (tt, N = 18), but the filter node recovered so
 slowly from the start of the held run that the tail was still moving 128 µV a reference cycle when
-the loop closed, and the phase-step response lagged the model by a cycle (46 % against the 20 %
-agreement row). 20 kΩ (4 ns) still cuts the ripple about sixfold and settles within a reference
-period.
+the loop closed. 20 kΩ (4 ns) still cuts the ripple about sixfold (an estimate from the time
+constant, not a run) and settled within the held run (9 µV a cycle at tt). The lag of the
+phase-step response stayed with either filter (the failure note on the step lag).

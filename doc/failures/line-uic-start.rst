@@ -3,7 +3,7 @@ Delay-line decks: a start with uic left the control path at zero
 
 With the tail filter in place, the search deck of the loop bench and the duty bench's search found
 no period on their first point. Those decks started with ``uic``, which starts every node not named
-by ``.ic`` at zero. The tail diode then charged its 200 fF filter and the mirror gates from 7.5 µA for
+by ``.ic`` at zero. By its values, not by a saved waveform, the tail diode then charged its 200 fF filter and the mirror gates from 7.5 µA for
 about 8 ns, and the reference filter's 2 pF through the bypass gate for longer, while the first point
 stops after 1.5 ns.
 
