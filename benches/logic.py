@@ -70,18 +70,20 @@ def report_failures(records):
                 print(f"failed: {check['name']} ({check['detail']})")
 
 
-def cold_start(folder, parameters, mult):
+def cold_start(folder, parameters, mult, band=None):
     try:
         Parameters.load(parameters)
     except ParameterError as error:
         raise BenchError(str(error)) from None
-    records = simulate(folder, {"LOGIC_COLD_PARAMETERS": str(Path(parameters).resolve()),
-                                "LOGIC_COLD_MULT": str(mult)}, testcase="cold_start_single")
+    environment = {"LOGIC_COLD_PARAMETERS": str(Path(parameters).resolve()), "LOGIC_COLD_MULT": str(mult)}
+    if band is not None:
+        environment["LOGIC_COLD_BAND"] = str(band)
+    records = simulate(folder, environment, testcase="cold_start_single")
     record = records.get("cold_start_single")
     if record is None:
         raise BenchError("the cold start did not finish")
     report_failures(records)
-    return record["figures"].get("lock_us"), sum(not check["passed"] for check in record["checks"])
+    return record["figures"], sum(not check["passed"] for check in record["checks"])
 
 
 def full(folder, parameters):
@@ -118,6 +120,7 @@ def main():
     parser.add_argument("--parameters", default=str(PARAMETERS), help="plant parameters at tt (JSON)")
     parser.add_argument("--cold-start", metavar="PARAMETERS", help="one cold start around these plant parameters")
     parser.add_argument("--mult", type=int, choices=(14, 16, 18), default=18)
+    parser.add_argument("--band", type=int, choices=range(16), help="the cold start with this band forced")
     parser.add_argument("--folder", help="build and run folder")
     arguments = parser.parse_args()
 
@@ -130,8 +133,12 @@ def main():
     try:
         if arguments.cold_start:
             # a cold start that runs to its end without lock is a result, not a failed run
-            lock_us, failed = cold_start(folder, arguments.cold_start, arguments.mult)
+            figures, failed = cold_start(folder, arguments.cold_start, arguments.mult, arguments.band)
+            lock_us = figures.get("lock_us")
             print(f"lock_us = {lock_us:.3f}" if lock_us is not None else f"no lock at N = {arguments.mult}")
+            for name in ("icp_trim", "band", "gain", "gain_untrimmed"):
+                if name in figures:
+                    print(f"{name} = {figures[name]:.6g}")
             print(f"cold_start_failures = {failed}")
         else:
             figures, crashed = full(folder, arguments.parameters)

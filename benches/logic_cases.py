@@ -14,6 +14,7 @@ PARAMETERS = os.environ.get("LOGIC_PARAMETERS", "")
 CORNERS = Path(__file__).resolve().parent.parent / "tests" / "cases"
 COLD_PARAMETERS = os.environ.get("LOGIC_COLD_PARAMETERS", "")
 COLD_MULT = int(os.environ.get("LOGIC_COLD_MULT", "18"))
+COLD_BAND = os.environ.get("LOGIC_COLD_BAND", "")
 
 LOCK_LIMIT = 4_000_000
 LOST_LIMIT = 16_000
@@ -26,8 +27,10 @@ HOT_LEAKAGE = (-5e-9, -20e-9)
 PLAN_LEAKAGE = 5e-9
 SLOW_LEAKAGE = -20e-9
 SEARCH_ERRORS = (0.013, -0.013, 0.02, -0.02)
+GAIN_RANGE = (0.182, 0.30)
 STATE_PRESET, STATE_HANDOVER = 1, 4
-OUTPUTS = ("reg_rdata", "bias_en", "preset", "acq_up", "acq_dn", "inj_en", "free_run", "pfd_en", "band", "mult", "lock",
+OUTPUTS = ("reg_rdata", "bias_en", "preset", "acq_up", "acq_dn", "inj_en", "free_run", "pfd_en", "band", "icp_trim", "mult",
+           "lock",
            "cal_fail", "mon_err")
 
 
@@ -278,16 +281,27 @@ async def clock(handle, half_ps):
 
 
 # cold starts
-async def cold_start(dut, tally, parameters, mult, seed, label):
-    world = await powered(dut, parameters, mult, seed)
-    if mult == 16:
-        ctrl, band, status = [await world.read(address) for address in range(3)]
-        tally.check(f"{label}: registers after reset", ctrl == 0x15 and band >> 4 == 8 and not status & 0x7,
-                    f"ctrl {ctrl:#06x}, band {band:#06x}, status {status:#06x}")
+async def cold_start(dut, tally, parameters, mult, seed, label, band=None):
+    writes = () if band is None else ((1, band), (0, ctrl_word(mult, band_override=True)))
+    world = await powered(dut, parameters, mult, seed, writes)
+    if mult == 16 and band is None:
+        ctrl, bands, status = [await world.read(address) for address in range(3)]
+        tally.check(f"{label}: registers after reset",
+                    ctrl == 0x15 and bands >> 4 & 0xF == 8 and bands >> 8 == 1 and not status & 0x7,
+                    f"ctrl {ctrl:#06x}, band {bands:#06x}, status {status:#06x}")
     await until_lock(world, 1250)
     await world.advance(40)
     status = await world.read(2)
     tally.check(f"{label}: status shows lock in track", status & 0x1 and status >> 5 == 5, f"status {status:#06x}")
+
+    # loop gain on the pump code that the acquisition chose
+    bands = await world.read(1)
+    code, used = bands >> 8 & 0xF, bands & 0xF
+    gain = parameters.gain(mult, used, world.plant.vctrl, code)
+    tally.figures |= {"icp_trim": code, "band": used, "gain": gain,
+                      "gain_untrimmed": parameters.gain(mult, used, world.plant.vctrl)}
+    tally.check(f"{label}: loop gain after the pump trim", GAIN_RANGE[0] <= gain <= GAIN_RANGE[1],
+                f"G {gain:.3f} at code {code}, band {used}")
     await world.advance(1100)
     count = await world.read(3)
     tally.check(f"{label}: monitor count of a window", count >> 15 and abs((count & 0xFFF) - 128 * mult) <= 1,
@@ -321,7 +335,8 @@ for corner_value, base_seed in (("ss", 110), ("ff", 120)):
 @cocotb.test(skip=not COLD_PARAMETERS)
 async def cold_start_single(dut):
     async def body(tally):
-        world = await cold_start(dut, tally, Parameters.load(COLD_PARAMETERS), COLD_MULT, 21, f"cold N={COLD_MULT}")
+        band = int(COLD_BAND) if COLD_BAND else None
+        world = await cold_start(dut, tally, Parameters.load(COLD_PARAMETERS), COLD_MULT, 21, f"cold N={COLD_MULT}", band)
         locks = world.lock_times()
         if locks:
             tally.figures["lock_us"] = (locks[0] - world.release_time) / 1e6
@@ -358,7 +373,7 @@ async def lock_timeout(dut):
             parameters.window = 0.0
             writes = [] if relock else [(0, ctrl_word(16, relock=False))]
             world = await powered(dut, parameters, 16, 91 + relock, writes)
-            await world.advance(3000, until=lambda w: w.periods[-1].controls["cal_fail"] == 1)
+            await world.advance(4000, until=lambda w: w.periods[-1].controls["cal_fail"] == 1)
             await world.advance(20)
             rises = world.handovers()
             fails = world.change_times("cal_fail", 1)

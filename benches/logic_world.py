@@ -16,8 +16,8 @@ LOST_RELEASE = 100
 TOGGLE_CYCLES = 4
 MULT_N = {0: 14, 1: 16, 2: 18, 3: 18}
 MULT_CODE = {14: 0, 16: 1, 18: 2}
-CONTROLS = ("bias_en", "preset", "acq_up", "acq_dn", "inj_en", "free_run", "pfd_en", "band", "mult", "lock", "cal_fail",
-            "mon_err")
+CONTROLS = ("bias_en", "preset", "acq_up", "acq_dn", "inj_en", "free_run", "pfd_en", "band", "icp_trim", "mult", "lock",
+            "cal_fail", "mon_err")
 WATCHED = ("inj_en", "free_run", "pfd_en", "lock", "cal_fail", "preset", "acq_up", "acq_dn", "mult", "band", "mon_err")
 INPUTS = ("rst_n", "mon_clk", "ref_lost", "early", "late", "reg_wr", "reg_addr", "reg_wdata")
 
@@ -214,7 +214,7 @@ class World:
         cycle = self.plant.cycle(
             n=n, band=controls["band"], bias_en=controls["bias_en"], preset=controls["preset"],
             acq_up=controls["acq_up"], acq_dn=controls["acq_dn"], inj_en=controls["inj_en"],
-            free_run=controls["free_run"], pfd_en=controls["pfd_en"], ref_edge=edge,
+            free_run=controls["free_run"], pfd_en=controls["pfd_en"], icp_trim=controls["icp_trim"], ref_edge=edge,
             ref_shift=(self.shift_at(index) - self.shift_at(index - 1)) * 1e-12)
         self.periods.append(Period(index, start, edge, controls, cycle, vctrl_start, free_error))
         if self.read_request is not None and self.read_value is None and self.active_read:

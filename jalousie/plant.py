@@ -6,8 +6,20 @@ from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 SUPPLY = 0.7
+
+# Icp of the main pump is icp (3 + code) / 4, so code 1 is the pump as measured; the acquisition
+# current stays icp / 128 at every code
+TRIM_BASE = 3
+TRIM_MEASURED = 1
+
+
+def trim_scale(code):
+    if code not in range(16):
+        raise ValueError(f"no pump code {code}")
+    return (TRIM_BASE + code) / (TRIM_BASE + TRIM_MEASURED)
 
 
 class ParameterError(ValueError):
@@ -72,20 +84,28 @@ class Parameters:
             raise ParameterError(f"no band {band}, the table has {len(self.frequency)}")
         return np.array(self.frequency[band])
 
+    def _curve(self, band):
+        # not-a-knot spline: a parabola through three levels, so the slope at the lock point follows
+        # the curvature that a straight segment would hide
+        row = self._band(band)
+        if len(row) == 2:
+            return lambda v, nu=0: (row[0] + (row[1] - row[0]) * (v - self.vctrl[0]) / (self.vctrl[1] - self.vctrl[0])
+                                    if nu == 0 else (row[1] - row[0]) / (self.vctrl[1] - self.vctrl[0]))
+        return CubicSpline(self.vctrl, row, bc_type="not-a-knot")
+
     def ring_frequency(self, band, vctrl):
-        return float(np.interp(vctrl, self.vctrl, self._band(band)))
+        """Free-running frequency on the smooth curve through the table, vctrl held to the table's span."""
+        held = min(max(vctrl, self.vctrl[0]), self.vctrl[-1])
+        return float(self._curve(band)(held))
 
     def kd(self, band, vctrl):
-        """Slope of the ring period against vctrl, s/V, from the table segment holding vctrl (end segments outside)."""
-        grid = np.array(self.vctrl)
-        row = self._band(band)
-        segment = int(np.clip(np.searchsorted(grid, vctrl, side="right") - 1, 0, len(grid) - 2))
-        slope = (row[segment + 1] - row[segment]) / (grid[segment + 1] - grid[segment])
-        frequency = np.interp(np.clip(vctrl, grid[0], grid[-1]), grid, row)
-        return float(-slope / frequency**2)
+        """Slope of the ring period against vctrl, s/V, on the same curve (its end slope outside)."""
+        held = min(max(vctrl, self.vctrl[0]), self.vctrl[-1])
+        curve = self._curve(band)
+        return float(-curve(held, 1) / curve(held) ** 2)
 
-    def gain(self, n, band, vctrl):
-        return n * abs(self.kd(band, vctrl)) * self.icp / self.c_int
+    def gain(self, n, band, vctrl, code=TRIM_MEASURED):
+        return n * abs(self.kd(band, vctrl)) * self.icp * trim_scale(code) / self.c_int
 
 
 @dataclass
@@ -120,7 +140,7 @@ class Plant:
         self.feedback = 0.0
 
     def cycle(self, *, n, band, bias_en, preset, acq_up, acq_dn, inj_en, pfd_en, ref_edge=True, ref_shift=0.0,
-              free_run=None):
+              free_run=None, icp_trim=TRIM_MEASURED):
         parameters = self.parameters
         period = 1 / parameters.f_ref
         if acq_up and acq_dn:
@@ -128,12 +148,13 @@ class Plant:
         if n <= 0:
             raise ValueError(f"n must be positive, not {n}")
 
-        icp = parameters.icp if bias_en else 0.0
+        measured = parameters.icp if bias_en else 0.0
+        icp = measured * trim_scale(icp_trim)
         vpre = parameters.vpre if bias_en else 0.0
         shift = float(ref_shift) if ref_edge else 0.0
         error, early, late, injected = None, False, False, False
         pulse = 0.0
-        current = parameters.leakage + (icp / 128 if acq_up else -icp / 128 if acq_dn else 0.0)
+        current = parameters.leakage + (measured / 128 if acq_up else -measured / 128 if acq_dn else 0.0)
         restart = None
 
         # free_run holds sel low whatever inj_en does, so nothing is injected; None lets the ring

@@ -15,6 +15,7 @@ module ctrl_regs (
   input  logic        mon_err,
   input  logic [2:0]  state,
   input  logic [3:0]  band,
+  input  logic [3:0]  icp_trim,
   input  logic [11:0] mon_count,
   input  logic        mon_done,
 
@@ -67,7 +68,7 @@ module ctrl_regs (
   always_comb
     case (reg_addr)
       CTRL:      reg_rdata = {11'd0, monitor_enable, band_override, relock, mult};
-      BAND:      reg_rdata = {8'd0, forced_band, band};
+      BAND:      reg_rdata = {4'd0, icp_trim, forced_band, band};
       STATUS:    reg_rdata = {8'd0, state, mon_err, ref_lost, cal_fail, lol, lock};
       MON_COUNT: reg_rdata = {mon_done, 3'd0, mon_count};
       default:   reg_rdata = 16'd0;

@@ -19,6 +19,7 @@ module mdll_ctrl (
   output logic        free_run,
   output logic        pfd_en,
   output logic [3:0]  band,
+  output logic [3:0]  icp_trim,
   output logic [1:0]  mult,
   output logic        lock,
   output logic        cal_fail,
@@ -68,6 +69,7 @@ module mdll_ctrl (
     .mon_err       (mon_err),
     .state         (state),
     .band          (band),
+    .icp_trim      (icp_trim),
     .mon_count     (mon_count),
     .mon_done      (mon_done),
     .mult          (requested_mult),
@@ -124,7 +126,8 @@ module mdll_ctrl (
     .free_run     (free_run),
     .pfd_en       (pfd_en),
     .cal_fail     (cal_fail),
-    .band         (band)
+    .band         (band),
+    .icp_trim     (icp_trim)
   );
 
   lock_detect lock_window (

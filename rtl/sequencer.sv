@@ -21,7 +21,8 @@ module sequencer (
   output logic        free_run,
   output logic        pfd_en,
   output logic        cal_fail,
-  output logic [3:0]  band
+  output logic [3:0]  band,
+  output logic [3:0]  icp_trim
 );
 
   localparam logic [2:0] RESET    = 3'd0;
@@ -43,8 +44,10 @@ module sequencer (
   localparam int QUIET_CYCLES  = 16;
   localparam int TRACK_CYCLES  = 256;
   localparam int ATTEMPTS      = 3;
-  localparam int LAST_WINDOW   = 5;
+  localparam int LAST_WINDOW   = 6;
   localparam int MAX_TRIM      = 127;
+  localparam int CAL_TRIM      = 64;
+  localparam logic [3:0] ICP_TRIM_RESET = 4'd1;
   localparam int LEARN_FIRST   = 2;
   localparam int LEARN_TRIM    = 8;
   localparam int LEARN_CHANGE  = 6;
@@ -82,6 +85,8 @@ module sequencer (
   logic        have_fast, have_slow;
   logic [11:0] fast_count, slow_count;
   logic [3:0]  slow_band;
+  logic        cal_done, cal_pending, cal_solved;
+  logic [11:0] cal_gain;
 
   logic        long_window;
   logic [8:0]  window_cycles;
@@ -108,6 +113,15 @@ module sequencer (
     .steps       (steps)
   );
 
+  // loop-gain trim from the gain that the calibration solved, taken as the acquisition ends
+  logic [3:0] selected_icp_trim;
+
+  gain_select select_gain (
+    .mult(mult),
+    .gain(cal_solved ? cal_gain : gain),
+    .code(selected_icp_trim)
+  );
+
   // gain in trim cycles per count of a final window, from the change that the last trim made once
   // the learnt drift is taken off
   logic signed [13:0] change;
@@ -126,7 +140,7 @@ module sequencer (
   assign large_change = window >= 3'd3 && change_agrees && change_magnitude >= 13'(LEARN_CHANGE)
                      && effective_magnitude >= 24'd512;
   assign learn_gain = state == ACQUIRE && window >= 3'(LEARN_FIRST) && !divided
-                   && (effective_magnitude >= 24'(LEARN_TRIM * 256) && change_visible || large_change);
+                   && cal_done && !cal_pending && (effective_magnitude >= 24'(LEARN_TRIM * 256) && change_visible || large_change);
   assign shifted = {remainder, dividend[15]};
   assign learnt_gain = quotient > 16'(GAIN_MAX) ? GAIN_MAX : quotient < 16'(GAIN_MIN) ? GAIN_MIN : quotient[11:0];
   assign doubled_gain = gain > GAIN_MAX >> 1 ? GAIN_MAX : gain << 1;
@@ -148,7 +162,7 @@ module sequencer (
   assign span_change = 15'(older_change) - 15'(change);
   assign span_trim_magnitude = span_trim < 0 ? 10'(-span_trim) : 10'(span_trim);
   assign span_change_magnitude = span_change < 0 ? 15'(-span_change) : 15'(span_change);
-  assign solve_pair = state == ACQUIRE && window >= 3'd3 && older_valid && !divided
+  assign solve_pair = state == ACQUIRE && window >= 3'd3 && older_valid && !divided && !cal_pending
                    && span_change != 0 && (span_change < 0) == (span_trim < 0)
                    && span_change_magnitude <= 15'd4095
                    && span_trim_magnitude >= 10'(LEARN_TRIM)
@@ -182,7 +196,7 @@ module sequencer (
 
     // exit only once a drift has been learnt, from the second final window on. A window inside one
     // count can still hand over a leaky ring outside the capture range.
-    exit_window = window >= 3'd3 && error_magnitude <= 13'd1 && (drift_known || !retuned);
+    exit_window = window >= 3'd3 && error_magnitude <= 13'd1 && (drift_known || !retuned) && !cal_pending;
     // an edge band fails only when the error points past the bank: band 0 still slow, band 15 still fast
     capture_fail = window == 3'd0 && edge_band && 20'(error_magnitude) * 20'd100 > 20'(target)
                 && (band == 4'd0 ? error < 0 : error > 0);
@@ -192,7 +206,7 @@ module sequencer (
     // differences take half weight because they also carry the error of the learnt gain.
     innovation = steps - (previous_steps + drift - 24'(previous_trim) * 24'sd256);
     summed = drift_known && !solved ? drift + (innovation >>> 1) : drift + innovation;
-    if (window < 3'd3 || retuned)
+    if (window < 3'd3 || retuned || cal_pending)
       learnt = drift;
     else if (summed > DRIFT_LIMIT)
       learnt = DRIFT_LIMIT;
@@ -209,6 +223,39 @@ module sequencer (
   end
 
   assign trim_cycles = trim_magnitude[23:8] > 16'(MAX_TRIM) ? 7'(MAX_TRIM) : trim_magnitude[14:8];
+
+  // gain calibration, centred on the lock point because the delay line's gain falls with vctrl.
+  // The trim before the first final window carries CAL_HALF cycles more of acq_dn, the second
+  // final window opens with CAL_TRIM cycles of acq_up, of which it sees 1 - CAL_TRIM/256 and the next
+  // window the rest, and CAL_HALF cycles of acq_dn follow it. The first final window gets no trim
+  // of its own, so the ramp stays centred. The two trims around the second window then give the
+  // gain without the drift, and that gain sets the pump code.
+  localparam int CAL_HALF   = CAL_TRIM / 2;
+  localparam int CAL_SEEN   = CAL_TRIM - CAL_TRIM * CAL_TRIM / 256;
+  localparam int CAL_UNSEEN = CAL_TRIM * CAL_TRIM / 256;
+
+  logic signed [8:0] normal_trim, applied_trim, booked_trim;
+  logic [6:0]        applied_cycles;
+  logic              applying_cal, shifting_cal;
+
+  assign normal_trim = trim_down ? 9'(trim_cycles) : -9'(trim_cycles);
+  assign shifting_cal = state == ACQUIRE && window == 3'd1 && !cal_done;
+  assign applying_cal = state == ACQUIRE && window == 3'd2 && !cal_done;
+  always_comb begin
+    applied_trim = normal_trim;
+    booked_trim = normal_trim;
+    if (shifting_cal) begin
+      applied_trim = normal_trim > 9'(MAX_TRIM - CAL_HALF) ? 9'(MAX_TRIM) : normal_trim + 9'(CAL_HALF);
+      booked_trim = applied_trim;
+    end else if (applying_cal) begin
+      applied_trim = '0;
+      booked_trim = -9'(CAL_SEEN);
+    end else if (cal_pending) begin
+      applied_trim = 9'(CAL_HALF);
+      booked_trim = 9'(CAL_HALF - CAL_UNSEEN);
+    end
+  end
+  assign applied_cycles = applied_trim < 0 ? 7'(-applied_trim) : 7'(applied_trim);
 
   // restarts at the preset
   logic timeout, to_preset;
@@ -272,12 +319,17 @@ module sequencer (
       fast_count     <= '0;
       slow_count     <= '0;
       slow_band      <= '0;
+      cal_done       <= 1'b0;
+      cal_pending    <= 1'b0;
+      cal_solved     <= 1'b0;
+      cal_gain       <= '0;
       preset         <= 1'b1;
       acq_up         <= 1'b0;
       acq_dn         <= 1'b0;
       inject         <= 1'b0;
       cal_fail       <= 1'b0;
       band           <= 4'd8;
+      icp_trim       <= ICP_TRIM_RESET;
     end else if (to_preset) begin
       state    <= PRESET;
       timer    <= '0;
@@ -303,6 +355,9 @@ module sequencer (
             previous_level <= '0;
             older_valid    <= 1'b0;
             edge_band   <= 1'b0;
+            cal_done    <= 1'b0;
+            cal_pending <= 1'b0;
+            cal_solved  <= 1'b0;
             have_fast   <= 1'b0;
             have_slow   <= 1'b0;
             if (band_override) begin
@@ -325,6 +380,7 @@ module sequencer (
                 count_start <= count;
                 timer       <= '0;
                 phase       <= MEASURE;
+                acq_up      <= cal_pending;
               end else begin
                 timer <= timer + 9'd1;
               end
@@ -332,6 +388,8 @@ module sequencer (
             MEASURE:
               if (timer != window_cycles - 9'd1) begin
                 timer <= timer + 9'd1;
+                if (timer == 9'(CAL_TRIM - 1))
+                  acq_up <= 1'b0;
               end else if (state == SEARCH) begin
                 // count above target: ring too fast, keep the slower half
                 timer <= '0;
@@ -393,23 +451,26 @@ module sequencer (
                 end
               end else begin
                 drift          <= learnt;
-                drift_known    <= drift_known || (window >= 3'd3 && !retuned);
+                drift_known    <= drift_known || (window >= 3'd3 && !retuned && !cal_pending);
                 previous_level <= level;
                 older_trim     <= previous_trim;
                 older_change   <= change;
                 older_valid    <= window != 3'd0;
-                previous_trim  <= trim_down ? 9'(trim_cycles) : -9'(trim_cycles);
+                previous_trim  <= booked_trim;
+                cal_done       <= cal_done || applying_cal;
+                cal_pending    <= applying_cal;
                 leaving        <= exit_window;
                 timer          <= '0;
                 if (!exit_window)
                   window <= window + 3'd1;
-                if (trim_cycles != 7'd0) begin
+                if (applied_cycles != 7'd0) begin
                   phase     <= TRIM;
-                  remaining <= trim_cycles;
-                  acq_dn    <= trim_down;
-                  acq_up    <= !trim_down;
+                  remaining <= applied_cycles;
+                  acq_dn    <= applied_trim > 0;
+                  acq_up    <= applied_trim < 0;
                 end else if (exit_window) begin
                   state <= HANDOVER;
+                  icp_trim <= selected_icp_trim;
                 end else begin
                   phase <= WAIT;
                 end
@@ -419,6 +480,10 @@ module sequencer (
               if (divide_step == 5'd16) begin
                 if (solved)
                   gain <= learnt_gain;
+                if (solved && cal_done && !cal_solved) begin
+                  cal_gain   <= learnt_gain;
+                  cal_solved <= 1'b1;
+                end
                 else if (gain_off) begin
                   gain    <= learnt_gain;
                   retuned <= 1'b1;
@@ -441,9 +506,10 @@ module sequencer (
                 acq_up <= 1'b0;
                 acq_dn <= 1'b0;
                 timer  <= '0;
-                if (leaving)
+                if (leaving) begin
                   state <= HANDOVER;
-                else
+                  icp_trim <= selected_icp_trim;
+                end else
                   phase <= WAIT;
               end else begin
                 remaining <= remaining - 7'd1;

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from jalousie.plant import Cycle, ParameterError, Parameters, Plant
+from jalousie.plant import Cycle, ParameterError, Parameters, Plant, trim_scale
 
 T_REF = 4e-9
 ICP = 40e-6
@@ -62,12 +62,15 @@ def test_kd_and_gain_from_the_slope():
     assert p.gain(N, BAND, 0.40) == pytest.approx(N * 9.877e-10 * ICP / C_INT, rel=1e-3)
 
 
-def test_kd_uses_the_segment_of_vctrl():
+def test_kd_follows_the_parabola_through_three_levels():
+    # f = 4.2 GHz + 1.5 GHz/V (v - 0.4) - 5 GHz/V^2 (v - 0.4)^2
     frequency = [[4.0e9, 4.2e9, 4.3e9]]
     p = parameters(vctrl=[0.3, 0.4, 0.5], frequency=frequency)
-    assert p.kd(0, 0.35) == pytest.approx(-2e9 / 4.1e9**2)
-    assert p.kd(0, 0.45) == pytest.approx(-1e9 / 4.25e9**2)
-    assert p.kd(0, 0.60) == pytest.approx(-1e9 / 4.3e9**2)
+    assert p.ring_frequency(0, 0.35) == pytest.approx(4.1125e9)
+    assert p.kd(0, 0.35) == pytest.approx(-2e9 / 4.1125e9**2)
+    assert p.kd(0, 0.45) == pytest.approx(-1e9 / 4.2875e9**2)
+    assert p.kd(0, 0.60) == pytest.approx(-0.5e9 / 4.3e9**2)
+    assert p.ring_frequency(0, 0.60) == pytest.approx(4.3e9)
 
 
 def test_load_dump_round_trip(tmp_path):
@@ -123,6 +126,32 @@ def test_acquisition_step():
     assert plant.cycle(**idle(acq_dn=True)).vctrl == pytest.approx(0.40, abs=1e-12)
     assert plant.cycle(**idle(acq_dn=True)).vctrl == pytest.approx(0.40 - step, abs=1e-12)
     assert step == pytest.approx(0.4167e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_acquisition_step_ignores_the_pump_code(code):
+    step = ICP / 128 * T_REF / C_INT
+    plant = Plant(parameters(), vctrl=0.40)
+    assert plant.cycle(**idle(acq_up=True), icp_trim=code).vctrl == pytest.approx(0.40 + step, abs=1e-12)
+
+
+def test_pump_code_scales_icp_and_gain():
+    assert [trim_scale(code) for code in (0, 1, 5, 15)] == pytest.approx([0.75, 1.0, 2.0, 4.5])
+    p = parameters()
+    assert p.gain(N, BAND, 0.40, 15) == pytest.approx(4.5 * p.gain(N, BAND, 0.40), rel=1e-12)
+    assert p.gain(N, BAND, 0.40, 0) == pytest.approx(0.75 * p.gain(N, BAND, 0.40), rel=1e-12)
+    for code in (-1, 16):
+        with pytest.raises(ValueError):
+            trim_scale(code)
+
+
+def test_lock_decays_by_one_minus_the_trimmed_g():
+    plant = locked_plant(-0.02e-3)
+    gain = parameters().gain(N, BAND, 0.40, 5)
+    errors = [plant.cycle(**idle(inj_en=True, pfd_en=True), icp_trim=5) for _ in range(6)]
+    ratios = [b.error / a.error for a, b in zip(errors, errors[1:])]
+    assert ratios == pytest.approx([1 - gain] * 5, rel=5e-3)
+    assert gain == pytest.approx(2 * parameters().gain(N, BAND, 0.40), rel=1e-12)
 
 
 def test_acquisition_both_ways_raises():
