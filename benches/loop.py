@@ -28,7 +28,7 @@ HOLD_EXTENSIONS = 2
 EXTENSION_CYCLES = 8
 
 # runs from the held state; time zero is a quarter period before a rising reference edge
-RUN_STEPS = ("2p", "1p")
+RUN_STEPS = ("3p", "2p", "1p")
 RESTART = T_REF / 4
 RELEASE = 0.3e-9
 INJECT = 0.5e-9
