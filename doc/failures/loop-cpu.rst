@@ -12,3 +12,12 @@ multiplier, which the model scales exactly (a unit test compares both forms in n
 held control inputs come from two tie drivers in place of one driver each. The delay line drops
 from 96 to 34 evaluated devices, the pump from 80 to 19 and the amplifier from 40 to 6. The runs
 with mismatch keep every instance.
+
+With the pair-driven delay line the closed run alone took 874 to 954 CPU-seconds at a 2 ps largest
+step, and the whole loop run up to 1,516 (rehearsal of CI on d738c93), over the 20 CPU-minutes that
+one run may take. The open and closed runs now start at a 3 ps largest step and fall back to 2 ps
+and 1 ps on a timestep failure. At tt, N = 18, from the same held start (``loop`` bench on f5ac59f,
+schematic), every compared error moved by at most 0.05 ps against the 2 ps run, the static error
+from +2.32 to +2.37 ps, the spur from -34.29 to -34.03 dBc and the period deviations by at most
+0.05 ps, while the closed run fell from 876 to 548 CPU-seconds and the whole run to 806.
+A 4 ps step stopped with a timestep too small and is not used.
