@@ -22,6 +22,13 @@ def trim_scale(code):
     return (TRIM_BASE + code) / (TRIM_BASE + TRIM_MEASURED)
 
 
+def nearest_code(gain, target=0.234):
+    """Pump code whose G lies nearest the target, from G at code 1."""
+    if not gain > 0:
+        raise ValueError(f"G must be positive, not {gain}")
+    return min(range(16), key=lambda code: abs(gain * trim_scale(code) - target))
+
+
 class ParameterError(ValueError):
     pass
 

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from jalousie.plant import Cycle, ParameterError, Parameters, Plant, trim_scale
+from jalousie.plant import Cycle, ParameterError, Parameters, Plant, nearest_code, trim_scale
 
 T_REF = 4e-9
 ICP = 40e-6
@@ -143,6 +143,18 @@ def test_pump_code_scales_icp_and_gain():
     for code in (-1, 16):
         with pytest.raises(ValueError):
             trim_scale(code)
+
+
+def test_nearest_code_centres_g():
+    assert nearest_code(0.234) == 1
+    assert nearest_code(0.078) == 9
+    assert nearest_code(0.331) == 0
+    assert nearest_code(0.02) == 15
+    assert nearest_code(0.118) == 5
+    assert nearest_code(0.106) == 6
+    for bad in (0.0, -0.1, float("nan")):
+        with pytest.raises(ValueError):
+            nearest_code(bad)
 
 
 def test_lock_decays_by_one_minus_the_trimmed_g():
