@@ -1,13 +1,13 @@
 * jalousie-clock core
 
-.subckt mdll ref_pad clk_out mon_clk vctrl mult0 mult1 band0 band1 band2 band3
+.subckt mdll ref_pad clk_out mon_clk vctrl mult0 mult1 band0 band1 band2 band3 trim0 trim1 trim2 trim3
 + inj_en free_run pfd_en preset acq_up acq_dn bias_en early late ref_lost vdd vss
 .param cint=7.8p
 
 xrefin ref_pad ref ref_pfd vdd vss refin
 xbias ref bias_en icp iamp iline vpre vdd vss bias
 xpfd ref_pfd fb pfd_en up upb dn dnb vdd vss pfd
-xcp up upb dn dnb acq_up acq_dn preset icp vpre vctrl rep vbp vdd vss cp
+xcp up upb dn dnb acq_up acq_dn preset trim0 trim1 trim2 trim3 icp vpre vctrl rep vbp vdd vss cp
 xamp rep vctrl vbp iamp vdd vss opamp
 xline x line t1 t2 t3 vctrl vpre iline preset band0 band1 band2 band3 vdd vss dline
 xmux line ref sel selb x vdd vss injmux
@@ -46,4 +46,8 @@ cw22 early vss {cwire*cscale}
 cw23 late vss {cwire*cscale}
 cw24 ref_lost vss {cwire*cscale}
 cw25 iline vss {cwire*cscale}
+cw26 trim0 vss {cwire*cscale}
+cw27 trim1 vss {cwire*cscale}
+cw28 trim2 vss {cwire*cscale}
+cw29 trim3 vss {cwire*cscale}
 .ends
