@@ -17,6 +17,7 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 MULT_CODE = {14: 0, 16: 1, 18: 2}
 NEVER = 1.0
+TRIM = 1
 
 # held start: ring stalled by inj_en low, vctrl held by the bench switch
 BIAS_CYCLES = 60
@@ -52,7 +53,7 @@ SETTLED = ["vctrl", "xdut.rep", "xdut.vbp", "xdut.vpre", "xdut.xline.tgate"]
 
 
 def testbench(cells, header, mult, band, level, edges, stop, step, release=NEVER, inject=NEVER, enable=NEVER,
-              start=None, state=None, tail=None):
+              start=None, state=None, tail=None, trim=TRIM):
     """The loop, with vctrl held at level by a bench switch until release, inj_en rising at inject and
     pfd_en at enable.
 
@@ -74,9 +75,10 @@ def testbench(cells, header, mult, band, level, edges, stop, step, release=NEVER
     lines.append(deck.stepped("pfd_en", enable, vdd))
     lines.append(deck.TIES)
     tied = {"mult0": code & 1, "mult1": code >> 1, "free_run": 0, "preset": 0, "acq_up": 0, "acq_dn": 0, "bias_en": 1}
-    tied |= {f"band{bit}": band >> bit & 1 for bit in range(4)}
-    ports = ["ref_pad", "clk_out", "mon_clk", "vctrl", "mult0", "mult1", "band0", "band1", "band2", "band3", "inj_en",
-             "free_run", "pfd_en", "preset", "acq_up", "acq_dn", "bias_en", "early", "late", "ref_lost", "vdd", "0"]
+    tied |= {f"band{bit}": band >> bit & 1 for bit in range(4)} | {f"trim{bit}": trim >> bit & 1 for bit in range(4)}
+    ports = ["ref_pad", "clk_out", "mon_clk", "vctrl", "mult0", "mult1", "band0", "band1", "band2", "band3",
+             "trim0", "trim1", "trim2", "trim3", "inj_en", "free_run", "pfd_en", "preset", "acq_up", "acq_dn", "bias_en",
+             "early", "late", "ref_lost", "vdd", "0"]
     nets = [("tie_hi" if tied[port] else "tie_lo") if port in tied else port for port in ports]
 
     # core and link load
@@ -129,7 +131,7 @@ def run(cells, header, folder, name, stop, steps, **settings):
             print(f"{name}: timestep too small with a {step} step, run again")
 
 
-def hold(cells, header, folder, mult, band, level, bias_state, control):
+def hold(cells, header, folder, mult, band, level, bias_state, control, trim=TRIM):
     """The loop held with inj_en low and vctrl on the bench switch, from the settled bias.
 
     Returns every node voltage at the end, a quarter period before a rising reference edge, and the
@@ -145,7 +147,7 @@ def hold(cells, header, folder, mult, band, level, bias_state, control):
               if net != "presetb"}
     start |= bench_levels(ngspice.vdd(header))
     where, steps = run(cells, header, folder, "hold", stop, mult=mult, band=band, level=level, edges=edges,
-                       steps=HOLD_STEPS, start=start, tail=T_REF)
+                       steps=HOLD_STEPS, start=start, tail=T_REF, trim=trim)
     for extension in range(HOLD_EXTENSIONS + 1):
         tail = measure.read_waveforms(where / "state.txt", SETTLED)
         drift = {node: float(tail[node][-1] - tail[node][0]) for node in SETTLED}
@@ -157,7 +159,7 @@ def hold(cells, header, folder, mult, band, level, bias_state, control):
         print(f"hold: rep - vctrl {offset * 1e3:+.3f} mV, moving {drift['xdut.rep'] * 1e6:+.1f} uV a cycle, held longer")
         where, steps = run(cells, header, folder, f"hold{extension + 1}", EXTENSION_CYCLES * T_REF, mult=mult,
                            band=band, level=level, edges=restart_edges(EXTENSION_CYCLES), steps=steps, state=state,
-                           tail=T_REF)
+                           tail=T_REF, trim=trim)
 
 
 def bench_levels(vdd):
@@ -193,7 +195,7 @@ def read(folder):
     return measure.read_waveforms(Path(folder) / "waves.txt", [f"v({probe})" for probe in PROBES] + ["i(vdd)"])
 
 
-def open_loop_error(cells, header, folder, mult, band, level, state, name="open", steps=RUN_STEPS):
+def open_loop_error(cells, header, folder, mult, band, level, state, name="open", steps=RUN_STEPS, trim=TRIM):
     """Error of the second injected cycle with the pump idle, vctrl at level, and the ring's own period.
 
     The first cycle after the restart from a stalled ring runs long, so the error of the second
@@ -202,7 +204,7 @@ def open_loop_error(cells, header, folder, mult, band, level, state, name="open"
     """
     stop = RESTART + 2.25 * T_REF
     where, _ = run(cells, header, folder, name, stop, mult=mult, band=band, level=level, edges=restart_edges(2),
-                   steps=steps, release=RELEASE, inject=INJECT, state=state)
+                   steps=steps, release=RELEASE, inject=INJECT, state=state, trim=trim)
     edges = edges_of(read(where), ngspice.vdd(header))
     errors = errors_after_restart(edges)
     ref = edges["ref"]
@@ -269,6 +271,7 @@ def main(argv=None, compare=None):
     parser.add_argument("--mult", type=int, default=int(os.environ.get("SIGNOFF_MULT", 18)))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--steps", nargs="+", default=list(RUN_STEPS), help="largest steps of the open and closed runs, tried in order")
+    parser.add_argument("--trim", type=int, default=TRIM, choices=range(16), metavar="0..15", help="loop-gain trim code, tied")
     options = parser.parse_args(argv)
     corner = options.corner or os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(options.folder or ngspice.ROOT / "build" / "runs" / f"loop-{corner}-{options.mult}")
@@ -292,7 +295,7 @@ def main(argv=None, compare=None):
 
     # held start at the free-running guess
     control = line.control_state(header, cells, folder / "control", supplied, guess)
-    state, drift = hold(cells, header, folder, options.mult, band, guess, bias_state, control)
+    state, drift = hold(cells, header, folder, options.mult, band, guess, bias_state, control, options.trim)
     spent["hold"], mark = cpu() - mark, cpu()
     offset = state["xdut.rep"] - state["vctrl"]
     print(f"held start: rep - vctrl {offset * 1e3:+.3f} mV, "
@@ -303,7 +306,8 @@ def main(argv=None, compare=None):
     # lock point from the ring's own edge and the delay line's slope. The free-running guess comes
     # from a deck with stand-in loads on the taps; where the ring in the whole loop misses the target
     # by more than the select window can follow, the guess is first moved by its own period
-    error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state, steps=options.steps)
+    error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state, steps=options.steps,
+                                    trim=options.trim)
     target = T_REF / options.mult
     if np.isnan(error) or abs(options.mult * (period - target)) > REACH * target:
         if np.isnan(period):
@@ -313,7 +317,8 @@ def main(argv=None, compare=None):
               f"moved to {moved_guess:.5f} V")
         state = state | {"vctrl": moved_guess, "xdut.rep": state["xdut.rep"] + moved_guess - guess}
         guess = moved_guess
-        error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state, "open_moved", options.steps)
+        error, period = open_loop_error(cells, header, folder, options.mult, band, guess, state, "open_moved", options.steps,
+                                        options.trim)
         if np.isnan(error):
             raise ngspice.SimulationError(f"open-loop run at vctrl {guess:.4f} V found no replaced edge")
     level = guess - error / (options.mult * slope)
@@ -327,7 +332,7 @@ def main(argv=None, compare=None):
     stop = RESTART + (COMPARED + 0.25) * T_REF
     where, _ = run(cells, header, folder, "closed", stop, mult=options.mult, band=band, level=level,
                    edges=restart_edges(COMPARED, shifts), steps=options.steps, release=RELEASE, inject=INJECT, enable=ENABLE,
-                   state=moved)
+                   state=moved, trim=options.trim)
     spent["closed"] = cpu() - mark
     results, errors, profile = figures(read(where), header, options.mult, level)
 

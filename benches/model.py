@@ -50,9 +50,9 @@ def c_int(header):
     return farads * float(parameter(header, "cscale"))
 
 
-def pump_current(header, folder, bias_current):
+def pump_current(header, folder, bias_current, trim=pump.TRIM):
     """Icp, the mean of up and down current, and the idle current into vctrl, each as a function of vctrl."""
-    idle, _, _, held, _ = pump.currents(header, folder, f"{bias_current:.4g}")
+    idle, _, _, held, _ = pump.currents(header, folder, f"{bias_current:.4g}", trim)
     points = np.array(pump.POINTS)
     icp = 0.5 * (np.array(held["up"]) - np.array(held["dn"]))
     if not np.all(icp > 0):

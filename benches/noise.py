@@ -605,13 +605,13 @@ def gains(log, count, commons, nets):
             for common in commons}
 
 
-def pump_deck(header, cells, vctrl):
+def pump_deck(header, cells, vctrl, trim=1):
     """cp and its amplifier with up and dn held on, vctrl held at the lock point through a sense source."""
     supply = ngspice.vdd(header)
     temperature = float(re.search(r"(?m)^\.temp (\S+)", header)[1])
     cscale = float(re.search(r"(?m)^\.param cscale=(\S+)", header)[1])
     bias = 5e-6 * (temperature + 273.15) / 298.15 * cscale
-    levels = dict(up=1, upb=0, dn=1, dnb=0, acq_up=0, acq_dn=0, preset=0)
+    levels = dict(up=1, upb=0, dn=1, dnb=0, acq_up=0, acq_dn=0, preset=0) | {f"trim{bit}": trim >> bit & 1 for bit in range(4)}
     points, low, high = SWEEP
     lines = ["* pump: output current noise with up and dn on", header.strip(),
              netlists.merge_parallel(line.subcircuits(cells, ["cp", "opamp"])), deck.DRIVER.strip(),
@@ -619,7 +619,7 @@ def pump_deck(header, cells, vctrl):
              f"Iicp vdd icp {bias:.4g}", f"Iiamp vdd iamp {bias:.4g}"]
     for name, level in levels.items():
         lines += [f"V{name} {name}_in 0 {supply * level}", f"X{name}_drv {name}_in {name} vdrv 0 drive"]
-    lines += ["Xcp up upb dn dnb acq_up acq_dn preset icp vpre vctrl vrep vpg vdd 0 cp", "Xamp vrep vctrl vpg iamp vdd 0 opamp",
+    lines += ["Xcp up upb dn dnb acq_up acq_dn preset trim0 trim1 trim2 trim3 icp vpre vctrl vrep vpg vdd 0 cp", "Xamp vrep vctrl vpg iamp vdd 0 opamp",
               f"Vpre vpre 0 {vctrl}", f"Vhold hold 0 {vctrl}", "Vsense vctrl hold 0", "Hmeas meas 0 Vsense 1",
               "Cw_vrep vrep 0 {cwire*cscale}", "Cw_vpg vpg 0 {cwire*cscale}",
               ".control", "set wr_singlescale", "set wr_vecnames", "op", "echo current $&i(Vsense)",

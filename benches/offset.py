@@ -182,7 +182,7 @@ def wires(nets):
     return [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
 
 
-def testbench(header, cells, point, offsets, start=None, write_op=False, stepping=False, transient=True):
+def testbench(header, cells, point, offsets, start=None, write_op=False, stepping=False, transient=True, trim=1):
     """The path cells with vctrl held at point, the pump charge through vmeter, x loaded as in the ring.
 
     start, node voltages by name, guides the operating point, which write_op or a run without transient
@@ -205,7 +205,8 @@ def testbench(header, cells, point, offsets, start=None, write_op=False, steppin
     lines += ["xrefin ref_pad ref ref_pfd vdd 0 refin",
               "xgate line tie_hi fb vdd 0 fbgate",
               "xpfd ref_pfd fb tie_hi up upb dn dnb vdd 0 pfd",
-              "xcp up upb dn dnb tie_lo tie_lo tie_lo icp vpre pump rep vbp vdd 0 cp",
+              "xcp up upb dn dnb tie_lo tie_lo tie_lo " + " ".join("tie_hi" if trim >> bit & 1 else "tie_lo" for bit in range(4))
+              + " icp vpre pump rep vbp vdd 0 cp",
               "xamp rep vctrl vbp iamp vdd 0 opamp",
               "xmux line ref sel selb x vdd 0 injmux"]
 

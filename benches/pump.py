@@ -2,6 +2,7 @@
 """Bench of the replica-biased charge pump and its amplifier."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -11,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jalousie import ngspice
+from jalousie import netlist as netlists
 
 POINTS = (0.30, 0.34, 0.40, 0.46, 0.50)
 PERIOD = 4e-9
@@ -30,19 +32,29 @@ Nn2 y m vss vss nmos_lvt l=21n nfin=3
 """
 
 LOGIC = ("up", "upb", "dn", "dnb", "acq_up", "acq_dn", "preset")
+TRIM = 1
+TRIM_BITS = 4
 
 
-def deck(title, header, body, control, icp):
+def trim_levels(code):
+    """The static gain-trim code on trim0..trim3, one source a bit so that a deck can alter it."""
+    if not 0 <= code < 1 << TRIM_BITS:
+        raise ValueError(f"trim code {code} outside 0 to {(1 << TRIM_BITS) - 1}")
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(TRIM_BITS))
+
+
+def deck(title, header, body, control, icp, trim=TRIM):
     drivers = "\n".join(f"xdrive_{name} {name}_in {name} vdd vss driver" for name in LOGIC)
     return f"""{title}
 {header}
-{ngspice.netlist()}
+{netlists.merge_parallel(ngspice.netlist())}
 {DRIVER}
 vdd vdd 0 {{vdd}}
 vss vss 0 0
 iicp vdd icp {icp}
 iiamp vdd iamp {icp}
-xcp up upb dn dnb acq_up acq_dn preset icp vpre vctrl vrep vpg vdd vss cp
+xcp up upb dn dnb acq_up acq_dn preset trim0 trim1 trim2 trim3 icp vpre vctrl vrep vpg vdd vss cp
+{"" if trim is None else trim_levels(trim)}
 cwvrep vrep vss {{cwire*cscale}}
 cwvpg vpg vss {{cwire*cscale}}
 {drivers}
@@ -62,38 +74,89 @@ def values(log, name):
     return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)]
 
 
-def currents(header, folder, icp):
-    """Replica loop closed at idle, then up alone and down alone with vpg and vrep held where the loop left them."""
-    sweep = "\n".join(f"alter vctrl dc = {point}\nop\nprint i(vctrl) v(vrep) v(vpg)" for point in POINTS)
-    closed = deck("* pump: idle operating points", header,
-                  levels(upb=1, dnb=1) + f"\nxamp vrep vctrl vpg iamp vdd vss opamp\nvpre vpre 0 {VPRE}\nvctrl vctrl 0 {POINTS[0]}",
-                  "option gmin=1e-15\n" + sweep, icp)
-    log = ngspice.run(closed, folder, "idle")
-    idle = values(log, "i\\(vctrl\\)")
-    vrep = values(log, "v\\(vrep\\)")
-    vpg = values(log, "v\\(vpg\\)")
+def schedule(name, node, values):
+    """A source that steps through values as the dc sweep of vcase counts the cases."""
+    pairs = ", ".join(f"{case}, {value:.9g}" for case, value in enumerate(values))
+    return f"b{name} {node} 0 v = pwl(v(case), {pairs})" if len(values) > 1 else f"v{name} {node} 0 {values[0]:.9g}"
+
+
+def table(path, columns, first, count):
+    """The columns of a dc sweep's wrdata file over cases first to first + count - 1; a short, garbled or
+    reordered file raises."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().split("\n")[1:] if line.strip()]
+        found = [[float(value) for value in row] for row in rows]
+    except (OSError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: {error}") from None
+    if len(found) != count or any(len(row) != columns + 1 or abs(row[0] - first - k) > 1e-6
+                                  or not all(math.isfinite(value) for value in row) for k, row in enumerate(found)):
+        raise ngspice.SimulationError(f"{path}: {len(found)} rows where {count} cases of {columns} columns were expected")
+    return [[row[column + 1] for row in found] for column in range(columns)]
+
+
+def sweep(header, folder, icp, codes=(TRIM,), points=POINTS, acquisition=None):
+    """Idle, up alone, down alone and the acquisition currents at every code and point, one deck for each state.
+
+    The acquisition currents are taken at the codes of acquisition, every code when it is None. Returns
+    the cases as (code, point) and a list for each quantity in the same order, the acquisition lists
+    holding None at the cases left out.
+    """
+    supply = ngspice.vdd(header)
+
+    def order(chosen):
+        return [(code, point) for code in chosen for point in points]
+
+    def run(name, title, body, probes, chosen):
+        cases = order(chosen)
+        stimulus = [trim_levels(chosen[0]), schedule("ctrlset", "vctrlset", [point for _, point in cases]),
+                    "vctrl vctrl vctrlset 0", f"vpre vpre 0 {VPRE}", "vcase case 0 0"]
+
+        # each code gets its own dc sweep over the points, since a fresh operating point costs less
+        # than a sweep through a change of code. The sweep's first point fails at ff and tt without a
+        # path to ground on every node, and 10 Tohm adds well under 0.1 pA to any current read here
+        control = ["option gmin=1e-15 rshunt=1e13 abstol=1e-10 itl2=200", "set wr_singlescale", "set wr_vecnames",
+                   "option numdgt=12"]
+        for turn, code in enumerate(chosen):
+            control += [f"alter vtrim{bit} dc = {supply if code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
+            control += [f"dc vcase {turn * len(points)} {(turn + 1) * len(points) - 1} 1",
+                        f"wrdata {name}_{turn}.txt {' '.join(probes)}"]
+        ngspice.run(deck(title, header, "\n".join([body] + stimulus), "\n".join(control), icp, None), folder, name)
+        columns = [[] for _ in probes]
+        for turn in range(len(chosen)):
+            for column, values in zip(columns, table(Path(folder) / f"{name}_{turn}.txt", len(probes), turn * len(points),
+                                                     len(points))):
+                column += values
+        return columns
+
+    cases = order(codes)
+    found = dict(zip(("idle", "vrep", "vpg"), run("idle", "* pump: idle operating points",
+                                                  levels(upb=1, dnb=1) + "\nxamp vrep vctrl vpg iamp vdd vss opamp",
+                                                  ["i(vctrl)", "v(vrep)", "v(vpg)"], codes)))
 
     # a steady single-sided state leaves the pump current of the idle side's dump path in vrep,
     # so the loop is opened and its idle bias held, as it stays over a pulse of tens of ps
-    results = {}
+    held = "\n".join([schedule("holdpg", "vpg", found["vpg"]), schedule("holdrep", "vrep", found["vrep"]),
+                      "xamp vrep vctrl vpgopen iamp vdd vss opamp"])
     for state, high in (("up", dict(up=1, dnb=1)), ("dn", dict(upb=1, dn=1))):
-        steps = "\n".join(f"alter vctrl dc = {point}\nalter vholdpg dc = {gate}\nalter vholdrep dc = {rep}\nop\nprint i(vctrl)"
-                          for point, gate, rep in zip(POINTS, vpg, vrep))
-        held = deck(f"* pump: {state} alone", header,
-                    levels(**high) + f"\nxamp vrep vctrl vpgopen iamp vdd vss opamp\nvholdpg vpg 0 {vpg[0]}\nvholdrep vrep 0 {vrep[0]}\n"
-                    f"vpre vpre 0 {VPRE}\nvctrl vctrl 0 {POINTS[0]}", "option gmin=1e-15\n" + steps, icp)
-        results[state] = values(ngspice.run(held, folder, f"{state}_alone"), "i\\(vctrl\\)")
+        found[state] = run(f"{state}_alone", f"* pump: {state} alone", levels(**high) + "\n" + held, ["i(vctrl)"], codes)[0]
 
-    acquisition = {}
+    chosen = codes if acquisition is None else acquisition
     for state, high in (("acq_up", dict(upb=1, dnb=1, acq_up=1)), ("acq_dn", dict(upb=1, dnb=1, acq_dn=1))):
-        acq = deck(f"* pump: {state}", header,
-                   levels(**high) + f"\nxamp vrep vctrl vpg iamp vdd vss opamp\nvpre vpre 0 {VPRE}\nvctrl vctrl 0 {POINTS[0]}",
-                   "option gmin=1e-15\n" + "\n".join(f"alter vctrl dc = {point}\nop\nprint i(vctrl)" for point in POINTS), icp)
-        acquisition[state] = values(ngspice.run(acq, folder, state), "i\\(vctrl\\)")
-    return idle, vrep, vpg, results, acquisition
+        measured = dict(zip(order(chosen), run(state, f"* pump: {state}", levels(**high) + "\nxamp vrep vctrl vpg iamp vdd vss opamp",
+                                               ["i(vctrl)"], chosen)[0]))
+        found[state] = [measured.get(case) for case in cases]
+    return cases, found
 
 
-def pulse_charge(header, folder, icp, point):
+def currents(header, folder, icp, trim=TRIM):
+    """Replica loop closed at idle, then up alone and down alone with vpg and vrep held where the loop left them."""
+    _, found = sweep(header, folder, icp, (trim,), POINTS)
+    held = {"up": found["up"], "dn": found["dn"]}
+    acquisition = {"acq_up": found["acq_up"], "acq_dn": found["acq_dn"]}
+    return found["idle"], found["vrep"], found["vpg"], held, acquisition
+
+
+def pulse_charge(header, folder, icp, point, trim=TRIM):
     """Net charge a cycle with up and dn both pulsing 20 ps, vctrl held by a source through 100 ohm on c_int."""
     def pulse(name, inverted):
         low, high = ("vdd", "0") if inverted else ("0", "vdd")
@@ -110,11 +173,11 @@ meas tran qstart find charge at={start:.4e}
 meas tran qend find charge at={start + PERIOD:.4e}
 let reached = time[length(time)-1]
 print reached"""
-    log = ngspice.run(deck(f"* pump: pulse charge at {point} V", header, body, control, icp), folder, f"pulse_{int(point * 100)}", stop=stop)
+    log = ngspice.run(deck(f"* pump: pulse charge at {point} V", header, body, control, icp, trim), folder, f"pulse_{int(point * 100)}", stop=stop)
     return values(log, "qend")[-1] - values(log, "qstart")[-1]
 
 
-def preset_settling(header, folder, icp):
+def preset_settling(header, folder, icp, trim=TRIM):
     """Time from preset rising until vctrl on c_int stays within 1 mV of vpre."""
     worst = 0.0
     for target in (0.30, 0.50):
@@ -128,12 +191,12 @@ def preset_settling(header, folder, icp):
 meas tran settled when v(vctrl)={edge} cross=last
 let reached = time[length(time)-1]
 print reached"""
-            log = ngspice.run(deck("* pump: preset", header, body, control, icp), folder, f"preset_{int(target * 100)}_{start}", stop=301e-9)
+            log = ngspice.run(deck("* pump: preset", header, body, control, icp, trim), folder, f"preset_{int(target * 100)}_{start}", stop=301e-9)
             worst = max(worst, values(log, "settled")[-1] - 1e-9)
     return worst
 
 
-def replica_settling(header, folder, icp, cint, tolerance=1e-3):
+def replica_settling(header, folder, icp, cint, tolerance=1e-3, trim=TRIM):
     """Time from a preset edge until vrep stays within 1 mV of vctrl and vctrl within 1 mV of vpre, None if never.
 
     Each case starts from the operating point at one compliance end and presets to the other.
@@ -149,7 +212,7 @@ def replica_settling(header, folder, icp, cint, tolerance=1e-3):
 wrdata {name}.txt v(preset) v(vctrl) v(vrep) v(vpg)
 let reached = time[length(time)-1]
 print reached"""
-        ngspice.run(deck(f"* pump: replica settling after preset {first} to {second} V on {cint}", header, body, control, icp),
+        ngspice.run(deck(f"* pump: replica settling after preset {first} to {second} V on {cint}", header, body, control, icp, trim),
                     folder, name, stop=SETTLE_STOP)
         time, preset, vctrl, vrep, vpg = [], [], [], [], []
         for line in (Path(folder) / f"{name}.txt").read_text().split("\n"):
@@ -183,7 +246,7 @@ print reached"""
     return rows
 
 
-def replica_loop(header, folder, icp):
+def replica_loop(header, folder, icp, trim=TRIM):
     """Loop gain broken at the amplifier input, and the amplifier gain into the pump gates."""
     rows = []
     for point in POINTS:
@@ -198,7 +261,7 @@ let loopdb = db(loop)
 let loopphase = 180/pi*cph(loop)
 let amplifierdb = db(amplifier)
 wrdata {name}.txt loopdb loopphase amplifierdb"""
-        ngspice.run(deck(f"* pump: replica loop at {point} V", header, body, control, icp), folder, name)
+        ngspice.run(deck(f"* pump: replica loop at {point} V", header, body, control, icp, trim), folder, name)
         frequency, gain, phase, amplifier = [], [], [], []
         for line in (Path(folder) / f"{name}.txt").read_text().split("\n"):
             fields = line.split()
@@ -223,6 +286,7 @@ def main():
     parser.add_argument("corner", nargs="?", help="tt, ss or ff; signoff's header when left out")
     parser.add_argument("--temp", type=float, help="temperature instead of the corner's own")
     parser.add_argument("--icp", help="bias current into icp and iamp, 5 uA scaled by T and cscale when left out")
+    parser.add_argument("--trim", type=int, default=TRIM, help="gain-trim code, 0 to 15")
     parser.add_argument("--dir", help="run folder")
     args = parser.parse_args()
 
@@ -235,9 +299,9 @@ def main():
     else:
         bias = float(args.icp.rstrip("uU")) * (1e-6 if args.icp[-1] in "uU" else 1)
     args.icp = f"{bias:.4g}"
-    label = f"{args.corner or 'signoff'} {temperature:g} C, icp {bias * 1e6:.2f} uA"
+    label = f"{args.corner or 'signoff'} {temperature:g} C, icp {bias * 1e6:.2f} uA, trim {args.trim}"
 
-    idle, vrep, vpg, held, acquisition = currents(header, folder, args.icp)
+    idle, vrep, vpg, held, acquisition = currents(header, folder, args.icp, args.trim)
     print(f"pump currents, {label}")
     print(" vctrl   up (uA)   dn (uA)   match (%)   idle (nA)   vrep-vctrl (mV)   vpg (V)   acq_up (nA)   acq_dn (nA)")
     for k, point in enumerate(POINTS):
@@ -250,10 +314,10 @@ def main():
     print(f"pulse charge, both 20 ps at 250 MHz, {label}")
     print(" vctrl   net charge (aC/cycle)   equivalent offset (ps)")
     for point in (0.30, 0.40, 0.50):
-        charge = pulse_charge(header, folder, args.icp, point)
+        charge = pulse_charge(header, folder, args.icp, point, args.trim)
         print(f"  {point:.2f}  {charge * 1e18:22.2f}  {charge / icp * 1e12:23.3f}")
 
-    print(f"preset settling to 1 mV on 7 pF, worst of vpre 0.30 and 0.50 V from 0 and vdd: {preset_settling(header, folder, args.icp) * 1e9:.1f} ns")
+    print(f"preset settling to 1 mV on 7 pF, worst of vpre 0.30 and 0.50 V from 0 and vdd: {preset_settling(header, folder, args.icp, args.trim) * 1e9:.1f} ns")
 
     cscale = float(re.search(r"(?m)^\.param cscale=(\S+)", header)[1])
     print(f"replica settling after preset, vrep within 1 mV of vctrl and vctrl within 1 mV of vpre, {label}")
@@ -262,7 +326,7 @@ def main():
     cases = []
     loop_cint = re.search(r"(?m)^\.param cint=(\S+)", (Path(__file__).resolve().parent.parent / "spice" / "mdll.spice").read_text())[1]
     for cint, use in ((loop_cint, "loop"), ("7p", "bench")):
-        for row in replica_settling(header, folder, args.icp, cint):
+        for row in replica_settling(header, folder, args.icp, cint, trim=args.trim):
             cases.append((cint, use, row))
             settled = "not settled" if row["settling"] is None else f"{row['settling'] * 1e9:.1f}"
             final = "not settled" if row["to_final"] is None else f"{row['to_final'] * 1e9:.1f}"
@@ -284,7 +348,7 @@ def main():
 
     print(f"replica loop, {label}")
     print(" vctrl   loop gain (dB)   amplifier gain (dB)   unity (MHz)   phase margin (deg)")
-    for point, (loop, amplifier, unity, margin) in zip(POINTS, replica_loop(header, folder, args.icp)):
+    for point, (loop, amplifier, unity, margin) in zip(POINTS, replica_loop(header, folder, args.icp, args.trim)):
         print(f"  {point:.2f}  {loop:14.1f}  {amplifier:19.1f}  {unity / 1e6:12.1f}  {margin:18.1f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
