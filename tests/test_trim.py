@@ -127,32 +127,31 @@ def write(path, rows, header="v-sweep i(vctrl) v(vrep)"):
     path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
 
 
-def test_table_reads_the_whole_cases(tmp_path):
-    rows = [[k * 0.5, 1e-6 * k, 0.4 + k] for k in range(5)]
+def test_table_reads_its_cases(tmp_path):
+    rows = [[3 + k, 1e-6 * k, 0.4 + k] for k in range(3)]
     write(tmp_path / "a.txt", rows)
-    assert pump.table(tmp_path / "a.txt", 2, 3, 0.5) == [[0.0, 2e-6, 4e-6], [0.4, 2.4, 4.4]]
+    assert pump.table(tmp_path / "a.txt", 2, 3, 3) == [[0.0, 1e-6, 2e-6], [0.4, 1.4, 2.4]]
 
 
 @pytest.mark.parametrize("rows", [
-    [[k * 0.5, 1e-6, 0.4] for k in range(4)],
-    [[k * 0.5, 1e-6, 0.4] for k in (0, 1, 3, 2, 4)],
-    [[0.0, 1e-6, 0.4], [0.5, 1e-6], [1.0, 1e-6, 0.4], [1.5, 1e-6, 0.4], [2.0, 1e-6, 0.4]],
+    [[3 + k, 1e-6, 0.4] for k in range(2)],
+    [[3 + k, 1e-6, 0.4] for k in (0, 2, 1)],
+    [[0 + k, 1e-6, 0.4] for k in range(3)],
+    [[3, 1e-6, 0.4], [4, 1e-6], [5, 1e-6, 0.4]],
 ])
-def test_table_rejects_short_or_reordered(tmp_path, rows):
+def test_table_rejects_short_shifted_or_reordered(tmp_path, rows):
     write(tmp_path / "a.txt", rows)
     with pytest.raises(ngspice.SimulationError):
-        pump.table(tmp_path / "a.txt", 2, 3, 0.5)
+        pump.table(tmp_path / "a.txt", 2, 3, 3)
 
 
-def test_table_rejects_garbled_and_missing(tmp_path):
-    (tmp_path / "a.txt").write_text("v-sweep i(vctrl)\n0 1e-6\n0.5 nonsense\n1 1e-6\n")
+@pytest.mark.parametrize("text", ["v-sweep i(vctrl)\n0 1e-6\n1 nonsense\n", "v-sweep i(vctrl)\n0 1e-6\n1 nan\n", ""])
+def test_table_rejects_garbled(tmp_path, text):
+    (tmp_path / "a.txt").write_text(text)
     with pytest.raises(ngspice.SimulationError):
-        pump.table(tmp_path / "a.txt", 1, 2, 0.5)
-    with pytest.raises(ngspice.SimulationError):
-        pump.table(tmp_path / "missing.txt", 1, 2, 0.5)
+        pump.table(tmp_path / "a.txt", 1, 0, 2)
 
 
-def test_table_rejects_nan(tmp_path):
-    (tmp_path / "a.txt").write_text("v-sweep i(vctrl)\n0 1e-6\n0.5 nan\n1 1e-6\n")
+def test_table_rejects_missing(tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        pump.table(tmp_path / "a.txt", 1, 2, 0.5)
+        pump.table(tmp_path / "missing.txt", 1, 0, 2)
