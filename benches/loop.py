@@ -264,8 +264,10 @@ def cpu():
     return usage.children_user + usage.children_system
 
 
-def main(argv=None, compare=None):
-    """The loop at one corner. compare(header, cells, folder, bias_figures, mult, level, slope, errors) may add figures."""
+def main(argv=None, compare=None, choose_trim=None):
+    """The loop at one corner. compare(header, cells, folder, bias_figures, mult, level, slope, trim, errors) may
+    add figures, and choose_trim(header, cells, folder, bias_figures, mult, level, slope) may pick the pump
+    code in place of --trim."""
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="corner of the limits file, when run outside signoff")
     parser.add_argument("--mult", type=int, default=int(os.environ.get("SIGNOFF_MULT", 18)))
@@ -292,6 +294,10 @@ def main(argv=None, compare=None):
     supplied = line.Bias(vpre, bias_figures["iline_ua"] * 1e-6)
     band, guess, slope = line.search(header, cells, folder / "search", supplied, options.mult * F_REF)
     spent["search"], mark = cpu() - mark, cpu()
+    if choose_trim is not None:
+        options.trim = choose_trim(header, cells, folder, bias_figures, options.mult, guess, slope)
+        spent["trim"], mark = cpu() - mark, cpu()
+    print(f"pump code {options.trim}")
 
     # held start at the free-running guess
     control = line.control_state(header, cells, folder / "control", supplied, guess)
@@ -343,10 +349,10 @@ def main(argv=None, compare=None):
     if abs(results["replica_offset_mv"]) > REPLICA_LIMIT * 1e3:
         raise ngspice.SimulationError(f"the replica is {results['replica_offset_mv']:+.2f} mV from vctrl when the PFD is enabled")
 
-    results |= {"band": band, "vpre_v": vpre}
+    results |= {"band": band, "vpre_v": vpre, "trim": options.trim}
     if compare is not None:
         mark = cpu()
-        results |= compare(header, cells, folder, bias_figures, options.mult, level, slope, errors)
+        results |= compare(header, cells, folder, bias_figures, options.mult, level, slope, options.trim, errors)
         spent["model"] = cpu() - mark
     results |= {f"cpu_{stage}_s": value for stage, value in spent.items()}
     results["cpu_s"] = time.process_time() - started + cpu()

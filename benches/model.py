@@ -118,7 +118,8 @@ def measure_blocks(header, cells, folder):
 
 
 def loop_gains(header, cells, folder, parameters, icp, bias):
-    """G at the lock point of every band in use at every N, with the slope measured there."""
+    """G at the lock point of every band in use at every N, with the slope measured there, on the pump
+    code that the controller picks after a cold start with that band forced."""
     rows = []
     for n in MULTS:
         for band in bands_in_use(parameters, parameters.vpre, n):
@@ -127,25 +128,34 @@ def loop_gains(header, cells, folder, parameters, icp, bias):
                 rows.append({"n": n, "band": band, "vctrl": None})
                 continue
             vctrl, slope = refine(header, cells, folder / "slope", band, estimate, n * F_REF, f"slope_{n}_{band}", bias)
-            gain = model.gain(n, slope, icp(vctrl), parameters.c_int)
-            rows.append({"n": n, "band": band, "vctrl": vctrl, "kd": slope, "icp": icp(vctrl), "gain": gain,
+            _, code = cold_start(parameters, folder, n, band)
+            if code is None:
+                raise ngspice.SimulationError(f"the cold start with band {band} forced at N = {n} picked no pump code")
+            pumped = icp(vctrl) * plant.trim_scale(code)
+            gain = model.gain(n, slope, pumped, parameters.c_int)
+            rows.append({"n": n, "band": band, "vctrl": vctrl, "kd": slope, "code": code, "icp": pumped,
+                         "untrimmed": model.gain(n, slope, icp(vctrl), parameters.c_int), "gain": gain,
                          "bandwidth": model.bandwidth(gain, F_REF), "peaking": model.peaking_db(gain, n, F_REF)})
     return rows
 
 
-def cold_start(parameters, folder, n):
+def cold_start(parameters, folder, n, band=None):
     """Lock time in seconds of the controller's cold start around the plant, from the logic bench, or
-    None where the cold start ran to its end without lock."""
+    None where the cold start ran to its end without lock, and the pump code that it picked."""
     path = folder / "plant.json"
     parameters.dump(path)
-    done = subprocess.run([sys.executable, str(HERE / "logic.py"), "--cold-start", str(path), "--mult", str(n)],
-                          capture_output=True, text=True, cwd=HERE.parent)
-    (folder / f"cold_start_{n}.log").write_text(done.stdout + done.stderr)
+    name = f"cold_start_{n}" + ("" if band is None else f"_band{band}")
+    command = [sys.executable, str(HERE / "logic.py"), "--cold-start", str(path), "--mult", str(n)]
+    if band is not None:
+        command += ["--band", str(band)]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=HERE.parent)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     found = re.findall(r"(?m)^lock_us\s*=\s*(\S+)\s*$", done.stdout)
     unlocked = re.findall(rf"(?m)^no lock at N = {n}$", done.stdout)
-    if done.returncode != 0 or len(found) + len(unlocked) != 1:
-        raise ngspice.SimulationError(f"cold start at N = {n} did not run to its end; see {folder / f'cold_start_{n}.log'}")
-    return float(found[0]) * 1e-6 if found else None
+    codes = re.findall(r"(?m)^icp_trim\s*=\s*(\d+)\s*$", done.stdout)
+    if done.returncode != 0 or len(found) + len(unlocked) != 1 or len(codes) > 1:
+        raise ngspice.SimulationError(f"cold start at N = {n} did not run to its end; see {folder / f'{name}.log'}")
+    return (float(found[0]) * 1e-6 if found else None), (int(codes[0]) if codes else None)
 
 
 def random_jitter(header, cells, folder, parameters, gains, bias):
@@ -159,14 +169,26 @@ def random_jitter(header, cells, folder, parameters, gains, bias):
     return total, parts, sources
 
 
-def compare(header, cells, folder, bias_figures, n, level, slope, errors):
+def choose_trim(header, cells, folder, bias_figures, n, level, slope):
+    """The pump code nearest G = 0.234 at the loop's own start, from the pump at code 1 and the search's
+    slope; the controller's calibration picks within about one code of it on the plant."""
+    icp, _ = pump_current(header, folder / "pump", bias_figures["icp_ua"] * 1e-6)
+    gain = model.gain(n, slope, icp(level), c_int(header))
+    code = plant.nearest_code(gain)
+    print(f"pump code {code} from G {gain:.3f} at code 1 (Icp {icp(level) * 1e6:.2f} uA)")
+    return code
+
+
+def compare(header, cells, folder, bias_figures, n, level, slope, trim, errors):
     """The model's G at the loop's own lock point, and its gap to the loop's phase-step response."""
     import loop
 
     icp, _ = pump_current(header, folder / "pump", bias_figures["icp_ua"] * 1e-6)
-    gain = model.gain(n, slope, icp(level), c_int(header))
+    pumped = icp(level) * plant.trim_scale(trim)
+    gain = model.gain(n, slope, pumped, c_int(header))
     agreement = measure.step_agreement(errors, loop.STEP_CYCLE, gain)
-    print(f"model at the lock point: Icp {icp(level) * 1e6:.2f} uA, N*K_D {n * -slope * 1e9:.2f} ps/mV, G {gain:.3f}")
+    print(f"model at the lock point: Icp {pumped * 1e6:.2f} uA at code {trim}, N*K_D {n * -slope * 1e9:.2f} ps/mV, "
+          f"G {gain:.3f}")
     return {"model_gain": gain, "agreement_pct": agreement}
 
 
@@ -186,7 +208,8 @@ def main():
     if options.loop:
         import loop
         return loop.main(["--mult", str(options.mult)] + (["--corner", options.corner] if options.corner else [])
-                         + (["--folder", options.folder] if options.folder else []), compare=compare)
+                         + (["--folder", options.folder] if options.folder else []), compare=compare,
+                         choose_trim=choose_trim)
 
     corner = options.corner or os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(options.folder or ngspice.ROOT / "build" / "runs" / f"model-{corner}")
@@ -210,20 +233,21 @@ def main():
     print(f"corner {corner}: vpre {parameters.vpre:.4f} V, bias {bias_figures['icp_ua']:.3f} uA, "
           f"Icp at vpre {parameters.icp * 1e6:.2f} uA, idle current {parameters.leakage * 1e9:+.3f} nA, "
           f"C_int {parameters.c_int * 1e12:.2f} pF (schematic)")
-    print("  N  band  lock vctrl (V)  N*K_D (ps/mV)  Icp (uA)      G   bandwidth (MHz)  peaking (dB)")
+    print("  N  band  lock vctrl (V)  N*K_D (ps/mV)  code  Icp (uA)  G untrimmed      G   bandwidth (MHz)  peaking (dB)")
     for row in gains:
         if row["vctrl"] is None:
             print(f" {row['n']:2d}  {row['band']:4d}  outside {parameters.vctrl[0]:.2f} to {parameters.vctrl[-1]:.2f} V")
             continue
         print(f" {row['n']:2d}  {row['band']:4d}  {row['vctrl']:14.4f}  {row['n'] * -row['kd'] * 1e9:13.2f}"
-              f"  {row['icp'] * 1e6:8.2f}  {row['gain']:.3f}  {row['bandwidth'] / 1e6:15.2f}  {row['peaking']:12.2f}")
+              f"  {row['code']:4d}  {row['icp'] * 1e6:8.2f}  {row['untrimmed']:11.3f}  {row['gain']:.3f}"
+              f"  {row['bandwidth'] / 1e6:15.2f}  {row['peaking']:12.2f}")
     usable = [row for row in gains if row["vctrl"] is not None]
     missing = sorted({row["n"] for row in gains} - {row["n"] for row in usable})
     if missing:
         raise ngspice.SimulationError(f"no band meets the target inside the vctrl grid at N = {missing}")
 
     # lock from preset codes, the controller around the plant
-    lock_times = {n: cold_start(parameters, folder, n) for n in MULTS}
+    lock_times = {n: cold_start(parameters, folder, n)[0] for n in MULTS}
     spent["cold_start"], mark = cpu() - mark, cpu()
     print("lock from preset codes (us): " + ", ".join(
         f"N = {n} " + ("no lock" if value is None else f"{value * 1e6:.2f}") for n, value in lock_times.items()))
@@ -234,6 +258,8 @@ def main():
         "peaking_db": max(row["peaking"] for row in usable),
         "g_min": min(row["gain"] for row in usable),
         "g_max": max(row["gain"] for row in usable),
+        "g_untrimmed_min": min(row["untrimmed"] for row in usable),
+        "g_untrimmed_max": max(row["untrimmed"] for row in usable),
     }
 
     # a corner where a cold start never locks prints no lock time, so its row reads as missed

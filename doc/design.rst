@@ -355,6 +355,11 @@ Ports
      - out
      - 4
      - capacitor bank code, 0 is the fastest band
+   * - ``icp_trim``
+     - out
+     - 4
+     - pump code, ``Icp`` is (3 + code)/4 of the pump at code 1; 1 after reset, set as the
+       acquisition ends
    * - ``mult``
      - out
      - 2
@@ -393,8 +398,9 @@ The registers are 16 bits wide. Bits not listed read as zero.
    * - 1
      - ``band``
      - RW
-     - [3:0] forced band when written and band in use when read, [7:4] forced band
-     - forced band 8
+     - [3:0] forced band when written and band in use when read, [7:4] forced band, [11:8]
+       ``icp_trim`` (read only)
+     - forced band 8, ``icp_trim`` 1
    * - 2
      - ``status``
      - R, bit 1 W1C
@@ -471,8 +477,8 @@ All cycle counts are ``ref`` cycles.
    1.65 cycles a count for N = 14, 16 and 18, which is 0.21 % of frequency a cycle, and is held
    between 0.75 and 10.
 
-   The gain is learnt from the first final window on, by a 16-step division that delays the trim by
-   17 cycles. From the second final window on, when the trims of the last two window intervals
+   The gain is learnt by a 16-step division that delays the trim by 17 cycles, first in the
+   calibration below and then from the third final window on. When the trims of the last two window intervals
    differ by at least 8 cycles and the difference of their changes in error is at least 8 counts (6
    when both intervals lie between final windows), whether measured or expected at the gain in use,
    ``k`` becomes the ratio of the two differences.
@@ -484,10 +490,22 @@ All cycle counts are ``ref`` cycles.
    Pairs of final windows that teach no gain teach the drift of the idle ring, the first difference
    whole and later ones at half weight.
 
-   The acquisition ends when a final window from the second one on has ``|e|`` ≤ 1 count, unless a
+   The loop gain is calibrated in the same windows (review R31). The trim after the second short
+   window carries 32 cycles more of ``acq_dn``, the first final window gets no trim of its own, the
+   second final window opens with 64 cycles of ``acq_up``, and 32 cycles of ``acq_dn`` follow it. The
+   ramp is centred on the lock point because the delay line's gain falls as ``vctrl`` rises, most at
+   ss. The second final window sees 48 of the 64 cycles and the third the other 16, and the two
+   trims around the second window then give ``k`` without the drift, from a change of 9 or more
+   counts at every corner (``N·G/8`` counts a cycle of trim). No other window learns ``k`` before
+   this. The ``k`` solved there sets the pump code as the acquisition ends:
+   ``3 + icp_trim = N·256·k/2381`` rounded, held to 0 to 15, so that ``G = 512·(3 + icp_trim)/(256·k·N)``
+   lies near 0.215 by the calibration's own reading, which reads about 9 % high, and near 0.234 on the
+   plant.
+
+   The acquisition ends when a final window from the third one on has ``|e|`` ≤ 1 count, unless a
    single trim has just changed ``k`` before any drift was learnt. A last trim then removes that
-   window's error and the drift expected until the hand-over (0.625 of a window interval). After 4
-   final windows without an exit, ``cal_fail`` is set. If the search ended on band 0 still slow, or
+   window's error and the drift expected until the hand-over (0.625 of a window interval). After 5
+   final windows without an exit, the calibration's one included, ``cal_fail`` is set. If the search ended on band 0 still slow, or
    on band 15 still fast, by more than 1 % in the first window, ``cal_fail`` is set at once.
 #. Hand-over. ``inj_en`` and ``free_run`` fall as the acquisition ends, so the counter is held at
    zero with ``sel`` high, the ring follows ``ref``, and no edge of its own is in flight when the
