@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Delay-line bench: free-running ring frequency per band at the preset level and the ends of the lock window."""
+"""Delay-line bench: free-running ring frequency per band at the preset level and the ends of the lock window.
+
+With --step it steps vctrl instead and measures how fast the ring's period follows.
+"""
 
 import argparse
 import math
@@ -19,7 +22,9 @@ if __name__ == "__main__":
 sys.path.insert(0, str(HERE.parent))
 sys.path.append(str(HERE))
 
-from jalousie import netlist as netlists, ngspice  # noqa: E402
+import numpy as np  # noqa: E402
+
+from jalousie import measure, netlist as netlists, ngspice  # noqa: E402
 
 BANDS = range(16)
 
@@ -49,6 +54,16 @@ STEP_CEILING = 3e-12
 # 48 cycles hold the 75 ns settling of the bias at ss, 125 C and the 20 cycles that are averaged
 BIAS_CYCLES = 48
 BIAS_STEPS = ("40p", "20p", "10p")
+
+# vctrl step near the lock point of N = 18 at tt, with preset low so that both filters are in the path
+STEP_BAND = 4
+STEP_SIZE = 0.2e-3
+STEP_RAMP = 20e-12
+STEP_AT = 2.5e-9
+STEP_AFTER = 6e-9
+FINAL_WINDOW = 2e-9
+SETTLED_SHARE = 0.9
+STEP_NETS = ("vm", "vq", "vn", "vp", "tail", "tgate", "vref")
 
 # preset level and tail feed of the delay line, from the bias block at the corner
 Bias = namedtuple("Bias", "vpre itail")
@@ -89,6 +104,93 @@ def step_lines(period, cycle_steps):
             f"let step = step * (step gt {STEP:g}) + {STEP:g} * (step le {STEP:g})",
             f"let step = step * (step lt {STEP_CEILING:g}) + {STEP_CEILING:g} * (step ge {STEP_CEILING:g})",
             "set step = $&step"]
+
+
+def ring_copy(prefix, supply, band, vctrl_net, preset):
+    """One delay line closed through the mux, with the line bench's drivers and loads, its nets prefixed."""
+    def net(name):
+        return f"{prefix}_{name}"
+
+    lines = driver(net("sel"), 0, net("sel")) + driver(net("selb"), supply, net("selb")) + driver(net("ref"), 0, net("ref"))
+    lines += driver(net("preset"), preset, net("preset"))
+    for bit in range(4):
+        lines += driver(net(f"band{bit}"), 0 if band >> bit & 1 else supply, net(f"band{bit}"), stages=1)
+    pins = " ".join(net(pin) for pin in ("x", "line", "t1", "t2", "t3"))
+    bands = " ".join(net(f"band{bit}") for bit in range(4))
+    lines += [f"X{prefix}line {pins} {vctrl_net} vpre itail {net('preset')} {bands} vdd 0 dline",
+              f"X{prefix}mux {net('line')} {net('ref')} {net('sel')} {net('selb')} {net('x')} vdd 0 injmux"]
+    lines += load(net("buffer"), net("x"), 3)
+    for tap in ("t1", "t2", "t3"):
+        lines += load(net(f"count_{tap}"), net(tap), 2)
+    for name in ["x", "line", "t1", "t2", "t3", "ref", "sel", "selb", "preset", "band0", "band1", "band2", "band3"]:
+        lines.append(f"Cw_{net(name)} {net(name)} 0 {{cwire*cscale}}")
+    lines.append(f".ic v({net('x')})=0 v({net('t1')})={supply} v({net('t2')})=0 v({net('t3')})={supply} v({net('line')})=0")
+    return lines
+
+
+def step_deck(header, netlist, bias, vctrl, band=STEP_BAND, size=STEP_SIZE):
+    """Two delay lines from the same operating point, one with vctrl stepped by size at STEP_AT, one held.
+
+    Each line has its own tail feed and copy of the preset level. The held twin carries the same
+    start-up drift, so the difference of their periods is the step response alone.
+    """
+    supply = ngspice.vdd(header)
+    stop = STEP_AT + STEP_AFTER
+    lines = ["* dline vctrl step against a held twin", header.strip(),
+             netlists.merge_parallel(subcircuits(netlist, ["dline", "injmux"])), "",
+             "Vsupply vdd 0 {vdd}", f"Vpre vpre 0 {bias.vpre:.6g}", f"Itail vdd itail {bias.itail:.6g}",
+             f"Vpre_h vpre_h 0 {bias.vpre:.6g}", f"Itail_h vdd itail_h {bias.itail:.6g}",
+             f"Vctrl vctrl 0 pwl(0 {vctrl:.6g} {STEP_AT:.6e} {vctrl:.6g} {STEP_AT + STEP_RAMP:.6e} {vctrl + size:.6g})",
+             f"Vheld vheld 0 {vctrl:.6g}"]
+    lines += ring_copy("s", supply, band, "vctrl", 0)
+    held = ring_copy("h", supply, band, "vheld", 0)
+    lines += [text.replace(" vpre itail ", " vpre_h itail_h ") for text in held]
+    lines += [f"Cw_{name} {name} 0 {{cwire*cscale}}" for name in ("vpre", "itail", "vpre_h", "itail_h")]
+    saved = "v(s_line) v(h_line) " + " ".join(f"v(xsline.{name})" for name in STEP_NETS)
+    lines += [".options method=trap", f".save {saved}", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12", f"tran 1p {stop:.6e} 0 {STEP}", f"wrdata step.txt {saved}",
+              "let reached = time[length(time)-1]", "print reached", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settling(stepped, held, step_at, final_window=FINAL_WINDOW, share=SETTLED_SHARE):
+    """Time from step_at to the end of the first period of the stepped ring after which every period
+    stays within 1 - share of its final change against the held twin, and that change in s.
+
+    stepped and held are the rising edges of the two rings, which start together. The final change
+    is the mean difference of the periods that end in the last final_window.
+    """
+    stepped, held = np.asarray(stepped, dtype=float), np.asarray(held, dtype=float)
+    if not (np.all(np.isfinite(stepped)) and np.all(np.isfinite(held))):
+        raise ngspice.SimulationError("step: an edge time is not a number")
+    count = min(len(stepped), len(held)) - 1
+    if count < 4:
+        raise ngspice.SimulationError(f"step: {count} ring periods, too few to measure")
+    difference = np.diff(stepped[:count + 1]) - np.diff(held[:count + 1])
+    ends = stepped[1:count + 1]
+    final = ends > ends[-1] - final_window
+    before = ends < step_at
+    if np.count_nonzero(before) < 2 or np.count_nonzero(final) < 4 or ends[-1] - final_window < step_at:
+        raise ngspice.SimulationError("step: the run holds too few periods before the step or after it")
+    change = float(np.mean(difference[final]))
+    if not abs(change) > 0:
+        raise ngspice.SimulationError("step: the ring's period did not change")
+    if np.max(np.abs(difference[before])) > (1 - share) * abs(change):
+        raise ngspice.SimulationError("step: the two rings differ before the step")
+    outside = np.flatnonzero(np.abs(difference - change) > (1 - share) * abs(change))
+    settled = ends[outside[-1] + 1] if len(outside) else ends[0]
+    return max(settled - step_at, 0.0), change
+
+
+def step_response(header, netlist, folder, bias, vctrl, band=STEP_BAND, size=STEP_SIZE):
+    """Settling time in s, period change in s and the waveforms of a vctrl step of size at vctrl."""
+    supply = ngspice.vdd(header)
+    ngspice.run(step_deck(header, netlist, bias, vctrl, band, size), folder, "step", stop=STEP_AT + STEP_AFTER)
+    names = ["v(s_line)", "v(h_line)"] + [f"v(xsline.{name})" for name in STEP_NETS]
+    waves = measure.read_waveforms(Path(folder) / "step.txt", names)
+    edges = [measure.crossings(waves["time"], waves[name], supply / 2, "rise") for name in names[:2]]
+    settle, change = settling(*edges, STEP_AT)
+    return settle, change, waves, edges
 
 
 def bias_point(header, netlist, folder):
@@ -295,11 +397,14 @@ def main():
     parser.add_argument("--folder", default="/tmp/runs/line", help="run folder when SIGNOFF_DIR is unset")
     parser.add_argument("--corner", help="corner of the limits file, in place of SIGNOFF_HEADER")
     parser.add_argument("--temp", type=float, help="temperature in C, in place of SIGNOFF_TEMP")
+    parser.add_argument("--step", action="store_true", help="step vctrl and measure how fast the period follows")
     args = parser.parse_args()
 
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder)
     temp = args.temp if args.temp is not None else os.environ.get("SIGNOFF_TEMP")
     header = ngspice.header(args.corner, temp=temp)
+    if args.step:
+        return step_main(header, folder)
     started = time.process_time()
     try:
         netlist = ngspice.netlist()
@@ -333,6 +438,45 @@ def main():
     print(f"kd_ps_per_v = {(slow - fast) / (2 * KD_STEP) * 1e12:.1f}")
     print(f"vpre_v = {bias.vpre:.4f}")
     print(f"step_max_pct = {max(steps):.2f}")
+    return 0
+
+
+def period_means(time_points, wave, edges):
+    """Mean of wave over each period between consecutive edges, by the trapezoid rule."""
+    means = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        inside = (time_points >= start) & (time_points <= end)
+        means.append(np.trapezoid(wave[inside], time_points[inside]) / (time_points[inside][-1] - time_points[inside][0]))
+    return np.array(means)
+
+
+def step_main(header, folder):
+    started = time.process_time()
+    try:
+        netlist = ngspice.netlist()
+        bias, _ = bias_point(header, netlist, folder / "bias")
+        settle, change, waves, (stepped, held) = step_response(header, netlist, folder, bias, bias.vpre)
+    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        print(f"line: {error}", file=sys.stderr)
+        return 1
+    cpu = time.process_time() - started + sum(os.times()[2:4])
+
+    print(f"preset level {bias.vpre:.4f} V, tail feed {bias.itail * 1e6:.3f} uA, band {STEP_BAND}, "
+          f"vctrl {bias.vpre:.4f} V stepped by {STEP_SIZE * 1e3:+.1f} mV at {STEP_AT * 1e9:.1f} ns (schematic)")
+    count = min(len(stepped), len(held)) - 1
+    ends = stepped[1:count + 1]
+    difference = np.diff(stepped[:count + 1]) - np.diff(held[:count + 1])
+    means = {name: period_means(waves["time"], waves[f"v(xsline.{name})"], stepped) for name in STEP_NETS}
+    first = int(np.searchsorted(ends, STEP_AT))
+    print("period end after the step (ns), period change (fs), share of the final change, then the mean of each node "
+          "over that period against the last period before the step (uV): " + " ".join(STEP_NETS))
+    for index in list(range(first, min(first + 6, count))) + list(range(first + 6, count, 6)):
+        moved = " ".join(f"{(means[name][index] - means[name][first - 1]) * 1e6:+8.2f}" for name in STEP_NETS)
+        print(f"  {(ends[index] - STEP_AT) * 1e9:6.3f} {difference[index] * 1e15:+8.1f} {difference[index] / change:+7.3f}  {moved}")
+    print(f"cpu time {cpu:.0f} s")
+    print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"step_change_fs = {change * 1e15:.1f}")
+    print(f"step_kd_ps_per_mv = {change / STEP_SIZE * 1e9:.3f}")
     return 0
 
 

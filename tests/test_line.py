@@ -2,6 +2,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -87,3 +88,81 @@ def test_figures():
     assert fmin == pytest.approx(3.0)
     assert fmax == pytest.approx(6.0)
     assert overlap == pytest.approx(100 * (4.2 / 3.5 - 1))
+
+
+PERIOD = 222e-12
+STEP_AT = 2.5e-9
+
+
+def rings(shares, change=-0.5e-12, before=12, after=30):
+    """Rising edges of a held ring and of a stepped one whose periods after STEP_AT take the given
+    shares of change, then the whole change."""
+    periods = [PERIOD] * before + [PERIOD + change * share for share in shares]
+    periods += [PERIOD + change] * (after - len(shares))
+    stepped = np.concatenate([[0.0], np.cumsum(periods)]) + STEP_AT - before * PERIOD + 1e-12
+    held = np.arange(len(stepped)) * PERIOD + stepped[0]
+    return stepped, held
+
+
+def period_end(stepped, index):
+    """End of the index-th period that starts after the step, from the step."""
+    return stepped[np.flatnonzero(stepped > STEP_AT)[index + 1]] - STEP_AT
+
+
+def test_settling_known_answer():
+    stepped, held = rings([0.25, 0.6, 0.95])
+    settle, change = line.settling(stepped, held, STEP_AT)
+    assert change == pytest.approx(-0.5e-12, rel=1e-6)
+    assert settle == pytest.approx(period_end(stepped, 2), abs=1e-15)
+    slow, _ = line.settling(*rings([0.25, 0.4, 0.5, 0.6, 0.7, 0.8, 0.95]), STEP_AT)
+    assert slow == pytest.approx(period_end(rings([0.25, 0.4, 0.5, 0.6, 0.7, 0.8, 0.95])[0], 6), abs=1e-15)
+    assert slow > 2 * settle
+
+
+def test_settling_keeps_the_sign():
+    settle, change = line.settling(*rings([0.25, 0.6, 0.95], change=+0.5e-12), STEP_AT)
+    assert change == pytest.approx(+0.5e-12, rel=1e-6)
+    stepped, held = rings([0.25, 0.6, 0.95])
+    assert line.settling(held, stepped, STEP_AT)[1] == pytest.approx(+0.5e-12, rel=1e-6)
+
+
+def test_settling_waits_for_overshoot_and_late_excursions():
+    stepped, _ = rings([0.5, 1.5, 1.2, 1.05])
+    assert line.settling(*rings([0.5, 1.5, 1.2, 1.05]), STEP_AT)[0] == pytest.approx(period_end(stepped, 3), abs=1e-15)
+    late = [0.5, 0.95, 1.0, 1.0, 0.8, 1.0]
+    stepped, held = rings(late)
+    assert line.settling(stepped, held, STEP_AT)[0] == pytest.approx(period_end(stepped, 5), abs=1e-15)
+    early = [0.5, 0.8, 1.0, 1.0, 0.95, 1.0]
+    stepped, held = rings(early)
+    assert line.settling(stepped, held, STEP_AT)[0] == pytest.approx(period_end(stepped, 2), abs=1e-15)
+
+
+@pytest.mark.parametrize("damage", ["short", "flat", "apart", "nan", "late"])
+def test_settling_rejects_bad_runs(damage):
+    stepped, held = rings([0.25, 0.6, 0.95])
+    if damage == "short":
+        stepped, held = stepped[:4], held[:4]
+    elif damage == "flat":
+        stepped = held.copy()
+    elif damage == "apart":
+        stepped[:5] -= np.arange(5) * 0.2e-12
+    elif damage == "nan":
+        stepped[20] = np.nan
+    elif damage == "late":
+        stepped, held = stepped[:14], held[:14]
+    with pytest.raises(ngspice.SimulationError):
+        line.settling(stepped, held, STEP_AT)
+
+
+def test_step_deck_steps_one_line_and_holds_its_twin():
+    text = line.step_deck(HEADER, CELLS, BIAS, 0.3976)
+    assert f"Vctrl vctrl 0 pwl(0 0.3976 {line.STEP_AT:.6e} 0.3976 {line.STEP_AT + line.STEP_RAMP:.6e} 0.3978)" in text
+    assert "Vheld vheld 0 0.3976" in text
+    assert "Xsline s_x s_line s_t1 s_t2 s_t3 vctrl vpre itail s_preset" in text
+    assert "Xhline h_x h_line h_t1 h_t2 h_t3 vheld vpre_h itail_h h_preset" in text
+    assert "Itail vdd itail 7.5e-06" in text and "Itail_h vdd itail_h 7.5e-06" in text
+    # preset low on both, so the reference and tail filters stay in circuit
+    assert "Vs_preset vs_preset_in 0 0" not in text
+    assert "Vs_preset s_preset_in 0 0" in text and "Vh_preset h_preset_in 0 0" in text
+    # band 4 through one inverter: only band2 driven high
+    assert "Vs_band2 s_band2_in 0 0" in text and "Vs_band0 s_band0_in 0 0.7" in text
