@@ -6,15 +6,30 @@ reference step no longer follows the model at its own G of 0.208. After the step
 +8.28, +8.29, +7.64, +6.18, +4.31, +2.63 and +1.43 ps, where a first-order loop would give about
 +5.9 and then decay by 0.79 a cycle. The model agreement reads 47 % against the 20 % row, from 13 to
 15 % when ``vctrl`` drove the starving gates (``model`` bench with ``--loop``,
-``/tmp/lead-runs/mloop-tt``). The start shows the same lag: +29.5, -9.1, -5.5, -5.0, -3.7 and
--1.9 ps.
+``/tmp/lead-runs/mloop-tt``). The start shows the same lag: +29.5, -9.1, -5.5, -5.0, -3.7 and -1.9
+ps.
 
-``vctrl`` itself moves as the pump's charge says (0.18 mV on the step cycle), and the held run's
-lock point agrees with the closed loop's within 0.3 mV, so the static gain is right and the lag lies
-between ``vctrl`` and the ring's period. The first tail filter (100 kΩ) left the tail still moving
-when the loop closed and was replaced (Delay line: the tail feed carried the bias ripple), but the
-lag stayed with the 20 kΩ filter. The poles of ``vm``, ``vn``, ``vp`` and the tail estimated from
-their capacitance and transconductance all lie under 0.1 ns, so none of them explains a lag of one
-reference period. The cause is not found yet. The next runs save the control path's nodes through the
-step, and the model gets the measured transfer from ``vctrl`` to the ring's period if the lag is the
-circuit's own.
+The lag is not between ``vctrl`` and the ring. Stepped by 0.2 mV at 0.400 V (band 4, preset low, so
+both filters are in the path), the ring's period reaches 97.6 % of its change in the first whole
+period after the step and 90 % within 0.42 ns, with the tail and reference filters in place or
+shorted alike (``line`` bench with ``--step``, tt, schematic). The mean period of each reference
+cycle in the loop run tells the same: the period follows ``vctrl`` at -2.15 ps/mV, plus a second
+term that the step starts.
+
+That term comes from the reference itself. The bias current is made by a capacitor switched once a
+reference cycle, so the 30 ps step, one period 0.75 % long, lowers the current for the following
+cycles: ``iline`` falls by 0.09, 0.18, 0.19, 0.14, 0.09 and 0.05 % on the cycles after the long
+period (bias deck with the step against one without, tt). The tail follows ``iline``, and the ring's
+period moves by -132 ps for each unit of relative tail current (α = 0.59). Through the 4 ns tail
+filter this lengthens the ring's period by up to 0.20 ps (3.6 ps of error at N = 18), peaking on the
+fourth cycle after the long period and decaying by about 0.7 a cycle (bias block and delay line with
+``vctrl`` held, the stepped reference against a twin without the step, tt, schematic). The loop run
+shows the same extra term, peaking at 0.22 ps, and a fit of its periods to ``vctrl`` and this term
+leaves 3.4 fs rms over 26 cycles. The start step of -30 ps does the opposite.
+
+A tail filter of 40 ns (``Ctail`` 1.6 pF with the same 20 kΩ) spreads the term over more than ten cycles and
+lowers its peak to 0.064 ps (1.1 ps at N = 18) in the same twin deck. With it the loop reads +6.93,
++6.02, +5.00, +4.17, +3.41 and +2.75 ps after the step and a model agreement of 9.3 % (tt, N = 18, a
+copy of the loop bench with a held run of 100 reference cycles), and a static error of +1.78 ps. The
+loop bench's own held run of 20 to 36 cycles does not settle that filter (the failure note on the
+held run and the slow tail filter), so the delay line keeps its 4 ns filter until the held run does.
