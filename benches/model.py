@@ -30,7 +30,7 @@ import pump  # noqa: E402
 
 F_REF = 250e6
 MULTS = (14, 16, 18)
-GRID = (-0.04, 0.0, 0.04)
+GRID = (-0.02, -0.01, 0.0, 0.01, 0.02)
 KD_SPREAD = 0.002
 TOP = HERE.parent / "spice" / "mdll.spice"
 
