@@ -192,43 +192,63 @@ C {lab_pin.sym} 4980 170 0 1 {name=l141 lab=out}
 C {lab_pin.sym} 4940 200 0 0 {name=l142 lab=inn}
 C {lab_pin.sym} 4980 230 0 1 {name=l143 lab=tail}
 C {lab_pin.sym} 4980 200 0 1 {name=l144 lab=vss}
-T {loads, 2 x 3 slvt fins a side; 30k cuts their offset and keeps the mirror near vpg up to 8 ua} 0 310 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 0 400 0 0 {name=Nmirrora model=pmos_slvt l=21n nfin=3}
+T {loads, 4 x 1 slvt fin a side on 21k, which puts the mirror near the vpg that the pump needs, so both drains sit alike} 0 310 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 400 0 0 {name=Nmirrora model=pmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 20 370 0 1 {name=l145 lab=smirror}
 C {lab_pin.sym} -20 400 0 0 {name=l146 lab=mirror}
 C {lab_pin.sym} 20 430 0 1 {name=l147 lab=mirror}
 C {lab_pin.sym} 20 400 0 1 {name=l148 lab=vdd}
-C {asap7/pfet.sym} 160 400 0 0 {name=Nmirrorb model=pmos_slvt l=21n nfin=3}
+C {asap7/pfet.sym} 160 400 0 0 {name=Nmirrorb model=pmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 180 370 0 1 {name=l149 lab=smirror}
 C {lab_pin.sym} 140 400 0 0 {name=l150 lab=mirror}
 C {lab_pin.sym} 180 430 0 1 {name=l151 lab=mirror}
 C {lab_pin.sym} 180 400 0 1 {name=l152 lab=vdd}
-C {asap7/res.sym} 320 400 0 0 {name=Rmirror value=30k}
-C {lab_pin.sym} 320 370 0 0 {name=l153 lab=vdd}
-C {lab_pin.sym} 320 430 0 0 {name=l154 lab=smirror}
-C {asap7/pfet.sym} 480 400 0 0 {name=Nloada model=pmos_slvt l=21n nfin=3}
-C {lab_pin.sym} 500 370 0 1 {name=l155 lab=sout}
-C {lab_pin.sym} 460 400 0 0 {name=l156 lab=mirror}
-C {lab_pin.sym} 500 430 0 1 {name=l157 lab=out}
-C {lab_pin.sym} 500 400 0 1 {name=l158 lab=vdd}
-C {asap7/pfet.sym} 640 400 0 0 {name=Nloadb model=pmos_slvt l=21n nfin=3}
-C {lab_pin.sym} 660 370 0 1 {name=l159 lab=sout}
-C {lab_pin.sym} 620 400 0 0 {name=l160 lab=mirror}
-C {lab_pin.sym} 660 430 0 1 {name=l161 lab=out}
-C {lab_pin.sym} 660 400 0 1 {name=l162 lab=vdd}
-C {asap7/res.sym} 800 400 0 0 {name=Rout value=30k}
-C {lab_pin.sym} 800 370 0 0 {name=l163 lab=vdd}
-C {lab_pin.sym} 800 430 0 0 {name=l164 lab=sout}
+C {asap7/pfet.sym} 320 400 0 0 {name=Nmirrorc model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 340 370 0 1 {name=l153 lab=smirror}
+C {lab_pin.sym} 300 400 0 0 {name=l154 lab=mirror}
+C {lab_pin.sym} 340 430 0 1 {name=l155 lab=mirror}
+C {lab_pin.sym} 340 400 0 1 {name=l156 lab=vdd}
+C {asap7/pfet.sym} 480 400 0 0 {name=Nmirrord model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 500 370 0 1 {name=l157 lab=smirror}
+C {lab_pin.sym} 460 400 0 0 {name=l158 lab=mirror}
+C {lab_pin.sym} 500 430 0 1 {name=l159 lab=mirror}
+C {lab_pin.sym} 500 400 0 1 {name=l160 lab=vdd}
+C {asap7/res.sym} 640 400 0 0 {name=Rmirror value=21k}
+C {lab_pin.sym} 640 370 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} 640 430 0 0 {name=l162 lab=smirror}
+C {asap7/pfet.sym} 800 400 0 0 {name=Nloada model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 820 370 0 1 {name=l163 lab=sout}
+C {lab_pin.sym} 780 400 0 0 {name=l164 lab=mirror}
+C {lab_pin.sym} 820 430 0 1 {name=l165 lab=out}
+C {lab_pin.sym} 820 400 0 1 {name=l166 lab=vdd}
+C {asap7/pfet.sym} 960 400 0 0 {name=Nloadb model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 980 370 0 1 {name=l167 lab=sout}
+C {lab_pin.sym} 940 400 0 0 {name=l168 lab=mirror}
+C {lab_pin.sym} 980 430 0 1 {name=l169 lab=out}
+C {lab_pin.sym} 980 400 0 1 {name=l170 lab=vdd}
+C {asap7/pfet.sym} 1120 400 0 0 {name=Nloadc model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1140 370 0 1 {name=l171 lab=sout}
+C {lab_pin.sym} 1100 400 0 0 {name=l172 lab=mirror}
+C {lab_pin.sym} 1140 430 0 1 {name=l173 lab=out}
+C {lab_pin.sym} 1140 400 0 1 {name=l174 lab=vdd}
+C {asap7/pfet.sym} 1280 400 0 0 {name=Nloadd model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1300 370 0 1 {name=l175 lab=sout}
+C {lab_pin.sym} 1260 400 0 0 {name=l176 lab=mirror}
+C {lab_pin.sym} 1300 430 0 1 {name=l177 lab=out}
+C {lab_pin.sym} 1300 400 0 1 {name=l178 lab=vdd}
+C {asap7/res.sym} 1440 400 0 0 {name=Rout value=21k}
+C {lab_pin.sym} 1440 370 0 0 {name=l179 lab=vdd}
+C {lab_pin.sym} 1440 430 0 0 {name=l180 lab=sout}
 T {wire load} 0 510 0 0 0.2 0.2 {}
 C {asap7/cwire.sym} 0 600 0 0 {name=CW1}
-C {lab_pin.sym} 0 590 0 0 {name=l165 lab=mirror}
-C {lab_pin.sym} 0 610 0 0 {name=l166 lab=vss}
+C {lab_pin.sym} 0 590 0 0 {name=l181 lab=mirror}
+C {lab_pin.sym} 0 610 0 0 {name=l182 lab=vss}
 C {asap7/cwire.sym} 80 600 0 0 {name=CW2}
-C {lab_pin.sym} 80 590 0 0 {name=l167 lab=smirror}
-C {lab_pin.sym} 80 610 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 80 590 0 0 {name=l183 lab=smirror}
+C {lab_pin.sym} 80 610 0 0 {name=l184 lab=vss}
 C {asap7/cwire.sym} 160 600 0 0 {name=CW3}
-C {lab_pin.sym} 160 590 0 0 {name=l169 lab=sout}
-C {lab_pin.sym} 160 610 0 0 {name=l170 lab=vss}
+C {lab_pin.sym} 160 590 0 0 {name=l185 lab=sout}
+C {lab_pin.sym} 160 610 0 0 {name=l186 lab=vss}
 C {asap7/cwire.sym} 240 600 0 0 {name=CW4}
-C {lab_pin.sym} 240 590 0 0 {name=l171 lab=tail}
-C {lab_pin.sym} 240 610 0 0 {name=l172 lab=vss}
+C {lab_pin.sym} 240 590 0 0 {name=l187 lab=tail}
+C {lab_pin.sym} 240 610 0 0 {name=l188 lab=vss}
