@@ -85,7 +85,7 @@ module sequencer (
   logic        have_fast, have_slow;
   logic [11:0] fast_count, slow_count;
   logic [3:0]  slow_band;
-  logic        cal_done, cal_pending, cal_solved;
+  logic        cal_done, cal_pending, cal_after, cal_older, cal_solved;
   logic [11:0] cal_gain;
 
   logic        long_window;
@@ -162,7 +162,7 @@ module sequencer (
   assign span_change = 15'(older_change) - 15'(change);
   assign span_trim_magnitude = span_trim < 0 ? 10'(-span_trim) : 10'(span_trim);
   assign span_change_magnitude = span_change < 0 ? 15'(-span_change) : 15'(span_change);
-  assign solve_pair = state == ACQUIRE && window >= 3'd3 && older_valid && !divided && !cal_pending
+  assign solve_pair = state == ACQUIRE && window >= 3'd3 && older_valid && !divided && !cal_pending && !cal_older
                    && span_change != 0 && (span_change < 0) == (span_trim < 0)
                    && span_change_magnitude <= 15'd4095
                    && span_trim_magnitude >= 10'(LEARN_TRIM)
@@ -206,7 +206,8 @@ module sequencer (
     // differences take half weight because they also carry the error of the learnt gain.
     innovation = steps - (previous_steps + drift - 24'(previous_trim) * 24'sd256);
     summed = drift_known && !solved ? drift + (innovation >>> 1) : drift + innovation;
-    if (window < 3'd3 || retuned || cal_pending)
+    // the windows of the calibration teach no drift: their counts carry the ramp's split between them
+    if (window < 3'd3 || retuned || cal_pending || cal_after)
       learnt = drift;
     else if (summed > DRIFT_LIMIT)
       learnt = DRIFT_LIMIT;
@@ -229,7 +230,8 @@ module sequencer (
   // final window opens with CAL_TRIM cycles of acq_up, of which it sees 1 - CAL_TRIM/256 and the next
   // window the rest, and CAL_HALF cycles of acq_dn follow it. The first final window gets no trim
   // of its own, so the ramp stays centred. The two trims around the second window then give the
-  // gain without the drift, and that gain sets the pump code.
+  // gain without the drift, and that gain sets the pump code. No pair that holds the restoring trim
+  // as its older one solves again, because its split between windows is only approximate.
   localparam int CAL_HALF   = CAL_TRIM / 2;
   localparam int CAL_SEEN   = CAL_TRIM - CAL_TRIM * CAL_TRIM / 256;
   localparam int CAL_UNSEEN = CAL_TRIM * CAL_TRIM / 256;
@@ -321,6 +323,8 @@ module sequencer (
       slow_band      <= '0;
       cal_done       <= 1'b0;
       cal_pending    <= 1'b0;
+      cal_after      <= 1'b0;
+      cal_older      <= 1'b0;
       cal_solved     <= 1'b0;
       cal_gain       <= '0;
       preset         <= 1'b1;
@@ -357,6 +361,8 @@ module sequencer (
             edge_band   <= 1'b0;
             cal_done    <= 1'b0;
             cal_pending <= 1'b0;
+            cal_after   <= 1'b0;
+            cal_older   <= 1'b0;
             cal_solved  <= 1'b0;
             have_fast   <= 1'b0;
             have_slow   <= 1'b0;
@@ -451,7 +457,7 @@ module sequencer (
                 end
               end else begin
                 drift          <= learnt;
-                drift_known    <= drift_known || (window >= 3'd3 && !retuned && !cal_pending);
+                drift_known    <= drift_known || (window >= 3'd3 && !retuned && !cal_pending && !cal_after);
                 previous_level <= level;
                 older_trim     <= previous_trim;
                 older_change   <= change;
@@ -459,6 +465,8 @@ module sequencer (
                 previous_trim  <= booked_trim;
                 cal_done       <= cal_done || applying_cal;
                 cal_pending    <= applying_cal;
+                cal_after      <= cal_pending;
+                cal_older      <= cal_after;
                 leaving        <= exit_window;
                 timer          <= '0;
                 if (!exit_window)
