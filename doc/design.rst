@@ -165,7 +165,11 @@ The attempts on G over the corners so far are:
    without its loop-gain trim. It removes the threshold from the lock point and the temperature
    from ``K·Icp``, and leaves α, which spreads G about 3 to 1 between ff, -40 °C and ss, 125 °C
    (``line`` bench gains of 2.0 and 0.38 %/mV at band 8 against 1.17 at tt).
-#. The loop-gain trim, planned and reviewed (R29 to R31), not built yet.
+#. The loop-gain trim (Control path and Sequence). The pump's ``Icp`` follows a 4-bit code, and the
+   controller picks the code from a gain calibration during the acquisition. At the model bench's
+   lock points G then lies within 0.198 to 0.26 at every corner, N and band in use, from 0.075 to
+   0.335 untrimmed (``model`` bench at ss, ff and tt on the schematic, runs of the trimmed pump
+   outside CI; the CI figures are in Model bench).
 
 Control path
 ------------
@@ -202,10 +206,15 @@ With ``K = d ln f/d vctrl = α/(2·n·U_T)`` at balance, where ``α = d ln f/d l
 
 for a mirror of 8 in the pump, so ``n·U_T`` and the capacitor spread cancel and only α is left. α is
 low where the ring runs close to its unstarved speed, which at ss, 125 °C it must to reach 4.6 GHz.
-A loop-gain trim is planned to take up that spread (review R29 to R31, not built): ``Icp`` in sixteen
-geometric steps of 13 % over 6 to 1, set from the count change of one reference cycle of the full up
-current between the last two 128-cycle acquisition windows. With it, C_int would be set so that the
-lowest code gives 0.234 at ff, -40 °C.
+
+The loop-gain trim takes up that spread (review R29 to R31). The pump sets ``Icp`` to
+``Icp1·(3 + code)/4``, sixteen linear steps of a quarter of code 1 over 6 to 1, where code 1 is the
+pump of 16 units that the figures above describe (Charge pump). The controller measures the loop's
+gain during the acquisition and sets the code as it hands the ring over (Sequence). The review
+planned geometric steps of 13 % and a measurement with one reference cycle of the full up current.
+Linear steps of a quarter are within 8 % of each other from code 5 up, where ss lands, and the
+measurement uses the acquisition current, so the PFD and the main sources play no part in it. C_int
+stays 7.8 pF, so code 0 gives about 0.25 at ff, -40 °C, near the 0.234 that R30 set for it.
 
 The noise of the control path is common to the four starved stages. The model bench adds its parts
 through ``vn`` and ``vp`` as fully correlated, which bounds it from above: the ring's white jitter
@@ -497,7 +506,9 @@ All cycle counts are ``ref`` cycles.
    ss. The second final window sees 48 of the 64 cycles and the third the other 16, and the two
    trims around the second window then give ``k`` without the drift, from a change of 9 or more
    counts at every corner (``N·G/8`` counts a cycle of trim). No other window learns ``k`` before
-   this. The ``k`` solved there sets the pump code as the acquisition ends:
+   this, the second and third final windows teach no drift, and no later pair whose older trim is
+   the restoring one solves ``k`` again, because the ramp's split between the windows is only
+   approximate. The ``k`` solved there sets the pump code as the acquisition ends:
    ``3 + icp_trim = N·256·k/2381`` rounded, held to 0 to 15, so that ``G = 512·(3 + icp_trim)/(256·k·N)``
    lies near 0.215 by the calibration's own reading, which reads about 9 % high, and near 0.234 on the
    plant.

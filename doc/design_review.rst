@@ -391,15 +391,17 @@ under the key ``control-path`` in ``signoff/pending``.
      - The pair runs at about 0.1 µA a fin (slope factor 1.07 to 1.09 in the review's run), and the
        trim spans 6 to 1 in sixteen geometric steps of 13 %. The model is fitted from the measured
        gain against ``vctrl``, never from ``1/(2·n·U_T)``.
-     - The pair is built at 0.1 µA a fin. The trim is not built, and the bandwidth and peaking rows
-       stay open at ss (``signoff/pending``).
+     - The pair is built at 0.1 µA a fin. The trim is built with sixteen linear steps of a quarter
+       of code 1 (6 to 1), not geometric ones. The ``model`` bench fits G from the measured slope at
+       each lock point and prints G before and after the trim, on the code that the controller
+       picks around the plant with that band forced.
    * - R30
      - minor
      - The plan's budget gave untrimmed G as 0.13 to 0.36, while its own rule for C_int gives 0.067
        to 0.234, and a trim that only raises G could not lower 0.36.
      - C_int is set once, so that code 0 gives G = 0.234 at the largest gain (ff, -40 °C), and the
        budget is derived from it.
-     - C_int is 7.8 pF, set for tt while there is no trim (Loop design).
+     - C_int stays 7.8 pF, which gives about 0.25 at code 0 at ff, -40 °C (Loop design).
    * - R31
      - major
      - The plan gave no way to measure G. The acquisition current moves the count by 2·W·G/128 a
@@ -407,7 +409,11 @@ under the key ``control-path`` in ``signoff/pending``.
      - Between the last two 128-cycle acquisition windows the main up source is closed for one
        reference cycle, which moves the count by 2·128·G (about 11 counts at ss before the trim),
        and the controller picks the code from that. No window is added.
-     - Not built (key ``control-path``).
+     - Built in another form. The measurement uses 64 cycles of the acquisition current, centred on
+       the lock point, inside the second final window, with 32 cycles either side, and the pair of
+       trims around that window gives the gain without the drift (Sequence). It adds one final window
+       and 64 cycles to the acquisition. The logic bench checks that G after the trim lies within
+       0.182 to 0.30 at every cold start on the measured plants.
    * - R32
      - major
      - ``vpre`` brings the supply into the ring: the starving current moves 0.70 %/mV of supply, and
