@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit pump-gain offset duty crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
+.PHONY: all netlist loop unit pump-gain offset duty trim line-step crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
 
 all: netlist
 
@@ -52,6 +52,13 @@ offset: netlist
 # duty over mismatch seeds at tt
 duty: netlist
 	$(PYTHON) benches/duty.py --corner tt --temp 125
+
+# the pump at every trim code, and the ring's period after a vctrl step, at tt; outside CI for time
+trim: netlist
+	$(PYTHON) benches/trim.py --corner tt --temp 25
+
+line-step: netlist
+	$(PYTHON) benches/line.py --step --corner tt
 
 CROSSINGS_DIR ?= /tmp/runs/crossings
 
