@@ -37,12 +37,12 @@ C {lab_pin.sym} 100 0 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 100 210 0 0 {name=CW2}
 C {lab_pin.sym} 100 200 0 0 {name=l19 sig_type=std_logic lab=nl}
 C {lab_pin.sym} 100 220 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {asap7/pfet.sym} 300 -60 0 0 {name=Nmr1 model=pmos_lvt l=21n nfin=16}
+C {asap7/pfet.sym} 300 -60 0 0 {name=Nmr1 model=pmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 320 -90 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 -60 0 0 {name=l22 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 320 -30 0 1 {name=l23 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 320 -60 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 300 40 0 0 {name=Nmr2 model=pmos_lvt l=21n nfin=16}
+C {asap7/pfet.sym} 300 40 0 0 {name=Nmr2 model=pmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 320 10 0 1 {name=l25 sig_type=std_logic lab=pr}
 C {lab_pin.sym} 280 40 0 0 {name=l26 sig_type=std_logic lab=selb}
 C {lab_pin.sym} 320 70 0 1 {name=l27 sig_type=std_logic lab=x}
@@ -63,6 +63,15 @@ C {lab_pin.sym} 400 0 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 400 210 0 0 {name=CW4}
 C {lab_pin.sym} 400 200 0 0 {name=l39 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 400 220 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {two gated inverters sharing x, built alike. select devices
-sit on x so the idle path never loads x. 12 n and 16 p fins
-drive the first stage and the buffer with equal edges} 0 -220 0 0 0.2 0.2 {}
+T {two gated inverters sharing x. select devices sit on x so the
+idle path never loads x. the ref path's pull-up only holds x high
+until ref rises, so it has 4 fins: at 16 its inner node fed x
+through the injected fall} 0 -220 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 0 400 0 0 {name=Nml5 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 20 370 0 1 {name=l41 sig_type=std_logic lab=pl}
+C {lab_pin.sym} -20 400 0 0 {name=l42 sig_type=std_logic lab=selb}
+C {lab_pin.sym} 20 430 0 1 {name=l43 sig_type=std_logic lab=x}
+C {lab_pin.sym} 20 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {Nml5 drains pl into x while sel is high. without it pl charged
+to vdd through the window and emptied into x when sel fell, and
+the next rise of x came early} 0 480 0 0 0.2 0.2 {}
