@@ -263,6 +263,115 @@ the fastest bands.
      - 2.290
      - 3.1 to 6.9
 
+Select window
+-------------
+
+The select counter ``selcnt`` counts ring periods from the delay line's taps. A TSPC toggle on ``t3``
+halves the ring frequency, a chain of five stages counts N/2 of its periods, and the decode ``z`` is
+high for the last ring period of the count. ``sel`` opens a fixed number of gates after ``z`` rises
+and closes once ``arm`` is cleared, which happens when ``t1`` and ``line`` are both high after the
+injected edge. ``fben`` enables the ``fb`` gate pair for the replaced edge only.
+
+The counter's gates never sit on the ring. ``t1``, ``t3`` and ``line`` reach them through two lvt
+inverters each (2 fins, then 4), so the load on each tap is the same in every state of the count.
+Before, the ``arm`` stack and the toggle loaded the taps according to the count, and the ring
+periods alternated by 0.3 ps and ran long in the counter's last state (review R23). The ``fb`` gate
+pair stays on ``line``, because ``refin`` holds an exact copy of it.
+
+The mux ``injmux`` is two gated inverters on ``x`` with their select devices next to ``x``. Its
+other devices are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - fins
+     - function
+   * - ``line`` and ``ref`` n-devices, and their select devices
+     - 12 each
+     - the injected fall and the ring's own fall, built alike
+   * - ``line`` path pull-up
+     - 16 and 16
+     - the ring's rising edge of ``x``
+   * - ``ref`` path pull-up
+     - 4 and 4
+     - holds ``x`` high from the opening of the window until ``ref`` rises
+   * - ``Nml5``, from ``pl`` to ``x``, gate ``selb``
+     - 2
+     - drains the line pull-up's inner node ``pl`` while ``sel`` is high
+
+Without ``Nml5``, ``pl`` charged to the supply through the window and emptied into ``x`` when ``sel``
+fell, so the next rise of ``x`` came early. At 16 fins the reference pull-up's inner node slowed the
+tail of the injected fall. Moving the ``line`` device of the pull-up next to ``x`` instead was tried
+and undone, because it broke the balance that sets the static error (below).
+
+The static error is the difference of two slow-input delays that nearly cancel. The ``fb`` gate pair
+and the mux both see the slow edge of ``line`` for the ring's own edge and the sharp edge of ``ref``
+for its copy and for the injected edge. In the loop bench at tt, N = 18 (run ``loop-tt-F`` on the circuit of
+b363ef4, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - from ``line`` (ps)
+     - from ``ref`` (ps)
+   * - ``fb`` gate pair and its copy in ``refin``
+     - 33.2
+     - 22.3
+   * - mux to ``x``
+     - 23.4
+     - 15.5
+
+Select-window bench
+~~~~~~~~~~~~~~~~~~~
+
+``benches/select_window.py`` runs the delay line, the mux, the counter and ``refin`` on
+transistors at one corner, at ``vpre`` in the fastest band at or below 4.6 GHz. It first runs the
+search mode for 10 ns, checks that ``sel`` stays low, and takes the control path's mean levels over
+the last 2 ns as the start of every later run and the mean of the last 18 periods as the period.
+The band's bank plates still start from zero, which leaves about 0.1 ps of drift over a case. Every
+case runs from the hold state, injects once without checking it and then checks the following
+injections. A first case at zero offset measures ``fb`` less ``ref_pfd``, and every case moves its
+references by that amount, so the offsets are taken from where the phase detector sees no error,
+as the loop holds it. The bench prints, for each case, the times of ``sel`` and ``fben`` against the
+replaced ``line`` edge, the deviation of that ``line`` edge (the ``fb`` edge), ``fb`` less ``ref_pfd``,
+and the deviation of every ring period by its position, the one ending on the injected edge first,
+less the intended offset. A case misses when the ``fb`` edge or a period after the injection is off
+by more than 1 ps, or the injected edge's delay after ``ref`` moves by more than 2 ps from the restart.
+
+At tt, N = 18 with the reference centred (runs ``sweep-before`` and
+``sweep-after``, before and on the circuit of b363ef4, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - now
+   * - free-running period, band 5 (ps)
+     - 227.58
+     - 223.37
+   * - ``sel`` opens, closes, against the replaced edge (ps)
+     - -87, +82
+     - -73, +91
+   * - ``fb`` edge (ps)
+     - -2.20
+     - -0.66
+   * - period ending on the injected edge (ps)
+     - +2.79
+     - +2.80
+   * - the two periods after it (ps)
+     - +1.23, +0.24
+     - -0.60, -0.15
+   * - the other periods (ps)
+     - -0.46 to +0.08, alternating
+     - -0.01 to +0.02
+
+The period ending on the injected edge is the static error, which the bench predicts within about
+1 ps of the loop. With the same alignment the bench gives +2.79 and +1.23 ps before the change, where
+the loop bench gave +2.2 and +1.0 ps, and the alternation of 0.3 ps.
+
 Bias
 ----
 
