@@ -651,10 +651,9 @@ rising edge that took the write, and clears ``lock`` on that rising edge. ``mult
 only while ``inj_en`` and its request are both low.
 
 The replica's wait was measured by ``benches/pump.py``, which presets ``vctrl`` through the pump's
-own switch from one end of the compliance to the other, starting settled at the first end, and
-times the edge until ``rep`` stays within 1 mV of ``vctrl`` and ``vctrl`` within 1 mV of ``vpre``
-(C_int of 3 pF scaled by ``cscale``, ideal ``vpre``, schematic, before C_int became 2.5 pF; not
-rerun since):
+own switch from one end of the compliance to the other, starting settled at the first end. It times
+the edge until ``rep`` stays within 1 mV of ``vctrl`` and ``vctrl`` within 1 mV of ``vpre`` (C_int of
+7.8 pF scaled by ``cscale``, ideal ``vpre``, pump at code 1 before the trim, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -662,22 +661,34 @@ rerun since):
    * - corner
      - 0.30 to 0.50 V (ns)
      - 0.50 to 0.30 V (ns)
-   * - tt, 25 °C
-     - 21.9
-     - 25.3
+   * - tt, -40 °C
+     - 28.9
+     - 34.8
+   * - tt, 125 °C
+     - 34.1
+     - 33.8
+   * - ss, -40 °C
+     - 39.1
+     - 58.1
    * - ss, 125 °C
      - never within 1 mV
-     - 37.8
+     - 52.6
    * - ff, -40 °C
+     - 25.6
+     - 28.0
+   * - ff, 125 °C
+     - 24.2
      - 24.7
-     - 26.9
 
-At ss, 0.50 V the replica loop has 15.8 dB of gain and holds ``rep`` 1.13 mV below ``vctrl`` however
-long it waits. That is the compliance problem of R18, and it stays open. In the chip ``vpre`` comes
-from the bias replica, whose output resistance lengthens the preset, which this bench does not
-include. The controller waits 16 reference cycles (64 ns) after the last preset or acquisition pulse
-before it raises ``inj_en``, and ``pfd_en`` follows a cycle later, which covers these figures with
-some margin.
+The amplifier's loads are four 1-fin slvt devices a side on 21 kΩ, which put its mirror node at the
+``vpg`` that the pump needs at ss, 125 °C. Its gain is only 15 to 29 when hot, so the drain
+difference between its two halves sets ``rep`` less ``vctrl``. The pump bench holds that within
+0.23 mV from 0.34 to 0.46 V at every corner and temperature end. At ss, 125 °C, 0.50 V the up
+sources leave saturation, the replica loop has 16.9 dB of gain, and ``rep`` stays 2.89 mV below
+``vctrl``, which is the compliance edge of R18. In the chip ``vpre`` comes from the bias block's
+divider, whose 3.4 kΩ lengthens the preset, and this bench does not include it. The controller
+waits 16 reference cycles (64 ns) after the last preset or acquisition pulse before it raises
+``inj_en``, which covers 58.1 ns at ss, -40 °C.
 
 Frequency monitor
 ~~~~~~~~~~~~~~~~~
