@@ -28,6 +28,11 @@ HOLD_DRIFT = 50e-6
 HOLD_EXTENSIONS = 2
 EXTENSION_CYCLES = 8
 
+# blocks left out of the held start's operating point, and the levels of their outputs there
+LEFT_OUT = ("xsel", "xwin", "xdet", "xpre")
+HELD_OUTPUTS = {"sel": "vdd", "selb": "vss", "fb": "vss", "early": "vss", "late": "vss", "ref_lost": "vss", "mon_clk": "vss"}
+LOGIC_MARGIN = 0.1e-9
+
 # runs from the held state; time zero is a quarter period before a rising reference edge
 RUN_STEPS = ("3p", "2p", "1p")
 RESTART = T_REF / 4
@@ -131,7 +136,7 @@ def run(cells, header, folder, name, stop, steps, **settings):
             print(f"{name}: timestep too small with a {step} step, run again")
 
 
-def hold(cells, header, folder, mult, band, level, bias_state, control, trim=TRIM):
+def hold(cells, header, folder, mult, band, level, bias_state, trim=TRIM):
     """The loop held with inj_en low and vctrl on the bench switch, from the settled bias.
 
     Returns every node voltage at the end, a quarter period before a rising reference edge, and the
@@ -140,14 +145,15 @@ def hold(cells, header, folder, mult, band, level, bias_state, control, trim=TRI
     """
     edges = deck.reference_edges(T_REF, HOLD_CYCLES + 1, HOLD_FIRST_EDGE)
     stop = HOLD_FIRST_EDGE + (HOLD_CYCLES - 0.25) * T_REF
-    start = {f"xdut.{node}": value for node, value in bias_state.items()} | {"vctrl": level, "xdut.rep": level}
 
-    # the delay line's control path from its operating point, since its filters settle over tens of ns
-    start |= {"xdut.iline" if net == "itail" else f"xdut.xline.{net}": value for net, value in control.items()
-              if net != "presetb"}
-    start |= bench_levels(ngspice.vdd(header))
+    # Every node starts held by .ic at its level, so that ngspice solves only the devices' inner
+    # nodes. A start with uic would begin those at zero, and their first step pulls pgate down.
+    point = held_point(cells, header, folder, mult, band, level, bias_state, trim)
+    logic = held_logic(cells, header, folder, mult, band, level, point, trim)
+    start = point | {node: value for node, value in logic.items()
+                     if node not in point or node.rpartition(".")[2] in HELD_OUTPUTS}
     where, steps = run(cells, header, folder, "hold", stop, mult=mult, band=band, level=level, edges=edges,
-                       steps=HOLD_STEPS, start=start, tail=T_REF, trim=trim)
+                       steps=HOLD_STEPS, state=start, tail=T_REF, trim=trim)
     for extension in range(HOLD_EXTENSIONS + 1):
         tail = measure.read_waveforms(where / "state.txt", SETTLED)
         drift = {node: float(tail[node][-1] - tail[node][0]) for node in SETTLED}
@@ -162,14 +168,46 @@ def hold(cells, header, folder, mult, band, level, bias_state, control, trim=TRI
                            tail=T_REF, trim=trim)
 
 
-def bench_levels(vdd):
-    """Ties and drivers as they stand at time zero, so that a start with uic does not toggle them."""
-    levels = {"tie_hi": vdd, "tie_lo": 0.0, "ref_pad": 0.0}
-    for name, high in (("ref", False), ("inj_en", False), ("pfd_en", False), ("hold", True), ("holdb", False)):
-        levels[f"x{name}_drv.mid"] = 0.0 if high else vdd
-        if name != "ref":
-            levels[name] = vdd if high else 0.0
-    return levels
+def held_point(cells, header, folder, mult, band, level, bias_state, trim=TRIM):
+    """Every node voltage of the held loop at time zero, from one operating point.
+
+    The operating point of the whole loop does not converge at every corner (tt, -40 C), so the select
+    counter, lock window, reference detector and prescaler are left out and their outputs tied, sel
+    high and the rest low, as inj_en and pfd_en low hold them. The switched-capacitor resistor is open
+    at DC, so the bias block's inner nodes are held by .ic at its own settled state.
+    """
+    core = (ngspice.ROOT / "spice" / "mdll.spice").read_text()
+    rows = [row for row in core.splitlines() if not row.startswith(tuple(f"{name} " for name in LEFT_OUT))]
+    rows[rows.index(".ends"):rows.index(".ends")] = [f"vheld_{net} {net} {tie} 0" for net, tie in HELD_OUTPUTS.items()]
+    bench = testbench(cells, header, mult, band, level, deck.reference_edges(T_REF, 1, HOLD_FIRST_EDGE), T_REF, HOLD_STEPS[0],
+                      trim=trim)
+    bench = bench.replace(f".include {ngspice.ROOT / 'spice' / 'mdll.spice'}", "\n".join(rows))
+    bench = bench[:bench.index(".options method=trap")]
+
+    # .ic holds nodes only through a transient's operating point, so a 1 ps transient carries it
+    bench += "\n".join([".ic " + " ".join(f"v(xdut.{node})={value:.8g}" for node, value in bias_state.items()),
+                        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "tran 1p 1p",
+                        "wrdata point.txt all", "let reached = time[length(time)-1]", "print reached", ".endc", ".end"])
+    where = Path(folder) / "point"
+    ngspice.run(bench, where, "point", stop=1e-12)
+    point = measure.final_values(where / "point.txt")
+    missing = [node for node in ("vdd", "vctrl", "xdut.icp", "xdut.iline", "xdut.rep", "xdut.xline.tgate") if node not in point]
+    if missing:
+        raise ngspice.SimulationError(f"point: no voltage for {', '.join(missing)}")
+    return {node: value for node, value in point.items() if "#" not in node}
+
+
+def held_logic(cells, header, folder, mult, band, level, point, trim=TRIM):
+    """Node voltages of the blocks left out of the held point, from a short run of the whole loop.
+
+    The run starts with uic from the held point and stops before the first reference edge. Only the
+    left-out blocks' nodes are taken from it, because the analog nodes are disturbed at its start.
+    """
+    stop = HOLD_FIRST_EDGE - LOGIC_MARGIN
+    where, _ = run(cells, header, folder, "logic", stop, mult=mult, band=band, level=level,
+                   edges=deck.reference_edges(T_REF, 1, HOLD_FIRST_EDGE), steps=HOLD_STEPS, start=point,
+                   tail=LOGIC_MARGIN, trim=trim)
+    return {node: value for node, value in measure.final_values(where / "state.txt").items() if "#" not in node}
 
 
 def restart_edges(cycles, shifts=()):
@@ -300,8 +338,7 @@ def main(argv=None, compare=None, choose_trim=None):
     print(f"pump code {options.trim}")
 
     # held start at the free-running guess
-    control = line.control_state(header, cells, folder / "control", supplied, guess)
-    state, drift = hold(cells, header, folder, options.mult, band, guess, bias_state, control, options.trim)
+    state, drift = hold(cells, header, folder, options.mult, band, guess, bias_state, options.trim)
     spent["hold"], mark = cpu() - mark, cpu()
     offset = state["xdut.rep"] - state["vctrl"]
     print(f"held start: rep - vctrl {offset * 1e3:+.3f} mV, "

@@ -30,6 +30,12 @@ leaves 3.4 fs rms over 26 cycles. The start step of -30 ps does the opposite.
 A tail filter of 40 ns (``Ctail`` 1.6 pF with the same 20 kΩ) spreads the term over more than ten cycles and
 lowers its peak to 0.064 ps (1.1 ps at N = 18) in the same twin deck. With it the loop reads +6.93,
 +6.02, +5.00, +4.17, +3.41 and +2.75 ps after the step and a model agreement of 9.3 % (tt, N = 18, a
-copy of the loop bench with a held run of 100 reference cycles), and a static error of +1.78 ps. The
-loop bench's own held run of 20 to 36 cycles does not settle that filter (the failure note on the
-held run and the slow tail filter), so the delay line keeps its 4 ns filter until the held run does.
+copy of the loop bench with a held run of 100 reference cycles), and a static error of +1.78 ps.
+
+The loop bench's own held run of 20 cycles settles that filter once its start leaves the bias
+undisturbed (the failure note on the held run and the slow tail filter), and the delay line now
+takes the 40 ns filter. The loop bench then reads +6.78, +4.32, +2.40, +1.35 and +0.74 ps after the
+step, settling at -0.47 ps, a model agreement of 19.5 % and a static error of +3.20 ps (tt, N = 18,
+``/tmp/hold-runs/loop-tt``). The response now decays by about 0.6 a cycle, faster than the model's
+0.79, where the copy with the long held run followed the model more closely. That difference has not
+been traced.
