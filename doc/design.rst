@@ -190,9 +190,15 @@ charges C_int from it through the divider's 3.4 kΩ, well within the 48 referenc
 that the sequence holds the preset before the first search window (R34). The pair's reference gate
 is filtered from ``vpre`` by 10 MΩ and 2 pF, and a transmission gate closed while ``preset`` is high
 bypasses the filter, so the reference follows a new preset at once and supply ripple stays off the
-ring afterwards (R32). The tail mirror's gate is filtered from ``iline`` by 20 kΩ and 200 fF, which
-cuts the bias block's switched-capacitor ripple at 250 MHz about sixfold, and the same ``preset``
-bypasses it.
+ring afterwards (R32). The tail mirror's gate is filtered from ``iline`` by 20 kΩ and 1.6 pF
+(40 ns). The bias current comes from a capacitor switched once a reference period, so a late
+reference edge lowers it for several cycles, and with a 4 ns filter the tail passed that dip to the
+ring whole, lengthening its period by up to 0.20 ps and lagging the loop's phase-step response by
+about a cycle (failure note on the step lag). The slow filter spreads the dip over more than ten
+cycles and cuts the 250 MHz ripple further. The same ``preset`` bypasses it. The ring's period
+follows ``vctrl`` within a ring period: a 0.2 mV step reaches 90 % of its change within 0.42 to
+0.48 ns at every corner and temperature end (``line`` bench with ``--step``, schematic, outside
+CI).
 
 The band search runs with ``vctrl`` held at ``vpre``, so the lock point sits within the trim of half a
 band step of ``vpre``: 0.3974 to 0.4019 V at tt (``model`` bench). Half the largest band step, 3.6 %,
@@ -1425,16 +1431,24 @@ Transistor loop
 ---------------
 
 The ``loop`` bench runs the whole loop on transistors at one corner and one N. No run starts from a
-DC solution of the stalled loop (reviews R16 and R19). The runs are:
+DC solution of the whole stalled loop (reviews R16 and R19). The runs are:
 
 #. The bias alone runs 60 reference cycles with a 10 ps maximum step, which gives ``vpre`` and the
    settled voltages of its inner nodes.
 #. The band search runs the delay line closed through the mux at ``vctrl`` equal to ``vpre`` in every
    band, picks the band nearest N·250 MHz, and finds the free-running ``vctrl`` that meets it and the
    slope of the ring period there (``line`` decks).
-#. The held run starts with ``uic`` from the settled bias, with ``vctrl`` and ``rep`` at that
-   ``vctrl`` and every tie and driver at its level. The ring is stalled by ``inj_en`` low, the PFD
-   is off, a bench switch of two kit transistors holds ``vctrl`` and the reference runs. After 80 ns
+#. The held run starts from every node at the level it holds at time zero, each held by ``.ic``
+   while ngspice solves only the devices' inner nodes. The levels come from an operating point of
+   the held loop without the select counter, lock window, reference detector and prescaler, whose
+   outputs are tied as ``inj_en`` and ``pfd_en`` low hold them (``sel`` high, the rest low), with the
+   bias block's inner nodes held at the end of its own run, because its switched-capacitor resistor
+   is open at DC. A 0.9 ns run of the whole loop from that point with ``uic`` gives the nodes of the
+   four blocks left out. A start with ``uic`` alone disturbed the bias for about 20 ns, because the
+   models' inner nodes always start at zero, and a 40 ns tail filter then carried the disturbance
+   through the whole hold (failure note on the held run and the slow tail filter). The ring is
+   stalled by ``inj_en`` low, the PFD is off, a bench switch of two kit transistors holds ``vctrl``
+   and the reference runs. After 80 ns
    with a 10 ps maximum step it writes every node voltage a quarter period before a rising
    reference edge. Where ``rep`` is not yet within 0.5 mV of ``vctrl`` and still, the hold is carried
    on for 32 ns, at most twice. The bench fails when ``rep`` then stands more than 1 mV from ``vctrl``.

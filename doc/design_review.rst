@@ -246,11 +246,12 @@ R20 to R23 are open.
      - The loop's start depended on a DC solution of the stalled loop with the switched-capacitor
        bias held by ``.ic``. It failed at ff and once at tt, N = 14, and it is no state that the
        circuit passes through.
-     - The held transient starts with ``uic`` from the settled bias, ``vctrl``, ``rep`` and the bench's
-       ties and drivers. The later runs start from every node voltage at its end, held by ``.ic``
-       while ngspice solves only the devices' inner nodes, so no node starts at zero.
-     - The ``loop`` bench at every corner and N in CI. It ran at tt (N = 14, 16, 18) and ff; at ss
-       it stops on R18.
+     - The held run starts from every node held by ``.ic``, from an operating point of the held loop
+       without the four logic blocks (bias held) and a 0.9 ns run for those blocks. The later runs
+       start from every node voltage at its end, held the same way, so no node starts at zero.
+     - The ``loop`` bench at every corner and N in CI. The start's node movements over the first
+       20 ns were checked at tt, ss and ff at -40 and 125 °C and at tt, 25 °C (failure note on the
+       held run and the slow tail filter).
    * - R20
      - major
      - Amplifier offset sets the random static error, 4.4 ps at 3 sigma at tt and about 9 ps at ff
