@@ -47,13 +47,14 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
      - ``ref fb en up upb dn dnb``
      - 40
    * - ``cp``
-     - replica-biased pump with steering switches, acquisition current ``Icp/128`` and preset switch
-     - ``up upb dn dnb acq_up acq_dn preset icp vpre vctrl vrep vpg``
-     - 80
+     - replica-biased pump with steering switches, a 4-bit loop-gain trim, acquisition current
+       ``Icp/128`` and preset switch
+     - ``up upb dn dnb acq_up acq_dn preset trim0..trim3 icp vpre vctrl vrep vpg``
+     - 430
    * - ``opamp``
      - single-stage amplifier of the replica loop
      - ``inp inn out ibias``
-     - 40
+     - 44
    * - ``bias``
      - weak-inversion beta multiplier with a switched-capacitor resistor clocked by ``ref``, start-up,
        the delay line's tail feed, and the preset level from a divider of the supply
@@ -268,6 +269,57 @@ the fastest bands.
      - 4.657
      - 2.290
      - 3.1 to 6.9
+
+Charge pump
+-----------
+
+The pump is built of quarters, each of four 1-fin rvt sinks on 10 kΩ and four 2-fin slvt sources on
+2 kΩ. A base of three quarters is always on, and groups of 1, 2, 4 and 8 quarters follow ``trim0`` to
+``trim3``, so ``Icp = Icp1·(3 + code)/4`` and code 1 is the pump of 16 units without the trim. The
+replica branches are grouped the same way. A group is switched at its gates only: a transmission
+gate ties its gates to ``icp`` or ``vpg`` while its bit is high, and a pull-down or pull-up turns it
+off. The drop in each resistor, the current density and the headroom of every unit are the same at
+every code. Each group has its own steering pair, dump switch and replica switch on its own nodes
+(4 lvt fins up and 2 slvt fins down a quarter), so every code sees the switch drop of code 1. Two
+lvt inverters buffer each of ``up``, ``upb``, ``dn`` and ``dnb``, which leaves the PFD about its old
+load. The off slvt groups leak at 125 °C and move ``vpg`` by up to 12 mV between codes 0 and 15, so
+the acquisition source takes its gate from a diode fed by a copy of the acquisition sink, and both
+acquisition currents follow ``icp`` alone.
+
+The trim bench (``benches/trim.py``, ``make trim``, outside CI) sweeps every code at 0.34, 0.40 and
+0.46 V with the replica loop closed, then up alone and down alone with ``vpg`` and ``vrep`` held, and
+takes the acquisition currents at codes 0 and 15. The worst of -40 and 125 °C at each corner
+(schematic, on the circuit of commit ca741f6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - ratio of each code to code 1, worst error (%)
+     - 0.078
+     - 0.123
+     - 0.114
+   * - up against down, worst (%)
+     - 0.067
+     - 0.254
+     - 0.028
+   * - acquisition current, change from code 0 to 15 (%)
+     - 0.001
+     - 0.005
+     - 0.004
+   * - ``vrep`` less ``vctrl``, worst (mV)
+     - 0.75
+     - 1.14
+     - 0.40
+   * - idle current into ``vctrl``, worst (nA)
+     - 0.53
+     - 3.25
+     - 0.33
+
+Code 1 gives 39.33 µA at 0.40 V at tt, 25 °C, against 39.22 µA before the trim.
 
 Select window
 -------------
