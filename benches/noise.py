@@ -33,6 +33,8 @@ COMMON = ("xline_vn", "xline_vp")
 
 # time step, 200 a ring cycle
 STEP = 1e-12
+# largest steps of a base and kicked pair, tried in order where ngspice stops on a timestep too small
+PAIR_STEPS = (1e-12, 0.9e-12, 0.8e-12)
 
 # charge kicks
 KICK = 0.1e-15
@@ -215,7 +217,7 @@ def kick_wave(times, charge):
     return "pwl(" + " ".join(f"{moment:.6e} {value:.6e}" for moment, value in points) + ")"
 
 
-def transient(circuit, header, kicks, scale, saves, data):
+def transient(circuit, header, kicks, scale, saves, data, step=STEP):
     """Transient deck with the kicks (node, time, charge) scaled by scale; scale 0 keeps their breakpoints."""
     supply = ngspice.vdd(header)
     lines = [f"* {circuit.name}: charge kicks", header.strip(), *circuit.devices, *circuit.passives, *circuit.bench,
@@ -225,7 +227,7 @@ def transient(circuit, header, kicks, scale, saves, data):
         for charge, times in sorted(moments.items()):
             lines.append(f"Ikick{index}_{int(round(charge / KICK))} 0 {node} {kick_wave(times, charge * scale)}")
     lines += [".options method=trap", ".save " + " ".join(f"v({net})" for net in saves), ".control",
-              f"tran {STEP:g} {circuit.stop:.6e} 0 {STEP:g}", "let reached = time[length(time)-1]", "print reached",
+              f"tran {STEP:g} {circuit.stop:.6e} 0 {step:g}", "let reached = time[length(time)-1]", "print reached",
               "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(f"v({net})" for net in saves),
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -533,15 +535,25 @@ def plan(circuit, waves, supply, counts):
 
 
 def kicked_runs(circuit, header, folder, kicks):
-    """The kick-free run with the same breakpoints, then the kicked run, as waveforms of the observed and kicked nets."""
+    """The kick-free run with the same breakpoints, then the kicked run, as waveforms of the observed and kicked nets.
+
+    Both runs of a pair share their largest step. Where either stops on a timestep too small, the pair
+    runs again at the next smaller step.
+    """
     saves = sorted({circuit.observe, *circuit.kicked})
-    runs = {}
-    for label, scale in (("base", 0.0), ("kicked", 1.0)):
-        data = f"{circuit.name}_{label}.txt"
-        ngspice.run(transient(circuit, header, kicks, scale, saves, data), folder, f"{circuit.name}_{label}",
-                    stop=circuit.stop)
-        runs[label] = read_waveforms(Path(folder) / data, [f"v({net})" for net in saves])
-    return runs
+    for step in PAIR_STEPS:
+        runs = {}
+        try:
+            for label, scale in (("base", 0.0), ("kicked", 1.0)):
+                data = f"{circuit.name}_{label}.txt"
+                ngspice.run(transient(circuit, header, kicks, scale, saves, data, step), folder,
+                            f"{circuit.name}_{label}", stop=circuit.stop)
+                runs[label] = read_waveforms(Path(folder) / data, [f"v({net})" for net in saves])
+            return runs
+        except ngspice.SimulationError as error:
+            if "Timestep too small" not in str(error) or step == PAIR_STEPS[-1]:
+                raise
+            print(f"{circuit.name}: timestep too small with a {step * 1e12:.1f} ps step, the pair runs again")
 
 
 def observed(waves, node, supply, edge):
