@@ -47,6 +47,8 @@ PHASE_STEP = 30e-12
 SETTLE_AFTER_STEP = 10
 MEASURED = 8
 COMPARED = STEP_CYCLE + SETTLE_AFTER_STEP + MEASURED
+# the model is compared on the phase step at N = 18 alone, so the other N run without it
+STEPPED_MULT = 18
 REPLICA_LIMIT = 1e-3
 
 # share of a ring period over N cycles that the select window follows (review R3)
@@ -253,12 +255,12 @@ def open_loop_error(cells, header, folder, mult, band, level, state, name="open"
     return float(errors[1]), period
 
 
-def figures(waves, header, mult, level):
+def figures(waves, header, mult, level, stepped=True):
     vdd = ngspice.vdd(header)
     edges = edges_of(waves, vdd)
     errors = errors_after_restart(edges)
     counts = measure.cycles_per_reference(edges["ref"][1:], edges["x"], -T_REF / (2 * mult))
-    state = measure.lock(errors, counts, mult, STEP_CYCLE)
+    state = measure.lock(errors, counts, mult, STEP_CYCLE if stepped else None)
     last = edges["ref"][-1]
     window = (last - MEASURED * T_REF, last)
     spur_edges = edges["out"][(edges["out"] >= window[0]) & (edges["out"] < window[1])]
@@ -272,7 +274,6 @@ def figures(waves, header, mult, level):
         "capture_cycle": never if state["capture_cycle"] is None else state["capture_cycle"],
         "recapture_cycles": never if state["recapture_cycles"] is None else state["recapture_cycles"],
         "first_error_ps": errors[0] * 1e12,
-        "step_error_ps": errors[STEP_CYCLE] * 1e12,
         "final_error_ps": measure.static_error(errors) * 1e12,
         "static_error_ps": measure.injection_step(edges["ref"], edges["x"], mult) * 1e12,
         "spur_dbc": measure.spur_dbc(spur_edges, mult),
@@ -282,6 +283,8 @@ def figures(waves, header, mult, level):
         "replica_offset_mv": enabled * 1e3,
         "vbp_v": float(np.interp(ENABLE, waves["time"], waves["v(xdut.vbp)"])),
     }
+    if stepped:
+        results["step_error_ps"] = errors[STEP_CYCLE] * 1e12
     return results, errors, period_profile(edges, mult)
 
 
@@ -371,13 +374,15 @@ def main(argv=None, compare=None, choose_trim=None):
 
     # closed loop from the same held state, vctrl and the replica moved to the lock point
     moved = state | {"xdut.rep": state["xdut.rep"] + level - guess}
-    shifts = ((1, START_ERROR), (1 + STEP_CYCLE, PHASE_STEP))
-    stop = RESTART + (COMPARED + 0.25) * T_REF
+    stepped = options.mult == STEPPED_MULT
+    shifts = ((1, START_ERROR), (1 + STEP_CYCLE, PHASE_STEP)) if stepped else ((1, START_ERROR),)
+    compared = COMPARED if stepped else STEP_CYCLE + MEASURED
+    stop = RESTART + (compared + 0.25) * T_REF
     where, _ = run(cells, header, folder, "closed", stop, mult=options.mult, band=band, level=level,
-                   edges=restart_edges(COMPARED, shifts), steps=options.steps, release=RELEASE, inject=INJECT, enable=ENABLE,
+                   edges=restart_edges(compared, shifts), steps=options.steps, release=RELEASE, inject=INJECT, enable=ENABLE,
                    state=moved, trim=options.trim)
     spent["closed"] = cpu() - mark
-    results, errors, profile = figures(read(where), header, options.mult, level)
+    results, errors, profile = figures(read(where), header, options.mult, level, stepped)
 
     for cycle, value in enumerate(errors):
         print(f"cycle {cycle:2d} error {value * 1e12:+8.2f} ps")
@@ -387,7 +392,7 @@ def main(argv=None, compare=None, choose_trim=None):
         raise ngspice.SimulationError(f"the replica is {results['replica_offset_mv']:+.2f} mV from vctrl when the PFD is enabled")
 
     results |= {"band": band, "vpre_v": vpre, "trim": options.trim}
-    if compare is not None:
+    if compare is not None and stepped:
         mark = cpu()
         results |= compare(header, cells, folder, bias_figures, options.mult, level, slope, options.trim, errors)
         spent["model"] = cpu() - mark

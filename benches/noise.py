@@ -33,8 +33,9 @@ COMMON = ("xline_vn", "xline_vp")
 
 # time step, 200 a ring cycle
 STEP = 1e-12
-# largest steps of a base and kicked pair, tried in order where ngspice stops on a timestep too small
-PAIR_STEPS = (1e-12, 0.9e-12, 0.8e-12)
+# largest steps of a base and kicked pair, tried in order where ngspice stops on a timestep too small;
+# the ring's pair stopped at 1 ps at tt with the buffered select counter
+PAIR_STEPS = (0.9e-12, 0.8e-12)
 
 # charge kicks
 KICK = 0.1e-15
