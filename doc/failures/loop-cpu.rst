@@ -21,3 +21,10 @@ schematic), every compared error moved by at most 0.05 ps against the 2 ps run, 
 from +2.32 to +2.37 ps, the spur from -34.29 to -34.03 dBc and the period deviations by at most
 0.05 ps, while the closed run fell from 876 to 548 CPU-seconds and the whole run to 806.
 A 4 ps step stopped with a timestep too small and is not used.
+
+In the rehearsal of CI on 9bdd072, with the trimmed pump, the 40 ns tail filter and several benches
+sharing the machine, the five loop runs took 1,024 to 1,347 CPU-seconds, 95 of the 159.8 CPU-minutes
+of the whole of ``.ci/run``. The model is compared on the phase step at N = 18 alone, so the runs at
+N = 14 and 16 now stop 8 cycles after the start error has settled, without the step (18 compared
+cycles in place of 28), and the noise bench's kicked pairs start at 0.9 ps, because the ring's pair
+stopped on a timestep too small at 1 ps and ran again.

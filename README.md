@@ -88,7 +88,8 @@ virtual environment first and prints its own CPU time at the end).
 
 Other targets: `make netlist`, `make select` (the select-window test alone), `make plant-case` (the
 logic bench's plant at tt, `tests/cases/plant_tt.json`, measured on the blocks), `make duty` and
-`make offset` (the mismatch benches at tt, 125 °C, which run outside CI for their CPU time),
+`make offset` (the mismatch benches at tt, 125 °C, which run outside CI for their CPU time), `make trim`
+(the pump at every trim code at tt), `make line-step` (the ring's period after a `vctrl` step at tt),
 `make crossings` (each block's shortest bench at the crossings of the corners), `make wire2` (the
 whole sign-off with every wire load doubled, standing in for layout), and `make plots` (the PNG
 plots in `doc/`).
