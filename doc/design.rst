@@ -1247,8 +1247,9 @@ only the cycles after the first corrected edge are compared. A baseline fitted o
 cycles is removed, the model is driven by the step that the run itself shows, and the largest gap is
 taken as a share of the response's own peak (``jalousie/measure.py``, ``step_agreement``).
 
-The rehearsals of CI on commits 0c2c9cd and d738c93 gave these model figures (``signoff run``, ``model`` bench,
-from the schematic blocks, with the pair-driven delay line and C_int at 7.8 pF):
+The rehearsal of CI on commit CIREF gave these model figures (``signoff run``, ``model`` bench, from the
+schematic blocks, with the loop-gain trim on the codes that the controller picked around the plant,
+and C_int at 7.8 pF):
 
 .. list-table::
    :header-rows: 1
@@ -1258,41 +1259,55 @@ from the schematic blocks, with the pair-driven delay line and C_int at 7.8 pF):
      - tt, 25 °C
      - ss, 125 °C
      - ff, -40 °C
-   * - G over N and the bands in use
+   * - G untrimmed (code 1) over N and the bands in use
+     -
+     - 0.217 to 0.237
+     - 0.068 to 0.093
+     - 0.298 to 0.319
+   * - pump codes picked
+     -
+     - 1
+     - 7 to 11
+     - 0
+   * - G trimmed
      - 0.182 to 0.30 (design range)
-     - 0.207 to 0.247
-     - 0.072 to 0.097
-     - 0.303 to 0.331
+     - 0.217 to 0.237
+     - 0.232 to 0.267
+     - 0.224 to 0.239
    * - ``bw_min_mhz``
      - at least 8
-     - 9.29
-     - 2.98
-     - 14.5
+     - 9.79
+     - 10.54
+     - 10.13
    * - ``bw_max_mhz``
      - at most 20
-     - 11.4
-     - 4.06
-     - 16.2
+     - 10.83
+     - 12.49
+     - 10.94
    * - ``peaking_db``
      - at most 1
-     - 0.81
-     - 0.34
-     - 1.08
+     - 0.79
+     - 0.88
+     - 0.79
    * - ``lock_us``, longest of N = 14, 16, 18
      - at most 4
-     - 2.36
-     - 2.88
-     - 2.37
+     - 3.61
+     - 3.74
+     - 3.68
    * - ``jitter_ps`` (estimate), N = 18
      - at most 3.5
-     - 1.98
+     - JITTER
      - not run
      - not run
    * - ``cpu_s``
      -
-     - 446
-     - 216
-     - 241
+     - TTCPU
+     - 208
+     - 267
+
+The calibration adds about 0.8 µs to the lock from preset codes (2.36 to 2.88 µs before the trim).
+The rehearsals on 0c2c9cd and d738c93, before the trim, gave G 0.207 to 0.247 at tt, 0.072 to 0.097 at
+ss (bandwidth 2.98 MHz, a missed row) and 0.303 to 0.331 at ff (peaking 1.08 dB, a missed row).
 
 Before the control path (commit d7dff00, C_int 2.6 pF) G was 0.209 to 0.264 at tt, 0.057 to 0.093 at
 ss and 0.442 to 0.486 at ff, with a jitter estimate of 0.66 ps at tt. The noise bench runs the delay
@@ -1564,8 +1579,10 @@ The figures it prints are:
 The bench also prints the error of every compared cycle and the mean deviation of each output period
 from the mean period by its position after the injected edge.
 
-The rehearsal of CI on commit 0c2c9cd gave these figures (``signoff run``, schematic, with the
-pair-driven delay line and C_int at 7.8 pF):
+The rehearsals of CI on commits 9bdd072 and CIREF gave these figures (``signoff run``, schematic,
+with the loop-gain trim, the buffered select counter, the 40 ns tail filter and C_int at 7.8 pF; the
+runs at N = 14 and 16 come from CIREF, which runs them without the phase step, and the runs at
+N = 18 are the same on both):
 
 .. list-table::
    :header-rows: 1
@@ -1574,71 +1591,92 @@ pair-driven delay line and C_int at 7.8 pF):
      - tt, N = 14
      - tt, N = 16
      - tt, N = 18
+     - ss, N = 18
      - ff, N = 18
    * - ``locked``
      - 1
      - 1
      - 1
      - 1
+     - 1
    * - ``capture_cycle``, ``recapture_cycles``
+     - 1, -
+     - 1, -
      - 1, 1
+     - 2, 1
      - 1, 1
-     - 1, 1
-     - 1, 1
+   * - pump code (``trim``)
+     - 1
+     - 1
+     - 1
+     - 11
+     - 0
    * - ``start_offset_mv``
-     - -0.00
-     - -0.00
-     - -0.00
-     - -0.16
+     - N14SO
+     - N16SO
+     - -0.03
+     - -0.20
+     - -0.01
    * - ``replica_offset_mv``
-     - +0.21
-     - +0.21
-     - +0.22
-     - +0.00
+     - N14RO
+     - N16RO
+     - +0.11
+     - +0.89
+     - -0.01
    * - ``vctrl_lock_v``
-     - 0.4015
-     - 0.4003
-     - 0.4023
-     - 0.4201
+     - N14VL
+     - N16VL
+     - 0.4006
+     - 0.3831
+     - 0.4192
    * - ``static_error_ps``
-     - +2.97
-     - +2.95
-     - +2.32
-     - +4.06
+     - N14SE
+     - N16SE
+     - +2.54
+     - +1.22
+     - +4.16
    * - ``spur_dbc``
-     - -34.3
-     - -33.6
-     - -34.3
-     - -28.7
+     - N14SP
+     - N16SP
+     - -41.5
+     - -48.5
+     - -34.8
    * - ``power_mw``
-     - 0.93
-     - 0.99
-     - 1.06
-     - 0.96
+     - N14PW
+     - N16PW
+     - 1.08
+     - 1.27
+     - 0.98
    * - ``model_gain``
-     - 0.230
-     - 0.228
-     - 0.208
-     - 0.302
+     - -
+     - -
+     - 0.217
+     - 0.241
+     - 0.231
    * - ``agreement_pct``
-     - 45.1
-     - 44.5
-     - 47.0
-     - 45.5
+     - -
+     - -
+     - 20.5
+     - 36.0
+     - 23.3
    * - ``cpu_s``
-     - 1119
-     - 1166
-     - 1203
-     - 1472
+     - N14CPU
+     - N16CPU
+     - 1148
+     - 1160
+     - 1347
 
-The lock points sit within 3 mV of ``vpre`` (0.400 V at tt, 0.420 V at ff), 60 mV or more inside the
-pump's compliance. At ss, 125 °C the bench stops at the end of the held run, because the pump's
-replica holds ``rep`` 1.30 mV above ``vctrl`` at 0.378 V, over the 1 mV that the start needs. The
-periods ending on and after the injected edge run +2.2 and +1.0 ps long at tt, N = 18, and the odd
-and even periods alternate by about 0.3 ps, which sets the spur (review R23). The response to the
-30 ps step lags the model by about a cycle (the failure note on the step lag), so the agreement reads
-45 to 47 % against 20 %. The loop runs shared the machine with the other benches, and at ff one
-took 1,472 CPU-seconds against the 20 CPU-minutes that one run may take, which stays listed.
+The lock points sit within 3.1 mV of ``vpre`` (0.400 V at tt, 0.380 V at ss, 0.420 V at ff), 60 mV or
+more inside the pump's compliance. The pump code comes from the loop's own G at code 1 (0.069 at ss,
+0.308 at ff), the code nearest 0.234. At ss the replica stands 0.89 mV from ``vctrl`` when the PFD is
+enabled, inside the 1 mV that the start needs with 0.11 mV to spare. With the counter's taps buffered
+the periods ending on and after the injected edge run +1.7 and -0.7 ps at tt, and the spur is set by
+the static error at ff, where it misses by 0.18 dB. The response to the 30 ps step follows the model
+within 20.5 % at tt and 23.3 % at ff, from 47 % before the 40 ns tail filter and the held start. At ss
+the trimmed loop's error falls by about 0.27 a cycle after its first correction, against 0.76 in the
+model at G 0.241, which leaves 36 %; that is not traced yet. The runs shared the machine with the
+other benches of CI, and at ff one took 1,347 CPU-seconds against the 20 CPU-minutes that one run may
+take, which stays listed.
 
 Before the control path (commit d7dff00, C_int 2.6 pF) the loop locked at tt and ff with static
 errors of +1.05 to +2.11 ps, spurs of -35.7 to -36.5 dBc at tt and -31.2 dBc at ff, and agreements
@@ -1647,8 +1685,9 @@ of 13 to 15 %.
 Not built yet
 -------------
 
-The pump, PFD and prescaler benches at three of the crossings, the doubled wire load's run, the
-OpenROAD flow of the logic, the datasheet and the layout fault are not built yet, and the ``offset`` bench runs outside CI. The loop-gain trim
-of the control path is not built, so G holds its range at tt and ff only, and the transistor
-hand-over as the controller drives it is not run at any corner. ``signoff/pending`` lists each of
-them and every row that they judge.
+The pump, PFD and prescaler benches at three of the crossings, the OpenROAD flow of the logic, the
+datasheet and the layout fault are not built yet, and the ``offset`` and ``duty`` benches run outside
+CI. On the trimmed pump the ``offset`` bench stops at one seed at tt, 125 °C, finding no zero of the
+charge. The pump's switches of every trim group toggle at every code, which raises the charge that
+equal pulses leave on ``vctrl`` at ss. The transistor hand-over as the controller drives it is not
+run at any corner. ``signoff/pending`` lists each of them and every row that they judge.

@@ -281,9 +281,12 @@ R20 to R23 are open.
        0.093 and ff, -40 °C 0.44 to 0.49, because ``N·K_D`` at the lock point moves 5 to 1 while
        ``Icp/C_int`` follows only the temperature. With the pair-driven control path
        ``n·U_T`` cancels and G spreads only with the ring's starving share: 0.072 to 0.097 at ss,
-       0.207 to 0.247 at tt and 0.303 to 0.331 at ff (C_int 7.8 pF). ``bandwidth_low`` misses at ss
-       and ``peaking`` at ff by 0.08 dB until the loop-gain trim lands (R29 to R31). The select test at
-       every corner is not built yet (key ``select-corners``).
+       0.207 to 0.247 at tt and 0.303 to 0.331 at ff (C_int 7.8 pF). With the loop-gain trim
+       (R29 to R31) the codes that the controller picks give G 0.217 to 0.237 at tt, 0.232 to 0.267
+       at ss and 0.224 to 0.239 at ff, so ``bandwidth_low`` and ``peaking`` hold at every corner
+       (``model`` bench on 9bdd072's circuit, schematic). The early side of the select window is
+       not widened (keys ``select-window`` and ``select-early``), and the select test at every corner
+       is not built yet (key ``select-corners``).
    * - R23
      - major
      - The period that ends just before the injected edge was 3.1 ps short and the one ending on it
@@ -292,7 +295,11 @@ R20 to R23 are open.
      - The ``loop`` bench prints the period deviation by position after the injected edge. From the
        held start the tt pattern is +0.86 and +0.97 ps on the periods ending on and after the
        injected edge (-37.1 dBc), and at ff +0.93 and +2.96 ps with a 0.6 ps odd-even alternation
-       (-32.1 dBc, a missed row). The fix is not built yet (key ``select-doublet``).
+       (-32.1 dBc, a missed row). The counter's taps now reach its gates through buffers and the mux
+       drains its line pull-up node while ``sel`` is high (Select window). With the trimmed pump the
+       loop gives -41.5 dBc at tt, -48.5 dBc at ss and -34.8 dBc at ff, where the +4.16 ps static
+       error sets it (``loop`` bench on 144a72d's circuit, schematic). The select test at zero offset
+       holds every period but the one ending on the injected edge within 0.6 ps, not 0.3 ps.
 
 Found while building the logic
 ------------------------------

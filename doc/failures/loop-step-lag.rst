@@ -39,3 +39,10 @@ step, settling at -0.47 ps, a model agreement of 19.5 % and a static error of +3
 ``/tmp/hold-runs/loop-tt``). The response now decays by about 0.6 a cycle, faster than the model's
 0.79, where the copy with the long held run followed the model more closely. That difference has not
 been traced.
+
+With the loop-gain trim the ss loop runs at code 11 (G 0.241 in the model at its lock point). In
+the rehearsal of CI on 9bdd072 its error after the 30 ps step reads +10.15, +2.74, +1.31, +0.20 and
+-0.28 ps, falling by about 0.27 a cycle after the first correction against the model's 0.76, and the
+agreement reads 36.0 %. tt (code 1) reads 20.5 % and ff (code 0) 23.3 %. The fast decay at ss is not
+traced; the pump at code 11 carries 3.5 times the current of code 1 through groups whose switches
+all toggle (failure note on the trim's switch drive).

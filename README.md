@@ -9,7 +9,9 @@ charge pump trims the ring delay until the ring's own edge meets the reference e
 edge carries no static error without any trim. The loop is type 1, and its only filter is the
 integrating capacitor on the control node. The control node drives the delay line through a
 differential pair against a preset level of 4/7 of the supply, so the lock point stays at that level
-at every corner and the capacitor bank's sixteen bands carry the spread of the ring.
+at every corner and the capacitor bank's sixteen bands carry the spread of the ring. The controller
+measures the loop's gain during the acquisition and sets a 4-bit code of the pump current, so the
+loop bandwidth stays near 10 MHz at every corner.
 
 ```
             +--------+ up/dn +------------+  vctrl  +--------------------------------------+
@@ -28,49 +30,51 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from the rehearsals of CI on commits 0c2c9cd and d738c93 (`.ci/run` from a clean clone
-with an empty HOME, `signoff run signoff/mdll.toml` whole), the second of which ended `SIGNOFF OPEN` (the first stopped on the `line` bench at ss, -40 °C,
-mended in d738c93), except the duty and static-error rows, whose benches run outside CI (`make duty`, `make offset`) and
-whose runs the manual names. The column "from" says whether a figure comes from the schematic
-(transistor benches; no layout exists), from the phase-domain model fitted to the schematic blocks at
-the same corner, or from the logic simulated in Icarus. The loop figures are at N = 18 unless a row
-says otherwise. Rows that miss, and rows without a figure, are listed with their reasons in
-`signoff/pending`.
+Every figure below comes from the rehearsals of CI on commits 9bdd072 and CIREF (`.ci/run` from a clean
+clone with an empty HOME, `signoff run signoff/mdll.toml` whole), both of which ended `SIGNOFF OPEN`,
+except the static error under mismatch, whose bench runs outside CI, and the duty rows, which 9bdd072
+ran inside CI and CIREF outside it. The two commits carry the same circuits; CIREF runs the loop at
+N = 14 and 16 without the phase step and the noise pairs at 0.9 ps. The column "from" says whether a
+figure comes from the schematic (transistor benches; no layout exists), from the phase-domain model
+fitted to the schematic blocks at the same corner, or from the logic simulated in Icarus. The loop
+figures are at N = 18 unless a row says otherwise. The margin at 2x wire load comes from `make wire2`
+(`signoff run` with every wire load doubled, the stand-in for layout), WIRE2REF. Rows that miss, and rows
+without a figure, are listed with their reasons in `signoff/pending`.
 
-| row | limit | figure | corner | from (bench) | status |
+| row | limit | figure at 1x wire load (worst corner) | from (bench) | status | figure at 2x wire load |
 |---|---|---|---|---|---|
-| lowest frequency over all bands, ±20 mV about `vpre` | at most 3.4 GHz | 2.96 GHz (highest of the corners) | ff, 125 °C | schematic (`line`) | met |
-| highest frequency over all bands, ±20 mV about `vpre` | at least 4.6 GHz | 5.75 GHz (lowest of the corners) | ss, 125 °C | schematic (`line`) | met |
-| least overlap of adjacent bands | at least 3 % | 7.05 % | ss, 125 °C | schematic (`line`) | met |
-| prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | all | schematic (`prescaler`) | met |
-| bandwidth, least over N and bands in use | at least 8 MHz | 9.29 MHz (tt), 2.98 MHz (ss), 14.5 MHz (ff) | all | model (`model`) | missed at ss |
-| bandwidth, most over N and bands in use | at most 20 MHz | 11.4 MHz (tt), 4.06 MHz (ss), 16.2 MHz (ff) | all | model (`model`) | met |
-| peaking of the jitter transfer on all edges | at most 1 dB | 0.81 dB (tt), 0.34 dB (ss), 1.08 dB (ff) | all | model (`model`) | missed at ff |
-| lock from preset codes, longest N | at most 4 µs | 2.36 µs (tt), 2.88 µs (ss), 2.37 µs (ff) | all | model with the logic in Icarus (`model`) | met |
-| random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 1.98 ps rms, an estimate from `.noise` and sensitivities | tt | model (`model`) | met (stretch 2.8 ps met) |
-| lock at typical, N = 14, 16 and 18 | locked | locked at each | tt | schematic (`loop`) | met |
-| lock at every corner | locked | locked at tt and ff; at ss the bench stops because the pump's replica holds `rep` 1.30 mV from `vctrl` | all | schematic (`loop`) | missed at ss |
-| static error of the injected edge | ±5 ps | +2.32 ps (tt), +4.06 ps (ff); no figure at ss | tt, ff | schematic (`loop`) | met where run |
-| reference spur | at most -35 dBc | -34.3 dBc (tt), -28.7 dBc (ff); no figure at ss | tt, ff | schematic (`loop`) | missed |
-| power | at most 9 mW | 1.06 mW | tt | schematic (`loop`) | met |
-| model against the loop, phase step | at most 20 % | 47.0 % (tt), 45.5 % (ff); no figure at ss | tt, ff | schematic and model (`loop`) | missed |
-| duty cycle, worst of 20 seeds | 47 to 53 % | 47.12 % (ss, 125 °C) to 53.13 % (ss, -40 °C) | tt, ss | schematic (`duty`, outside CI) | missed at ss, -40 °C |
-| static error, 3 sigma of 20 dies | at most 5 ps | 8.77 ps (tt, 125 °C); 6.8 to 12.6 ps over the corners before the control path | all | schematic (`offset`, outside CI) | missed |
-| logic bench failures | 0 | 0 of the checks, and no stress miss | none | logic (`logic`) | met |
-| unknown outputs after reset | 0 | 0 | none | logic (`logic`) | met |
-| monitor misses of ±1 % | 0 | 0 | none | logic (`logic`) | met |
-| monitor flags of ±0.25 % | 0 | 0 | none | logic (`logic`) | met |
+| lowest frequency over all bands, ±20 mV about `vpre` | at most 3.4 GHz | 2.99 GHz (ff, 125 °C) | schematic (`line`) | met | W_range_low |
+| highest frequency over all bands, ±20 mV about `vpre` | at least 4.6 GHz | 5.88 GHz (ss, 125 °C) | schematic (`line`) | met | W_range_high |
+| least overlap of adjacent bands | at least 3 % | 7.21 % (ss, 125 °C) | schematic (`line`) | met | W_overlap |
+| duty cycle, worst of 20 seeds, low | at least 47 % | 46.22 % (ss, 125 °C) | schematic (`duty`) | missed | not run |
+| duty cycle, worst of 20 seeds, high | at most 53 % | 53.55 % (ss, -40 °C) | schematic (`duty`) | missed | not run |
+| prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | schematic (`prescaler`) | met | W_prescaler |
+| static error, 3 sigma of 20 dies | at most 5 ps | 8.77 ps (tt, 125 °C) before the trim and the select changes | schematic (`offset`, outside CI) | missed | not run |
+| bandwidth, least over N and bands in use | at least 8 MHz | 9.79 MHz (tt); 10.54 (ss), 10.13 (ff) | model (`model`) | met | W_bw_low |
+| bandwidth, most over N and bands in use | at most 20 MHz | 12.49 MHz (ss) | model (`model`) | met | W_bw_high |
+| peaking of the jitter transfer on all edges | at most 1 dB | 0.88 dB (ss); 0.79 (tt, ff) | model (`model`) | met | W_peaking |
+| lock from preset codes, longest N | at most 4 µs | 3.74 µs (ss); 3.61 (tt), 3.68 (ff) | model with the logic in Icarus (`model`) | met | W_lock_time |
+| random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 1.91 ps rms (tt), an estimate from `.noise` and sensitivities | model (`model`) | met (stretch 2.8 ps met) | W_jitter |
+| lock at typical, N = 14, 16 and 18 | locked | locked at each | schematic (`loop`) | met | W_lock_typical |
+| lock at every corner | locked | locked at tt, ss and ff | schematic (`loop`) | met | W_lock |
+| static error of the injected edge | ±5 ps | +4.16 ps (ff); +2.54 (tt), +1.22 (ss) | schematic (`loop`) | met | W_static |
+| reference spur | at most -35 dBc | -34.82 dBc (ff); -41.5 (tt), -48.5 (ss) | schematic (`loop`) | missed at ff | W_spur |
+| power | at most 9 mW | 1.08 mW (tt) | schematic (`loop`) | met | W_power |
+| model against the loop, phase step | at most 20 % | 36.0 % (ss); 20.5 (tt), 23.3 (ff) | schematic and model (`loop`) | missed | W_agreement |
+| logic bench failures | 0 | 0 of the checks, and 3 stress misses listed apart | logic (`logic`) | met | same |
+| unknown outputs after reset | 0 | 0 | logic (`logic`) | met | same |
+| monitor misses of ±1 % | 0 | 0 | logic (`logic`) | met | same |
+| monitor flags of ±0.25 % | 0 | 0 | logic (`logic`) | met | same |
 
 The three planted faults were each caught: a lock detector that ignores `late` (by the logic bench),
 a pump whose bias resistor is halved (by the pump's own gain check at tt), and an output buffer whose
-third pull-up is drawn for one edge only (by the duty bench's nominal check at tt). The
-whole of `.ci/run` took 154.2 CPU-minutes in the rehearsal on d738c93, over the 150 allowed, and
-138.7 on 0c2c9cd, with the machine shared by other runs both times; the overrun is listed
-(`ci-cpu`). One transistor loop run took 1,197 to 1,233 CPU-seconds at tt and 1,516 at ff there,
-against the 20 CPU-minutes that one run may take, which stays listed (`loop-cpu`). `doc/tuning_tt.png` shows the sixteen
-tuning curves at tt about `vpre`, `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic,
-with the pair-driven delay line), and `doc/phase_noise_tt_n18.png` the phase noise by source at tt,
-N = 18 (model, estimated from `.noise` and sensitivities). All three are made by `doc/plots.py`.
+third pull-up is drawn for one edge only (by the duty bench's nominal check at tt). The whole of
+`.ci/run` took 159.8 CPU-minutes on 9bdd072, over the 150 allowed, and CICPU on CIREF. One transistor
+loop run took CILOOP. `doc/tuning_tt.png` shows the sixteen tuning curves at tt about `vpre`,
+`doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic, drawn on 78da0f7, before the trim,
+the select-window changes and the 40 ns tail filter, not redrawn since), and
+`doc/phase_noise_tt_n18.png` the phase noise by source at tt, N = 18 (model, estimated from `.noise`
+and sensitivities, drawn on the same commit). All three are made by `doc/plots.py`.
 
 ## Commands
 
