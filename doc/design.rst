@@ -1247,7 +1247,7 @@ only the cycles after the first corrected edge are compared. A baseline fitted o
 cycles is removed, the model is driven by the step that the run itself shows, and the largest gap is
 taken as a share of the response's own peak (``jalousie/measure.py``, ``step_agreement``).
 
-The rehearsal of CI on commit CIREF gave these model figures (``signoff run``, ``model`` bench, from the
+The rehearsal of CI on commit 48e17c3 gave these model figures (``signoff run``, ``model`` bench, from the
 schematic blocks, with the loop-gain trim on the codes that the controller picked around the plant,
 and C_int at 7.8 pF):
 
@@ -1296,14 +1296,14 @@ and C_int at 7.8 pF):
      - 3.68
    * - ``jitter_ps`` (estimate), N = 18
      - at most 3.5
-     - JITTER
+     - 1.91
      - not run
      - not run
    * - ``cpu_s``
      -
-     - TTCPU
-     - 208
-     - 267
+     - 493
+     - 230
+     - 275
 
 The calibration adds about 0.8 µs to the lock from preset codes (2.36 to 2.88 µs before the trim).
 The rehearsals on 0c2c9cd and d738c93, before the trim, gave G 0.207 to 0.247 at tt, 0.072 to 0.097 at
@@ -1579,9 +1579,9 @@ The figures it prints are:
 The bench also prints the error of every compared cycle and the mean deviation of each output period
 from the mean period by its position after the injected edge.
 
-The rehearsals of CI on commits 9bdd072 and CIREF gave these figures (``signoff run``, schematic,
+The rehearsals of CI on commits 9bdd072 and 48e17c3 gave these figures (``signoff run``, schematic,
 with the loop-gain trim, the buffered select counter, the 40 ns tail filter and C_int at 7.8 pF; the
-runs at N = 14 and 16 come from CIREF, which runs them without the phase step, and the runs at
+runs at N = 14 and 16 come from 48e17c3, which runs them without the phase step, and the runs at
 N = 18 are the same on both):
 
 .. list-table::
@@ -1600,8 +1600,8 @@ N = 18 are the same on both):
      - 1
      - 1
    * - ``capture_cycle``, ``recapture_cycles``
-     - 1, -
-     - 1, -
+     - 1, no step
+     - 1, no step
      - 1, 1
      - 2, 1
      - 1, 1
@@ -1612,38 +1612,38 @@ N = 18 are the same on both):
      - 11
      - 0
    * - ``start_offset_mv``
-     - N14SO
-     - N16SO
+     - +0.00
+     - +0.00
      - -0.03
      - -0.20
      - -0.01
    * - ``replica_offset_mv``
-     - N14RO
-     - N16RO
+     - +0.11
+     - +0.11
      - +0.11
      - +0.89
      - -0.01
    * - ``vctrl_lock_v``
-     - N14VL
-     - N16VL
+     - 0.4003
+     - 0.3988
      - 0.4006
      - 0.3831
      - 0.4192
    * - ``static_error_ps``
-     - N14SE
-     - N16SE
+     - +4.87
+     - +3.21
      - +2.54
      - +1.22
      - +4.16
    * - ``spur_dbc``
-     - N14SP
-     - N16SP
+     - -36.3
+     - -39.4
      - -41.5
      - -48.5
      - -34.8
    * - ``power_mw``
-     - N14PW
-     - N16PW
+     - 0.94
+     - 1.00
      - 1.08
      - 1.27
      - 0.98
@@ -1660,11 +1660,11 @@ N = 18 are the same on both):
      - 36.0
      - 23.3
    * - ``cpu_s``
-     - N14CPU
-     - N16CPU
-     - 1148
-     - 1160
-     - 1347
+     - 720
+     - 764
+     - 1077
+     - 1080
+     - 1246
 
 The lock points sit within 3.1 mV of ``vpre`` (0.400 V at tt, 0.380 V at ss, 0.420 V at ff), 60 mV or
 more inside the pump's compliance. The pump code comes from the loop's own G at code 1 (0.069 at ss,
@@ -1675,8 +1675,8 @@ the static error at ff, where it misses by 0.18 dB. The response to the 30 ps st
 within 20.5 % at tt and 23.3 % at ff, from 47 % before the 40 ns tail filter and the held start. At ss
 the trimmed loop's error falls by about 0.27 a cycle after its first correction, against 0.76 in the
 model at G 0.241, which leaves 36 %; that is not traced yet. The runs shared the machine with the
-other benches of CI, and at ff one took 1,347 CPU-seconds against the 20 CPU-minutes that one run may
-take, which stays listed.
+other benches of CI, and at ff one took 1,246 CPU-seconds on 48e17c3 (1,347 on 9bdd072) against the
+20 CPU-minutes that one run may take, which stays listed. The CPU row is from 48e17c3.
 
 Before the control path (commit d7dff00, C_int 2.6 pF) the loop locked at tt and ff with static
 errors of +1.05 to +2.11 ps, spurs of -35.7 to -36.5 dBc at tt and -31.2 dBc at ff, and agreements

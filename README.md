@@ -30,10 +30,10 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from the rehearsals of CI on commits 9bdd072 and CIREF (`.ci/run` from a clean
+Every figure below comes from the rehearsals of CI on commits 9bdd072 and 48e17c3 (`.ci/run` from a clean
 clone with an empty HOME, `signoff run signoff/mdll.toml` whole), both of which ended `SIGNOFF OPEN`,
 except the static error under mismatch, whose bench runs outside CI, and the duty rows, which 9bdd072
-ran inside CI and CIREF outside it. The two commits carry the same circuits; CIREF runs the loop at
+ran inside CI and 48e17c3 outside it. The two commits carry the same circuits; 48e17c3 runs the loop at
 N = 14 and 16 without the phase step and the noise pairs at 0.9 ps. The column "from" says whether a
 figure comes from the schematic (transistor benches; no layout exists), from the phase-domain model
 fitted to the schematic blocks at the same corner, or from the logic simulated in Icarus. The loop
@@ -69,8 +69,8 @@ without a figure, are listed with their reasons in `signoff/pending`.
 The three planted faults were each caught: a lock detector that ignores `late` (by the logic bench),
 a pump whose bias resistor is halved (by the pump's own gain check at tt), and an output buffer whose
 third pull-up is drawn for one edge only (by the duty bench's nominal check at tt). The whole of
-`.ci/run` took 159.8 CPU-minutes on 9bdd072, over the 150 allowed, and CICPU on CIREF. One transistor
-loop run took CILOOP. `doc/tuning_tt.png` shows the sixteen tuning curves at tt about `vpre`,
+`.ci/run` took 159.8 CPU-minutes on 9bdd072, over the 150 allowed, and 143.9 CPU-minutes on 48e17c3. One transistor
+loop run took 720 to 1,246 CPU-seconds on 48e17c3, over the 20 CPU-minutes that one run may take at ff (listed as `loop-cpu`). `doc/tuning_tt.png` shows the sixteen tuning curves at tt about `vpre`,
 `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic, drawn on 78da0f7, before the trim,
 the select-window changes and the 40 ns tail filter, not redrawn since), and
 `doc/phase_noise_tt_n18.png` the phase noise by source at tt, N = 18 (model, estimated from `.noise`
