@@ -1682,6 +1682,17 @@ Before the control path (commit d7dff00, C_int 2.6 pF) the loop locked at tt and
 errors of +1.05 to +2.11 ps, spurs of -35.7 to -36.5 dBc at tt and -31.2 dBc at ff, and agreements
 of 13 to 15 %.
 
+Doubled wire load
+-----------------
+
+``make wire2`` runs every bench of the sign-off with every estimated wire load doubled, the stand-in
+for layout on this kit. On addb703 (the circuits of 48e17c3, ``--only spec``, schematic) the range,
+prescaler, jitter, lock, static error, spur and power rows hold, and the spur meets at ff
+(-35.63 dBc against -34.82 at 1x). Three rows miss there. At ss, N = 14, band 9 the controller's
+cold start around the plant ended on its reset code 1, which gives G 0.092 and a bandwidth of
+3.82 MHz; at ff, N = 18 the cold start ended without lock, so ``lock_time`` has no figure; and the
+agreement reads 32.9 % at ss (18.0 % at tt and 16.4 % at ff). The README gives every row at 1x and 2x.
+
 Not built yet
 -------------
 

@@ -38,29 +38,29 @@ N = 14 and 16 without the phase step and the noise pairs at 0.9 ps. The column "
 figure comes from the schematic (transistor benches; no layout exists), from the phase-domain model
 fitted to the schematic blocks at the same corner, or from the logic simulated in Icarus. The loop
 figures are at N = 18 unless a row says otherwise. The margin at 2x wire load comes from `make wire2`
-(`signoff run` with every wire load doubled, the stand-in for layout), WIRE2REF. Rows that miss, and rows
+(`signoff run` with every wire load doubled, the stand-in for layout), run on addb703, whose circuits are those of 48e17c3 (`signoff run ... -D wire=2 --only spec`, which ends `SIGNOFF FAIL` because the pending list is kept for 1x). Rows that miss, and rows
 without a figure, are listed with their reasons in `signoff/pending`.
 
 | row | limit | figure at 1x wire load (worst corner) | from (bench) | status | figure at 2x wire load |
 |---|---|---|---|---|---|
-| lowest frequency over all bands, ±20 mV about `vpre` | at most 3.4 GHz | 2.99 GHz (ff, 125 °C) | schematic (`line`) | met | W_range_low |
-| highest frequency over all bands, ±20 mV about `vpre` | at least 4.6 GHz | 5.88 GHz (ss, 125 °C) | schematic (`line`) | met | W_range_high |
-| least overlap of adjacent bands | at least 3 % | 7.21 % (ss, 125 °C) | schematic (`line`) | met | W_overlap |
+| lowest frequency over all bands, ±20 mV about `vpre` | at most 3.4 GHz | 2.99 GHz (ff, 125 °C) | schematic (`line`) | met | 2.97 GHz (ff, 125 °C), met |
+| highest frequency over all bands, ±20 mV about `vpre` | at least 4.6 GHz | 5.88 GHz (ss, 125 °C) | schematic (`line`) | met | 5.53 GHz (ss, 125 °C), met |
+| least overlap of adjacent bands | at least 3 % | 7.21 % (ss, 125 °C) | schematic (`line`) | met | 7.10 % (ss, 125 °C), met |
 | duty cycle, worst of 20 seeds, low | at least 47 % | 46.22 % (ss, 125 °C) | schematic (`duty`) | missed | not run |
 | duty cycle, worst of 20 seeds, high | at most 53 % | 53.55 % (ss, -40 °C) | schematic (`duty`) | missed | not run |
-| prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | schematic (`prescaler`) | met | W_prescaler |
+| prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | schematic (`prescaler`) | met | 8 at every corner and temperature end, met |
 | static error, 3 sigma of 20 dies | at most 5 ps | 8.77 ps (tt, 125 °C) before the trim and the select changes | schematic (`offset`, outside CI) | missed | not run |
-| bandwidth, least over N and bands in use | at least 8 MHz | 9.79 MHz (tt); 10.54 (ss), 10.13 (ff) | model (`model`) | met | W_bw_low |
-| bandwidth, most over N and bands in use | at most 20 MHz | 12.49 MHz (ss) | model (`model`) | met | W_bw_high |
-| peaking of the jitter transfer on all edges | at most 1 dB | 0.88 dB (ss); 0.79 (tt, ff) | model (`model`) | met | W_peaking |
-| lock from preset codes, longest N | at most 4 µs | 3.74 µs (ss); 3.61 (tt), 3.68 (ff) | model with the logic in Icarus (`model`) | met | W_lock_time |
-| random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 1.91 ps rms (tt), an estimate from `.noise` and sensitivities | model (`model`) | met (stretch 2.8 ps met) | W_jitter |
-| lock at typical, N = 14, 16 and 18 | locked | locked at each | schematic (`loop`) | met | W_lock_typical |
-| lock at every corner | locked | locked at tt, ss and ff | schematic (`loop`) | met | W_lock |
-| static error of the injected edge | ±5 ps | +4.16 ps (ff); +2.54 (tt), +1.22 (ss) | schematic (`loop`) | met | W_static |
-| reference spur | at most -35 dBc | -34.82 dBc (ff); -41.5 (tt), -48.5 (ss) | schematic (`loop`) | missed at ff | W_spur |
-| power | at most 9 mW | 1.08 mW (tt) | schematic (`loop`) | met | W_power |
-| model against the loop, phase step | at most 20 % | 36.0 % (ss); 20.5 (tt), 23.3 (ff) | schematic and model (`loop`) | missed | W_agreement |
+| bandwidth, least over N and bands in use | at least 8 MHz | 9.79 MHz (tt); 10.54 (ss), 10.13 (ff) | model (`model`) | met | 3.82 MHz (ss, N = 14, band 9, where the cold start ended on code 1), missed |
+| bandwidth, most over N and bands in use | at most 20 MHz | 12.49 MHz (ss) | model (`model`) | met | 11.54 MHz (ss), met |
+| peaking of the jitter transfer on all edges | at most 1 dB | 0.88 dB (ss); 0.79 (tt, ff) | model (`model`) | met | 0.83 dB (ss), met |
+| lock from preset codes, longest N | at most 4 µs | 3.74 µs (ss); 3.61 (tt), 3.68 (ff) | model with the logic in Icarus (`model`) | met | no figure: the cold start at ff, N = 18 ended without lock, missed; 3.93 µs at ss |
+| random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 1.91 ps rms (tt), an estimate from `.noise` and sensitivities | model (`model`) | met (stretch 2.8 ps met) | 1.90 ps rms (tt), met |
+| lock at typical, N = 14, 16 and 18 | locked | locked at each | schematic (`loop`) | met | locked at each, met |
+| lock at every corner | locked | locked at tt, ss and ff | schematic (`loop`) | met | locked at tt, ss and ff, met |
+| static error of the injected edge | ±5 ps | +4.16 ps (ff); +2.54 (tt), +1.22 (ss) | schematic (`loop`) | met | +3.65 ps (ff); +3.42 (tt), +2.26 (ss), met |
+| reference spur | at most -35 dBc | -34.82 dBc (ff); -41.5 (tt), -48.5 (ss) | schematic (`loop`) | missed at ff | -35.63 dBc (ff); -38.6 (tt), -44.1 (ss), met |
+| power | at most 9 mW | 1.08 mW (tt) | schematic (`loop`) | met | 1.08 mW (tt), met |
+| model against the loop, phase step | at most 20 % | 36.0 % (ss); 20.5 (tt), 23.3 (ff) | schematic and model (`loop`) | missed | 32.9 % (ss); 18.0 (tt), 16.4 (ff), missed at ss |
 | logic bench failures | 0 | 0 of the checks, and 3 stress misses listed apart | logic (`logic`) | met | same |
 | unknown outputs after reset | 0 | 0 | logic (`logic`) | met | same |
 | monitor misses of ±1 % | 0 | 0 | logic (`logic`) | met | same |
