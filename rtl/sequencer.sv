@@ -488,13 +488,13 @@ module sequencer (
               if (divide_step == 5'd16) begin
                 if (solved)
                   gain <= learnt_gain;
-                if (solved && cal_done && !cal_solved) begin
-                  cal_gain   <= learnt_gain;
-                  cal_solved <= 1'b1;
-                end
                 else if (gain_off) begin
                   gain    <= learnt_gain;
                   retuned <= 1'b1;
+                end
+                if (solved && cal_done && !cal_solved) begin
+                  cal_gain   <= learnt_gain;
+                  cal_solved <= 1'b1;
                 end
                 phase <= CALC;
               end else begin
