@@ -5,6 +5,7 @@ response to a reference phase step with the model's.
 """
 
 import argparse
+import functools
 import json
 import math
 import os
@@ -50,6 +51,7 @@ def c_int(header):
     return farads * float(parameter(header, "cscale"))
 
 
+@functools.lru_cache(maxsize=None)
 def pump_current(header, folder, bias_current, trim=pump.TRIM):
     """Icp, the mean of up and down current, and the idle current into vctrl, each as a function of vctrl."""
     idle, _, _, held, _ = pump.currents(header, folder, f"{bias_current:.4g}", trim)
