@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Duty bench: duty cycle at clk_out over fixed mismatch seeds, the ring free at vpre in the searched band of each N."""
+"""Duty bench: duty cycle at the far end of the link load over fixed mismatch seeds, each seed's ring held
+by vctrl at the nominal ring's frequency in the band searched for each N."""
 
 import argparse
 import math
@@ -31,6 +32,9 @@ SEEDS = range(1, 21)
 LIMITS = (47, 53)
 SIGMA = 0.015
 
+# the duty is judged at the far end of the link load
+OUTPUT = "clk_far"
+
 # 48 cycles hold the 75 ns settling of vpre at ss, 125 C and the 20 cycles that are averaged
 BIAS_CYCLES = 48
 BIAS_STEPS = ("40p", "20p", "10p")
@@ -40,17 +44,35 @@ COARSE_BANDS = (0, 5, 10)
 SEARCH_CYCLE_STEPS = 50
 SEARCH_FIRST_STEP = 3e-12
 
-# The seeds start from the nominal ring's state 0.35 periods before a rising clk_out edge. The mux
-# edge behind that rise comes after the start, so the first measured cycle is already the seed's
-# own (within 0.05 % of the next three at tt and at ff, 125 C, N = 18). A 5 ps step keeps each
-# seed within 0.03 % of a 3 ps run (tt, N = 18) and costs two thirds of it. 7 ps stalls, and so
-# does 5 ps at ff, -40 C, where 3 ps is cheaper than repeated runs.
+# The seeds start from the nominal ring's state half a period before a rising clk_out edge, so the
+# mux edge behind that rise comes after the start even with the buffer's 77 ps at ss, 125 C.
+# Against a 2 ps run of eight cycles, the first three cycles at 5 ps read within 0.10 % at ss,
+# -40 C, N = 18 and 0.02 % at tt, -40 C, N = 14 (three seeds each), and cycles six to eight within
+# 0.03 % of the first three. 7 ps stalls, and so does 5 ps at ff, -40 C, where 3 ps is cheaper than
+# repeated runs.
 NOMINAL_CYCLES = 6
-LEAD = 0.35
+LEAD = 0.5
 MEASURED = 3
 SLACK = 1.04
 SETTLED_PCT = 0.25
 STEPS = ("5p", "3p", "2p", "1p")
+
+# The delay line's bias nodes are left to each seed's operating point, because its offsets move
+# them and the tail gate, behind 1.6 pF, would take tens of nanoseconds to follow from the nominal
+# level. Over the nominal ring's tail they move by at most 11 mV and every ring node by at least
+# 68 mV (every corner, both temperature ends and N).
+STILL = 0.05
+
+# Offsets in the delay line's control path slow a seed's ring at vpre by up to a factor of 3 (ff,
+# -40 C), where the loop would hold it at N times the reference. Each seed's vctrl is therefore
+# trimmed until its ring is within TRIM_PCT of the nominal ring's frequency in the same band, which
+# moves the duty by a few hundredths of a percent. The first run at vpre gives the frequency alone,
+# from one cycle, and a ring slower than FIRST_SLACK allows runs again for twice as long.
+PROBE = 0.005
+COMPLIANCE = (0.30, 0.50)
+TRIM_PCT = 1.0
+TRIM_RUNS = 6
+FIRST_SLACK = 1.6
 
 # preset level and tail feed of the delay line, from the bias block at the corner
 BIAS = None
@@ -67,19 +89,19 @@ def delay_line(band, level, supply):
     return lines
 
 
-def testbench(header, netlist, band, level, seed, stop, step, start=None, tail=None):
+def testbench(header, netlist, band, level, seed, stop, step, start=None, tail=None, guess=None):
     """The ring free-running at one band and control voltage, driving outbuf into the link load.
 
-    With seed, every transistor instance of injmux and outbuf has its own offset. Without start,
+    With seed, every transistor instance of dline, injmux and outbuf has its own offset. Without start,
     the ring starts from the operating point with the line bench's levels held. With start {node: volts}, each node
-    that no source drives is held by .ic while ngspice solves the devices' inner nodes. With tail,
-    every vector is written over the last tail seconds, else clk_out and x.
+    that no source drives is held by .ic while ngspice solves the rest, from the guess {node: volts}
+    where given. With tail, every vector is written over the last tail seconds, else the far end of
+    the link load and x.
     """
     supply = ngspice.vdd(header)
-    cells = line.subcircuits(netlist, ["injmux", "outbuf"])
+    cells = line.subcircuits(netlist, ["dline", "injmux", "outbuf"])
     cells = netlists.merge_parallel(cells) if seed is None else netlists.with_mismatch(cells, seed, SIGMA)
-    lines = [f"* dline closed through injmux into outbuf, band {band}, seed {seed}", header.strip(),
-             netlists.merge_parallel(line.subcircuits(netlist, ["dline"])), cells, "",
+    lines = [f"* dline closed through injmux into outbuf, band {band}, seed {seed}", header.strip(), cells, "",
              "Vsupply vdd 0 {vdd}", "Vref ref 0 0"]
     lines += delay_line(band, level, supply)
 
@@ -87,7 +109,7 @@ def testbench(header, netlist, band, level, seed, stop, step, start=None, tail=N
     # by more than 0.02 % against the line bench's drivers (tt, band 4)
     lines += line.driver("sel", supply, "sel", stages=1) + line.driver("selb", 0, "selb", stages=1)
     lines += ["Xmux line ref sel selb x vdd 0 injmux", "Xbuf x clk_out vdd 0 outbuf",
-              deck.LINK_LOAD.format(near="clk_out", far="far").strip()]
+              deck.LINK_LOAD.format(near="clk_out", far=OUTPUT).strip()]
 
     # counter clocks on the taps, prescaler input stage on clk_out
     for tap in ("t1", "t2", "t3"):
@@ -104,11 +126,14 @@ def testbench(header, netlist, band, level, seed, stop, step, start=None, tail=N
         driven = {words[1].lower() for words in map(str.split, lines) if words and words[0][0] in "Vv"}
         lines.append(".ic " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()
                                        if node.lower() not in driven))
+        guessed = [f"v({node})={value:.8g}" for node, value in (guess or {}).items() if node.lower() not in driven]
+        if guessed:
+            lines.append(".nodeset " + " ".join(guessed))
 
     lines += [".options method=trap", ".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=12"]
     if tail is None:
-        lines += [f"tran 1p {stop:.6e} 0 {step}", "wrdata waves.txt v(clk_out) v(x)"]
+        lines += [f"tran 1p {stop:.6e} 0 {step}", f"wrdata waves.txt v({OUTPUT}) v(x)"]
     else:
         lines += [f"tran 1p {stop:.6e} {stop - tail:.6e} {step}", "wrdata state.txt all"]
     lines += ["let reached = time[length(time)-1]", "print reached", ".endc", ".end", ""]
@@ -235,16 +260,22 @@ def settled_duty(time, wave, level, cycles=MEASURED, limit=SETTLED_PCT):
     return float(duties.mean())
 
 
-def start_state(path, supply, lead=LEAD):
-    """The nominal ring's node voltages lead periods before its last rising clk_out edge, its last
-    period and the duty of that period in %. The devices' inner nodes are left out."""
+def start_state(path, supply, lead=LEAD, still=STILL):
+    """The nominal ring's node voltages lead periods before its last rising clk_out edge (held and
+    guessed), its last period and the duty of the last whole cycle at the far end in %.
+
+    Nodes that move by at least still times the supply over the tail are returned to be held, the
+    others as a first guess only, so that a seed's operating point solves its own bias. The
+    devices' inner nodes are left out.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     names = path.read_text().split("\n", 1)[0].split()
     nodes = sorted({name for name in names if name != "time" and "#" not in name})
-    if "clk_out" not in nodes:
-        raise MeasurementError(f"{path}: no clk_out")
+    for node in ("clk_out", OUTPUT):
+        if node not in nodes:
+            raise MeasurementError(f"{path}: no {node}")
     waves = read_waveforms(path, nodes)
     rises = crossings(waves["time"], waves["clk_out"], supply / 2, "rise")
     if len(rises) < 2:
@@ -254,8 +285,57 @@ def start_state(path, supply, lead=LEAD):
     if when < waves["time"][0]:
         raise MeasurementError(f"{path}: the tail starts after {when:.4g} s")
     row = np.searchsorted(waves["time"], when)
-    duty = duty_cycles(waves["time"], waves["clk_out"], supply / 2, rises[-2] - period / 4, 1)[0]
-    return {node: float(waves[node][row]) for node in nodes}, period, duty
+    far = crossings(waves["time"], waves[OUTPUT], supply / 2, "rise")
+    if len(far) < 2:
+        raise MeasurementError(f"{path}: {len(far)} rising edges at the far end, two needed")
+    duty = duty_cycles(waves["time"], waves[OUTPUT], supply / 2, far[-2] - period / 4, 1)[0]
+    state = {node: float(waves[node][row]) for node in nodes}
+    held = {node for node in nodes if np.ptp(waves[node]) >= still * supply}
+    return ({node: value for node, value in state.items() if node in held},
+            {node: value for node, value in state.items() if node not in held}, period, duty)
+
+
+def ring_frequency(time, wave, level):
+    """Mean frequency over the rising edges, in Hz."""
+    rises = crossings(time, wave, level, "rise")
+    if len(rises) < 2:
+        raise MeasurementError(f"{len(rises)} rising edges, two needed for a frequency")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
+
+
+def next_level(points, target, gain):
+    """vctrl for the next run of a seed toward the target frequency, from its (vctrl, Hz) runs so far.
+
+    The steps are taken in log frequency, in which the starved ring is nearly straight. After one
+    run the nominal ring's gain (per volt, in log frequency) is used, after two or more a secant
+    through the last two.
+    """
+    if not points:
+        raise MeasurementError("no run to trim from")
+    if min(frequency for _, frequency in points) <= 0 or target <= 0:
+        raise MeasurementError("frequencies must be positive")
+    level, frequency = points[-1]
+    if len(points) > 1:
+        before, earlier = points[-2]
+        if frequency == earlier:
+            raise MeasurementError(f"frequency flat at {frequency:.4g} Hz between {before:.4f} and {level:.4f} V")
+        gain = math.log(frequency / earlier) / (level - before)
+    if not gain or not math.isfinite(gain):
+        raise MeasurementError(f"no usable frequency gain ({gain!r} per volt)")
+    return level + math.log(target / frequency) / gain
+
+
+class Unreachable(MeasurementError):
+    """A seed whose ring can't reach the frequency inside the pump's compliance."""
+
+
+def trim_level(points, target, gain, bounds=COMPLIANCE):
+    """next_level held inside bounds. A seed already run at the bound it would pass is unreachable."""
+    level = min(max(next_level(points, target, gain), bounds[0]), bounds[1])
+    if level == points[-1][0]:
+        raise Unreachable(f"ring at {points[-1][1] / 1e9:.4f} GHz with vctrl at {level:.2f} V, "
+                          f"{target / 1e9:.4f} GHz wanted")
+    return level
 
 
 def extremes(duties):
@@ -300,27 +380,57 @@ def main():
               + ", ".join(f"{band}: {frequencies[band] / 1e9:.3f}" for band in sorted(frequencies)))
 
         # once a run stalls, later ones start from the step that served it
-        clk_out, x = {}, {}
+        far, x, unreachable = {}, {}, []
         steps = STEPS
         for mult, target in targets.items():
             band = chosen[target]
             period = 1 / frequencies[band]
             where, steps = simulate(header, netlist, folder / f"n{mult}", "nominal", band, level, None,
                                     NOMINAL_CYCLES * period, steps, tail=2.2 * period)
-            state, period, nominal = start_state(where / "state.txt", supply)
+            state, guess, period, nominal = start_state(where / "state.txt", supply)
 
-            print(f"band {band} for N = {mult}: nominal ring {1e-9 / period:.3f} GHz, clk_out {nominal:.3f} %")
+            print(f"band {band} for N = {mult}: nominal ring {1e-9 / period:.3f} GHz, far end {nominal:.3f} %")
             if args.nominal:
-                clk_out[mult, None] = nominal
-            for seed in [] if args.nominal else SEEDS:
-                where, steps = simulate(header, netlist, folder / f"n{mult}", f"seed{seed}", band, level, seed,
-                                        (LEAD + MEASURED) * SLACK * period, steps, start=state)
-                waves = read_waveforms(where / "waves.txt", ["v(clk_out)", "v(x)"])
-                clk_out[mult, seed] = settled_duty(waves["time"], waves["v(clk_out)"], supply / 2)
+                far[mult, None] = nominal
+                spent[f"N {mult}"], mark = cpu() - mark, cpu()
+                continue
+
+            # nominal ring's frequency gain at vpre
+            where, steps = simulate(header, netlist, folder / f"n{mult}", "probe", band, level + PROBE, None,
+                                    (LEAD + MEASURED) * SLACK * period, steps, start=state, guess=guess)
+            waves = read_waveforms(where / "waves.txt", ["v(x)"])
+            gain = math.log(ring_frequency(waves["time"], waves["v(x)"], supply / 2) * period) / PROBE
+
+            for seed in SEEDS:
+                points = []
+                try:
+                    for attempt in range(TRIM_RUNS):
+                        vctrl = trim_level(points, 1 / period, gain) if points else level
+                        stop = (LEAD + 1) * FIRST_SLACK * period if attempt == 0 else (LEAD + MEASURED) * SLACK * period
+                        where, steps = simulate(header, netlist, folder / f"n{mult}", f"seed{seed}_{attempt}", band,
+                                                vctrl, seed, stop, steps, start=state, guess=guess)
+                        waves = read_waveforms(where / "waves.txt", [f"v({OUTPUT})", "v(x)"])
+                        if attempt == 0 and len(crossings(waves["time"], waves["v(x)"], supply / 2, "rise")) < 2:
+                            # a ring slower than FIRST_SLACK allows runs once more for twice as long
+                            where, steps = simulate(header, netlist, folder / f"n{mult}", f"seed{seed}_0_long", band,
+                                                    vctrl, seed, 2 * stop, steps, start=state, guess=guess)
+                            waves = read_waveforms(where / "waves.txt", [f"v({OUTPUT})", "v(x)"])
+                        points.append((vctrl, ring_frequency(waves["time"], waves["v(x)"], supply / 2)))
+                        if attempt > 0 and abs(points[-1][1] * period - 1) * 100 < TRIM_PCT:
+                            break
+                    else:
+                        raise MeasurementError(f"seed {seed} at N = {mult}: ring at {points[-1][1] / 1e9:.4f} GHz "
+                                               f"after {TRIM_RUNS} runs, {1e-9 / period:.4f} GHz wanted")
+                except Unreachable as error:
+                    unreachable.append((mult, seed))
+                    print(f"seed {seed:2d} at N = {mult}: {error}, first at {points[0][1] / 1e9:.3f} GHz")
+                    continue
+                far[mult, seed] = settled_duty(waves["time"], waves[f"v({OUTPUT})"], supply / 2)
                 x[mult, seed] = settled_duty(waves["time"], waves["v(x)"], supply / 2)
-                print(f"seed {seed:2d} at N = {mult}: clk_out {clk_out[mult, seed]:.3f} %, x {x[mult, seed]:.3f} %")
+                print(f"seed {seed:2d} at N = {mult}: far end {far[mult, seed]:.3f} %, x {x[mult, seed]:.3f} %, "
+                      f"vctrl {vctrl:.4f} V after {len(points)} runs, first at {points[0][1] / 1e9:.3f} GHz")
             spent[f"N {mult}"], mark = cpu() - mark, cpu()
-        low, high = extremes(clk_out.values())
+        low, high = extremes(far.values())
     except (ngspice.SimulationError, MeasurementError) as error:
         print(f"duty: {error}", file=sys.stderr)
         return 1
@@ -331,10 +441,17 @@ def main():
             print(f"duty outside {LIMITS[0]:g} to {LIMITS[1]:g} %")
             return 1
         return 0
-    print(f"{len(SEEDS)} seeds at {SIGMA * 1e3:g} mV on every transistor instance of injmux and outbuf")
+    print(f"{len(SEEDS)} seeds at {SIGMA * 1e3:g} mV on every transistor instance of dline, injmux and outbuf")
+    print("cpu (s): " + ", ".join(f"{stage} {value:.1f}" for stage, value in spent.items()))
+    if unreachable:
+        # the held runs are shown, but under no figure name, since the row needs every seed
+        print(f"duty over the {len(far)} held runs: {low:.3f} to {high:.3f} %")
+        print(f"duty: {len(unreachable)} seeds out of reach inside the pump's compliance: "
+              + ", ".join(f"seed {seed} at N = {mult}" for mult, seed in unreachable), file=sys.stderr)
+        print(f"cpu {cpu() - started:.1f} s")
+        return 1
     print(f"min_pct = {low:.3f}")
     print(f"max_pct = {high:.3f}")
-    print("cpu (s): " + ", ".join(f"{stage} {value:.1f}" for stage, value in spent.items()))
     print(f"cpu_s = {cpu() - started:.1f}")
     return 0
 

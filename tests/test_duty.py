@@ -88,6 +88,66 @@ def test_drifting_duty_fails():
         duty.settled_duty(time, wave, VDD / 2, cycles=3, limit=0.1)
 
 
+# frequency trim
+
+def test_ring_frequency_of_known_clock():
+    time, wave = clock(0.4, cycles=5)
+    assert duty.ring_frequency(time, wave, VDD / 2) == pytest.approx(1 / PERIOD, rel=1e-4)
+    slow_time, slow = clock(0.4, cycles=5, period=1.3 * PERIOD)
+    assert duty.ring_frequency(slow_time, slow, VDD / 2) == pytest.approx(1 / (1.3 * PERIOD), rel=1e-4)
+
+
+def test_ring_frequency_needs_two_rises():
+    time, wave = clock(0.4, cycles=1)
+    with pytest.raises(MeasurementError, match="two needed"):
+        duty.ring_frequency(time, wave, VDD / 2)
+
+
+def test_first_trim_step_uses_the_nominal_gain():
+    # 10 per volt in log frequency: e^0.5 up needs 50 mV down
+    assert duty.next_level([(0.38, 3.0e9)], 3.0e9 * np.exp(0.5), -10) == pytest.approx(0.33)
+    assert duty.next_level([(0.38, 3.0e9)], 3.0e9 / np.exp(0.5), -10) == pytest.approx(0.43)
+
+
+def test_trim_takes_a_secant_through_the_last_two_runs():
+    # the first run is far off and would give another slope
+    points = [(0.50, 1.0e9), (0.38, 3.0e9), (0.33, 3.0e9 * np.exp(0.4))]
+    assert duty.next_level(points, 3.0e9 * np.exp(0.6), -10) == pytest.approx(0.305)
+    assert duty.next_level(points[1:], 3.0e9 * np.exp(0.6), 50) == pytest.approx(0.305)
+
+
+def test_trim_reaches_a_curved_target():
+    def ring(level):
+        return 6e9 * np.exp(-4 * level - 3 * level ** 2)
+
+    points = [(0.38, ring(0.38))]
+    for _ in range(5):
+        level = duty.next_level(points, 4.0e9, -10)
+        points.append((level, ring(level)))
+    assert points[-1][1] == pytest.approx(4.0e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("points, gain", [([], -10), ([(0.38, 3e9)], 0.0), ([(0.38, 3e9)], float("nan")),
+                                          ([(0.38, 3e9), (0.40, 3e9)], -10), ([(0.38, 0.0)], -10)])
+def test_trim_fails_without_a_slope(points, gain):
+    with pytest.raises(MeasurementError):
+        duty.next_level(points, 3.5e9, gain)
+
+
+def test_trim_stays_inside_the_compliance():
+    assert duty.trim_level([(0.40, 3.0e9)], 3.0e9 * np.exp(2), -10, (0.30, 0.50)) == 0.30
+    assert duty.trim_level([(0.40, 3.0e9)], 3.0e9 / np.exp(2), -10, (0.30, 0.50)) == 0.50
+    assert duty.trim_level([(0.40, 3.0e9)], 3.0e9 * np.exp(0.5), -10, (0.30, 0.50)) == pytest.approx(0.35)
+
+
+def test_seed_at_the_compliance_end_is_unreachable():
+    points = [(0.40, 1.5e9), (0.50, 2.0e9)]
+    with pytest.raises(duty.Unreachable, match="0.50 V"):
+        duty.trim_level(points, 3.5e9, -10, (0.30, 0.50))
+    with pytest.raises(duty.Unreachable, match="0.30 V"):
+        duty.trim_level([(0.40, 5.0e9), (0.30, 4.5e9)], 3.5e9, -10, (0.30, 0.50))
+
+
 # extremes
 
 def test_extremes_in_both_orders():
@@ -167,10 +227,11 @@ def test_band_order_must_hold():
 
 # nominal state
 
-def write_state(path, share=0.35, cycles=3, period=PERIOD):
+def write_state(path, share=0.35, cycles=3, period=PERIOD, far_share=0.45):
     time, wave = clock(share, cycles=cycles, period=period, delay=0.1)
-    columns = {"clk_out": wave, "x": VDD - wave, "xbuf.s1": 0.5 * wave, "vctrl": 0.4 + 0 * wave,
-               "n.xbuf.np1#di": wave}
+    _, far = clock(far_share, cycles=cycles, period=period, delay=0.15)
+    columns = {"clk_out": wave, "clk_far": far, "x": VDD - wave, "xbuf.s1": 0.5 * wave, "vctrl": 0.4 + 0 * wave,
+               "xline.vn": 0.33 + 0.004 * wave / VDD, "n.xbuf.np1#di": wave}
     names = ["time", *columns, "time"]
     rows = [" ".join(f"{value:.12e}" for value in [instant, *(column[index] for column in columns.values()), instant])
             for index, instant in enumerate(time)]
@@ -180,22 +241,44 @@ def write_state(path, share=0.35, cycles=3, period=PERIOD):
 
 def test_start_state_before_the_last_rising_edge(tmp_path):
     time = write_state(tmp_path / "state.txt")
-    state, period, nominal = duty.start_state(tmp_path / "state.txt", VDD, lead=0.6)
-    assert sorted(state) == ["clk_out", "vctrl", "x", "xbuf.s1"]
+    state, guess, period, nominal = duty.start_state(tmp_path / "state.txt", VDD, lead=0.6)
+    assert sorted(state) == ["clk_far", "clk_out", "x", "xbuf.s1"]
+    assert sorted(guess) == ["vctrl", "xline.vn"]
     assert period == pytest.approx(PERIOD, rel=1e-3)
-    assert nominal == pytest.approx(35, abs=0.05)
+
+    # the duty is the far end's, not clk_out's
+    assert nominal == pytest.approx(45, abs=0.05)
 
     # 0.6 periods before the rise at 2.1 periods the clock has fallen
     assert state["clk_out"] == 0.0
     assert state["x"] == VDD
-    assert state["vctrl"] == pytest.approx(0.4)
     row = np.searchsorted(time, (2.1 - 0.6) * PERIOD)
     assert time[row] == pytest.approx(1.5 * PERIOD, abs=PERIOD / STEPS)
 
 
+def test_start_state_leaves_still_nodes_to_the_seed(tmp_path):
+    write_state(tmp_path / "state.txt")
+    state, guess, _, _ = duty.start_state(tmp_path / "state.txt", VDD)
+    assert "xline.vn" not in state and "vctrl" not in state
+    assert guess["xline.vn"] == pytest.approx(0.33, abs=0.005) and guess["vctrl"] == pytest.approx(0.4)
+
+    # a node that swings by 0.57 % of the supply is held when the limit is lower
+    state, guess, _, _ = duty.start_state(tmp_path / "state.txt", VDD, still=0.005)
+    assert state["xline.vn"] == pytest.approx(0.33, abs=0.005)
+    assert list(guess) == ["vctrl"]
+
+
+def test_start_state_needs_the_far_end(tmp_path):
+    write_state(tmp_path / "state.txt")
+    text = (tmp_path / "state.txt").read_text().replace("clk_far", "clk_mid", 1)
+    (tmp_path / "state.txt").write_text(text)
+    with pytest.raises(MeasurementError, match="clk_far"):
+        duty.start_state(tmp_path / "state.txt", VDD)
+
+
 def test_start_state_follows_lead(tmp_path):
     write_state(tmp_path / "state.txt")
-    state, _, _ = duty.start_state(tmp_path / "state.txt", VDD, lead=0.8)
+    state, _, _, _ = duty.start_state(tmp_path / "state.txt", VDD, lead=0.8)
     assert state["clk_out"] == VDD
 
 
@@ -250,22 +333,27 @@ def block(text, cell):
     return re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", text)[0]
 
 
-def test_seed_offsets_every_mux_and_buffer_instance():
+def test_seed_offsets_every_instance_of_line_mux_and_buffer():
     text = duty.testbench(HEADER, CELLS, 5, 0.39, 7, 1e-9, "5p", start={"x": 0.1, "vctrl": 0.39, "sel_in": 0.7})
     offsets = []
-    for cell in ("injmux", "outbuf"):
+    for cell, count in (("dline", 3), ("injmux", 2), ("outbuf", 2)):
         devices = [row for row in block(text, cell).splitlines() if row.startswith("N")]
-        assert len(devices) == 2
+        assert len(devices) == count
         offsets += [float(re.search(r"delvtrand=(\S+)", row)[1]) for row in devices]
-    assert len(set(offsets)) == 4 and all(abs(value) < 0.1 for value in offsets)
-
-    # the delay line carries no offsets, so its copies are merged
-    dline = block(text, "dline")
-    assert "delvtrand" not in dline and "m=2" in dline
+    assert len(set(offsets)) == 7 and all(abs(value) < 0.1 for value in offsets)
+    assert " m=" not in text
 
     # the start holds the nodes that no source drives
     assert ".ic v(x)=0.1" in text
     assert "v(vctrl)=" not in text and "v(sel_in)=" not in text
+    assert ".nodeset" not in text
+
+
+def test_still_nodes_are_only_a_guess():
+    text = duty.testbench(HEADER, CELLS, 5, 0.39, 7, 1e-9, "5p", start={"x": 0.1},
+                          guess={"xline.vn": 0.33, "vctrl": 0.39})
+    assert re.search(r"(?m)^\.ic v\(x\)=0\.1$", text)
+    assert re.search(r"(?m)^\.nodeset v\(xline\.vn\)=0\.33$", text)
     assert " uic" not in text
 
 
@@ -279,16 +367,21 @@ def test_seed_gives_the_same_die():
 
 def test_nominal_ring_starts_cold_and_writes_its_state():
     text = duty.testbench(HEADER, CELLS, 5, 0.39, None, 1e-9, "5p", tail=0.5e-9)
-    assert "delvtrand" not in text
+    assert "delvtrand" not in text and "m=2" in block(text, "dline")
     levels = dict(re.findall(r"(?m)^Vband(\d) band\d 0 (\S+)$", text))
     assert levels == {"0": "0.7", "1": "0", "2": "0.7", "3": "0"}
     assert "Vctrl vctrl 0 0.390000" in text
     assert "Xline x line t1 t2 t3 vctrl vpre itail preset band0 band1 band2 band3 vdd 0 dline" in text
     assert "Vpre vpre 0 0.4" in text and "Itail vdd itail 7.5e-06" in text
     assert "Xmux line ref sel selb x vdd 0 injmux" in text and "Xbuf x clk_out vdd 0 outbuf" in text
-    assert re.search(r"(?m)^rlink clk_out far \{100\*rscale\}$", text)
+    assert re.search(r"(?m)^rlink clk_out clk_far \{100\*rscale\}$", text)
     assert "tran 1p 1.000000e-09 5.000000e-10 5p" in text and "wrdata state.txt all" in text
     assert " uic" not in text
+
+
+def test_seed_run_writes_the_far_end():
+    text = duty.testbench(HEADER, CELLS, 5, 0.39, 2, 1e-9, "5p", start={"x": 0.1})
+    assert "wrdata waves.txt v(clk_far) v(x)" in text
 
 
 def test_select_inputs_hold_the_ring_on_line():
