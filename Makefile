@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit pump-gain offset duty trim line-step crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
+.PHONY: all netlist loop unit pump-gain offset duty bias-mismatch trim line-step crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
 
 all: netlist
 
@@ -52,6 +52,12 @@ offset: netlist
 # duty over mismatch seeds at tt
 duty: netlist
 	$(PYTHON) benches/duty.py --corner tt --temp 125
+
+# the bias over mismatch seeds at both temperature ends of every corner, outside CI for its time
+bias-mismatch: netlist
+	@status=0; for corner in tt ss ff; do for temp in -40 125; do \
+		$(PYTHON) benches/bias.py --corner $$corner --temp $$temp --seeds 20 --slopes --folder /tmp/runs/bias/mismatch/$$corner$$temp || status=1; \
+	done; done; exit $$status
 
 # the pump at every trim code, and the ring's period after a vctrl step, at tt; outside CI for time
 trim: netlist
