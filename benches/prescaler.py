@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from jalousie import netlist as netlists
 from jalousie import ngspice
 from jalousie.measure import MeasurementError, average_power, crossings, read_waveforms
 
@@ -190,7 +191,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
-    cells = ngspice.netlist()
+    cells = netlists.merge_parallel(ngspice.netlist())
     check_state_nets(cells)
     vdd = ngspice.vdd(header)
     cycles = 8 * (SETTLE + COUNTED + 1)
