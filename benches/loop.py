@@ -388,6 +388,8 @@ def main(argv=None, compare=None, choose_trim=None):
         print(f"cycle {cycle:2d} error {value * 1e12:+8.2f} ps")
     print("period deviation by position after the injected edge (ps): "
           + " ".join(f"{value * 1e12:+.2f}" for value in profile))
+    print(f"injected edge {results['static_error_ps']:+.2f} ps from the ring's own, "
+          f"compared error {results['final_error_ps']:+.2f} ps at the PFD")
     if abs(results["replica_offset_mv"]) > REPLICA_LIMIT * 1e3:
         raise ngspice.SimulationError(f"the replica is {results['replica_offset_mv']:+.2f} mV from vctrl when the PFD is enabled")
 

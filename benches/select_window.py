@@ -203,6 +203,33 @@ def reference_edges(period, mult, offset, cycles):
     return rises, toggles, on_grid(rises[-1] + (mult - 0.5) * period)
 
 
+def path_skew(edges, ref, replaced, injected, period, mult):
+    """Delays of the mux's two paths and of the two paths into the PFD, and their skew.
+
+    The skew is the reference path's lead over the line path through the mux, less the same through
+    the PFD's inputs, so it is where the injected edge lands from the ring's own when fb meets
+    ref_pfd. The line path through the mux is the median over the ring's own edges after the injection.
+    """
+    later = edges["x", "fall"][edges["x", "fall"] > injected + period / 2][: mult - 1]
+    rises = edges["line", "rise"]
+    own = []
+    for fall in later:
+        before = rises[(rises < fall) & (rises > fall - period / 2)]
+        if len(before) != 1:
+            raise MeasurementError(f"{len(before)} line edges before the x fall at {fall * 1e12:.1f} ps")
+        own.append(fall - before[0])
+    if len(own) < mult - 1:
+        raise MeasurementError(f"{len(own)} ring edges after the injection for the mux's line path")
+    fb = near(edges["fb", "rise"], replaced, period / 2)
+    compared = near(edges["ref_pfd", "rise"], ref, period / 2)
+    if len(fb) != 1 or len(compared) != 1:
+        raise MeasurementError(f"{len(fb)} fb and {len(compared)} ref_pfd edges for the skew")
+    delays = {"mux_ref": injected - ref, "mux_line": float(np.median(own)),
+              "pfd_ref": compared[0] - ref, "pfd_line": fb[0] - replaced}
+    delays["skew"] = (delays["mux_ref"] - delays["mux_line"]) - (delays["pfd_ref"] - delays["pfd_line"])
+    return delays
+
+
 def check(edges, ref, period, mult, delay_ref, offset=0.0):
     """Figures and faults of the injection at ref and the N-1 ring periods after it.
 
@@ -251,8 +278,14 @@ def check(edges, ref, period, mult, delay_ref, offset=0.0):
         times = times[(times > limit) & (times < limit + 1.5 * period)]
         return times[0] if len(times) else np.nan
 
+    try:
+        skew = path_skew(edges, ref, replaced, injected, period, mult)
+    except MeasurementError as error:
+        faults.append(f"no skew: {error}")
+        skew = None
+
     return {
-        "faults": faults, "delay": delay, "errors": errors, "fb_error": fb_error, "pfd_error": pfd_error,
+        "faults": faults, "delay": delay, "errors": errors, "fb_error": fb_error, "pfd_error": pfd_error, "skew": skew,
         "positions": np.concatenate(([injected - previous - period - offset], errors)),
         "sel": (last_before(edges["sel", "rise"], replaced) - replaced, first_after(edges["sel", "fall"], replaced) - replaced),
         "fben": (last_before(edges["xsel.fben", "rise"], replaced) - replaced,
@@ -282,6 +315,9 @@ def case(header, cells, folder, mult, band, vctrl, period, offset, cycles, align
         merged["errors"] = np.concatenate([result["errors"] for result in results])
         merged["fb_error"] = np.mean([result["fb_error"] for result in results])
         merged["pfd_error"] = np.mean([result["pfd_error"] for result in results])
+        skews = [result["skew"] for result in results]
+        merged["skew"] = ({key: float(np.mean([skew[key] for skew in skews])) for key in skews[0]}
+                          if all(skew is not None for skew in skews) else None)
         if all(len(result["positions"]) == mult for result in results):
             merged["positions"] = np.mean([result["positions"] for result in results], axis=0)
         merged["faults"] = sorted({fault for result in results for fault in result["faults"]})
@@ -303,6 +339,10 @@ def report(mult, offset, result, period):
         text += (f"\n    fb edge {result['fb_error'] * 1e12:+.2f} ps, fb less ref_pfd {result['pfd_error'] * 1e12:+.2f} ps,"
                  " period deviation by position, the one ending on the injected edge first"
                  f" (ps): {shown}")
+    if abs(offset) < 0.5e-12 and result.get("skew") is not None:
+        delays = {key: value * 1e12 for key, value in result["skew"].items()}
+        text += (f"\n    skew {delays['skew']:+.2f} ps: mux {delays['mux_ref']:.2f} ps from ref and {delays['mux_line']:.2f} ps"
+                 f" from line, PFD inputs {delays['pfd_ref']:.2f} ps from ref and {delays['pfd_line']:.2f} ps from line")
     return text
 
 

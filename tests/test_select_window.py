@@ -112,3 +112,54 @@ def test_intended_offset_is_taken_out_of_the_injected_period():
     assert result["positions"][0] == pytest.approx(0, abs=1e-16)
     assert result["positions"][1] / PS == pytest.approx(-3)
     assert bench.check(edges, ref, PERIOD, MULT, DELAY, offset=-3 * PS)["positions"][0] / PS == pytest.approx(6)
+
+
+def test_skew_of_an_ideal_ring_is_zero():
+    edges, ref = ring()
+    skew = bench.check(edges, ref, PERIOD, MULT, DELAY)["skew"]
+    assert skew["mux_ref"] / PS == pytest.approx(20)
+    assert skew["mux_line"] / PS == pytest.approx(20)
+    assert skew["pfd_ref"] / PS == pytest.approx(30)
+    assert skew["pfd_line"] / PS == pytest.approx(30)
+    assert skew["skew"] == pytest.approx(0, abs=1e-16)
+
+
+@pytest.mark.parametrize("late, compared, expected", [(2.0, 0.5, 1.5), (0.5, 2.0, -1.5), (-1.0, 0.0, -1.0)])
+def test_skew_is_the_mux_lead_less_the_pfd_lead(late, compared, expected):
+    edges, ref = ring(delay_shift=late * PS, compared_shift=compared * PS)
+    skew = bench.check(edges, ref, PERIOD, MULT, DELAY)["skew"]
+    assert skew["skew"] / PS == pytest.approx(expected)
+    assert skew["mux_ref"] / PS == pytest.approx(20 + late)
+    assert skew["pfd_ref"] / PS == pytest.approx(30 + compared)
+
+
+def test_skew_follows_a_slow_line_path():
+    edges, ref = ring()
+    edges["line", "rise"] = edges["line", "rise"] - 3 * PS
+    edges["line", "rise"][MULT] += 3 * PS
+    skew = bench.check(edges, ref, PERIOD, MULT, DELAY)["skew"]
+    assert skew["mux_line"] / PS == pytest.approx(23)
+    assert skew["skew"] / PS == pytest.approx(-3)
+
+
+def test_skew_without_its_edges_fails():
+    edges, ref = ring()
+    edges["fb", "rise"] = np.array([])
+    result = bench.check(edges, ref, PERIOD, MULT, DELAY)
+    assert result["skew"] is None and any(fault.startswith("no skew: 0 fb") for fault in result["faults"])
+
+    edges, ref = ring()
+    edges["line", "rise"] = edges["line", "rise"][: MULT + 3]
+    result = bench.check(edges, ref, PERIOD, MULT, DELAY)
+    assert result["skew"] is None and any("0 line edges before the x fall" in fault for fault in result["faults"])
+
+    edges, ref = ring()
+    edges["x", "fall"] = edges["x", "fall"][: MULT + 5]
+    assert bench.check(edges, ref, PERIOD, MULT, DELAY)["skew"] is None
+
+
+def test_skew_is_printed_at_zero_offset_only():
+    edges, ref = ring(delay_shift=1.25 * PS)
+    result = bench.check(edges, ref, PERIOD, MULT, DELAY)
+    assert "skew +1.25 ps: mux 21.25 ps from ref and 20.00 ps from line" in bench.report(MULT, 0.0, result, PERIOD)
+    assert "skew" not in bench.report(MULT, 55e-12, result, PERIOD)

@@ -31,80 +31,117 @@ C {lab_pin.sym} 360 70 0 1 {name=l13 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 320 100 0 0 {name=l14 sig_type=std_logic lab=pad_b}
 C {lab_pin.sym} 360 130 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {copy of the fb gate pair, same sizes and input pin so ref_pfd matches fb} 640 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 680 0 0 0 {name=NPgate model=pmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 0 0 0 {name=l18 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 700 30 0 1 {name=l19 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 700 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {NPgate as two 1-fin units: half the delay spread of one 2-fin device, same total size as the fb gate} 680 740 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 680 800 0 0 {name=NPgateb model=pmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 770 0 1 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 800 0 0 {name=l48 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 700 830 0 1 {name=l49 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 700 800 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {asap7/pfet.sym} 680 100 0 0 {name=NPgate_en model=pmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 70 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 100 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 130 0 1 {name=l23 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 700 100 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {NPgate_en as two 1-fin units: half the delay spread of one 2-fin device, same total size as the fb gate} 680 890 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 680 950 0 0 {name=NPgate_enb model=pmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 920 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 950 0 0 {name=l52 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 980 0 1 {name=l53 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 700 950 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 680 200 0 0 {name=NNgate model=nmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 170 0 1 {name=l25 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 660 200 0 0 {name=l26 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 700 230 0 1 {name=l27 sig_type=std_logic lab=gate_s}
-C {lab_pin.sym} 700 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {NNgate as two 1-fin units: half the delay spread of one 2-fin device, same total size as the fb gate} 680 1040 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 680 1100 0 0 {name=NNgateb model=nmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 1070 0 1 {name=l55 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 660 1100 0 0 {name=l56 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 700 1130 0 1 {name=l57 sig_type=std_logic lab=gate_s}
-C {lab_pin.sym} 700 1100 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 680 300 0 0 {name=NNgate_en model=nmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 270 0 1 {name=l29 sig_type=std_logic lab=gate_s}
-C {lab_pin.sym} 660 300 0 0 {name=l30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 330 0 1 {name=l31 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {NNgate_en as two 1-fin units: half the delay spread of one 2-fin device, same total size as the fb gate} 680 1190 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 680 1250 0 0 {name=NNgate_enb model=nmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 1220 0 1 {name=l59 sig_type=std_logic lab=gate_s}
-C {lab_pin.sym} 660 1250 0 0 {name=l60 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 700 1280 0 1 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1250 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {asap7/pfet.sym} 680 400 0 0 {name=NPpfd model=pmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 370 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 400 0 0 {name=l34 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 700 430 0 1 {name=l35 sig_type=std_logic lab=ref_pfd}
-C {lab_pin.sym} 700 400 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {NPpfd as two 1-fin units: half the delay spread of one 2-fin device, same total size as the fb gate} 680 1340 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 680 1400 0 0 {name=NPpfdb model=pmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 1370 0 1 {name=l63 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 1400 0 0 {name=l64 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 700 1430 0 1 {name=l65 sig_type=std_logic lab=ref_pfd}
-C {lab_pin.sym} 700 1400 0 1 {name=l66 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 680 500 0 0 {name=NNpfd model=nmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 470 0 1 {name=l37 sig_type=std_logic lab=ref_pfd}
-C {lab_pin.sym} 660 500 0 0 {name=l38 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 700 530 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 500 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {NNpfd as two 1-fin units: half the delay spread of one 2-fin device, same total size as the fb gate} 680 1490 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 680 1550 0 0 {name=NNpfdb model=nmos_rvt l=21n nfin=1}
-C {lab_pin.sym} 700 1520 0 1 {name=l67 sig_type=std_logic lab=ref_pfd}
-C {lab_pin.sym} 660 1550 0 0 {name=l68 sig_type=std_logic lab=gate_b}
-C {lab_pin.sym} 700 1580 0 1 {name=l69 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 1550 0 1 {name=l70 sig_type=std_logic lab=vss}
+T {ref_pfd path: the mux's reference path in the window at a quarter of its size, so that ref_pfd follows ref as the injected edge does
+ref_x carries the quarter of the mux's drains on x, and the devices that conduct are 1-fin units, which average their offsets} 640 260 0 0 0.2 0.2 {}
+T {ref pull-up: Nmr1 and Nmr2 over 4, Nmr2's copy on as selb is low in the window} 640 520 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 640 600 0 0 {name=Nrmr1 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 660 570 0 1 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 600 0 0 {name=l101 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 660 630 0 1 {name=l102 sig_type=std_logic lab=ref_pr}
+C {lab_pin.sym} 660 600 0 1 {name=l103 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 800 600 0 0 {name=Nrmr2 model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 820 570 0 1 {name=l104 sig_type=std_logic lab=ref_pr}
+C {lab_pin.sym} 780 600 0 0 {name=l105 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 630 0 1 {name=l106 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 820 600 0 1 {name=l107 sig_type=std_logic lab=vdd}
+T {ref pull-down: Nmr3 and Nmr4 over 4, Nmr3's copy on as sel is high in the window} 640 760 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 640 840 0 0 {name=Nrmr3a model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 660 810 0 1 {name=l108 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 620 840 0 0 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 870 0 1 {name=l110 sig_type=std_logic lab=ref_nr}
+C {lab_pin.sym} 660 840 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 800 840 0 0 {name=Nrmr3b model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 820 810 0 1 {name=l112 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 780 840 0 0 {name=l113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 870 0 1 {name=l114 sig_type=std_logic lab=ref_nr}
+C {lab_pin.sym} 820 840 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 960 840 0 0 {name=Nrmr3c model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 980 810 0 1 {name=l116 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 940 840 0 0 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 870 0 1 {name=l118 sig_type=std_logic lab=ref_nr}
+C {lab_pin.sym} 980 840 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1120 840 0 0 {name=Nrmr4a model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1140 810 0 1 {name=l120 sig_type=std_logic lab=ref_nr}
+C {lab_pin.sym} 1100 840 0 0 {name=l121 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1140 870 0 1 {name=l122 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 840 0 1 {name=l123 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1280 840 0 0 {name=Nrmr4b model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1300 810 0 1 {name=l124 sig_type=std_logic lab=ref_nr}
+C {lab_pin.sym} 1260 840 0 0 {name=l125 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1300 870 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 840 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1440 840 0 0 {name=Nrmr4c model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1460 810 0 1 {name=l128 sig_type=std_logic lab=ref_nr}
+C {lab_pin.sym} 1420 840 0 0 {name=l129 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 1460 870 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 840 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {the line path's idle devices on x in the window, Nml2 and Nml3 over 4. Nml5 has no copy, as in selcnt} 640 1000 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 640 1080 0 0 {name=Nrml2 model=pmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 660 1050 0 1 {name=l132 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1080 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 660 1110 0 1 {name=l134 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 660 1080 0 1 {name=l135 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 800 1080 0 0 {name=Nrml3 model=nmos_lvt l=21n nfin=3}
+C {lab_pin.sym} 820 1050 0 1 {name=l136 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 780 1080 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1110 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1080 0 1 {name=l139 sig_type=std_logic lab=vss}
+T {slvt inverter in place of the delay line's input stage on x, 6 and 3 fins as in selcnt's copy} 640 1240 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 640 1320 0 0 {name=Nrxpa model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 660 1290 0 1 {name=l140 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 1320 0 0 {name=l141 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 660 1350 0 1 {name=l142 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 660 1320 0 1 {name=l143 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 800 1320 0 0 {name=Nrxpb model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 820 1290 0 1 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 1320 0 0 {name=l145 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 820 1350 0 1 {name=l146 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 820 1320 0 1 {name=l147 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 960 1320 0 0 {name=Nrxpc model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 980 1290 0 1 {name=l148 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 1320 0 0 {name=l149 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 980 1350 0 1 {name=l150 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 980 1320 0 1 {name=l151 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 1120 1320 0 0 {name=Nrxpd model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1140 1290 0 1 {name=l152 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 1320 0 0 {name=l153 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 1140 1350 0 1 {name=l154 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 1140 1320 0 1 {name=l155 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 1280 1320 0 0 {name=Nrxpe model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1300 1290 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1260 1320 0 0 {name=l157 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 1300 1350 0 1 {name=l158 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 1300 1320 0 1 {name=l159 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 1440 1320 0 0 {name=Nrxpf model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1460 1290 0 1 {name=l160 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1420 1320 0 0 {name=l161 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 1460 1350 0 1 {name=l162 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 1460 1320 0 1 {name=l163 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 1600 1320 0 0 {name=Nrxna model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1620 1290 0 1 {name=l164 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 1580 1320 0 0 {name=l165 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 1620 1350 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1320 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1760 1320 0 0 {name=Nrxnb model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1780 1290 0 1 {name=l168 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 1740 1320 0 0 {name=l169 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 1780 1350 0 1 {name=l170 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 1320 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1920 1320 0 0 {name=Nrxnc model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1940 1290 0 1 {name=l172 sig_type=std_logic lab=ref_pfd}
+C {lab_pin.sym} 1900 1320 0 0 {name=l173 sig_type=std_logic lab=ref_x}
+C {lab_pin.sym} 1940 1350 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1940 1320 0 1 {name=l175 sig_type=std_logic lab=vss}
 T {wire load on every local net} 980 -120 0 0 0.2 0.2 {}
 C {asap7/cwire.sym} 1020 0 0 0 {name=CW1}
 C {lab_pin.sym} 1020 -10 0 1 {name=l41 sig_type=std_logic lab=pad_b}
 C {lab_pin.sym} 1020 10 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1020 60 0 0 {name=CW2}
-C {lab_pin.sym} 1020 50 0 1 {name=l43 sig_type=std_logic lab=gate_b}
+C {lab_pin.sym} 1020 50 0 1 {name=l43 sig_type=std_logic lab=ref_x}
 C {lab_pin.sym} 1020 70 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 1020 120 0 0 {name=CW3}
-C {lab_pin.sym} 1020 110 0 1 {name=l45 sig_type=std_logic lab=gate_s}
+C {lab_pin.sym} 1020 110 0 1 {name=l45 sig_type=std_logic lab=ref_nr}
 C {lab_pin.sym} 1020 130 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 1020 180 0 0 {name=CW4}
+C {lab_pin.sym} 1020 170 0 0 {name=l176 sig_type=std_logic lab=ref_pr}
+C {lab_pin.sym} 1020 190 0 0 {name=l177 sig_type=std_logic lab=vss}
