@@ -44,8 +44,16 @@ SEL_RISE = -10e-12
 LINE_EDGE = 100e-12
 SPAN = 3e-12
 NOMINAL_SPAN = 20e-12
-SEARCHES = 3
 EDGE = 20e-12
+
+# a die's zero is taken only from a pair whose line crosses zero within MARGIN of it. The charge rises
+# up to four times faster around the reset overlap than 5 ps away, so a line from further out misses
+# the zero by picoseconds.
+MARGIN = 1e-12
+SEARCHES = 5
+
+# pump codes that the loop settles on at each process corner
+TRIM_CODES = {"tt": 1, "ss": 11, "ff": 0}
 
 # the default charge tolerance (10 fC) lets the step run past the gate edges, and a cycle's charge
 # then moves by tens of aC with the step; at 70 aC six seeds at tt, -40 C came within 0.64 ps
@@ -54,9 +62,28 @@ STEP = "50p"
 CHARGE_TOLERANCE = 7e-17
 SHUNT = 1e10
 
-PATH_CELLS = ["refin", "pfd", "cp", "opamp", "injmux"]
+# a run that stops on a time step too small at tie_hi (seeds 7, 8 and 19 at tt, 125 C) goes again
+# with gear integration, and one whose operating point fails goes again with gmin stepping
+RETRIES = [{}, {"method": "gear"}, {"stepping": True}, {"stepping": True, "method": "gear"}]
+
 GATE_DEVICES = ("Nfpa", "Nfpb", "Nfna", "Nfnb", "Nfip", "Nfin")
+
+# blocks under test and their nets. Every net here other than the rails, the ties, the pump output
+# and vctrl gets a wire load, and testbench fills in the pump's trim pins.
+BLOCKS = [("xrefin", "ref_pad ref ref_pfd vdd 0", "refin"),
+          ("xgate", "line tie_hi fb vdd 0", "fbgate"),
+          ("xpfd", "ref_pfd fb tie_hi up upb dn dnb vdd 0", "pfd"),
+          ("xcp", "up upb dn dnb tie_lo tie_lo tie_lo {trim} icp vpre pump rep vbp vdd 0", "cp"),
+          ("xamp", "rep vctrl vbp iamp vdd 0", "opamp"),
+          ("xmux", "line ref sel selb x vdd 0", "injmux")]
+PATH_CELLS = [cell for _, _, cell in BLOCKS if cell != "fbgate"]
+UNLOADED = {"vdd", "0", "tie_hi", "tie_lo", "pump", "vctrl"}
 PROBES = ["charge", "v(x)", "i(vmeter)"]
+
+# the node between the PFD's reset pull-ups floats between resets. The operating point leaves it at
+# 0.36 V at tt, -40 C against 0.67 V after a reset, which moved the first compared cycle's charge by
+# 250 aC, so every run after the nominal die's first starts it at that run's value after a reset
+FLOATING = ["xpfd.rst_p"]
 
 SOURCE = """.subckt source in out vdd vss pfins=4 nfins=4
 Np out in vdd vdd pmos_rvt l=21n nfin={pfins}
@@ -88,13 +115,17 @@ def instance_seed(seed, cell, name):
     return int.from_bytes(hashlib.sha256(f"{seed} {cell} {name}".encode()).digest()[:8], "big")
 
 
-def path_cells(text, seed=None, sigma=SIGMA):
+def path_cells(text, seed=None, sigma=SIGMA, mismatched=None):
     """The blocks between the reference and the pump, each instance with its own offset for a seed.
 
     Each instance draws from its own seed, made from the die's seed, its cell and its name, so that
-    a die keeps its offsets on every instance that a design change leaves in place.
+    a die keeps its offsets on every instance that a design change leaves in place. mismatched, a set
+    of cell names, limits the offsets to those cells.
     """
     cells = "\n".join([*(subcircuit(text, name) for name in PATH_CELLS), feedback_gate(text)])
+    unknown = set(mismatched or ()) - {cell for _, _, cell in BLOCKS}
+    if unknown:
+        raise ngspice.SimulationError(f"no block {', '.join(sorted(unknown))} under test")
     if seed is None:
         return cells
     lines, cell = [], None
@@ -102,10 +133,30 @@ def path_cells(text, seed=None, sigma=SIGMA):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             cell = words[1]
-        if words and words[0][0] in "Nn":
+        if words and words[0][0] in "Nn" and (mismatched is None or cell in mismatched):
             line = with_mismatch(line, instance_seed(seed, cell, words[0]), sigma)
         lines.append(line)
     return "\n".join(lines)
+
+
+def trim_code(header):
+    """The pump code of the loop at the header's process corner, read from its model file."""
+    found = re.findall(r"(?m)^\.include\s+\S*7nm_(\w+)\.pm\s*$", header)
+    if len(found) != 1 or found[0].lower() not in TRIM_CODES:
+        raise ngspice.SimulationError(f"no pump code for the models {found or 'in the header'}")
+    return TRIM_CODES[found[0].lower()]
+
+
+def blocks(trim):
+    """Instance lines of the blocks under test with the pump at code trim, and the nets that carry wire load."""
+    if not 0 <= trim < 16:
+        raise ValueError(f"pump code {trim} outside 0 to 15")
+    pins = " ".join("tie_hi" if trim >> bit & 1 else "tie_lo" for bit in range(4))
+    lines = [f"{name} {nets.format(trim=pins)} {cell}" for name, nets, cell in BLOCKS]
+    nets = []
+    for line in lines:
+        nets += [net for net in line.split()[1:-1] if net not in UNLOADED and net not in nets]
+    return lines, nets
 
 
 def divider(text):
@@ -182,11 +233,12 @@ def wires(nets):
     return [f"cw_{net} {net} 0 {{cwire*cscale}}" for net in nets]
 
 
-def testbench(header, cells, point, offsets, start=None, write_op=False, stepping=False, transient=True, trim=1):
+def testbench(header, cells, point, offsets, trim, start=None, write_op=False, stepping=False, transient=True,
+              held=None, method="trap"):
     """The path cells with vctrl held at point, the pump charge through vmeter, x loaded as in the ring.
 
     start, node voltages by name, guides the operating point, which write_op or a run without transient
-    writes to op.txt.
+    writes to op.txt. held, node voltages by name, are forced while the operating point is found.
     """
     level = ngspice.vdd(header)
     edges = schedule(offsets)
@@ -201,21 +253,14 @@ def testbench(header, cells, point, offsets, start=None, write_op=False, steppin
     lines += [f"vselb_src selb_src 0 {deck.pwl_clock(edges['sel'], level, EDGE)}",
               "xsrc_selb selb_src selb vdrv 0 source pfins=3 nfins=3"]
 
-    # blocks under test
-    lines += ["xrefin ref_pad ref ref_pfd vdd 0 refin",
-              "xgate line tie_hi fb vdd 0 fbgate",
-              "xpfd ref_pfd fb tie_hi up upb dn dnb vdd 0 pfd",
-              "xcp up upb dn dnb tie_lo tie_lo tie_lo " + " ".join("tie_hi" if trim >> bit & 1 else "tie_lo" for bit in range(4))
-              + " icp vpre pump rep vbp vdd 0 cp",
-              "xamp rep vctrl vbp iamp vdd 0 opamp",
-              "xmux line ref sel selb x vdd 0 injmux"]
+    instances, loaded = blocks(trim)
+    lines += instances
 
     # bias currents, the held control voltage and the charge meter
     lines += [f"iicp vdd icp {current:.6g}", f"iiamp vdd iamp {current:.6g}", f"vpre vpre 0 {point:.6f}",
               "vmeter pump vctrl 0", f"vhold hold 0 {point:.6f}", "rhold hold vctrl 100", f"cint vctrl 0 {{{C_INT}*cscale}}"]
     lines += loads()
-    lines += wires(("ref_pad", "ref", "ref_pfd", "fb", "line", "x", "sel", "selb", "up", "upb", "dn", "dnb", "icp", "iamp",
-                    "vpre", "rep", "vbp"))
+    lines += wires(loaded)
 
     # gmin stepping mostly fails on this deck where source stepping converges at once, and at -40 C
     # neither converges without a path to ground from the nodes that the cold devices leave
@@ -223,19 +268,22 @@ def testbench(header, cells, point, offsets, start=None, write_op=False, steppin
     # 0.2 aC to a reference period's charge
     if start:
         lines.append(".nodeset " + " ".join(f"v({node})={value:.8g}" for node, value in start.items()))
-    lines += [f".options method=trap{'' if stepping else ' gminsteps=0'} rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}",
+    if held:
+        lines.append(".ic " + " ".join(f"v({node})={value:.8g}" for node, value in held.items()))
+    lines += [f".options method={method}{'' if stepping else ' gminsteps=0'} rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}",
               ".control", "set wr_singlescale",
               "set wr_vecnames", "option numdgt=12"]
     if write_op or not transient:
         lines += ["op", "wrdata op.txt all"]
     if transient:
+        probes = PROBES + [f"v({node})" for node in FLOATING] if write_op else PROBES
         lines += [f"tran 1p {edges['stop']:.6e} 0 {STEP}", "let charge = integ(i(vmeter))",
-                  f"wrdata waves.txt {' '.join(PROBES)}", "let reached = time[length(time)-1]", "print reached"]
+                  f"wrdata waves.txt {' '.join(probes)}", "let reached = time[length(time)-1]", "print reached"]
     lines += [".endc", ".end"]
     return "\n".join(lines), edges
 
 
-def line_bench(header, cells):
+def line_bench(header, cells, stepping=False, method="trap"):
     """One line edge through the mux with sel low, the ring's own edge, on the same cells, loads and source."""
     level = ngspice.vdd(header)
     stop = LINE_EDGE + CYCLE / 2
@@ -243,10 +291,31 @@ def line_bench(header, cells):
              f"vdrv vdrv 0 {level}", *source("line", [LINE_EDGE], level, "line_source"),
              "xgate line tie_hi fb vdd 0 fbgate", "xmux line tie_lo tie_lo tie_hi x vdd 0 injmux",
              *load("x", "lvt", 28, 27), *load("line", "lvt", 1, 10), *wires(("fb", "line", "x")),
-             f".options method=trap rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}", ".control", "set wr_singlescale",
-             "set wr_vecnames", "option numdgt=12", f"tran 1p {stop:.6e} 0 {STEP}", "wrdata line.txt v(x)",
+             f".options method={method}{'' if stepping else ' gminsteps=0'} rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", f"tran 1p {stop:.6e} 0 {STEP}",
+             "wrdata line.txt v(x)",
              "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
-    return "\n".join(lines), stop
+    return "\n".join(lines), dict(stop=stop)
+
+
+def ref_bench(header, cells, stepping=False, method="trap"):
+    """The reference edges of two compared cycles through refin and the mux with line low, as the compared runs
+    drive them. The line edge stays out, since a die whose zero is far ahead of ref lets it reach x first."""
+    level = ngspice.vdd(header)
+    edges = schedule([0.0, 0.0])
+    lines = ["* offset: reference path of the mux", header.strip(), cells, SOURCE, deck.TIES, f"vdd vdd 0 {level}",
+             f"vdrv vdrv 0 {level}", *source("ref_pad", edges["ref"], level, high=True),
+             *source("sel", edges["sel"], level, "source pfins=3 nfins=3"),
+             f"vselb_src selb_src 0 {deck.pwl_clock(edges['sel'], level, EDGE)}",
+             "xsrc_selb selb_src selb vdrv 0 source pfins=3 nfins=3",
+             "xrefin ref_pad ref ref_pfd vdd 0 refin", "xmux tie_lo ref sel selb x vdd 0 injmux",
+             *load("x", "lvt", 28, 27), *load("ref", "rvt", 6, 7), *load("ref_pfd", "rvt", 1, 3),
+             *wires(("ref_pad", "ref", "ref_pfd", "x", "sel", "selb")),
+             f".options method={method}{'' if stepping else ' gminsteps=0'} rshunt={SHUNT:g} chgtol={CHARGE_TOLERANCE:g}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             f"tran 1p {edges['stop']:.6e} 0 {STEP}", "wrdata ref.txt v(x)",
+             "let reached = time[length(time)-1]", "print reached", ".endc", ".end"]
+    return "\n".join(lines), edges
 
 
 def windows(count):
@@ -301,14 +370,17 @@ def compared_charges(waves, count):
 
 
 def statistics(errors):
-    """Mean, sample sigma, the row's figure (the larger of |mean| and 3 sigma) and the worst seed."""
+    """Mean, sample sigma, the worst seed and the row's figure, the error of a 3-sigma die: |mean| + 3 sigma."""
     seeds = list(errors)
-    values = np.array([errors[seed] for seed in seeds], dtype=float)
-    if len(values) < 2 or not np.all(np.isfinite(values)):
+    try:
+        values = np.array([errors[seed] for seed in seeds], dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"statistics need numbers, got {list(errors.values())}") from None
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
         raise MeasurementError(f"statistics need two or more finite errors, got {values.tolist()}")
     mean, sigma = float(values.mean()), float(values.std(ddof=1))
     worst = seeds[int(np.argmax(np.abs(values)))]
-    return dict(mean=mean, sigma=sigma, figure=max(abs(mean), 3 * sigma), worst=worst, worst_error=errors[worst])
+    return dict(mean=mean, sigma=sigma, figure=abs(mean) + 3 * sigma, worst=worst, worst_error=errors[worst])
 
 
 def operating_point(path):
@@ -327,70 +399,117 @@ def operating_point(path):
     return {name: value for name, value in zip(lines[0].split(), values) if "#" not in name}
 
 
-def simulate(header, cells, folder, name, point, offsets, start=None, keep=False):
-    """One run: the compared cycles' charges, the reference path's delay, and with keep the run's operating point."""
-    level = ngspice.vdd(header)
+def simulate(header, cells, folder, name, point, offsets, trim, start=None, keep=False, held=None):
+    """One run: the compared cycles' charges. With keep, also the run's operating point and the floating
+    nodes at the second compared edge, after a reset."""
     run_folder = Path(folder) / name
-    try:
-        bench, edges = testbench(header, cells, point, offsets, start, keep)
-        ngspice.run(bench, run_folder, name, stop=edges["stop"])
-    except ngspice.SimulationError:
-        bench, edges = testbench(header, cells, point, offsets, start, keep, stepping=True)
-        ngspice.run(bench, run_folder, name, stop=edges["stop"])
-    waves = read_waveforms(run_folder / "waves.txt", PROBES)
-    result = dict(charges=compared_charges(waves, len(offsets)).tolist(), ref_delay=reference_delay(waves, edges, level))
+    edges = run_tried(run_folder, name, lambda **options: testbench(header, cells, point, offsets, trim, start, keep,
+                                                                    held=held, **options))
+    probes = PROBES + [f"v({node})" for node in FLOATING] if keep else PROBES
+    waves = read_waveforms(run_folder / "waves.txt", probes)
+    result = dict(charges=compared_charges(waves, len(offsets)).tolist())
     if keep:
         result["start"] = operating_point(run_folder / "op.txt")
+        result["held"] = {node: float(np.interp(edges["starts"][1], waves["time"], waves[f"v({node})"]))
+                          for node in FLOATING}
     return result
+
+
+def run_tried(folder, name, build):
+    """Runs the deck that build(**options) gives, with each of RETRIES in turn until one completes."""
+    failure = None
+    for options in RETRIES:
+        bench, edges = build(**options)
+        try:
+            ngspice.run(bench, folder, name, stop=edges["stop"])
+            return edges
+        except ngspice.SimulationError as error:
+            failure = error
+    raise failure
 
 
 def line_path(header, cells, folder, name):
-    bench, stop = line_bench(header, cells)
+    """The line path's delay, from source stepping alone first as in the compared runs, since gmin stepping
+    left one die at ff, 125 C on an operating point that the transient could not leave."""
     run_folder = Path(folder) / name
-    ngspice.run(bench, run_folder, "line", stop=stop)
+    run_tried(run_folder, "line", lambda **options: line_bench(header, cells, **options))
     return line_delay(read_waveforms(run_folder / "line.txt", ["v(x)"]), ngspice.vdd(header))
 
 
-def settle(result, zero, slope, line):
-    result.update(zero=zero, slope=slope, line_delay=line, error=result["ref_delay"] - zero - line)
+def ref_path(header, cells, folder, name):
+    run_folder = Path(folder) / name
+    edges = run_tried(run_folder, "ref", lambda **options: ref_bench(header, cells, **options))
+    return reference_delay(read_waveforms(run_folder / "ref.txt", ["v(x)"]), edges, ngspice.vdd(header))
+
+
+def settle(result, zero, slope, ref, line):
+    result.update(zero=zero, slope=slope, ref_delay=ref, line_delay=line, error=ref - zero - line)
     return result
 
 
-def nominal_search(header, text, folder, point):
+def next_centre(points, offsets, charges, slope):
+    """Centre of the next pair after one that missed the zero, from every (offset, charge) of the die so far.
+
+    With charges of both signs known, the line through the closest of them gives it. Before that the
+    pair steps along its own slope, or along slope where its own does not rise, by at most NOMINAL_SPAN.
+    A line through the flat part of the charge overshoots a zero in the steep part around the reset
+    overlap, and the next pair then brackets it.
+    """
+    below = [(offset, charge) for offset, charge in points if charge < 0]
+    above = [(offset, charge) for offset, charge in points if charge > 0]
+    if below and above:
+        low, high = max(below), min(above)
+        if low[0] >= high[0]:
+            raise MeasurementError(f"charge does not rise with the offset: {describe(points)}")
+        return zero_offset([low[0], high[0]], [low[1], high[1]])
+    own = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+    step = own if own > 0 else slope
+    if not step > 0 or not np.all(np.isfinite(charges)):
+        raise MeasurementError(f"no slope to step along from {describe(points)}")
+    return float(np.mean(offsets) + np.clip(-np.mean(charges) / step, -NOMINAL_SPAN, NOMINAL_SPAN))
+
+
+def describe(points):
+    return ", ".join(f"{charge * 1e18:.0f} aC at {offset * 1e12:.2f} ps" for offset, charge in sorted(points))
+
+
+def zero_search(header, cells, folder, name, point, trim, centre, slope, start, held):
+    """Compared edges SPAN either side of centre, moved until the line through the two charges crosses zero
+    within MARGIN of the pair, in at most SEARCHES runs. slope sets the step of a pair whose charge does not rise."""
+    points = []
+    for attempt in range(SEARCHES):
+        offsets = [centre - SPAN, centre + SPAN]
+        label = name if attempt == 0 else f"{name}_{attempt + 1}"
+        result = simulate(header, cells, folder, label, point, offsets, trim, start, held=held)
+        charges = result["charges"]
+        points += zip(offsets, charges)
+        if charges[1] > charges[0]:
+            zero = zero_offset(offsets, charges)
+            if offsets[0] - MARGIN <= zero <= offsets[1] + MARGIN:
+                result["searches"] = attempt + 1
+                return settle(result, zero, (charges[1] - charges[0]) / (2 * SPAN),
+                              ref_path(header, cells, folder, name), line_path(header, cells, folder, name))
+        centre = next_centre(points, offsets, charges, slope)
+    raise MeasurementError(f"{name}: no zero of the charge within {SEARCHES} searches: {describe(points)}")
+
+
+def nominal_search(header, text, folder, point, trim):
     """The circuit without mismatch, compared either side of its zero: the zero, the slope and the operating point."""
     cells = path_cells(text)
     offsets = [-NOMINAL_SPAN, NOMINAL_SPAN]
-    first = simulate(header, cells, folder, "nominal_wide", point, offsets, keep=True)
-    centre = zero_offset(offsets, first["charges"])
-    offsets = [centre - SPAN, centre + SPAN]
-    result = simulate(header, cells, folder, "nominal", point, offsets, first["start"])
-    result["start"] = first["start"]
-    slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
-    return settle(result, zero_offset(offsets, result["charges"]), slope, line_path(header, cells, folder, "nominal"))
+    first = simulate(header, cells, folder, "nominal_wide", point, offsets, trim, keep=True)
+    wide = (first["charges"][1] - first["charges"][0]) / (2 * NOMINAL_SPAN)
+    result = zero_search(header, cells, folder, "nominal", point, trim, zero_offset(offsets, first["charges"]), wide,
+                         first["start"], first["held"])
+    result.update(start=first["start"], held=first["held"])
+    return result
 
 
-def seed_search(header, text, folder, seed, point, nominal):
-    """Compared edges SPAN either side of the nominal zero and the line through the two charges.
-
-    Where the zero lies beyond twice SPAN, or the charge hardly moves with the offset, the pair moves
-    to the zero, or along the nominal slope, at most twice.
-    """
-    cells = path_cells(text, seed)
-    centre = nominal["zero"]
-    for attempt in range(SEARCHES):
-        offsets = [centre - SPAN, centre + SPAN]
-        name = f"seed{seed}" if attempt == 0 else f"seed{seed}_{attempt + 1}"
-        result = simulate(header, cells, folder, name, point, offsets, nominal["start"])
-        slope = (result["charges"][1] - result["charges"][0]) / (2 * SPAN)
-        if slope > nominal["slope"] / 4:
-            zero = zero_offset(offsets, result["charges"])
-            if abs(zero - centre) <= 2 * SPAN:
-                return settle(result, zero, slope, line_path(header, cells, folder, f"seed{seed}"))
-            centre = zero
-        else:
-            centre -= np.mean(result["charges"]) / nominal["slope"]
-    raise MeasurementError(f"seed {seed}: no zero of the charge within {SEARCHES} searches, "
-                           f"last near {centre * 1e12:.1f} ps")
+def seed_search(header, text, folder, seed, point, trim, nominal, mismatched=None):
+    """A die's zero and error, searched from the nominal zero."""
+    cells = path_cells(text, seed, mismatched=mismatched)
+    return zero_search(header, cells, folder, f"seed{seed}", point, trim, nominal["zero"], nominal["slope"],
+                       nominal["start"], nominal["held"])
 
 
 def main():
@@ -398,6 +517,10 @@ def main():
     parser.add_argument("--corner", help="corner of the limits file, in place of SIGNOFF_HEADER")
     parser.add_argument("--temp", type=float, help="temperature in C, in place of SIGNOFF_TEMP")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, for a quick look")
+    parser.add_argument("--trim", type=int, choices=range(16), metavar="0..15",
+                        help="pump code in place of the loop's code at the corner")
+    parser.add_argument("--only", action="append", choices=[cell for _, _, cell in BLOCKS],
+                        help="offsets on this block alone (repeatable), for the share of each block")
     parser.add_argument("--folder", default="/tmp/runs/offset", help="run folder when SIGNOFF_DIR is unset")
     args = parser.parse_args()
 
@@ -406,12 +529,15 @@ def main():
     started = time.process_time()
     try:
         header = ngspice.header(args.corner, temp=temp)
+        trim = trim_code(header) if args.trim is None else args.trim
         text = ngspice.netlist()
         point = lock_point(header, text, folder)
-        nominal = nominal_search(header, text, folder, point)
+        nominal = nominal_search(header, text, folder, point, trim)
         seeds = list(SEEDS)[:args.seeds]
+        mismatched = set(args.only) if args.only else None
         with ThreadPoolExecutor(WORKERS) as pool:
-            runs = list(pool.map(lambda seed: seed_search(header, text, folder, seed, point, nominal), seeds))
+            runs = list(pool.map(lambda seed: seed_search(header, text, folder, seed, point, trim, nominal, mismatched),
+                                 seeds))
         results = dict(zip(seeds, runs))
         summary = statistics({seed: result["error"] for seed, result in results.items()})
     except (ngspice.SimulationError, MeasurementError) as error:
@@ -419,18 +545,21 @@ def main():
         return 1
     cpu = time.process_time() - started + sum(os.times()[2:4])
 
+    blocks_mismatched = ", ".join(sorted(mismatched)) if mismatched else "every block"
     print(f"static error of the injected edge, vctrl {point:.4f} V, bias {bias_current(header) * 1e6:.2f} uA, "
-          f"{len(seeds)} seeds at {SIGMA * 1e3:g} mV, schematic")
-    print(" seed   zero (ps)   ref path (ps)   line path (ps)   error (ps)")
+          f"pump code {trim}, {len(seeds)} seeds at {SIGMA * 1e3:g} mV on {blocks_mismatched}, schematic")
+    print(" seed   zero (ps)   slope (aC/ps)   runs   ref path (ps)   line path (ps)   error (ps)")
     for seed, result in [("nominal", nominal), *results.items()]:
-        print(f"{seed:>8}  {result['zero'] * 1e12:9.3f}  {result['ref_delay'] * 1e12:14.3f}  "
-              f"{result['line_delay'] * 1e12:15.3f}  {result['error'] * 1e12:11.3f}")
-    print(f"worst seed {summary['worst']}: {summary['worst_error'] * 1e12:+.3f} ps")
+        print(f"{seed:>8}  {result['zero'] * 1e12:9.3f}  {result['slope'] * 1e6:13.1f}  {result['searches']:5d}  "
+              f"{result['ref_delay'] * 1e12:14.3f}  {result['line_delay'] * 1e12:15.3f}  {result['error'] * 1e12:11.3f}")
+    print(f"3-sigma die: |mean| {abs(summary['mean']) * 1e12:.3f} ps + 3 x sigma {summary['sigma'] * 1e12:.3f} ps, "
+          f"worst seed {summary['worst']} at {summary['worst_error'] * 1e12:+.3f} ps")
     print(f"error_nominal_ps = {nominal['error'] * 1e12:.4f}")
     print(f"error_mean_ps = {summary['mean'] * 1e12:.4f}")
     print(f"error_sigma_ps = {summary['sigma'] * 1e12:.4f}")
     print(f"error_worst_ps = {summary['worst_error'] * 1e12:.4f}")
     print(f"error_3sigma_ps = {summary['figure'] * 1e12:.4f}")
+    print(f"runs = {sum(result['searches'] for result in results.values())}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -78,8 +78,8 @@ def test_line_delay_known_answer():
 
 
 def test_error_sign_follows_the_paths():
-    early = offset.settle(dict(ref_delay=40e-12), zero=2e-12, slope=40e-6, line=45e-12)
-    late = offset.settle(dict(ref_delay=45e-12), zero=2e-12, slope=40e-6, line=40e-12)
+    early = offset.settle({}, zero=2e-12, slope=40e-6, ref=40e-12, line=45e-12)
+    late = offset.settle({}, zero=2e-12, slope=40e-6, ref=45e-12, line=40e-12)
     assert early["error"] == pytest.approx(-7e-12)
     assert late["error"] == pytest.approx(3e-12)
 
@@ -117,16 +117,33 @@ def test_zero_offset_rejects_a_falling_flat_or_missing_charge(offsets, charges):
 def test_statistics_known_answer():
     errors = {1: 1e-12, 2: 2e-12, 3: 3e-12, 4: -2e-12}
     summary = offset.statistics(errors)
-    values = np.array(list(errors.values()))
     assert summary["mean"] == pytest.approx(1e-12)
-    assert summary["sigma"] == pytest.approx(values.std(ddof=1))
-    assert summary["figure"] == pytest.approx(3 * values.std(ddof=1))
+    assert summary["sigma"] == pytest.approx(np.sqrt(14 / 3) * 1e-12)
+    assert summary["figure"] == pytest.approx(1e-12 + 3 * np.sqrt(14 / 3) * 1e-12)
     assert summary["worst"] == 3 and summary["worst_error"] == pytest.approx(3e-12)
 
 
-def test_statistics_takes_the_mean_where_it_is_larger():
-    summary = offset.statistics({1: 6.0e-12, 2: 6.2e-12, 3: 5.8e-12})
-    assert summary["figure"] == pytest.approx(6e-12)
+def test_statistics_adds_the_mean_to_three_sigma():
+    summary = offset.statistics({1: 2e-12, 2: 4e-12})
+    assert summary["mean"] == pytest.approx(3e-12)
+    assert summary["sigma"] == pytest.approx(np.sqrt(2) * 1e-12)
+    assert summary["figure"] == pytest.approx(3e-12 + 3 * np.sqrt(2) * 1e-12)
+
+
+def test_statistics_scales_with_the_errors():
+    errors = {1: 1.5e-12, 2: -0.5e-12, 3: 2.5e-12}
+    doubled = {seed: 2 * error for seed, error in errors.items()}
+    assert offset.statistics(doubled)["figure"] == pytest.approx(2 * offset.statistics(errors)["figure"])
+
+
+def test_statistics_takes_the_magnitude_of_a_negative_mean():
+    errors = {1: 1.5e-12, 2: -0.5e-12, 3: 2.5e-12}
+    flipped = offset.statistics({seed: -error for seed, error in errors.items()})
+    summary = offset.statistics(errors)
+    assert flipped["mean"] == pytest.approx(-summary["mean"])
+    assert flipped["figure"] == pytest.approx(summary["figure"])
+    assert flipped["figure"] == pytest.approx(abs(flipped["mean"]) + 3 * flipped["sigma"])
+    assert flipped["figure"] > 3 * flipped["sigma"] + 1e-12
 
 
 @pytest.mark.parametrize("errors, worst", [({1: -4e-12, 2: 3e-12}, 1), ({1: 3e-12, 2: -4e-12}, 2),
@@ -135,8 +152,9 @@ def test_statistics_worst_seed_in_both_orders(errors, worst):
     assert offset.statistics(errors)["worst"] == worst
 
 
-@pytest.mark.parametrize("errors", [{1: 1e-12}, {1: 1e-12, 2: np.nan}, {}])
-def test_statistics_rejects_too_few_or_missing_errors(errors):
+@pytest.mark.parametrize("errors", [{1: 1e-12}, {1: 1e-12, 2: np.nan}, {}, {1: 1e-12, 2: None}, {1: 1e-12, 2: "2e-12x"},
+                                    {1: 1e-12, 2: np.inf}])
+def test_statistics_rejects_too_few_missing_or_garbled_errors(errors):
     with pytest.raises(MeasurementError):
         offset.statistics(errors)
 
@@ -201,15 +219,54 @@ def test_schedule_starts_high_and_pulses_sel_around_each_edge():
 
 def test_testbench_places_each_block_once():
     cells = offset.path_cells(NETLIST, seed=1)
-    text, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12])
+    text, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], 1)
     for name in ["refin", "pfd", "cp", "opamp", "injmux", "fbgate"]:
         assert sum(line.split()[-1] == name for line in text.splitlines() if line.startswith("x")) == 1
     assert "wrdata op.txt" not in text and ".nodeset" not in text and "gminsteps=0" in text
-    guided, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], start={"rep": 0.39, "xcp.nup": 0.43}, write_op=True)
+    guided, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], 1, start={"rep": 0.39, "xcp.nup": 0.43},
+                                 write_op=True)
     assert ".nodeset v(rep)=0.39 v(xcp.nup)=0.43" in guided and "wrdata op.txt all" in guided
     assert "gminsteps=0" in guided
-    stepped, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], start={"rep": 0.39}, stepping=True)
+    stepped, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 0.0, 6e-12], 1, start={"rep": 0.39}, stepping=True)
     assert "gminsteps" not in stepped
+    assert ".ic" not in guided
+
+
+def test_testbench_forces_the_floating_nodes_only_while_the_operating_point_is_found():
+    cells = offset.path_cells(NETLIST, seed=1)
+    text, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 6e-12], 1, held={"xpfd.rst_p": 0.67})
+    assert ".ic v(xpfd.rst_p)=0.67" in text and " uic" not in text
+    kept, _ = offset.testbench(HEADER, cells, 0.39, [0.0, 6e-12], 1, write_op=True)
+    assert "wrdata waves.txt charge v(x) i(vmeter) v(xpfd.rst_p)" in kept
+
+
+@pytest.mark.parametrize("code, pins", [(1, "tie_hi tie_lo tie_lo tie_lo"), (11, "tie_hi tie_hi tie_lo tie_hi"),
+                                        (0, "tie_lo tie_lo tie_lo tie_lo"), (8, "tie_lo tie_lo tie_lo tie_hi")])
+def test_testbench_ties_the_pump_code_lsb_first(code, pins):
+    text, _ = offset.testbench(HEADER, offset.path_cells(NETLIST), 0.39, [0.0, 6e-12], code)
+    pump = [line for line in text.splitlines() if line.startswith("xcp ")]
+    assert pump == [f"xcp up upb dn dnb tie_lo tie_lo tie_lo {pins} icp vpre pump rep vbp vdd 0 cp"]
+    with pytest.raises(ValueError):
+        offset.blocks(16)
+
+
+def test_blocks_load_every_signal_net_once():
+    _, nets = offset.blocks(1)
+    assert sorted(nets) == sorted(["ref_pad", "ref", "ref_pfd", "fb", "line", "x", "sel", "selb", "up", "upb", "dn",
+                                   "dnb", "icp", "iamp", "vpre", "rep", "vbp"])
+
+
+@pytest.mark.parametrize("process, code", [("TT", 1), ("SS", 11), ("FF", 0)])
+def test_trim_code_follows_the_process(process, code):
+    header = f".include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm\n.temp 125\n"
+    assert offset.trim_code(header) == code
+
+
+@pytest.mark.parametrize("header", ["", ".temp 25\n", ".include /pdk/7nm_SF.pm\n",
+                                    ".include /pdk/7nm_TT.pm\n.include /pdk/7nm_SS.pm\n"])
+def test_trim_code_rejects_an_unknown_or_missing_process(header):
+    with pytest.raises(ngspice.SimulationError):
+        offset.trim_code(header)
 
 
 def test_path_cells_keep_each_offset_when_an_instance_is_added():
@@ -228,29 +285,148 @@ def test_path_cells_offsets_have_the_stated_sigma():
     assert abs(np.mean(values)) < 0.1 * offset.SIGMA
 
 
+def test_path_cells_mismatch_only_the_blocks_named():
+    cells = offset.path_cells(NETLIST, seed=3, mismatched={"pfd"})
+    devices = [line for line in cells.splitlines() if line.startswith("N")]
+    assert [line.split()[0] for line in devices if "delvtrand=" in line] == ["Npfd1", "Npfd2"]
+    assert [line for line in devices if line.startswith("Npfd")] == \
+        [line for line in offset.path_cells(NETLIST, seed=3).splitlines() if line.startswith("Npfd")]
+    gate = offset.path_cells(NETLIST, seed=3, mismatched={"fbgate"})
+    assert sum("delvtrand=" in line for line in gate.splitlines()) == len(offset.GATE_DEVICES)
+    with pytest.raises(ngspice.SimulationError):
+        offset.path_cells(NETLIST, seed=3, mismatched={"selcnt"})
+
+
 def fake_runs(monkeypatch, charge):
     calls = []
 
-    def simulate(header, cells, folder, name, point, offsets, start=None, keep=False):
+    def simulate(header, cells, folder, name, point, offsets, trim, start=None, keep=False, held=None):
         calls.append(offsets)
-        return dict(charges=[charge(shift) for shift in offsets], ref_delay=40e-12)
+        return dict(charges=[charge(shift) for shift in offsets])
 
     monkeypatch.setattr(offset, "simulate", simulate)
     monkeypatch.setattr(offset, "line_path", lambda *args: 45e-12)
-    monkeypatch.setattr(offset, "path_cells", lambda text, seed=None: "")
+    monkeypatch.setattr(offset, "ref_path", lambda *args: 40e-12)
+    monkeypatch.setattr(offset, "path_cells", lambda text, seed=None, mismatched=None: "")
     return calls
+
+
+NOMINAL = dict(zero=0.0, slope=40e-6, start={}, held={})
+
+
+def kinked(zero, near=160e-6, far=70e-6, width=2e-12):
+    """A charge that rises at near within width of its zero and at far beyond it, as the trimmed pump's does."""
+    def charge(shift):
+        distance = shift - zero
+        inside = np.clip(distance, -width, width)
+        return near * inside + far * (distance - inside)
+    return charge
+
+
+def test_seed_search_takes_a_zero_inside_the_pair_at_once(monkeypatch):
+    calls = fake_runs(monkeypatch, lambda shift: 40e-6 * (shift - 2e-12))
+    result = offset.seed_search("", "", "", 1, 0.4, 1, NOMINAL)
+    assert result["zero"] == pytest.approx(2e-12)
+    assert result["error"] == pytest.approx(40e-12 - 2e-12 - 45e-12)
+    assert result["slope"] == pytest.approx(40e-6)
+    assert calls == [[-offset.SPAN, offset.SPAN]] and result["searches"] == 1
 
 
 def test_seed_search_moves_to_a_far_zero(monkeypatch):
     calls = fake_runs(monkeypatch, lambda shift: 40e-6 * (shift - 20e-12))
-    result = offset.seed_search("", "", "", 1, 0.4, dict(zero=0.0, slope=40e-6, start={}))
+    result = offset.seed_search("", "", "", 1, 0.4, 1, NOMINAL)
     assert result["zero"] == pytest.approx(20e-12)
     assert result["error"] == pytest.approx(40e-12 - 20e-12 - 45e-12)
     assert len(calls) == 2
 
 
-def test_seed_search_gives_up_on_a_flat_charge(monkeypatch):
-    calls = fake_runs(monkeypatch, lambda shift: -500e-18)
+@pytest.mark.parametrize("zero", [9e-12, -9e-12, 14e-12, -14e-12])
+def test_seed_search_brackets_a_kinked_charge_from_either_side(monkeypatch, zero):
+    calls = fake_runs(monkeypatch, kinked(zero))
+    result = offset.seed_search("", "", "", 1, 0.4, 1, dict(zero=0.0, slope=160e-6, start={}, held={}))
+    assert len(calls) <= offset.SEARCHES
+    low, high = calls[-1]
+    assert low - offset.MARGIN <= result["zero"] <= high + offset.MARGIN
+    assert result["zero"] == pytest.approx(zero, abs=0.6e-12)
+
+
+def test_seed_search_follows_a_flat_charge_to_a_far_zero(monkeypatch):
+    steep = kinked(0.0, near=50e-6, far=18e-6)
+    calls = fake_runs(monkeypatch, lambda shift: steep(shift) - steep(-30e-12))
+    result = offset.seed_search("", "", "", 1, 0.4, 1, dict(zero=0.0, slope=50e-6, start={}, held={}))
+    assert result["zero"] == pytest.approx(-30e-12, abs=0.1e-12)
+    assert len(calls) <= 4
+
+
+def test_next_centre_steps_along_the_pair_and_at_most_the_wide_span():
+    assert offset.next_centre([(0.0, 100e-18), (6e-12, 220e-18)], [0.0, 6e-12], [100e-18, 220e-18], 50e-6) == \
+        pytest.approx(3e-12 - 160e-18 / 20e-6)
+    assert offset.next_centre([(0.0, -100e-18), (6e-12, -40e-18)], [0.0, 6e-12], [-100e-18, -40e-18], 50e-6) == \
+        pytest.approx(3e-12 + 70e-18 / 10e-6)
+    far = offset.next_centre([(0.0, 1000e-18), (6e-12, 1006e-18)], [0.0, 6e-12], [1000e-18, 1006e-18], 50e-6)
+    assert far == pytest.approx(3e-12 - offset.NOMINAL_SPAN)
+    falling = offset.next_centre([(0.0, 130e-18), (6e-12, 70e-18)], [0.0, 6e-12], [130e-18, 70e-18], 50e-6)
+    assert falling == pytest.approx(3e-12 - 100e-18 / 50e-6)
+
+
+def test_next_centre_interpolates_between_charges_of_both_signs():
+    points = [(-3e-12, -300e-18), (3e-12, -100e-18), (9e-12, 500e-18), (15e-12, 900e-18)]
+    assert offset.next_centre(points, [9e-12, 15e-12], [500e-18, 900e-18], 40e-6) == pytest.approx(4e-12)
+    assert offset.next_centre(points[::-1], [9e-12, 15e-12], [500e-18, 900e-18], 40e-6) == pytest.approx(4e-12)
+
+
+def test_next_centre_rejects_a_charge_that_falls_with_the_offset():
+    points = [(-3e-12, 300e-18), (3e-12, -100e-18)]
     with pytest.raises(MeasurementError):
-        offset.seed_search("", "", "", 1, 0.4, dict(zero=0.0, slope=40e-6, start={}))
+        offset.next_centre(points, [-3e-12, 3e-12], [300e-18, -100e-18], 40e-6)
+
+
+def test_seed_search_fails_on_a_flat_charge(monkeypatch):
+    calls = fake_runs(monkeypatch, lambda shift: -500e-18)
+    with pytest.raises(MeasurementError, match="seed1"):
+        offset.seed_search("", "", "", 1, 0.4, 1, NOMINAL)
     assert len(calls) == offset.SEARCHES
+
+
+def test_seed_search_fails_on_a_falling_charge(monkeypatch):
+    fake_runs(monkeypatch, lambda shift: -40e-6 * (shift - 20e-12))
+    with pytest.raises(MeasurementError):
+        offset.seed_search("", "", "", 1, 0.4, 1, NOMINAL)
+
+
+def test_seed_search_fails_on_a_missing_charge(monkeypatch):
+    fake_runs(monkeypatch, lambda shift: np.nan)
+    with pytest.raises(MeasurementError):
+        offset.seed_search("", "", "", 1, 0.4, 1, NOMINAL)
+
+
+def test_ref_bench_keeps_the_line_edge_out():
+    text, edges = offset.ref_bench(HEADER, offset.path_cells(NETLIST))
+    instances = [line for line in text.splitlines() if line.startswith("x") and not line.startswith("xsrc")]
+    assert instances == ["xrefin ref_pad ref ref_pfd vdd 0 refin", "xmux tie_lo ref sel selb x vdd 0 injmux"]
+    assert "vline" not in text and len(edges["starts"]) == 2 and "gminsteps=0" in text
+    assert "gminsteps" not in offset.ref_bench(HEADER, offset.path_cells(NETLIST), stepping=True)[0]
+    assert "method=gear" in offset.ref_bench(HEADER, offset.path_cells(NETLIST), method="gear")[0]
+
+
+def test_run_tried_goes_through_the_retries_in_order(monkeypatch):
+    tried = []
+
+    def run(deck, folder, name, stop=None):
+        tried.append(deck)
+        if len(tried) < 3:
+            raise ngspice.SimulationError("Timestep too small")
+
+    monkeypatch.setattr(ngspice, "run", run)
+    edges = offset.run_tried("", "x", lambda stepping=False, method="trap": (f"{stepping} {method}", {"stop": 1e-9}))
+    assert edges == {"stop": 1e-9}
+    assert tried == ["False trap", "False gear", "True trap"]
+
+
+def test_run_tried_fails_when_every_retry_fails(monkeypatch):
+    def run(deck, folder, name, stop=None):
+        raise ngspice.SimulationError(deck)
+
+    monkeypatch.setattr(ngspice, "run", run)
+    with pytest.raises(ngspice.SimulationError, match="True gear"):
+        offset.run_tried("", "x", lambda stepping=False, method="trap": (f"{stepping} {method}", {"stop": 1e-9}))

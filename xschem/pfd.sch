@@ -51,11 +51,31 @@ C {lab_pin.sym} 460 800 0 0 {name=l200 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 500 830 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 800 0 1 {name=l202 sig_type=std_logic lab=vss}
 T {up evaluate, 5-fin slvt pull-up in the reset loop, rvt clock device keeps b high between edges} 300 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 340 0 0 0 {name=NPeval_up model=pmos_slvt l=21n nfin=5}
+C {asap7/pfet.sym} 340 0 0 0 {name=NPeval_up model=pmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 360 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l14 sig_type=std_logic lab=a_up}
 C {lab_pin.sym} 360 30 0 1 {name=l15 sig_type=std_logic lab=b_up}
 C {lab_pin.sym} 360 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 0 2000 0 0 {name=NPeval_upb model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 20 1970 0 1 {name=l323 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2000 0 0 {name=l324 sig_type=std_logic lab=a_up}
+C {lab_pin.sym} 20 2030 0 1 {name=l325 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 20 2000 0 1 {name=l326 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 160 2000 0 0 {name=NPeval_upc model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 180 1970 0 1 {name=l327 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 2000 0 0 {name=l328 sig_type=std_logic lab=a_up}
+C {lab_pin.sym} 180 2030 0 1 {name=l329 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 180 2000 0 1 {name=l330 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 320 2000 0 0 {name=NPeval_upd model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 340 1970 0 1 {name=l331 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 2000 0 0 {name=l332 sig_type=std_logic lab=a_up}
+C {lab_pin.sym} 340 2030 0 1 {name=l333 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 340 2000 0 1 {name=l334 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 480 2000 0 0 {name=NPeval_upe model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 500 1970 0 1 {name=l335 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 2000 0 0 {name=l336 sig_type=std_logic lab=a_up}
+C {lab_pin.sym} 500 2030 0 1 {name=l337 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 500 2000 0 1 {name=l338 sig_type=std_logic lab=vdd}
 C {asap7/nfet.sym} 340 100 0 0 {name=NNeval_clk_up model=nmos_rvt l=21n nfin=1}
 C {lab_pin.sym} 360 70 0 1 {name=l17 sig_type=std_logic lab=b_up}
 C {lab_pin.sym} 320 100 0 0 {name=l18 sig_type=std_logic lab=ref}
@@ -78,27 +98,82 @@ C {lab_pin.sym} 320 200 0 0 {name=l22 sig_type=std_logic lab=a_up}
 C {lab_pin.sym} 360 230 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 360 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {up q, 4 fins into the mid inverter and pass gate} 640 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 680 0 0 0 {name=NPq_up model=pmos_slvt l=21n nfin=4}
+C {asap7/pfet.sym} 680 0 0 0 {name=NPq_up model=pmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 700 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 0 0 0 {name=l26 sig_type=std_logic lab=b_up}
 C {lab_pin.sym} 700 30 0 1 {name=l27 sig_type=std_logic lab=q_up}
 C {lab_pin.sym} 700 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 680 100 0 0 {name=NNq_up model=nmos_slvt l=21n nfin=4}
+C {asap7/pfet.sym} 0 1200 0 0 {name=NPq_upb model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 20 1170 0 1 {name=l235 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l236 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 20 1230 0 1 {name=l237 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 20 1200 0 1 {name=l238 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 160 1200 0 0 {name=NPq_upc model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 180 1170 0 1 {name=l239 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 1200 0 0 {name=l240 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 180 1230 0 1 {name=l241 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 180 1200 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 320 1200 0 0 {name=NPq_upd model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 340 1170 0 1 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 1200 0 0 {name=l244 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 340 1230 0 1 {name=l245 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 340 1200 0 1 {name=l246 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 680 100 0 0 {name=NNq_up model=nmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 700 70 0 1 {name=l29 sig_type=std_logic lab=q_up}
 C {lab_pin.sym} 660 100 0 0 {name=l30 sig_type=std_logic lab=b_up}
 C {lab_pin.sym} 700 130 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 100 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 0 1400 0 0 {name=NNq_upb model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 20 1370 0 1 {name=l259 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} -20 1400 0 0 {name=l260 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 20 1430 0 1 {name=l261 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1400 0 1 {name=l262 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 160 1400 0 0 {name=NNq_upc model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 180 1370 0 1 {name=l263 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 140 1400 0 0 {name=l264 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 180 1430 0 1 {name=l265 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1400 0 1 {name=l266 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 320 1400 0 0 {name=NNq_upd model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 340 1370 0 1 {name=l267 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 300 1400 0 0 {name=l268 sig_type=std_logic lab=b_up}
+C {lab_pin.sym} 340 1430 0 1 {name=l269 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 1400 0 1 {name=l270 sig_type=std_logic lab=vss}
 T {up mid inverter against 2-fin pass gate so up and upb switch together} 980 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1020 0 0 0 {name=NPmid_up model=pmos_lvt l=21n nfin=4}
+C {asap7/pfet.sym} 1020 0 0 0 {name=NPmid_up model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1000 0 0 0 {name=l34 sig_type=std_logic lab=q_up}
 C {lab_pin.sym} 1040 30 0 1 {name=l35 sig_type=std_logic lab=m_up}
 C {lab_pin.sym} 1040 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 1020 100 0 0 {name=NNmid_up model=nmos_lvt l=21n nfin=3}
+C {asap7/pfet.sym} 0 1600 0 0 {name=NPmid_upb model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 20 1570 0 1 {name=l283 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1600 0 0 {name=l284 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 20 1630 0 1 {name=l285 sig_type=std_logic lab=m_up}
+C {lab_pin.sym} 20 1600 0 1 {name=l286 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 160 1600 0 0 {name=NPmid_upc model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 180 1570 0 1 {name=l287 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 1600 0 0 {name=l288 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 180 1630 0 1 {name=l289 sig_type=std_logic lab=m_up}
+C {lab_pin.sym} 180 1600 0 1 {name=l290 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 320 1600 0 0 {name=NPmid_upd model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 340 1570 0 1 {name=l291 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 1600 0 0 {name=l292 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 340 1630 0 1 {name=l293 sig_type=std_logic lab=m_up}
+C {lab_pin.sym} 340 1600 0 1 {name=l294 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 1020 100 0 0 {name=NNmid_up model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 1040 70 0 1 {name=l37 sig_type=std_logic lab=m_up}
 C {lab_pin.sym} 1000 100 0 0 {name=l38 sig_type=std_logic lab=q_up}
 C {lab_pin.sym} 1040 130 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1040 100 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 0 1800 0 0 {name=NNmid_upb model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 20 1770 0 1 {name=l307 sig_type=std_logic lab=m_up}
+C {lab_pin.sym} -20 1800 0 0 {name=l308 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 20 1830 0 1 {name=l309 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1800 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 160 1800 0 0 {name=NNmid_upc model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 180 1770 0 1 {name=l311 sig_type=std_logic lab=m_up}
+C {lab_pin.sym} 140 1800 0 0 {name=l312 sig_type=std_logic lab=q_up}
+C {lab_pin.sym} 180 1830 0 1 {name=l313 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 1800 0 1 {name=l314 sig_type=std_logic lab=vss}
 C {asap7/nfet.sym} 1020 200 0 0 {name=NNpass_up model=nmos_rvt l=21n nfin=2}
 C {lab_pin.sym} 1040 170 0 1 {name=l41 sig_type=std_logic lab=q_up}
 C {lab_pin.sym} 1000 200 0 0 {name=l42 sig_type=std_logic lab=vdd}
@@ -168,11 +243,31 @@ C {lab_pin.sym} 2160 800 0 0 {name=l224 sig_type=std_logic lab=rst}
 C {lab_pin.sym} 2200 830 0 1 {name=l225 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2200 800 0 1 {name=l226 sig_type=std_logic lab=vss}
 T {dn evaluate, 5-fin slvt pull-up in the reset loop, rvt clock device keeps b high between edges} 2000 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2040 0 0 0 {name=NPeval_dn model=pmos_slvt l=21n nfin=5}
+C {asap7/pfet.sym} 2040 0 0 0 {name=NPeval_dn model=pmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 2060 -30 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l78 sig_type=std_logic lab=a_dn}
 C {lab_pin.sym} 2060 30 0 1 {name=l79 sig_type=std_logic lab=b_dn}
 C {lab_pin.sym} 2060 0 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 1700 2000 0 0 {name=NPeval_dnb model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1720 1970 0 1 {name=l339 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 2000 0 0 {name=l340 sig_type=std_logic lab=a_dn}
+C {lab_pin.sym} 1720 2030 0 1 {name=l341 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 1720 2000 0 1 {name=l342 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 1860 2000 0 0 {name=NPeval_dnc model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1880 1970 0 1 {name=l343 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 2000 0 0 {name=l344 sig_type=std_logic lab=a_dn}
+C {lab_pin.sym} 1880 2030 0 1 {name=l345 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 1880 2000 0 1 {name=l346 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 2020 2000 0 0 {name=NPeval_dnd model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 2040 1970 0 1 {name=l347 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 2000 0 0 {name=l348 sig_type=std_logic lab=a_dn}
+C {lab_pin.sym} 2040 2030 0 1 {name=l349 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 2040 2000 0 1 {name=l350 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 2180 2000 0 0 {name=NPeval_dne model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 2200 1970 0 1 {name=l351 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2160 2000 0 0 {name=l352 sig_type=std_logic lab=a_dn}
+C {lab_pin.sym} 2200 2030 0 1 {name=l353 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 2200 2000 0 1 {name=l354 sig_type=std_logic lab=vdd}
 C {asap7/nfet.sym} 2040 100 0 0 {name=NNeval_clk_dn model=nmos_rvt l=21n nfin=1}
 C {lab_pin.sym} 2060 70 0 1 {name=l81 sig_type=std_logic lab=b_dn}
 C {lab_pin.sym} 2020 100 0 0 {name=l82 sig_type=std_logic lab=fb}
@@ -195,27 +290,82 @@ C {lab_pin.sym} 2020 200 0 0 {name=l86 sig_type=std_logic lab=a_dn}
 C {lab_pin.sym} 2060 230 0 1 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 200 0 1 {name=l88 sig_type=std_logic lab=vss}
 T {dn q, 4 fins into the mid inverter and pass gate} 2340 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2380 0 0 0 {name=NPq_dn model=pmos_slvt l=21n nfin=4}
+C {asap7/pfet.sym} 2380 0 0 0 {name=NPq_dn model=pmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 2400 -30 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2360 0 0 0 {name=l90 sig_type=std_logic lab=b_dn}
 C {lab_pin.sym} 2400 30 0 1 {name=l91 sig_type=std_logic lab=q_dn}
 C {lab_pin.sym} 2400 0 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 2380 100 0 0 {name=NNq_dn model=nmos_slvt l=21n nfin=4}
+C {asap7/pfet.sym} 1700 1200 0 0 {name=NPq_dnb model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1720 1170 0 1 {name=l247 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 1200 0 0 {name=l248 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 1720 1230 0 1 {name=l249 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 1720 1200 0 1 {name=l250 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 1860 1200 0 0 {name=NPq_dnc model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1880 1170 0 1 {name=l251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 1200 0 0 {name=l252 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 1880 1230 0 1 {name=l253 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 1880 1200 0 1 {name=l254 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 2020 1200 0 0 {name=NPq_dnd model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 2040 1170 0 1 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 1200 0 0 {name=l256 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 2040 1230 0 1 {name=l257 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 2040 1200 0 1 {name=l258 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 2380 100 0 0 {name=NNq_dn model=nmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 2400 70 0 1 {name=l93 sig_type=std_logic lab=q_dn}
 C {lab_pin.sym} 2360 100 0 0 {name=l94 sig_type=std_logic lab=b_dn}
 C {lab_pin.sym} 2400 130 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 100 0 1 {name=l96 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1700 1400 0 0 {name=NNq_dnb model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1720 1370 0 1 {name=l271 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 1680 1400 0 0 {name=l272 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 1720 1430 0 1 {name=l273 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 1400 0 1 {name=l274 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1860 1400 0 0 {name=NNq_dnc model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 1880 1370 0 1 {name=l275 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 1840 1400 0 0 {name=l276 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 1880 1430 0 1 {name=l277 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 1400 0 1 {name=l278 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 2020 1400 0 0 {name=NNq_dnd model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 2040 1370 0 1 {name=l279 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 2000 1400 0 0 {name=l280 sig_type=std_logic lab=b_dn}
+C {lab_pin.sym} 2040 1430 0 1 {name=l281 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2040 1400 0 1 {name=l282 sig_type=std_logic lab=vss}
 T {dn mid inverter against 2-fin pass gate so dn and dnb switch together} 2680 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 2720 0 0 0 {name=NPmid_dn model=pmos_lvt l=21n nfin=4}
+C {asap7/pfet.sym} 2720 0 0 0 {name=NPmid_dn model=pmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 2740 -30 0 1 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2700 0 0 0 {name=l98 sig_type=std_logic lab=q_dn}
 C {lab_pin.sym} 2740 30 0 1 {name=l99 sig_type=std_logic lab=m_dn}
 C {lab_pin.sym} 2740 0 0 1 {name=l100 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 2720 100 0 0 {name=NNmid_dn model=nmos_lvt l=21n nfin=3}
+C {asap7/pfet.sym} 1700 1600 0 0 {name=NPmid_dnb model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1720 1570 0 1 {name=l295 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 1600 0 0 {name=l296 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 1720 1630 0 1 {name=l297 sig_type=std_logic lab=m_dn}
+C {lab_pin.sym} 1720 1600 0 1 {name=l298 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 1860 1600 0 0 {name=NPmid_dnc model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1880 1570 0 1 {name=l299 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1840 1600 0 0 {name=l300 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 1880 1630 0 1 {name=l301 sig_type=std_logic lab=m_dn}
+C {lab_pin.sym} 1880 1600 0 1 {name=l302 sig_type=std_logic lab=vdd}
+C {asap7/pfet.sym} 2020 1600 0 0 {name=NPmid_dnd model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 2040 1570 0 1 {name=l303 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 1600 0 0 {name=l304 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 2040 1630 0 1 {name=l305 sig_type=std_logic lab=m_dn}
+C {lab_pin.sym} 2040 1600 0 1 {name=l306 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 2720 100 0 0 {name=NNmid_dn model=nmos_lvt l=21n nfin=1}
 C {lab_pin.sym} 2740 70 0 1 {name=l101 sig_type=std_logic lab=m_dn}
 C {lab_pin.sym} 2700 100 0 0 {name=l102 sig_type=std_logic lab=q_dn}
 C {lab_pin.sym} 2740 130 0 1 {name=l103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2740 100 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1700 1800 0 0 {name=NNmid_dnb model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1720 1770 0 1 {name=l315 sig_type=std_logic lab=m_dn}
+C {lab_pin.sym} 1680 1800 0 0 {name=l316 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 1720 1830 0 1 {name=l317 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 1800 0 1 {name=l318 sig_type=std_logic lab=vss}
+C {asap7/nfet.sym} 1860 1800 0 0 {name=NNmid_dnc model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1880 1770 0 1 {name=l319 sig_type=std_logic lab=m_dn}
+C {lab_pin.sym} 1840 1800 0 0 {name=l320 sig_type=std_logic lab=q_dn}
+C {lab_pin.sym} 1880 1830 0 1 {name=l321 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1880 1800 0 1 {name=l322 sig_type=std_logic lab=vss}
 C {asap7/nfet.sym} 2720 200 0 0 {name=NNpass_dn model=nmos_rvt l=21n nfin=2}
 C {lab_pin.sym} 2740 170 0 1 {name=l105 sig_type=std_logic lab=q_dn}
 C {lab_pin.sym} 2700 200 0 0 {name=l106 sig_type=std_logic lab=vdd}
@@ -330,3 +480,8 @@ C {lab_pin.sym} 3820 310 0 1 {name=l184 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 3820 360 0 0 {name=CW17}
 C {lab_pin.sym} 3820 350 0 1 {name=l185 sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 3820 370 0 1 {name=l186 sig_type=std_logic lab=vss}
+T {NPq as four 1-fin units a side: NPq_dn moved the static error by 0.61 ps per 15 mV, the most of any pfd device} 0 1140 0 0 0.2 0.2 {}
+T {NNq as four 1-fin units a side: 0.43 ps per 15 mV on the dn side} 0 1340 0 0 0.2 0.2 {}
+T {NPmid as four 1-fin units a side: 0.40 ps per 15 mV on the dn side} 0 1540 0 0 0.2 0.2 {}
+T {NNmid as three 1-fin units a side: 0.26 ps per 15 mV on the dn side} 0 1740 0 0 0.2 0.2 {}
+T {NPeval as five 1-fin units a side: 0.32 ps per 15 mV on the dn side} 0 1940 0 0 0.2 0.2 {}

@@ -69,3 +69,126 @@ settling (25.2 ns) and loop gain after the third change as before it.
 The row stays open. Splitting the mux's inputs and the counter's ``fb`` gate pair in the same way,
 which the work on those blocks owns, is the largest remaining share. Every added instance costs
 about 0.4 % of the bench's CPU, which is within 10 % of its limit at the cold corners.
+
+With the trimmed pump
+---------------------
+
+The row's figure is now the static error of a 3-sigma die, the mean's magnitude plus three sigma,
+and the bench holds the pump at the loop's code at each corner (1 at tt, 11 at ss, 0 at ff). On the
+design with the loop-gain trim it gave 15.08 ps at tt, 25 °C (mean +3.39 ps, sigma 3.90 ps,
+``/tmp/runs/offset/before/tt-25``, schematic).
+
+One instance at a time was offset by 15 mV on the nominal die at tt, 25 °C
+(``/tmp/runs/offset/scan-tt25``, about 0.1 ps of numerical noise a run). The largest moves were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - static error moved (ps)
+   * - ``NPq_dn`` (pfd, 4 fins)
+     - -0.61
+   * - ``NNq_dn`` (pfd, 4 fins)
+     - +0.43
+   * - ``NPmid_dn`` (pfd, 4 fins)
+     - +0.40
+   * - ``Nmirrora`` (opamp, one of 4 units)
+     - +0.39
+   * - ``NPq_up`` (pfd, 4 fins)
+     - +0.38
+   * - ``Ninna`` (opamp, one of 16 units)
+     - +0.37
+   * - ``NPeval_dn`` (pfd, 5 fins)
+     - +0.32
+   * - ``Nbufdn1n`` (cp, 2 fins)
+     - -0.30
+   * - ``Nloada`` (opamp, one of 4 units)
+     - -0.28
+   * - ``Nbufdn2n`` (cp, 9 fins)
+     - +0.26
+   * - ``Ninpa`` (opamp, one of 16 units)
+     - -0.23
+
+Summed over every instance this gives about 2.0 ps sigma from the amplifier, 1.4 ps from the PFD and
+0.6 ps from the pump's line drivers. The amplifier gave 0.75 ps before the trim. The inferred cause
+of the rise is the trim's larger steering pairs, which share more charge with ``vctrl`` for each
+millivolt between ``rep`` and ``vctrl``.
+
+Three changes were made, each into repeated instances of the same total size:
+
+* ``pfd``: ``NPq``, ``NNq`` and ``NPmid`` as four 1-fin units a side, ``NNmid`` as three and
+  ``NPeval`` as five (30 instances more).
+* ``cp``: the ``dn`` line drivers as 1-fin units in the first stage and three units in the second,
+  and the drivers on the steering side of ``up`` and ``upb`` as two or three units (12 more).
+* ``opamp``: 32 input units a side in place of 16 (32 more). Each unit carries half the current, so
+  the gain stays. Longer units (84n inputs and 42n loads, twice as many at the same W/L) raised the
+  amplifier's gain by 3.9 dB in the pump bench and were taken out again.
+
+The pump bench at tt gives the currents within 3 nA of before, the match and ``vrep - vctrl`` moved
+by under 0.01 % and 0.15 mV, replica settling of 32.3 ns against 33.4 ns, amplifier gain 34.3 dB against 34.0 dB,
+unity 36.1 MHz against 32.5 MHz and phase margin 73.1° against 75.1° at 0.30 V
+(``/tmp/runs/offset/pump-before`` and ``pump-after2``). At tt, 25 °C the offset bench then gave
+13.84 ps (mean +3.31 ps, sigma 3.51 ps, ``/tmp/runs/offset/after2-tt-25``) on the same dies.
+
+With one block mismatched at a time on the changed design (tt, 25 °C, the first 10 dies,
+``/tmp/runs/offset/only-BLOCK-tt-25``) the spread is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mismatched block
+     - sigma (ps)
+   * - ``opamp``
+     - 1.48
+   * - ``injmux``
+     - 1.35
+   * - ``fb`` gate pair of ``selcnt``
+     - 1.08
+   * - ``pfd``
+     - 0.86
+   * - ``refin``
+     - 0.65
+   * - ``cp``
+     - 0.56
+
+Their root sum of squares is 2.6 ps against 3.5 ps with every block mismatched. The kinked charge
+makes the shares add more than in quadrature, and 10 dies leave about 22 % of sampling error.
+
+At the six points the changed design gives (schematic, 20 dies):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before (ps)
+     - after (ps)
+     - source
+   * - tt, -40 °C
+     - 18.87
+     - 16.06
+     - ``/tmp/runs/offset/tt--40``
+   * - tt, 125 °C
+     - 13.20
+     - 12.88
+     - ``/tmp/runs/offset/tt-125``
+   * - ss, -40 °C
+     - 16.69
+     - 15.05
+     - ``/tmp/runs/offset/ss--40``
+   * - ss, 125 °C
+     - 16.25
+     - 15.30
+     - ``/tmp/runs/offset/ss-125``
+   * - ff, -40 °C
+     - 33.89
+     - 25.26
+     - ``/tmp/runs/offset/ff--40``
+   * - ff, 125 °C
+     - 13.23
+     - 12.24
+     - ``/tmp/runs/offset/ff-125``
+
+The row stays open. At ff, -40 °C two dies lie 15 to 30 ps from the nominal zero, where the pump's
+charge follows its DC current (see "Offset bench: no zero for seed 19 on the trimmed pump"), and they
+set that corner's figure. The amplifier, the mux and the ``fb`` gate pair are now the largest
+shares.
