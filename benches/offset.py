@@ -66,7 +66,11 @@ SHUNT = 1e10
 # with gear integration, and one whose operating point fails goes again with gmin stepping
 RETRIES = [{}, {"method": "gear"}, {"stepping": True}, {"stepping": True, "method": "gear"}]
 
-GATE_DEVICES = ("Nfpa", "Nfpb", "Nfna", "Nfnb", "Nfip", "Nfin")
+# the select counter's copy of the mux's line path, which makes fb, and its inner nets
+GATE_DEVICES = (*(f"Nfml{part}{unit}" for part in "12" for unit in "abcd"),
+                *(f"Nfml{part}{unit}" for part in "34" for unit in "abc"),
+                "Nfmr1", "Nfmr2", "Nfmr3", *(f"Nfxp{unit}" for unit in "abcdef"), *(f"Nfxn{unit}" for unit in "abc"))
+GATE_NETS = ("fb_pl", "fb_pr", "fb_nl", "fb_x")
 
 # blocks under test and their nets. Every net here other than the rails, the ties, the pump output
 # and vctrl gets a wire load, and testbench fills in the pump's trim pins.
@@ -98,7 +102,7 @@ Nn out in vss vss nmos_slvt l=21n nfin=1
 
 
 def feedback_gate(text):
-    """The fb gate pair of the select counter as its own subcircuit, fben as a pin."""
+    """The select counter's copy of the mux's line path as its own subcircuit, fben as a pin."""
     found = {}
     for line in subcircuit(text, "selcnt").splitlines():
         words = line.split()
@@ -107,8 +111,8 @@ def feedback_gate(text):
     missing = [name for name in GATE_DEVICES if name not in found]
     if missing:
         raise ngspice.SimulationError(f"selcnt has no {', '.join(missing)}")
-    return "\n".join([".subckt fbgate line fben fb vdd vss", *(found[name] for name in GATE_DEVICES),
-                      "Cw1 fbn vss {cwire*cscale}", "Cw2 fb_n vss {cwire*cscale}", ".ends"])
+    loads = [f"Cw{index} {net} vss {{cwire*cscale}}" for index, net in enumerate(GATE_NETS, start=1)]
+    return "\n".join([".subckt fbgate line fben fb vdd vss", *(found[name] for name in GATE_DEVICES), *loads, ".ends"])
 
 
 def instance_seed(seed, cell, name):

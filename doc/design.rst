@@ -39,9 +39,9 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
      - ports
      - devices
    * - ``refin``
-     - reference receiver, and the copy of the ``fb`` gate pair ahead of the PFD
+     - reference receiver, and the copy of the mux's reference path ahead of the PFD
      - ``ref_pad ref ref_pfd``
-     - 10
+     - 23
    * - ``pfd``
      - tri-state NAND phase-frequency detector with enable
      - ``ref fb en up upb dn dnb``
@@ -70,9 +70,10 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
      - ``line ref sel selb x``
      - 8
    * - ``selcnt``
-     - TSPC counter clocked from the delay-line taps, ``sel``, ``fben`` and the gated ``fb``
+     - TSPC counter clocked from the delay-line taps, ``sel``, ``fben``, and ``fb`` from a copy of
+       the mux's line path
      - ``t1 t2 t3 line mult0 mult1 inj_en free sel selb fb``
-     - 104
+     - 136
    * - ``lockwin``
      - two flip-flops with 15 ps delays that flag an error outside ±15 ps
      - ``up dn early late``
@@ -82,9 +83,9 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
      - ``ref ref_lost``
      - 14
    * - ``outbuf``
-     - four tapered lvt inverters into the link clock load
+     - four tapered inverters of repeated unit instances into the link clock load
      - ``x clk_out``
-     - 8
+     - 81
    * - ``prescaler``
      - TSPC divide-by-8 for the monitor and the band search
      - ``clk_out mon_clk``
@@ -328,13 +329,14 @@ The select counter ``selcnt`` counts ring periods from the delay line's taps. A 
 halves the ring frequency, a chain of five stages counts N/2 of its periods, and the decode ``z`` is
 high for the last ring period of the count. ``sel`` opens a fixed number of gates after ``z`` rises
 and closes once ``arm`` is cleared, which happens when ``t1`` and ``line`` are both high after the
-injected edge. ``fben`` enables the ``fb`` gate pair for the replaced edge only.
+injected edge. ``fben`` enables the copy of the mux's line path that makes ``fb`` for the replaced
+edge only.
 
 The counter's gates never sit on the ring. ``t1``, ``t3`` and ``line`` reach them through two lvt
 inverters each (2 fins, then 4), so the load on each tap is the same in every state of the count.
 Before, the ``arm`` stack and the toggle loaded the taps according to the count, and the ring
-periods alternated by 0.3 ps and ran long in the counter's last state (review R23). The ``fb`` gate
-pair stays on ``line``, because ``refin`` holds an exact copy of it.
+periods alternated by 0.3 ps and ran long in the counter's last state (review R23). The copy of
+the mux's line path that makes ``fb`` stays on ``line`` itself (Paths into the PFD).
 
 The mux ``injmux`` is two gated inverters on ``x`` with their select devices next to ``x``. Its
 other devices are:
@@ -363,23 +365,112 @@ fell, so the next rise of ``x`` came early. At 16 fins the reference pull-up's i
 tail of the injected fall. Moving the ``line`` device of the pull-up next to ``x`` instead was tried
 and undone, because it broke the balance that sets the static error (below).
 
-The static error is the difference of two slow-input delays that nearly cancel. The ``fb`` gate pair
-and the mux both see the slow edge of ``line`` for the ring's own edge and the sharp edge of ``ref``
-for its copy and for the injected edge. In the loop bench at tt, N = 18 (run ``loop-tt-F`` on the circuit of
-b363ef4, schematic):
+Paths into the PFD
+~~~~~~~~~~~~~~~~~~
+
+The loop holds ``fb`` on ``ref_pfd``, while the static error is where the mux puts the injected edge
+against the ring's own edge. The two agree only if each PFD input follows its source as ``x`` does.
+The mux's delay grows by about 0.2 ps for each picosecond of input ramp, and ``line`` ramps two to
+four times slower than ``ref``, so any other gate between ``line`` or ``ref`` and the PFD leaves a
+skew that moves with the corner (review R36). Both PFD inputs are therefore made by copies of the
+mux's own gated inverters at a quarter of its size, driven from ``line`` and ``ref`` themselves.
+
+The copy in ``selcnt`` is the mux's line path with ``fben`` on the device where ``selb`` sits in the
+mux, so ``fb`` carries the replaced edge alone. The copy in ``refin`` is the mux's reference path as
+it stands in the window, enabled permanently. Each copy carries a quarter of the mux's idle drains on
+its copy of ``x`` and drives its PFD input through an slvt inverter, which stands in for the delay
+line's input stage. The devices that conduct are 1-fin instances, repeated to average their offsets.
 
 .. list-table::
    :header-rows: 1
 
-   * - path
-     - from ``line`` (ps)
-     - from ``ref`` (ps)
-   * - ``fb`` gate pair and its copy in ``refin``
-     - 33.2
-     - 22.3
-   * - mux to ``x``
-     - 23.4
-     - 15.5
+   * - mux device
+     - fins
+     - copy in ``selcnt``
+     - copy in ``refin``
+   * - ``Nml1``, ``Nml2`` (line pull-up)
+     - 16, 16
+     - ``Nfml1``, ``Nfml2``, 4 each, conducting
+     - ``Nrml2``, 4, off
+   * - ``Nml3``, ``Nml4`` (line pull-down)
+     - 12, 12
+     - ``Nfml3`` (gate ``fben``), ``Nfml4``, 3 each, conducting
+     - ``Nrml3``, 3, off
+   * - ``Nmr1``, ``Nmr2`` (reference pull-up)
+     - 4, 4
+     - ``Nfmr1``, ``Nfmr2`` (gate ``fben``), 1 each, hold the copy of ``x`` high while ``fben`` is low
+     - ``Nrmr1``, ``Nrmr2``, 1 each, conducting
+   * - ``Nmr3``, ``Nmr4`` (reference pull-down)
+     - 12, 12
+     - ``Nfmr3``, 3, off
+     - ``Nrmr3``, ``Nrmr4``, 3 each, conducting
+   * - ``Nml5``
+     - 2
+     - none
+     - none
+   * - load on ``x`` (the delay line's input stage)
+     - 24, 24 slvt
+     - ``Nfxp``, ``Nfxn``, 6 and 3 slvt, drive ``fb``
+     - ``Nrxp``, ``Nrxn``, 6 and 3 slvt, drive ``ref_pfd``
+
+``Nml5`` has no copy. One fin is twice its quarter, and with it the reference copy took 4 ps longer
+at ss than without it (failure note on the copy of ``Nml5``). The load inverter's p-side is twice its
+n-side, which raises its threshold so that the slow fall of the line copy costs little more than the
+sharp fall of the reference copy. The copies put 7 lvt fins on ``line`` and 4 on ``ref``, where the
+``fb`` gate pair and its copy put 4 rvt fins on each. The extra load on ``line`` lengthens the
+free-running period by 0.69, 0.92 and 1.54 ps at ss, tt and ff.
+
+The select-window bench prints the skew at its zero-offset case: the mux's lead from ``ref`` over
+``line`` less the same lead at the PFD inputs, which is where the injected edge lands from the ring's
+own edge when ``fb`` meets ``ref_pfd``. At N = 18 it was +1.05, +3.12 and +3.91 ps at ss, tt and ff
+with the gate pair and is -0.57, +1.39 and +1.23 ps with the copies (select-window bench, zero
+offset, on the circuits before and after commit 0c16463, schematic). The reference copy slows by
+45 % from tt to ss where the mux's reference path slows by 33 %, which leaves that spread. The delay
+line's current-starved input stage, which the plain inverter does not reproduce, is the likely
+cause. That is an inference (failure note on the copies' corner spread).
+
+In the loop bench at N = 18 on commit 0c16463 (schematic, ``benches/loop.py --corner C --mult 18
+--trim CODE`` with the codes that the model bench picks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, pump code
+     - ss, 11
+     - tt, 1
+     - ff, 0
+   * - locked
+     - yes
+     - yes
+     - yes
+   * - static error (ps)
+     - +0.07
+     - +1.30
+     - +2.52
+   * - compared error at the PFD (ps)
+     - -1.19
+     - -0.57
+     - -0.15
+   * - period ending on the injected edge, deviation (ps)
+     - +0.07
+     - +1.23
+     - +2.38
+   * - period after it, deviation (ps)
+     - -2.16
+     - -0.77
+     - -0.39
+   * - reference spur (dBc)
+     - -40.47
+     - -53.94
+     - -41.15
+   * - power (mW)
+     - 1.277
+     - 1.079
+     - 0.978
+
+With the gate pair the static error was +1.22, +2.54 and +4.16 ps and the spur at ff -34.82 dBc. The
+later periods deviate by 0.3 ps or less. The -2.16 ps period after the injected edge at ss was there
+before the copies (-2.15 ps in the select-window bench at ss).
 
 Select-window bench
 ~~~~~~~~~~~~~~~~~~~

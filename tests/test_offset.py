@@ -15,12 +15,32 @@ HEADER = ".temp 25\n.param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param
 
 SELCNT = """.subckt selcnt t1 t2 t3 line mult0 mult1 inj_en free sel selb fb vdd vss
 Nxd arm_n1 line arm_n2 vss nmos_lvt l=21n nfin=10
-Nfpa fbn line vdd vdd pmos_rvt l=21n nfin=2
-Nfpb fbn fben vdd vdd pmos_rvt l=21n nfin=2
-Nfna fbn line fb_n vss nmos_rvt l=21n nfin=2
-Nfnb fb_n fben vss vss nmos_rvt l=21n nfin=2
-Nfip fb fbn vdd vdd pmos_rvt l=21n nfin=2
-Nfin fb fbn vss vss nmos_rvt l=21n nfin=2
+Nfml1a fb_pl line vdd vdd pmos_lvt l=21n nfin=1
+Nfml1b fb_pl line vdd vdd pmos_lvt l=21n nfin=1
+Nfml1c fb_pl line vdd vdd pmos_lvt l=21n nfin=1
+Nfml1d fb_pl line vdd vdd pmos_lvt l=21n nfin=1
+Nfml2a fb_x vss fb_pl vdd pmos_lvt l=21n nfin=1
+Nfml2b fb_x vss fb_pl vdd pmos_lvt l=21n nfin=1
+Nfml2c fb_x vss fb_pl vdd pmos_lvt l=21n nfin=1
+Nfml2d fb_x vss fb_pl vdd pmos_lvt l=21n nfin=1
+Nfml3a fb_x fben fb_nl vss nmos_lvt l=21n nfin=1
+Nfml3b fb_x fben fb_nl vss nmos_lvt l=21n nfin=1
+Nfml3c fb_x fben fb_nl vss nmos_lvt l=21n nfin=1
+Nfml4a fb_nl line vss vss nmos_lvt l=21n nfin=1
+Nfml4b fb_nl line vss vss nmos_lvt l=21n nfin=1
+Nfml4c fb_nl line vss vss nmos_lvt l=21n nfin=1
+Nfmr1 fb_pr vss vdd vdd pmos_lvt l=21n nfin=1
+Nfmr2 fb_x fben fb_pr vdd pmos_lvt l=21n nfin=1
+Nfmr3 fb_x vss vss vss nmos_lvt l=21n nfin=3
+Nfxpa fb fb_x vdd vdd pmos_slvt l=21n nfin=1
+Nfxpb fb fb_x vdd vdd pmos_slvt l=21n nfin=1
+Nfxpc fb fb_x vdd vdd pmos_slvt l=21n nfin=1
+Nfxpd fb fb_x vdd vdd pmos_slvt l=21n nfin=1
+Nfxpe fb fb_x vdd vdd pmos_slvt l=21n nfin=1
+Nfxpf fb fb_x vdd vdd pmos_slvt l=21n nfin=1
+Nfxna fb fb_x vss vss nmos_slvt l=21n nfin=1
+Nfxnb fb fb_x vss vss nmos_slvt l=21n nfin=1
+Nfxnc fb fb_x vss vss nmos_slvt l=21n nfin=1
 .ends
 """
 BIAS = """.subckt bias ref en icp iamp iline vpre vdd vss
@@ -194,8 +214,10 @@ def test_feedback_gate_takes_the_gate_pair_only():
     names = [line.split()[0] for line in gate.splitlines() if line.startswith("N")]
     assert names == list(offset.GATE_DEVICES)
     assert gate.startswith(".subckt fbgate line fben fb vdd vss")
+    assert [line.split()[1] for line in gate.splitlines() if line.startswith("Cw")] == list(offset.GATE_NETS)
+    assert "Nxd" not in gate
     with pytest.raises(ngspice.SimulationError):
-        offset.feedback_gate(NETLIST.replace("Nfnb", "Nxx"))
+        offset.feedback_gate(NETLIST.replace("Nfml3b", "Nxx"))
 
 
 def test_path_cells_give_every_instance_its_own_offset():
