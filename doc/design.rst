@@ -176,7 +176,7 @@ The attempts on G over the corners so far are:
 Control path
 ------------
 
-``vctrl`` drives one gate of an slvt NMOS differential pair in the delay line, 8 instances of 72
+``vctrl`` drives one gate of an slvt NMOS differential pair in the delay line, 16 instances of 36
 fins a side at l = 42 nm, and the other gate sits at the filtered preset level ``vref``. The tail is a
 mirror of 16 on the bias block's tail feed ``iline`` (7.5 µA at tt, following ``T·cscale`` like
 ``Icp``), 120 µA at tt, so the pair runs at about 0.1 µA a fin, deep in weak inversion. The drain
@@ -185,6 +185,18 @@ diode ``vm`` of 32 fins at a low density, and a matching diode sits on the other
 keeps about 0.1 V across it at ss, 125 °C, 0.665 V (review R26). A mirror of ``vm`` feeds the NMOS
 diode ``vn`` of the starving NMOS devices, and a mirror of ``vn`` feeds the PMOS diode ``vp`` of the
 starving PMOS devices. Both diodes have a third of the fins of one stage's starving devices.
+
+Every device of this path is made of repeated 1-fin units, except the pair and the tail mirror, so
+that threshold offsets average down. The tail diode is eight 1-fin units and the tail mirror 32
+units of 4 fins, both at l = 168 nm, which keeps the ratio and the density. A single 2-fin tail diode
+at 42 nm ran at a gm/I of 22.5 /V, so its offset alone spread the ring's frequency at ``vpre`` by
+0.271 in ln f (one sigma) at ff, -40 °C, and with offsets on every instance two of 20 dies ran at 1.47
+and 1.12 GHz against 3.47 GHz and could not be pulled in within the pump's compliance. With the units
+the spread falls from 0.341 to 0.189 in ln f, and every die of the duty bench is held at its
+frequency at ff and ss, -40 °C (failure note on mismatched dies out of reach, schematic, commit
+0771ba4). The tail still sets the largest share (0.159), so the spread stays well above the ±10 % at
+3 sigma that would let every die lock on the band that the nominal search takes. The bands at
+``vpre`` moved by +0.2 to +0.6 % with the change.
 
 ``vpre`` is 4/7 of the supply from a divider of 6 kΩ and 8 kΩ in the bias block, a ratio with no
 process or temperature term, so 0.380 to 0.420 V over the supply (review R27). The preset switch
