@@ -29,7 +29,7 @@ FINAL_CYCLES = 20
 STATE_FILE = "bias_state.txt"
 
 # bias diodes of the pump, the amplifier and the delay line's tail
-LOADS = {"icp": "nmos_rvt l=42n nfin=2", "iamp": "nmos_lvt l=42n nfin=8", "iline": "nmos_slvt l=42n nfin=2"}
+LOADS = {"icp": "nmos_rvt l=42n nfin=2", "iamp": "nmos_lvt l=42n nfin=8", "iline": "nmos_slvt l=168n nfin=8"}
 OUTPUTS = {"icp": "i(vicp_meter)", "iamp": "i(viamp_meter)", "iline": "i(viline_meter)"}
 
 # the output follows T·cscale from 5 uA at 25 C; an output that stays under a tenth of that after
