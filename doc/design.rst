@@ -537,14 +537,174 @@ Bias
 ----
 
 The beta multiplier is an rvt pair (l = 42 nm) with a ratio K of 64 and eight instances a side, whose
-resistor is a 180 fF capacitor switched by two non-overlapping phases made from ``ref``. Its output
-follows ``T·cscale`` within about 2 % over the corners, so ``Icp/C_int`` holds its ratio while the
-capacitors spread. Six units of the output mirror feed the delay line's tail (``iline``), and a
-divider of the supply makes ``vpre`` (Control path).
+resistor is a 180 fF capacitor switched by two non-overlapping phases made from ``ref``. It runs in
+weak inversion, so its output follows ``T·cscale`` within about 2 % over the corners and
+``Icp/C_int`` holds its ratio while the capacitors spread. The p-mirror is made of 84 nm slvt
+devices. Its diode and the ``icp`` output are 16 one-fin units each, ``iamp`` is four units of four
+fins and ``iline``, the delay line's tail feed, six units of four fins. Every p-branch, the pair's
+own included, carries a source resistor with the same drop (12.6 kΩ on a branch of 16 fins, 8.4 kΩ
+on the 24 fins of ``iline``), 50 mV at tt, -40 °C. A divider of the supply makes ``vpre`` (Control
+path).
 
-Over 20 fixed mismatch seeds at tt, 25 °C, the bias current spread is 13 % sigma, 39 % at 3 sigma,
-mostly from the output mirror (``benches/bias.py``, schematic). That is beyond the room that the G
-range leaves, and it stays open until the bias is split further (second review, R13).
+The mirror sets the spread of ``icp`` under mismatch. With four units a side and no degeneration,
+the diode and the ``icp`` mirror gave 25 and 20 % of spread at ff, -40 °C against 5 to 6 % from the
+pair and its p-device. Degeneration alone cannot close that gap, because the drop that ss, 125 °C
+leaves is 3.8 times smaller at ff, -40 °C and there only matches the units' ``I/g_m`` of about 43 mV
+(failure note on the bias under mismatch). The 16 units each in the diode and in ``icp`` supply the
+rest of the reduction.
+
+Bias under mismatch
+~~~~~~~~~~~~~~~~~~~
+
+The ``bias`` bench with ``--seeds 20`` runs the block without offsets and then 20 fixed dies at one
+corner and temperature. Every transistor instance of the block carries its own threshold offset of
+15 mV sigma, drawn from a seed made from the die and the instance name, so a die keeps its offsets
+when a device is split. Each output feeds the same diode load as in the single run. A die has
+started when each of ``icp``, ``iamp`` and ``iline`` rises through half its final value after
+``en`` rises and ends above a tenth of the design current (5 µA at 25 °C, following ``T·cscale``).
+A die that does not start fails the bench. The settling time is taken where the cycle mean of every
+output stays within 1 % of its final value, so it moves in steps of one reference period. The runs
+use a 40 ps maximum step, which keeps every figure within 0.02 % of a 2 ps run at tt, 25 °C.
+``make bias-mismatch`` runs the six points outside CI.
+
+Every die starts at every point. ``vpre`` is 0.400, 0.380 and 0.420 V at tt, ss and ff on every
+die, because the divider carries no mismatch. Times are counted from the rise of ``en``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - ``icp`` without offsets (µA)
+     - ``icp`` mean (µA)
+     - ``icp`` sigma (%)
+     - ``icp`` least, most (µA)
+     - ``iline`` least, most (µA)
+     - ``iamp`` least, most (µA)
+     - started (ns)
+     - settled (ns)
+     - CPU (s)
+   * - tt, -40 °C
+     - 3.8857
+     - 3.92
+     - 10.52
+     - 2.97, 4.46
+     - 4.21, 6.81
+     - 2.72, 4.88
+     - 11.5 to 14.4
+     - 27 to 63
+     - 373.2
+   * - tt, 125 °C
+     - 6.7067
+     - 6.73
+     - 5.64
+     - 5.92, 7.30
+     - 8.68, 11.16
+     - 5.73, 7.73
+     - 13.9 to 25.4
+     - 55 to 75
+     - 346.5
+   * - ss, -40 °C
+     - 4.5779
+     - 4.63
+     - 9.57
+     - 3.60, 5.28
+     - 5.19, 7.87
+     - 3.38, 5.73
+     - 20.0 to 25.0
+     - 71 to 95
+     - 370.5
+   * - ss, 125 °C
+     - 7.4616
+     - 7.47
+     - 4.34
+     - 6.76, 7.90
+     - 10.20, 12.60
+     - 6.79, 8.87
+     - 23.1 to 31.9
+     - 91 to 103
+     - 334.9
+   * - ff, -40 °C
+     - 3.1708
+     - 3.19
+     - 12.00
+     - 2.33, 3.82
+     - 3.26, 5.72
+     - 2.08, 4.00
+     - 6.9 to 7.8
+     - 39 to 47
+     - 396.6
+   * - ff, 125 °C
+     - 5.5806
+     - 5.61
+     - 6.51
+     - 4.84, 6.27
+     - 7.00, 9.42
+     - 4.59, 6.42
+     - 6.6 to 19.6
+     - 19 to 47
+     - 346.0
+
+At each corner the spread at -40 °C is still about twice that at 125 °C. Seed 12 holds the least
+current at every point, and seed 6 (seed 17 at ss) the most.
+
+For those two dies the bench turns ``icp`` into G (Loop gain and bandwidth). The pump's ``Icp`` is the
+corner's measured plant (``tests/cases``) scaled by the die's ``icp`` over the bias output at the
+plant's own temperature. With ``--slopes`` the bench measures every band's frequency at ``vpre`` at
+the run's temperature, takes the bands in use at N = 14, 16 and 18 as the model bench does, and finds
+each lock point and slope on the delay line itself. The code is the one that brings G nearest 0.234.
+The table gives the measured bands and slopes, and the last column whether the plant's own bands and
+slopes also hold every die.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - least ``icp``, codes (G)
+     - most ``icp``, codes (G)
+     - G inside 0.182 to 0.30
+     - with the plant's slopes
+   * - tt, -40 °C
+     - 1 to 2 (0.210 to 0.243)
+     - 0 (0.216 to 0.236)
+     - yes
+     - yes
+   * - tt, 125 °C
+     - 3 to 4 (0.218 to 0.245)
+     - 2 to 3 (0.224 to 0.252)
+     - yes
+     - yes
+   * - ss, -40 °C
+     - 3 to 4 (0.234 to 0.248)
+     - 1 to 2 (0.208 to 0.253)
+     - yes
+     - yes
+   * - ss, 125 °C
+     - 8 to 12 (0.230 to 0.242)
+     - 6 to 10 (0.224 to 0.237)
+     - yes
+     - yes
+   * - ff, -40 °C
+     - 1 (0.225 to 0.244)
+     - 0 (0.277 to 0.299)
+     - yes
+     - yes
+   * - ff, 125 °C
+     - 1 (0.211 to 0.252)
+     - 0 (0.205 to 0.245)
+     - yes
+     - yes
+
+Every die is held at every point. The die with the most current at ff, -40 °C takes code 0 and
+reaches G of 0.299 at N = 14, band 4, so that point has almost no margin left. These figures come
+from ``make bias-mismatch`` on the schematic of commit 3ab8cd4, whose bench still loaded ``iline``
+with a 2-fin tail diode (2,168 CPU-s for the six points). The delay line's unit tail diode, which the
+bench loads since, raises ``iline`` by about 1.3 % at ss, 125 °C. G is a model figure from those
+measurements.
+
+Without offsets, ``icp`` is within 1.9 % of the block before the split at every point. ``iamp`` and
+``iline`` are within 2 % except at 125 °C at tt and ff, where they are 2.6 to 3.4 % lower, because
+the degenerated branches follow their loads' drain voltage less (failure note on the bias under
+mismatch).
 
 Controller
 ----------
