@@ -31,7 +31,7 @@ C {lab_pin.sym} 500 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 460 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 500 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 500 0 0 1 {name=l16 lab=vss}
-T {input pair, 32 x 1 fin a side, lvt 42n weakly inverted so the tail keeps 70 mv at 0.3 v in} 0 110 0 0 0.2 0.2 {}
+T {input pair, 16 x 1 fin a side, lvt 42n weakly inverted so the tail keeps 70 mv at 0.3 v in} 0 110 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 200 0 0 {name=Ninpa model=nmos_lvt l=42n nfin=1}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=mirror}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=inp}
@@ -252,164 +252,3 @@ C {lab_pin.sym} 160 610 0 0 {name=l186 lab=vss}
 C {asap7/cwire.sym} 240 600 0 0 {name=CW4}
 C {lab_pin.sym} 240 590 0 0 {name=l187 lab=tail}
 C {lab_pin.sym} 240 610 0 0 {name=l188 lab=vss}
-T {the second 16 units a side: each unit carries its own 15 mv, so 32 units cut the pair's share of the static error by 1.4 (0.23 and 0.37 ps per unit of 16), and the gain stays, since the current a unit halves} 0 740 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 0 800 0 0 {name=Ninpq model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 20 770 0 1 {name=l189 lab=mirror}
-C {lab_pin.sym} -20 800 0 0 {name=l190 lab=inp}
-C {lab_pin.sym} 20 830 0 1 {name=l191 lab=tail}
-C {lab_pin.sym} 20 800 0 1 {name=l192 lab=vss}
-C {asap7/nfet.sym} 160 800 0 0 {name=Ninpr model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 180 770 0 1 {name=l193 lab=mirror}
-C {lab_pin.sym} 140 800 0 0 {name=l194 lab=inp}
-C {lab_pin.sym} 180 830 0 1 {name=l195 lab=tail}
-C {lab_pin.sym} 180 800 0 1 {name=l196 lab=vss}
-C {asap7/nfet.sym} 320 800 0 0 {name=Ninps model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 340 770 0 1 {name=l197 lab=mirror}
-C {lab_pin.sym} 300 800 0 0 {name=l198 lab=inp}
-C {lab_pin.sym} 340 830 0 1 {name=l199 lab=tail}
-C {lab_pin.sym} 340 800 0 1 {name=l200 lab=vss}
-C {asap7/nfet.sym} 480 800 0 0 {name=Ninpt model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 500 770 0 1 {name=l201 lab=mirror}
-C {lab_pin.sym} 460 800 0 0 {name=l202 lab=inp}
-C {lab_pin.sym} 500 830 0 1 {name=l203 lab=tail}
-C {lab_pin.sym} 500 800 0 1 {name=l204 lab=vss}
-C {asap7/nfet.sym} 640 800 0 0 {name=Ninpu model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 660 770 0 1 {name=l205 lab=mirror}
-C {lab_pin.sym} 620 800 0 0 {name=l206 lab=inp}
-C {lab_pin.sym} 660 830 0 1 {name=l207 lab=tail}
-C {lab_pin.sym} 660 800 0 1 {name=l208 lab=vss}
-C {asap7/nfet.sym} 800 800 0 0 {name=Ninpv model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 820 770 0 1 {name=l209 lab=mirror}
-C {lab_pin.sym} 780 800 0 0 {name=l210 lab=inp}
-C {lab_pin.sym} 820 830 0 1 {name=l211 lab=tail}
-C {lab_pin.sym} 820 800 0 1 {name=l212 lab=vss}
-C {asap7/nfet.sym} 960 800 0 0 {name=Ninpw model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 980 770 0 1 {name=l213 lab=mirror}
-C {lab_pin.sym} 940 800 0 0 {name=l214 lab=inp}
-C {lab_pin.sym} 980 830 0 1 {name=l215 lab=tail}
-C {lab_pin.sym} 980 800 0 1 {name=l216 lab=vss}
-C {asap7/nfet.sym} 1120 800 0 0 {name=Ninpx model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1140 770 0 1 {name=l217 lab=mirror}
-C {lab_pin.sym} 1100 800 0 0 {name=l218 lab=inp}
-C {lab_pin.sym} 1140 830 0 1 {name=l219 lab=tail}
-C {lab_pin.sym} 1140 800 0 1 {name=l220 lab=vss}
-C {asap7/nfet.sym} 1280 800 0 0 {name=Ninpy model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1300 770 0 1 {name=l221 lab=mirror}
-C {lab_pin.sym} 1260 800 0 0 {name=l222 lab=inp}
-C {lab_pin.sym} 1300 830 0 1 {name=l223 lab=tail}
-C {lab_pin.sym} 1300 800 0 1 {name=l224 lab=vss}
-C {asap7/nfet.sym} 1440 800 0 0 {name=Ninpz model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1460 770 0 1 {name=l225 lab=mirror}
-C {lab_pin.sym} 1420 800 0 0 {name=l226 lab=inp}
-C {lab_pin.sym} 1460 830 0 1 {name=l227 lab=tail}
-C {lab_pin.sym} 1460 800 0 1 {name=l228 lab=vss}
-C {asap7/nfet.sym} 1600 800 0 0 {name=Ninpaa model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1620 770 0 1 {name=l229 lab=mirror}
-C {lab_pin.sym} 1580 800 0 0 {name=l230 lab=inp}
-C {lab_pin.sym} 1620 830 0 1 {name=l231 lab=tail}
-C {lab_pin.sym} 1620 800 0 1 {name=l232 lab=vss}
-C {asap7/nfet.sym} 1760 800 0 0 {name=Ninpab model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1780 770 0 1 {name=l233 lab=mirror}
-C {lab_pin.sym} 1740 800 0 0 {name=l234 lab=inp}
-C {lab_pin.sym} 1780 830 0 1 {name=l235 lab=tail}
-C {lab_pin.sym} 1780 800 0 1 {name=l236 lab=vss}
-C {asap7/nfet.sym} 1920 800 0 0 {name=Ninpac model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1940 770 0 1 {name=l237 lab=mirror}
-C {lab_pin.sym} 1900 800 0 0 {name=l238 lab=inp}
-C {lab_pin.sym} 1940 830 0 1 {name=l239 lab=tail}
-C {lab_pin.sym} 1940 800 0 1 {name=l240 lab=vss}
-C {asap7/nfet.sym} 2080 800 0 0 {name=Ninpad model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 2100 770 0 1 {name=l241 lab=mirror}
-C {lab_pin.sym} 2060 800 0 0 {name=l242 lab=inp}
-C {lab_pin.sym} 2100 830 0 1 {name=l243 lab=tail}
-C {lab_pin.sym} 2100 800 0 1 {name=l244 lab=vss}
-C {asap7/nfet.sym} 2240 800 0 0 {name=Ninpae model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 2260 770 0 1 {name=l245 lab=mirror}
-C {lab_pin.sym} 2220 800 0 0 {name=l246 lab=inp}
-C {lab_pin.sym} 2260 830 0 1 {name=l247 lab=tail}
-C {lab_pin.sym} 2260 800 0 1 {name=l248 lab=vss}
-C {asap7/nfet.sym} 2400 800 0 0 {name=Ninpaf model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 2420 770 0 1 {name=l249 lab=mirror}
-C {lab_pin.sym} 2380 800 0 0 {name=l250 lab=inp}
-C {lab_pin.sym} 2420 830 0 1 {name=l251 lab=tail}
-C {lab_pin.sym} 2420 800 0 1 {name=l252 lab=vss}
-C {asap7/nfet.sym} 0 1000 0 0 {name=Ninnq model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 20 970 0 1 {name=l253 lab=out}
-C {lab_pin.sym} -20 1000 0 0 {name=l254 lab=inn}
-C {lab_pin.sym} 20 1030 0 1 {name=l255 lab=tail}
-C {lab_pin.sym} 20 1000 0 1 {name=l256 lab=vss}
-C {asap7/nfet.sym} 160 1000 0 0 {name=Ninnr model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 180 970 0 1 {name=l257 lab=out}
-C {lab_pin.sym} 140 1000 0 0 {name=l258 lab=inn}
-C {lab_pin.sym} 180 1030 0 1 {name=l259 lab=tail}
-C {lab_pin.sym} 180 1000 0 1 {name=l260 lab=vss}
-C {asap7/nfet.sym} 320 1000 0 0 {name=Ninns model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 340 970 0 1 {name=l261 lab=out}
-C {lab_pin.sym} 300 1000 0 0 {name=l262 lab=inn}
-C {lab_pin.sym} 340 1030 0 1 {name=l263 lab=tail}
-C {lab_pin.sym} 340 1000 0 1 {name=l264 lab=vss}
-C {asap7/nfet.sym} 480 1000 0 0 {name=Ninnt model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 500 970 0 1 {name=l265 lab=out}
-C {lab_pin.sym} 460 1000 0 0 {name=l266 lab=inn}
-C {lab_pin.sym} 500 1030 0 1 {name=l267 lab=tail}
-C {lab_pin.sym} 500 1000 0 1 {name=l268 lab=vss}
-C {asap7/nfet.sym} 640 1000 0 0 {name=Ninnu model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 660 970 0 1 {name=l269 lab=out}
-C {lab_pin.sym} 620 1000 0 0 {name=l270 lab=inn}
-C {lab_pin.sym} 660 1030 0 1 {name=l271 lab=tail}
-C {lab_pin.sym} 660 1000 0 1 {name=l272 lab=vss}
-C {asap7/nfet.sym} 800 1000 0 0 {name=Ninnv model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 820 970 0 1 {name=l273 lab=out}
-C {lab_pin.sym} 780 1000 0 0 {name=l274 lab=inn}
-C {lab_pin.sym} 820 1030 0 1 {name=l275 lab=tail}
-C {lab_pin.sym} 820 1000 0 1 {name=l276 lab=vss}
-C {asap7/nfet.sym} 960 1000 0 0 {name=Ninnw model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 980 970 0 1 {name=l277 lab=out}
-C {lab_pin.sym} 940 1000 0 0 {name=l278 lab=inn}
-C {lab_pin.sym} 980 1030 0 1 {name=l279 lab=tail}
-C {lab_pin.sym} 980 1000 0 1 {name=l280 lab=vss}
-C {asap7/nfet.sym} 1120 1000 0 0 {name=Ninnx model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1140 970 0 1 {name=l281 lab=out}
-C {lab_pin.sym} 1100 1000 0 0 {name=l282 lab=inn}
-C {lab_pin.sym} 1140 1030 0 1 {name=l283 lab=tail}
-C {lab_pin.sym} 1140 1000 0 1 {name=l284 lab=vss}
-C {asap7/nfet.sym} 1280 1000 0 0 {name=Ninny model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1300 970 0 1 {name=l285 lab=out}
-C {lab_pin.sym} 1260 1000 0 0 {name=l286 lab=inn}
-C {lab_pin.sym} 1300 1030 0 1 {name=l287 lab=tail}
-C {lab_pin.sym} 1300 1000 0 1 {name=l288 lab=vss}
-C {asap7/nfet.sym} 1440 1000 0 0 {name=Ninnz model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1460 970 0 1 {name=l289 lab=out}
-C {lab_pin.sym} 1420 1000 0 0 {name=l290 lab=inn}
-C {lab_pin.sym} 1460 1030 0 1 {name=l291 lab=tail}
-C {lab_pin.sym} 1460 1000 0 1 {name=l292 lab=vss}
-C {asap7/nfet.sym} 1600 1000 0 0 {name=Ninnaa model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1620 970 0 1 {name=l293 lab=out}
-C {lab_pin.sym} 1580 1000 0 0 {name=l294 lab=inn}
-C {lab_pin.sym} 1620 1030 0 1 {name=l295 lab=tail}
-C {lab_pin.sym} 1620 1000 0 1 {name=l296 lab=vss}
-C {asap7/nfet.sym} 1760 1000 0 0 {name=Ninnab model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1780 970 0 1 {name=l297 lab=out}
-C {lab_pin.sym} 1740 1000 0 0 {name=l298 lab=inn}
-C {lab_pin.sym} 1780 1030 0 1 {name=l299 lab=tail}
-C {lab_pin.sym} 1780 1000 0 1 {name=l300 lab=vss}
-C {asap7/nfet.sym} 1920 1000 0 0 {name=Ninnac model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 1940 970 0 1 {name=l301 lab=out}
-C {lab_pin.sym} 1900 1000 0 0 {name=l302 lab=inn}
-C {lab_pin.sym} 1940 1030 0 1 {name=l303 lab=tail}
-C {lab_pin.sym} 1940 1000 0 1 {name=l304 lab=vss}
-C {asap7/nfet.sym} 2080 1000 0 0 {name=Ninnad model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 2100 970 0 1 {name=l305 lab=out}
-C {lab_pin.sym} 2060 1000 0 0 {name=l306 lab=inn}
-C {lab_pin.sym} 2100 1030 0 1 {name=l307 lab=tail}
-C {lab_pin.sym} 2100 1000 0 1 {name=l308 lab=vss}
-C {asap7/nfet.sym} 2240 1000 0 0 {name=Ninnae model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 2260 970 0 1 {name=l309 lab=out}
-C {lab_pin.sym} 2220 1000 0 0 {name=l310 lab=inn}
-C {lab_pin.sym} 2260 1030 0 1 {name=l311 lab=tail}
-C {lab_pin.sym} 2260 1000 0 1 {name=l312 lab=vss}
-C {asap7/nfet.sym} 2400 1000 0 0 {name=Ninnaf model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 2420 970 0 1 {name=l313 lab=out}
-C {lab_pin.sym} 2380 1000 0 0 {name=l314 lab=inn}
-C {lab_pin.sym} 2420 1030 0 1 {name=l315 lab=tail}
-C {lab_pin.sym} 2420 1000 0 1 {name=l316 lab=vss}
