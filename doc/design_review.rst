@@ -190,8 +190,8 @@ Review of the first transistor loop
 
 The first landed loop was read as netlists, waveforms, the pending list and the failure notes, and
 two runs were added to check causes (the whole loop with the replica nodes saved, and the pump with
-its amplifier alone). Items R18 and R20 to R23 belong to the work on corners. R18 is built, and
-R20 to R23 are open.
+its amplifier alone). Items R18 and R20 to R23 belong to the work on corners. R18 and R23 are built,
+R22 is built for G over the corners, and R20 and R21 are open.
 
 .. list-table::
    :header-rows: 1
@@ -261,15 +261,23 @@ R20 to R23 are open.
        counter's ``fb`` gate pair, 0.87 ps from the reference receiver's gate copy, 0.82 ps from the
        pump and 0.75 ps from the amplifier. The PFD's reset and evaluate devices, the gate copy and
        the pump's steering switches are split into instances.
-     - The ``offset`` bench gives 6.8 to 12.6 ps at 3 sigma over 20 dies against 5 ps (8.55 ps at tt,
-       25 °C after three attempts, from 10.16). It runs outside CI for time, and the mux and the
-       ``fb`` gate pair wait for their own split (keys ``offset-mux-gate``, ``offset-ci``).
+     - The ``offset`` bench runs in ``signoff run`` at both temperature ends of every corner and prints
+       the static error of a 3-sigma die, the mean's magnitude plus three sigma (R39). It misses at
+       every point (key ``mdll:spec:static_error_mismatch``, which gives the figures). The PFD's
+       output chain was split further. The amplifier's input pair split into 32 units was undone,
+       because it took the loop's start at ss over its 1 mV check (failure note on the 32-unit input
+       pair). With one block mismatched at a time at tt, 25 °C the amplifier (1.5 to 2.0 ps sigma)
+       and the mux (1.35 ps) are now the largest shares.
    * - R21
      - major
      - The PFD reset overlap (13.7 to 25.1 ps) and the lock window (10.7 to 20.8 ps) are gate
        delays that spread 2 to 1 over corners.
-     - Not chosen yet.
-     - Still open (key ``pfd-corners``).
+     - Not chosen yet. The spread is listed with its effect on the rows: the longest overlap (ss)
+       multiplies pump mismatch into static error, and the PFD's share of the mismatch figure is
+       largest there, while the narrowest lock window (ff, +10.7 and -8.8 ps) still holds the
+       loop's settled error (+2.52 ps at ff) with 6 ps to spare.
+     - Still open (key ``pfd-corners``). The ``pfd_check`` bench prints the overlap and the window at
+       a corner, and the crossings run it at ``ss_cold``.
    * - R22
      - major
      - G sits near 0.2 at tt and is expected near 0.15 to 0.19 at ss, 125 °C, under the 0.182 that
@@ -284,9 +292,11 @@ R20 to R23 are open.
        0.207 to 0.247 at tt and 0.303 to 0.331 at ff (C_int 7.8 pF). With the loop-gain trim
        (R29 to R31) the codes that the controller picks give G 0.217 to 0.237 at tt, 0.232 to 0.267
        at ss and 0.224 to 0.239 at ff, so ``bandwidth_low`` and ``peaking`` hold at every corner
-       (``model`` bench on 9bdd072's circuit, schematic). The early side of the select window is
-       not widened (keys ``select-window`` and ``select-early``), and the select test at every corner
-       is not built yet (key ``select-corners``).
+       (``model`` bench on 9bdd072's circuit, schematic). Over 20 bias mismatch seeds the trim
+       holds every die inside 0.182 to 0.30 at both temperature ends of every corner since the bias
+       mirror was split and degenerated, with 0.299 at ff, -40 °C (``make bias-mismatch``, model from
+       the schematic). The early side of the select window is not widened, and the select test at
+       ss and ff at both temperature ends lists its misses (key ``select-window``).
    * - R23
      - major
      - The period that ends just before the injected edge was 3.1 ps short and the one ending on it
@@ -297,9 +307,13 @@ R20 to R23 are open.
        injected edge (-37.1 dBc), and at ff +0.93 and +2.96 ps with a 0.6 ps odd-even alternation
        (-32.1 dBc, a missed row). The counter's taps now reach its gates through buffers and the mux
        drains its line pull-up node while ``sel`` is high (Select window). With the trimmed pump the
-       loop gives -41.5 dBc at tt, -48.5 dBc at ss and -34.8 dBc at ff, where the +4.16 ps static
-       error sets it (``loop`` bench on 144a72d's circuit, schematic). The select test at zero offset
-       holds every period but the one ending on the injected edge within 0.6 ps, not 0.3 ps.
+       loop gave -41.5 dBc at tt, -48.5 dBc at ss and -34.8 dBc at ff, where the +4.16 ps static
+       error set it (``loop`` bench on 144a72d's circuit, schematic). With the PFD's inputs matched to
+       the mux (R36) the spur is -40.47, -53.94 and -41.15 dBc at ss, tt and ff (commit 0c16463). At
+       ss the period after the injected edge stays 2.16 ps short. The select test at zero offset holds
+       every period within its 1 ps at tt, at ss, -40 °C and at ff at both ends, but not within the
+       review's 0.3 ps, and at ss, 125 °C the period after the injected edge is 2.28 ps short (key
+       ``select-window``).
 
 Found while building the logic
 ------------------------------
@@ -445,3 +459,77 @@ under the key ``control-path`` in ``signoff/pending``.
      - The sequence already holds the preset for 48 reference cycles (192 ns) before the first search
        window, and the divider's 3.4 kΩ presets 7.8 pF with a time constant of 27 ns.
      - The start-up bench at ss, -40 °C, 0.665 V is not built (key ``control-path``).
+
+Review of the corners work
+--------------------------
+
+The design with the pair-driven control path, the loop-gain trim and the select-window changes was
+read as netlists, waveforms, the pending list, the manual and the failure notes, and run from a clean
+clone. Runs were added to check causes: the loop bench with small and large reference steps at tt
+and ss, an open-loop step with the pump idle, the pump's pulse deck with ``up`` widened at three
+points, and the controller in Icarus around the measured plants and around plants perturbed from
+them. R36, R38 and R39 belong to the work on corners and are built. R35, R37 and R40 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R35
+     - critical
+     - The pump delivers more charge for each picosecond of pulse width than its DC current gives:
+       1.34 times at tt, code 1, 2.27 times at ss, 125 °C, code 11 and 1.18 times at ff, -40 °C,
+       code 0 for ``up`` 5 ps wider. The first correction of a 5 ps reference step in the tt loop is
+       0.51 of the step against the model's G of 0.217, and 0.82 at ss against 0.241.
+     - The pulsed charge must follow the DC current within ±10 % for ``up`` less ``dn`` from -10 to
+       +10 ps at every code and corner, and the model takes ``Icp`` from pulses shaped like the
+       PFD's. If the grouped pump can't, the trim leaves the switching path, after a fresh review.
+     - Not built. The pump bench case of dQ/dw against the DC current and the loop bench's measured
+       G of a 5 ps step are open (key ``mdll:spec:model_agreement``).
+   * - R36
+     - major
+     - The nominal static error was a path skew: the injected edge sat +1.22, +2.54 and +4.16 ps from
+       the ring's own edge at ss, tt and ff while the PFD balanced within 0.8 ps, because the PFD's
+       inputs passed through other gates than the mux's, whose delay follows the input ramp. It set
+       the spur miss at ff (-34.82 dBc).
+     - Both PFD inputs come through quarter-size copies of the mux's gated inverters fed from
+       ``line`` and ``ref``, each loaded like ``x`` (Design, "Paths into the PFD").
+     - The loop bench prints the injected edge's error beside the compared error, and the select
+       test prints the skew at zero offset at every corner it runs. On commit 0c16463 the static
+       error is +0.07, +1.30 and +2.52 ps at ss, tt and ff and the spur -40.47, -53.94 and
+       -41.15 dBc (N = 18, schematic). The skew still spreads -0.57 to +1.39 ps over the corners.
+   * - R37
+     - critical
+     - The controller is proven only on the plants that it was tuned on. At 2x wire load a cold
+       start at ss, N = 14 ended in ``budget_spent`` and the bench still reported 3.82 MHz. The gain
+       calibration reads up to 40 % off at ss, the edge-band rule rejects band 0 at ff, N = 18, and
+       6 of 54 perturbed plants end outside G 0.182 to 0.30.
+     - No figure from a start that does not lock, at least 20 counts of signal in the gain
+       measurement, an edge-band tolerance of about 5 %, and a trim range over 0.7 to 1.4 times the
+       fitted gain.
+     - Not built. The perturbed cold-start set of the logic bench is open.
+   * - R38
+     - major
+     - The duty and offset benches ran outside CI for time, and the offset bench stopped at one seed
+       at tt, 125 °C.
+     - Both run inside ``signoff run`` at both temperature ends of every corner. The offset bench
+       brackets each die's zero and fails plainly when it finds none.
+     - ``signoff run`` in CI. The offset bench's search takes a zero only where the line through
+       its pair crosses within 1 ps of the pair, and runs at most five times a die.
+   * - R39
+     - major
+     - The mismatch figure took the worse of the mean and three sigma, which understates a 3-sigma
+       die (8.55 ps read where the die lies at 11.3 ps).
+     - The figure is the mean's magnitude plus three sigma, as the locked limits now say.
+     - ``tests/test_offset.py`` checks the figure with known values, both signs and both orders.
+   * - R40
+     - minor
+     - The switched-capacitor bias turns a reference phase step into a ring frequency change: with
+       the pump idle, a +10 ps step leaves the compared error growing by up to 0.76 ps over five
+       cycles.
+     - Measure the transfer and carry it in the model, or shrink it in the bias.
+     - Not built.
