@@ -533,6 +533,60 @@ The period ending on the injected edge is the static error, which the bench pred
 1 ps of the loop. With the same alignment the bench gives +2.79 and +1.23 ps before the change, where
 the loop bench gave +2.2 and +1.0 ps, and the alternation of 0.3 ps.
 
+The bench runs at tt in CI and at ss and ff at both temperature ends outside it, each with the 14
+cases of the table below (seven offsets of the reference at N = 18, and -T/4, 0 and +T/4 at N = 16
+and 14). With the PFD's inputs from copies of the mux (Paths into the PFD) it gave these results,
+at tt in the rehearsal of CI on commit 9fa9e15 and elsewhere with ``benches/select_window.py
+--corner C --temp T`` on commit 1151669, whose delay line, mux, counter and receiver are the same
+(schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cases met
+     - skew at zero offset, N = 18 (ps)
+     - periods at zero offset, N = 18 (ps)
+     - misses
+     - CPU (s)
+   * - tt, 25 °C
+     - 4 of 14
+     - +1.39
+     - -0.44 to -0.06
+     - early references at N = 18 (-5.56 to -1.78 ps), late ones (-1.00 to -1.45 ps), ``fb`` lost
+       at -T/4, N = 16 and 14
+     - 761
+   * - ss, -40 °C
+     - 5 of 14
+     - +1.36
+     - -0.93 to -0.03
+     - early and late references (-4.30 to -1.03 ps), ``fb`` lost at -T/4, N = 18 and 14
+     - 497
+   * - ss, 125 °C
+     - 3 of 14
+     - -0.57
+     - -2.28 to +0.12
+     - every offset at N = 18, zero offset at every N (-2.27 to -2.29 ps), ``fb`` lost at -T/4,
+       N = 18
+     - 456
+   * - ff, -40 °C
+     - 6 of 14
+     - +1.23
+     - -0.38 to -0.03
+     - early and late references (-5.73 to -1.43 ps), ``fb`` lost at -T/4, N = 18 and 16
+     - 453
+   * - ff, 125 °C
+     - 6 of 14
+     - +1.01
+     - -0.81 to -0.07
+     - early and late references (-4.34 to -1.02 ps), ``fb`` lost at -T/4, N = 16 and 14
+     - 623
+
+Every miss is listed (key ``select-window``). The loop holds the reference within a few
+picoseconds of zero offset once it has captured, so the early and late cases bound the capture of a
+large phase step rather than the locked loop. The period after the injected edge at ss, 125 °C is the
+-2.16 ps that the loop bench shows there.
+
 Bias
 ----
 
