@@ -1636,58 +1636,155 @@ control path's part from above. ``doc/phase_noise_tt_n18.png`` shows the parts a
 Duty and static error under mismatch
 ------------------------------------
 
-The ``duty`` bench measures the duty cycle at ``clk_out`` into the link load. The bias block gives
+The ``duty`` bench measures the duty cycle at the far end of the link load. The bias block gives
 ``vpre`` and the tail feed, and for each N the band whose free-running frequency at ``vpre`` is
-nearest N·250 MHz is taken, as the band search takes it. The ring then runs free at ``vpre`` in that
-band with ``sel`` low, driving ``outbuf`` into the 100 fF, 100 Ω, 100 fF π load. Each of 20 fixed
-seeds gives every transistor instance of ``injmux`` and ``outbuf`` its own threshold offset of 15 mV
-sigma and runs from the settled state of the ring without offsets. The duty is the high time over the
-period at half the supply over three whole cycles, which must agree within 0.25 %. The bench prints the
-least and greatest value over the seeds and N = 14, 16 and 18 at each corner and temperature end. The
-delay line carries no offsets in it, because its unmerged instances would double the CPU of each run.
-With ``--nominal`` it runs the ring without offsets only and fails outside 47 to 53 %. The bench runs
-outside CI for its CPU (``make duty``), and the nominal check at tt judges the planted buffer fault in
-CI.
+nearest N·250 MHz is taken, as the band search takes it. The ring runs with ``sel`` low and drives
+``outbuf`` into the 100 fF, 100 Ω, 100 fF π load. Each of 20 fixed seeds gives every transistor
+instance of ``dline``, ``injmux`` and ``outbuf`` its own threshold offset of 15 mV sigma.
+
+A seed starts from the state of the ring without offsets half a period before a rising ``clk_out``
+edge. The ring nodes are held there while the operating point solves every node that moves by less
+than 5 % of the supply, which leaves each seed on its own bias. Offsets in the delay line's control
+path move a seed's ring at ``vpre`` far from the nominal ring (Control path), while the loop holds
+every die at N times the reference. Each seed's ``vctrl`` is therefore trimmed until its ring is
+within 1 % of the nominal ring's frequency in the same band, inside the pump's compliance of 0.30 to
+0.50 V. A seed that can't be held there is listed, and the bench fails. The duty is the high time
+over the period at half the supply over three whole cycles, which must agree within 0.25 %. The
+bench prints the least and greatest value over the seeds and N = 14, 16 and 18, with the duty of
+``x`` beside each seed. It runs in ``signoff run`` at both temperature ends of every corner. With
+``--nominal`` it runs the ring without offsets only and fails outside 47 to 53 %, which judges the
+planted buffer fault.
+
+Against a 2 ps run of eight cycles from the same start and ``vctrl``, the bench's 5 ps step read up
+to 0.10 % high at ss, -40 °C, N = 18 and within 0.02 % at tt, -40 °C, N = 14 (three seeds each), and
+cycles six to eight lay within 0.03 % of the first three. Between trim runs of one seed under 2 %
+apart in frequency the duty moved by at most 0.08 %.
+
+The rehearsal of CI on commit 3fc4ada gave (schematic):
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - point
      - least (%)
      - greatest (%)
-     - source
+     - CPU (s)
+   * - tt, -40 °C
+     - 47.46
+     - 53.50
+     - 287
    * - tt, 125 °C
-     - 49.03
-     - 52.46
-     - ``/tmp/lead-runs/duty-tt2``
+     - 48.58
+     - 52.28
+     - 259
    * - ss, -40 °C
-     - 48.90
-     - 53.13
-     - ``/tmp/lead-runs/duty-ss-40``
+     - 48.23
+     - 53.29
+     - 273
    * - ss, 125 °C
-     - 47.12
-     - 52.30
-     - ``/tmp/lead-runs/duty-ss125``
+     - 47.59
+     - 52.25
+     - 256
+   * - ff, -40 °C
+     - 46.25
+     - 54.47
+     - 431
+   * - ff, 125 °C
+     - 48.05
+     - 52.59
+     - 240
 
-These come from the schematic with the pair-driven delay line. Before it, the bench read 52.96 % at
-ss, -40 °C, where the nominal duty at N = 18 has moved from 50.82 to 51.14 %. With offsets on every
-delay-line instance as well, one run of the first delay line at N = 18 read 53.27 % at ss, -40 °C and
-46.88 % at ss, 125 °C, so the spread of the delay line's own edges is still to be added.
+Both rows are met at 125 °C at every corner and missed at -40 °C. The buffer, now 81 unit
+instances, adds a sigma of 0.2 to 0.7 % to the duty of ``x`` and 49.77 to 50.56 % without offsets
+(failure note on the buffer's offsets), while ``x`` itself spreads with a sigma of 1.1 to 2.4 %, the
+most at -40 °C. ``x`` alone passes 53 % at tt and ff, -40 °C, so the delay line and the mux set those
+misses, and no inverter chain behind them can take them back. Before the delay line's control path
+was split into units, two dies at ff, -40 °C could not be held at frequency at all (failure note on
+mismatched dies out of reach).
 
-The ``offset`` bench (``make offset``, outside CI for its CPU) holds the reference receiver, the
-PFD, the pump with its amplifier, the injection mux and the select counter's ``fb`` gate pair. Every
-instance carries its own offset of 15 mV sigma over 20 fixed dies, each drawn from a seed made from
-the die, the cell and the instance name, so a die keeps its offsets across design changes. ``vctrl``
-is held at ``vpre`` from the bias cell's divider. Each die is compared at two offsets of ``line``
-against ``ref``, 3 ps either side of the nominal die's zero, and a line through the two pump charges
-gives the offset of zero charge. The static error is the reference path's delay to ``x`` less that
-zero and the line path's delay. The bench prints the mean, sigma, the worst die and
-``error_3sigma_ps``, the larger of the mean's magnitude and three sigma. With 20 dies sigma carries
-about 16 % of sampling error. The figure is 9.40 and 8.69 ps at tt (-40 and 125 °C), 12.35 and
-12.64 ps at ss, and 8.64 and 6.79 ps at ff (schematic, before the pair-driven delay line, which the
-bench does not hold), and 8.77 ps at tt, 125 °C after it, against 5 ps. One block mismatched at a
-time at tt gives sigma of 1.45 ps from the mux, 1.37 ps from the PFD, 1.25 ps from the ``fb`` gate
-pair, 0.87 ps from the gate copy, 0.82 ps from the pump and 0.75 ps from the amplifier.
+The ``offset`` bench holds the reference receiver, the PFD, the pump with its amplifier, the injection
+mux and the select counter's copy of the mux's line path that makes ``fb``. The pump is tied to the
+code that the loop settles on at the corner, which the bench reads from the corner's model file.
+Every instance carries its own offset of 15 mV sigma over 20 fixed dies, each drawn from a seed made
+from the die, the cell and the instance name, so a die keeps its offsets across design changes.
+``vctrl`` is held at ``vpre`` from the bias cell's divider. Each die is compared at two offsets of
+``line`` against ``ref``, 3 ps either side of a centre that starts at the nominal die's zero, and a
+line through the two pump charges gives the offset of zero charge. The charge rises up to four times
+faster around the reset overlap than 5 ps away, so a zero is taken only where that line crosses
+within 1 ps of the pair. Otherwise the pair steps along its own slope until charges of both signs
+are known, and then goes to the line through the closest of them. A die without a zero within five
+runs fails the bench, as does a charge that does not rise with the offset. The static error is the
+reference path's delay to ``x`` less that zero and the line path's delay, each path measured in its
+own short run on the die's cells. The node between the PFD's reset pull-ups floats between resets,
+so every run starts it at the nominal die's value after a reset.
+
+The bench prints the mean, sigma, the worst die and ``error_3sigma_ps``, the static error of a
+3-sigma die, which is the mean's magnitude plus three sigma. With 20 dies sigma carries about 16 % of
+sampling error. Against runs at 1 aC with the pair 1 ps either side of the zero, a die's zero sat up
+to 1.3 ps late at tt, 125 °C while the nominal die's agreed within 0.1 ps, so the mean is likely read
+about 1 ps low. The rehearsal of CI on commit 3fc4ada gave (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - pump code
+     - mean (ps)
+     - sigma (ps)
+     - worst die (ps)
+     - 3-sigma die (ps)
+     - CPU (s)
+   * - tt, -40 °C
+     - 1
+     - +3.35
+     - 3.92
+     - +15.34
+     - 15.11
+     - 186
+   * - tt, 125 °C
+     - 1
+     - +2.25
+     - 2.30
+     - +6.40
+     - 9.15
+     - 125
+   * - ss, -40 °C
+     - 10
+     - +2.47
+     - 2.43
+     - +5.67
+     - 9.76
+     - 145
+   * - ss, 125 °C
+     - 10
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - stopped
+   * - ff, -40 °C
+     - 0
+     - +4.59
+     - 8.98
+     - +34.79
+     - 31.54
+     - 274
+   * - ff, 125 °C
+     - 0
+     - +2.96
+     - 2.68
+     - +11.72
+     - 10.99
+     - 157
+
+At ss, 125 °C one die's charge rose and fell with the offset (-4,877, -5,283, +1,789, -3,016 aC from
+-28 to -13 ps), and the bench stopped plainly. At ff, -40 °C one die lies 30 ps from the nominal zero
+and sets that point's figure. With one block mismatched at a time over the first 10 dies at
+tt, 25 °C, the amplifier gives 1.5 ps sigma, the mux 1.35 ps, the PFD 0.86 ps, the pump 0.56 ps, and
+the receiver and the copies of the mux 0.80 ps together, which add in squares to about 2.6 ps of
+the 3.5 ps with every block mismatched. The PFD's output chain and the pump's line drivers are
+split into units. The amplifier's input pair in 32 units cut its share, but took the loop's start at
+ss over its 1 mV check, and is back at 16 (failure note on the 32-unit input pair).
 
 Crossings
 ---------
