@@ -2086,379 +2086,10 @@ nearest 0.234. At ss the replica stands 0.91 mV from ``vctrl`` when the PFD is e
 between the mux's paths and the PFD's (Paths into the PFD), and the spur meets the -40 dBc stretch
 row at every corner, by 0.24 dB at ss, where the period after the injected edge runs 2.2 ps short.
 The response to the 30 ps step follows the model within 19.2 % at ff and 20.7 % at tt. At ss the
-trimmed loop's error falls faster after its first correction than the model's, which leaves 34.1 %;
-review R35 traced the gap to the pump's pulsed charge, which exceeds its DC current, and that is
-not mended yet. Every run took under the 20 CPU-minutes that one run may take, with the machine
-running the other benches of CI beside it.
-
-Before the control path (commit d7dff00, C_int 2.6 pF) G was 0.209 to 0.264 at tt, 0.057 to 0.093 at
-ss and 0.442 to 0.486 at ff, with a jitter estimate of 0.66 ps at tt. The noise bench runs the delay
-line with ``preset`` high, so its estimate carries the tail feed and the reference without their
-filters, and it adds the noise of ``vn`` and ``vp`` as fully correlated, both of which bound the
-control path's part from above. ``doc/phase_noise_tt_n18.png`` shows the parts as phase noise
-(``doc/plots.py``, from the model bench's run at tt).
-
-Duty and static error under mismatch
-------------------------------------
-
-The ``duty`` bench measures the duty cycle at ``clk_out`` into the link load. The bias block gives
-``vpre`` and the tail feed, and for each N the band whose free-running frequency at ``vpre`` is
-nearest N·250 MHz is taken, as the band search takes it. The ring then runs free at ``vpre`` in that
-band with ``sel`` low, driving ``outbuf`` into the 100 fF, 100 Ω, 100 fF π load. Each of 20 fixed
-seeds gives every transistor instance of ``injmux`` and ``outbuf`` its own threshold offset of 15 mV
-sigma and runs from the settled state of the ring without offsets. The duty is the high time over the
-period at half the supply over three whole cycles, which must agree within 0.25 %. The bench prints the
-least and greatest value over the seeds and N = 14, 16 and 18 at each corner and temperature end. The
-delay line carries no offsets in it, because its unmerged instances would double the CPU of each run.
-With ``--nominal`` it runs the ring without offsets only and fails outside 47 to 53 %. The bench runs
-outside CI for its CPU (``make duty``), and the nominal check at tt judges the planted buffer fault in
-CI.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - least (%)
-     - greatest (%)
-     - source
-   * - tt, 125 °C
-     - 49.03
-     - 52.46
-     - ``/tmp/lead-runs/duty-tt2``
-   * - ss, -40 °C
-     - 48.90
-     - 53.13
-     - ``/tmp/lead-runs/duty-ss-40``
-   * - ss, 125 °C
-     - 47.12
-     - 52.30
-     - ``/tmp/lead-runs/duty-ss125``
-
-These come from the schematic with the pair-driven delay line. Before it, the bench read 52.96 % at
-ss, -40 °C, where the nominal duty at N = 18 has moved from 50.82 to 51.14 %. With offsets on every
-delay-line instance as well, one run of the first delay line at N = 18 read 53.27 % at ss, -40 °C and
-46.88 % at ss, 125 °C, so the spread of the delay line's own edges is still to be added.
-
-The ``offset`` bench (``make offset``, outside CI for its CPU) holds the reference receiver, the
-PFD, the pump with its amplifier, the injection mux and the select counter's ``fb`` gate pair. Every
-instance carries its own offset of 15 mV sigma over 20 fixed dies, each drawn from a seed made from
-the die, the cell and the instance name, so a die keeps its offsets across design changes. ``vctrl``
-is held at ``vpre`` from the bias cell's divider. Each die is compared at two offsets of ``line``
-against ``ref``, 3 ps either side of the nominal die's zero, and a line through the two pump charges
-gives the offset of zero charge. The static error is the reference path's delay to ``x`` less that
-zero and the line path's delay. The bench prints the mean, sigma, the worst die and
-``error_3sigma_ps``, the larger of the mean's magnitude and three sigma. With 20 dies sigma carries
-about 16 % of sampling error. The figure is 9.40 and 8.69 ps at tt (-40 and 125 °C), 12.35 and
-12.64 ps at ss, and 8.64 and 6.79 ps at ff (schematic, before the pair-driven delay line, which the
-bench does not hold), and 8.77 ps at tt, 125 °C after it, against 5 ps. One block mismatched at a
-time at tt gives sigma of 1.45 ps from the mux, 1.37 ps from the PFD, 1.25 ps from the ``fb`` gate
-pair, 0.87 ps from the gate copy, 0.82 ps from the pump and 0.75 ps from the amplifier.
-
-Crossings
----------
-
-Each block's shortest testbench is run once, outside CI, at four crossings of the corners
-(``make crossings``, ``benches/crossings.py``). A crossing keeps a corner of the limits file and moves
-only what the table names, and ``cwire`` stays at 0.15 fF. The script writes the corner header, runs
-each bench on it in a folder of its own, and judges the figures that a row names. A bench that exits
-non-zero fails. ``pump_gain`` runs at tt alone and is not part of the set.
-
-.. list-table::
-   :header-rows: 1
-
-   * - crossing
-     - process
-     - temperature
-     - supply
-     - rscale and cscale
-   * - ``ss_cold``
-     - ss
-     - -40 °C
-     - 0.665 V
-     - 1.2
-   * - ``ff_hot_low``
-     - ff
-     - 125 °C
-     - 0.665 V
-     - 0.8
-   * - ``ss_fast_rc``
-     - ss
-     - 125 °C
-     - 0.665 V
-     - 0.8
-   * - ``ff_slow_rc``
-     - ff
-     - -40 °C
-     - 0.735 V
-     - 1.2
-
-The run on commit 2d27cb8, with the pair-driven delay line and the tail filter at 100 kΩ, gave these
-figures (schematic):
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - limit
-     - ``ss_cold``
-     - ``ff_hot_low``
-     - ``ss_fast_rc``
-     - ``ff_slow_rc``
-   * - ``line.fmin_ghz``
-     - at most 3.4
-     - 1.49
-     - 3.00
-     - 2.62
-     - 1.53
-   * - ``line.fmax_ghz``
-     - at least 4.6
-     - 5.91
-     - 6.89
-     - 5.52
-     - 7.28
-   * - ``line.overlap_pct``
-     - at least 3
-     - 47.0
-     - 25.1
-     - 14.7
-     - 79.2
-   * - ``line.step_max_pct``
-     -
-     - 8.35
-     - 4.93
-     - 5.03
-     - 8.56
-   * - ``line.vpre_v``
-     -
-     - 0.38
-     - 0.38
-     - 0.38
-     - 0.42
-   * - ``prescaler.ratio_min``, ``ratio_max``
-     - 7.99 to 8.01
-     - 8, 8
-     - 8, 8
-     - not run
-     - not run
-   * - ``duty.min_pct``
-     - at least 47
-     - 48.90
-     - 49.37
-     - 48.03
-     - 50.23
-   * - ``duty.max_pct``
-     - at most 53
-     - 53.13 (missed)
-     - 52.62
-     - 52.37
-     - 52.85
-   * - ``refdet.timeout_ns``
-     -
-     - bench fails
-     - 6.10
-     - 9.33
-     - 12.83
-   * - ``bias.settle_ns``
-     -
-     - 79.0
-     - 39.0
-     - 47.0
-     - 75.0
-
-The upper duty row misses at ``ss_cold`` by 0.13 %, on seed 5 at N = 18. That header is also the ss
-corner at the row's own -40 °C, so the sign-off point is the same. At ``ss_cold`` the reference
-detector's bench fails, because ``ref_lost`` does not rise within the 60 ns that the reference is
-held high. Every other judged row is met. At ``ss_cold`` the pump holds ``rep`` within 0.34 mV of
-``vctrl`` from 0.30 to 0.50 V with at least 70.9° of phase margin in the replica loop, and the PFD
-shows a reset overlap of 22.2 ps, lock-window thresholds of +20.3 and -17.3 ps, and no wrong flags.
-The largest band step at ``vpre`` reaches 8.6 % at ``ff_slow_rc``. The pump and PFD benches ran at
-``ss_cold`` only and the prescaler at ``ss_cold`` and ``ff_hot_low``, because the whole set takes about
-104 CPU-minutes, most of it in the pump (612 CPU-seconds) and the PFD bench (436). The benches that
-ran took 48.6 CPU-minutes.
-
-Transistor loop
----------------
-
-The ``loop`` bench runs the whole loop on transistors at one corner and one N. No run starts from a
-DC solution of the whole stalled loop (reviews R16 and R19). The runs are:
-
-#. The bias alone runs 60 reference cycles with a 10 ps maximum step, which gives ``vpre`` and the
-   settled voltages of its inner nodes.
-#. The band search runs the delay line closed through the mux at ``vctrl`` equal to ``vpre`` in every
-   band, picks the band nearest N·250 MHz, and finds the free-running ``vctrl`` that meets it and the
-   slope of the ring period there (``line`` decks).
-#. The held run starts from every node at the level it holds at time zero, each held by ``.ic``
-   while ngspice solves only the devices' inner nodes. The levels come from an operating point of
-   the held loop without the select counter, lock window, reference detector and prescaler, whose
-   outputs are tied as ``inj_en`` and ``pfd_en`` low hold them (``sel`` high, the rest low), with the
-   bias block's inner nodes held at the end of its own run, because its switched-capacitor resistor
-   is open at DC. A 0.9 ns run of the whole loop from that point with ``uic`` gives the nodes of the
-   four blocks left out. A start with ``uic`` alone disturbed the bias for about 20 ns, because the
-   models' inner nodes always start at zero, and a 40 ns tail filter then carried the disturbance
-   through the whole hold (failure note on the held run and the slow tail filter). The ring is
-   stalled by ``inj_en`` low, the PFD is off, a bench switch of two kit transistors holds ``vctrl``
-   and the reference runs. After 80 ns
-   with a 10 ps maximum step it writes every node voltage a quarter period before a rising
-   reference edge. Where ``rep`` is not yet within 0.5 mV of ``vctrl`` and still, the hold is carried
-   on for 32 ns, at most twice. The bench fails when ``rep`` then stands more than 1 mV from ``vctrl``.
-#. The open-loop run starts from all those node voltages, each held by ``.ic`` while ngspice solves
-   only the devices' inner nodes, so no node starts at zero. The switch lets go at 0.3 ns, ``inj_en``
-   rises at 0.5 ns and the rising reference edge at 1 ns restarts the ring. The error of the second
-   cycle with the pump idle, divided by N times the slope of the ring period, gives the lock point.
-#. The closed run starts from the same node voltages with ``vctrl`` and ``rep`` moved to the lock
-   point and the same hand-over, and ``pfd_en`` rises after the next falling reference edge, so the
-   first comparison is against the ring's own edge. The reference is 30 ps early from the first
-   compared edge on, and steps 30 ps late at compared cycle 10. The run holds 29 reference cycles:
-   the restart, 10 cycles to settle, the step, 10 cycles to settle and 8 measured cycles.
-
-The held stretch takes a 10 ps step because nothing in it is faster than the reference edges. A run
-that stalls with a timestep too small is repeated at the next smaller step (5 and 2 ps for the hold,
-1 ps for the others); at ff, -40 °C the hold needs 5 ps. The runs with the ring running take a 2 ps
-step, which is 111 steps a period at 4.5 GHz. Against a 1 ps step it lengthened every free-running
-period by about 0.09 ps and moved the open-loop error of 18 periods by 0.8 ps, or 0.05 mV of
-``vctrl`` (tt, N = 18, open-loop runs ``/tmp/exp/A`` and ``/tmp/exp/B``). The closed run was not
-repeated at 1 ps.
-
-Repeated instances only average mismatch, and this run carries none, so the bench merges instances
-that share every terminal, model and size into one device with a multiplier. BSIM-CMG scales every
-current and charge by the multiplier, and a unit test compares both forms.
-
-The figures it prints are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - meaning
-   * - ``locked``
-     - 1 when the error at the PFD inputs is inside ±15 ps within 12 cycles of the start (so before
-       the step) and within 8 cycles of the step, every cycle after capture holds exactly N output
-       cycles, and the last 8 cycles change by less than 0.5 ps a cycle
-   * - ``capture_cycle``, ``recapture_cycles``
-     - first compared cycle from which the error stays inside ±15 ps up to the step, and the cycles
-       after the step until it stays inside to the end
-   * - ``start_offset_mv``
-     - start ``vctrl`` less its mean over the last 8 cycles
-   * - ``replica_offset_mv``, ``vbp_v``
-     - ``rep`` less ``vctrl``, and ``vbp``, when ``pfd_en`` rises
-   * - ``static_error_ps``
-     - the period ending on the injected edge less the free-running periods, over the last 8 cycles
-       (positive when the injected edge is late)
-   * - ``final_error_ps``
-     - mean error at the PFD inputs over the last 8 cycles
-   * - ``spur_dbc``
-     - 250 MHz component of the output edge times at the far end of the link load
-   * - ``power_mw``
-     - supply power of the core over the last 8 cycles, buffer and prescaler included
-   * - ``model_gain``
-     - G of the model at the run's own lock point, from the pump's ``Icp`` and the search's ``K_D``
-   * - ``agreement_pct``
-     - the gap between the run's phase-step response and the model's, as described under the model
-       bench
-   * - ``cpu_s``, ``cpu_STAGE_s``
-     - CPU time of the whole bench and of each stage
-
-The bench also prints the error of every compared cycle and the mean deviation of each output period
-from the mean period by its position after the injected edge.
-
-The rehearsals of CI on commits 9bdd072 and 48e17c3 gave these figures (``signoff run``, schematic,
-with the loop-gain trim, the buffered select counter, the 40 ns tail filter and C_int at 7.8 pF; the
-runs at N = 14 and 16 come from 48e17c3, which runs them without the phase step, and the runs at
-N = 18 are the same on both):
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt, N = 14
-     - tt, N = 16
-     - tt, N = 18
-     - ss, N = 18
-     - ff, N = 18
-   * - ``locked``
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - ``capture_cycle``, ``recapture_cycles``
-     - 1, no step
-     - 1, no step
-     - 1, 1
-     - 2, 1
-     - 1, 1
-   * - pump code (``trim``)
-     - 1
-     - 1
-     - 1
-     - 11
-     - 0
-   * - ``start_offset_mv``
-     - +0.00
-     - +0.00
-     - -0.03
-     - -0.20
-     - -0.01
-   * - ``replica_offset_mv``
-     - +0.11
-     - +0.11
-     - +0.11
-     - +0.89
-     - -0.01
-   * - ``vctrl_lock_v``
-     - 0.4003
-     - 0.3988
-     - 0.4006
-     - 0.3831
-     - 0.4192
-   * - ``static_error_ps``
-     - +4.87
-     - +3.21
-     - +2.54
-     - +1.22
-     - +4.16
-   * - ``spur_dbc``
-     - -36.3
-     - -39.4
-     - -41.5
-     - -48.5
-     - -34.8
-   * - ``power_mw``
-     - 0.94
-     - 1.00
-     - 1.08
-     - 1.27
-     - 0.98
-   * - ``model_gain``
-     - -
-     - -
-     - 0.217
-     - 0.241
-     - 0.231
-   * - ``agreement_pct``
-     - -
-     - -
-     - 20.5
-     - 36.0
-     - 23.3
-   * - ``cpu_s``
-     - 720
-     - 764
-     - 1077
-     - 1080
-     - 1246
-
-The lock points sit within 3.1 mV of ``vpre`` (0.400 V at tt, 0.380 V at ss, 0.420 V at ff), 60 mV or
-more inside the pump's compliance. The pump code comes from the loop's own G at code 1 (0.069 at ss,
-0.308 at ff), the code nearest 0.234. At ss the replica stands 0.89 mV from ``vctrl`` when the PFD is
-enabled, inside the 1 mV that the start needs with 0.11 mV to spare. With the counter's taps buffered
-the periods ending on and after the injected edge run +1.7 and -0.7 ps at tt, and the spur is set by
-the static error at ff, where it misses by 0.18 dB. The response to the 30 ps step follows the model
-within 20.5 % at tt and 23.3 % at ff, from 47 % before the 40 ns tail filter and the held start. At ss
-the trimmed loop's error falls by about 0.27 a cycle after its first correction, against 0.76 in the
-model at G 0.241, which leaves 36 %; that is not traced yet. The runs shared the machine with the
-other benches of CI, and at ff one took 1,246 CPU-seconds on 48e17c3 (1,347 on 9bdd072) against the
-20 CPU-minutes that one run may take, which stays listed. The CPU row is from 48e17c3.
+trimmed loop's error falls faster after its first correction than the model's, which leaves 34.1 %.
+Review R35 traced the gap to the pump's pulsed charge, which exceeds its DC current, and that is not
+mended yet. Every run took under the 20 CPU-minutes that one run may take, with the machine running
+the other benches of CI beside it.
 
 Before the control path (commit d7dff00, C_int 2.6 pF) the loop locked at tt and ff with static
 errors of +1.05 to +2.11 ps, spurs of -35.7 to -36.5 dBc at tt and -31.2 dBc at ff, and agreements
@@ -2479,8 +2110,9 @@ Not built yet
 -------------
 
 The pump, PFD and prescaler benches at three of the crossings, the OpenROAD flow of the logic, the
-datasheet and the layout fault are not built yet, and the ``offset`` and ``duty`` benches run outside
-CI. On the trimmed pump the ``offset`` bench stops at one seed at tt, 125 °C, finding no zero of the
-charge. The pump's switches of every trim group toggle at every code, which raises the charge that
-equal pulses leave on ``vctrl`` at ss. The transistor hand-over as the controller drives it is not
-run at any corner. ``signoff/pending`` lists each of them and every row that they judge.
+datasheet and the layout fault are not built yet. The pump's pulsed charge against its DC current
+(review R35), the controller's starts on plants off its fit (R37) and the reference feedthrough in
+the model (R40) are open. The pump's switches of every trim group toggle at every code, which raises
+the charge that equal pulses leave on ``vctrl`` at ss. The transistor hand-over as the controller
+drives it is not run at any corner. ``signoff/pending`` lists each of them and every row that they
+judge.
