@@ -3,7 +3,7 @@ Bias: pump current under mismatch beyond the loop-gain trim at ff and at tt, -40
 
 The ``bias`` bench over 20 fixed seeds, with a threshold offset of 15 mV sigma on every transistor
 instance of the bias block, spread ``icp`` by 9.4 to 30.6 % sigma of its mean over tt, ss and ff at
--40 and 125 °C (``make bias-mismatch``, schematic of commit 9aac751, ``/tmp/runs/bias/mismatch``).
+-40 and 125 °C (``make bias-mismatch``, schematic of commit 9aac751, run ``mismatch`` of the work on commit db8c37f).
 Every seed started at every point. At each corner the spread at -40 °C was about twice that at
 125 °C:
 
@@ -39,7 +39,7 @@ Cause
 
 The bench was run at ff, -40 °C with the offsets of seeds 1 to 5 and 11 applied to one group of
 instances at a time and the rest left without offsets (bench functions driven from
-``/tmp/runs/bias2/groups.py``, schematic of commit db8c37f, ``/tmp/runs/bias2/groups/ff-40``,
+a group-by-group script outside the project, schematic of commit db8c37f, run ``groups/ff-40`` of the work on commit 3ab8cd4,
 254 CPU-s). The spread is the root mean square of ``icp`` over the block without offsets, less one.
 
 .. list-table::
@@ -77,7 +77,7 @@ Degeneration alone
 
 Source resistors on every p-branch (``NP1``, the diode and the three outputs), with the same drop
 on each, and wider units to win back the drop were tried on an edited netlist of the schematic
-(``/tmp/runs/bias2/trial``, seeds 1, 2, 4, 5 and 11). They did not bring the spread down far enough:
+(run ``trial`` of the work on commit 3ab8cd4, seeds 1, 2, 4, 5 and 11). They did not bring the spread down far enough:
 
 .. list-table::
    :header-rows: 1
@@ -115,12 +115,12 @@ instances, and every p-branch carries the same source drop: 12.6 kΩ on each fou
 (``NP1`` of 16 fins, the diode, ``icp`` and ``iamp``, whose four units have four fins each) and
 8.4 kΩ on the six-unit ``iline`` branch. The drop is 50 mV at tt, -40 °C. The resistor was chosen
 between 12 kΩ, which put ``icp`` 2.2 % above its former value at ss, 125 °C, and 13 kΩ, which put
-``iamp`` 2.0 % below it (``/tmp/runs/bias2/trial``, 40 ps step). The pair and the switched capacitor
+``iamp`` 2.0 % below it (run ``trial`` of the work on commit 3ab8cd4, 40 ps step). The pair and the switched capacitor
 are unchanged, so the core stays in weak inversion. The block now holds 72 transistor instances
 against 48.
 
 On the mended schematic, the runs of ``make bias-mismatch`` (all six points, 20 seeds, ``--slopes``,
-``/tmp/runs/bias2/mismatch``, 2,168 CPU-s against 1,768 before) gives:
+run ``mismatch`` of the work on commit 3ab8cd4, 2,168 CPU-s against 1,768 before) gives:
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ Delay line: mismatched dies out of reach at ff, -40 °C
 With its own offset on every delay-line instance, seeds 2 and 14 of the ``duty`` bench at ff,
 -40 °C ran at 1.47 and 1.12 GHz at ``vpre`` in band 5, against 3.47 GHz for the nominal ring, and
 reached only 3.13 and 3.14 GHz with ``vctrl`` at 0.50 V, the top of the pump's compliance
-(``/tmp/runs/duty/ff--40``, N = 14, schematic). Run without that bound, seed 2 reached 3.30 GHz at
+(run ``ff--40`` of the work on commit 4978268, N = 14, schematic). Run without that bound, seed 2 reached 3.30 GHz at
 0.70 V and no more. At tt, -40 °C the same seeds were held at 0.46 and 0.47 V.
 
 Cause
@@ -12,7 +12,7 @@ Cause
 
 The ring was run free at ``vpre`` in band 5 at ff, -40 °C with seeds 1 to 20 of the ``duty`` bench,
 each seed drawing its offsets as the bench does, and every offset outside one group of instances
-then set to zero (``/tmp/runs/dline/g-ff-40``, schematic). The groups add in variance, 0.353
+then set to zero (run ``g-ff-40`` of the work on commit 0771ba4, schematic). The groups add in variance, 0.353
 against 0.341 for all offsets together, so each figure below is that group's own share.
 
 .. list-table::
@@ -106,7 +106,7 @@ length, and the diode that matches ``vm`` stays at 8 units of 4 fins.
 The tail keeps its ratio of 16 and its density. A first split at 42 nm, with 32 one-fin diode units,
 put the diode at a sixteenth of the old density. The ring then ran 3.1 % fast at ff, -40 °C with
 32 mirror units of 16 fins, and with 61 units of 8 fins (a ratio of 15.25) the bands at ``vpre``
-still moved by -1.0 to +1.6 % over the three corners (``/tmp/runs/dline/line-f61-*``). The diode
+still moved by -1.0 to +1.6 % over the three corners (run ``line-f61-*`` of the work on commit 0771ba4). The diode
 also sat at 0.161 V instead of 0.341 V at ss, 125 °C, and the bias block then fed 6.0 % more current
 into it (``bias`` testbench with a 32-fin diode load, 12.43 against 11.73 µA). At 168 nm the diode
 sits at 0.312 V there, and the feed rises by 1.3 % (11.87 µA). The ``bias`` bench still loads
@@ -114,13 +114,13 @@ sits at 0.312 V there, and the feed rises by 1.3 % (11.87 µA). The ``bias`` ben
 
 Every band at ``vpre`` now runs within +0.23 to +0.61 % of its frequency before, and within
 +0.20 to +0.97 % at 20 mV either side (``line`` bench at ss, 125 °C, tt, 25 °C and ff, -40 °C,
-``/tmp/runs/dline/line-L168-*`` against ``line-base-*``, schematic). At ss, 125 °C, 0.665 V the
+run ``line-L168-*`` of the work on commit 0771ba4 against ``line-base-*``, schematic). At ss, 125 °C, 0.665 V the
 pair keeps 0.114 V between ``vm`` and the tail at ``vctrl`` = ``vpre``, against 0.115 V before.
 
 With the split, seeds 1 to 20 run at 2.389 to 4.814 GHz at ``vpre`` in band 5 against 3.476 GHz,
-a sigma of 0.189 in ln f (``/tmp/runs/dline/L168-ff-40``, schematic). The offsets are drawn in
+a sigma of 0.189 in ln f (run ``L168-ff-40`` of the work on commit 0771ba4, schematic). The offsets are drawn in
 netlist order, so these dies are not the ones above. Run one group at a time as before
-(``/tmp/runs/dline/m-ff-40``, schematic), they give:
+(run ``m-ff-40`` of the work on commit 0771ba4, schematic), they give:
 
 .. list-table::
    :header-rows: 1
@@ -153,9 +153,9 @@ error of about 16 %.
 
 The ``duty`` bench now holds every seed at every N at both cold corners. At ff, -40 °C ``vctrl`` ends
 within 0.403 to 0.442 V and the far-end duty spans 46.297 to 54.451 %, outside 47 to 53 % for seeds
-15, 17, 18 and 20 (``/tmp/runs/dline/duty-ff-40``, 429 CPU-seconds). At ss, -40 °C ``vctrl`` ends
+15, 17, 18 and 20 (run ``duty-ff-40`` of the work on commit 0771ba4, 429 CPU-seconds). At ss, -40 °C ``vctrl`` ends
 within 0.365 to 0.399 V and the duty spans 48.254 to 53.306 %, with seed 18 above 53 % at every N
-(``/tmp/runs/dline/duty-ss-40``, 264 CPU-seconds). Which offsets set that duty has not been run.
+(run ``duty-ss-40`` of the work on commit 0771ba4, 264 CPU-seconds). Which offsets set that duty has not been run.
 
 Open
 ----

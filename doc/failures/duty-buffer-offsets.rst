@@ -4,7 +4,7 @@ Duty cycle: the buffer's offsets and its drift over temperature
 With offsets on every instance of the delay line, the mux and the buffer, and each seed held at the
 nominal ring's frequency, the first buffer (four tapered lvt inverters, one instance a device) gave
 46.24 to 55.81 % at ss, -40 °C and 44.69 to 53.79 % at ss, 125 °C at the far end over 20 seeds and
-N = 14, 16 and 18 (``/tmp/runs/duty/dl-ss-40`` and ``dl-ss125``, schematic, with the trim at 0.5 %).
+N = 14, 16 and 18 (run ``dl-ss-40`` of the work on commit 4978268 and ``dl-ss125``, schematic, with the trim at 0.5 %).
 ``x`` stayed within 47.84 to 52.59 %. The buffer's own share, the far end less ``x``, had a sigma of
 1.2 to 2.0 %, because each of its eight devices carried a whole 15 mV offset.
 
@@ -44,12 +44,12 @@ N = 18):
 * third stage pull-down in rvt, 16 fins (-1.56 and -2.29 % at ss) or 24 fins (+2.57 and +2.40 %).
 * last stage pull-up cut to 176 fins: a drift of 0.63 %.
 * the last stage in 32 units a side with 119 pull-down fins: 46.80 to 52.26 % at ss, 125 °C and
-  47.71 to 53.22 % at ss, -40 °C over the seeds (``/tmp/runs/duty/final_k2``), no better than 16
+  47.71 to 53.22 % at ss, -40 °C over the seeds (run ``final_k2`` of the work on commit 4978268), no better than 16
   units within what 20 seeds can tell, for 32 more instances.
 
 Over the seeds the far end now reads 47.60 to 53.20 % at ss, -40 °C, 47.28 to 52.48 % at ss,
 125 °C, 47.31 to 53.80 % at tt, -40 °C, 48.15 to 52.11 % at tt, 125 °C and 47.87 to 52.58 % at ff,
-125 °C, and 46.40 to 54.88 % over the 54 runs held at ff, -40 °C (``/tmp/runs/duty/ss--40`` to
+125 °C, and 46.40 to 54.88 % over the 54 runs held at ff, -40 °C (run ``ss--40`` of the work on commit 4978268 to
 ``ff-125``, schematic). The buffer's share has a sigma of 0.36 to 0.69 % at ss and 0.19 to 0.32 %
 at tt and ff, -40 °C, where ``x`` itself spreads over 47.70 to 53.62 % and 46.89 to 54.92 %. At tt,
 25 °C and 4.5 GHz the prescaler bench gives 0.820 mA for the buffer against 0.812 mA before, far-end

@@ -16,7 +16,7 @@ The bench now gives its own offset to every instance of the delay line too, hold
 nominal ring's frequency and reads the far end. With the buffer split into units and recentred,
 ``x`` alone spreads over 47.85 to 52.60 % at ss, -40 °C, 47.70 to 53.62 % at tt, -40 °C and 46.89
 to 54.92 % at ff, -40 °C (one sigma 1.3 to 1.4, 1.6 to 1.7 and 2.3 to 2.4 %), while the buffer's own
-share has a sigma of 0.2 to 0.7 % (``/tmp/runs/duty/ss--40``, ``tt--40`` and ``ff--40``, schematic).
+share has a sigma of 0.2 to 0.7 % (run ``ss--40`` of the work on commit 4978268, ``tt--40`` and ``ff--40``, schematic).
 At ff, -40 °C two seeds can't be held at the nominal ring's frequency at all (see "Delay line:
 mismatched dies out of reach at ff, -40 °C").
 

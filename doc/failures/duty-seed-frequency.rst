@@ -29,6 +29,6 @@ start itself, so ``x`` lacked its fourth rising edge. Seeds now start half a per
 ``clk_out`` edge rather than 0.35 periods.
 
 One run with the delay line's offsets, the trim and the unit buffer takes 213 to 439 CPU-seconds
-(``/tmp/runs/duty/ss--40`` to ``ff-125``, the most at ff, -40 °C at a 3 ps step), against the 600
-that one run may take. The trim's first run at ``vpre`` gives the frequency from one cycle and is
+(runs ``ss--40`` to ``ff-125`` of the work on commit 4978268, the most at ff, -40 °C at a 3 ps step).
+The trim's first run at ``vpre`` gives the frequency from one cycle and is
 cut short, and a ring too slow for it runs once more for twice as long.

@@ -76,10 +76,10 @@ With the trimmed pump
 The row's figure is now the static error of a 3-sigma die, the mean's magnitude plus three sigma,
 and the bench holds the pump at the loop's code at each corner (1 at tt, 11 at ss, 0 at ff). On the
 design with the loop-gain trim it gave 15.08 ps at tt, 25 °C (mean +3.39 ps, sigma 3.90 ps,
-``/tmp/runs/offset/before/tt-25``, schematic).
+run ``before/tt-25`` of the work on commit 07a17ba, schematic).
 
 One instance at a time was offset by 15 mV on the nominal die at tt, 25 °C
-(``/tmp/runs/offset/scan-tt25``, about 0.1 ps of numerical noise a run). The largest moves were:
+(run ``scan-tt25`` of the work on commit 07a17ba, about 0.1 ps of numerical noise a run). The largest moves were:
 
 .. list-table::
    :header-rows: 1
@@ -127,11 +127,11 @@ Three changes were made, each into repeated instances of the same total size:
 The pump bench at tt gives the currents within 3 nA of before, the match and ``vrep - vctrl`` moved
 by under 0.01 % and 0.15 mV, replica settling of 32.3 ns against 33.4 ns, amplifier gain 34.3 dB against 34.0 dB,
 unity 36.1 MHz against 32.5 MHz and phase margin 73.1° against 75.1° at 0.30 V
-(``/tmp/runs/offset/pump-before`` and ``pump-after2``). At tt, 25 °C the offset bench then gave
-13.84 ps (mean +3.31 ps, sigma 3.51 ps, ``/tmp/runs/offset/after2-tt-25``) on the same dies.
+(run ``pump-before`` of the work on commit 07a17ba and ``pump-after2``). At tt, 25 °C the offset bench then gave
+13.84 ps (mean +3.31 ps, sigma 3.51 ps, run ``after2-tt-25`` of the work on commit 07a17ba) on the same dies.
 
 With one block mismatched at a time on the changed design (tt, 25 °C, the first 10 dies,
-``/tmp/runs/offset/only-BLOCK-tt-25``) the spread is:
+run ``only-BLOCK-tt-25`` of the work on commit 07a17ba) the spread is:
 
 .. list-table::
    :header-rows: 1
@@ -166,27 +166,27 @@ At the six points the changed design gives (schematic, 20 dies):
    * - tt, -40 °C
      - 18.87
      - 16.06
-     - ``/tmp/runs/offset/tt--40``
+     - run ``tt--40`` of the work on commit 07a17ba
    * - tt, 125 °C
      - 13.20
      - 12.88
-     - ``/tmp/runs/offset/tt-125``
+     - run ``tt-125`` of the work on commit 07a17ba
    * - ss, -40 °C
      - 16.69
      - 15.05
-     - ``/tmp/runs/offset/ss--40``
+     - run ``ss--40`` of the work on commit 07a17ba
    * - ss, 125 °C
      - 16.25
      - 15.30
-     - ``/tmp/runs/offset/ss-125``
+     - run ``ss-125`` of the work on commit 07a17ba
    * - ff, -40 °C
      - 33.89
      - 25.26
-     - ``/tmp/runs/offset/ff--40``
+     - run ``ff--40`` of the work on commit 07a17ba
    * - ff, 125 °C
      - 13.23
      - 12.24
-     - ``/tmp/runs/offset/ff-125``
+     - run ``ff-125`` of the work on commit 07a17ba
 
 The row stays open. At ff, -40 °C two dies lie 15 to 30 ps from the nominal zero, where the pump's
 charge follows its DC current (see "Offset bench: no zero for seed 19 on the trimmed pump"), and they

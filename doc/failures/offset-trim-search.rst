@@ -24,7 +24,7 @@ the closest charges of either sign. A charge that does not rise with the offset,
 five runs, fails the bench with every charge of that die.
 
 Five dies at tt, 125 °C were run again at 1 aC and 2 ps steps with the pair 1 ps either side of the
-bench's zero (``/tmp/runs/offset/fine-tt125``):
+bench's zero (run ``fine-tt125`` of the work on commit 07a17ba):
 
 .. list-table::
    :header-rows: 1
