@@ -2099,12 +2099,17 @@ Doubled wire load
 -----------------
 
 ``make wire2`` runs every bench of the sign-off with every estimated wire load doubled, the stand-in
-for layout on this kit. On addb703 (the circuits of 48e17c3, ``--only spec``, schematic) the range,
-prescaler, jitter, lock, static error, spur and power rows hold, and the spur meets at ff
-(-35.63 dBc against -34.82 at 1x). Three rows miss there. At ss, N = 14, band 9 the controller's
-cold start around the plant ended on its reset code 1, which gives G 0.092 and a bandwidth of
-3.82 MHz; at ff, N = 18 the cold start ended without lock, so ``lock_time`` has no figure; and the
-agreement reads 32.9 % at ss (18.0 % at tt and 16.4 % at ff). The README gives every row at 1x and 2x.
+for layout on this kit. On commit 6e8d39e, whose circuits are those of 3fc4ada (``--only spec``,
+schematic), the range, prescaler, peaking, jitter and ``bandwidth_high`` rows hold. The duty rows
+move by under 0.05 % where they have a figure, and at ff, -40 °C the duty bench stops because one
+die's duty moves 0.267 % over its three cycles. The 3-sigma die under mismatch reads 10.19 to
+38.47 ps. At ss the controller's cold start around the plant ends on a code that gives 2.69 MHz, and
+at ff one cold start ends without lock, so ``lock_time`` has no figure there (review R37). The pump
+bench inside the loop bench could not find its operating point at tt and ss (``icp``, timestep too
+small in the transient that ngspice falls back to), so every loop row has no figure at tt and ss
+(failure note on the pump's operating point at twice the wire load). At ff the loop locks with a
+static error of +1.10 ps, a spur of -48.39 dBc and an agreement of 15.1 %. The README gives every
+row at 1x and 2x.
 
 Not built yet
 -------------

@@ -35,30 +35,30 @@ with an empty HOME, `signoff run signoff/mdll.toml` whole), which ended `SIGNOFF
 "from" says whether a figure comes from the schematic (transistor benches; no layout exists), from the
 phase-domain model fitted to the schematic blocks at the same corner, or from the logic simulated in
 Icarus. The loop figures are at N = 18 unless a row says otherwise. The column at 2x wire load comes
-from `make wire2` (`signoff run` with every wire load doubled, the stand-in for layout), whose run is
-named in the manual's section on the doubled wire load. Rows that miss, and rows without a figure,
+from `make wire2` (`signoff run ... -D wire=2 --only spec`, every wire load doubled, the stand-in for
+layout) on commit 6e8d39e, whose circuits are those of 3fc4ada. Rows that miss, and rows without a figure,
 are listed with their reasons in `signoff/pending`.
 
 | row | limit | figure at 1x wire load (worst corner) | from (bench) | status | figure at 2x wire load |
 |---|---|---|---|---|---|
-| lowest frequency over all bands, ±20 mV about `vpre` | at most 3.4 GHz | 2.94 GHz (ff, 125 °C) | schematic (`line`) | met | W2_range_low |
-| highest frequency over all bands, ±20 mV about `vpre` | at least 4.6 GHz | 5.89 GHz (ss, 125 °C) | schematic (`line`) | met | W2_range_high |
-| least overlap of adjacent bands | at least 3 % | 6.77 % (ss, 125 °C) | schematic (`line`) | met | W2_band_overlap |
-| duty cycle, worst of 20 dies, low | at least 47 % | 46.25 % (ff, -40 °C); 47.46 (tt, -40 °C), 47.59 (ss, 125 °C) | schematic (`duty`) | missed at ff, -40 °C | W2_duty_low |
-| duty cycle, worst of 20 dies, high | at most 53 % | 54.47 % (ff, -40 °C); 53.50 (tt, -40 °C), 53.29 (ss, -40 °C) | schematic (`duty`) | missed at -40 °C | W2_duty_high |
-| prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | schematic (`prescaler`) | met | W2_prescaler |
-| static error of a 3-sigma die, 20 dies | at most 5 ps | 31.54 ps (ff, -40 °C); 9.15 to 15.11 elsewhere, no figure at ss, 125 °C | schematic (`offset`) | missed | W2_static_error_mismatch |
-| bandwidth, least over N and bands in use | at least 8 MHz | 9.13 MHz (ss); 9.59 (tt), 10.38 (ff) | model (`model`) | met | W2_bandwidth_low |
-| bandwidth, most over N and bands in use | at most 20 MHz | 11.37 MHz (ff) | model (`model`) | met | W2_bandwidth_high |
-| peaking of the jitter transfer on all edges | at most 1 dB | 0.81 dB (ff); 0.77 (tt), 0.72 (ss) | model (`model`) | met | W2_peaking |
-| lock from preset codes, longest N | at most 4 µs | 3.80 µs (ss); 3.76 (tt), 3.64 (ff) | model with the logic in Icarus (`model`) | met | W2_lock_time |
-| random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 1.90 ps rms (tt), an estimate from `.noise` and sensitivities | model (`model`) | met (stretch 2.8 ps met) | W2_jitter |
-| lock at typical, N = 14, 16 and 18 | locked | locked at each | schematic (`loop`) | met | W2_lock_typical |
-| lock at every corner | locked | locked at tt, ss and ff | schematic (`loop`) | met | W2_lock |
-| static error of the injected edge | ±5 ps | +2.48 ps (ff); +1.26 (tt), +0.02 (ss) | schematic (`loop`) | met | W2_static_error |
-| reference spur | at most -35 dBc | -40.24 dBc (ss); -54.0 (tt), -40.7 (ff) | schematic (`loop`) | met (stretch -40 dBc met) | W2_spur |
-| power | at most 9 mW | 1.08 mW (tt) | schematic (`loop`) | met | W2_power |
-| model against the loop, phase step | at most 20 % | 34.1 % (ss); 20.7 (tt), 19.2 (ff) | schematic and model (`loop`) | missed at ss and tt | W2_model_agreement |
+| lowest frequency over all bands, ±20 mV about `vpre` | at most 3.4 GHz | 2.94 GHz (ff, 125 °C) | schematic (`line`) | met | 2.92 GHz (ff, 125 °C), met |
+| highest frequency over all bands, ±20 mV about `vpre` | at least 4.6 GHz | 5.89 GHz (ss, 125 °C) | schematic (`line`) | met | 5.54 GHz (ss, 125 °C), met |
+| least overlap of adjacent bands | at least 3 % | 6.77 % (ss, 125 °C) | schematic (`line`) | met | 6.61 % (ss, 125 °C), met |
+| duty cycle, worst of 20 dies, low | at least 47 % | 46.25 % (ff, -40 °C); 47.46 (tt, -40 °C), 47.59 (ss, 125 °C) | schematic (`duty`) | missed at ff, -40 °C | 47.48 % (tt, -40 °C); no figure at ff, -40 °C (not settled within 0.25 %) |
+| duty cycle, worst of 20 dies, high | at most 53 % | 54.47 % (ff, -40 °C); 53.50 (tt, -40 °C), 53.29 (ss, -40 °C) | schematic (`duty`) | missed at -40 °C | 53.49 % (tt, -40 °C), 53.28 (ss, -40 °C), missed; no figure at ff, -40 °C |
+| prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | schematic (`prescaler`) | met | 8 at every corner and temperature end, met |
+| static error of a 3-sigma die, 20 dies | at most 5 ps | 31.54 ps (ff, -40 °C); 9.15 to 15.11 elsewhere, no figure at ss, 125 °C | schematic (`offset`) | missed | 38.47 ps (ff, -40 °C), missed; no figure at ss, 125 °C |
+| bandwidth, least over N and bands in use | at least 8 MHz | 9.13 MHz (ss); 9.59 (tt), 10.38 (ff) | model (`model`) | met | 2.69 MHz (ss), missed |
+| bandwidth, most over N and bands in use | at most 20 MHz | 11.37 MHz (ff) | model (`model`) | met | 11.09 MHz (ff), met |
+| peaking of the jitter transfer on all edges | at most 1 dB | 0.81 dB (ff); 0.77 (tt), 0.72 (ss) | model (`model`) | met | 0.80 dB (ff), met |
+| lock from preset codes, longest N | at most 4 µs | 3.80 µs (ss); 3.76 (tt), 3.64 (ff) | model with the logic in Icarus (`model`) | met | 3.82 µs (ss); no figure at ff, where a cold start ended without lock |
+| random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 1.90 ps rms (tt), an estimate from `.noise` and sensitivities | model (`model`) | met (stretch 2.8 ps met) | 1.90 ps rms (tt), met |
+| lock at typical, N = 14, 16 and 18 | locked | locked at each | schematic (`loop`) | met | no figure: the pump bench's operating point failed at tt |
+| lock at every corner | locked | locked at tt, ss and ff | schematic (`loop`) | met | locked at ff; no figure at tt and ss (same failure) |
+| static error of the injected edge | ±5 ps | +2.48 ps (ff); +1.26 (tt), +0.02 (ss) | schematic (`loop`) | met | +1.10 ps (ff); no figure at tt and ss |
+| reference spur | at most -35 dBc | -40.24 dBc (ss); -54.0 (tt), -40.7 (ff) | schematic (`loop`) | met (stretch -40 dBc met) | -48.39 dBc (ff); no figure at tt and ss |
+| power | at most 9 mW | 1.08 mW (tt) | schematic (`loop`) | met | no figure (tt) |
+| model against the loop, phase step | at most 20 % | 34.1 % (ss); 20.7 (tt), 19.2 (ff) | schematic and model (`loop`) | missed at ss and tt | 15.1 % (ff); no figure at tt and ss |
 | logic bench failures | 0 | 0 | logic (`logic`) | met | same |
 | unknown outputs after reset | 0 | 0 | logic (`logic`) | met | same |
 | monitor misses of ±1 % | 0 | 0 | logic (`logic`) | met | same |
