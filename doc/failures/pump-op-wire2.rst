@@ -8,7 +8,7 @@ small. The loop bench then stops, so ``lock_typical``, ``lock``, ``static_error`
 ``power`` and ``model_agreement`` have no figure at tt and ss in that run. At ff the same deck
 solved and the loop locked.
 
-A wire load is a capacitor and does not enter the operating point itself, so the solution at 1x is
-reached by the operating point's own stepping, and at 2x only the transient fallback was left and
-failed. That is an inference from the log. The split and degenerated bias mirror and the pump
-drivers in units changed the deck since the last 2x run, which solved at every corner. Not mended.
+The wire loads are capacitors, which do not enter the operating point, so the decks at 1x and 2x
+should solve alike, unless the solution comes from the transient fallback, where they do count. Why
+only the 2x deck failed was not found. The split and degenerated bias mirror and the pump drivers in
+units changed the deck since the last 2x run, which solved at every corner. Not mended.
