@@ -1824,8 +1824,8 @@ non-zero fails. ``pump_gain`` runs at tt alone and is not part of the set.
      - 0.735 V
      - 1.2
 
-The run on commit 2d27cb8, with the pair-driven delay line and the tail filter at 100 kΩ, gave these
-figures (schematic):
+The run on commit 6e8d39e (``make crossings``, the circuits of 3fc4ada, schematic) gave these
+figures, every bench at every crossing, in 68.8 CPU-minutes:
 
 .. list-table::
    :header-rows: 1
@@ -1838,52 +1838,58 @@ figures (schematic):
      - ``ff_slow_rc``
    * - ``line.fmin_ghz``
      - at most 3.4
-     - 1.49
+     - 1.50
      - 3.00
-     - 2.62
-     - 1.53
+     - 2.67
+     - 1.51
    * - ``line.fmax_ghz``
      - at least 4.6
-     - 5.91
-     - 6.89
-     - 5.52
-     - 7.28
+     - 6.03
+     - 6.97
+     - 5.65
+     - 7.29
    * - ``line.overlap_pct``
      - at least 3
-     - 47.0
-     - 25.1
-     - 14.7
-     - 79.2
+     - 47.6
+     - 25.7
+     - 14.6
+     - 81.0
    * - ``line.step_max_pct``
      -
-     - 8.35
-     - 4.93
-     - 5.03
-     - 8.56
-   * - ``line.vpre_v``
+     - 8.46
+     - 4.99
      -
-     - 0.38
-     - 0.38
-     - 0.38
-     - 0.42
+     -
    * - ``prescaler.ratio_min``, ``ratio_max``
      - 7.99 to 8.01
      - 8, 8
      - 8, 8
-     - not run
-     - not run
+     - 8, 8
+     - 8, 8
    * - ``duty.min_pct``
      - at least 47
-     - 48.90
-     - 49.37
-     - 48.03
-     - 50.23
+     - 48.23
+     - 48.22
+     - 48.28
+     - 47.26
    * - ``duty.max_pct``
      - at most 53
-     - 53.13 (missed)
-     - 52.62
-     - 52.37
-     - 52.85
+     - 53.29 (missed)
+     - 52.69
+     - 52.41
+     - 53.91 (missed)
+   * - ``pfd.overlap_ps``
+     -
+     - 22.76
+     - 17.15
+     - 24.31
+     - 14.76
+   * - ``pfd.early_threshold_ps``, ``late_threshold_ps``
+     -
+     - +18.05, -19.95
+     - +12.44, -11.56
+     - +17.19, -17.81
+     - +10.90, -11.11
    * - ``refdet.timeout_ns``
      -
      - bench fails
@@ -1892,21 +1898,21 @@ figures (schematic):
      - 12.83
    * - ``bias.settle_ns``
      -
-     - 79.0
+     - 87.0
+     - 35.0
      - 39.0
-     - 47.0
-     - 75.0
+     - 79.0
 
-The upper duty row misses at ``ss_cold`` by 0.13 %, on seed 5 at N = 18. That header is also the ss
-corner at the row's own -40 °C, so the sign-off point is the same. At ``ss_cold`` the reference
-detector's bench fails, because ``ref_lost`` does not rise within the 60 ns that the reference is
-held high. Every other judged row is met. At ``ss_cold`` the pump holds ``rep`` within 0.34 mV of
-``vctrl`` from 0.30 to 0.50 V with at least 70.9° of phase margin in the replica loop, and the PFD
-shows a reset overlap of 22.2 ps, lock-window thresholds of +20.3 and -17.3 ps, and no wrong flags.
-The largest band step at ``vpre`` reaches 8.6 % at ``ff_slow_rc``. The pump and PFD benches ran at
-``ss_cold`` only and the prescaler at ``ss_cold`` and ``ff_hot_low``, because the whole set takes about
-104 CPU-minutes, most of it in the pump (612 CPU-seconds) and the PFD bench (436). The benches that
-ran took 48.6 CPU-minutes.
+The upper duty row misses at ``ss_cold`` (53.29 %, the ss corner at the row's own -40 °C, so the
+sign-off point is the same) and at ``ff_slow_rc`` (53.91 %), where ``x`` from the delay line and the
+mux sets the spread as at the corners. At ``ss_cold`` the reference detector's bench fails, because
+``ref_lost`` does not rise within the 60 ns that the reference is held high (key ``refdet-crossing``).
+The pump bench ran at every crossing. Its replica settles after a preset within 58 ns at ``ss_cold``
+and within 32 ns elsewhere, except at ``ss_fast_rc`` from 0.30 to 0.50 V, where ``rep`` ends 1.30 mV
+from ``vctrl`` at the top of the compliance, the same limit as at ss, 125 °C (key
+``pump-compliance-replica``). The PFD's overlap spreads from 14.8 to 24.3 ps and its lock window
+from ±11 to ±20 ps over the crossings, as over the corners (key ``pfd-corners``). Every other judged
+row is met.
 
 Transistor loop
 ---------------
