@@ -239,8 +239,9 @@ R22 is built for G over the corners, and R20 and R21 are open.
        the bands carrying the corner spread.
      - Built as the pair-driven control path (review of the changed control path). The ``line``
        bench prints ``vpre`` and every band at ``vpre`` and 20 mV either side at every corner, and the
-       loop bench locks within 3 mV of ``vpre`` at tt and ff, N = 18 (0.4023 and 0.4201 V). The
-       crossings are not run (key ``crossings``).
+       loop bench locks within 2 mV of ``vpre`` at tt, ss and ff, N = 18 (rehearsal of CI on
+       3fc4ada). At the four crossings the range rows hold with the bands at ``vpre`` ± 20 mV
+       (``make crossings`` on 6e8d39e).
    * - R19
      - major
      - The loop's start depended on a DC solution of the stalled loop with the switched-capacitor
@@ -402,8 +403,8 @@ under the key ``control-path`` in ``signoff/pending``.
        stays inside 0.363 to 0.437 V.
      - Steps of up to 7.1 % remain between the fastest bands, where no target falls at tt. The
        ``line`` bench prints each band at ``vpre`` and 20 mV either side and judges the range rows
-       over that window, and the ``model`` and loop benches print ``vpre`` and the lock point. The
-       crossings are not run.
+       over that window, and the ``model`` and loop benches print ``vpre`` and the lock point. At the
+       crossings the largest step at ``vpre`` is 8.46 % (``ss_cold``, ``make crossings`` on 6e8d39e).
    * - R29
      - major
      - The pair at 0.78 µA a fin is in moderate inversion (slope factor 1.35 to 1.70), so ``n·U_T``
