@@ -67,8 +67,10 @@ are listed with their reasons in `signoff/pending`.
 The three planted faults were each caught: a lock detector that ignores `late` (by the logic bench),
 a pump whose bias resistor is halved (by the pump's own gain check at tt), and an output buffer whose
 third-stage pull-up units are drawn with one fin for three (by the duty bench's nominal check at tt).
-The whole of `.ci/run` took 141.2 CPU-minutes on 3fc4ada, against the 150 allowed, and one transistor
-loop run took 489 to 778 CPU-seconds. `doc/tuning_tt.png` shows the sixteen tuning curves at tt about
+The whole of `.ci/run` took 141.2 CPU-minutes on 3fc4ada with other runs sharing the machine, and
+83.1 CPU-minutes (18.4 minutes wall on 8 cores) on 345b763, whose circuits and benches are the same,
+with the machine otherwise idle, against the 150 allowed. One transistor loop run took 489 to
+778 CPU-seconds on 3fc4ada. `doc/tuning_tt.png` shows the sixteen tuning curves at tt about
 `vpre`, `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic, drawn on 78da0f7, before
 the trim, the select-window changes, the copies of the mux ahead of the PFD and the units of the
 control path, not redrawn since), and `doc/phase_noise_tt_n18.png` the phase noise by source at tt,
