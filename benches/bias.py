@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import hashlib
 import os
 import re
 import sys
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from jalousie import ngspice, plant  # noqa: E402
 from jalousie.deck import DRIVER, pwl_clock, reference_edges, stepped  # noqa: E402
 from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa: E402
-from jalousie.netlist import SIGMA, with_mismatch  # noqa: E402
+from jalousie.netlist import SIGMA, with_instance_mismatch  # noqa: E402
 
 PORTS = ["ref", "en", "icp", "iamp", "iline", "vpre", "vdd", "vss"]
 PERIOD = 4e-9
@@ -72,23 +71,13 @@ def internal_nets(block):
     return nets
 
 
-def instance_seed(seed, name):
-    return int.from_bytes(hashlib.sha256(f"{seed} bias {name}".encode()).digest()[:8], "big")
-
-
 def mismatched(block, seed, sigma=SIGMA):
     """The bias subcircuit with a threshold offset on every transistor instance for a die.
 
     Each instance draws from its own seed, made from the die's seed and its name, so that splitting a
     device leaves the other instances' offsets on every die as they were.
     """
-    lines = []
-    for line in block.split("\n"):
-        words = line.split()
-        if words and words[0][0] in "Nn":
-            line = with_mismatch(line, instance_seed(seed, words[0]), sigma)
-        lines.append(line)
-    return "\n".join(lines)
+    return with_instance_mismatch(block, seed, sigma)
 
 
 def deck(header, netlist, cycles=CYCLES, step=STEP, seed=None):

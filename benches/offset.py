@@ -2,7 +2,6 @@
 """Static error of the injected edge under threshold mismatch, over fixed seeds."""
 
 import argparse
-import hashlib
 import os
 import re
 import sys
@@ -17,7 +16,7 @@ sys.path.insert(0, str(HERE.parent))
 
 from jalousie import deck, ngspice  # noqa: E402
 from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa: E402
-from jalousie.netlist import SIGMA, with_mismatch  # noqa: E402
+from jalousie.netlist import SIGMA, with_instance_mismatch  # noqa: E402
 
 sys.path.append(str(HERE))
 from bias import subcircuit  # noqa: E402
@@ -115,10 +114,6 @@ def feedback_gate(text):
     return "\n".join([".subckt fbgate line fben fb vdd vss", *(found[name] for name in GATE_DEVICES), *loads, ".ends"])
 
 
-def instance_seed(seed, cell, name):
-    return int.from_bytes(hashlib.sha256(f"{seed} {cell} {name}".encode()).digest()[:8], "big")
-
-
 def path_cells(text, seed=None, sigma=SIGMA, mismatched=None):
     """The blocks between the reference and the pump, each instance with its own offset for a seed.
 
@@ -132,15 +127,7 @@ def path_cells(text, seed=None, sigma=SIGMA, mismatched=None):
         raise ngspice.SimulationError(f"no block {', '.join(sorted(unknown))} under test")
     if seed is None:
         return cells
-    lines, cell = [], None
-    for line in cells.split("\n"):
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            cell = words[1]
-        if words and words[0][0] in "Nn" and (mismatched is None or cell in mismatched):
-            line = with_mismatch(line, instance_seed(seed, cell, words[0]), sigma)
-        lines.append(line)
-    return "\n".join(lines)
+    return with_instance_mismatch(cells, seed, sigma, mismatched)
 
 
 def trim_code(header):

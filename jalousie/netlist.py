@@ -1,5 +1,6 @@
 """Netlist rewriting: merged copies for runs without mismatch, threshold offsets for runs with it."""
 
+import hashlib
 import re
 
 import numpy as np
@@ -65,3 +66,24 @@ def with_mismatch(text, seed, sigma=SIGMA):
             line = f"{line} delvtrand={generator.normal(0.0, sigma):.6f}"
         out.append(line)
     return "\n".join(out)
+
+
+def instance_seed(seed, cell, name):
+    return int.from_bytes(hashlib.sha256(f"{seed} {cell} {name}".encode()).digest()[:8], "big")
+
+
+def with_instance_mismatch(text, seed, sigma=SIGMA, cells=None):
+    """Every transistor instance with its own threshold offset, drawn from the die's seed, its cell and its name.
+
+    Unlike with_mismatch, a die keeps the offset of every instance that a design change leaves in
+    place. cells, a set of subcircuit names, limits the offsets to those subcircuits.
+    """
+    lines, cell = [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1]
+        if words and words[0][0] in "Nn" and (cells is None or cell in cells):
+            line = with_mismatch(line, instance_seed(seed, cell, words[0]), sigma)
+        lines.append(line)
+    return "\n".join(lines)

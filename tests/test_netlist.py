@@ -94,3 +94,14 @@ def test_mismatch_refuses_merged_or_already_offset_instances():
         netlist.with_mismatch(netlist.merge_parallel(BLOCK), seed=1)
     with pytest.raises(ValueError):
         netlist.with_mismatch(netlist.with_mismatch(SINGLE, seed=1), seed=2)
+
+
+def test_instance_mismatch_follows_cell_and_name_and_keeps_other_cells_clean():
+    text = (".subckt one a b\nNa a b 0 0 nmos_lvt l=21n nfin=1\nNb a b 0 0 nmos_lvt l=21n nfin=1\n.ends\n"
+            ".subckt two a b\nNa a b 0 0 nmos_lvt l=21n nfin=1\n.ends")
+    both = netlist.with_instance_mismatch(text, 5)
+    values = [line.split("delvtrand=")[1] for line in both.split("\n") if "delvtrand=" in line]
+    assert len(values) == 3 and len(set(values)) == 3
+    assert netlist.with_instance_mismatch(text, 5) == both != netlist.with_instance_mismatch(text, 6)
+    only = netlist.with_instance_mismatch(text, 5, cells={"two"})
+    assert only.count("delvtrand=") == 1 and only.split("\n")[-2] == both.split("\n")[-2]
