@@ -52,7 +52,7 @@ MARGIN = 1e-12
 SEARCHES = 5
 
 # pump codes that the loop settles on at each process corner
-TRIM_CODES = {"tt": 1, "ss": 11, "ff": 0}
+TRIM_CODES = {"tt": 1, "ss": 10, "ff": 0}
 
 # the default charge tolerance (10 fC) lets the step run past the gate edges, and a cycle's charge
 # then moves by tens of aC with the step; at 70 aC six seeds at tt, -40 C came within 0.64 ps

@@ -278,7 +278,7 @@ def test_blocks_load_every_signal_net_once():
                                    "dnb", "icp", "iamp", "vpre", "rep", "vbp"])
 
 
-@pytest.mark.parametrize("process, code", [("TT", 1), ("SS", 11), ("FF", 0)])
+@pytest.mark.parametrize("process, code", [("TT", 1), ("SS", 10), ("FF", 0)])
 def test_trim_code_follows_the_process(process, code):
     header = f".include /opt/pdk/asap7/models/ngspice/7nm_{process}.pm\n.temp 125\n"
     assert offset.trim_code(header) == code
