@@ -1722,7 +1722,9 @@ The bench prints the mean, sigma, the worst die and ``error_3sigma_ps``, the sta
 3-sigma die, which is the mean's magnitude plus three sigma. With 20 dies sigma carries about 16 % of
 sampling error. Against runs at 1 aC with the pair 1 ps either side of the zero, a die's zero sat up
 to 1.3 ps late at tt, 125 °C while the nominal die's agreed within 0.1 ps, so the mean is likely read
-about 1 ps low. The rehearsal of CI on commit 3fc4ada gave (schematic):
+about 1 ps low. The rehearsal of CI on commit 3fc4ada gave (schematic), except at ss, where that run
+held code 11 and the rows come from benches/offset.py --corner ss --temp T on commit a2fb47b with the
+loop's code 10:
 
 .. list-table::
    :header-rows: 1
@@ -1750,11 +1752,11 @@ about 1 ps low. The rehearsal of CI on commit 3fc4ada gave (schematic):
      - 125
    * - ss, -40 °C
      - 10
-     - +2.47
-     - 2.43
-     - +5.67
-     - 9.76
-     - 145
+     - +2.46
+     - 2.45
+     - +5.69
+     - 9.81
+     - 120
    * - ss, 125 °C
      - 10
      - no figure

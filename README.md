@@ -47,7 +47,7 @@ are listed with their reasons in `signoff/pending`.
 | duty cycle, worst of 20 dies, low | at least 47 % | 46.25 % (ff, -40 °C); 47.46 (tt, -40 °C), 47.59 (ss, 125 °C) | schematic (`duty`) | missed at ff, -40 °C | 47.48 % (tt, -40 °C); no figure at ff, -40 °C (not settled within 0.25 %) |
 | duty cycle, worst of 20 dies, high | at most 53 % | 54.47 % (ff, -40 °C); 53.50 (tt, -40 °C), 53.29 (ss, -40 °C) | schematic (`duty`) | missed at -40 °C | 53.49 % (tt, -40 °C), 53.28 (ss, -40 °C), missed; no figure at ff, -40 °C |
 | prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | schematic (`prescaler`) | met | 8 at every corner and temperature end, met |
-| static error of a 3-sigma die, 20 dies | at most 5 ps | 31.54 ps (ff, -40 °C); 9.15 to 15.11 elsewhere, no figure at ss, 125 °C | schematic (`offset`) | missed | 38.47 ps (ff, -40 °C), missed; no figure at ss, 125 °C |
+| static error of a 3-sigma die, 20 dies | at most 5 ps | 31.54 ps (ff, -40 °C); 9.15 to 15.11 elsewhere (ss, -40 °C 9.81 at the loop's code 10 on a2fb47b), no figure at ss, 125 °C | schematic (`offset`) | missed | 38.47 ps (ff, -40 °C), missed; no figure at ss, 125 °C |
 | bandwidth, least over N and bands in use | at least 8 MHz | 9.13 MHz (ss); 9.59 (tt), 10.38 (ff) | model (`model`) | met | 2.69 MHz (ss), missed |
 | bandwidth, most over N and bands in use | at most 20 MHz | 11.37 MHz (ff) | model (`model`) | met | 11.09 MHz (ff), met |
 | peaking of the jitter transfer on all edges | at most 1 dB | 0.81 dB (ff); 0.77 (tt), 0.72 (ss) | model (`model`) | met | 0.80 dB (ff), met |
