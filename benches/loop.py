@@ -268,6 +268,9 @@ def figures(waves, header, mult, level, stepped=True):
     settled = waves["time"] >= window[0]
     vctrl_end = float(np.mean(waves["v(vctrl)"][settled]))
     enabled = float(np.interp(ENABLE, waves["time"], waves["v(xdut.rep)"] - waves["v(vctrl)"]))
+    # hand-over (review R2): no pump pulse before the first compared edge, fb or ref_pfd
+    compared = edges["ref_pfd"][1] + (min(errors[0], 0.0) if np.isfinite(errors[0]) else 0.0)
+    early = {pump: measure.pulses_before(waves["time"], waves[f"v(xdut.{pump})"], vdd / 2, compared) for pump in ("up", "dn")}
     never = float("nan")
     results = {
         "locked": state["locked"],
@@ -282,6 +285,9 @@ def figures(waves, header, mult, level, stepped=True):
         "vctrl_lock_v": vctrl_end,
         "replica_offset_mv": enabled * 1e3,
         "vbp_v": float(np.interp(ENABLE, waves["time"], waves["v(xdut.vbp)"])),
+        "up_before_compare": early["up"],
+        "dn_before_compare": early["dn"],
+        "first_compare_ns": compared * 1e9,
     }
     if stepped:
         results["step_error_ps"] = errors[STEP_CYCLE] * 1e12
@@ -388,6 +394,8 @@ def main(argv=None, compare=None, choose_trim=None):
         print(f"cycle {cycle:2d} error {value * 1e12:+8.2f} ps")
     print("period deviation by position after the injected edge (ps): "
           + " ".join(f"{value * 1e12:+.2f}" for value in profile))
+    print(f"hand-over: {results['up_before_compare']} up and {results['dn_before_compare']} dn pulses before the first "
+          f"compared edge at {results['first_compare_ns']:.3f} ns")
     print(f"injected edge {results['static_error_ps']:+.2f} ps from the ring's own, "
           f"compared error {results['final_error_ps']:+.2f} ps at the PFD")
     if abs(results["replica_offset_mv"]) > REPLICA_LIMIT * 1e3:

@@ -131,11 +131,16 @@ def near(times, centre, span):
     return times[(times >= centre - span) & (times < centre + span)]
 
 
+def restart_periods(edges, stop=np.inf):
+    """x periods after the restart and before stop, the first SKIP left out, an even count."""
+    falls = edges["x", "fall"][(edges["x", "fall"] > RESTART) & (edges["x", "fall"] < stop)]
+    periods = np.diff(falls)[SKIP:]
+    return periods[: len(periods) // 2 * 2]
+
+
 def free_period(edges):
     """Mean x period after the restart, with the counter still far from N."""
-    falls = edges["x", "fall"][edges["x", "fall"] > RESTART]
-    periods = np.diff(falls)[SKIP:]
-    periods = periods[: len(periods) // 2 * 2]
+    periods = restart_periods(edges)
     if len(periods) < 6:
         raise MeasurementError(f"free run gave {len(periods)} periods")
     return float(periods.mean())
@@ -160,15 +165,29 @@ def settle(header, cells, folder, band, vctrl):
     return edges, levels
 
 
+def restarted_search(header, cells, folder, band, vctrl, span):
+    """Search-mode run from the same restart as every case, for span reference cycles of N = 18."""
+    stop = RESTART + (span + 0.5) * 18 * SHORTEST * 1.2
+    return simulate(header, cells, folder, f"restart{band}", 18, band, vctrl, [RESTART], stop, free=True)
+
+
+def checked_period(edges, first, count):
+    """Mean x period over the periods first to first + count after the restart edge, where the cases check."""
+    falls = edges["x", "fall"][edges["x", "fall"] > RESTART]
+    if len(falls) < first + count + 1:
+        raise MeasurementError(f"search mode gave {len(falls)} x falls after the restart, {first + count + 1} needed")
+    return float((falls[first + count] - falls[first]) / count)
+
+
 def free_mode(edges, period):
     """free high with the counter running, as in the band search: the ring must run on line with sel
-    low and keep the period that it has with the counter counting towards an injection."""
+    low and keep the period that it has with the counter counting towards an injection, both from the
+    same restart and over the same periods."""
     faults = []
     # the start leaves sel high from the stalled ring's initial condition, so it may fall once at first
     if any(np.any(edges["sel", kind] > RELEASE) for kind in ("rise", "fall")):
         faults.append("sel switched")
-    falls = edges["x", "fall"][edges["x", "fall"] > RESTART + SETTLE - SETTLE_MEAN]
-    periods = np.diff(falls)
+    periods = restart_periods(edges, RESTART + FREE_RUN)
     if len(periods) < 6:
         faults.append(f"{len(periods)} periods")
         return np.nan, faults
@@ -377,19 +396,18 @@ def main():
             band, _ = pick_band(header, cells, args.folder, args.vctrl)
         else:
             band = args.band
-        edges, CONTROL = settle(header, cells, args.folder, band, args.vctrl)
+        _, CONTROL = settle(header, cells, args.folder, band, args.vctrl)
+        edges = restarted_search(header, cells, args.folder, band, args.vctrl, 1 + LEAD + args.cycles)
         restarted = free_run(header, cells, args.folder, band, args.vctrl)
         searched, faults = free_mode(edges, restarted)
         print(f"search mode (free high, counter running): period {searched * 1e12:.2f} ps against "
-              f"{restarted * 1e12:.2f} ps after a restart" + ("  fail: " + ", ".join(faults) if faults else "  pass"))
+              f"{restarted * 1e12:.2f} ps with the counter counting, both from the restart" + ("  fail: " + ", ".join(faults) if faults else "  pass"))
 
-        # the centred reference meets the ring's own edge after N settled periods, counter load included
-        falls = edges["x", "fall"]
-        if len(falls) < 19:
-            raise MeasurementError(f"search mode gave {len(falls)} x falls")
-        period = (falls[-1] - falls[-1 - 18]) / 18
+        # the ring's period drifts for tens of ns after a restart, so the cases take it over the
+        # periods that they check, from a search-mode run with the cases' own start
+        period = checked_period(edges, (1 + LEAD) * 18, args.cycles * 18)
         print(f"free-running period {period * 1e12:.2f} ps ({1e-9 / period:.3f} GHz), band {band}, "
-              f"vctrl {args.vctrl:.3f} V, over the last 18 periods of the search-mode run (schematic)")
+              f"vctrl {args.vctrl:.3f} V, over the checked periods of a search-mode run from the restart (schematic)")
         failed += bool(faults)
         passed += not faults
 

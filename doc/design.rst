@@ -489,10 +489,14 @@ Select-window bench
 
 ``benches/select_window.py`` runs the delay line, the mux, the counter and ``refin`` on
 transistors at one corner, at ``vpre`` in the fastest band at or below 4.6 GHz. It first runs the
-search mode for 10 ns, checks that ``sel`` stays low, and takes the control path's mean levels over
-the last 2 ns as the start of every later run and the mean of the last 18 periods as the period.
-The band's bank plates still start from zero, which leaves about 0.1 ps of drift over a case. Every
-case runs from the hold state, injects once without checking it and then checks the following
+search mode for 10 ns and takes the control path's mean levels over the last 2 ns as the start of
+every later run. The control path still moves at the end of that run, because the preset switches
+hang the tail filter's capacitor on the tail diode, and a ring restarted from those levels runs
+about 0.5 ps shorter than the settled search mode and drifts by about 0.03 ps a period (failure
+note on the select bench's restart). So a second search-mode run starts from the same restart as
+every case, checks that ``sel`` stays low and that its periods match those of a run with the
+counter counting over the same periods after the restart, and gives the period as the mean over the
+periods that the cases check. Every case runs from the hold state, injects once without checking it and then checks the following
 injections. A first case at zero offset measures ``fb`` less ``ref_pfd``, and every case moves its
 references by that amount, so the offsets are taken from where the phase detector sees no error,
 as the loop holds it. The bench prints, for each case, the times of ``sel`` and ``fben`` against the
@@ -1981,6 +1985,10 @@ The figures it prints are:
      - start ``vctrl`` less its mean over the last 8 cycles
    * - ``replica_offset_mv``, ``vbp_v``
      - ``rep`` less ``vctrl``, and ``vbp``, when ``pfd_en`` rises
+   * - ``up_before_compare``, ``dn_before_compare``
+     - ``up`` and ``dn`` pulses that begin before the first compared edge, the earlier of that
+       reference edge and its ``fb`` edge, which shows the hand-over of review R2 at the corner: the
+       pump must not act before the first comparison
    * - ``static_error_ps``
      - the period ending on the injected edge less the free-running periods, over the last 8 cycles
        (positive when the injected edge is late)

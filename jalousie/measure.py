@@ -213,3 +213,17 @@ def average_power(time, current, vdd, start, stop):
 
     # ngspice reports the current into the source's positive node, negative when it delivers
     return float(-vdd * charge / (stop - start))
+
+
+def pulses_before(time, wave, level, until):
+    """Pulses of wave above level that begin before until, one already high at the first sample included."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasurementError("pulses need a time and a wave of one equal length")
+    if np.isnan(wave).any() or np.isnan(time).any():
+        raise MeasurementError("NaN in the wave")
+    if not time[0] < until <= time[-1]:
+        raise MeasurementError(f"pulse window end {until:g} s is outside the data ({time[0]:g} to {time[-1]:g} s)")
+    rises = crossings(time, wave, level, "rise")
+    return int(np.count_nonzero(rises < until) + (wave[0] >= level))

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference, final_values,
-                              injection_step, injected_errors, lock, read_waveforms, spur_dbc, static_error,
-                              step_agreement)
+                              injection_step, injected_errors, lock, pulses_before, read_waveforms, spur_dbc,
+                              static_error, step_agreement)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -409,3 +409,47 @@ def test_step_agreement_sign_of_step():
 def test_step_agreement_rejects(errors, cycle, gain):
     with pytest.raises(MeasurementError):
         step_agreement(errors, cycle, gain)
+
+
+# pulses_before
+
+def pulse_train(starts, width=20 * PS, stop=5e-9, high=0.7, initial=0.0):
+    time = np.linspace(0, stop, 5001)
+    wave = np.full_like(time, initial)
+    for start in starts:
+        wave[(time >= start) & (time < start + width)] = high
+    return time, wave
+
+
+def test_pulses_before_counts_the_pulses_that_begin_in_time():
+    time, wave = pulse_train([1e-9, 2e-9, 3e-9, 4e-9])
+    assert pulses_before(time, wave, 0.35, 3.5e-9) == 3
+    assert pulses_before(time, wave, 0.35, 1.5e-9) == 1
+    assert pulses_before(time, wave, 0.35, 0.5e-9) == 0
+
+
+def test_pulses_before_is_a_rising_count_not_a_falling_one():
+    time, wave = pulse_train([1e-9], width=1e-9)
+    # a pulse that began before the end counts, though it ends after it
+    assert pulses_before(time, wave, 0.35, 1.5e-9) == 1
+    assert pulses_before(time, 0.7 - wave, 0.35, 1.5e-9) == 1
+    assert pulses_before(time, 0.7 - wave, 0.35, 2.5e-9) == 2
+
+
+def test_pulses_before_ignores_a_runt_below_the_level():
+    time, wave = pulse_train([1e-9, 2e-9], high=0.3)
+    assert pulses_before(time, wave, 0.35, 4e-9) == 0
+
+
+def test_pulses_before_rejects_bad_input():
+    time, wave = pulse_train([1e-9])
+    with pytest.raises(MeasurementError):
+        pulses_before(time, wave[:-1], 0.35, 2e-9)
+    with pytest.raises(MeasurementError):
+        pulses_before(time, wave, 0.35, 6e-9)
+    with pytest.raises(MeasurementError):
+        pulses_before(time, wave, 0.35, 0.0)
+    garbled = wave.copy()
+    garbled[10] = np.nan
+    with pytest.raises(MeasurementError):
+        pulses_before(time, garbled, 0.35, 2e-9)

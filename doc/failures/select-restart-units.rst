@@ -16,5 +16,26 @@ settles over tens of nanoseconds and does not start where the search mode left i
 control path is in the restart's list with the same names as before, and the node behind the gap was
 not found.
 
-The loop bench starts from every node of a held run, and the loop locked at every corner with the
-units (static error +0.02 to +2.48 ps). The select test's misses at tt are listed, not mended.
+Cause
+-----
+
+With every node of a 10 ns search-mode run written out (tt, N = 18, band 5, scratch runs of the work
+after 2223538, schematic), the control path was still moving at its end, nearly linearly: over the
+last 9 ns ``vm`` rose by 0.31 mV and ``tgate`` and ``itail`` fell by 0.28 and 0.20 mV, because the
+preset switches hang the tail filter's 1.6 pF on the tail diode. The ring's period rose by about
+0.02 ps a period throughout. A restart from the stalled ring, whether from the control path's mean
+levels, from its operating point or from the mean levels of every quasi-static node of the mux, the
+counter and the receiver as well, began near 223.1 ps and rose by 0.03 ps a period again, so the
+ring after a restart never runs at the period of a search-mode run that has been going for 10 ns.
+The cases check periods 36 to 54 after the restart, where the ring ran about 0.5 ps faster than the
+settled search mode.
+
+Fix
+---
+
+The bench now compares like with like. The search-mode check runs the search mode from the same
+restart as the counter-mode run and compares the same periods after it (223.50 against 223.58 ps,
+pass). The cases take their period from a search-mode run from their own restart, over the periods
+that they check (224.52 ps). With that the select test at tt met 4 of 14 cases, as before the units;
+the misses are the early and late references and ``fb`` at N = 14 (scratch run of the select bench
+after 2223538, 422 CPU-s, schematic).
