@@ -245,9 +245,11 @@ against 0.65 ps when ``vctrl`` drove the starving gates. The mirrors are not deg
 Delay line and bands
 --------------------
 
-Each stage is an slvt inverter of 24 fins a side, starved by eight slvt instances of 3 fins (NMOS,
-gate on ``vn``) and eight of 6 fins (PMOS, gate on ``vp``), at the minimum length so that the ring is
-still starved at 4.6 GHz at ss, 125 °C. The bank hangs 0.9, 1.8, 3.6 and 7.2 fF from each stage
+Each stage is an slvt inverter of 24 fins a side in eight 3-fin units, starved by 24 one-fin slvt
+units (NMOS, gate on ``vn``) and 48 (PMOS, gate on ``vp``), at the minimum length so that the ring is
+still starved at 4.6 GHz at ss, 125 °C. The units average the threshold offsets that set the duty of
+``x`` (Duty and static error under mismatch); a run without mismatch merges them into one device
+each. The bank hangs 0.9, 1.8, 3.6 and 7.2 fF from each stage
 output, with the switch at the capacitor's bottom plate so that an open switch leaves no floating
 plate.
 
@@ -350,8 +352,9 @@ Before, the ``arm`` stack and the toggle loaded the taps according to the count,
 periods alternated by 0.3 ps and ran long in the counter's last state (review R23). The copy of
 the mux's line path that makes ``fb`` stays on ``line`` itself (Paths into the PFD).
 
-The mux ``injmux`` is two gated inverters on ``x`` with their select devices next to ``x``. Its
-other devices are:
+The mux ``injmux`` is two gated inverters on ``x`` with their select devices next to ``x``. Every
+device is four equal units (``Nml5`` two), so that one unit is the size of the copies ahead of the
+PFD (Paths into the PFD) and the offsets average. Its other devices are:
 
 .. list-table::
    :header-rows: 1

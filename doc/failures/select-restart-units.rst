@@ -19,8 +19,8 @@ not found.
 Cause
 -----
 
-With every node of a 10 ns search-mode run written out (tt, N = 18, band 5, scratch runs of the work
-after 2223538, schematic), the control path was still moving at its end, nearly linearly: over the
+With every node of a 10 ns search-mode run written out (tt, N = 18, band 5, runs
+outside the bench on 2223538, schematic), the control path was still moving at its end, nearly linearly: over the
 last 9 ns ``vm`` rose by 0.31 mV and ``tgate`` and ``itail`` fell by 0.28 and 0.20 mV, because the
 preset switches hang the tail filter's 1.6 pF on the tail diode. The ring's period rose by about
 0.02 ps a period throughout. A restart from the stalled ring, whether from the control path's mean
@@ -37,5 +37,5 @@ The bench now compares like with like. The search-mode check runs the search mod
 restart as the counter-mode run and compares the same periods after it (223.50 against 223.58 ps,
 pass). The cases take their period from a search-mode run from their own restart, over the periods
 that they check (224.52 ps). With that the select test at tt met 4 of 14 cases, as before the units;
-the misses are the early and late references and ``fb`` at N = 14 (scratch run of the select bench
-after 2223538, 422 CPU-s, schematic).
+the misses are the early and late references and ``fb`` at N = 14 (``benches/select_window.py
+--corner tt`` on 5daae96, 422 CPU-s, schematic).
