@@ -48,7 +48,7 @@ starvers, 0.19 % for the inverters, 0.13 % for the buffer and 0.07 % for the spl
 point read 47.66 to 53.18 %, so the p starvers went to 48 one-fin units.
 
 With every split the bench gave (``benches/duty.py --corner C --temp T``, 20 dies, N = 14, 16 and 18,
-schematic, on the commit that brought the units):
+schematic, on the circuits of 628359d):
 
 .. list-table::
    :header-rows: 1
