@@ -40,13 +40,16 @@ RELEASE = 0.3e-9
 INJECT = 0.5e-9
 ENABLE = RESTART + T_REF / 2 + 0.1e-9
 
-# closed run: compared cycles from the first compared edge
+# closed run: compared cycles from the first compared edge. A small step follows the large one,
+# because the pump's charge per picosecond is least like its DC current just past the reset overlap
 START_ERROR = -30e-12
 STEP_CYCLE = 10
 PHASE_STEP = 30e-12
 SETTLE_AFTER_STEP = 10
+SMALL_STEP_CYCLE = STEP_CYCLE + SETTLE_AFTER_STEP + 1
+SMALL_STEP = 5e-12
 MEASURED = 8
-COMPARED = STEP_CYCLE + SETTLE_AFTER_STEP + MEASURED
+COMPARED = SMALL_STEP_CYCLE + SETTLE_AFTER_STEP + MEASURED
 # the model is compared on the phase step at N = 18 alone, so the other N run without it
 STEPPED_MULT = 18
 REPLICA_LIMIT = 1e-3
@@ -291,7 +294,16 @@ def figures(waves, header, mult, level, stepped=True):
     }
     if stepped:
         results["step_error_ps"] = errors[STEP_CYCLE] * 1e12
+        for name, (segment, cycle) in step_segments(errors).items():
+            results[f"measured_gain_{name}"] = measure.first_correction(segment, cycle)
     return results, errors, period_profile(edges, mult)
+
+
+def step_segments(errors):
+    """The compared errors around each phase step, each with its step's cycle: the large step's run
+    ends where the small step begins."""
+    return {"30ps": (errors[:SMALL_STEP_CYCLE], STEP_CYCLE),
+            "5ps": (errors[STEP_CYCLE + 1:], SMALL_STEP_CYCLE - STEP_CYCLE - 1)}
 
 
 def period_profile(edges, mult):
@@ -381,7 +393,7 @@ def main(argv=None, compare=None, choose_trim=None):
     # closed loop from the same held state, vctrl and the replica moved to the lock point
     moved = state | {"xdut.rep": state["xdut.rep"] + level - guess}
     stepped = options.mult == STEPPED_MULT
-    shifts = ((1, START_ERROR), (1 + STEP_CYCLE, PHASE_STEP)) if stepped else ((1, START_ERROR),)
+    shifts = ((1, START_ERROR), (1 + STEP_CYCLE, PHASE_STEP), (1 + SMALL_STEP_CYCLE, SMALL_STEP)) if stepped else ((1, START_ERROR),)
     compared = COMPARED if stepped else STEP_CYCLE + MEASURED
     stop = RESTART + (compared + 0.25) * T_REF
     where, _ = run(cells, header, folder, "closed", stop, mult=options.mult, band=band, level=level,

@@ -188,10 +188,14 @@ def compare(header, cells, folder, bias_figures, n, level, slope, trim, errors):
     icp, _ = pump_current(header, folder / "pump", bias_figures["icp_ua"] * 1e-6)
     pumped = icp(level) * plant.trim_scale(trim)
     gain = model.gain(n, slope, pumped, c_int(header))
-    agreement = measure.step_agreement(errors, loop.STEP_CYCLE, gain)
+    agreements = {name: measure.step_agreement(segment, cycle, gain) for name, (segment, cycle) in loop.step_segments(errors).items()}
     print(f"model at the lock point: Icp {pumped * 1e6:.2f} uA at code {trim}, N*K_D {n * -slope * 1e9:.2f} ps/mV, "
           f"G {gain:.3f}")
-    return {"model_gain": gain, "agreement_pct": agreement}
+    print("agreement with the model: " + ", ".join(f"{value:.1f} % on the {name} step" for name, value in agreements.items()))
+    print(f"first correction against the model's G {gain:.3f}: "
+          + ", ".join(f"{measure.first_correction(segment, cycle):.3f} on the {name} step"
+                      for name, (segment, cycle) in loop.step_segments(errors).items()))
+    return {"model_gain": gain, "agreement_pct": max(agreements.values())}
 
 
 def cpu():

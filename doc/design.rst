@@ -543,9 +543,9 @@ the loop bench gave +2.2 and +1.0 ps, and the alternation of 0.3 ps.
 The bench runs at tt in CI and at ss and ff at both temperature ends outside it, each with the 14
 cases of the table below (seven offsets of the reference at N = 18, and -T/4, 0 and +T/4 at N = 16
 and 14). With the PFD's inputs from copies of the mux (Paths into the PFD) it gave these results,
-at tt in the rehearsal of CI on commit 9fa9e15 and elsewhere with ``benches/select_window.py
---corner C --temp T`` on commit 1151669, whose delay line, mux, counter and receiver are the same
-(schematic):
+at tt in the rehearsal of CI on commit 6e9de49 and elsewhere with ``benches/select_window.py
+--corner C --temp T`` on commit 1151669, before the delay line and the mux were built from units
+and before the bench took its period from its own restart (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -558,11 +558,11 @@ at tt in the rehearsal of CI on commit 9fa9e15 and elsewhere with ``benches/sele
      - CPU (s)
    * - tt, 25 °C
      - 4 of 14
-     - +1.39
-     - -0.44 to -0.06
-     - early references at N = 18 (-5.56 to -1.78 ps), late ones (-1.00 to -1.45 ps), ``fb`` lost
-       at -T/4, N = 16 and 14
-     - 761
+     - +1.37
+     - -0.89 to +0.22
+     - early references at N = 18 (-7.29 to -2.10 ps), late ones (-1.36 to -1.64 ps), ``fb`` edge
+       1.03 to 1.24 ps off at N = 14 and at -T/4
+     - 422
    * - ss, -40 °C
      - 5 of 14
      - +1.36
@@ -1667,7 +1667,7 @@ to 0.10 % high at ss, -40 °C, N = 18 and within 0.02 % at tt, -40 °C, N = 14 (
 cycles six to eight lay within 0.03 % of the first three. Between trim runs of one seed under 2 %
 apart in frequency the duty moved by at most 0.08 %.
 
-The rehearsal of CI on commit 3fc4ada gave (schematic):
+The rehearsal of CI on commit 6e9de49 gave (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -1677,37 +1677,36 @@ The rehearsal of CI on commit 3fc4ada gave (schematic):
      - greatest (%)
      - CPU (s)
    * - tt, -40 °C
-     - 47.46
-     - 53.50
-     - 287
+     - 48.41
+     - 51.54
+     - 293
    * - tt, 125 °C
-     - 48.58
-     - 52.28
-     - 259
+     - 48.78
+     - 50.82
+     - 255
    * - ss, -40 °C
-     - 48.23
-     - 53.29
-     - 273
+     - 48.48
+     - 51.28
+     - 282
    * - ss, 125 °C
-     - 47.59
-     - 52.25
-     - 256
+     - 48.07
+     - 50.79
+     - 249
    * - ff, -40 °C
-     - 46.25
-     - 54.47
-     - 431
+     - 47.88
+     - 51.96
+     - 470
    * - ff, 125 °C
-     - 48.05
-     - 52.59
-     - 240
+     - 48.64
+     - 51.02
+     - 321
 
-Both rows are met at 125 °C at every corner and missed at -40 °C. The buffer, now 81 unit
-instances, adds a sigma of 0.2 to 0.7 % to the duty of ``x`` and 49.77 to 50.56 % without offsets
-(failure note on the buffer's offsets), while ``x`` itself spreads with a sigma of 1.1 to 2.4 %, the
-most at -40 °C. ``x`` alone passes 53 % at tt and ff, -40 °C, so the delay line and the mux set those
-misses, and no inverter chain behind them can take them back. Before the delay line's control path
-was split into units, two dies at ff, -40 °C could not be held at frequency at all (failure note on
-mismatched dies out of reach).
+Both rows are met at every point, with 0.88 % left at ff, -40 °C. Within the ring the high time of
+``x`` is one edge delay of each stage, so the delay line's starvers and inverters set most of the
+spread of ``x``, and every one of their devices is built from units (failure note on the starver
+units). The n starvers, at one fin a unit, are now the largest share. The buffer, 81 unit
+instances, adds a sigma of 0.36 % at tt and 0.13 % at ff, -40 °C (runs of the failure note on the
+starver units) and gives 49.77 to 50.56 % without offsets (failure note on the buffer's offsets).
 
 The ``offset`` bench holds the reference receiver, the PFD, the pump with its amplifier, the injection
 mux and the select counter's copy of the mux's line path that makes ``fb``. The pump is tied to the
@@ -1729,9 +1728,7 @@ The bench prints the mean, sigma, the worst die and ``error_3sigma_ps``, the sta
 3-sigma die, which is the mean's magnitude plus three sigma. With 20 dies sigma carries about 16 % of
 sampling error. Against runs at 1 aC with the pair 1 ps either side of the zero, a die's zero sat up
 to 1.3 ps late at tt, 125 °C while the nominal die's agreed within 0.1 ps, so the mean is likely read
-about 1 ps low. The rehearsal of CI on commit 3fc4ada gave (schematic), except at ss, where that run
-held code 11 and the rows come from benches/offset.py --corner ss --temp T on commit a2fb47b with the
-loop's code 10:
+about 1 ps low. The rehearsal of CI on commit 6e9de49 gave (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -1745,25 +1742,25 @@ loop's code 10:
      - CPU (s)
    * - tt, -40 °C
      - 1
-     - +3.35
-     - 3.92
-     - +15.34
-     - 15.11
-     - 186
+     - +2.77
+     - 3.66
+     - +16.33
+     - 13.74
+     - 101
    * - tt, 125 °C
      - 1
-     - +2.25
-     - 2.30
-     - +6.40
-     - 9.15
-     - 125
+     - +1.71
+     - 1.89
+     - +6.53
+     - 7.38
+     - 81
    * - ss, -40 °C
      - 10
-     - +2.46
-     - 2.45
-     - +5.69
-     - 9.81
-     - 120
+     - +1.64
+     - 1.91
+     - +5.20
+     - 7.36
+     - 92
    * - ss, 125 °C
      - 10
      - no figure
@@ -1773,27 +1770,62 @@ loop's code 10:
      - stopped
    * - ff, -40 °C
      - 0
-     - +4.59
-     - 8.98
-     - +34.79
-     - 31.54
-     - 274
+     - +4.48
+     - 9.74
+     - +38.17
+     - 33.71
+     - 138
    * - ff, 125 °C
      - 0
-     - +2.96
-     - 2.68
-     - +11.72
-     - 10.99
-     - 157
+     - +2.33
+     - 2.65
+     - +12.06
+     - 10.29
+     - 85
 
-At ss, 125 °C one die's charge rose and fell with the offset (-4,877, -5,283, +1,789, -3,016 aC from
--28 to -13 ps), and the bench stopped plainly. At ff, -40 °C one die lies 30 ps from the nominal zero
-and sets that point's figure. With one block mismatched at a time over the first 10 dies at
-tt, 25 °C, the amplifier gives 1.5 ps sigma, the mux 1.35 ps, the PFD 0.86 ps, the pump 0.56 ps, and
-the receiver and the copies of the mux 0.80 ps together, which add in squares to about 2.6 ps of
-the 3.5 ps with every block mismatched. The PFD's output chain and the pump's line drivers are
-split into units. The amplifier's input pair in 32 units cut its share, but took the loop's start at
-ss over its 1 mV check, and is back at 16 (failure note on the 32-unit input pair).
+At ss, 125 °C one die's charge rose and fell with the offset (-4,357, -4,852, +1,810 and -2,566 aC
+from -28 to -13 ps), and the bench stopped plainly. At ff, -40 °C two dies lie 20 and 37 ps from the
+nominal zero, and their charge rises by 8.3 and 22.5 aC for each picosecond of offset against
+50.2 aC for the nominal die, so a small charge offset moves their zero far. The slope is the pump's
+charge per picosecond of pulse width, which exceeds its DC current (review R35) and spreads from die
+to die. With one block mismatched at a time over the first 10 dies at tt, 25 °C, before the mux was
+built from units, the amplifier gave 1.5 ps sigma, the mux 1.35 ps, the PFD 0.86 ps, the pump 0.56 ps,
+and the receiver and the copies of the mux 0.80 ps together, which add in squares to about 2.6 ps of
+the 3.5 ps with every block mismatched. The PFD's output chain and the pump's line drivers are split
+into units. The amplifier's input pair in 32 units cut its share, but took the loop's start at ss
+over its 1 mV check, and is back at 16 (failure note on the 32-unit input pair).
+
+Attempts on the mismatch rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``duty_low`` and ``duty_high`` took four attempts, and the fourth meets both:
+
+#. Every buffer stage with 1.3 times as many p-fins as n-fins, which recentred the nominal duty at
+   every corner (failure note on the buffer's duty at the slow, hot corner).
+#. Offsets on the delay line as well, each die held at the nominal ring's frequency, and the buffer
+   rebuilt from 81 unit instances (failure notes on the delay line's offsets and on the buffer's
+   offsets). ``duty_high`` still missed at -40 °C at every corner.
+#. The delay line's control path in units, so that every die can be held at frequency (failure note
+   on mismatched dies out of reach). 46.25 to 54.47 % at ff, -40 °C (rehearsal of CI on 3fc4ada).
+#. The delay line's inverters and starvers and the mux's devices in units (failure note on the
+   starver units). 47.88 to 51.96 % at the worst point (rehearsal of CI on 6e9de49).
+
+``static_error_mismatch`` is still missed after five attempts:
+
+#. The receiver's gate copy, the PFD's reset and evaluate devices and the pump's steering switches in
+   units (failure note on static error under mismatch beyond 5 ps). 6.8 to 12.6 ps on e9ffad9, when
+   the row took the worse of the mean and 3 sigma.
+#. The PFD's output chain and the pump's line drivers in units, and the amplifier's input pair in
+   32 units, which was undone (failure note on the 32-unit input pair).
+#. The PFD's inputs from copies of the mux (Paths into the PFD), which took most of the mean away.
+#. Each die's zero searched on a bracketed line, and each corner's own pump code held (rehearsal of
+   CI on 3fc4ada: 9.15 to 31.54 ps).
+#. The mux's devices in four units: 7.38 ps at tt, 125 °C and 7.36 ps at ss, -40 °C, from 9.15 and
+   9.81 ps (rehearsal of CI on 6e9de49).
+
+The amplifier's offset is now the largest share at tt, and the dies whose pump charge rises slowly
+with the offset set the worst points. A smaller spread of the pump's pulsed charge (review R35) is
+the next attempt.
 
 Crossings
 ---------

@@ -38,9 +38,10 @@ First review
        next rising edge restarts the ring, and the PFD is enabled one falling edge later.
      - The logic bench checks at every cold start that ``inj_en``, ``free_run`` and ``pfd_en`` change
        only on falling reference edges and that ``vctrl`` moves less than one acquisition step across
-       the hand-over. The behavioural loop and the ``loop`` bench start with this hand-over at ``tt``.
-       The transistor hand-over at every corner, with ``inj_en`` launched as the logic launches it, is
-       not built yet (key ``handover``).
+       the hand-over. The behavioural loop and the ``loop`` bench start with this hand-over, and the
+       ``loop`` bench counts the ``up`` and ``dn`` pulses before the first compared edge: none at tt
+       (N = 14, 16 and 18), ss and ff (N = 18) in the rehearsal of CI on 6e9de49. The transistor
+       hand-over with ``inj_en`` launched as the logic launches it is not built yet (key ``handover``).
    * - R3
      - critical
      - A select window one ring period wide opens and closes on ``line`` transitions. It stalls the
@@ -80,7 +81,10 @@ First review
        before the buffer.
      - Every starving device is split into 8 or more instances. The ``duty`` bench drives the mux
        and buffer from the free-running delay line.
-     - Not built yet: the ``duty`` bench over fixed seeds (key ``duty``).
+     - The ``duty`` bench runs in ``signoff run`` over 20 dies at both temperature ends of every
+       corner. The starvers are 24 (n) and 48 (p) one-fin units a stage, the inverters eight 3-fin
+       units and every mux device four units, and both duty rows are met at every point, 47.88 to
+       51.96 % at the worst (rehearsal of CI on 6e9de49, failure note on the starver units).
    * - R7
      - major
      - A 64-cycle acquisition window resolves only 0.69 % at N = 18, against a capture range
@@ -268,7 +272,9 @@ R22 is built for G over the corners, and R20 and R21 are open.
        output chain was split further. The amplifier's input pair split into 32 units was undone,
        because it took the loop's start at ss over its 1 mV check (failure note on the 32-unit input
        pair). With one block mismatched at a time at tt, 25 °C the amplifier (1.5 to 2.0 ps sigma)
-       and the mux (1.35 ps) are now the largest shares.
+       and the mux (1.35 ps) were the largest shares, and the mux is now four units a device, which
+       took the 3-sigma die from 9.15 to 7.38 ps at tt, 125 °C (rehearsal of CI on 6e9de49). The
+       worst dies at ff, -40 °C are those whose pump charge rises slowly with the offset (R35).
    * - R21
      - major
      - The PFD reset overlap (13.7 to 25.1 ps) and the lock window (10.7 to 20.8 ps) are gate

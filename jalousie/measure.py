@@ -227,3 +227,21 @@ def pulses_before(time, wave, level, until):
         raise MeasurementError(f"pulse window end {until:g} s is outside the data ({time[0]:g} to {time[-1]:g} s)")
     rises = crossings(time, wave, level, "rise")
     return int(np.count_nonzero(rises < until) + (wave[0] >= level))
+
+
+def first_correction(errors, step_cycle, last=4):
+    """The loop's first correction of a phase step as a share of the step: a measured G.
+
+    The reference steps at step_cycle, and the settled baseline is the mean of the last errors, few
+    so that the response's tail biases it little. The
+    step is the baseline less the error at step_cycle, and the correction is the error of the next
+    cycle less the baseline.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if step_cycle < 0 or len(errors) - step_cycle - 2 < last or np.isnan(errors[step_cycle:]).any():
+        raise MeasurementError(f"{len(errors)} cycles with a step at cycle {step_cycle} leave no response of {last} cycles")
+    baseline = float(np.mean(errors[-last:]))
+    step = baseline - errors[step_cycle]
+    if step == 0:
+        raise MeasurementError("the step left no error at its cycle")
+    return float((errors[step_cycle + 1] - baseline) / step)

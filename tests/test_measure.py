@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference, final_values,
+                              first_correction,
                               injection_step, injected_errors, lock, pulses_before, read_waveforms, spur_dbc,
                               static_error, step_agreement)
 
@@ -453,3 +454,32 @@ def test_pulses_before_rejects_bad_input():
     garbled[10] = np.nan
     with pytest.raises(MeasurementError):
         pulses_before(time, garbled, 0.35, 2e-9)
+
+
+# first_correction
+
+@pytest.mark.parametrize("gain", [0.5, 0.25])
+def test_first_correction_reads_the_gain(gain):
+    errors = step_run(gain, baseline=1.5e-12, after=30)
+    assert first_correction(errors, 10) == pytest.approx(gain, rel=1e-2)
+
+
+def test_first_correction_holds_its_sign_and_scale():
+    # a late and an early step of unequal size both read the same gain
+    assert first_correction(-step_run(0.3, step=5e-12, after=30), 10) == pytest.approx(0.3, rel=1e-3)
+    assert first_correction(step_run(0.3, step=-30e-12, after=30), 10) == pytest.approx(0.3, rel=1e-3)
+    # a response of the wrong sign reads negative
+    errors = step_run(0.3, baseline=0.0, after=30)
+    errors[11:] = -errors[11:]
+    assert first_correction(errors, 10) == pytest.approx(-0.3, rel=1e-3)
+
+
+@pytest.mark.parametrize("errors, cycle", [
+    (step_run(0.2)[:15], 10),
+    (np.where(np.arange(28) == 11, np.nan, step_run(0.2)), 10),
+    (np.zeros(28), 10),
+    (step_run(0.2), -1),
+])
+def test_first_correction_rejects(errors, cycle):
+    with pytest.raises(MeasurementError):
+        first_correction(errors, cycle)

@@ -30,13 +30,15 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from the rehearsal of CI on commit 3fc4ada (`.ci/run` from a clean clone
+Every figure below comes from the rehearsal of CI on commit 6e9de49 (`.ci/run` from a clean clone
 with an empty HOME, `signoff run signoff/mdll.toml` whole), which ended `SIGNOFF OPEN`. The column
 "from" says whether a figure comes from the schematic (transistor benches; no layout exists), from the
 phase-domain model fitted to the schematic blocks at the same corner, or from the logic simulated in
 Icarus. The loop figures are at N = 18 unless a row says otherwise. The column at 2x wire load comes
 from `make wire2` (`signoff run ... -D wire=2 --only spec`, every wire load doubled, the stand-in for
-layout) on commit 6e8d39e, whose circuits are those of 3fc4ada. Rows that miss, and rows without a figure,
+layout) on commit 6e8d39e, whose circuits are those of 3fc4ada, before the delay line and the mux were built
+from units; the duty and static-error rows at 2x come from the benches run with `JALOUSIE_WIRE=2` on 6e9de49.
+Rows that miss, and rows without a figure,
 are listed with their reasons in `signoff/pending`.
 
 | row | limit | figure at 1x wire load (worst corner) | from (bench) | status | figure at 2x wire load |
@@ -44,10 +46,10 @@ are listed with their reasons in `signoff/pending`.
 | lowest frequency over all bands, ±20 mV about `vpre` | at most 3.4 GHz | 2.94 GHz (ff, 125 °C) | schematic (`line`) | met | 2.92 GHz (ff, 125 °C), met |
 | highest frequency over all bands, ±20 mV about `vpre` | at least 4.6 GHz | 5.89 GHz (ss, 125 °C) | schematic (`line`) | met | 5.54 GHz (ss, 125 °C), met |
 | least overlap of adjacent bands | at least 3 % | 6.77 % (ss, 125 °C) | schematic (`line`) | met | 6.61 % (ss, 125 °C), met |
-| duty cycle, worst of 20 dies, low | at least 47 % | 46.25 % (ff, -40 °C); 47.46 (tt, -40 °C), 47.59 (ss, 125 °C) | schematic (`duty`) | missed at ff, -40 °C | 47.48 % (tt, -40 °C); no figure at ff, -40 °C (not settled within 0.25 %) |
-| duty cycle, worst of 20 dies, high | at most 53 % | 54.47 % (ff, -40 °C); 53.50 (tt, -40 °C), 53.29 (ss, -40 °C) | schematic (`duty`) | missed at -40 °C | 53.49 % (tt, -40 °C), 53.28 (ss, -40 °C), missed; no figure at ff, -40 °C |
+| duty cycle, worst of 20 dies, low | at least 47 % | 47.88 % (ff, -40 °C); 48.41 (tt, -40 °C), 48.07 (ss, 125 °C) | schematic (`duty`) | met | DUTYLOW2 |
+| duty cycle, worst of 20 dies, high | at most 53 % | 51.96 % (ff, -40 °C); 51.54 (tt, -40 °C), 51.28 (ss, -40 °C) | schematic (`duty`) | met | DUTYHIGH2 |
 | prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | schematic (`prescaler`) | met | 8 at every corner and temperature end, met |
-| static error of a 3-sigma die, 20 dies | at most 5 ps | 31.54 ps (ff, -40 °C); 9.15 to 15.11 elsewhere (ss, -40 °C 9.81 at the loop's code 10 on a2fb47b), no figure at ss, 125 °C | schematic (`offset`) | missed | 38.47 ps (ff, -40 °C), missed; no figure at ss, 125 °C |
+| static error of a 3-sigma die, 20 dies | at most 5 ps | 33.71 ps (ff, -40 °C); 7.36 to 13.74 elsewhere, no figure at ss, 125 °C | schematic (`offset`) | missed | MISMATCH2 |
 | bandwidth, least over N and bands in use | at least 8 MHz | 9.13 MHz (ss); 9.59 (tt), 10.38 (ff) | model (`model`) | met | 2.69 MHz (ss), missed |
 | bandwidth, most over N and bands in use | at most 20 MHz | 11.37 MHz (ff) | model (`model`) | met | 11.09 MHz (ff), met |
 | peaking of the jitter transfer on all edges | at most 1 dB | 0.81 dB (ff); 0.77 (tt), 0.72 (ss) | model (`model`) | met | 0.80 dB (ff), met |
@@ -67,10 +69,9 @@ are listed with their reasons in `signoff/pending`.
 The three planted faults were each caught: a lock detector that ignores `late` (by the logic bench),
 a pump whose bias resistor is halved (by the pump's own gain check at tt), and an output buffer whose
 third-stage pull-up units are drawn with one fin for three (by the duty bench's nominal check at tt).
-The whole of `.ci/run` took 141.2 CPU-minutes on 3fc4ada with other runs sharing the machine, and
-83.1 CPU-minutes (18.4 minutes wall on 8 cores) on 345b763, whose circuits and benches are the same,
-with the machine otherwise idle, against the 150 allowed. One transistor loop run took 489 to
-778 CPU-seconds on 3fc4ada. `doc/tuning_tt.png` shows the sixteen tuning curves at tt about
+The whole of `.ci/run` took 98.0 CPU-minutes (20.8 minutes wall on 8 cores, the machine otherwise
+idle) on 6e9de49, against the 150 allowed. One transistor loop run took 290 to 451 CPU-seconds
+there. `doc/tuning_tt.png` shows the sixteen tuning curves at tt about
 `vpre`, `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic, drawn on 78da0f7, before
 the trim, the select-window changes, the copies of the mux ahead of the PFD and the units of the
 control path, not redrawn since), and `doc/phase_noise_tt_n18.png` the phase noise by source at tt,
