@@ -46,9 +46,9 @@ START_ERROR = -30e-12
 STEP_CYCLE = 10
 PHASE_STEP = 30e-12
 SETTLE_AFTER_STEP = 10
-SMALL_STEP_CYCLE = STEP_CYCLE + SETTLE_AFTER_STEP + 1
-SMALL_STEP = 5e-12
 MEASURED = 8
+SMALL_STEP_CYCLE = STEP_CYCLE + SETTLE_AFTER_STEP + MEASURED
+SMALL_STEP = 5e-12
 COMPARED = SMALL_STEP_CYCLE + SETTLE_AFTER_STEP + MEASURED
 # the model is compared on the phase step at N = 18 alone, so the other N run without it
 STEPPED_MULT = 18
@@ -303,7 +303,7 @@ def step_segments(errors):
     """The compared errors around each phase step, each with its step's cycle: the large step's run
     ends where the small step begins."""
     return {"30ps": (errors[:SMALL_STEP_CYCLE], STEP_CYCLE),
-            "5ps": (errors[STEP_CYCLE + 1:], SMALL_STEP_CYCLE - STEP_CYCLE - 1)}
+            "5ps": (errors[SMALL_STEP_CYCLE - STEP_CYCLE:], STEP_CYCLE)}
 
 
 def period_profile(edges, mult):

@@ -1569,7 +1569,8 @@ The ``loop`` bench takes ``Icp`` at its own lock point from the pump and ``K_D``
 and prints ``model_gain`` and ``agreement_pct``. Injection removes a reference phase step at once, so
 only the cycles after the first corrected edge are compared. A baseline fitted over the last 8
 cycles is removed, the model is driven by the step that the run itself shows, and the largest gap is
-taken as a share of the response's own peak (``jalousie/measure.py``, ``step_agreement``).
+taken as a share of the response's own peak (``jalousie/measure.py``, ``step_agreement``). Each of
+the two steps is compared over its own 28 cycles, and the row takes the worse.
 
 The rehearsal of CI on commit 48e17c3 gave these model figures (``signoff run``, ``model`` bench, from the
 schematic blocks, with the loop-gain trim on the codes that the controller picked around the plant,
@@ -1909,16 +1910,16 @@ figures, every bench at every crossing, in 68.8 CPU-minutes:
      - 8, 8
    * - ``duty.min_pct``
      - at least 47
-     - 48.23
-     - 48.22
-     - 48.28
-     - 47.26
+     - 48.48
+     - 48.68
+     - 48.61
+     - 48.46
    * - ``duty.max_pct``
      - at most 53
-     - 53.29 (missed)
-     - 52.69
-     - 52.41
-     - 53.91 (missed)
+     - 51.28
+     - 51.06
+     - 50.97
+     - 51.75
    * - ``pfd.overlap_ps``
      -
      - 22.76
@@ -1944,9 +1945,10 @@ figures, every bench at every crossing, in 68.8 CPU-minutes:
      - 39.0
      - 79.0
 
-The upper duty row misses at ``ss_cold`` (53.29 %, the ss corner at the row's own -40 °C, so the
-sign-off point is the same) and at ``ff_slow_rc`` (53.91 %), where ``x`` from the delay line and the
-mux sets the spread as at the corners. At ``ss_cold`` the reference detector's bench fails, because
+The duty rows come from ``benches/crossings.py --bench duty`` on the circuits of 6e9de49, with the
+delay line and the mux built from units (20.5 CPU-minutes), and every other row from the whole run
+on 6e8d39e. Before the units the upper duty row missed at ``ss_cold`` (53.29 %) and ``ff_slow_rc``
+(53.91 %). At ``ss_cold`` the reference detector's bench fails, because
 ``ref_lost`` does not rise within the 60 ns that the reference is held high (key ``refdet-crossing``).
 The pump bench ran at every crossing. Its replica settles after a preset within 58 ns at ``ss_cold``
 and within 32 ns elsewhere, except at ``ss_fast_rc`` from 0.30 to 0.50 V, where ``rep`` ends 1.30 mV
@@ -1987,8 +1989,11 @@ DC solution of the whole stalled loop (reviews R16 and R19). The runs are:
 #. The closed run starts from the same node voltages with ``vctrl`` and ``rep`` moved to the lock
    point and the same hand-over, and ``pfd_en`` rises after the next falling reference edge, so the
    first comparison is against the ring's own edge. The reference is 30 ps early from the first
-   compared edge on, and steps 30 ps late at compared cycle 10. The run holds 29 reference cycles:
-   the restart, 10 cycles to settle, the step, 10 cycles to settle and 8 measured cycles.
+   compared edge on, steps 30 ps late at compared cycle 10 and 5 ps later again at cycle 28. At
+   N = 18 the run holds 47 reference cycles: the restart, 10 cycles to settle, the large step,
+   18 cycles to settle, the small step, 10 cycles to settle and 8 measured cycles. The other N run
+   without the steps. The small step shows the pump's gain just past the reset overlap, where its
+   charge per picosecond of pulse width is least like its DC current (review R35).
 
 The held stretch takes a 10 ps step because nothing in it is faster than the reference edges. A run
 that stalls with a timestep too small is repeated at the next smaller step (5 and 2 ps for the hold,
@@ -2035,9 +2040,13 @@ The figures it prints are:
      - supply power of the core over the last 8 cycles, buffer and prescaler included
    * - ``model_gain``
      - G of the model at the run's own lock point, from the pump's ``Icp`` and the search's ``K_D``
+   * - ``measured_gain_30ps``, ``measured_gain_5ps``
+     - the first correction of each step as a share of the step, the error of the cycle after it less
+       the mean of the step's last four cycles, over the step; beside ``model_gain`` it is the loop's
+       measured G
    * - ``agreement_pct``
-     - the gap between the run's phase-step response and the model's, as described under the model
-       bench
+     - the larger gap between the run's response to either step and the model's, as described under
+       the model bench
    * - ``cpu_s``, ``cpu_STAGE_s``
      - CPU time of the whole bench and of each stage
 
@@ -2161,6 +2170,13 @@ small in the transient that ngspice falls back to), so every loop row has no fig
 (failure note on the pump's operating point at twice the wire load). At ff the loop locks with a
 static error of +1.10 ps, a spur of -48.39 dBc and an agreement of 15.1 %. The README gives every
 row at 1x and 2x.
+
+With the delay line and the mux built from units, the ``duty`` and ``offset`` benches were run again
+at twice the wire load (``JALOUSIE_WIRE=2`` on 6e9de49, every corner at both temperature ends,
+schematic). The duty rows hold at five points (48.08 to 51.53 %), within 0.1 % of 1x, and at ff,
+-40 °C the bench stops again on a die whose duty moves 0.26 % over three cycles. The 3-sigma die
+reads 8.30 to 16.79 ps, and there is no figure at ff, -40 °C, where one die's charge keeps one sign
+over five searches, or at ss, 125 °C. The other rows were not run again.
 
 Not built yet
 -------------

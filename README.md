@@ -46,10 +46,10 @@ are listed with their reasons in `signoff/pending`.
 | lowest frequency over all bands, ±20 mV about `vpre` | at most 3.4 GHz | 2.94 GHz (ff, 125 °C) | schematic (`line`) | met | 2.92 GHz (ff, 125 °C), met |
 | highest frequency over all bands, ±20 mV about `vpre` | at least 4.6 GHz | 5.89 GHz (ss, 125 °C) | schematic (`line`) | met | 5.54 GHz (ss, 125 °C), met |
 | least overlap of adjacent bands | at least 3 % | 6.77 % (ss, 125 °C) | schematic (`line`) | met | 6.61 % (ss, 125 °C), met |
-| duty cycle, worst of 20 dies, low | at least 47 % | 47.88 % (ff, -40 °C); 48.41 (tt, -40 °C), 48.07 (ss, 125 °C) | schematic (`duty`) | met | DUTYLOW2 |
-| duty cycle, worst of 20 dies, high | at most 53 % | 51.96 % (ff, -40 °C); 51.54 (tt, -40 °C), 51.28 (ss, -40 °C) | schematic (`duty`) | met | DUTYHIGH2 |
+| duty cycle, worst of 20 dies, low | at least 47 % | 47.88 % (ff, -40 °C); 48.41 (tt, -40 °C), 48.07 (ss, 125 °C) | schematic (`duty`) | met | 48.08 % (ss, 125 °C), met; no figure at ff, -40 °C (not settled within 0.25 %) |
+| duty cycle, worst of 20 dies, high | at most 53 % | 51.96 % (ff, -40 °C); 51.54 (tt, -40 °C), 51.28 (ss, -40 °C) | schematic (`duty`) | met | 51.53 % (tt, -40 °C), met; no figure at ff, -40 °C |
 | prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | schematic (`prescaler`) | met | 8 at every corner and temperature end, met |
-| static error of a 3-sigma die, 20 dies | at most 5 ps | 33.71 ps (ff, -40 °C); 7.36 to 13.74 elsewhere, no figure at ss, 125 °C | schematic (`offset`) | missed | MISMATCH2 |
+| static error of a 3-sigma die, 20 dies | at most 5 ps | 33.71 ps (ff, -40 °C); 7.36 to 13.74 elsewhere, no figure at ss, 125 °C | schematic (`offset`) | missed | 16.79 ps (tt, -40 °C), missed; no figure at ff, -40 °C (a die without a zero) or ss, 125 °C |
 | bandwidth, least over N and bands in use | at least 8 MHz | 9.13 MHz (ss); 9.59 (tt), 10.38 (ff) | model (`model`) | met | 2.69 MHz (ss), missed |
 | bandwidth, most over N and bands in use | at most 20 MHz | 11.37 MHz (ff) | model (`model`) | met | 11.09 MHz (ff), met |
 | peaking of the jitter transfer on all edges | at most 1 dB | 0.81 dB (ff); 0.77 (tt), 0.72 (ss) | model (`model`) | met | 0.80 dB (ff), met |
