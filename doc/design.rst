@@ -336,6 +336,77 @@ takes the acquisition currents at codes 0 and 15. The worst of -40 and 125 °C a
 
 Code 1 gives 39.33 µA at 0.40 V at tt, 25 °C, against 39.22 µA before the trim.
 
+Pulsed charge
+~~~~~~~~~~~~~
+
+The loop's gain follows the charge that a PFD pulse delivers for each picosecond of ``up`` less
+``dn``, and that charge equals ``Icp`` per picosecond only if the pump's currents settle inside the
+PFD's reset overlap. They don't. The steering gates take 8 to 10 ps an edge after the line drivers,
+and the gates of each side's dump and steering switches cross where neither conducts, so the sink
+and source drains leave their levels for about 25 ps at every pulse edge, longer than the overlap of
+14 to 26 ps (failure note on the pulsed gain). The lagging pulse also shrinks as the lead grows, so
+the PFD alone moves the width difference 1.16 ps for each picosecond of lead at tt.
+
+The pump bench's pulsed case (``benches/pump.py --pulsed --corner C --temp T --codes ...``, ``make
+pump-pulsed``) drives the pump, its amplifier and the lock-window load from the ``pfd`` cell with
+``fb`` at -10, -5, 0, +5 and +10 ps from ``ref``, holds ``vctrl`` through 100 Ω on C_int at the
+corner's lock point, and takes the net charge of each cycle, C_int's share included. The
+least-squares slope is divided by the mean of the up and down currents at the same point and code,
+and a ratio outside 0.9 to 1.1 is printed as a miss. Each code costs about 50 CPU-s. On the
+schematic of commit 6e9de49, whose pump and PFD are those of this design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``vctrl`` (V)
+     - codes
+     - overlap (ps)
+     - dQ/dw against DC
+   * - tt, -40 °C
+     - 0.40
+     - 0, 1, 7, 15
+     - 18.0
+     - 2.08 to 2.09
+   * - tt, 25 °C
+     - 0.40
+     - 1
+     - 19.2
+     - 2.18
+   * - tt, 125 °C
+     - 0.40
+     - 0, 1, 7, 15
+     - 20.2
+     - 2.55 to 2.57
+   * - ss, -40 °C
+     - 0.38
+     - 0, 1, 7, 15
+     - 23.2
+     - 2.07 to 2.17
+   * - ss, 125 °C
+     - 0.38
+     - 0, 1, 7, 10, 11, 15
+     - 26.1
+     - 2.61 to 2.65
+   * - ff, -40 °C
+     - 0.42
+     - 0, 1, 7, 15
+     - 14.4
+     - 2.05 to 2.25
+   * - ff, 125 °C
+     - 0.42
+     - 0, 1, 7, 15
+     - 16.1
+     - 2.49 to 2.54
+
+So the loop runs at two to three times the G that the model takes from the DC current (review R35),
+and the loop bench's 5 ps step shows it (Transistor loop). Four inverters in the PFD's reset path,
+which stretch the overlap to 34 to 67 ps, bring the ratio to 1.02 to 1.07 at every code, corner and
+temperature end, but they double the static error under mismatch and need a rebuilt lock window, so
+they are not in this design (failure note on the pulsed gain). The model still takes ``Icp`` from
+the DC current.
+
+
 Select window
 -------------
 
@@ -2053,9 +2124,10 @@ The figures it prints are:
 The bench also prints the error of every compared cycle and the mean deviation of each output period
 from the mean period by its position after the injected edge.
 
-The rehearsal of CI on commit 3fc4ada gave these figures (``signoff run``, schematic, with the PFD's
-inputs from copies of the mux, the delay line's control path and the bias mirror in units, and C_int
-at 7.8 pF; the runs at N = 14 and 16 run without the phase step):
+The rehearsal of CI on commit d0751c5 gave these figures (``signoff run``, schematic, with the PFD's
+inputs from copies of the mux, the delay line's control path, the bias mirror, the delay line's
+stages and the mux in units, and C_int at 7.8 pF; the runs at N = 14 and 16 run without the phase
+steps):
 
 .. list-table::
    :header-rows: 1
@@ -2089,31 +2161,37 @@ at 7.8 pF; the runs at N = 14 and 16 run without the phase step):
      - -0.00
      - -0.04
      - -0.19
-     - -0.14
+     - -0.13
    * - ``replica_offset_mv``
      - +0.04
      - +0.04
      - +0.04
      - +0.91
      - -0.03
+   * - ``up_before_compare``, ``dn_before_compare``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
    * - ``vctrl_lock_v``
      - 0.4013
      - 0.3998
-     - 0.4018
+     - 0.4017
      - 0.3822
      - 0.4199
    * - ``static_error_ps``
      - +2.74
      - +1.50
-     - +1.26
-     - +0.02
-     - +2.48
+     - +1.29
+     - +0.06
+     - +2.43
    * - ``spur_dbc``
      - -42.6
      - -49.2
-     - -54.0
-     - -40.2
-     - -40.7
+     - -53.8
+     - -40.4
+     - -41.0
    * - ``power_mw``
      - 0.95
      - 1.01
@@ -2126,29 +2204,36 @@ at 7.8 pF; the runs at N = 14 and 16 run without the phase step):
      - 0.214
      - 0.229
      - 0.228
-   * - ``agreement_pct``
+   * - ``measured_gain_30ps``, ``measured_gain_5ps``
      - -
      - -
-     - 20.7
-     - 34.1
-     - 19.2
+     - 0.255, 0.518
+     - 0.334, 0.731
+     - 0.268, 0.751
+   * - agreement on the 30 ps and 5 ps steps (%)
+     - -
+     - -
+     - 20.7, 60.2
+     - 34.1, 69.5
+     - 19.2, 70.5
    * - ``cpu_s``
-     - 489
-     - 506
-     - 662
-     - 642
-     - 778
+     - 336
+     - 331
+     - 640
+     - 617
+     - 730
 
 The lock points sit within 2 mV of ``vpre`` (0.400 V at tt, 0.380 V at ss, 0.420 V at ff), 60 mV or
 more inside the pump's compliance. The pump code comes from the loop's own G at code 1, the code
 nearest 0.234. At ss the replica stands 0.91 mV from ``vctrl`` when the PFD is enabled, inside the
-1 mV that the start needs with 0.09 mV to spare. The static error and the spur follow the skew
-between the mux's paths and the PFD's (Paths into the PFD), and the spur meets the -40 dBc stretch
-row at every corner, by 0.24 dB at ss, where the period after the injected edge runs 2.2 ps short.
-The response to the 30 ps step follows the model within 19.2 % at ff and 20.7 % at tt. At ss the
-trimmed loop's error falls faster after its first correction than the model's, which leaves 34.1 %.
-Review R35 traced the gap to the pump's pulsed charge, which exceeds its DC current, and that is not
-mended yet. Every run took under the 20 CPU-minutes that one run may take, with the machine running
+1 mV that the start needs with 0.09 mV to spare. No ``up`` or ``dn`` pulse comes before the first
+compared edge at any corner, which shows the hand-over of review R2 in the loop itself. The static
+error and the spur follow the skew between the mux's paths and the PFD's (Paths into the PFD), and
+the spur meets the -40 dBc stretch row at every corner, by 0.39 dB at ss. The first correction of
+the 5 ps step is 2.4 to 3.3 times the model's G, because the pump's charge per picosecond of PFD
+pulse is 2.05 to 2.65 times its DC current (Pulsed charge, review R35), and the agreement on that
+step is 60 to 71 %. On the 30 ps step, where the excess is diluted over a longer pulse, it is 19.2
+to 34.1 %. Every run took under the 20 CPU-minutes that one run may take, with the machine running
 the other benches of CI beside it.
 
 Before the control path (commit d7dff00, C_int 2.6 pF) the loop locked at tt and ff with static
@@ -2182,9 +2267,9 @@ Not built yet
 -------------
 
 The pump, PFD and prescaler benches at three of the crossings, the OpenROAD flow of the logic, the
-datasheet and the layout fault are not built yet. The pump's pulsed charge against its DC current
-(review R35), the controller's starts on plants off its fit (R37) and the reference feedthrough in
-the model (R40) are open. The pump's switches of every trim group toggle at every code, which raises
+datasheet and the layout fault are not built yet. The mend of the pump's pulsed charge (review R35)
+and the model's ``Icp`` from it, the controller's starts on plants off its fit (R37) and the
+reference feedthrough in the model (R40) are open. The pump's switches of every trim group toggle at every code, which raises
 the charge that equal pulses leave on ``vctrl`` at ss. The transistor hand-over as the controller
 drives it is not run at any corner. ``signoff/pending`` lists each of them and every row that they
 judge.

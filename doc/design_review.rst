@@ -495,8 +495,16 @@ them. R36, R38 and R39 belong to the work on corners and are built. R35, R37 and
      - The pulsed charge must follow the DC current within ±10 % for ``up`` less ``dn`` from -10 to
        +10 ps at every code and corner, and the model takes ``Icp`` from pulses shaped like the
        PFD's. If the grouped pump can't, the trim leaves the switching path, after a fresh review.
-     - Not built. The pump bench case of dQ/dw against the DC current and the loop bench's measured
-       G of a 5 ps step are open (key ``mdll:spec:model_agreement``).
+     - The pump bench's pulsed case drives the pump from the PFD itself and fits the charge of a cycle
+       against ``fb`` less ``ref`` from -10 to +10 ps (``make pump-pulsed``). It gives 2.05 to 2.65
+       times the DC current at codes 0, 1, 7 and 15 at every corner and temperature end, because the
+       steering switches' drains don't settle inside the 14 to 26 ps overlap (failure note on the
+       pulsed gain). The loop bench adds a 5 ps step after the 30 ps one and prints the first
+       correction of each: 0.518, 0.731 and 0.751 of the 5 ps step at tt, ss and ff against the
+       model's 0.214, 0.229 and 0.228 (rehearsal of CI on d0751c5). Four inverters in the PFD's reset
+       path brought the ratio to 1.02 to 1.07 and the 5 ps step within 10 % of the model at tt and
+       ff, but doubled the static error under mismatch, so they were not landed. The mend and the
+       model's ``Icp`` from pulses are open (key ``pulsed-gain``).
    * - R36
      - major
      - The nominal static error was a path skew: the injected edge sat +1.22, +2.54 and +4.16 ps from

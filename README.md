@@ -30,14 +30,15 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from the rehearsal of CI on commit 6e9de49 (`.ci/run` from a clean clone
+Every figure below comes from the rehearsal of CI on commit d0751c5 (`.ci/run` from a clean clone
 with an empty HOME, `signoff run signoff/mdll.toml` whole), which ended `SIGNOFF OPEN`. The column
 "from" says whether a figure comes from the schematic (transistor benches; no layout exists), from the
 phase-domain model fitted to the schematic blocks at the same corner, or from the logic simulated in
 Icarus. The loop figures are at N = 18 unless a row says otherwise. The column at 2x wire load comes
 from `make wire2` (`signoff run ... -D wire=2 --only spec`, every wire load doubled, the stand-in for
 layout) on commit 6e8d39e, whose circuits are those of 3fc4ada, before the delay line and the mux were built
-from units; the duty and static-error rows at 2x come from the benches run with `JALOUSIE_WIRE=2` on 6e9de49.
+from units; the duty and static-error rows at 2x come from the benches run with `JALOUSIE_WIRE=2` on 6e9de49,
+whose circuits are those of d0751c5.
 Rows that miss, and rows without a figure,
 are listed with their reasons in `signoff/pending`.
 
@@ -57,10 +58,10 @@ are listed with their reasons in `signoff/pending`.
 | random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 1.90 ps rms (tt), an estimate from `.noise` and sensitivities | model (`model`) | met (stretch 2.8 ps met) | 1.90 ps rms (tt), met |
 | lock at typical, N = 14, 16 and 18 | locked | locked at each | schematic (`loop`) | met | no figure: the pump bench's operating point failed at tt |
 | lock at every corner | locked | locked at tt, ss and ff | schematic (`loop`) | met | locked at ff; no figure at tt and ss (same failure) |
-| static error of the injected edge | ±5 ps | +2.48 ps (ff); +1.26 (tt), +0.02 (ss) | schematic (`loop`) | met | +1.10 ps (ff); no figure at tt and ss |
-| reference spur | at most -35 dBc | -40.24 dBc (ss); -54.0 (tt), -40.7 (ff) | schematic (`loop`) | met (stretch -40 dBc met) | -48.39 dBc (ff); no figure at tt and ss |
+| static error of the injected edge | ±5 ps | +2.43 ps (ff); +1.29 (tt), +0.06 (ss) | schematic (`loop`) | met | +1.10 ps (ff); no figure at tt and ss |
+| reference spur | at most -35 dBc | -40.39 dBc (ss); -53.8 (tt), -41.0 (ff) | schematic (`loop`) | met (stretch -40 dBc met) | -48.39 dBc (ff); no figure at tt and ss |
 | power | at most 9 mW | 1.08 mW (tt) | schematic (`loop`) | met | no figure (tt) |
-| model against the loop, phase step | at most 20 % | 34.1 % (ss); 20.7 (tt), 19.2 (ff) | schematic and model (`loop`) | missed at ss and tt | 15.1 % (ff); no figure at tt and ss |
+| model against the loop, worse of a 30 ps and a 5 ps step | at most 20 % | 70.5 % (ff); 60.2 (tt), 69.5 (ss), all on the 5 ps step, where the loop's first correction is 2.4 to 3.3 times the model's G | schematic and model (`loop`) | missed | 15.1 % (ff, 30 ps step alone, before the 5 ps step); no figure at tt and ss |
 | logic bench failures | 0 | 0 | logic (`logic`) | met | same |
 | unknown outputs after reset | 0 | 0 | logic (`logic`) | met | same |
 | monitor misses of ±1 % | 0 | 0 | logic (`logic`) | met | same |
@@ -69,8 +70,8 @@ are listed with their reasons in `signoff/pending`.
 The three planted faults were each caught: a lock detector that ignores `late` (by the logic bench),
 a pump whose bias resistor is halved (by the pump's own gain check at tt), and an output buffer whose
 third-stage pull-up units are drawn with one fin for three (by the duty bench's nominal check at tt).
-The whole of `.ci/run` took 98.0 CPU-minutes (20.8 minutes wall on 8 cores, the machine otherwise
-idle) on 6e9de49, against the 150 allowed. One transistor loop run took 290 to 451 CPU-seconds
+The whole of `.ci/run` took 122.1 CPU-minutes (27.5 minutes wall on 8 cores, the machine otherwise
+idle) on d0751c5, against the 150 allowed. One transistor loop run took 331 to 730 CPU-seconds
 there. `doc/tuning_tt.png` shows the sixteen tuning curves at tt about
 `vpre`, `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic, drawn on 78da0f7, before
 the trim, the select-window changes, the copies of the mux ahead of the PFD and the units of the
