@@ -192,9 +192,6 @@ def compare(header, cells, folder, bias_figures, n, level, slope, trim, errors):
     print(f"model at the lock point: Icp {pumped * 1e6:.2f} uA at code {trim}, N*K_D {n * -slope * 1e9:.2f} ps/mV, "
           f"G {gain:.3f}")
     print("agreement with the model: " + ", ".join(f"{value:.1f} % on the {name} step" for name, value in agreements.items()))
-    print(f"first correction against the model's G {gain:.3f}: "
-          + ", ".join(f"{measure.first_correction(segment, cycle):.3f} on the {name} step"
-                      for name, (segment, cycle) in loop.step_segments(errors).items()))
     return {"model_gain": gain, "agreement_pct": max(agreements.values())}
 
 

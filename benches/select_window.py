@@ -152,17 +152,17 @@ def free_run(header, cells, folder, band, vctrl):
 
 
 def settle(header, cells, folder, band, vctrl):
-    """Search-mode run long enough for the control path to settle: its edges and the control
-    path's mean levels over the last SETTLE_MEAN."""
+    """The control path's mean levels over the last SETTLE_MEAN of a search-mode run long enough for
+    it to settle."""
     waves = {}
-    edges = simulate(header, cells, folder, f"search{band}", 18, band, vctrl, [RESTART], RESTART + SETTLE,
-                     free=True, waves_out=waves)
+    simulate(header, cells, folder, f"search{band}", 18, band, vctrl, [RESTART], RESTART + SETTLE,
+             free=True, waves_out=waves)
     late = waves["time"] > waves["time"][-1] - SETTLE_MEAN
     time = waves["time"][late]
     levels = {}
     for net, probe in zip(CONTROL, control_probes()):
         levels[net] = float(np.trapezoid(waves[f"v({probe})"][late], time) / (time[-1] - time[0]))
-    return edges, levels
+    return levels
 
 
 def restarted_search(header, cells, folder, band, vctrl, span):
@@ -396,7 +396,7 @@ def main():
             band, _ = pick_band(header, cells, args.folder, args.vctrl)
         else:
             band = args.band
-        _, CONTROL = settle(header, cells, args.folder, band, args.vctrl)
+        CONTROL = settle(header, cells, args.folder, band, args.vctrl)
         edges = restarted_search(header, cells, args.folder, band, args.vctrl, 1 + LEAD + args.cycles)
         restarted = free_run(header, cells, args.folder, band, args.vctrl)
         searched, faults = free_mode(edges, restarted)

@@ -233,9 +233,8 @@ def first_correction(errors, step_cycle, last=4):
     """The loop's first correction of a phase step as a share of the step: a measured G.
 
     The reference steps at step_cycle, and the settled baseline is the mean of the last errors, few
-    so that the response's tail biases it little. The
-    step is the baseline less the error at step_cycle, and the correction is the error of the next
-    cycle less the baseline.
+    so that the response's tail biases it little. The step is the baseline less the error at
+    step_cycle, and the correction is the error of the next cycle less the baseline.
     """
     errors = np.asarray(errors, dtype=float)
     if step_cycle < 0 or len(errors) - step_cycle - 2 < last or np.isnan(errors[step_cycle:]).any():
