@@ -10,9 +10,12 @@ import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from jalousie import ngspice
 from jalousie import netlist as netlists
+from jalousie.measure import MeasurementError, crossings, read_waveforms
 
 POINTS = (0.30, 0.34, 0.40, 0.46, 0.50)
 PERIOD = 4e-9
@@ -32,6 +35,16 @@ Nn2 y m vss vss nmos_lvt l=21n nfin=3
 """
 
 LOGIC = ("up", "upb", "dn", "dnb", "acq_up", "acq_dn", "preset")
+
+# fb less ref of the measured cycles, in an order that alternates the sign so that what one cycle
+# leaves in the replica loop does not build a trend across the fit
+OFFSETS = (-10e-12, 10e-12, -5e-12, 5e-12, 0.0)
+SETTLE_CYCLES = 1
+FIRST_REF = 1e-9
+RAMP = 10e-12
+RATIO_LIMITS = (0.9, 1.1)
+LOOP_CODES = {"tt": (1,), "ss": (10, 11), "ff": (0,)}
+LOCK_POINT = {"tt": 0.40, "ss": 0.38, "ff": 0.42}
 TRIM = 1
 TRIM_BITS = 4
 
@@ -43,8 +56,8 @@ def trim_levels(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {{{'vdd' if code >> bit & 1 else '0'}}}" for bit in range(TRIM_BITS))
 
 
-def deck(title, header, body, control, icp, trim=TRIM):
-    drivers = "\n".join(f"xdrive_{name} {name}_in {name} vdd vss driver" for name in LOGIC)
+def deck(title, header, body, control, icp, trim=TRIM, driven=LOGIC):
+    drivers = "\n".join(f"xdrive_{name} {name}_in {name} vdd vss driver" for name in driven)
     return f"""{title}
 {header}
 {netlists.merge_parallel(ngspice.netlist())}
@@ -143,7 +156,7 @@ def sweep(header, folder, icp, codes=(TRIM,), points=POINTS, acquisition=None):
     chosen = codes if acquisition is None else acquisition
     for state, high in (("acq_up", dict(upb=1, dnb=1, acq_up=1)), ("acq_dn", dict(upb=1, dnb=1, acq_dn=1))):
         measured = dict(zip(order(chosen), run(state, f"* pump: {state}", levels(**high) + "\nxamp vrep vctrl vpg iamp vdd vss opamp",
-                                               ["i(vctrl)"], chosen)[0]))
+                                               ["i(vctrl)"], chosen)[0])) if chosen else {}
         found[state] = [measured.get(case) for case in cases]
     return cases, found
 
@@ -175,6 +188,158 @@ let reached = time[length(time)-1]
 print reached"""
     log = ngspice.run(deck(f"* pump: pulse charge at {point} V", header, body, control, icp, trim), folder, f"pulse_{int(point * 100)}", stop=stop)
     return values(log, "qend")[-1] - values(log, "qstart")[-1]
+
+
+def cycle_charges(time, current, starts, period):
+    """Charge of the current over [start, start + period] for each start, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
+        raise MeasurementError(f"time and current must be equal records of two or more points, not {time.shape} and {current.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasurementError("a time or current sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    if not period > 0 or len(starts) == 0:
+        raise MeasurementError(f"no window to integrate (period {period}, {len(starts)} starts)")
+    total = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
+    charges = []
+    for start in starts:
+        if start < time[0] or start + period > time[-1]:
+            raise MeasurementError(f"window {start:.4e} to {start + period:.4e} s lies outside the record, "
+                                   f"{time[0]:.4e} to {time[-1]:.4e} s")
+        charges.append(float(np.interp(start + period, time, total) - np.interp(start, time, total)))
+    return charges
+
+
+def charge_slope(offsets, charges):
+    """Least-squares slope and intercept of charge against fb less ref."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape:
+        raise MeasurementError(f"{offsets.size} offsets against {charges.size} charges")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasurementError("an offset or charge is not finite")
+    if len(np.unique(offsets)) < 3:
+        raise MeasurementError(f"a slope needs three distinct offsets, got {len(np.unique(offsets))}")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    return float(slope), float(intercept)
+
+
+def segment_slopes(offsets, charges):
+    """Slope between each pair of neighbouring offsets, in order of offset."""
+    charge_slope(offsets, charges)
+    order = np.argsort(offsets)
+    offsets = np.asarray(offsets, dtype=float)[order]
+    charges = np.asarray(charges, dtype=float)[order]
+    return (np.diff(charges) / np.diff(offsets)).tolist()
+
+
+def dc_current(up, down):
+    """Mean of the up current into vctrl and the down current out of it, from i(vctrl) of each alone."""
+    if not (math.isfinite(up) and math.isfinite(down)):
+        raise MeasurementError(f"pump current not finite (up {up}, down {down})")
+    if up <= 0 or down >= 0:
+        raise MeasurementError(f"up {up * 1e6:.3f} uA must flow into vctrl and down {down * 1e6:.3f} uA out of it")
+    return 0.5 * (up - down)
+
+
+def gain_ratio(slope, current):
+    if not (math.isfinite(slope) and math.isfinite(current)) or current <= 0:
+        raise MeasurementError(f"no ratio of slope {slope} to current {current}")
+    return slope / current
+
+
+def worst_ratio(ratios):
+    """The ratio furthest from one."""
+    if len(ratios) == 0 or not all(math.isfinite(ratio) for ratio in ratios):
+        raise MeasurementError(f"no worst of {list(ratios)}")
+    return max(ratios, key=lambda ratio: abs(ratio - 1))
+
+
+def pulse_widths(time, wave, level, starts, period):
+    """Width at level of the first pulse in each window [start, start + period], None where it has none."""
+    rises = crossings(time, wave, level, "rise")
+    falls = crossings(time, wave, level, "fall")
+    widths = []
+    for start in starts:
+        rise = next((edge for edge in rises if start <= edge < start + period), None)
+        fall = None if rise is None else next((edge for edge in falls if edge > rise), None)
+        widths.append(None if fall is None or fall > start + period else float(fall - rise))
+    return widths
+
+
+def edge_times(offsets, settle=SETTLE_CYCLES):
+    """Rising edges of ref and fb: settling cycles with equal edges, then one cycle at each offset."""
+    shifts = [0.0] * settle + list(offsets)
+    ref = [FIRST_REF + cycle * PERIOD for cycle in range(len(shifts))]
+    return ref, [edge + shift for edge, shift in zip(ref, shifts)]
+
+
+def square(name, rises):
+    points = ["0 0"]
+    for rise in rises:
+        points += [f"{rise:.6e} 0", f"{rise + RAMP:.6e} {{vdd}}", f"{rise + PERIOD / 2:.6e} {{vdd}}", f"{rise + PERIOD / 2 + RAMP:.6e} 0"]
+    return f"v{name} {name}_in 0 pwl({' '.join(points)})"
+
+
+def pulsed_run(header, folder, icp, point, code, offsets=OFFSETS):
+    """The pump, its amplifier and the lock-window load driven by the pfd from two edges a set time apart.
+
+    vctrl is held by a source through 100 ohm onto c_int, and the charge of a cycle is what leaves
+    through the source plus what stays on c_int, so no charge is carried into the next cycle.
+    Returns the net charge of each offset's cycle and the widths of up and dn there.
+    """
+    ref, fb = edge_times(offsets)
+    stop = ref[-1] + PERIOD
+    name = f"pulsed_{code}_{int(round(point * 1000))}"
+    nets = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "early", "late")
+
+    # en starts low so that the operating point finds the pfd reset, which it can't at -40 C with
+    # en tied high; it rises well ahead of the first edge and stays high
+    body = "\n".join([square("ref", ref), square("fb", fb), "xpfd ref fb en up upb dn dnb vdd vss pfd",
+                      f"ven en 0 pwl(0 0 {FIRST_REF / 3:.4e} 0 {FIRST_REF / 3 + RAMP:.4e} {{vdd}})",
+                      "xlockwin up dn early late vdd vss lockwin"]
+                     + [f"cw{net} {net} vss {{cwire*cscale}}" for net in nets]
+                     + ["vacq_up acq_up_in 0 0", "vacq_dn acq_dn_in 0 0", "vpreset preset_in 0 0",
+                        "xamp vrep vctrl vpg iamp vdd vss opamp", f"vpre vpre 0 {point}", f"vhold hold 0 {point}",
+                        "rhold hold vctrl 100", "vcint vctrl cintb 0", "cint cintb 0 {7p*cscale}", ".options method=trap"])
+    control = f"""set wr_singlescale
+set wr_vecnames
+option numdgt=12
+tran 1p {stop:.4e} 0
+wrdata {name}.txt i(vhold) i(vcint) v(up) v(dn)
+let reached = time[length(time)-1]
+print reached"""
+    text = deck(f"* pump: pulsed charge from the pfd at {point} V, code {code}", header, body, control, icp, code,
+                driven=("acq_up", "acq_dn", "preset", "ref", "fb"))
+    ngspice.run(text, folder, name, stop=stop)
+    waves = read_waveforms(Path(folder) / f"{name}.txt", ["i(vhold)", "i(vcint)", "v(up)", "v(dn)"])
+    starts = [edge - 1e-9 for edge in ref[SETTLE_CYCLES:]]
+    charges = cycle_charges(waves["time"], waves["i(vhold)"] + waves["i(vcint)"], starts, PERIOD)
+    level = 0.5 * ngspice.vdd(header)
+    up = pulse_widths(waves["time"], waves["v(up)"], level, starts, PERIOD)
+    down = pulse_widths(waves["time"], waves["v(dn)"], level, starts, PERIOD)
+    if None in up or None in down:
+        raise MeasurementError(f"{name}: a cycle without both pulses (up {up}, dn {down})")
+    return charges, up, down
+
+
+def pulsed_gain(header, folder, icp, point, code, offsets=OFFSETS):
+    """dQ/dw fitted over the offsets, the DC current at the same vctrl and code, and their ratio."""
+    charges, up, down = pulsed_run(header, folder, icp, point, code, offsets)
+    slope, intercept = charge_slope(offsets, charges)
+
+    # the sweep runs from the bottom of the range, since at ss, -40 C a lone point at 0.38 V has no
+    # operating point on its own
+    points = sorted(set(POINTS) | {point})
+    _, found = sweep(header, folder, icp, (code,), points, acquisition=())
+    up_current, down_current = found["up"][points.index(point)], found["dn"][points.index(point)]
+    current = dc_current(up_current, down_current)
+    overlap = min(min(pair) for pair, offset in zip(zip(up, down), offsets) if offset == 0) if 0.0 in offsets else None
+    return dict(code=code, slope=slope, intercept=intercept, current=current, ratio=gain_ratio(slope, current),
+                segments=segment_slopes(offsets, charges), charges=charges, up=up, down=down, overlap=overlap,
+                match=(up_current + down_current) / current)
 
 
 def preset_settling(header, folder, icp, trim=TRIM):
@@ -281,14 +446,50 @@ wrdata {name}.txt loopdb loopphase amplifierdb"""
     return rows
 
 
+def pulsed(header, folder, args, temperature):
+    corner = args.corner or "signoff"
+    codes = args.codes or LOOP_CODES.get(corner, (TRIM,))
+    point = args.vctrl if args.vctrl is not None else LOCK_POINT.get(corner, VPRE)
+    print(f"pulsed charge from the pfd, fb less ref {', '.join(f'{offset * 1e12:+g}' for offset in sorted(OFFSETS))} ps, "
+          f"{corner} {temperature:g} C, vctrl {point:.2f} V, icp {float(args.icp) * 1e6:.2f} uA")
+    print(" code   dQ/dw (uA)   DC (uA)   ratio   neighbour slopes / DC       overlap (ps)   Q at 0 (aC)   up-dn (%)   cpu (s)")
+    ratios = []
+    for code in codes:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            row = pulsed_gain(header, Path(folder) / f"code{code}", args.icp, point, code)
+        except (ngspice.SimulationError, MeasurementError, ValueError) as error:
+            print(f"  {code:3d}  FAILED: {error}")
+            return 1
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        ratios.append(row["ratio"])
+        verdict = "" if RATIO_LIMITS[0] <= row["ratio"] <= RATIO_LIMITS[1] else \
+            f"   miss, outside {RATIO_LIMITS[0]:g} to {RATIO_LIMITS[1]:g}"
+        neighbours = " ".join(f"{slope / row['current']:.3f}" for slope in row["segments"])
+        zero = row["charges"][list(OFFSETS).index(0.0)]
+        print(f"  {code:3d}  {row['slope'] * 1e6:11.2f}  {row['current'] * 1e6:8.2f}  {row['ratio']:6.3f}   {neighbours:24}"
+              f"  {row['overlap'] * 1e12:12.1f}  {zero * 1e18:12.1f}  {row['match'] * 100:10.3f}  {cpu:8.1f}{verdict}")
+    worst = worst_ratio(ratios)
+    print(f"worst ratio {worst:.3f} ({'met' if RATIO_LIMITS[0] <= worst <= RATIO_LIMITS[1] else 'MISS'}), runs in {folder}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", help="tt, ss or ff; signoff's header when left out")
+    parser.add_argument("corner_name", nargs="?", metavar="corner", help="tt, ss or ff; signoff's header when left out")
+    parser.add_argument("--corner", help="the same as the positional corner")
     parser.add_argument("--temp", type=float, help="temperature instead of the corner's own")
     parser.add_argument("--icp", help="bias current into icp and iamp, 5 uA scaled by T and cscale when left out")
     parser.add_argument("--trim", type=int, default=TRIM, help="gain-trim code, 0 to 15")
+    parser.add_argument("--pulsed", action="store_true", help="only dQ/dw from pfd-shaped pulses against the DC current")
+    parser.add_argument("--codes", type=int, nargs="+", help="codes of the pulsed case, the loop's own at the corner when left out")
+    parser.add_argument("--vctrl", type=float, help="vctrl of the pulsed case, the corner's lock point when left out")
     parser.add_argument("--dir", help="run folder")
     args = parser.parse_args()
+    if args.corner and args.corner_name and args.corner != args.corner_name:
+        parser.error(f"two corners given, {args.corner_name} and {args.corner}")
+    args.corner = args.corner or args.corner_name
 
     header = ngspice.header(args.corner, args.temp)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="pump_"))
@@ -300,6 +501,9 @@ def main():
         bias = float(args.icp.rstrip("uU")) * (1e-6 if args.icp[-1] in "uU" else 1)
     args.icp = f"{bias:.4g}"
     label = f"{args.corner or 'signoff'} {temperature:g} C, icp {bias * 1e6:.2f} uA, trim {args.trim}"
+
+    if args.pulsed:
+        return pulsed(header, folder, args, temperature)
 
     idle, vrep, vpg, held, acquisition = currents(header, folder, args.icp, args.trim)
     print(f"pump currents, {label}")
@@ -356,4 +560,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

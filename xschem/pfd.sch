@@ -397,7 +397,7 @@ C {lab_pin.sym} 3080 270 0 1 {name=l125 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 3040 300 0 0 {name=l126 sig_type=std_logic lab=t_dn}
 C {lab_pin.sym} 3080 330 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3080 300 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {reset once both b are low or while en is low, three stages to b set the overlap} 3360 -120 0 0 0.2 0.2 {}
+T {reset once both b are low or while en is low} 3360 -120 0 0 0.2 0.2 {}
 C {asap7/pfet.sym} 3400 0 0 0 {name=NPrst_up model=pmos_slvt l=21n nfin=2}
 C {lab_pin.sym} 3420 -30 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3380 0 0 0 {name=l130 sig_type=std_logic lab=b_up}
@@ -406,20 +406,20 @@ C {lab_pin.sym} 3420 0 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {asap7/pfet.sym} 3400 100 0 0 {name=NPrst_dn model=pmos_slvt l=21n nfin=2}
 C {lab_pin.sym} 3420 70 0 1 {name=l133 sig_type=std_logic lab=rst_p}
 C {lab_pin.sym} 3380 100 0 0 {name=l134 sig_type=std_logic lab=b_dn}
-C {lab_pin.sym} 3420 130 0 1 {name=l135 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 3420 130 0 1 {name=l135 sig_type=std_logic lab=rst_nor}
 C {lab_pin.sym} 3420 100 0 1 {name=l136 sig_type=std_logic lab=vdd}
 C {asap7/pfet.sym} 3400 200 0 0 {name=NPrst_en model=pmos_rvt l=21n nfin=1}
 C {lab_pin.sym} 3420 170 0 1 {name=l137 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3380 200 0 0 {name=l138 sig_type=std_logic lab=en}
-C {lab_pin.sym} 3420 230 0 1 {name=l139 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 3420 230 0 1 {name=l139 sig_type=std_logic lab=rst_nor}
 C {lab_pin.sym} 3420 200 0 1 {name=l140 sig_type=std_logic lab=vdd}
 C {asap7/nfet.sym} 3400 300 0 0 {name=NNrst_up model=nmos_slvt l=21n nfin=2}
-C {lab_pin.sym} 3420 270 0 1 {name=l141 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 3420 270 0 1 {name=l141 sig_type=std_logic lab=rst_nor}
 C {lab_pin.sym} 3380 300 0 0 {name=l142 sig_type=std_logic lab=b_up}
 C {lab_pin.sym} 3420 330 0 1 {name=l143 sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 3420 300 0 1 {name=l144 sig_type=std_logic lab=vss}
 C {asap7/nfet.sym} 3400 400 0 0 {name=NNrst_dn model=nmos_slvt l=21n nfin=2}
-C {lab_pin.sym} 3420 370 0 1 {name=l145 sig_type=std_logic lab=rst}
+C {lab_pin.sym} 3420 370 0 1 {name=l145 sig_type=std_logic lab=rst_nor}
 C {lab_pin.sym} 3380 400 0 0 {name=l146 sig_type=std_logic lab=b_dn}
 C {lab_pin.sym} 3420 430 0 1 {name=l147 sig_type=std_logic lab=rst_n}
 C {lab_pin.sym} 3420 400 0 1 {name=l148 sig_type=std_logic lab=vss}
@@ -485,3 +485,56 @@ T {NNq as four 1-fin units a side: 0.43 ps per 15 mV on the dn side} 0 1340 0 0 
 T {NPmid as four 1-fin units a side: 0.40 ps per 15 mV on the dn side} 0 1540 0 0 0.2 0.2 {}
 T {NNmid as three 1-fin units a side: 0.26 ps per 15 mV on the dn side} 0 1740 0 0 0.2 0.2 {}
 T {NPeval as five 1-fin units a side: 0.32 ps per 15 mV on the dn side} 0 1940 0 0 0.2 0.2 {}
+T {four 1-fin slvt inverters stretch the overlap so that the pump currents settle inside it} 3360 620 0 0 0.2 0.2 {}
+C {asap7/pfet.sym} 3400 700 0 0 {name=NPrst_delay1 model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 3380 700 0 0 {name=l400 sig_type=std_logic lab=rst_nor}
+C {lab_pin.sym} 3420 670 0 1 {name=l401 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3420 700 0 1 {name=l402 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3420 730 0 1 {name=l403 sig_type=std_logic lab=rst_delay1}
+C {asap7/nfet.sym} 3400 800 0 0 {name=NNrst_delay1 model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 3380 800 0 0 {name=l404 sig_type=std_logic lab=rst_nor}
+C {lab_pin.sym} 3420 830 0 1 {name=l405 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 800 0 1 {name=l406 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3420 770 0 1 {name=l407 sig_type=std_logic lab=rst_delay1}
+C {asap7/pfet.sym} 3560 700 0 0 {name=NPrst_delay2 model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 3540 700 0 0 {name=l408 sig_type=std_logic lab=rst_delay1}
+C {lab_pin.sym} 3580 670 0 1 {name=l409 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 700 0 1 {name=l410 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3580 730 0 1 {name=l411 sig_type=std_logic lab=rst_delay2}
+C {asap7/nfet.sym} 3560 800 0 0 {name=NNrst_delay2 model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 3540 800 0 0 {name=l412 sig_type=std_logic lab=rst_delay1}
+C {lab_pin.sym} 3580 830 0 1 {name=l413 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3580 800 0 1 {name=l414 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3580 770 0 1 {name=l415 sig_type=std_logic lab=rst_delay2}
+C {asap7/pfet.sym} 3720 700 0 0 {name=NPrst_delay3 model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 3700 700 0 0 {name=l416 sig_type=std_logic lab=rst_delay2}
+C {lab_pin.sym} 3740 670 0 1 {name=l417 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3740 700 0 1 {name=l418 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3740 730 0 1 {name=l419 sig_type=std_logic lab=rst_delay3}
+C {asap7/nfet.sym} 3720 800 0 0 {name=NNrst_delay3 model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 3700 800 0 0 {name=l420 sig_type=std_logic lab=rst_delay2}
+C {lab_pin.sym} 3740 830 0 1 {name=l421 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3740 800 0 1 {name=l422 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3740 770 0 1 {name=l423 sig_type=std_logic lab=rst_delay3}
+C {asap7/pfet.sym} 3880 700 0 0 {name=NPrst_delay4 model=pmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 3860 700 0 0 {name=l424 sig_type=std_logic lab=rst_delay3}
+C {lab_pin.sym} 3900 670 0 1 {name=l425 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3900 700 0 1 {name=l426 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3900 730 0 1 {name=l427 sig_type=std_logic lab=rst}
+C {asap7/nfet.sym} 3880 800 0 0 {name=NNrst_delay4 model=nmos_slvt l=21n nfin=1}
+C {lab_pin.sym} 3860 800 0 0 {name=l428 sig_type=std_logic lab=rst_delay3}
+C {lab_pin.sym} 3900 830 0 1 {name=l429 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3900 800 0 1 {name=l430 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3900 770 0 1 {name=l431 sig_type=std_logic lab=rst}
+C {asap7/cwire.sym} 3900 0 0 0 {name=CW18}
+C {lab_pin.sym} 3900 -10 0 1 {name=l432 sig_type=std_logic lab=rst_nor}
+C {lab_pin.sym} 3900 10 0 1 {name=l433 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 3900 60 0 0 {name=CW19}
+C {lab_pin.sym} 3900 50 0 1 {name=l434 sig_type=std_logic lab=rst_delay1}
+C {lab_pin.sym} 3900 70 0 1 {name=l435 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 3900 120 0 0 {name=CW20}
+C {lab_pin.sym} 3900 110 0 1 {name=l436 sig_type=std_logic lab=rst_delay2}
+C {lab_pin.sym} 3900 130 0 1 {name=l437 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 3900 180 0 0 {name=CW21}
+C {lab_pin.sym} 3900 170 0 1 {name=l438 sig_type=std_logic lab=rst_delay3}
+C {lab_pin.sym} 3900 190 0 1 {name=l439 sig_type=std_logic lab=vss}
