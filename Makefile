@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit pump-gain offset duty bias-mismatch trim line-step crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
+.PHONY: all netlist loop unit pump-gain pump-pulsed offset duty bias-mismatch trim line-step crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
 
 all: netlist
 
@@ -21,6 +21,11 @@ loop: netlist
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the pump's charge per picosecond of PFD pulse against its DC current; outside CI for its time
+pump-pulsed: netlist
+	for point in "tt -40" "tt 125" "ss -40" "ss 125" "ff -40" "ff 125"; do set -- $$point; \
+	    $(PYTHON) benches/pump.py --pulsed --corner $$1 --temp $$2 --codes 0 1 7 15 || exit 1; done
 
 # the pump's gain from its bias input at tt, which the pump fault must break
 pump-gain: netlist
@@ -40,7 +45,7 @@ model: netlist
 
 # the logic bench's plant at tt, measured on the blocks
 plant-case: netlist
-	$(PYTHON) benches/model.py --corner tt --parameters tests/cases/plant_tt.json
+	for corner in tt ss ff; do $(PYTHON) benches/model.py --corner $$corner --parameters tests/cases/plant_$$corner.json || exit 1; done
 
 signoff: netlist
 	signoff run signoff/mdll.toml -j $(SIGNOFF_JOBS)

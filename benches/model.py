@@ -62,6 +62,15 @@ def pump_current(header, folder, bias_current, trim=pump.TRIM):
     return (lambda v: float(np.interp(v, points, icp))), (lambda v: float(np.interp(v, points, idle)))
 
 
+@functools.lru_cache(maxsize=None)
+def pulsed_current(header, folder, bias_current, level, code):
+    """dQ/dw of the pump driven by the PFD at level and code, and its ratio to the DC current there."""
+    row = pump.pulsed_gain(header, folder, f"{bias_current:.4g}", level, code)
+    print(f"pump from the PFD at {level:.4f} V, code {code}: dQ/dw {row['slope'] * 1e6:.2f} uA against "
+          f"{row['current'] * 1e6:.2f} uA DC ({row['ratio']:.3f}), overlap {row['overlap'] * 1e12:.1f} ps")
+    return row["slope"], row["ratio"]
+
+
 def bands_in_use(table, vpre, n):
     """Bands that the search can end on: the nearest at vpre, and a neighbour within one count of 4N."""
     target = n * F_REF
@@ -108,14 +117,22 @@ def measure_blocks(header, cells, folder):
     """Bias, pump and delay line at the corner, as plant parameters."""
     bias, figures = line.bias_point(header, cells, folder / "bias")
     vpre = bias.vpre
-    icp, idle = pump_current(header, folder / "pump", figures["icp_ua"] * 1e-6)
+    current, idle = pump_current(header, folder / "pump", figures["icp_ua"] * 1e-6)
+
+    # the loop's Icp is the charge per picosecond of PFD pulse, taken at vpre on code 1 and carried
+    # over vctrl by the DC current's shape; the acquisition runs on the DC current
+    pulsed, ratio = pulsed_current(header, folder / "pulsed", figures["icp_ua"] * 1e-6, vpre, plant.TRIM_MEASURED)
+
+    def icp(level):
+        return current(level) * ratio
+
     # the table spans the acquisition's reach around vpre; refine() finds each lock point on the line itself
     grid = [round(vpre + offset, 4) for offset in GRID]
     frequencies = line.band_frequencies(header, cells, folder / "line", grid, line.BANDS, bias, "table",
                                         cycle_steps=line.CYCLE_STEPS)
     table = [[frequencies[(band, vctrl)] for vctrl in grid] for band in line.BANDS]
-    parameters = plant.Parameters(vctrl=grid, frequency=table, icp=icp(vpre), c_int=c_int(header), vpre=vpre,
-                                  leakage=idle(vpre), f_ref=F_REF)
+    parameters = plant.Parameters(vctrl=grid, frequency=table, icp=current(vpre), c_int=c_int(header), vpre=vpre,
+                                  leakage=idle(vpre), f_ref=F_REF, icp_pulsed=pulsed)
     return parameters, icp, idle, figures, bias
 
 
@@ -174,10 +191,10 @@ def random_jitter(header, cells, folder, parameters, gains, bias):
 def choose_trim(header, cells, folder, bias_figures, n, level, slope):
     """The pump code nearest G = 0.234 at the loop's own start, from the pump at code 1 and the search's
     slope; the controller's calibration picks within about one code of it on the plant."""
-    icp, _ = pump_current(header, folder / "pump", bias_figures["icp_ua"] * 1e-6)
-    gain = model.gain(n, slope, icp(level), c_int(header))
+    pulsed, _ = pulsed_current(header, folder / "pulsed", bias_figures["icp_ua"] * 1e-6, round(level, 4), plant.TRIM_MEASURED)
+    gain = model.gain(n, slope, pulsed, c_int(header))
     code = plant.nearest_code(gain)
-    print(f"pump code {code} from G {gain:.3f} at code 1 (Icp {icp(level) * 1e6:.2f} uA)")
+    print(f"pump code {code} from G {gain:.3f} at code 1 (Icp {pulsed * 1e6:.2f} uA from PFD pulses)")
     return code
 
 
@@ -185,8 +202,7 @@ def compare(header, cells, folder, bias_figures, n, level, slope, trim, errors):
     """The model's G at the loop's own lock point, and its gap to the loop's phase-step response."""
     import loop
 
-    icp, _ = pump_current(header, folder / "pump", bias_figures["icp_ua"] * 1e-6)
-    pumped = icp(level) * plant.trim_scale(trim)
+    pumped, _ = pulsed_current(header, folder / "pulsed", bias_figures["icp_ua"] * 1e-6, round(level, 4), trim)
     gain = model.gain(n, slope, pumped, c_int(header))
     agreements = {name: measure.step_agreement(segment, cycle, gain) for name, (segment, cycle) in loop.step_segments(errors).items()}
     print(f"model at the lock point: Icp {pumped * 1e6:.2f} uA at code {trim}, N*K_D {n * -slope * 1e9:.2f} ps/mV, "
@@ -237,7 +253,7 @@ def main():
     spent["slopes"], mark = cpu() - mark, cpu()
 
     print(f"corner {corner}: vpre {parameters.vpre:.4f} V, bias {bias_figures['icp_ua']:.3f} uA, "
-          f"Icp at vpre {parameters.icp * 1e6:.2f} uA, idle current {parameters.leakage * 1e9:+.3f} nA, "
+          f"Icp at vpre {parameters.icp * 1e6:.2f} uA DC and {parameters.icp_pulsed * 1e6:.2f} uA from PFD pulses, idle current {parameters.leakage * 1e9:+.3f} nA, "
           f"C_int {parameters.c_int * 1e12:.2f} pF (schematic)")
     print("  N  band  lock vctrl (V)  N*K_D (ps/mV)  code  Icp (uA)  G untrimmed      G   bandwidth (MHz)  peaking (dB)")
     for row in gains:

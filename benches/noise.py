@@ -71,7 +71,7 @@ FLICKER_HZ = 1e4
 FORCE_HENRY = 1e9
 
 # pfd reset overlap at tt
-OVERLAP = 18e-12
+OVERLAP = 47e-12
 
 # kick and instant density
 BUMP = 6.0

@@ -45,12 +45,12 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
    * - ``pfd``
      - tri-state NAND phase-frequency detector with enable
      - ``ref fb en up upb dn dnb``
-     - 40
+     - 88
    * - ``cp``
      - replica-biased pump with steering switches, a 4-bit loop-gain trim, acquisition current
        ``Icp/128`` and preset switch
      - ``up upb dn dnb acq_up acq_dn preset trim0..trim3 icp vpre vctrl vrep vpg``
-     - 430
+     - 442
    * - ``opamp``
      - single-stage amplifier of the replica loop
      - ``inp inn out ibias``
@@ -59,16 +59,16 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
      - weak-inversion beta multiplier with a switched-capacitor resistor clocked by ``ref``, start-up,
        the delay line's tail feed, and the preset level from a divider of the supply
      - ``ref en icp iamp iline vpre``
-     - 48
+     - 72
    * - ``dline``
      - differential pair against the preset level, four current-starved stages with a 4-bit bank on
        each output
      - ``x line t1 t2 t3 vctrl vpre itail preset band0..band3``
-     - 165
+     - 550
    * - ``injmux``
      - inverting mux, ``x = !line`` or ``x = !ref``, both paths alike
      - ``line ref sel selb x``
-     - 8
+     - 34
    * - ``selcnt``
      - TSPC counter clocked from the delay-line taps, ``sel``, ``fben``, and ``fb`` from a copy of
        the mux's line path
@@ -77,7 +77,7 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
    * - ``lockwin``
      - two flip-flops with 15 ps delays that flag an error outside ±15 ps
      - ``up dn early late``
-     - 34
+     - 48
    * - ``refdet``
      - one-shot retriggered by ``ref``, flags a missing reference
      - ``ref ref_lost``
@@ -335,6 +335,90 @@ takes the acquisition currents at codes 0 and 15. The worst of -40 and 125 °C a
      - 0.33
 
 Code 1 gives 39.33 µA at 0.40 V at tt, 25 °C, against 39.22 µA before the trim.
+
+Pulsed charge
+~~~~~~~~~~~~~
+
+The loop's gain follows the charge that a PFD pulse delivers for each picosecond of ``up`` less
+``dn``, and that charge equals ``Icp`` per picosecond only if the pump's currents settle inside
+the PFD's reset overlap. The steering gates take 8 to 10 ps an edge after the line drivers, and
+the gates of each side's dump and steering switches cross where neither conducts, so the sink
+and source drains leave their levels for about 25 ps at every pulse edge. With the overlap of 14
+to 26 ps that three gates to ``b`` gave, the charge grew 2.05 to 2.65 times faster than the DC
+current, and the loop ran at two to three times the modelled G (review R35). The lagging pulse
+also shrank as the lead grew, so the PFD alone moved the width difference 1.16 ps for each
+picosecond of lead at tt. Four 1-fin slvt inverters in the PFD's reset path hold the overlap at
+34 to 67 ps, and the pulsed charge now follows the DC current within 7 % (failure note on the
+pulsed gain). The lock window's flip-flops were rebuilt to hold their sample through pulses this
+long (failure note on the lock window with the longer overlap).
+
+The pump bench's pulsed case (``benches/pump.py --pulsed --corner C --temp T --codes ...``) drives
+the pump, its amplifier and the lock-window load from the ``pfd`` cell with ``fb`` at -10, -5, 0,
++5 and +10 ps from ``ref``, holds ``vctrl`` through 100 Ω on C_int at the corner's lock point, and
+takes the net charge of each cycle, C_int's share included. The least-squares slope is divided by
+the mean of the up and down currents at the same point and code, and a ratio outside 0.9 to 1.1 is
+a miss. Each code costs about 50 CPU-s. The worst code of 0, 1, 7 and 15 (with 10 and 11 at ss,
+125 °C, and every code at ff, -40 °C) at each corner and temperature end, with the overlap at equal
+edges, from the pump bench on the schematic of commit 6e9de49 and on the same schematic with the
+four inverters:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``vctrl`` (V)
+     - overlap before (ps)
+     - ratio before
+     - overlap (ps)
+     - ratio
+   * - tt, -40 °C
+     - 0.40
+     - 18.0
+     - 2.09
+     - 43.1
+     - 1.052
+   * - tt, 25 °C (code 1)
+     - 0.40
+     - 19.2
+     - 2.18
+     - 46.7
+     - 1.028
+   * - tt, 125 °C
+     - 0.40
+     - 20.2
+     - 2.57
+     - 50.7
+     - 1.065
+   * - ss, -40 °C
+     - 0.38
+     - 23.2
+     - 2.17
+     - 56.8
+     - 1.050
+   * - ss, 125 °C
+     - 0.38
+     - 26.1
+     - 2.65
+     - 67.0
+     - 1.057
+   * - ff, -40 °C
+     - 0.42
+     - 14.4
+     - 2.25
+     - 33.7
+     - 1.055
+   * - ff, 125 °C
+     - 0.42
+     - 16.1
+     - 2.54
+     - 39.5
+     - 1.067
+
+Code 15 is the worst at every corner and temperature end except ff, -40 °C, where code 0 is. The
+codes that the loop settles on give 1.028 at tt (code 1), 1.044 and 1.048 at ss, 125 °C (codes 10
+and 11) and 1.055 at ff, -40 °C (code 0). The longer overlap multiplies the pump's up and down
+mismatch into static error 2.3 to 2.6 times more than before. The model takes the loop's ``Icp``
+from the fitted slope (Model bench), since it still differs from the DC current by 2 to 7 %.
 
 Select window
 -------------
@@ -1418,8 +1502,8 @@ around its own edge, and the two sides' flicker sources are independent, so
 
 The pump deck holds ``up`` and ``dn`` on through drivers with the amplifier closing the replica loop,
 holds ``vctrl`` at the lock point through a sense source, and feeds ``icp`` and ``iamp`` from ideal
-currents of 5 µA at tt. With W its white level at 1 GHz, the charge of one overlap of 18 ps (the PFD's
-reset overlap at tt) is √(W/2 · 18 ps). The flicker part over 10 kHz to 125 MHz is printed beside it.
+currents of 5 µA at tt. With W its white level at 1 GHz, the charge of one overlap of 47 ps (the PFD's
+reset overlap at tt) is √(W/2 · 47 ps). The flicker part over 10 kHz to 125 MHz is printed beside it.
 
 For the two driven paths the white variance of each observed edge is the sum of ∫ h² S/2 dτ over the
 kicks that moved that edge, with τ counted back from that edge, so that an edge near the end of the
@@ -1439,9 +1523,9 @@ Assumptions
 * The ring's own device noise is taken at its 1 GHz level. From 1 to 10 GHz the noise power into ``t2``
   rises by 10 to 24 % and that into ``x`` moves by less than 5 %, so the white variance of the stages
   may read up to about a tenth low.
-* The pump's current noise is taken as white over the 18 ps overlap. Near 56 MHz the replica loop
-  raises it by up to 2.3 times in power, which adds 1.4 aC rms to the charge of one overlap against
-  18.1 aC. The bias generator is outside the pump deck (ideal ``icp``), and so are the select counter
+* The pump's current noise is taken as white over the 47 ps overlap. Near 56 MHz the replica loop
+  raises it by up to 2.3 times in power, which added 1.4 aC rms to the charge of one overlap against
+  18.1 aC when the overlap was 18 ps. The bias generator is outside the pump deck (ideal ``icp``), and so are the select counter
   and the PFD.
 * Every figure uses the BSIM-CMG default noise parameters. The check below shows that they give a
   plausible thermal level, not that they match a process.
@@ -1545,8 +1629,10 @@ phase-step response with the model's at the same corner.
 #. The bias alone (48 reference cycles, ``benches/bias.py``) gives ``vpre``, the tail feed and the bias
    current.
 #. The pump with that bias current (``benches/pump.py``) gives the up and down currents from 0.30 to
-   0.50 V, whose mean is ``Icp``, and the idle current into ``vctrl``, which the plant takes as its
-   leakage.
+   0.50 V, whose mean is the DC current that the acquisition uses, and the idle current into
+   ``vctrl``, which the plant takes as its leakage. The pump's pulsed case at ``vpre`` on code 1
+   gives the charge per picosecond of PFD pulse (Pulsed charge), and the loop's ``Icp`` is the DC
+   current scaled by its ratio to that slope.
 #. The delay line closed through the mux gives the frequency of every band at ``vpre`` and 40 mV
    either side. That table is the plant's ring.
 #. For each N the bands that the search can end on are the band nearest N·250 MHz at ``vpre`` and any
@@ -1563,9 +1649,12 @@ phase-step response with the model's at the same corner.
    row binds at tt only.
 
 ``tests/cases/plant_tt.json``, the plant of the logic bench, is written by the same bench
-(``make plant-case``, which runs ``benches/model.py --corner tt --parameters``).
+(``make plant-case``, which runs ``benches/model.py --corner C --parameters`` at tt, ss and ff and
+writes ``plant_ss.json`` and ``plant_ff.json`` as well). The plant carries both currents, the DC one
+for the acquisition and the pulsed one for the PFD's pulses.
 
-The ``loop`` bench takes ``Icp`` at its own lock point from the pump and ``K_D`` from its own search,
+The ``loop`` bench takes ``Icp`` from the pump's pulsed case at its own lock point and code and ``K_D``
+from its own search,
 and prints ``model_gain`` and ``agreement_pct``. Injection removes a reference phase step at once, so
 only the cycles after the first corrected edge are compared. A baseline fitted over the last 8
 cycles is removed, the model is driven by the step that the run itself shows, and the largest gap is

@@ -11,7 +11,8 @@ from scipy.interpolate import CubicSpline
 SUPPLY = 0.7
 
 # Icp of the main pump is icp (3 + code) / 4, so code 1 is the pump as measured; the acquisition
-# current stays icp / 128 at every code
+# current stays icp / 128 at every code. A PFD pulse carries icp_pulsed, the pump's charge per
+# second of pulse width, which is measured apart from the DC current icp
 TRIM_BASE = 3
 TRIM_MEASURED = 1
 
@@ -45,12 +46,15 @@ class Parameters:
     window: float = 15e-12
     capture: float = 40e-12
     preset_tau: float = 6e-9
+    icp_pulsed: float | None = None
 
     def __post_init__(self):
         try:
             self.vctrl = [float(v) for v in self.vctrl]
             self.frequency = [[float(f) for f in row] for row in self.frequency]
             for field in fields(self)[2:]:
+                if field.name == "icp_pulsed" and self.icp_pulsed is None:
+                    self.icp_pulsed = self.icp
                 setattr(self, field.name, float(getattr(self, field.name)))
         except (TypeError, ValueError) as error:
             raise ParameterError(f"not a number: {error}") from None
@@ -60,9 +64,9 @@ class Parameters:
             raise ParameterError("vctrl must hold at least two ascending levels")
         if not self.frequency or any(len(row) != len(grid) for row in self.frequency):
             raise ParameterError(f"every band needs {len(grid)} frequencies, one for each vctrl level")
-        values = [self.icp, self.c_int, self.f_ref, self.capture, self.preset_tau]
+        values = [self.icp, self.icp_pulsed, self.c_int, self.f_ref, self.capture, self.preset_tau]
         if min(min(row) for row in self.frequency) <= 0 or min(values) <= 0 or self.window < 0:
-            raise ParameterError("frequencies, icp, c_int, f_ref, capture and preset_tau must be positive")
+            raise ParameterError("frequencies, icp, icp_pulsed, c_int, f_ref, capture and preset_tau must be positive")
         if not all(math.isfinite(v) for v in [*self.vctrl, *sum(self.frequency, []), *values]):
             raise ParameterError("not finite")
 
@@ -112,7 +116,7 @@ class Parameters:
         return float(-curve(held, 1) / curve(held) ** 2)
 
     def gain(self, n, band, vctrl, code=TRIM_MEASURED):
-        return n * abs(self.kd(band, vctrl)) * self.icp * trim_scale(code) / self.c_int
+        return n * abs(self.kd(band, vctrl)) * self.icp_pulsed * trim_scale(code) / self.c_int
 
 
 @dataclass
@@ -157,6 +161,7 @@ class Plant:
 
         measured = parameters.icp if bias_en else 0.0
         icp = measured * trim_scale(icp_trim)
+        pulsed = (parameters.icp_pulsed if bias_en else 0.0) * trim_scale(icp_trim)
         vpre = parameters.vpre if bias_en else 0.0
         shift = float(ref_shift) if ref_edge else 0.0
         error, early, late, injected = None, False, False, False
@@ -178,14 +183,14 @@ class Plant:
                 if pfd_en:
                     error = 0.5 / parameters.ring_frequency(band, self.vctrl)
                     late = error > parameters.window
-                    pulse = icp * error
+                    pulse = pulsed * error
         elif inj_en:
             arrival = self.feedback - (period + shift)
             if ref_edge:
                 if pfd_en:
                     error = arrival
                     early, late = error < -parameters.window, error > parameters.window
-                    pulse = icp * error
+                    pulse = pulsed * error
                 injected = abs(arrival) <= parameters.capture
                 restart = 0.0 if injected else wrap(arrival, period)
             else:

@@ -97,7 +97,8 @@ def test_load_rejects_missing_and_unknown_fields(tmp_path):
 
 
 @pytest.mark.parametrize("changes", [dict(vctrl=[0.4, 0.3, 0.5, 0.45, 0.5]), dict(frequency=[[4e9, 4e9]]),
-                                     dict(icp=0.0), dict(c_int=-1e-12), dict(icp="forty")])
+                                     dict(icp=0.0), dict(c_int=-1e-12), dict(icp="forty"), dict(icp_pulsed=0.0),
+                                     dict(icp_pulsed="forty")])
 def test_parameters_reject_bad_values(changes):
     with pytest.raises(ParameterError):
         parameters(**changes)
@@ -164,6 +165,23 @@ def test_lock_decays_by_one_minus_the_trimmed_g():
     ratios = [b.error / a.error for a, b in zip(errors, errors[1:])]
     assert ratios == pytest.approx([1 - gain] * 5, rel=5e-3)
     assert gain == pytest.approx(2 * parameters().gain(N, BAND, 0.40), rel=1e-12)
+
+
+def test_pulses_carry_the_pulsed_current_and_acquisition_the_dc_one():
+    # unequal currents in both orders: the loop follows icp_pulsed, the acquisition step icp
+    for pulsed in (2 * ICP, ICP / 2):
+        p = parameters(icp_pulsed=pulsed)
+        assert p.gain(N, BAND, 0.40) == pytest.approx(pulsed / ICP * parameters().gain(N, BAND, 0.40), rel=1e-12)
+        plant = locked_plant(-0.02e-3, icp_pulsed=pulsed)
+        errors = [plant.cycle(**idle(inj_en=True, pfd_en=True)) for _ in range(4)]
+        ratios = [b.error / a.error for a, b in zip(errors, errors[1:])]
+        assert ratios == pytest.approx([1 - p.gain(N, BAND, 0.40)] * 3, rel=5e-3)
+        step = ICP / 128 * T_REF / C_INT
+        assert Plant(p, vctrl=0.40).cycle(**idle(acq_up=True)).vctrl == pytest.approx(0.40 + step, abs=1e-12)
+
+
+def test_pulsed_current_defaults_to_the_dc_one():
+    assert parameters().icp_pulsed == ICP
 
 
 def test_acquisition_both_ways_raises():

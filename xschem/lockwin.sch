@@ -32,7 +32,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l14 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 20 330 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 300 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {early data, up_b through a 42n lvt inverter sets the window} 300 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 340 0 0 0 {name=NPdly_early model=pmos_lvt l=42n nfin=1}
+C {asap7/pfet.sym} 340 0 0 0 {name=NPdly_early model=pmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 360 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l18 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 360 30 0 1 {name=l19 sig_type=std_logic lab=d_early}
@@ -48,14 +48,14 @@ C {lab_pin.sym} 700 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 660 0 0 0 {name=l26 sig_type=std_logic lab=d_early}
 C {lab_pin.sym} 700 30 0 1 {name=l27 sig_type=std_logic lab=x_early}
 C {lab_pin.sym} 700 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 680 100 0 0 {name=NNin_d_early model=nmos_slvt l=21n nfin=3}
+C {asap7/nfet.sym} 680 100 0 0 {name=NNin_clk_early model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 700 70 0 1 {name=l29 sig_type=std_logic lab=x_early}
-C {lab_pin.sym} 660 100 0 0 {name=l30 sig_type=std_logic lab=d_early}
+C {lab_pin.sym} 660 100 0 0 {name=l30 sig_type=std_logic lab=dn_b}
 C {lab_pin.sym} 700 130 0 1 {name=l31 sig_type=std_logic lab=xs_early}
 C {lab_pin.sym} 700 100 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 680 200 0 0 {name=NNin_clk_early model=nmos_slvt l=21n nfin=3}
+C {asap7/nfet.sym} 680 200 0 0 {name=NNin_d_early model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 700 170 0 1 {name=l33 sig_type=std_logic lab=xs_early}
-C {lab_pin.sym} 660 200 0 0 {name=l34 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 660 200 0 0 {name=l34 sig_type=std_logic lab=d_early}
 C {lab_pin.sym} 700 230 0 1 {name=l35 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 200 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {asap7/nfet.sym} 680 300 0 0 {name=NNpre_early model=nmos_rvt l=21n nfin=1}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 660 400 0 0 {name=l42 sig_type=std_logic lab=dn_b}
 C {lab_pin.sym} 700 430 0 1 {name=l43 sig_type=std_logic lab=ys_early}
 C {lab_pin.sym} 700 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {asap7/pfet.sym} 680 500 0 0 {name=NPpre_x_early model=pmos_slvt l=21n nfin=4}
-C {lab_pin.sym} 700 470 0 1 {name=l45 sig_type=std_logic lab=ys_early}
+C {lab_pin.sym} 700 470 0 1 {name=l45 sig_type=std_logic lab=ysw_early}
 C {lab_pin.sym} 660 500 0 0 {name=l46 sig_type=std_logic lab=x_early}
 C {lab_pin.sym} 700 530 0 1 {name=l47 sig_type=std_logic lab=y_early}
 C {lab_pin.sym} 700 500 0 1 {name=l48 sig_type=std_logic lab=vdd}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1340 100 0 0 {name=l74 sig_type=std_logic lab=early}
 C {lab_pin.sym} 1380 130 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 100 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {late data, dn_b through a 42n lvt inverter sets the window} 1660 -120 0 0 0.2 0.2 {}
-C {asap7/pfet.sym} 1700 0 0 0 {name=NPdly_late model=pmos_lvt l=42n nfin=1}
+C {asap7/pfet.sym} 1700 0 0 0 {name=NPdly_late model=pmos_slvt l=21n nfin=1}
 C {lab_pin.sym} 1720 -30 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1680 0 0 0 {name=l78 sig_type=std_logic lab=dn_b}
 C {lab_pin.sym} 1720 30 0 1 {name=l79 sig_type=std_logic lab=d_late}
@@ -127,14 +127,14 @@ C {lab_pin.sym} 2060 -30 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2020 0 0 0 {name=l86 sig_type=std_logic lab=d_late}
 C {lab_pin.sym} 2060 30 0 1 {name=l87 sig_type=std_logic lab=x_late}
 C {lab_pin.sym} 2060 0 0 1 {name=l88 sig_type=std_logic lab=vdd}
-C {asap7/nfet.sym} 2040 100 0 0 {name=NNin_d_late model=nmos_slvt l=21n nfin=3}
+C {asap7/nfet.sym} 2040 100 0 0 {name=NNin_clk_late model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 2060 70 0 1 {name=l89 sig_type=std_logic lab=x_late}
-C {lab_pin.sym} 2020 100 0 0 {name=l90 sig_type=std_logic lab=d_late}
+C {lab_pin.sym} 2020 100 0 0 {name=l90 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 2060 130 0 1 {name=l91 sig_type=std_logic lab=xs_late}
 C {lab_pin.sym} 2060 100 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {asap7/nfet.sym} 2040 200 0 0 {name=NNin_clk_late model=nmos_slvt l=21n nfin=3}
+C {asap7/nfet.sym} 2040 200 0 0 {name=NNin_d_late model=nmos_slvt l=21n nfin=3}
 C {lab_pin.sym} 2060 170 0 1 {name=l93 sig_type=std_logic lab=xs_late}
-C {lab_pin.sym} 2020 200 0 0 {name=l94 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 2020 200 0 0 {name=l94 sig_type=std_logic lab=d_late}
 C {lab_pin.sym} 2060 230 0 1 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 200 0 1 {name=l96 sig_type=std_logic lab=vss}
 C {asap7/nfet.sym} 2040 300 0 0 {name=NNpre_late model=nmos_rvt l=21n nfin=1}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 2020 400 0 0 {name=l102 sig_type=std_logic lab=up_b}
 C {lab_pin.sym} 2060 430 0 1 {name=l103 sig_type=std_logic lab=ys_late}
 C {lab_pin.sym} 2060 400 0 1 {name=l104 sig_type=std_logic lab=vdd}
 C {asap7/pfet.sym} 2040 500 0 0 {name=NPpre_x_late model=pmos_slvt l=21n nfin=4}
-C {lab_pin.sym} 2060 470 0 1 {name=l105 sig_type=std_logic lab=ys_late}
+C {lab_pin.sym} 2060 470 0 1 {name=l105 sig_type=std_logic lab=ysw_late}
 C {lab_pin.sym} 2020 500 0 0 {name=l106 sig_type=std_logic lab=x_late}
 C {lab_pin.sym} 2060 530 0 1 {name=l107 sig_type=std_logic lab=y_late}
 C {lab_pin.sym} 2060 500 0 1 {name=l108 sig_type=std_logic lab=vdd}
@@ -238,3 +238,99 @@ C {lab_pin.sym} 3140 250 0 1 {name=l166 sig_type=std_logic lab=vss}
 C {asap7/cwire.sym} 3140 300 0 0 {name=CW16}
 C {lab_pin.sym} 3140 290 0 1 {name=l167 sig_type=std_logic lab=qs_late}
 C {lab_pin.sym} 3140 310 0 1 {name=l168 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 3400 0 0 0 {name=NPw1_early model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 3420 -30 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 0 0 0 {name=l170 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 3420 30 0 1 {name=l171 sig_type=std_logic lab=w1_early}
+C {lab_pin.sym} 3420 0 0 1 {name=l172 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 3560 0 0 0 {name=NNw1_early model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 3580 -30 0 1 {name=l173 sig_type=std_logic lab=w1_early}
+C {lab_pin.sym} 3540 0 0 0 {name=l174 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 3580 30 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3580 0 0 1 {name=l176 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 3400 200 0 0 {name=NPw2_early model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 3420 170 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 200 0 0 {name=l178 sig_type=std_logic lab=w1_early}
+C {lab_pin.sym} 3420 230 0 1 {name=l179 sig_type=std_logic lab=w2_early}
+C {lab_pin.sym} 3420 200 0 1 {name=l180 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 3560 200 0 0 {name=NNw2_early model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 3580 170 0 1 {name=l181 sig_type=std_logic lab=w2_early}
+C {lab_pin.sym} 3540 200 0 0 {name=l182 sig_type=std_logic lab=w1_early}
+C {lab_pin.sym} 3580 230 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3580 200 0 1 {name=l184 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 3400 400 0 0 {name=NPw3_early model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 3420 370 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 400 0 0 {name=l186 sig_type=std_logic lab=w2_early}
+C {lab_pin.sym} 3420 430 0 1 {name=l187 sig_type=std_logic lab=g_early}
+C {lab_pin.sym} 3420 400 0 1 {name=l188 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 3560 400 0 0 {name=NNw3_early model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 3580 370 0 1 {name=l189 sig_type=std_logic lab=g_early}
+C {lab_pin.sym} 3540 400 0 0 {name=l190 sig_type=std_logic lab=w2_early}
+C {lab_pin.sym} 3580 430 0 1 {name=l191 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3580 400 0 1 {name=l192 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 3400 600 0 0 {name=NPpre_win_early model=pmos_slvt l=21n nfin=4}
+C {lab_pin.sym} 3420 570 0 1 {name=l193 sig_type=std_logic lab=ys_early}
+C {lab_pin.sym} 3380 600 0 0 {name=l194 sig_type=std_logic lab=g_early}
+C {lab_pin.sym} 3420 630 0 1 {name=l195 sig_type=std_logic lab=ysw_early}
+C {lab_pin.sym} 3420 600 0 1 {name=l196 sig_type=std_logic lab=vdd}
+C {asap7/cwire.sym} 3720 0 0 0 {name=CW17}
+C {lab_pin.sym} 3720 -10 0 1 {name=l197 sig_type=std_logic lab=w1_early}
+C {lab_pin.sym} 3720 10 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 3720 100 0 0 {name=CW18}
+C {lab_pin.sym} 3720 90 0 1 {name=l199 sig_type=std_logic lab=w2_early}
+C {lab_pin.sym} 3720 110 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 3720 200 0 0 {name=CW19}
+C {lab_pin.sym} 3720 190 0 1 {name=l201 sig_type=std_logic lab=g_early}
+C {lab_pin.sym} 3720 210 0 1 {name=l202 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 3720 300 0 0 {name=CW20}
+C {lab_pin.sym} 3720 290 0 1 {name=l203 sig_type=std_logic lab=ysw_early}
+C {lab_pin.sym} 3720 310 0 1 {name=l204 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 3900 0 0 0 {name=NPw1_late model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 3920 -30 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3880 0 0 0 {name=l206 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 3920 30 0 1 {name=l207 sig_type=std_logic lab=w1_late}
+C {lab_pin.sym} 3920 0 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 4060 0 0 0 {name=NNw1_late model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 4080 -30 0 1 {name=l209 sig_type=std_logic lab=w1_late}
+C {lab_pin.sym} 4040 0 0 0 {name=l210 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 4080 30 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4080 0 0 1 {name=l212 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 3900 200 0 0 {name=NPw2_late model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 3920 170 0 1 {name=l213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3880 200 0 0 {name=l214 sig_type=std_logic lab=w1_late}
+C {lab_pin.sym} 3920 230 0 1 {name=l215 sig_type=std_logic lab=w2_late}
+C {lab_pin.sym} 3920 200 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 4060 200 0 0 {name=NNw2_late model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 4080 170 0 1 {name=l217 sig_type=std_logic lab=w2_late}
+C {lab_pin.sym} 4040 200 0 0 {name=l218 sig_type=std_logic lab=w1_late}
+C {lab_pin.sym} 4080 230 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4080 200 0 1 {name=l220 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 3900 400 0 0 {name=NPw3_late model=pmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 3920 370 0 1 {name=l221 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3880 400 0 0 {name=l222 sig_type=std_logic lab=w2_late}
+C {lab_pin.sym} 3920 430 0 1 {name=l223 sig_type=std_logic lab=g_late}
+C {lab_pin.sym} 3920 400 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {asap7/nfet.sym} 4060 400 0 0 {name=NNw3_late model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 4080 370 0 1 {name=l225 sig_type=std_logic lab=g_late}
+C {lab_pin.sym} 4040 400 0 0 {name=l226 sig_type=std_logic lab=w2_late}
+C {lab_pin.sym} 4080 430 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 4080 400 0 1 {name=l228 sig_type=std_logic lab=vss}
+C {asap7/pfet.sym} 3900 600 0 0 {name=NPpre_win_late model=pmos_slvt l=21n nfin=4}
+C {lab_pin.sym} 3920 570 0 1 {name=l229 sig_type=std_logic lab=ys_late}
+C {lab_pin.sym} 3880 600 0 0 {name=l230 sig_type=std_logic lab=g_late}
+C {lab_pin.sym} 3920 630 0 1 {name=l231 sig_type=std_logic lab=ysw_late}
+C {lab_pin.sym} 3920 600 0 1 {name=l232 sig_type=std_logic lab=vdd}
+C {asap7/cwire.sym} 4220 0 0 0 {name=CW21}
+C {lab_pin.sym} 4220 -10 0 1 {name=l233 sig_type=std_logic lab=w1_late}
+C {lab_pin.sym} 4220 10 0 1 {name=l234 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 4220 100 0 0 {name=CW22}
+C {lab_pin.sym} 4220 90 0 1 {name=l235 sig_type=std_logic lab=w2_late}
+C {lab_pin.sym} 4220 110 0 1 {name=l236 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 4220 200 0 0 {name=CW23}
+C {lab_pin.sym} 4220 190 0 1 {name=l237 sig_type=std_logic lab=g_late}
+C {lab_pin.sym} 4220 210 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {asap7/cwire.sym} 4220 300 0 0 {name=CW24}
+C {lab_pin.sym} 4220 290 0 1 {name=l239 sig_type=std_logic lab=ysw_late}
+C {lab_pin.sym} 4220 310 0 1 {name=l240 sig_type=std_logic lab=vss}
+T {clock device next to x, so x keeps its sample through the pulse. the y pull-up conducts only for
+three inverter delays after the sampling edge, so x falling at the end of a long pulse can't reach y} 3400 -120 0 0 0.2 0.2 {}

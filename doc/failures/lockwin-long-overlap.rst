@@ -23,6 +23,55 @@ by hand, with the PFD bench at about 220 CPU-s a corner. A weak rvt p-device (l 
 of +17.5 and -17.0 ps at tt and +14.4 and -12.6 ps at ff (+14.0 and -14.5 ps before at tt). At ss,
 where the pulses are 64 to 93 ps wide, both flags were raised at a lead of -30 ps. Adding a weak
 n-device from ``y`` to ``vss``, gated by ``x``, passed the flags at 0, ±10 and ±30 ps at ss, but the
-window sweep found no clean threshold for ``late``. Neither is in the schematic. The lock window
-needs flip-flops that hold their state for a clock pulse of up to about 95 ps before the longer
-overlap can stay.
+window sweep found no clean threshold for ``late``. Neither is in the schematic.
+
+Fix
+---
+
+Three changes on each side of ``lockwin`` (PFD bench at tt, 25 °C, ss and ff at -40 and 125 °C,
+schematic with the four inverters in the PFD, about 235 CPU-s a point):
+
+#. The clock device of the first stage now sits next to ``x``, with the data device below it, so
+   ``x`` is cut off from the stage's inner node for the whole pulse and keeps its sample. On its
+   own, with a three-inverter window device (below), tt and ff, -40 °C passed (thresholds
+   +21.0/-21.5 and +14.9/-14.6 ps), but the data device now empties the inner node as well, and at
+   ss, 125 °C a -30 ps lead raised no ``late``.
+#. A p-device in series with the second stage's pull-up, gated through three 1-fin lvt inverters
+   from the clock, lets ``y`` follow ``x`` only for three inverter delays after the sampling edge.
+   ``x`` falls when the pulse ends, and the pull-up is then already off, so it can't reach ``y``.
+#. The inverter that delays the data and so sets the window has a 21 nm slvt pull-up in place of
+   the 42 nm lvt one, which takes back the delay that the first change added. With a 21 nm lvt
+   pull-up the ss, 125 °C window lay beyond the 24 ps that the bench sweeps.
+
+The PFD bench then passed at every point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - overlap (ps)
+     - early threshold (ps)
+     - late threshold (ps)
+   * - tt, 25 °C
+     - 46.6
+     - +16.0
+     - -16.5
+   * - ss, -40 °C
+     - 56.8
+     - +19.1
+     - -21.5
+   * - ss, 125 °C
+     - 66.4
+     - +21.3
+     - -22.7
+   * - ff, -40 °C
+     - 33.6
+     - +11.9
+     - -11.6
+   * - ff, 125 °C
+     - 38.9
+     - +12.9
+     - -11.6
+
+The window still spreads about 2 to 1 between ss and ff, as before the change (key
+``pfd-corners``).
