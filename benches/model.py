@@ -62,10 +62,14 @@ def pump_current(header, folder, bias_current, trim=pump.TRIM):
     return (lambda v: float(np.interp(v, points, icp))), (lambda v: float(np.interp(v, points, idle)))
 
 
+# fb less ref of the model's pulsed runs, fewer than the pump bench's own case for time
+PULSE_OFFSETS = (-5e-12, 5e-12, 0.0)
+
+
 @functools.lru_cache(maxsize=None)
 def pulsed_current(header, folder, bias_current, level, code):
     """dQ/dw of the pump driven by the PFD at level and code, and its ratio to the DC current there."""
-    row = pump.pulsed_gain(header, folder, f"{bias_current:.4g}", level, code)
+    row = pump.pulsed_gain(header, folder, f"{bias_current:.4g}", level, code, offsets=PULSE_OFFSETS)
     print(f"pump from the PFD at {level:.4f} V, code {code}: dQ/dw {row['slope'] * 1e6:.2f} uA against "
           f"{row['current'] * 1e6:.2f} uA DC ({row['ratio']:.3f}), overlap {row['overlap'] * 1e12:.1f} ps")
     return row["slope"], row["ratio"]
@@ -189,12 +193,13 @@ def random_jitter(header, cells, folder, parameters, gains, bias):
 
 
 def choose_trim(header, cells, folder, bias_figures, n, level, slope):
-    """The pump code nearest G = 0.234 at the loop's own start, from the pump at code 1 and the search's
-    slope; the controller's calibration picks within about one code of it on the plant."""
-    pulsed, _ = pulsed_current(header, folder / "pulsed", bias_figures["icp_ua"] * 1e-6, round(level, 4), plant.TRIM_MEASURED)
-    gain = model.gain(n, slope, pulsed, c_int(header))
+    """The pump code nearest G = 0.234 at the loop's own start, from the pump's DC current at code 1 and
+    the search's slope, as the controller's calibration measures the gain with the DC acquisition
+    current; it picks within about one code of it on the plant."""
+    current, _ = pump_current(header, folder / "pump", bias_figures["icp_ua"] * 1e-6)
+    gain = model.gain(n, slope, current(level), c_int(header))
     code = plant.nearest_code(gain)
-    print(f"pump code {code} from G {gain:.3f} at code 1 (Icp {pulsed * 1e6:.2f} uA from PFD pulses)")
+    print(f"pump code {code} from G {gain:.3f} at code 1 (DC Icp {current(level) * 1e6:.2f} uA)")
     return code
 
 

@@ -2271,9 +2271,9 @@ Not built yet
 -------------
 
 The pump, PFD and prescaler benches at three of the crossings, the OpenROAD flow of the logic, the
-datasheet and the layout fault are not built yet. The pump's pulsed charge against its DC current
-(review R35), the controller's starts on plants off its fit (R37) and the reference feedthrough in
-the model (R40) are open. The pump's switches of every trim group toggle at every code, which raises
+datasheet and the layout fault are not built yet. The controller's starts on plants off its fit
+(R37) and the reference feedthrough in the model (R40) are open, and the loop's response to a 30 ps
+step still misses the model's (failure note on the loop's slow tail). The pump's switches of every trim group toggle at every code, which raises
 the charge that equal pulses leave on ``vctrl`` at ss. The transistor hand-over as the controller
 drives it is not run at any corner. ``signoff/pending`` lists each of them and every row that they
 judge.

@@ -284,7 +284,9 @@ R22 is built for G over the corners, and R20 and R21 are open.
        largest there, while the narrowest lock window (ff, +10.7 and -8.8 ps) still holds the
        loop's settled error (+2.52 ps at ff) with 6 ps to spare.
      - Still open (key ``pfd-corners``). The ``pfd_check`` bench prints the overlap and the window at
-       a corner, and the crossings run it at ``ss_cold``.
+       a corner, and the crossings run it at ``ss_cold``. Since the pump's mend (R35) the overlap is
+       33.6 to 66.4 ps and the window +11.9/-11.6 ps at ff, -40 °C to +21.3/-22.7 ps at ss, 125 °C,
+       still about 2 to 1 (failure note on the lock window with the longer overlap).
    * - R22
      - major
      - G sits near 0.2 at tt and is expected near 0.15 to 0.19 at ss, 125 °C, under the 0.182 that
@@ -475,7 +477,8 @@ read as netlists, waveforms, the pending list, the manual and the failure notes,
 clone. Runs were added to check causes: the loop bench with small and large reference steps at tt
 and ss, an open-loop step with the pump idle, the pump's pulse deck with ``up`` widened at three
 points, and the controller in Icarus around the measured plants and around plants perturbed from
-them. R36, R38 and R39 belong to the work on corners and are built. R35, R37 and R40 are open.
+them. R35, R36, R38 and R39 are built, R35 with its agreement row still missed. R37 and R40 are
+open.
 
 .. list-table::
    :header-rows: 1
@@ -495,8 +498,20 @@ them. R36, R38 and R39 belong to the work on corners and are built. R35, R37 and
      - The pulsed charge must follow the DC current within ±10 % for ``up`` less ``dn`` from -10 to
        +10 ps at every code and corner, and the model takes ``Icp`` from pulses shaped like the
        PFD's. If the grouped pump can't, the trim leaves the switching path, after a fresh review.
-     - Not built. The pump bench case of dQ/dw against the DC current and the loop bench's measured
-       G of a 5 ps step are open (key ``mdll:spec:model_agreement``).
+     - The pump bench's pulsed case drives the pump from the PFD itself and fits the charge of a
+       cycle against ``fb`` less ``ref`` from -10 to +10 ps. It gave 2.05 to 2.65 times the DC current
+       with the old overlap of 14 to 26 ps, because the steering switches' drains never settled inside
+       a pulse. Four inverters in the PFD's reset path make the overlap 34 to 67 ps, and the ratio is
+       1.022 to 1.067 at codes 0, 1, 7 and 15 at every corner and temperature end, every code at ff,
+       -40 °C and codes 10 and 11 at ss, 125 °C (``make pump-pulsed``, failure note on the pulsed
+       gain). The lock window was rebuilt to hold its sample through the longer pulses (failure note
+       on the lock window with the longer overlap). The model takes ``Icp`` from the fitted slope and
+       the plant carries it beside the DC current. The loop bench adds a 5 ps step after the 30 ps one
+       and prints the first correction of each. At N = 18 the 5 ps step's first correction is 0.242
+       at tt against the model's 0.220, 0.303 at ss against 0.240 and 0.230 at ff against 0.241
+       (runs of ``benches/model.py --loop`` on the circuits of 233fb92). The agreement on the 30 ps
+       step is still missed, and the slow tail of that response points at the reference feedthrough
+       of R40 (failure note on the loop's slow tail).
    * - R36
      - major
      - The nominal static error was a path skew: the injected edge sat +1.22, +2.54 and +4.16 ps from

@@ -1,0 +1,21 @@
+Transistor loop: a slow tail after the 30 ps step once the pump's gain matches the model
+=======================================================================================
+
+With the pump's pulsed charge brought within 7 % of its DC current (failure note on the pulsed
+gain), the loop bench at N = 18 met the model's G on the 5 ps step within 10 % at tt and ff, but the
+agreement on the 30 ps step got worse: 28.4 % at tt and 36.7 % at ff, from 20.7 and 19.2 % before,
+and 22.4 % at ss, from 34.1 % (runs of ``benches/model.py --loop --corner C`` on the circuits of
+233fb92, schematic).
+
+After the 30 ps step at tt the compared error runs -31.21, +4.97, +4.44, +3.77, +3.13 and +2.54 ps,
+so each cycle keeps 0.81 to 0.89 of the last, where the model's G of 0.220 keeps 0.78. The start from
+-30 ps shows the same tail (-4.25, -3.64, -3.20, -2.81 ps). At ff the error rises again to -1.1 ps
+over the last cycles before the small step. The 5 ps step, about 0.8 ns long, decays faster.
+
+The cause is inferred, not shown. 0.85 a cycle is a time constant of about 25 ns, of the order of
+the 32 ns of the delay line's tail filter, and the review of the corners work measured a reference step
+turning into a ring frequency change through the switched-capacitor bias with the pump idle (review
+R40). Before the pump's mend the loop's G was two to three times larger, and it covered that tail.
+
+Not mended. The open-loop reference step of R40 and its transfer in the model are the next step
+(key ``reference-feedthrough``).
