@@ -45,7 +45,7 @@ model: netlist
 
 # the logic bench's plant at tt, measured on the blocks
 plant-case: netlist
-	$(PYTHON) benches/model.py --corner tt --parameters tests/cases/plant_tt.json
+	for corner in tt ss ff; do $(PYTHON) benches/model.py --corner $$corner --parameters tests/cases/plant_$$corner.json || exit 1; done
 
 signoff: netlist
 	signoff run signoff/mdll.toml -j $(SIGNOFF_JOBS)
