@@ -45,12 +45,12 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
    * - ``pfd``
      - tri-state NAND phase-frequency detector with enable
      - ``ref fb en up upb dn dnb``
-     - 40
+     - 88
    * - ``cp``
      - replica-biased pump with steering switches, a 4-bit loop-gain trim, acquisition current
        ``Icp/128`` and preset switch
      - ``up upb dn dnb acq_up acq_dn preset trim0..trim3 icp vpre vctrl vrep vpg``
-     - 430
+     - 442
    * - ``opamp``
      - single-stage amplifier of the replica loop
      - ``inp inn out ibias``
@@ -59,16 +59,16 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
      - weak-inversion beta multiplier with a switched-capacitor resistor clocked by ``ref``, start-up,
        the delay line's tail feed, and the preset level from a divider of the supply
      - ``ref en icp iamp iline vpre``
-     - 48
+     - 72
    * - ``dline``
      - differential pair against the preset level, four current-starved stages with a 4-bit bank on
        each output
      - ``x line t1 t2 t3 vctrl vpre itail preset band0..band3``
-     - 165
+     - 550
    * - ``injmux``
      - inverting mux, ``x = !line`` or ``x = !ref``, both paths alike
      - ``line ref sel selb x``
-     - 8
+     - 34
    * - ``selcnt``
      - TSPC counter clocked from the delay-line taps, ``sel``, ``fben``, and ``fb`` from a copy of
        the mux's line path
@@ -77,7 +77,7 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
    * - ``lockwin``
      - two flip-flops with 15 ps delays that flag an error outside ±15 ps
      - ``up dn early late``
-     - 34
+     - 48
    * - ``refdet``
      - one-shot retriggered by ``ref``, flags a missing reference
      - ``ref ref_lost``

@@ -16,6 +16,9 @@ SUPPLY = 0.7
 TRIM_BASE = 3
 TRIM_MEASURED = 1
 
+# fields that a plant file may leave out
+OPTIONAL = {"icp_pulsed"}
+
 
 def trim_scale(code):
     if code not in range(16):
@@ -81,9 +84,10 @@ class Parameters:
             raise ParameterError(f"{path}: not JSON: {error}") from None
         if not isinstance(table, dict):
             raise ParameterError(f"{path}: expected an object")
+        # a plant measured before the pump's pulsed case has no icp_pulsed and takes the DC current
         names = {field.name for field in fields(cls)}
-        if set(table) != names:
-            missing, unknown = sorted(names - set(table)), sorted(set(table) - names)
+        missing, unknown = sorted(names - set(table) - OPTIONAL), sorted(set(table) - names)
+        if missing or unknown:
             raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
         return cls(**table)
 

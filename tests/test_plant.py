@@ -1,4 +1,6 @@
+import json
 import math
+from dataclasses import asdict
 
 import numpy as np
 import pytest
@@ -94,6 +96,17 @@ def test_load_rejects_missing_and_unknown_fields(tmp_path):
         Parameters.load(tmp_path / "short.json")
     with pytest.raises(ParameterError):
         Parameters.load(tmp_path / "missing.json")
+
+
+def test_load_takes_the_dc_current_for_a_plant_without_the_pulsed_one(tmp_path):
+    table = json.loads(json.dumps(asdict(parameters(icp_pulsed=2 * ICP))))
+    del table["icp_pulsed"]
+    (tmp_path / "old.json").write_text(json.dumps(table))
+    assert Parameters.load(tmp_path / "old.json").icp_pulsed == ICP
+    del table["icp"]
+    (tmp_path / "no_icp.json").write_text(json.dumps(table))
+    with pytest.raises(ParameterError, match="icp"):
+        Parameters.load(tmp_path / "no_icp.json")
 
 
 @pytest.mark.parametrize("changes", [dict(vctrl=[0.4, 0.3, 0.5, 0.45, 0.5]), dict(frequency=[[4e9, 4e9]]),
