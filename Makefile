@@ -25,7 +25,7 @@ unit:
 # the pump's charge per picosecond of PFD pulse against its DC current; outside CI for its time
 pump-pulsed: netlist
 	for point in "tt -40" "tt 125" "ss -40" "ss 125" "ff -40" "ff 125"; do set -- $$point; \
-	    $(PYTHON) benches/pump.py --pulsed --corner $$1 --temp $$2 --codes 0 1 7 15 || exit 1; done
+	    $(PYTHON) benches/pump.py --pulsed --corner $$1 --temp $$2 --codes 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 || exit 1; done
 
 # the pump's gain from its bias input at tt, which the pump fault must break
 pump-gain: netlist

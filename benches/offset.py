@@ -543,7 +543,7 @@ def main():
     for seed, result in [("nominal", nominal), *results.items()]:
         print(f"{seed:>8}  {result['zero'] * 1e12:9.3f}  {result['slope'] * 1e6:13.1f}  {result['searches']:5d}  "
               f"{result['ref_delay'] * 1e12:14.3f}  {result['line_delay'] * 1e12:15.3f}  {result['error'] * 1e12:11.3f}")
-    print(f"3-sigma die: |mean| {abs(summary['mean']) * 1e12:.3f} ps + 3 x sigma {summary['sigma'] * 1e12:.3f} ps, "
+    print(f"3-sigma die: |mean| {abs(summary['mean']) * 1e12:.3f} ps + 3 x sigma {3 * summary['sigma'] * 1e12:.3f} ps, "
           f"worst seed {summary['worst']} at {summary['worst_error'] * 1e12:+.3f} ps")
     print(f"error_nominal_ps = {nominal['error'] * 1e12:.4f}")
     print(f"error_mean_ps = {summary['mean'] * 1e12:.4f}")

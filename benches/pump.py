@@ -47,6 +47,8 @@ LOOP_CODES = {"tt": (1,), "ss": (10, 11), "ff": (0,)}
 LOCK_POINT = {"tt": 0.40, "ss": 0.38, "ff": 0.42}
 TRIM = 1
 TRIM_BITS = 4
+# a start for the bias diode: without it ss, -40 C finds no operating point at codes 7 and 9
+ICP_START = 0.3
 
 
 def trim_levels(code):
@@ -66,6 +68,7 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 iicp vdd icp {icp}
 iiamp vdd iamp {icp}
+.nodeset v(icp)={ICP_START}
 xcp up upb dn dnb acq_up acq_dn preset trim0 trim1 trim2 trim3 icp vpre vctrl vrep vpg vdd vss cp
 {"" if trim is None else trim_levels(trim)}
 cwvrep vrep vss {{cwire*cscale}}

@@ -341,71 +341,99 @@ Pulsed charge
 
 The loop's gain follows the charge that a PFD pulse delivers for each picosecond of ``up`` less
 ``dn``, and that charge equals ``Icp`` per picosecond only if the pump's currents settle inside the
-PFD's reset overlap. They don't. The steering gates take 8 to 10 ps an edge after the line drivers,
-and the gates of each side's dump and steering switches cross where neither conducts, so the sink
-and source drains leave their levels for about 25 ps at every pulse edge, longer than the overlap of
-14 to 26 ps (failure note on the pulsed gain). The lagging pulse also shrinks as the lead grows, so
-the PFD alone moves the width difference 1.16 ps for each picosecond of lead at tt.
+PFD's reset overlap. The steering gates take 8 to 10 ps an edge after the line drivers, and the
+switches conduct only near the far rail, since their sources sit between the rails (0.35 V below,
+0.44 V above). With the plan's overlap of 14 to 26 ps over the corners the sink and source drains
+left their levels for about 25 ps at every pulse edge, the charge grew 2.05 to 2.65 times faster
+than the DC current, and the loop ran at two to three times the modelled G (review R35). The
+lagging pulse also shrank as the lead grew, so the PFD alone moved the width difference 1.16 ps for
+each picosecond of lead at tt.
+
+Four 1-fin slvt inverters between the PFD's reset gate and the devices that it resets now hold the
+overlap at 33.7 to 67.0 ps, long enough for the currents to settle, and the charge follows the DC
+current within 7 %. Drives that switch the steering and dump pairs make-before-break, and
+capacitors on the drains, were tried first and left the charge at 1.71 to 2.25 times the DC current
+inside a 20 ps pulse. The lock window's first stage was rebuilt to hold its sample through the
+longer pulses (failure notes on the pulsed gain and on the lock window with the longer overlap).
 
 The pump bench's pulsed case (``benches/pump.py --pulsed --corner C --temp T --codes ...``, ``make
 pump-pulsed``) drives the pump, its amplifier and the lock-window load from the ``pfd`` cell with
 ``fb`` at -10, -5, 0, +5 and +10 ps from ``ref``, holds ``vctrl`` through 100 Ω on C_int at the
 corner's lock point, and takes the net charge of each cycle, C_int's share included. The
 least-squares slope is divided by the mean of the up and down currents at the same point and code,
-and a ratio outside 0.9 to 1.1 is printed as a miss. Each code costs about 50 CPU-s. On the
-schematic of commit 6e9de49, whose pump and PFD are those of this design:
+and a ratio outside 0.9 to 1.1 is printed as a miss. Each code costs about 60 CPU-s. A start for the
+bias diode (``.nodeset``) lets ss, -40 °C find its operating point at codes 7 and 9. Every code from
+0 to 15 at both temperature ends of every corner, on the schematic of commit a2ef0cd (pump bench;
+the tt, 25 °C row from the model bench in the rehearsal of CI), beside the plan's overlap (commit
+6e9de49, codes 0, 1, 7 and 15):
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - point
      - ``vctrl`` (V)
-     - codes
+     - plan's overlap (ps)
+     - ratio then
      - overlap (ps)
-     - dQ/dw against DC
+     - ratio, codes 0 to 15
+     - slope between neighbouring offsets against DC
    * - tt, -40 °C
      - 0.40
-     - 0, 1, 7, 15
      - 18.0
      - 2.08 to 2.09
-   * - tt, 25 °C
+     - 43.1
+     - 1.026 to 1.052
+     - 1.021 to 1.056
+   * - tt, 25 °C (code 1)
      - 0.40
-     - 1
      - 19.2
      - 2.18
+     - 46.7
+     - 1.034
+     - -
    * - tt, 125 °C
      - 0.40
-     - 0, 1, 7, 15
      - 20.2
      - 2.55 to 2.57
+     - 50.7
+     - 1.030 to 1.065
+     - 1.016 to 1.069
    * - ss, -40 °C
      - 0.38
-     - 0, 1, 7, 15
      - 23.2
      - 2.07 to 2.17
+     - 56.8
+     - 1.022 to 1.050
+     - 1.007 to 1.053
    * - ss, 125 °C
      - 0.38
-     - 0, 1, 7, 10, 11, 15
      - 26.1
      - 2.61 to 2.65
+     - 67.0
+     - 1.025 to 1.057
+     - 1.011 to 1.060
    * - ff, -40 °C
      - 0.42
-     - 0, 1, 7, 15
      - 14.4
      - 2.05 to 2.25
+     - 33.7
+     - 1.036 to 1.055
+     - 1.004 to 1.088
    * - ff, 125 °C
      - 0.42
-     - 0, 1, 7, 15
      - 16.1
      - 2.49 to 2.54
+     - 39.5
+     - 1.039 to 1.067
+     - 1.027 to 1.071
 
-So the loop runs at two to three times the G that the model takes from the DC current (review R35),
-and the loop bench's 5 ps step shows it (Transistor loop). Four inverters in the PFD's reset path,
-which stretch the overlap to 34 to 67 ps, bring the ratio to 1.02 to 1.07 at every code, corner and
-temperature end, but they double the static error under mismatch and need a rebuilt lock window, so
-they are not in this design (failure note on the pulsed gain). The model still takes ``Icp`` from
-the DC current.
-
+The codes that the loop settles on give 1.034 at tt (code 1, 25 °C, model bench), 1.048 at ss,
+125 °C (code 10) and 1.055 at ff, -40 °C (code 0). A run at tt, 25 °C, code 1 with ``fb`` from -30
+to +30 ps gives 39.2 to 40.3 aC for each picosecond between neighbouring offsets, straight within
+3 % (commit e0eb7c7). The model takes ``Icp`` from the fitted slope at ``vpre`` and, in the loop
+bench, at the loop's own code and lock point (Model bench). The pump's up and down mismatch now
+acts for two to three times longer, and the static error under mismatch that it leaves is no longer
+divided by a steep slope (Duty and static error under mismatch).
 
 Select window
 -------------
@@ -1489,8 +1517,8 @@ around its own edge, and the two sides' flicker sources are independent, so
 
 The pump deck holds ``up`` and ``dn`` on through drivers with the amplifier closing the replica loop,
 holds ``vctrl`` at the lock point through a sense source, and feeds ``icp`` and ``iamp`` from ideal
-currents of 5 µA at tt. With W its white level at 1 GHz, the charge of one overlap of 18 ps (the PFD's
-reset overlap at tt) is √(W/2 · 18 ps). The flicker part over 10 kHz to 125 MHz is printed beside it.
+currents of 5 µA at tt. With W its white level at 1 GHz, the charge of one overlap of 47 ps (the PFD's
+reset overlap at tt) is √(W/2 · 47 ps). The flicker part over 10 kHz to 125 MHz is printed beside it.
 
 For the two driven paths the white variance of each observed edge is the sum of ∫ h² S/2 dτ over the
 kicks that moved that edge, with τ counted back from that edge, so that an edge near the end of the
@@ -1510,9 +1538,9 @@ Assumptions
 * The ring's own device noise is taken at its 1 GHz level. From 1 to 10 GHz the noise power into ``t2``
   rises by 10 to 24 % and that into ``x`` moves by less than 5 %, so the white variance of the stages
   may read up to about a tenth low.
-* The pump's current noise is taken as white over the 18 ps overlap. Near 56 MHz the replica loop
-  raises it by up to 2.3 times in power, which adds 1.4 aC rms to the charge of one overlap against
-  18.1 aC. The bias generator is outside the pump deck (ideal ``icp``), and so are the select counter
+* The pump's current noise is taken as white over the 47 ps overlap. Near 56 MHz the replica loop
+  raises it by up to 2.3 times in power, which added 1.4 aC rms to the charge of one overlap against
+  18.1 aC when the overlap was 18 ps; that was not run again. The bias generator is outside the pump deck (ideal ``icp``), and so are the select counter
   and the PFD.
 * Every figure uses the BSIM-CMG default noise parameters. The check below shows that they give a
   plausible thermal level, not that they match a process.
@@ -1616,8 +1644,11 @@ phase-step response with the model's at the same corner.
 #. The bias alone (48 reference cycles, ``benches/bias.py``) gives ``vpre``, the tail feed and the bias
    current.
 #. The pump with that bias current (``benches/pump.py``) gives the up and down currents from 0.30 to
-   0.50 V, whose mean is ``Icp``, and the idle current into ``vctrl``, which the plant takes as its
-   leakage.
+   0.50 V, whose mean is the DC current that the acquisition uses, and the idle current into
+   ``vctrl``, which the plant takes as its leakage. The pump's pulsed case at ``vpre`` on code 1
+   (three offsets, -5, 0 and +5 ps) gives the charge per picosecond of PFD pulse (Pulsed charge).
+   The plant carries it as ``icp_pulsed``, and the loop's ``Icp`` at each level is the DC current
+   there times the ratio of the two at ``vpre``.
 #. The delay line closed through the mux gives the frequency of every band at ``vpre`` and 40 mV
    either side. That table is the plant's ring.
 #. For each N the bands that the search can end on are the band nearest N·250 MHz at ``vpre`` and any
@@ -1633,10 +1664,15 @@ phase-step response with the model's at the same corner.
    jitter estimate at N = 18 and its searched band. The other corners print no jitter, because the
    row binds at tt only.
 
-``tests/cases/plant_tt.json``, the plant of the logic bench, is written by the same bench
-(``make plant-case``, which runs ``benches/model.py --corner tt --parameters``).
+``tests/cases/plant_tt.json``, ``plant_ss.json`` and ``plant_ff.json``, the plants of the logic
+bench, are written by the same bench (``make plant-case``, which runs ``benches/model.py --corner C
+--parameters`` at tt, ss and ff). The committed plants are those of commit a095453, measured before
+the pulsed case, so they carry no ``icp_pulsed`` and take the DC current for pulses as well; the
+logic bench fails four cases on plants measured on the present circuits, which is the controller's
+work (review R37, key ``controller-perturbed``).
 
-The ``loop`` bench takes ``Icp`` at its own lock point from the pump and ``K_D`` from its own search,
+The ``loop`` bench takes ``Icp`` from the pump's pulsed case at its own lock point and code (three
+offsets) and ``K_D`` from its own search,
 and prints ``model_gain`` and ``agreement_pct``. Injection removes a reference phase step at once, so
 only the cycles after the first corrected edge are compared. A baseline fitted over the last 8
 cycles is removed, the model is driven by the step that the run itself shows, and the largest gap is
@@ -1787,9 +1823,11 @@ Every instance carries its own offset of 15 mV sigma over 20 fixed dies, each dr
 from the die, the cell and the instance name, so a die keeps its offsets across design changes.
 ``vctrl`` is held at ``vpre`` from the bias cell's divider. Each die is compared at two offsets of
 ``line`` against ``ref``, 3 ps either side of a centre that starts at the nominal die's zero, and a
-line through the two pump charges gives the offset of zero charge. The charge rises up to four times
-faster around the reset overlap than 5 ps away, so a zero is taken only where that line crosses
-within 1 ps of the pair. Otherwise the pair steps along its own slope until charges of both signs
+line through the two pump charges gives the offset of zero charge. Before the longer reset overlap
+(Pulsed charge) the charge rose up to four times faster around the overlap than 5 ps away, so a
+zero is taken only where that line crosses within 1 ps of the pair. The charge is now straight
+within 3 % from -30 to +30 ps at tt, 25 °C, code 1 (pump bench's pulsed run at those offsets on
+commit e0eb7c7), and the rule stays. Otherwise the pair steps along its own slope until charges of both signs
 are known, and then goes to the line through the closest of them. A die without a zero within five
 runs fails the bench, as does a charge that does not rise with the offset. The static error is the
 reference path's delay to ``x`` less that zero and the line path's delay, each path measured in its
@@ -1800,7 +1838,8 @@ The bench prints the mean, sigma, the worst die and ``error_3sigma_ps``, the sta
 3-sigma die, which is the mean's magnitude plus three sigma. With 20 dies sigma carries about 16 % of
 sampling error. Against runs at 1 aC with the pair 1 ps either side of the zero, a die's zero sat up
 to 1.3 ps late at tt, 125 °C while the nominal die's agreed within 0.1 ps, so the mean is likely read
-about 1 ps low. The rehearsal of CI on commit 6e9de49 gave (schematic):
+about 1 ps low. The rehearsal of CI on commit a2ef0cd gave (schematic), beside the 3-sigma die of
+commit 6e9de49, before the longer reset overlap:
 
 .. list-table::
    :header-rows: 1
@@ -1811,30 +1850,35 @@ about 1 ps low. The rehearsal of CI on commit 6e9de49 gave (schematic):
      - sigma (ps)
      - worst die (ps)
      - 3-sigma die (ps)
+     - before (ps)
      - CPU (s)
    * - tt, -40 °C
      - 1
-     - +2.77
-     - 3.66
-     - +16.33
+     - +4.91
+     - 9.06
+     - +23.23
+     - 32.10
      - 13.74
-     - 101
+     - CPU_TT_COLD
    * - tt, 125 °C
      - 1
-     - +1.71
-     - 1.89
-     - +6.53
+     - +3.61
+     - 4.84
+     - +14.20
+     - 18.12
      - 7.38
-     - 81
+     - CPU_TT_HOT
    * - ss, -40 °C
      - 10
-     - +1.64
-     - 1.91
-     - +5.20
+     - +3.36
+     - 3.03
+     - +8.23
+     - 12.45
      - 7.36
-     - 92
+     - CPU_SS_COLD
    * - ss, 125 °C
      - 10
+     - no figure
      - no figure
      - no figure
      - no figure
@@ -1842,30 +1886,44 @@ about 1 ps low. The rehearsal of CI on commit 6e9de49 gave (schematic):
      - stopped
    * - ff, -40 °C
      - 0
-     - +4.48
-     - 9.74
-     - +38.17
+     - +8.02
+     - 18.51
+     - +43.17
+     - 63.55
      - 33.71
-     - 138
+     - CPU_FF_COLD
    * - ff, 125 °C
      - 0
-     - +2.33
-     - 2.65
-     - +12.06
+     - +6.50
+     - 9.38
+     - +26.36
+     - 34.63
      - 10.29
-     - 85
+     - CPU_FF_HOT
 
-At ss, 125 °C one die's charge rose and fell with the offset (-4,357, -4,852, +1,810 and -2,566 aC
-from -28 to -13 ps), and the bench stopped plainly. At ff, -40 °C two dies lie 20 and 37 ps from the
-nominal zero, and their charge rises by 8.3 and 22.5 aC for each picosecond of offset against
-50.2 aC for the nominal die, so a small charge offset moves their zero far. The slope is the pump's
-charge per picosecond of pulse width, which exceeds its DC current (review R35) and spreads from die
-to die. With one block mismatched at a time over the first 10 dies at tt, 25 °C, before the mux was
-built from units, the amplifier gave 1.5 ps sigma, the mux 1.35 ps, the PFD 0.86 ps, the pump 0.56 ps,
-and the receiver and the copies of the mux 0.80 ps together, which add in squares to about 2.6 ps of
-the 3.5 ps with every block mismatched. The PFD's output chain and the pump's line drivers are split
-into units. The amplifier's input pair in 32 units cut its share, but took the loop's start at ss
-over its 1 mV check, and is back at 16 (failure note on the 32-unit input pair).
+At ss, 125 °C the nominal die's charge fell between the two compared cycles of each of its three
+runs, by 634 to 716 aC, more than the 6 ps between them raises it, and the bench stopped plainly
+(key ``offset-zero``). The pump runs at code 10 there, 188 µA through a 67 ps overlap, inside
+cycles of 400 ps, so the second cycle likely carries what the first left; that was not shown.
+
+The figures are 1.7 to 3.4 times those before the longer overlap, and the worst die is seed 4 at
+four points of five. A die's error is its charge at the nominal zero divided by the slope of its
+charge about its own zero. At tt, 125 °C that slope was 105 to 271 aC/ps before, 2.0 to 5.2 times
+the DC current, and is now 47.5 to 65.8 aC/ps, while error times slope spreads alike, a sigma of
+308 aC before and 270 aC now (offset bench at that point on 735dd07 and e0eb7c7). So the longer
+overlap does not add mismatch charge: the pump's steep slope near zero no longer divides it down.
+With one block mismatched at a time at the same point on e0eb7c7, the amplifier alone gave a sigma of
+5.09 ps (a 3-sigma die of 19.15 ps), the pump alone 1.26 ps (5.63 ps) and the PFD alone 1.10 ps
+(5.07 ps); the receiver, the mux and the copies of the mux were not run alone. The amplifier's offset
+is nearly the whole figure. That it acts through the pump's output conductance while both currents
+flow in the overlap is an inference from its size: 270 aC over the 50.7 ps overlap is 5.3 µA, about
+a tenth of the current (failure note on the pulsed gain).
+
+Before the longer overlap, with one block mismatched at a time over the first 10 dies at tt, 25 °C
+and before the mux was built from units, the amplifier gave 1.5 ps sigma, the mux 1.35 ps, the PFD
+0.86 ps, the pump 0.56 ps, and the receiver and the copies of the mux 0.80 ps together. The
+amplifier's input pair in 32 units cut its share then, but took the loop's start at ss over its
+1 mV check, and is back at 16 (failure note on the 32-unit input pair).
 
 Attempts on the mismatch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1882,7 +1940,7 @@ Attempts on the mismatch rows
 #. The delay line's inverters and starvers and the mux's devices in units (failure note on the
    starver units). 47.88 to 51.96 % at the worst point (rehearsal of CI on 6e9de49).
 
-``static_error_mismatch`` is still missed after five attempts:
+``static_error_mismatch`` is still missed after six attempts:
 
 #. The receiver's gate copy, the PFD's reset and evaluate devices and the pump's steering switches in
    units (failure note on static error under mismatch beyond 5 ps). 6.8 to 12.6 ps on e9ffad9, when
@@ -1894,10 +1952,15 @@ Attempts on the mismatch rows
    CI on 3fc4ada: 9.15 to 31.54 ps).
 #. The mux's devices in four units: 7.38 ps at tt, 125 °C and 7.36 ps at ss, -40 °C, from 9.15 and
    9.81 ps (rehearsal of CI on 6e9de49).
+#. The pump's pulsed charge brought to its DC current by the longer reset overlap (Pulsed charge),
+   which was expected to take away the dies whose charge rises slowly with the offset. It made
+   the slope honest and the figure larger: 12.45 to 63.55 ps (rehearsal of CI on a2ef0cd).
 
-The amplifier's offset is now the largest share at tt, and the dies whose pump charge rises slowly
-with the offset set the worst points. A smaller spread of the pump's pulsed charge (review R35) is
-the next attempt.
+``static_error_mismatch`` stays missed with its best figure, 7.36 to 33.71 ps on 6e9de49, read through
+a pump slope two to five times its DC current, and 12.45 to 63.55 ps now. The amplifier's offset,
+about 19 ps of a 3-sigma die at tt, 125 °C on its own, is the share to take next: a larger input
+pair with its systematic offset held under the loop's 1 mV start check, or a pump whose output
+conductance turns less of the offset into current.
 
 Crossings
 ---------
@@ -2124,10 +2187,10 @@ The figures it prints are:
 The bench also prints the error of every compared cycle and the mean deviation of each output period
 from the mean period by its position after the injected edge.
 
-The rehearsal of CI on commit d0751c5 gave these figures (``signoff run``, schematic, with the PFD's
+The rehearsal of CI on commit a2ef0cd gave these figures (``signoff run``, schematic, with the PFD's
 inputs from copies of the mux, the delay line's control path, the bias mirror, the delay line's
-stages and the mux in units, and C_int at 7.8 pF; the runs at N = 14 and 16 run without the phase
-steps):
+stages and the mux in units, the reset overlap of four inverters, and C_int at 7.8 pF; the runs at
+N = 14 and 16 run without the phase steps):
 
 .. list-table::
    :header-rows: 1
@@ -2149,7 +2212,7 @@ steps):
      - 1, no step
      - 1, 1
      - 2, 1
-     - 2, 1
+     - 1, 1
    * - pump code (``trim``)
      - 1
      - 1
@@ -2157,11 +2220,11 @@ steps):
      - 10
      - 0
    * - ``start_offset_mv``
-     - -0.00
-     - -0.00
-     - -0.04
-     - -0.19
-     - -0.13
+     - -0.01
+     - -0.01
+     - -0.03
+     - -0.29
+     - -0.14
    * - ``replica_offset_mv``
      - +0.04
      - +0.04
@@ -2178,63 +2241,77 @@ steps):
      - 0.4013
      - 0.3998
      - 0.4017
-     - 0.3822
+     - 0.3823
      - 0.4199
    * - ``static_error_ps``
-     - +2.74
-     - +1.50
-     - +1.29
-     - +0.06
-     - +2.43
+     - +3.07
+     - +1.84
+     - +1.17
+     - +1.24
+     - +3.27
+   * - compared error at the PFD (ps)
+     - -0.71
+     - -0.66
+     - -0.46
+     - -2.35
+     - -1.07
    * - ``spur_dbc``
-     - -42.6
-     - -49.2
-     - -53.8
-     - -40.4
-     - -41.0
+     - -41.5
+     - -46.7
+     - -55.2
+     - -48.0
+     - -37.5
    * - ``power_mw``
      - 0.95
      - 1.01
      - 1.08
-     - 1.26
+     - 1.27
      - 0.98
    * - ``model_gain``
      - -
      - -
-     - 0.214
-     - 0.229
-     - 0.228
+     - 0.221
+     - 0.240
+     - 0.248
    * - ``measured_gain_30ps``, ``measured_gain_5ps``
      - -
      - -
-     - 0.255, 0.518
-     - 0.334, 0.731
-     - 0.268, 0.751
+     - 0.168, 0.242
+     - 0.221, 0.303
+     - 0.220, 0.230
    * - agreement on the 30 ps and 5 ps steps (%)
      - -
      - -
-     - 20.7, 60.2
-     - 34.1, 69.5
-     - 19.2, 70.5
+     - 29.3, 10.8
+     - 22.5, 21.4
+     - 36.8, 11.4
    * - ``cpu_s``
-     - 336
-     - 331
-     - 640
-     - 617
-     - 730
+     - CPU_L14
+     - CPU_L16
+     - CPU_L18
+     - CPU_LSS
+     - CPU_LFF
 
-The lock points sit within 2 mV of ``vpre`` (0.400 V at tt, 0.380 V at ss, 0.420 V at ff), 60 mV or
-more inside the pump's compliance. The pump code comes from the loop's own G at code 1, the code
-nearest 0.234. At ss the replica stands 0.91 mV from ``vctrl`` when the PFD is enabled, inside the
-1 mV that the start needs with 0.09 mV to spare. No ``up`` or ``dn`` pulse comes before the first
-compared edge at any corner, which shows the hand-over of review R2 in the loop itself. The static
-error and the spur follow the skew between the mux's paths and the PFD's (Paths into the PFD), and
-the spur meets the -40 dBc stretch row at every corner, by 0.39 dB at ss. The first correction of
-the 5 ps step is 2.4 to 3.3 times the model's G, because the pump's charge per picosecond of PFD
-pulse is 2.05 to 2.65 times its DC current (Pulsed charge, review R35), and the agreement on that
-step is 60 to 71 %. On the 30 ps step, where the excess is diluted over a longer pulse, it is 19.2
-to 34.1 %. Every run took under the 20 CPU-minutes that one run may take, with the machine running
-the other benches of CI beside it.
+The lock points sit within 3 mV of ``vpre`` (0.400 V at tt, 0.380 V at ss, 0.420 V at ff), 60 mV or
+more inside the pump's compliance. The pump code comes from the loop's own G at code 1 with the DC
+current, the code nearest 0.234, as the controller's calibration picks it. At ss the replica stands
+0.91 mV from ``vctrl`` when the PFD is enabled, inside the 1 mV that the start needs. No ``up`` or
+``dn`` pulse comes before the first compared edge at any corner (review R2). The static error and
+the spur follow the skew between the mux's paths and the PFD's (Paths into the PFD); with the longer
+reset overlap the compared error at the PFD settles at -0.46 to -2.35 ps, and the spur misses the
+-40 dBc stretch row at ff. With the pump's pulsed charge at its DC current (Pulsed charge) the first
+correction of the 5 ps step is within 10 % of the model's G at tt and ff, and 26 % above it at ss.
+At ss the first cycle after either step carries about 6 % of the step beyond G, and after the 30 ps
+step the error decays by 0.81 to 0.90 a cycle at tt and 0.90 to 0.98 over the first cycles at ff,
+against the model's 0.78 and 0.75 (failure note on the loop's slow tail). Both are inferred to come
+from the reference's transfer into the ring through the bias and the delay line's filtered tail feed
+(review R40, key ``reference-feedthrough``), which the model lacks, so the row misses on the 30 ps
+step at every corner. Every run took under the 20 CPU-minutes that one run may take.
+
+The rehearsal of CI on commit d0751c5, before the longer overlap, gave static errors of +1.29, +0.06
+and +2.43 ps and spurs of -53.8, -40.4 and -41.0 dBc at tt, ss and ff (N = 18), and first corrections
+of the 5 ps step of 0.518, 0.731 and 0.751 against the model's 0.214, 0.229 and 0.228, with
+agreements of 60.2 to 70.5 %.
 
 Before the control path (commit d7dff00, C_int 2.6 pF) the loop locked at tt and ff with static
 errors of +1.05 to +2.11 ps, spurs of -35.7 to -36.5 dBc at tt and -31.2 dBc at ff, and agreements

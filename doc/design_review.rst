@@ -273,16 +273,22 @@ R22 is built for G over the corners, and R20 and R21 are open.
        because it took the loop's start at ss over its 1 mV check (failure note on the 32-unit input
        pair). With one block mismatched at a time at tt, 25 °C the amplifier (1.5 to 2.0 ps sigma)
        and the mux (1.35 ps) were the largest shares, and the mux is now four units a device, which
-       took the 3-sigma die from 9.15 to 7.38 ps at tt, 125 °C (rehearsal of CI on 6e9de49). The
-       worst dies at ff, -40 °C are those whose pump charge rises slowly with the offset (R35).
+       took the 3-sigma die from 9.15 to 7.38 ps at tt, 125 °C (rehearsal of CI on 6e9de49). With
+       the pump's pulsed charge brought to its DC current (R35) the figure is 12.45 to 63.55 ps
+       (rehearsal of CI on a2ef0cd), and the amplifier alone gives a 3-sigma die of 19.15 ps at tt,
+       125 °C against 18.12 ps with every block mismatched, so the review's first reading holds
+       again: the amplifier's offset sets the random static error (failure note on the pulsed gain).
    * - R21
      - major
      - The PFD reset overlap (13.7 to 25.1 ps) and the lock window (10.7 to 20.8 ps) are gate
-       delays that spread 2 to 1 over corners.
+       delays that spread 2 to 1 over corners. Since R35 the overlap is 33.7 to 67.0 ps.
      - Not chosen yet. The spread is listed with its effect on the rows: the longest overlap (ss)
        multiplies pump mismatch into static error, and the PFD's share of the mismatch figure is
        largest there, while the narrowest lock window (ff, +10.7 and -8.8 ps) still holds the
-       loop's settled error (+2.52 ps at ff) with 6 ps to spare.
+       loop's settled error (+2.52 ps at ff) with 6 ps to spare. With the longer overlap of R35 the
+       window is +11.9/-11.6 ps at ff, -40 °C to +21.3/-22.7 ps at ss, 125 °C (PFD bench on
+       233fb92), and it holds the settled error at ff (+3.27 ps, rehearsal of CI on a2ef0cd) with
+       8 ps to spare.
      - Still open (key ``pfd-corners``). The ``pfd_check`` bench prints the overlap and the window at
        a corner, and the crossings run it at ``ss_cold``.
    * - R22
@@ -317,7 +323,9 @@ R22 is built for G over the corners, and R20 and R21 are open.
        loop gave -41.5 dBc at tt, -48.5 dBc at ss and -34.8 dBc at ff, where the +4.16 ps static
        error set it (``loop`` bench on 144a72d's circuit, schematic). With the PFD's inputs matched to
        the mux (R36) the spur is -40.47, -53.94 and -41.15 dBc at ss, tt and ff (commit 0c16463). At
-       ss the period after the injected edge stays 2.16 ps short. The select test at zero offset holds
+       ss the period after the injected edge stays 2.16 ps short. With the longer reset overlap of
+       R35 the spur is -48.05, -55.21 and -37.50 dBc at ss, tt and ff (rehearsal of CI on a2ef0cd),
+       so the stretch of -40 dBc is missed at ff, where the static error is +3.27 ps. The select test at zero offset holds
        every period within its 1 ps at tt, at ss, -40 °C and at ff at both ends, but not within the
        review's 0.3 ps, and at ss, 125 °C the period after the injected edge is 2.28 ps short (key
        ``select-window``).
@@ -475,7 +483,8 @@ read as netlists, waveforms, the pending list, the manual and the failure notes,
 clone. Runs were added to check causes: the loop bench with small and large reference steps at tt
 and ss, an open-loop step with the pump idle, the pump's pulse deck with ``up`` widened at three
 points, and the controller in Icarus around the measured plants and around plants perturbed from
-them. R36, R38 and R39 belong to the work on corners and are built. R35, R37 and R40 are open.
+them. R36, R38 and R39 belong to the work on corners and are built, R35 is built, and R37 and R40
+are open.
 
 .. list-table::
    :header-rows: 1
@@ -495,16 +504,22 @@ them. R36, R38 and R39 belong to the work on corners and are built. R35, R37 and
      - The pulsed charge must follow the DC current within ±10 % for ``up`` less ``dn`` from -10 to
        +10 ps at every code and corner, and the model takes ``Icp`` from pulses shaped like the
        PFD's. If the grouped pump can't, the trim leaves the switching path, after a fresh review.
-     - The pump bench's pulsed case drives the pump from the PFD itself and fits the charge of a cycle
-       against ``fb`` less ``ref`` from -10 to +10 ps (``make pump-pulsed``). It gives 2.05 to 2.65
-       times the DC current at codes 0, 1, 7 and 15 at every corner and temperature end, because the
-       steering switches' drains don't settle inside the 14 to 26 ps overlap (failure note on the
-       pulsed gain). The loop bench adds a 5 ps step after the 30 ps one and prints the first
-       correction of each: 0.518, 0.731 and 0.751 of the 5 ps step at tt, ss and ff against the
-       model's 0.214, 0.229 and 0.228 (rehearsal of CI on d0751c5). Four inverters in the PFD's reset
-       path brought the ratio to 1.02 to 1.07 and the 5 ps step within 10 % of the model at tt and
-       ff, but doubled the static error under mismatch, so they were not landed. The mend and the
-       model's ``Icp`` from pulses are open (key ``pulsed-gain``).
+       Built: four 1-fin slvt inverters in the PFD's reset path hold the overlap at 34 to 67 ps, long
+       enough for the pump's currents to settle, and the lock window's first stage is rebuilt to hold
+       its sample through the longer pulses. The plan's overlap of 15 to 20 ps no longer holds (key
+       ``pfd-corners``). Make-before-break drives of the switches were tried first and could not
+       settle the currents inside a 20 ps pulse (failure note on the pulsed gain).
+     - The pump bench's pulsed case (``make pump-pulsed``) drives the pump from the PFD itself and
+       fits the charge of a cycle against ``fb`` less ``ref`` from -10 to +10 ps. Before the mend it
+       gave 2.05 to 2.65 times the DC current; now it gives 1.022 to 1.067 times at every code from 0 to
+       15 at both temperature ends of every corner (commit a2ef0cd, schematic). The model's ``Icp``
+       comes from that fit at ``vpre`` and, in the loop bench, at the loop's own code and lock point.
+       The loop's first correction of a 5 ps step is 0.242, 0.303 and 0.230 at tt, ss and ff against
+       the model's 0.221, 0.240 and 0.248 (rehearsal of CI on a2ef0cd), so it agrees within 10 % at
+       tt and ff and is 26 % high at ss, where the first cycle after either step carries about 6 %
+       of the step beyond G (key ``reference-feedthrough``). The static error of a 3-sigma die rose
+       to 12.45 to 63.55 ps because the pump's slope no longer divides the amplifier's offset down
+       (failure note on the pulsed gain).
    * - R36
      - major
      - The nominal static error was a path skew: the injected edge sat +1.22, +2.54 and +4.16 ps from

@@ -107,9 +107,9 @@ for little gain. With the four stages drawn in the schematic, with their junctio
 before), and dQ/dw is 1.022 to 1.067 times the DC current at codes 0, 1, 7 and 15 at every corner
 and temperature end, at codes 10 and 11 at ss, 125 °C and at every code from 0 to 15 at ff, -40 °C
 (pump bench, schematic). The largest slope between neighbouring offsets is 1.087 times the DC
-current, at ff, -40 °C, code 0, between -5 and 0 ps. The pump's up and down mismatch now acts
-through an overlap 2.3 to 2.6 times longer, which raises its share of static error by that factor
-and its share of noise power in proportion.
+current, at ff, -40 °C, code 0, between -5 and 0 ps. The pump's current noise now flows through
+an overlap 2.3 to 2.6 times longer, which raises its noise power in proportion, and any difference of
+the up and down currents acts for that much longer (below).
 
 A waveform run of the new schematic at tt, 25 °C, code 1 shows the currents settling inside the
 overlap. At equal edges ``ndn`` returns within 3 mV of its idle level and the net current into
@@ -122,20 +122,90 @@ was rebuilt with the clock device next to its dynamic node, a window device on t
 pull-up and a faster data inverter, and the PFD bench then passed at tt, 25 °C and at ss and ff at
 both temperature ends, with windows of +11.9/-11.6 ps at ff, -40 °C to +21.3/-22.7 ps at ss, 125 °C.
 
-The whole change, with the model's ``Icp`` taken from the pulsed slope, was run through a rehearsal
-of CI (commit 233fb92, not landed, schematic). The loop's first correction of a 5 ps step came within
+The whole change, with the model's ``Icp`` taken from the pulsed slope, was first run through a
+rehearsal of CI on commit 233fb92 (schematic). The loop's first correction of a 5 ps step came within
 10 % of the model's G at tt and ff and 26 % above it at ss, but:
 
-* the static error of a 3-sigma die under mismatch grew from 7.4 to 33.7 ps to 12.5 to 63.6 ps,
-  because the pump's and the amplifier's mismatch now act through the longer overlap;
+* the static error of a 3-sigma die under mismatch grew from 7.4 to 33.7 ps to 12.5 to 63.6 ps;
 * at ff the nominal static error rose from +2.48 to +3.27 ps and the spur from -40.7 to -37.5 dBc;
 * the agreement on the 30 ps step read 28.4, 22.4 and 36.7 % at tt, ss and ff, with a slow tail
-  after the step (about 0.85 a cycle) that the model lacks;
-* the logic bench, on plants measured again on the current circuits, failed four cases, so the
-  planted lock-detector fault could no longer be caught;
+  after the step (about 0.85 a cycle) that the model lacks (failure note on the loop's slow tail);
+* the logic bench, on plants measured again on the circuits of that commit, failed four cases, so
+  the planted lock-detector fault could no longer be caught;
 * CI took 146.7 CPU-minutes against the 150 allowed.
 
-The longer overlap trades the loop's gain error for a static error under mismatch about twice as
-large, so it is kept apart from the landed design. A make-before-break
-drive of the steering and dump switches, which would let the currents settle without a longer
-overlap, is the next attempt.
+It was held back, and make-before-break drives were tried first, on netlists edited by hand from the
+schematic of commit 735dd07 (pump bench's pulsed case at tt, 25 °C, code 1, about 60 CPU-s a run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - overlap (ps)
+     - dQ/dw against DC
+   * - none
+     - 19.2
+     - 2.18
+   * - second driver stages skewed so that each pair's gates cross where both switches conduct: 16
+       p-fins and 4 n-fins into the down side's gates, 10 p-fins and 28 n-fins into the up side's
+     - 19.2
+     - 1.91
+   * - the same skew further, 20 and 3 fins down, 6 and 32 fins up
+     - 19.2
+     - 1.91
+   * - the down side's skew alone
+     - 19.2
+     - 1.95
+   * - the up side's skew alone
+     - 19.2
+     - 2.15
+   * - ideal 10 fF on every sink and source drain (``ndn``, ``nup`` and each trim group's)
+     - 19.2
+     - 2.25
+   * - ideal 40 fF on the same nodes
+     - 19.2
+     - 2.05
+   * - 20 fF with the first skew
+     - 19.2
+     - 1.71
+   * - two inverters in the reset path
+     - 30.4
+     - 1.12
+   * - two inverters with the first skew
+     - 30.4
+     - 1.14
+   * - two inverters with 20 fF
+     - 30.4
+     - 1.20
+   * - four inverters
+     - 39.0
+     - 1.04
+
+A waveform run of the further skew at offset 0 shows why it fails. The switches conduct only while
+their gates are within about 0.25 V of the far rail, since the sink drains sit at 0.35 V and the
+source drains at 0.44 V, between the rails. With edges of 8 to 10 ps in a pulse of about 20 ps only
+the top of each gate pulse is past that level, so the conducting time grows faster than the width
+at half the supply, whatever the crossing. A skew that moves the crossing toward the conducting side
+slows the other edge: the dump gates then turn back at 0.28 and 0.30 V instead of reaching the rail,
+and part of each pulse's current stays in the dump. A capacitor on the drains holds them during the
+crossing, but the charge that the source or sink takes from it is still returned by whichever switch
+conducts next, so the error only moves. The pulse must be longer than the switches' edges, which is
+what the reset overlap gives.
+
+The four inverters were then landed with the rebuilt lock window and the model's pulsed ``Icp``
+(commit e0eb7c7). The logic bench keeps its plants of commit a095453: the four cases that failed on
+plants measured again are the controller's (review R37, key ``controller-perturbed``), and the plants
+are measured again with that work. A plant file without ``icp_pulsed`` takes the DC current.
+
+The mismatch figure grows because the pump no longer hides the mismatch behind a steep slope. The
+offset bench at tt, 125 °C (20 dies, schematic) gives a 3-sigma die of 18.12 ps with the four
+inverters (commit e0eb7c7) against 7.38 ps without (commit 735dd07). A die's error is its charge at
+the nominal zero divided by the slope of its charge around its own zero. That slope was 105 to
+271 aC/ps without the inverters, 2.0 to 5.2 times the DC current of about 52 µA, and is 47.5 to
+65.8 aC/ps with them. Error times slope, the die's charge, spreads alike in both: a sigma of 308 aC
+without and 270 aC with. With one block mismatched at a time at the same point, the amplifier alone
+gives a sigma of 5.09 ps and a 3-sigma die of 19.15 ps, the pump alone 1.26 and 5.63 ps, the PFD
+alone 1.10 and 5.07 ps. So the amplifier's offset, which the pump's output conductance turns into a
+difference of the up and down currents while both flow in the overlap, is nearly all of it. That
+the charge flows in the overlap is an inference from its size: 270 aC over a 50.7 ps overlap is
+5.3 µA, about 10 % of the current.

@@ -17,5 +17,11 @@ the 32 ns of the delay line's tail filter, and the review of the corners work me
 turning into a ring frequency change through the switched-capacitor bias with the pump idle (review
 R40). Before the pump's mend the loop's G was two to three times larger, and it covered that tail.
 
+The landed design shows the same in the rehearsal of CI on a2ef0cd: 29.3, 22.5 and 36.8 % on the
+30 ps step at tt, ss and ff. At ff the error after the step runs +5.44, +5.34, +4.81, +4.44 and
++3.91 ps, slower than the model for four cycles, and at ss the first cycle after either step carries
+about 6 % of the step beyond the model's G, which takes the first correction of the 5 ps step to
+0.303 against 0.240.
+
 Not mended. The open-loop reference step of R40 and its transfer in the model are the next step
 (key ``reference-feedthrough``).

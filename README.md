@@ -30,7 +30,7 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from the rehearsal of CI on commit d0751c5 (`.ci/run` from a clean clone
+Every figure below comes from the rehearsal of CI on commit a2ef0cd (`.ci/run` from a clean clone
 with an empty HOME, `signoff run signoff/mdll.toml` whole), which ended `SIGNOFF OPEN`. The column
 "from" says whether a figure comes from the schematic (transistor benches; no layout exists), from the
 phase-domain model fitted to the schematic blocks at the same corner, or from the logic simulated in
@@ -38,7 +38,7 @@ Icarus. The loop figures are at N = 18 unless a row says otherwise. The column a
 from `make wire2` (`signoff run ... -D wire=2 --only spec`, every wire load doubled, the stand-in for
 layout) on commit 6e8d39e, whose circuits are those of 3fc4ada, before the delay line and the mux were built
 from units; the duty and static-error rows at 2x come from the benches run with `JALOUSIE_WIRE=2` on 6e9de49,
-whose circuits are those of d0751c5.
+before the PFD's longer reset overlap. No figure at 2x was run again on the circuits of a2ef0cd.
 Rows that miss, and rows without a figure,
 are listed with their reasons in `signoff/pending`.
 
@@ -50,18 +50,18 @@ are listed with their reasons in `signoff/pending`.
 | duty cycle, worst of 20 dies, low | at least 47 % | 47.88 % (ff, -40 °C); 48.41 (tt, -40 °C), 48.07 (ss, 125 °C) | schematic (`duty`) | met | 48.08 % (ss, 125 °C), met; no figure at ff, -40 °C (not settled within 0.25 %) |
 | duty cycle, worst of 20 dies, high | at most 53 % | 51.96 % (ff, -40 °C); 51.54 (tt, -40 °C), 51.28 (ss, -40 °C) | schematic (`duty`) | met | 51.53 % (tt, -40 °C), met; no figure at ff, -40 °C |
 | prescaler divide ratio, 3.3 to 4.8 GHz | 7.99 to 8.01 | 8 at every corner and temperature end | schematic (`prescaler`) | met | 8 at every corner and temperature end, met |
-| static error of a 3-sigma die, 20 dies | at most 5 ps | 33.71 ps (ff, -40 °C); 7.36 to 13.74 elsewhere, no figure at ss, 125 °C | schematic (`offset`) | missed | 16.79 ps (tt, -40 °C), missed; no figure at ff, -40 °C (a die without a zero) or ss, 125 °C |
-| bandwidth, least over N and bands in use | at least 8 MHz | 9.13 MHz (ss); 9.59 (tt), 10.38 (ff) | model (`model`) | met | 2.69 MHz (ss), missed |
-| bandwidth, most over N and bands in use | at most 20 MHz | 11.37 MHz (ff) | model (`model`) | met | 11.09 MHz (ff), met |
-| peaking of the jitter transfer on all edges | at most 1 dB | 0.81 dB (ff); 0.77 (tt), 0.72 (ss) | model (`model`) | met | 0.80 dB (ff), met |
+| static error of a 3-sigma die, 20 dies | at most 5 ps | 63.55 ps (ff, -40 °C); 12.45 to 34.63 elsewhere, no figure at ss, 125 °C | schematic (`offset`) | missed | 16.79 ps (tt, -40 °C), missed; no figure at ff, -40 °C (a die without a zero) or ss, 125 °C |
+| bandwidth, least over N and bands in use | at least 8 MHz | 9.45 MHz (ss); 9.97 (tt), 11.20 (ff) | model (`model`) | met | 2.69 MHz (ss), missed |
+| bandwidth, most over N and bands in use | at most 20 MHz | 12.28 MHz (ff) | model (`model`) | met | 11.09 MHz (ff), met |
+| peaking of the jitter transfer on all edges | at most 1 dB | 0.86 dB (ff); 0.80 (tt), 0.74 (ss) | model (`model`) | met | 0.80 dB (ff), met |
 | lock from preset codes, longest N | at most 4 µs | 3.80 µs (ss); 3.76 (tt), 3.64 (ff) | model with the logic in Icarus (`model`) | met | 3.82 µs (ss); no figure at ff, where a cold start ended without lock |
 | random jitter, 10 kHz to 125 MHz | at most 3.5 ps rms | 1.90 ps rms (tt), an estimate from `.noise` and sensitivities | model (`model`) | met (stretch 2.8 ps met) | 1.90 ps rms (tt), met |
 | lock at typical, N = 14, 16 and 18 | locked | locked at each | schematic (`loop`) | met | no figure: the pump bench's operating point failed at tt |
 | lock at every corner | locked | locked at tt, ss and ff | schematic (`loop`) | met | locked at ff; no figure at tt and ss (same failure) |
-| static error of the injected edge | ±5 ps | +2.43 ps (ff); +1.29 (tt), +0.06 (ss) | schematic (`loop`) | met | +1.10 ps (ff); no figure at tt and ss |
-| reference spur | at most -35 dBc | -40.39 dBc (ss); -53.8 (tt), -41.0 (ff) | schematic (`loop`) | met (stretch -40 dBc met) | -48.39 dBc (ff); no figure at tt and ss |
+| static error of the injected edge | ±5 ps | +3.27 ps (ff); +1.17 (tt), +1.24 (ss) | schematic (`loop`) | met | +1.10 ps (ff); no figure at tt and ss |
+| reference spur | at most -35 dBc | -37.50 dBc (ff); -55.2 (tt), -48.0 (ss) | schematic (`loop`) | met (stretch -40 dBc missed at ff) | -48.39 dBc (ff); no figure at tt and ss |
 | power | at most 9 mW | 1.08 mW (tt) | schematic (`loop`) | met | no figure (tt) |
-| model against the loop, worse of a 30 ps and a 5 ps step | at most 20 % | 70.5 % (ff); 60.2 (tt), 69.5 (ss), all on the 5 ps step, where the loop's first correction is 2.4 to 3.3 times the model's G | schematic and model (`loop`) | missed | 15.1 % (ff, 30 ps step alone, before the 5 ps step); no figure at tt and ss |
+| model against the loop, worse of a 30 ps and a 5 ps step | at most 20 % | 36.8 % (ff); 29.3 (tt), 22.5 (ss), all on the 30 ps step; on the 5 ps step 10.8 to 21.4 %, where the loop's first correction is 0.93 to 1.26 times the model's G | schematic and model (`loop`) | missed | 15.1 % (ff, 30 ps step alone, before the 5 ps step); no figure at tt and ss |
 | logic bench failures | 0 | 0 | logic (`logic`) | met | same |
 | unknown outputs after reset | 0 | 0 | logic (`logic`) | met | same |
 | monitor misses of ±1 % | 0 | 0 | logic (`logic`) | met | same |
