@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit pump-gain pump-pulsed offset duty bias-mismatch trim line-step crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
+.PHONY: all netlist loop unit pump-gain pump-pulsed feedthrough offset duty bias-mismatch trim line-step crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
 
 all: netlist
 
@@ -26,6 +26,11 @@ unit:
 pump-pulsed: netlist
 	for point in "tt -40" "tt 125" "ss -40" "ss 125" "ff -40" "ff 125"; do set -- $$point; \
 	    $(PYTHON) benches/pump.py --pulsed --corner $$1 --temp $$2 --codes 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 || exit 1; done
+
+# reference steps of +10 and -10 ps with the pump idle at each corner's code (review R40); outside CI for its time
+feedthrough: netlist
+	for point in "tt 1" "ss 10" "ff 0"; do set -- $$point; \
+	    $(PYTHON) benches/loop.py --corner $$1 --trim $$2 --feedthrough --folder /tmp/runs/feedthrough/$$1 || exit 1; done
 
 # the pump's gain from its bias input at tt, which the pump fault must break
 pump-gain: netlist

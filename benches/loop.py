@@ -52,6 +52,10 @@ SMALL_STEP = 5e-12
 COMPARED = SMALL_STEP_CYCLE + SETTLE_AFTER_STEP + MEASURED
 # the model is compared on the phase step at N = 18 alone, so the other N run without it
 STEPPED_MULT = 18
+
+# open-loop reference steps with the pump idle (review R40): +10 ps, then back by -10 ps
+FEED_STEPS = ((4, 10e-12), (16, -10e-12))
+FEED_COUNT = 10
 REPLICA_LIMIT = 1e-3
 
 # share of a ring period over N cycles that the select window follows (review R3)
@@ -318,6 +322,37 @@ def period_profile(edges, mult):
     return periods.mean(axis=0) - periods.mean()
 
 
+def open_loop_steps(cells, header, folder, options, band, level, state, started, spent):
+    """The compared error after reference steps with the pump idle and vctrl left at the lock point.
+
+    Injection removes each step at once, so what the error does over the next cycles is the step's
+    transfer into the ring through other paths, which the model lacks (review R40).
+    """
+    mark = cpu()
+    cycles = FEED_STEPS[-1][0] + FEED_COUNT + 1
+    stop = RESTART + (cycles + 0.25) * T_REF
+    shifts = tuple((1 + cycle, shift) for cycle, shift in FEED_STEPS)
+    where, _ = run(cells, header, folder, "feedthrough", stop, mult=options.mult, band=band, level=level,
+                   edges=restart_edges(cycles, shifts), steps=options.steps, release=RELEASE, inject=INJECT,
+                   state=state, trim=options.trim)
+    spent["feedthrough"] = cpu() - mark
+    errors = errors_after_restart(edges_of(read(where), ngspice.vdd(header)))
+    for cycle, value in enumerate(errors):
+        print(f"cycle {cycle:2d} error {value * 1e12:+8.2f} ps")
+    results = {"band": band, "trim": options.trim, "vctrl_v": level}
+    for cycle, shift in FEED_STEPS:
+        moved = measure.feedthrough(errors, cycle, FEED_COUNT)
+        sign = "plus" if shift > 0 else "minus"
+        print(f"{shift * 1e12:+.0f} ps step at cycle {cycle}, pump idle: error after it "
+              + " ".join(f"{value * 1e12:+.3f}" for value in moved) + " ps")
+        results |= {f"feed_{sign}_{k + 1}_ps": value * 1e12 for k, value in enumerate(moved)}
+    results |= {f"cpu_{stage}_s": value for stage, value in spent.items()}
+    results["cpu_s"] = time.process_time() - started + cpu()
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def cpu():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -333,6 +368,8 @@ def main(argv=None, compare=None, choose_trim=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--steps", nargs="+", default=list(RUN_STEPS), help="largest steps of the open and closed runs, tried in order")
     parser.add_argument("--trim", type=int, default=TRIM, choices=range(16), metavar="0..15", help="loop-gain trim code, tied")
+    parser.add_argument("--feedthrough", action="store_true",
+                        help="in place of the closed run, reference steps of +10 and -10 ps with the pump idle at the lock point")
     options = parser.parse_args(argv)
     corner = options.corner or os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(options.folder or ngspice.ROOT / "build" / "runs" / f"loop-{corner}-{options.mult}")
@@ -392,6 +429,8 @@ def main(argv=None, compare=None, choose_trim=None):
 
     # closed loop from the same held state, vctrl and the replica moved to the lock point
     moved = state | {"xdut.rep": state["xdut.rep"] + level - guess}
+    if options.feedthrough:
+        return open_loop_steps(cells, header, folder, options, band, level, moved, started, spent)
     stepped = options.mult == STEPPED_MULT
     shifts = ((1, START_ERROR), (1 + STEP_CYCLE, PHASE_STEP), (1 + SMALL_STEP_CYCLE, SMALL_STEP)) if stepped else ((1, START_ERROR),)
     compared = COMPARED if stepped else STEP_CYCLE + MEASURED

@@ -47,7 +47,7 @@ LOOP_CODES = {"tt": (1,), "ss": (10, 11), "ff": (0,)}
 LOCK_POINT = {"tt": 0.40, "ss": 0.38, "ff": 0.42}
 TRIM = 1
 TRIM_BITS = 4
-# a start for the bias diode: without it ss, -40 C finds no operating point at codes 7 and 9
+# a start for the bias diode, for a deck that finds no operating point without it (ss, -40 C at codes 7 and 9)
 ICP_START = 0.3
 
 
@@ -68,7 +68,6 @@ vdd vdd 0 {{vdd}}
 vss vss 0 0
 iicp vdd icp {icp}
 iiamp vdd iamp {icp}
-.nodeset v(icp)={ICP_START}
 xcp up upb dn dnb acq_up acq_dn preset trim0 trim1 trim2 trim3 icp vpre vctrl vrep vpg vdd vss cp
 {"" if trim is None else trim_levels(trim)}
 cwvrep vrep vss {{cwire*cscale}}
@@ -80,6 +79,19 @@ cwvpg vpg vss {{cwire*cscale}}
 .endc
 .end
 """
+
+
+
+def run_deck(text, folder, name, stop=None):
+    """Run a pump deck; one that fails is run once more with a start for the bias diode."""
+    try:
+        return ngspice.run(text, folder, name, stop=stop)
+    except ngspice.SimulationError as error:
+        print(f"{name}: {error}; run again with .nodeset v(icp)={ICP_START}")
+        hinted = text.replace("\n.control\n", f"\n.nodeset v(icp)={ICP_START}\n.control\n", 1)
+        if hinted == text:
+            raise
+        return ngspice.run(hinted, folder, name, stop=stop)
 
 
 def levels(**high):
@@ -136,7 +148,7 @@ def sweep(header, folder, icp, codes=(TRIM,), points=POINTS, acquisition=None):
             control += [f"alter vtrim{bit} dc = {supply if code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
             control += [f"dc vcase {turn * len(points)} {(turn + 1) * len(points) - 1} 1",
                         f"wrdata {name}_{turn}.txt {' '.join(probes)}"]
-        ngspice.run(deck(title, header, "\n".join([body] + stimulus), "\n".join(control), icp, None), folder, name)
+        run_deck(deck(title, header, "\n".join([body] + stimulus), "\n".join(control), icp, None), folder, name)
         columns = [[] for _ in probes]
         for turn in range(len(chosen)):
             for column, values in zip(columns, table(Path(folder) / f"{name}_{turn}.txt", len(probes), turn * len(points),
@@ -316,7 +328,7 @@ let reached = time[length(time)-1]
 print reached"""
     text = deck(f"* pump: pulsed charge from the pfd at {point} V, code {code}", header, body, control, icp, code,
                 driven=("acq_up", "acq_dn", "preset", "ref", "fb"))
-    ngspice.run(text, folder, name, stop=stop)
+    run_deck(text, folder, name, stop=stop)
     waves = read_waveforms(Path(folder) / f"{name}.txt", ["i(vhold)", "i(vcint)", "v(up)", "v(dn)"])
     starts = [edge - 1e-9 for edge in ref[SETTLE_CYCLES:]]
     charges = cycle_charges(waves["time"], waves["i(vhold)"] + waves["i(vcint)"], starts, PERIOD)

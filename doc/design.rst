@@ -2317,6 +2317,58 @@ Before the control path (commit d7dff00, C_int 2.6 pF) the loop locked at tt and
 errors of +1.05 to +2.11 ps, spurs of -35.7 to -36.5 dBc at tt and -31.2 dBc at ff, and agreements
 of 13 to 15 %.
 
+Reference feedthrough
+~~~~~~~~~~~~~~~~~~~~~
+
+``benches/loop.py --feedthrough`` (``make feedthrough``, outside CI, 470 to 530 CPU-s a corner)
+runs the bench's bias, band search, held start and open-loop lock point, and then, in place of the
+closed run, 27 reference cycles with the pump idle and ``vctrl`` left on C_int at the lock point. The
+reference steps +10 ps at cycle 4 and back by -10 ps at cycle 16. Injection removes each step at
+once, so what the compared error does over the next ten cycles, less its value in the cycle before
+the step (``jalousie/measure.py``, ``feedthrough``), is the step's transfer into the ring through
+other paths (review R40). At N = 18 on commit 7917497's circuits (schematic), in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, code
+     - after +10 ps, cycles 1 to 4
+     - after +10 ps, cycle 10
+     - after -10 ps, cycles 1 to 4
+     - after -10 ps, cycle 10
+   * - tt, 1
+     - +0.14, +0.16, +0.29, +0.39
+     - +0.57
+     - -0.53, -0.11, -0.23, -0.33
+     - -0.45
+   * - ss, 10
+     - +0.79, +0.22, +0.36, +0.44
+     - +0.71
+     - -1.05, +0.12, +0.01, +0.01
+     - -0.02
+   * - ff, 0
+     - +0.71, +0.21, +0.53, +0.67
+     - +0.61
+     - -1.90, -0.21, -0.69, -0.90
+     - -1.02
+
+Each step leaves a one-cycle kick in the first cycle after it, 1 to 19 % of the step and larger
+after the earlier reference, and then a slow part that grows over six to eight cycles to 4.5 to
+11 % of the step, which at ff falls again after the sixth cycle and at ss does not come back after
+the -10 ps step. Before the steps the error drifted by +0.03 ps a cycle at tt, and at ff it sat at
++9.5 ps, because the lock point comes from one open-loop cycle; neither is taken out.
+
+Carried linearly in the model's step response (``measure.step_model``, the transfer after the
++10 ps step per unit of the error that it left, held at its tenth value), the transfer brings the
+agreement on the 5 ps step to 8.1 % at tt and 4.4 % at ss from 11.1 and 21.2 %, but takes ff to
+31.5 % from 11.5 %, and the 30 ps step to 31.2, 36.8 and 54.2 % from 29.3, 22.6 and 36.8 %
+(``benches/transfer_check.py`` on the logs of the rehearsal of CI on a2ef0cd and these runs, whose
+errors are printed to 0.01 ps). So the first-cycle kick accounts for the ss excess of the 5 ps step's
+first correction, but the closed loop holds another slow term that the open loop, with ``vctrl``
+still, lacks. The likeliest is the delay line's slow response to a ``vctrl`` step through its
+filtered tail feed (``make line-step`` at tt), which has not been run at ss and ff. The model does
+not carry the transfer, and ``model_agreement`` misses (key ``reference-feedthrough``).
+
 Doubled wire load
 -----------------
 

@@ -483,8 +483,8 @@ read as netlists, waveforms, the pending list, the manual and the failure notes,
 clone. Runs were added to check causes: the loop bench with small and large reference steps at tt
 and ss, an open-loop step with the pump idle, the pump's pulse deck with ``up`` widened at three
 points, and the controller in Icarus around the measured plants and around plants perturbed from
-them. R36, R38 and R39 belong to the work on corners and are built, R35 is built, and R37 and R40
-are open.
+them. R36, R38 and R39 belong to the work on corners and are built, R35 is built, R40 is measured
+but not carried in the model, and R37 is open.
 
 .. list-table::
    :header-rows: 1
@@ -562,4 +562,8 @@ are open.
        the pump idle, a +10 ps step leaves the compared error growing by up to 0.76 ps over five
        cycles.
      - Measure the transfer and carry it in the model, or shrink it in the bias.
-     - Not built.
+     - ``make feedthrough`` (the loop bench with ``--feedthrough``, outside CI) steps the reference
+       +10 and -10 ps with the pump idle at tt, ss and ff and prints ten cycles after each: a
+       one-cycle kick of 1 to 19 % of the step, then a slow part of 4.5 to 11 % (Transistor loop,
+       Reference feedthrough). Carried in the model's step response it mends the 5 ps step at tt and
+       ss but not at ff or on the 30 ps step, so it is not carried, and the bias is not changed.

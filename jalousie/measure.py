@@ -171,13 +171,33 @@ def lock(errors, counts, n, step_cycle=None, window=15e-12, settle=0.5e-12, last
     return {"locked": locked, "capture_cycle": first, "recapture_cycles": again}
 
 
-def step_agreement(errors, step_cycle, gain, last=8):
+def step_model(gain, count, transfer=()):
+    """The model's response to a phase step, per unit of the step A, for the count cycles after it.
+
+    The step leaves -A at its own cycle. Each compared error e_k moves vctrl so that the next period
+    error falls by G·e_k, and transfer[k - 1], the open-loop error k cycles after a step per unit of the
+    error at the step, adds to the k-th cycle (review R40); it holds its last value beyond its end.
+    Without transfer the response is G·(1 - G)^(k - 1).
+    """
+    transfer = [float(value) for value in transfer]
+    if not all(math.isfinite(value) for value in transfer):
+        raise MeasurementError("the transfer holds a value that is not finite")
+    response, drive, error = [], gain, -1.0
+    for k in range(1, count + 1):
+        fed = transfer[min(k, len(transfer)) - 1] if transfer else 0.0
+        error = drive + fed * -1.0
+        response.append(error)
+        drive -= gain * error
+    return np.array(response)
+
+
+def step_agreement(errors, step_cycle, gain, last=8, transfer=()):
     """Largest gap between a phase-step response and the loop model's, in % of the response's own peak.
 
     The reference steps at step_cycle. The settled baseline, fitted over the last errors, is removed,
-    the model e_k = G·A·(1 - G)^(k - 1) is driven by the step A that the run itself shows at step_cycle,
-    and only the cycles after the first corrected edge count, because injection removes the step at
-    once and the bare step would hide the loop gain.
+    the model (step_model, with the open-loop transfer where one is given) is driven by the step A that
+    the run itself shows at step_cycle, and only the cycles after the first corrected edge count,
+    because injection removes the step at once and the bare step would hide the loop gain.
     """
     errors = np.asarray(errors, dtype=float)
     if not 0 < gain < 1:
@@ -185,13 +205,12 @@ def step_agreement(errors, step_cycle, gain, last=8):
     if step_cycle < 0 or len(errors) - step_cycle - 1 < last or np.isnan(errors[step_cycle:]).any():
         raise MeasurementError(f"{len(errors)} cycles with a step at cycle {step_cycle} leave no response of {last} cycles")
     # the tail still holds a little of the response, so the baseline is fitted with it, by least squares
-    cycles = np.arange(1, len(errors) - step_cycle)
-    decay = gain * (1 - gain) ** (cycles - 1)
-    weight = 1 + decay[-last:]
-    baseline = np.sum(weight * (errors[-last:] + decay[-last:] * errors[step_cycle])) / np.sum(weight ** 2)
+    unit = step_model(gain, len(errors) - step_cycle - 1, transfer)
+    weight = 1 + unit[-last:]
+    baseline = np.sum(weight * (errors[-last:] + unit[-last:] * errors[step_cycle])) / np.sum(weight ** 2)
     step = baseline - errors[step_cycle]
     response = errors[step_cycle + 1:] - baseline
-    predicted = step * decay
+    predicted = step * unit
     peak = np.max(np.abs(response))
     if not peak > 0:
         raise MeasurementError("the step left no response")
@@ -244,3 +263,18 @@ def first_correction(errors, step_cycle, last=4):
     if step == 0:
         raise MeasurementError("the step left no error at its cycle")
     return float((errors[step_cycle + 1] - baseline) / step)
+
+
+def feedthrough(errors, step_cycle, count=6):
+    """The compared error of the count cycles after a reference step, less the error of the cycle
+    before it, with the pump idle: what the step leaves in the ring besides the injection.
+
+    The error at step_cycle itself is the step, which injection removes; it is not returned.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if step_cycle < 1 or len(errors) < step_cycle + count + 1:
+        raise MeasurementError(f"{len(errors)} cycles leave no {count} cycles after a step at cycle {step_cycle}")
+    window = errors[step_cycle - 1:step_cycle + count + 1]
+    if not np.all(np.isfinite(window)):
+        raise MeasurementError(f"a cycle without a compared error around the step at cycle {step_cycle}")
+    return [float(value - window[0]) for value in window[2:]]

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference, final_values,
-                              first_correction,
+from jalousie.measure import (MeasurementError, average_power, crossings, cycles_per_reference, feedthrough,
+                              final_values, first_correction, step_model,
                               injection_step, injected_errors, lock, pulses_before, read_waveforms, spur_dbc,
                               static_error, step_agreement)
 
@@ -483,3 +483,57 @@ def test_first_correction_holds_its_sign_and_scale():
 def test_first_correction_rejects(errors, cycle):
     with pytest.raises(MeasurementError):
         first_correction(errors, cycle)
+
+
+# feedthrough
+
+def test_feedthrough_reads_the_growth_after_each_step():
+    # +10 ps at cycle 3, growing by 0.2 ps a cycle, and -10 ps at cycle 10, falling by 0.05 ps a cycle
+    errors = np.full(18, 0.4 * PS)
+    errors[3] = -10 * PS
+    errors[4:10] = 0.4 * PS + 0.2 * PS * np.arange(1, 7)
+    errors[10] = errors[9] + 10 * PS
+    errors[11:17] = errors[9] - 0.05 * PS * np.arange(1, 7)
+    errors[17] = errors[16]
+    assert feedthrough(errors, 3) == pytest.approx([0.2 * PS * k for k in range(1, 7)], abs=1e-18)
+    assert feedthrough(errors, 10) == pytest.approx([-0.05 * PS * k for k in range(1, 7)], abs=1e-18)
+    assert feedthrough(errors, 10, count=2) == pytest.approx([-0.05 * PS, -0.1 * PS], abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, cycle", [
+    (np.zeros(8), 3),
+    (np.where(np.arange(12) == 5, np.nan, 0.0), 3),
+    (np.where(np.arange(12) == 2, np.inf, 0.0), 3),
+    (np.zeros(12), 0),
+])
+def test_feedthrough_rejects(errors, cycle):
+    with pytest.raises(MeasurementError):
+        feedthrough(errors, cycle)
+
+
+# step_model
+
+def test_step_model_without_transfer_is_the_geometric_decay():
+    assert step_model(0.25, 5) == pytest.approx([0.25 * 0.75 ** k for k in range(5)], rel=1e-12)
+
+
+def test_step_model_adds_the_transfer_with_its_sign():
+    # by hand: G = 0.2 and an open-loop error of -0.05 of the step's error from the first cycle on
+    assert step_model(0.2, 3, [-0.05]) == pytest.approx([0.25, 0.20, 0.16], rel=1e-12)
+    assert step_model(0.2, 3, [0.05]) == pytest.approx([0.15, 0.12, 0.096], rel=1e-12)
+    # a transfer that ends holds its last value
+    assert step_model(0.2, 4, [0.0, -0.05]) == pytest.approx([0.2, 0.21, 0.168, 0.1344], rel=1e-12)
+
+
+def test_step_agreement_carries_the_transfer():
+    transfer = [-0.02, -0.035, -0.045, -0.05]
+    errors = np.full(40, 0.7 * PS)
+    errors[10] = 0.7 * PS - 30 * PS
+    errors[11:] = 0.7 * PS + 30 * PS * step_model(0.22, 29, transfer)
+    assert step_agreement(errors, 10, 0.22, transfer=transfer) == pytest.approx(0.0, abs=1e-6)
+    assert step_agreement(errors, 10, 0.22) > 5
+
+
+def test_step_model_rejects_a_garbled_transfer():
+    with pytest.raises(MeasurementError):
+        step_model(0.2, 3, [0.01, float("nan")])

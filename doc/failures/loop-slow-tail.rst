@@ -23,5 +23,12 @@ The landed design shows the same in the rehearsal of CI on a2ef0cd: 29.3, 22.5 a
 about 6 % of the step beyond the model's G, which takes the first correction of the 5 ps step to
 0.303 against 0.240.
 
-Not mended. The open-loop reference step of R40 and its transfer in the model are the next step
-(key ``reference-feedthrough``).
+The open-loop step of R40 was then built (``make feedthrough``; Transistor loop, Reference
+feedthrough in the reference manual). With the pump idle a reference step leaves a one-cycle kick
+and a slow part of 4.5 to 11 % of the step. Carried in the model's step response, the transfer
+explains the ss excess on the 5 ps step but makes the 30 ps step agree worse at every corner, so the
+tail in the closed loop has another cause besides it, inferred to be the delay line's slow response
+to ``vctrl``. That has not been measured at ss and ff.
+
+Not mended. The delay line's ``vctrl`` step at ss and ff and a model of the delay line with a
+slow part are the next step (key ``reference-feedthrough``).

@@ -94,9 +94,10 @@ the command that CI runs (`.ci/run`, which installs the Python packages of `requ
 virtual environment first and prints its own CPU time at the end).
 
 Other targets: `make netlist`, `make select` (the select-window test alone), `make plant-case` (the
-logic bench's plant at tt, `tests/cases/plant_tt.json`, measured on the blocks), `make pump-pulsed`
-(the pump's charge per picosecond of PFD pulse against its DC current at four codes, every corner and
-both temperature ends, outside CI for its time), `make duty` and
+logic bench's plants at tt, ss and ff, `tests/cases/plant_*.json`, measured on the blocks), `make pump-pulsed`
+(the pump's charge per picosecond of PFD pulse against its DC current at every code, every corner and
+both temperature ends, outside CI for its time), `make feedthrough` (reference steps with the pump idle
+at tt, ss and ff, review R40, outside CI for its time), `make duty` and
 `make offset` (the mismatch benches at tt, 125 °C, which also run in the sign-off at every corner), `make bias-mismatch` (the bias over 20 mismatch dies at both temperature ends of every corner, outside CI for its CPU), `make trim`
 (the pump at every trim code at tt), `make line-step` (the ring's period after a `vctrl` step at tt),
 `make crossings` (each block's shortest bench at the crossings of the corners), `make wire2` (the
