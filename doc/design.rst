@@ -1258,7 +1258,7 @@ An error ``e`` of the compared edge (ring edge minus reference edge) moves ``vct
 ``Icp·e/C_int`` and each of the next N ring periods by ``K_D`` times that, so the ring's error
 after N periods changes by ``-G·e`` with
 
-    G = N·|K_D|·Icp/C_int
+    G = N·\|K_D\|·Icp/C_int
 
 where ``K_D`` is the slope of the ring period against ``vctrl`` (s/V). The compared errors follow
 ``H(z) = G/(z - 1 + G)`` at ``z = exp(j2πf/f_ref)``. The bandwidth is the frequency at which
@@ -1506,7 +1506,7 @@ four starved stage outputs and ``x`` for the mux output, each integral holding b
 Because ``vp`` moves the four starved stages at once, its part is taken from s(τ), the sum over the
 stages of h·g, with g the current per volt on ``vp`` and each stage a fifth of a period after the one
 before it. With C_k the Fourier coefficients of s over a period and S_vp the noise spectrum of ``vp``,
-σ²_vp = Σ_k |C_k|² S_vp(|k|/T) / (2T). The noise of ``vp`` is 3 dB down at about 3.4 GHz, so its higher
+σ²_vp = Σ_k \|C_k\|² S_vp(\|k\|/T) / (2T). The noise of ``vp`` is 3 dB down at about 3.4 GHz, so its higher
 harmonics count only in part.
 
 The flicker coefficient takes the period-averaged sensitivity over each half of the cycle, the half
@@ -1838,7 +1838,7 @@ The bench prints the mean, sigma, the worst die and ``error_3sigma_ps``, the sta
 3-sigma die, which is the mean's magnitude plus three sigma. With 20 dies sigma carries about 16 % of
 sampling error. Against runs at 1 aC with the pair 1 ps either side of the zero, a die's zero sat up
 to 1.3 ps late at tt, 125 °C while the nominal die's agreed within 0.1 ps, so the mean is likely read
-about 1 ps low. The rehearsal of CI on commit a2ef0cd gave (schematic), beside the 3-sigma die of
+about 1 ps low. The rehearsal of CI on commit efbba32 gave (schematic), beside the 3-sigma die of
 commit 6e9de49, before the longer reset overlap:
 
 .. list-table::
@@ -1859,7 +1859,7 @@ commit 6e9de49, before the longer reset overlap:
      - +23.23
      - 32.10
      - 13.74
-     - CPU_TT_COLD
+     - 187
    * - tt, 125 °C
      - 1
      - +3.61
@@ -1867,7 +1867,7 @@ commit 6e9de49, before the longer reset overlap:
      - +14.20
      - 18.12
      - 7.38
-     - CPU_TT_HOT
+     - 135
    * - ss, -40 °C
      - 10
      - +3.36
@@ -1875,7 +1875,7 @@ commit 6e9de49, before the longer reset overlap:
      - +8.23
      - 12.45
      - 7.36
-     - CPU_SS_COLD
+     - 164
    * - ss, 125 °C
      - 10
      - no figure
@@ -1891,7 +1891,7 @@ commit 6e9de49, before the longer reset overlap:
      - +43.17
      - 63.55
      - 33.71
-     - CPU_FF_COLD
+     - 310
    * - ff, 125 °C
      - 0
      - +6.50
@@ -1899,7 +1899,7 @@ commit 6e9de49, before the longer reset overlap:
      - +26.36
      - 34.63
      - 10.29
-     - CPU_FF_HOT
+     - 172
 
 At ss, 125 °C the nominal die's charge fell between the two compared cycles of each of its three
 runs, by 634 to 716 aC, more than the 6 ps between them raises it, and the bench stopped plainly
@@ -1954,7 +1954,7 @@ Attempts on the mismatch rows
    9.81 ps (rehearsal of CI on 6e9de49).
 #. The pump's pulsed charge brought to its DC current by the longer reset overlap (Pulsed charge),
    which was expected to take away the dies whose charge rises slowly with the offset. It made
-   the slope honest and the figure larger: 12.45 to 63.55 ps (rehearsal of CI on a2ef0cd).
+   the slope honest and the figure larger: 12.45 to 63.55 ps (rehearsal of CI on efbba32).
 
 ``static_error_mismatch`` stays missed with its best figure, 7.36 to 33.71 ps on 6e9de49, read through
 a pump slope two to five times its DC current, and 12.45 to 63.55 ps now. The amplifier's offset,
@@ -2187,7 +2187,7 @@ The figures it prints are:
 The bench also prints the error of every compared cycle and the mean deviation of each output period
 from the mean period by its position after the injected edge.
 
-The rehearsal of CI on commit a2ef0cd gave these figures (``signoff run``, schematic, with the PFD's
+The rehearsal of CI on commit efbba32 gave these figures (``signoff run``, schematic, with the PFD's
 inputs from copies of the mux, the delay line's control path, the bias mirror, the delay line's
 stages and the mux in units, the reset overlap of four inverters, and C_int at 7.8 pF; the runs at
 N = 14 and 16 run without the phase steps):
@@ -2286,11 +2286,11 @@ N = 14 and 16 run without the phase steps):
      - 22.5, 21.4
      - 36.8, 11.4
    * - ``cpu_s``
-     - CPU_L14
-     - CPU_L16
-     - CPU_L18
-     - CPU_LSS
-     - CPU_LFF
+     - 341
+     - 350
+     - 693
+     - 668
+     - 755
 
 The lock points sit within 3 mV of ``vpre`` (0.400 V at tt, 0.380 V at ss, 0.420 V at ff), 60 mV or
 more inside the pump's compliance. The pump code comes from the loop's own G at code 1 with the DC
@@ -2362,12 +2362,16 @@ Carried linearly in the model's step response (``measure.step_model``, the trans
 +10 ps step per unit of the error that it left, held at its tenth value), the transfer brings the
 agreement on the 5 ps step to 8.1 % at tt and 4.4 % at ss from 11.1 and 21.2 %, but takes ff to
 31.5 % from 11.5 %, and the 30 ps step to 31.2, 36.8 and 54.2 % from 29.3, 22.6 and 36.8 %
-(``benches/transfer_check.py`` on the logs of the rehearsal of CI on a2ef0cd and these runs, whose
+(``benches/transfer_check.py`` on the logs of the rehearsal of CI on efbba32 and these runs, whose
 errors are printed to 0.01 ps). So the first-cycle kick accounts for the ss excess of the 5 ps step's
 first correction, but the closed loop holds another slow term that the open loop, with ``vctrl``
-still, lacks. The likeliest is the delay line's slow response to a ``vctrl`` step through its
-filtered tail feed (``make line-step`` at tt), which has not been run at ss and ff. The model does
-not carry the transfer, and ``model_agreement`` misses (key ``reference-feedthrough``).
+still, lacks. It is not the delay line's own response to ``vctrl``: its step bench (``benches/line.py
+--step --corner C``, a 0.2 mV step with the tail feed from an ideal source, about 30 CPU-s) settles
+within 0.41 ns at tt, ss and ff and moves by less than 3.5 % of the final change over the next 5 ns.
+What remains untested is the bias's tail feed, which that deck leaves out, and the pump's replica
+loop after long pulses, which the offset bench at ss, 125 °C also points at (key ``offset-zero``);
+both are inferences. The model does not carry the transfer, and ``model_agreement`` misses (key
+``reference-feedthrough``).
 
 Doubled wire load
 -----------------

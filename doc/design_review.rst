@@ -275,7 +275,7 @@ R22 is built for G over the corners, and R20 and R21 are open.
        and the mux (1.35 ps) were the largest shares, and the mux is now four units a device, which
        took the 3-sigma die from 9.15 to 7.38 ps at tt, 125 °C (rehearsal of CI on 6e9de49). With
        the pump's pulsed charge brought to its DC current (R35) the figure is 12.45 to 63.55 ps
-       (rehearsal of CI on a2ef0cd), and the amplifier alone gives a 3-sigma die of 19.15 ps at tt,
+       (rehearsal of CI on efbba32), and the amplifier alone gives a 3-sigma die of 19.15 ps at tt,
        125 °C against 18.12 ps with every block mismatched, so the review's first reading holds
        again: the amplifier's offset sets the random static error (failure note on the pulsed gain).
    * - R21
@@ -287,7 +287,7 @@ R22 is built for G over the corners, and R20 and R21 are open.
        largest there, while the narrowest lock window (ff, +10.7 and -8.8 ps) still holds the
        loop's settled error (+2.52 ps at ff) with 6 ps to spare. With the longer overlap of R35 the
        window is +11.9/-11.6 ps at ff, -40 °C to +21.3/-22.7 ps at ss, 125 °C (PFD bench on
-       233fb92), and it holds the settled error at ff (+3.27 ps, rehearsal of CI on a2ef0cd) with
+       233fb92), and it holds the settled error at ff (+3.27 ps, rehearsal of CI on efbba32) with
        8 ps to spare.
      - Still open (key ``pfd-corners``). The ``pfd_check`` bench prints the overlap and the window at
        a corner, and the crossings run it at ``ss_cold``.
@@ -324,7 +324,7 @@ R22 is built for G over the corners, and R20 and R21 are open.
        error set it (``loop`` bench on 144a72d's circuit, schematic). With the PFD's inputs matched to
        the mux (R36) the spur is -40.47, -53.94 and -41.15 dBc at ss, tt and ff (commit 0c16463). At
        ss the period after the injected edge stays 2.16 ps short. With the longer reset overlap of
-       R35 the spur is -48.05, -55.21 and -37.50 dBc at ss, tt and ff (rehearsal of CI on a2ef0cd),
+       R35 the spur is -48.05, -55.21 and -37.50 dBc at ss, tt and ff (rehearsal of CI on efbba32),
        so the stretch of -40 dBc is missed at ff, where the static error is +3.27 ps. The select test at zero offset holds
        every period within its 1 ps at tt, at ss, -40 °C and at ff at both ends, but not within the
        review's 0.3 ps, and at ss, 125 °C the period after the injected edge is 2.28 ps short (key
@@ -512,10 +512,10 @@ but not carried in the model, and R37 is open.
      - The pump bench's pulsed case (``make pump-pulsed``) drives the pump from the PFD itself and
        fits the charge of a cycle against ``fb`` less ``ref`` from -10 to +10 ps. Before the mend it
        gave 2.05 to 2.65 times the DC current; now it gives 1.022 to 1.067 times at every code from 0 to
-       15 at both temperature ends of every corner (commit a2ef0cd, schematic). The model's ``Icp``
+       15 at both temperature ends of every corner (circuits of commit a2ef0cd, which are those of efbba32, schematic). The model's ``Icp``
        comes from that fit at ``vpre`` and, in the loop bench, at the loop's own code and lock point.
        The loop's first correction of a 5 ps step is 0.242, 0.303 and 0.230 at tt, ss and ff against
-       the model's 0.221, 0.240 and 0.248 (rehearsal of CI on a2ef0cd), so it agrees within 10 % at
+       the model's 0.221, 0.240 and 0.248 (rehearsal of CI on efbba32), so it agrees within 10 % at
        tt and ff and is 26 % high at ss, where the first cycle after either step carries about 6 %
        of the step beyond G (key ``reference-feedthrough``). The static error of a 3-sigma die rose
        to 12.45 to 63.55 ps because the pump's slope no longer divides the amplifier's offset down

@@ -1,5 +1,5 @@
 Duty bench: seeds with the delay line's offsets off frequency and off their bias
-===============================================================================
+================================================================================
 
 With every delay-line instance given its own offset, the first runs of the ``duty`` bench stopped at
 ss at both temperature ends with "3 rising edges after 0 s, 4 needed". Seed 2 at ss, -40 °C, N = 14

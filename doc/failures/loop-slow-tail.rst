@@ -1,5 +1,5 @@
 Transistor loop: a slow tail after the 30 ps step once the pump's gain matches the model
-=======================================================================================
+========================================================================================
 
 With the pump's pulsed charge brought within 7 % of its DC current (failure note on the pulsed
 gain), the loop bench at N = 18 met the model's G on the 5 ps step within 10 % at tt and ff, but the
@@ -17,7 +17,7 @@ the 32 ns of the delay line's tail filter, and the review of the corners work me
 turning into a ring frequency change through the switched-capacitor bias with the pump idle (review
 R40). Before the pump's mend the loop's G was two to three times larger, and it covered that tail.
 
-The landed design shows the same in the rehearsal of CI on a2ef0cd: 29.3, 22.5 and 36.8 % on the
+The landed design shows the same in the rehearsal of CI on efbba32: 29.3, 22.5 and 36.8 % on the
 30 ps step at tt, ss and ff. At ff the error after the step runs +5.44, +5.34, +4.81, +4.44 and
 +3.91 ps, slower than the model for four cycles, and at ss the first cycle after either step carries
 about 6 % of the step beyond the model's G, which takes the first correction of the 5 ps step to
@@ -27,8 +27,10 @@ The open-loop step of R40 was then built (``make feedthrough``; Transistor loop,
 feedthrough in the reference manual). With the pump idle a reference step leaves a one-cycle kick
 and a slow part of 4.5 to 11 % of the step. Carried in the model's step response, the transfer
 explains the ss excess on the 5 ps step but makes the 30 ps step agree worse at every corner, so the
-tail in the closed loop has another cause besides it, inferred to be the delay line's slow response
-to ``vctrl``. That has not been measured at ss and ff.
+tail in the closed loop has another cause besides it. The delay line's own ``vctrl`` step, with an
+ideal tail feed, settles within 0.41 ns at tt, ss and ff (``benches/line.py --step --corner C``), so
+it is not that. The bias's tail feed, which that deck leaves out, and the pump's replica loop after
+long pulses are left, both inferred.
 
-Not mended. The delay line's ``vctrl`` step at ss and ff and a model of the delay line with a
-slow part are the next step (key ``reference-feedthrough``).
+Not mended. A run of the pump's replica loop after a 30 ps pulse, and of the bias's tail feed after
+a ``vctrl`` step, are the next step (key ``reference-feedthrough``).

@@ -1,5 +1,5 @@
 Replica amplifier: a 32-unit input pair took the slow, hot start over 1 mV
-=========================================================================
+==========================================================================
 
 With the amplifier's input pair split into 32 one-fin units a side (from 16), together with the
 PFD's output chain and the pump's line drivers split into units, the loop bench at ss, N = 18 held

@@ -30,7 +30,7 @@ The review of the plan and the test or run that covers each fault are in `doc/de
 
 ## Results
 
-Every figure below comes from the rehearsal of CI on commit a2ef0cd (`.ci/run` from a clean clone
+Every figure below comes from the rehearsal of CI on commit efbba32 (`.ci/run` from a clean clone
 with an empty HOME, `signoff run signoff/mdll.toml` whole), which ended `SIGNOFF OPEN`. The column
 "from" says whether a figure comes from the schematic (transistor benches; no layout exists), from the
 phase-domain model fitted to the schematic blocks at the same corner, or from the logic simulated in
@@ -38,7 +38,7 @@ Icarus. The loop figures are at N = 18 unless a row says otherwise. The column a
 from `make wire2` (`signoff run ... -D wire=2 --only spec`, every wire load doubled, the stand-in for
 layout) on commit 6e8d39e, whose circuits are those of 3fc4ada, before the delay line and the mux were built
 from units; the duty and static-error rows at 2x come from the benches run with `JALOUSIE_WIRE=2` on 6e9de49,
-before the PFD's longer reset overlap. No figure at 2x was run again on the circuits of a2ef0cd.
+before the PFD's longer reset overlap. No figure at 2x was run again on the circuits of efbba32.
 Rows that miss, and rows without a figure,
 are listed with their reasons in `signoff/pending`.
 
@@ -70,9 +70,10 @@ are listed with their reasons in `signoff/pending`.
 The three planted faults were each caught: a lock detector that ignores `late` (by the logic bench),
 a pump whose bias resistor is halved (by the pump's own gain check at tt), and an output buffer whose
 third-stage pull-up units are drawn with one fin for three (by the duty bench's nominal check at tt).
-The whole of `.ci/run` took 122.1 CPU-minutes (27.5 minutes wall on 8 cores, the machine otherwise
-idle) on d0751c5, against the 150 allowed. One transistor loop run took 331 to 730 CPU-seconds
-there. `doc/tuning_tt.png` shows the sixteen tuning curves at tt about
+The whole of `.ci/run` took 130.4 CPU-minutes (29.3 minutes wall on 8 cores, the machine otherwise
+idle) on efbba32, against the 150 allowed. One transistor loop run took 341 to 755 CPU-seconds
+there. A rehearsal of a2ef0cd, with the same circuits, took 166.1 CPU-minutes while a second
+rehearsal and other simulations ran beside it, so the margin holds on a machine that runs CI alone. `doc/tuning_tt.png` shows the sixteen tuning curves at tt about
 `vpre`, `doc/lock_tt_n18.png` a closed run at tt, N = 18 (both schematic, drawn on 78da0f7, before
 the trim, the select-window changes, the copies of the mux ahead of the PFD and the units of the
 control path, not redrawn since), and `doc/phase_noise_tt_n18.png` the phase noise by source at tt,
