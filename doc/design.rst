@@ -2368,9 +2368,11 @@ first correction, but the closed loop holds another slow term that the open loop
 still, lacks. It is not the delay line's own response to ``vctrl``: its step bench (``benches/line.py
 --step --corner C``, a 0.2 mV step with the tail feed from an ideal source, about 30 CPU-s) settles
 within 0.41 ns at tt, ss and ff and moves by less than 3.5 % of the final change over the next 5 ns.
-What remains untested is the bias's tail feed, which that deck leaves out, and the pump's replica
-loop after long pulses, which the offset bench at ss, 125 °C also points at (key ``offset-zero``);
-both are inferences. The model does not carry the transfer, and ``model_agreement`` misses (key
+Nor is it the pump's replica loop: with ``vctrl`` held, one cycle of +30 ps among equal ones in the
+pump's pulsed run (``pump.pulsed_run`` at each corner's code and lock point) leaves 4.4 to 9 aC in
+the next cycle, at most 0.8 % of the pulse's charge and 0.17 ps of the pulsed slope at tt, and under
+2 aC after three cycles. What remains untested is the bias's tail feed, which the delay line's step
+deck leaves out, and the whole loop with ``vctrl`` free; both are inferences. The model does not carry the transfer, and ``model_agreement`` misses (key
 ``reference-feedthrough``).
 
 Doubled wire load

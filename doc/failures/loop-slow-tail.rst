@@ -29,8 +29,9 @@ and a slow part of 4.5 to 11 % of the step. Carried in the model's step response
 explains the ss excess on the 5 ps step but makes the 30 ps step agree worse at every corner, so the
 tail in the closed loop has another cause besides it. The delay line's own ``vctrl`` step, with an
 ideal tail feed, settles within 0.41 ns at tt, ss and ff (``benches/line.py --step --corner C``), so
-it is not that. The bias's tail feed, which that deck leaves out, and the pump's replica loop after
-long pulses are left, both inferred.
+it is not that. Nor is it the pump's replica loop: with ``vctrl`` held, one 30 ps cycle among equal
+ones leaves 4.4 to 9 aC in the pump's next cycle, at most 0.8 % of the pulse's charge, at tt, ss and
+ff. The bias's tail feed, which the delay line's step deck leaves out, is left, inferred.
 
-Not mended. A run of the pump's replica loop after a 30 ps pulse, and of the bias's tail feed after
-a ``vctrl`` step, are the next step (key ``reference-feedthrough``).
+Not mended. A run of the bias and the delay line together after a ``vctrl`` step is the next step
+(key ``reference-feedthrough``).
