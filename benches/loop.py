@@ -337,8 +337,7 @@ def open_loop_steps(cells, header, folder, options, band, level, state, started,
                    state=state, trim=options.trim)
     spent["feedthrough"] = cpu() - mark
     errors = errors_after_restart(edges_of(read(where), ngspice.vdd(header)))
-    for cycle, value in enumerate(errors):
-        print(f"cycle {cycle:2d} error {value * 1e12:+8.2f} ps")
+    print_errors(errors)
     results = {"band": band, "trim": options.trim, "vctrl_v": level}
     for cycle, shift in FEED_STEPS:
         moved = measure.feedthrough(errors, cycle, FEED_COUNT)
@@ -346,6 +345,16 @@ def open_loop_steps(cells, header, folder, options, band, level, state, started,
         print(f"{shift * 1e12:+.0f} ps step at cycle {cycle}, pump idle: error after it "
               + " ".join(f"{value * 1e12:+.3f}" for value in moved) + " ps")
         results |= {f"feed_{sign}_{k + 1}_ps": value * 1e12 for k, value in enumerate(moved)}
+    return report(results, spent, started)
+
+
+def print_errors(errors):
+    for cycle, value in enumerate(errors):
+        print(f"cycle {cycle:2d} error {value * 1e12:+8.2f} ps")
+
+
+def report(results, spent, started):
+    """Print the figures with the CPU of each stage and of the whole run, as name = value."""
     results |= {f"cpu_{stage}_s": value for stage, value in spent.items()}
     results["cpu_s"] = time.process_time() - started + cpu()
     for name, value in results.items():
@@ -441,8 +450,7 @@ def main(argv=None, compare=None, choose_trim=None):
     spent["closed"] = cpu() - mark
     results, errors, profile = figures(read(where), header, options.mult, level, stepped)
 
-    for cycle, value in enumerate(errors):
-        print(f"cycle {cycle:2d} error {value * 1e12:+8.2f} ps")
+    print_errors(errors)
     print("period deviation by position after the injected edge (ps): "
           + " ".join(f"{value * 1e12:+.2f}" for value in profile))
     print(f"hand-over: {results['up_before_compare']} up and {results['dn_before_compare']} dn pulses before the first "
@@ -457,11 +465,7 @@ def main(argv=None, compare=None, choose_trim=None):
         mark = cpu()
         results |= compare(header, cells, folder, bias_figures, options.mult, level, slope, options.trim, errors)
         spent["model"] = cpu() - mark
-    results |= {f"cpu_{stage}_s": value for stage, value in spent.items()}
-    results["cpu_s"] = time.process_time() - started + cpu()
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(results, spent, started)
 
 
 if __name__ == "__main__":

@@ -81,7 +81,6 @@ cwvpg vpg vss {{cwire*cscale}}
 """
 
 
-
 def run_deck(text, folder, name, stop=None):
     """Run a pump deck; one that fails is run once more with a start for the bias diode."""
     try:

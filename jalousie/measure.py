@@ -182,10 +182,10 @@ def step_model(gain, count, transfer=()):
     transfer = [float(value) for value in transfer]
     if not all(math.isfinite(value) for value in transfer):
         raise MeasurementError("the transfer holds a value that is not finite")
-    response, drive, error = [], gain, -1.0
+    response, drive = [], gain
     for k in range(1, count + 1):
         fed = transfer[min(k, len(transfer)) - 1] if transfer else 0.0
-        error = drive + fed * -1.0
+        error = drive - fed
         response.append(error)
         drive -= gain * error
     return np.array(response)

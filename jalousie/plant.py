@@ -55,9 +55,9 @@ class Parameters:
         try:
             self.vctrl = [float(v) for v in self.vctrl]
             self.frequency = [[float(f) for f in row] for row in self.frequency]
+            if self.icp_pulsed is None:
+                self.icp_pulsed = self.icp
             for field in fields(self)[2:]:
-                if field.name == "icp_pulsed" and self.icp_pulsed is None:
-                    self.icp_pulsed = self.icp
                 setattr(self, field.name, float(getattr(self, field.name)))
         except (TypeError, ValueError) as error:
             raise ParameterError(f"not a number: {error}") from None
