@@ -342,8 +342,8 @@ Pulsed charge
 The loop's gain follows the charge that a PFD pulse delivers for each picosecond of ``up`` less
 ``dn``, and that charge equals ``Icp`` per picosecond only if the pump's currents settle inside the
 PFD's reset overlap. The steering gates take 8 to 10 ps an edge after the line drivers, and the
-switches conduct only near the far rail, since their sources sit between the rails (0.35 V below,
-0.44 V above). With the plan's overlap of 14 to 26 ps over the corners the sink and source drains
+switches' sources sit between the rails (0.35 V below, 0.44 V above), so, by inference from their
+thresholds, they conduct only near the far rail. With the plan's overlap of 14 to 26 ps over the corners the sink and source drains
 left their levels for about 25 ps at every pulse edge, the charge grew 2.05 to 2.65 times faster
 than the DC current, and the loop ran at two to three times the modelled G (review R35). The
 lagging pulse also shrank as the lead grew, so the PFD alone moved the width difference 1.16 ps for

@@ -181,9 +181,10 @@ schematic of commit 735dd07 (pump bench's pulsed case at tt, 25 °C, code 1, abo
      - 39.0
      - 1.04
 
-A waveform run of the further skew at offset 0 shows why it fails. The switches conduct only while
-their gates are within about 0.25 V of the far rail, since the sink drains sit at 0.35 V and the
-source drains at 0.44 V, between the rails. With edges of 8 to 10 ps in a pulse of about 20 ps only
+A waveform run of the further skew at offset 0 shows the dump gates turning back at 0.28 and 0.30 V
+and the sink and source drains at 0.35 and 0.44 V, between the rails. Why it fails is inferred from
+that: the switches conduct only while their gates are within about a threshold, some 0.25 V, of the
+far rail. With edges of 8 to 10 ps in a pulse of about 20 ps only
 the top of each gate pulse is past that level, so the conducting time grows faster than the width
 at half the supply, whatever the crossing. A skew that moves the crossing toward the conducting side
 slows the other edge: the dump gates then turn back at 0.28 and 0.30 V instead of reaching the rail,
