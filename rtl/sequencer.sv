@@ -101,11 +101,22 @@ module sequencer (
   assign window_cycles = long_window ? 9'd128 : 9'd32;
   assign measured = count - count_start;
 
+  // the window's error and trim are registered, so CALC starts from flops: in one cycle the multiplies
+  // and the drift sums behind them do not close at 250 MHz on the slow library. The registers are
+  // loaded from the values that window_count and gain take at the same edge, the count as MEASURE
+  // ends, the divided gain as DIVIDE ends and the doubled gain, the only way CALC follows CALC.
+  logic [11:0] next_count;
+  logic [11:0] next_gain, divided_gain;
+  logic signed [12:0] error_q, level_q;
+  logic signed [23:0] steps_q, previous_steps_q;
+
+  assign next_count = phase == MEASURE ? measured : window_count;
+
   trim_calc calc (
     .long_window (long_window),
     .mult        (mult),
-    .window_count(window_count),
-    .gain        (gain),
+    .window_count(next_count),
+    .gain        (next_gain),
     .error       (error),
     .target      (target),
     .prior_gain  (prior_gain),
@@ -132,7 +143,7 @@ module sequencer (
   logic [12:0] shifted;
   logic [11:0] learnt_gain, doubled_gain;
 
-  assign change = 14'(previous_level) - 14'(level);
+  assign change = 14'(previous_level) - 14'(level_q);
   assign effective = 24'(previous_trim) * 24'sd256 - drift;
   assign effective_magnitude = effective < 0 ? 24'(-effective) : 24'(effective);
   assign change_magnitude = change < 0 ? 13'(-change) : 13'(change);
@@ -150,6 +161,8 @@ module sequencer (
   logic        gain_off;
 
   assign gain_off = 15'(learnt_gain) * 15'd5 > 15'(gain) * 15'd8 || 15'(learnt_gain) * 15'd8 < 15'(gain) * 15'd5;
+  assign divided_gain = solved || gain_off ? learnt_gain : gain;
+  assign next_gain = phase == DIVIDE ? divided_gain : phase == CALC ? doubled_gain : gain;
 
   // two trims that differ by enough give the gain without the drift, which is then taken whole
   logic signed [9:0]  span_trim;
@@ -180,7 +193,7 @@ module sequencer (
   logic signed [23:0] previous_steps;
 
   assign previous_magnitude = previous_level < 0 ? 10'(-previous_level) : 10'(previous_level);
-  assign previous_product = previous_magnitude * gain;
+  assign previous_product = previous_magnitude * next_gain;
   assign previous_steps = previous_level < 0 ? -$signed({2'd0, previous_product}) : $signed({2'd0, previous_product});
 
   // trim of one window
@@ -191,20 +204,33 @@ module sequencer (
   logic [6:0]  trim_cycles;
   logic        trim_down;
 
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      error_q          <= '0;
+      level_q          <= '0;
+      steps_q          <= '0;
+      previous_steps_q <= '0;
+    end else begin
+      error_q          <= error;
+      level_q          <= level;
+      steps_q          <= steps;
+      previous_steps_q <= previous_steps;
+    end
+
   always_comb begin
-    error_magnitude = error < 0 ? 13'(-error) : 13'(error);
+    error_magnitude = error_q < 0 ? 13'(-error_q) : 13'(error_q);
 
     // exit only once a drift has been learnt, from the second final window on. A window inside one
     // count can still hand over a leaky ring outside the capture range.
     exit_window = window >= 3'd3 && error_magnitude <= 13'd1 && (drift_known || !retuned) && !cal_pending;
     // an edge band fails only when the error points past the bank: band 0 still slow, band 15 still fast
     capture_fail = window == 3'd0 && edge_band && 20'(error_magnitude) * 20'd100 > 20'(target)
-                && (band == 4'd0 ? error < 0 : error > 0);
+                && (band == 4'd0 ? error_q < 0 : error_q > 0);
     budget_spent = window == 3'(LAST_WINDOW) && !exit_window;
 
     // drift of the idle ring, learnt between final windows whose trim taught no gain. Later
     // differences take half weight because they also carry the error of the learnt gain.
-    innovation = steps - (previous_steps + drift - 24'(previous_trim) * 24'sd256);
+    innovation = steps_q - (previous_steps_q + drift - 24'(previous_trim) * 24'sd256);
     summed = drift_known && !solved ? drift + (innovation >>> 1) : drift + innovation;
     // the windows of the calibration teach no drift: their counts carry the ramp's split between them
     if (window < 3'd3 || retuned || cal_pending || cal_after)
@@ -218,7 +244,7 @@ module sequencer (
 
     // the exit trim carries the drift on to the hand-over
     adjust = exit_window ? (learnt >>> 1) + (learnt >>> 3) : learnt;
-    trim_target = steps + adjust;
+    trim_target = steps_q + adjust;
     trim_down = trim_target > 0;
     trim_magnitude = (trim_target < 0 ? 24'(-trim_target) : 24'(trim_target)) + 24'd128;
   end
@@ -458,7 +484,7 @@ module sequencer (
               end else begin
                 drift          <= learnt;
                 drift_known    <= drift_known || (window >= 3'd3 && !retuned && !cal_pending && !cal_after);
-                previous_level <= level;
+                previous_level <= level_q;
                 older_trim     <= previous_trim;
                 older_change   <= change;
                 older_valid    <= window != 3'd0;
