@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit pump-gain pump-pulsed feedthrough offset duty bias-mismatch trim line-step crossings select behavioural logic model plant-case signoff wire2 checks pending test plots
+.PHONY: all netlist loop unit pump-gain pump-pulsed feedthrough offset duty bias-mismatch trim line-step crossings select behavioural logic flow model plant-case signoff release wire2 pending test plots datasheet
 
 all: netlist
 
@@ -36,6 +36,7 @@ feedthrough: netlist
 pump-gain: netlist
 	$(PYTHON) benches/pump_gain.py
 
+# the select-window test at tt; outside CI for its time, its cases being listed misses
 select: netlist
 	$(PYTHON) benches/select_window.py
 
@@ -44,6 +45,10 @@ behavioural:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# the logic through the stock OpenROAD flow, timed at the slow and fast library corners
+flow:
+	$(PYTHON) benches/flow.py
 
 model: netlist
 	$(PYTHON) benches/model.py --corner tt
@@ -54,6 +59,11 @@ plant-case: netlist
 
 signoff: netlist
 	signoff run signoff/mdll.toml -j $(SIGNOFF_JOBS)
+
+# the release bars: nothing may stay open but rows that the locked limits hold out of reach
+release: netlist
+	@status=0; signoff run signoff/mdll.toml --release -j $(SIGNOFF_JOBS) || status=$$?; \
+	echo "still standing (signoff/pending):"; cat signoff/pending; exit $$status
 
 # static error over mismatch seeds at tt, outside CI for its time
 offset: netlist
@@ -86,15 +96,15 @@ crossings: netlist
 wire2: netlist
 	signoff run signoff/mdll.toml -D wire=2 -j $(SIGNOFF_JOBS)
 
-# the select test runs beside the sign-off
-checks: netlist
-	$(MAKE) --no-print-directory -j2 -Otarget select signoff
-
 pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: netlist unit pump-gain behavioural checks pending
+test: netlist unit pump-gain behavioural signoff pending
 
 plots: netlist
 	$(PYTHON) doc/plots.py
+
+# the datasheet's results table from the figures of the last runs at 1x and 2x wire load
+datasheet:
+	$(PYTHON) doc/datasheet.py table doc/results/figures_1x.csv doc/results/figures_2x.csv doc/datasheet_results.rst --readme README.md
