@@ -32,7 +32,7 @@ def point(folder):
     return " ".join([corner] + [f"{key}={value}" for key, value in re.findall(r"([a-z]+)_(-?[\d.]+)", rest)])
 
 
-def collect(run, output):
+def collect(run, output, source):
     values = list(csv.DictReader(open(run / "spec" / "values.csv")))
     found = {entry["row"] for entry in values}
     table = [(entry["row"], entry["where"], entry["value"]) for entry in values]
@@ -47,6 +47,7 @@ def collect(run, output):
             printed = re.findall(rf"^{re.escape(figure)} = (\S+)$", log.read_text(), re.M)
             table.append((row["name"], point(log.parent.name), printed[-1] if printed else "no figure"))
     with open(output, "w", newline="") as stream:
+        stream.write(f"# collected by doc/datasheet.py from {source}\n")
         writer = csv.writer(stream)
         writer.writerow(["row", "where", "value"])
         writer.writerows(table)
@@ -54,7 +55,8 @@ def collect(run, output):
 
 def read(path):
     figures = {}
-    for entry in csv.DictReader(open(path)):
+    lines = [line for line in open(path) if not line.startswith("#")]
+    for entry in csv.DictReader(lines):
         figures.setdefault(entry["row"], []).append((entry["where"], entry["value"]))
     return figures
 
@@ -145,6 +147,7 @@ def main():
     gather = commands.add_parser("collect")
     gather.add_argument("run", type=Path, help="out folder of a sign-off run, build/signoff/mdll")
     gather.add_argument("output", type=Path)
+    gather.add_argument("--source", required=True, help="the run, named by its command and commit")
     write = commands.add_parser("table")
     write.add_argument("single", type=Path, help="figures at 1x wire load")
     write.add_argument("double", type=Path, help="figures at 2x wire load")
@@ -152,7 +155,7 @@ def main():
     write.add_argument("--readme", type=Path, help="README whose results table is replaced")
     arguments = parser.parse_args()
     if arguments.command == "collect":
-        collect(arguments.run, arguments.output)
+        collect(arguments.run, arguments.output, arguments.source)
     else:
         table(arguments.single, arguments.double, arguments.output, arguments.readme)
 

@@ -27,3 +27,8 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+
+# two sites of padding either side of each cell in global placement and one in detailed
+# placement: the router's pin access on asap7 drops from about 80 to 11 CPU-seconds
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
