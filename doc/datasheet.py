@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "mdll.limits.toml"
 CORNERS = ("tt", "ss", "ff")
 SOURCES = {"line": "schematic", "duty": "schematic", "offset": "schematic", "prescaler": "schematic",
-           "model": "model", "loop": "schematic", "logic": "logic (Icarus)", "flow": "routed logic"}
+           "model": "model", "loop": "schematic", "logic": "logic in Icarus", "flow": "routed logic"}
 ROW_SOURCES = {"model_agreement": "schematic and model"}
 
 
@@ -42,7 +42,7 @@ def collect(run, output, source):
         bench, figure = row["figure"].split(".")
         logs = sorted((run / "spec" / bench).glob("*/command.log"))
         if not logs:
-            table.append((row["name"], "", "no figure"))
+            table.append((row["name"], "", "not run"))
         for log in logs:
             printed = re.findall(rf"^{re.escape(figure)} = (\S+)$", log.read_text(), re.M)
             table.append((row["name"], point(log.parent.name), printed[-1] if printed else "no figure"))
@@ -81,17 +81,19 @@ def figure_text(number):
 
 
 def cell(row, entries, corner=None):
+    """Worst figure as text, its margin and how many points gave no figure, over entries at the corner."""
     chosen = [value for where, value in entries if corner is None or where.split()[:1] == [corner]]
-    if not chosen:
-        return "", None
+    if not chosen or chosen == ["not run"] * len(chosen):
+        return ("not run" if chosen else ""), None, 0
     numeric = [value for value in chosen if value != "no figure"]
+    missing = len(chosen) - len(numeric)
     if not numeric:
-        return "no figure", None
+        return "no figure", None, missing
     number, margin = worst(row, numeric)
     text = figure_text(number)
-    if len(numeric) < len(chosen):
-        text += f" ({len(chosen) - len(numeric)} of {len(chosen)} points no figure)"
-    return text, margin
+    if missing:
+        text += f" ({missing} of {len(chosen)} points without a figure)"
+    return text, margin, missing
 
 
 def limit_text(row):
@@ -101,10 +103,10 @@ def limit_text(row):
     return f"{'at most' if 'max' in row else 'at least'} {row.get('max', row.get('min')):g}{unit}"
 
 
-def margin_text(margin, figures):
+def margin_text(text, margin, missing):
     if margin is None:
-        return "no figure" if figures else "not run"
-    return f"{margin:+.3g}" + ("" if margin >= 0 else " (missed)")
+        return text or "not run"
+    return f"{margin:+.3g}" + (" (missed)" if margin < 0 else "") + (f", {missing} point{'s' if missing > 1 else ''} without a figure" if missing else "")
 
 
 HEADINGS = ["row", "limit", "tt", "ss", "ff", "margin at 1x", "margin at 2x", "from (bench)"]
@@ -116,12 +118,11 @@ def table_rows(single, double):
     for row in rows():
         entries = once.get(row["name"], [])
         corners = [cell(row, entries, corner)[0] or "-" for corner in CORNERS]
-        margin = cell(row, entries)[1]
-        margin_2x = cell(row, twice.get(row["name"], []))[1]
+        whole, whole_2x = cell(row, entries), cell(row, twice.get(row["name"], []))
         bench = row["figure"].split(".")[0]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        yield [name, limit_text(row), *corners, margin_text(margin, entries),
-               margin_text(margin_2x, twice.get(row["name"])), f"{ROW_SOURCES.get(row['name'], SOURCES[bench])} ({bench})"]
+        yield [name, limit_text(row), *corners, margin_text(*whole), margin_text(*whole_2x),
+               f"{ROW_SOURCES.get(row['name'], SOURCES[bench])} ({bench})"]
 
 
 def table(single, double, output, readme=None):

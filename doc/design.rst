@@ -639,10 +639,12 @@ The period ending on the injected edge is the static error, which the bench pred
 1 ps of the loop. With the same alignment the bench gives +2.79 and +1.23 ps before the change, where
 the loop bench gave +2.2 and +1.0 ps, and the alternation of 0.3 ps.
 
-The bench runs at tt in CI and at ss and ff at both temperature ends outside it, each with the 14
-cases of the table below (seven offsets of the reference at N = 18, and -T/4, 0 and +T/4 at N = 16
-and 14). With the PFD's inputs from copies of the mux (Paths into the PFD) it gave these results,
-at tt in the rehearsal of CI on commit 6e9de49 and elsewhere with ``benches/select_window.py
+The bench runs outside CI (``make select`` at tt, 420 CPU-seconds, and at ss and ff at both
+temperature ends), each time with the 14 cases of the table below (seven offsets of the reference at
+N = 18, and -T/4, 0 and +T/4 at N = 16 and 14). It ran in CI until the flow bench joined it (review
+R44), and its last CI run, on commit 99c58bb, met the same 4 of 14 cases at tt with the same misses
+as the run below. With the PFD's inputs from copies of the mux (Paths into the PFD) it gave these
+results, at tt in the rehearsal of CI on commit 6e9de49 and elsewhere with ``benches/select_window.py
 --corner C --temp T`` on commit 1151669, before the delay line and the mux were built from units
 and before the bench took its period from its own restart (schematic):
 
@@ -1174,12 +1176,8 @@ waits 16 reference cycles (64 ns) after the last preset or acquisition pulse bef
 Frequency monitor
 ~~~~~~~~~~~~~~~~~
 
-While ``monitor_en`` and ``lock`` are set, the monitor counts ``mon_clk`` over back-to-back windows
-of 1,024 cycles. The expected count is 128·N (1,792, 2,048 or 2,304), and ``mon_err`` is set when the
-count differs from it by more than 10, 12 or 13 counts (the largest whole count within 0.6 %). An
-error of ±1 % is 18 to 23 counts and ±0.25 % is 5 to 6 counts, so both are decided with margin
-against the one count of quantisation. ``mon_err`` and ``mon_count`` hold the last completed window
-while the monitor is stopped.
+The monitor's counter is part of the controller. Its design and figures are in Frequency monitor,
+below.
 
 Verification
 ~~~~~~~~~~~~
@@ -1242,6 +1240,217 @@ at 20 nA are stress cases. Their misses are printed as ``stress_misses`` and wou
 the pair-driven delay line no stress case misses (the rehearsal of CI on commit 0c2c9cd). With ``inj_en`` and
 ``free_run`` both low the plant's ring follows the reference, and with ``free_run`` high nothing is
 injected, so a search or an acquisition in the wrong mode fails the cold-start checks.
+
+Frequency monitor
+-----------------
+
+The monitor checks the output frequency while the loop is locked. The transistor prescaler
+``prescaler``, a TSPC divide-by-8 on ``clk_out``, makes ``mon_clk``. In the controller a 12-bit
+counter on ``mon_clk`` is kept with its Gray code, which the ``ref`` domain samples through two flops
+(Controller, Clocks and resets). While ``monitor_en`` and ``lock`` are set, the monitor takes the
+difference of two synchronised counts 1,024 reference cycles apart, back to back. The expected count
+is 128·N (1,792, 2,048 or 2,304), and ``mon_err`` is set when the count differs from it by more than
+10, 12 or 13 counts, the largest whole count within 0.6 %. An error of ±1 % is 18 to 23 counts and
+±0.25 % is 5 to 6 counts, so both are decided with margin against the one count of quantisation.
+``mon_err`` and ``mon_count`` hold the last completed window while the monitor is stopped. The same
+counter serves the band search and the acquisition, over windows of 32 and 128 cycles.
+
+Prescaler
+~~~~~~~~~
+
+The ``prescaler`` bench drives the prescaler through ``outbuf`` into the link load from an ideal
+clock with real edges, starts it from a drawn power-up state, and counts its output over ten
+divided periods at 3.3, 3.8, 4.3 and 4.8 GHz (the rows ``prescaler_low`` and ``prescaler_high``) and
+at 6.4 GHz. It divides by exactly 8 at every frequency at both temperature ends of every corner. Its
+supply current at 4.5 GHz is 18.5 to 24.1 µA (14 to 15 µW at tt). These figures come from the rehearsal of
+CI on commit 89cc261 (schematic).
+
+The band search runs the prescaler with the ring free at ``vpre``, where the ring can run above the
+rows' 4.8 GHz (review R15). The search tries the bands from the middle of the bank, one bit at a time,
+and the fastest band it can try at a point is the fastest band one step faster than a band that was
+too slow. Worked from the band tables at ``vpre`` that the ``line`` bench printed in the same run, the
+highest frequency that any search presents to the prescaler is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - N = 14 (GHz)
+     - N = 16 (GHz)
+     - N = 18 (GHz)
+     - band 0 at ``vpre`` (GHz)
+   * - tt, -40 °C
+     - 4.00
+     - 4.00
+     - 4.57
+     - 5.23
+   * - tt, 125 °C
+     - 4.43
+     - 4.43
+     - 5.30
+     - 6.41
+   * - ss, -40 °C
+     - 3.97
+     - 4.57
+     - 4.57
+     - 5.22
+   * - ss, 125 °C
+     - 3.80
+     - 4.64
+     - 4.64
+     - 5.66
+   * - ff, -40 °C
+     - 3.61
+     - 4.04
+     - 4.30
+     - 4.55
+   * - ff, 125 °C
+     - 4.58
+     - 4.58
+     - 4.58
+     - 6.38
+
+The highest, 5.30 GHz at tt, 125 °C, lies inside the 6.4 GHz check with 21 % to spare. Band 0 at
+``vpre`` reaches 6.41 GHz at tt, 125 °C, but no search tries it there, because band 1 is already
+faster than every target. A die's bands move with mismatch (about 0.19 in ln f, one sigma, at ff,
+-40 °C), which the 6.4 GHz check does not cover for every die.
+
+Decision
+~~~~~~~~
+
+The logic bench's monitor case locks the controller around the phase-domain plant at N = 14, 16 and
+18 and then moves the output frequency by +1 %, -1 %, +0.25 % and -0.25 % for two windows each. Every
+1 % error is flagged and no 0.25 % error is (``monitor_missed`` and ``monitor_false`` are 0), and
+lock is held through every case. The bench's ``mon_clk`` carries the count of output cycles with the
+fraction carried on, and its phase at the start comes from a fixed seed, so the one count of
+quantisation is exercised. The figures come from the rehearsal of CI on commit 89cc261.
+
+Power
+~~~~~
+
+The prescaler runs inside the transistor loop, so the loop's ``power_mw`` (1.085 mW at tt, N = 18)
+includes it together with the buffer and the link load. The monitor's counter, its synchroniser and
+the rest of the controller are logic and are not in that figure. OpenSTA's estimate for the routed
+logic is given in Logic through the OpenROAD flow.
+
+Registers
+~~~~~~~~~
+
+``ctrl`` bit 4 (``monitor_en``) runs the monitor, and it is set after reset. ``status`` bit 4 is
+``mon_err``, and ``mon_count`` (address 3) holds the count of the last completed window in bits
+[11:0] with bit 15 set once a window has completed. The output ``mon_err`` follows the status bit.
+
+Logic through the OpenROAD flow
+-------------------------------
+
+The controller goes through the stock OpenROAD-flow-scripts flow on the asap7 platform by one
+script, ``benches/flow.py`` (``make flow``, and the ``flow`` bench of the sign-off, which has no
+corner). It runs the flow of ``$FLOW_HOME`` with the project's ``flow/config.mk`` and
+``flow/constraint.sdc``, leaves the flow's own files as they are, works in the bench's run folder and
+runs every step on one thread, because CI counts CPU and the router's threads cost more CPU than they
+save. OpenSTA (``flow/sta.tcl``) then loads the routed database with the flow's extraction of its
+wires and both library corners, slow (the SS libraries) and fast (the FF libraries), and reads the
+project's SDC with its 5 % derate. The bench prints ``setup_slack_ns`` and ``hold_slack_ns``, the worst
+slack over both corners and every path group, recovery and removal checks included, and
+``violations``, the detailed router's final count with the antenna check's net and pin violations.
+It fails when a register's clock pin has no clock, when a step of the flow fails, and when a report
+or a figure is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - constraint
+     - value
+     - reason
+   * - ``ref``
+     - 4 ns
+     - the 250 MHz reference, clock of the controller
+   * - ``mon_clk``
+     - 1.25 ns
+     - the prescaler's output at 6.4 GHz, the top of the band search's range (review R15)
+   * - uncertainty
+     - 20 ps
+     -
+   * - derate
+     - 0.95 early, 1.05 late
+     - on-chip variation
+   * - ``mon_clk`` to ``ref``
+     - 1.25 ns at most, hold not checked
+     - the count crosses in Gray code, so only the spread of its bits matters
+   * - ``rst_n``, ``ref_lost``
+     - false paths
+     - each enters a reset synchroniser or a two-flop synchroniser
+   * - ``early``, ``late``
+     - 0.4 ns after the rising ``ref`` edge
+     - the lock window decides within a few gate delays, and the flags are sampled on the falling edge
+   * - register port and outputs
+     - 0.8 ns after the rising ``ref`` edge
+     - a fifth of a period for the host and the analog blocks
+   * - loads and drivers
+     - 2 fF on every output, ``BUFx2`` on every input
+     -
+
+Synthesis runs on the slow library (``CORNER = WC``) through the flow's slang front end, and the
+repairs of the flow run over both corners (``CORNERS = slow fast``) with 20 ps of setup and hold
+margin. The core is placed at 40 % utilisation and a placement density of 0.6, with two sites of
+padding either side of each cell in global placement and one in detailed placement, which cuts the
+router's pin access on asap7 from about 80 to 11 CPU-seconds in each of its two runs. ABC maps for
+area, since the slow corner keeps about 1 ns of setup slack after synthesis either way. Yosys's own
+parallel-prefix adders replace the platform's full-adder chains (``ADDER_MAP_FILE`` left empty), and
+the trim arithmetic of the acquisition is registered, without a cycle more in any phase. Neither
+change alone closes 250 MHz at the slow corner (failure note on the trim arithmetic's timing).
+
+In the rehearsal of CI on commit 89cc261 the flow bench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow corner
+     - fast corner
+   * - setup slack, worst group (ns)
+     - +0.651 (``mon_clk``; ``ref`` +0.789)
+     - +0.967
+   * - hold slack, worst group (ns)
+     - +0.064
+     - +0.015
+   * - routing and antenna violations
+     - 0
+     -
+   * - cells after synthesis, of them flops
+     - 6,739, 468
+     -
+   * - design area
+     - 854 µm² at 43 % utilisation
+     -
+   * - power of the clock tree and the flops' clock pins (mW)
+     -
+     - 0.346
+   * - CPU of the bench
+     - 823 s, of which 610 s detailed routing and 36 s global routing
+     -
+
+The flow's repair aims for 20 ps of hold margin on its estimated wires, and with the extracted wires
+the fast corner keeps 15 ps. The power
+figure is OpenSTA's with the clocks running and every data input held (``mon_clk`` at 800 MHz), which
+leaves only the clock tree and the flops' clock pins. It is a floor for the locked controller, whose
+monitor counter and synchroniser also toggle. OpenSTA's default activity, which keeps every register
+output switching, gave 11 to 19 mW on the first routed design, far above what this mostly idle logic
+draws, and serves as no estimate. An estimate with the logic bench's own activity is not built (key ``logic-power``).
+
+The detailed router takes most of the flow's CPU, four to five CPU-minutes in each of its first two
+iterations. Three other floorplans were tried on the same logic, and none made those iterations
+shorter: 30 % utilisation with a density of 0.35 (5.9 CPU-minutes for the first iteration), 55 % with
+0.70 (6.4) and the global router's layer adjustment at 0.5 in place of the platform's 0.25 (4.9),
+each run once beside other simulations. The flow therefore keeps the settings above, and the
+select-window test, whose cases are listed misses and which gates nothing, runs outside CI to pay for
+it (review R44).
+
+The layout fault ``sdc_without_mon_clk`` is an SDC that constrains only the reference clock, as a
+designer would write it who forgot the monitor's clock. The monitor counter and its crossing are then
+neither timed nor repaired. Because a fault reruns its bench, it is caught by the flow bench's clock
+check after synthesis alone (``benches/flow.py --synthesis``, about 50 CPU-seconds), which reports 25
+register clock pins without a clock and fails. The whole flow bench fails the same way.
 
 Phase-domain model
 ------------------
@@ -2401,10 +2610,9 @@ over five searches, or at ss, 125 °C. The other rows were not run again.
 Not built yet
 -------------
 
-The pump, PFD and prescaler benches at three of the crossings, the OpenROAD flow of the logic, the
-datasheet and the layout fault are not built yet. The mend of the pump's pulsed charge (review R35)
-and the model's ``Icp`` from it, the controller's starts on plants off its fit (R37) and the
-reference feedthrough in the model (R40) are open. The pump's switches of every trim group toggle at every code, which raises
-the charge that equal pulses leave on ``vctrl`` at ss. The transistor hand-over as the controller
-drives it is not run at any corner. ``signoff/pending`` lists each of them and every row that they
-judge.
+The pump, PFD and prescaler benches at three of the crossings are not built yet, and neither is an
+estimate of the logic's power with its own activity. The controller's starts on plants off its fit
+(review R37), the reference feedthrough in the model (R40) and the faults of the review of the
+loop-gain work other than R44 (R41 to R43 and R45 to R47) are open. The transistor hand-over as the
+controller drives it is not run at any corner. ``signoff/pending`` lists each of them and every row
+that they judge.

@@ -567,3 +567,81 @@ but not carried in the model, and R37 is open.
        one-cycle kick of 1 to 19 % of the step, then a slow part of 4.5 to 11 % (Transistor loop,
        Reference feedthrough). Carried in the model's step response it mends the 5 ps step at tt and
        ss but not at ff or on the 30 ps step, so it is not carried, and the bias is not changed.
+
+Review of the loop-gain work
+----------------------------
+
+The design at commit 99c58bb was read as netlists, the loop and offset logs at every corner, the
+pending list, the manual and the failure notes, and run from a clean clone. The loop's jitter
+transfer was computed at the loop's measured G with an edge-level reference written apart from the
+project's code. R41, R46 and R47 rest on that reading and on the project's own figures, not on new
+runs. R44 is built. The others are open and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R41
+     - critical
+     - The 3-sigma die's static error is 12.45 to 63.55 ps against 5 ps, up from 7.36 to 33.71 ps
+       before the pump's pulsed charge was mended. The amplifier's offset alone gives sigma 5.09 ps
+       at tt, 125 °C, because every trim group's steering switches toggle at every code and share
+       their nodes' charge with ``vctrl`` at each pulse.
+     - Take the loop-gain trim out of the switching path, or park the off groups, then a larger and
+       cascoded amplifier input pair, some source degeneration and an overlap near 20 to 25 ps.
+       Not built (row ``static_error_mismatch``, key ``offset-mux-gate``).
+     - The pump's pulsed case with ±3 mV forced at the amplifier's input at codes 0, 1, 10 and 15,
+       and the ``offset`` bench with each block mismatched alone at tt, 125 °C and ff, -40 °C. Not
+       built.
+   * - R42
+     - major
+     - Peaking passes on the model's G, not on the loop's. The loop's first correction of a 5 ps step
+       is 0.242, 0.303 and 0.230 at tt, ss and ff, and at G = 0.303 the all-edge peaking is 1.00 dB.
+       The loop's gain also falls with the step size (0.168 to 0.221 on the 30 ps step).
+     - Find the nonlinearity and remove it or carry it in the model, then judge peaking where the
+       loop shows it. Not built (row ``model_agreement``, key ``reference-feedthrough``).
+     - The transistor loop at ss with the reference phase modulated near the peak and near 3 MHz,
+       and the pump's pulsed case from -30 to +30 ps. Not built.
+   * - R43
+     - major
+     - The ``offset`` bench gives no figure at ss, 125 °C, where the nominal die's charge does not
+       rise with the offset between compared cycles.
+     - Measure each die's zero on settled cycles. Not built (key ``offset-zero``).
+     - The ``offset`` bench at ss, 125 °C gives a figure.
+   * - R44
+     - major
+     - CI had 9 CPU-minutes left (141.1 of 150) with the flow bench, its fault and the datasheet's
+       plots still to come.
+     - The flow runs once, single-threaded, and its fault is caught by the flow bench's clock check
+       after synthesis alone. The select-window test, whose cases are all listed misses and which
+       gates nothing, runs outside CI (``make select``).
+     - ``.ci/run`` prints its CPU: 134.4 CPU-minutes on commit 89cc261 with the flow inside, of which
+       the flow bench took 823 CPU-seconds (Logic through the OpenROAD flow).
+   * - R45
+     - minor
+     - Five benches import each other in a circle, so a bench is not a script over the library.
+     - Move the shared deck builders and band helpers into ``jalousie/``. Not built (key
+       ``bench-imports``).
+     - A unit test that reads the benches' imports. Not built.
+   * - R46
+     - major
+     - The dies' mean static error is +3.36 to +8.02 ps, set by the toggling steering pairs and the
+       PFD input copies' plain-inverter load.
+     - Scale the shared charge with the code (R41) and load each copy with a replica of the starved
+       stage. Not built (key ``cp-pulse-charge``).
+     - The pump's equal-edge charge within 0.5 ps of ``Icp`` at every code and corner, and the loop's
+       ``static_error_ps`` within 1 ps at every corner.
+   * - R47
+     - major
+     - The 30 ps step also measures the mux's injection error, 1.36 to 1.64 ps for late references,
+       which alone is 25 % of the agreement.
+     - Gate the mux's drain device ``Nml5``, fit the injection error into the model, and carry the
+       feedthrough measured at each step size. Not built (keys ``select-early``,
+       ``reference-feedthrough``).
+     - The select-window test's ±T/8 cases within 1 ps, ``make feedthrough`` at ±5 and ±30 ps, and
+       the loop bench's agreement on both steps.
