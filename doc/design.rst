@@ -1431,16 +1431,16 @@ In the rehearsal of CI on commit 89cc261 the flow bench gave:
      -
 
 The flow's repair aims for 20 ps of hold margin on its estimated wires, and with the extracted wires
-the fast corner keeps 15 ps. The power
-figure is OpenSTA's with the clocks running and every data input held (``mon_clk`` at 800 MHz), which
-leaves only the clock tree and the flops' clock pins. It is a floor for the locked controller, whose
-monitor counter and synchroniser also toggle. OpenSTA's default activity, which keeps every register
-output switching, gave 11 to 19 mW on the first routed design, far above what this mostly idle logic
-draws, and serves as no estimate. An estimate with the logic bench's own activity is not built (key ``logic-power``).
+the fast corner keeps 15 ps. The power figure is OpenSTA's with the clocks running and every data
+input held (``mon_clk`` at 800 MHz), which leaves only the clock tree and the flops' clock pins. It is
+a floor for the locked controller, whose monitor counter and synchroniser also toggle. OpenSTA's
+default activity, which keeps every register output switching, gave 11 to 19 mW on the first routed
+design, far above what this mostly idle logic draws, and serves as no estimate. An estimate with the
+logic bench's own activity is not built (key ``logic-power``).
 
 The detailed router takes most of the flow's CPU, four to five CPU-minutes in each of its first two
-iterations. Three other floorplans were tried on the same logic, and none made those iterations
-shorter: 30 % utilisation with a density of 0.35 (5.9 CPU-minutes for the first iteration), 55 % with
+iterations. Three other floorplans were tried on the same logic, mapped for speed, and none made
+those iterations shorter: 30 % utilisation with a density of 0.35 (5.9 CPU-minutes for the first iteration), 55 % with
 0.70 (6.4) and the global router's layer adjustment at 0.5 in place of the platform's 0.25 (4.9),
 each run once beside other simulations. The flow therefore keeps the settings above, and the
 select-window test, whose cases are listed misses and which gates nothing, runs outside CI to pay for
@@ -1450,7 +1450,8 @@ The layout fault ``sdc_without_mon_clk`` is an SDC that constrains only the refe
 designer would write it who forgot the monitor's clock. The monitor counter and its crossing are then
 neither timed nor repaired. Because a fault reruns its bench, it is caught by the flow bench's clock
 check after synthesis alone (``benches/flow.py --synthesis``, about 50 CPU-seconds), which reports 25
-register clock pins without a clock and fails. The whole flow bench fails the same way.
+register clock pins without a clock and fails. The whole flow bench applies the same check to the
+routed design.
 
 Phase-domain model
 ------------------
