@@ -512,12 +512,9 @@ module sequencer (
 
             DIVIDE:
               if (divide_step == 5'd16) begin
-                if (solved)
-                  gain <= learnt_gain;
-                else if (gain_off) begin
-                  gain    <= learnt_gain;
+                gain <= divided_gain;
+                if (!solved && gain_off)
                   retuned <= 1'b1;
-                end
                 if (solved && cal_done && !cal_solved) begin
                   cal_gain   <= learnt_gain;
                   cal_solved <= 1'b1;
