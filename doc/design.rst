@@ -1394,7 +1394,7 @@ Synthesis runs on the slow library (``CORNER = WC``) through the flow's slang fr
 repairs of the flow run over both corners (``CORNERS = slow fast``) with 20 ps of setup and hold
 margin. The core is placed at 40 % utilisation and a placement density of 0.6, with two sites of
 padding either side of each cell in global placement and one in detailed placement, which cuts the
-router's pin access on asap7 from about 80 to 11 CPU-seconds in each of its two runs. ABC maps for
+router's pin access on asap7 from 80 to 105 CPU-seconds to 11 and 14 in its two runs. ABC maps for
 area, since the slow corner keeps about 1 ns of setup slack after synthesis either way. Yosys's own
 parallel-prefix adders replace the platform's full-adder chains (``ADDER_MAP_FILE`` left empty), and
 the trim arithmetic of the acquisition is registered, without a cycle more in any phase. Neither

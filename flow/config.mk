@@ -29,6 +29,6 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
 # two sites of padding either side of each cell in global placement and one in detailed
-# placement: the router's pin access on asap7 drops from about 80 to 11 CPU-seconds
+# placement: the router's pin access on asap7 drops from 80 to 105 CPU-seconds to 11 and 14
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
