@@ -80,6 +80,11 @@ BLOCKS = [("xrefin", "ref_pad ref ref_pfd vdd 0", "refin"),
           ("xamp", "rep vctrl vbp iamp vdd 0", "opamp"),
           ("xmux", "line ref sel selb x vdd 0", "injmux")]
 PATH_CELLS = [cell for _, _, cell in BLOCKS if cell != "fbgate"]
+
+# parts of a block for its share alone: the pump's current sources, sinks, bias and acquisition
+# devices, and its switches, drivers and trim gates
+PARTS = {"cp-sources": ("cp", r"N(r?src|r?sink|bias|acq)\w*"),
+         "cp-switches": ("cp", r"N(?!r?src|r?sink|bias|acq)\w*")}
 UNLOADED = {"vdd", "0", "tie_hi", "tie_lo", "pump", "vctrl"}
 PROBES = ["charge", "v(x)", "i(vmeter)"]
 
@@ -122,12 +127,18 @@ def path_cells(text, seed=None, sigma=SIGMA, mismatched=None):
     of cell names, limits the offsets to those cells.
     """
     cells = "\n".join([*(subcircuit(text, name) for name in PATH_CELLS), feedback_gate(text)])
-    unknown = set(mismatched or ()) - {cell for _, _, cell in BLOCKS}
+    unknown = set(mismatched or ()) - {cell for _, _, cell in BLOCKS} - set(PARTS)
     if unknown:
         raise ngspice.SimulationError(f"no block {', '.join(sorted(unknown))} under test")
     if seed is None:
         return cells
-    return with_instance_mismatch(cells, seed, sigma, mismatched)
+    if mismatched is None:
+        return with_instance_mismatch(cells, seed, sigma)
+    parts = [PARTS[name] for name in mismatched if name in PARTS]
+    whole = {name for name in mismatched if name not in PARTS}
+    if len({cell for cell, _ in parts}) != len(parts) or any(cell in whole for cell, _ in parts):
+        raise ngspice.SimulationError(f"a block and its parts, or two parts of one block: {', '.join(sorted(mismatched))}")
+    return with_instance_mismatch(cells, seed, sigma, whole | {cell for cell, _ in parts}, dict(parts))
 
 
 def trim_code(header):
@@ -510,7 +521,7 @@ def main():
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, for a quick look")
     parser.add_argument("--trim", type=int, choices=range(16), metavar="0..15",
                         help="pump code in place of the loop's code at the corner")
-    parser.add_argument("--only", action="append", choices=[cell for _, _, cell in BLOCKS],
+    parser.add_argument("--only", action="append", choices=[cell for _, _, cell in BLOCKS] + list(PARTS),
                         help="offsets on this block alone (repeatable), for the share of each block")
     parser.add_argument("--folder", default="/tmp/runs/offset", help="run folder when SIGNOFF_DIR is unset")
     args = parser.parse_args()

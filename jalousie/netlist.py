@@ -72,18 +72,22 @@ def instance_seed(seed, cell, name):
     return int.from_bytes(hashlib.sha256(f"{seed} {cell} {name}".encode()).digest()[:8], "big")
 
 
-def with_instance_mismatch(text, seed, sigma=SIGMA, cells=None):
+def with_instance_mismatch(text, seed, sigma=SIGMA, cells=None, devices=None):
     """Every transistor instance with its own threshold offset, drawn from the die's seed, its cell and its name.
 
     Unlike with_mismatch, a die keeps the offset of every instance that a design change leaves in
-    place. cells, a set of subcircuit names, limits the offsets to those subcircuits.
+    place. cells, a set of subcircuit names, limits the offsets to those subcircuits. devices maps a
+    cell to a pattern, and limits that cell's offsets to the instances whose names match it.
     """
     lines, cell = [], None
     for line in text.split("\n"):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             cell = words[1]
-        if words and words[0][0] in "Nn" and (cells is None or cell in cells):
+        chosen = cells is None or cell in cells
+        if chosen and devices and cell in devices:
+            chosen = re.fullmatch(devices[cell], words[0]) is not None if words else False
+        if words and words[0][0] in "Nn" and chosen:
             line = with_mismatch(line, instance_seed(seed, cell, words[0]), sigma)
         lines.append(line)
     return "\n".join(lines)

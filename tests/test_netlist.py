@@ -105,3 +105,14 @@ def test_instance_mismatch_follows_cell_and_name_and_keeps_other_cells_clean():
     assert netlist.with_instance_mismatch(text, 5) == both != netlist.with_instance_mismatch(text, 6)
     only = netlist.with_instance_mismatch(text, 5, cells={"two"})
     assert only.count("delvtrand=") == 1 and only.split("\n")[-2] == both.split("\n")[-2]
+
+
+def test_instance_mismatch_limits_a_cell_to_its_named_devices():
+    text = (".subckt one a b\nNsrca a b 0 0 nmos_lvt l=21n nfin=1\nNswa a b 0 0 nmos_lvt l=21n nfin=1\n.ends\n"
+            ".subckt two a b\nNa a b 0 0 nmos_lvt l=21n nfin=1\n.ends")
+    every = netlist.with_instance_mismatch(text, 5)
+    sources = netlist.with_instance_mismatch(text, 5, cells={"one"}, devices={"one": r"Nsrc\w*"})
+    lines = sources.split("\n")
+    assert [line for line in lines if "delvtrand=" in line] == [every.split("\n")[1]]
+    switches = netlist.with_instance_mismatch(text, 5, devices={"one": r"Nsw\w*"})
+    assert switches.count("delvtrand=") == 2 and "Nsrca a b 0 0 nmos_lvt l=21n nfin=1" in switches

@@ -319,6 +319,25 @@ def test_path_cells_mismatch_only_the_blocks_named():
         offset.path_cells(NETLIST, seed=3, mismatched={"selcnt"})
 
 
+
+PUMP = PATH.replace("Ncp1 a b", "Nsrca a b").replace("Ncp2 a b", "Nswup a b")
+
+
+@pytest.mark.parametrize("part, device", [("cp-sources", "Nsrca"), ("cp-switches", "Nswup")])
+def test_path_cells_mismatch_one_part_of_the_pump(part, device):
+    text = PUMP + SELCNT + BIAS
+    cells = offset.path_cells(text, seed=3, mismatched={part})
+    assert [line.split()[0] for line in cells.splitlines() if "delvtrand=" in line] == [device]
+    whole = offset.path_cells(text, seed=3, mismatched={"cp"})
+    assert [line for line in cells.splitlines() if line.startswith(device)] == \
+        [line for line in whole.splitlines() if line.startswith(device)]
+
+
+def test_path_cells_reject_a_block_with_its_part():
+    with pytest.raises(ngspice.SimulationError):
+        offset.path_cells(PUMP + SELCNT + BIAS, seed=3, mismatched={"cp", "cp-sources"})
+
+
 def fake_runs(monkeypatch, charge):
     calls = []
 
