@@ -28,17 +28,20 @@ T_REF = 4e-9
 C_INT = "2.6p"
 BIAS = 5e-6
 
-# short cycles, each with sel high around its edge as the select counter drives it, and the idle
-# current for the rest of each reference period. The run starts with ref and line high and lets
-# them fall first: a first edge from the low operating point came out up to 11 aC apart from the
-# next, and one after a fall within 1.5 aC. It stops before the last falling edges, which move well
-# under 1 aC.
-CYCLE = 400e-12
+# compared cycles a reference period apart, each with sel high around its edge as the select
+# counter drives it. The run starts with ref and line high and lets them fall first: a first edge
+# from the low operating point came out up to 11 aC apart from the next, and one after a fall within
+# 1.5 aC. A pulse at code 10, ss, 125 C lifts rep by 2 mV, which decays with about 250 ps, so cycles
+# 400 ps apart left the second 600 to 700 aC low and no zero could be found.
+CYCLE = T_REF
 FALL = 100e-12
 FIRST = 350e-12
 LEAD = 100e-12
 HIGH = 250e-12
-TAIL = 220e-12
+TAIL = CYCLE - LEAD
+
+# an edge is looked for within a quarter of WINDOW before and half of it after its source edge
+WINDOW = 400e-12
 SEL_RISE = -10e-12
 LINE_EDGE = 100e-12
 SPAN = 3e-12
@@ -288,7 +291,7 @@ def testbench(header, cells, point, offsets, trim, start=None, write_op=False, s
 def line_bench(header, cells, stepping=False, method="trap"):
     """One line edge through the mux with sel low, the ring's own edge, on the same cells, loads and source."""
     level = ngspice.vdd(header)
-    stop = LINE_EDGE + CYCLE / 2
+    stop = LINE_EDGE + WINDOW / 2
     lines = ["* offset: line path of the mux", header.strip(), cells, SOURCE, deck.TIES, f"vdd vdd 0 {level}",
              f"vdrv vdrv 0 {level}", *source("line", [LINE_EDGE], level, "line_source"),
              "xgate line tie_hi fb vdd 0 fbgate", "xmux line tie_lo tie_lo tie_hi x vdd 0 injmux",
@@ -355,13 +358,13 @@ def first_edge(edges, start, stop):
 def reference_delay(waves, edges, level):
     """Mean delay from each compared reference edge at its source to x falling."""
     falls = crossings(waves["time"], waves["v(x)"], level / 2, "fall")
-    return float(np.mean([first_edge(falls, start - CYCLE / 4, start + CYCLE / 2) - start for start in edges["starts"]]))
+    return float(np.mean([first_edge(falls, start - WINDOW / 4, start + WINDOW / 2) - start for start in edges["starts"]]))
 
 
 def line_delay(waves, level):
     """Delay from the line source's edge to x falling in the line-path run."""
     falls = crossings(waves["time"], waves["v(x)"], level / 2, "fall")
-    return first_edge(falls, LINE_EDGE - CYCLE / 4, LINE_EDGE + CYCLE / 2) - LINE_EDGE
+    return first_edge(falls, LINE_EDGE - WINDOW / 4, LINE_EDGE + WINDOW / 2) - LINE_EDGE
 
 
 def compared_charges(waves, count):

@@ -63,7 +63,7 @@ NETLIST = PATH + SELCNT + BIAS
 def waves_for(offsets, zero, slope, ref_path, idle=0.0):
     """Synthetic run: each cycle's charge steps after its edge by slope times (offset - zero), x falls after each edge."""
     edges = offset.schedule(offsets)
-    time = np.linspace(0.0, edges["stop"], 20001)
+    time = np.linspace(0.0, edges["stop"], 400001)
     charge = idle * time
     x = np.full_like(time, LEVEL)
     for start, shift in zip(edges["starts"], offsets):
@@ -236,7 +236,8 @@ def test_schedule_starts_high_and_pulses_sel_around_each_edge():
     assert edges["ref"][1::2] == pytest.approx(edges["starts"])
     assert edges["line"][1::2] == pytest.approx([edges["starts"][0] + 1e-12, edges["starts"][1] + 2e-12])
     assert edges["sel"][0::2] == pytest.approx([start + offset.SEL_RISE for start in edges["starts"]])
-    assert edges["starts"][-1] < edges["stop"] < edges["ref"][-1]
+    assert edges["starts"][-1] < edges["ref"][-1] < edges["stop"]
+    assert np.diff(offset.windows(2)) == pytest.approx([offset.CYCLE] * 2)
 
 
 def test_testbench_places_each_block_once():
