@@ -28,12 +28,14 @@ T_REF = 4e-9
 C_INT = "2.6p"
 BIAS = 5e-6
 
-# compared cycles a reference period apart, each with sel high around its edge as the select
-# counter drives it. The run starts with ref and line high and lets them fall first: a first edge
-# from the low operating point came out up to 11 aC apart from the next, and one after a fall within
-# 1.5 aC. A pulse at code 10, ss, 125 C lifts rep by 2 mV, which decays with about 250 ps, so cycles
-# 400 ps apart left the second 600 to 700 aC low and no zero could be found.
-CYCLE = T_REF
+# compared cycles half a reference period apart, each with sel high around its edge as the select
+# counter drives it, and the idle current for the rest of each period. The run starts with ref and
+# line high and lets them fall first: a first edge from the low operating point came out up to 11 aC
+# apart from the next, and one after a fall within 1.5 aC. A pulse at code 10, ss, 125 C lifts rep
+# by 2 mV, which decays with about 250 ps, so cycles 400 ps apart left the second 600 to 700 aC low
+# and no zero could be found. At 2 ns the second cycle reads within 14 aC (0.07 ps) of its charge
+# at a whole period.
+CYCLE = 2e-9
 FALL = 100e-12
 FIRST = 350e-12
 LEAD = 100e-12
@@ -201,18 +203,18 @@ def lock_point(header, text, folder):
     return ngspice.vdd(header) * bottom / (top + bottom)
 
 
-def schedule(offsets):
-    """Source edges for compared cycles whose line edge trails the reference edge by offsets[k].
+def schedule(offsets, cycle=CYCLE):
+    """Source edges for cycles whose line edge trails the reference edge by offsets[k], cycle apart.
 
     ref and line start high and fall at FALL; sel starts low.
     """
-    starts = [FIRST + cycle * CYCLE for cycle in range(len(offsets))]
+    starts = [FIRST + index * cycle for index in range(len(offsets))]
     ref, line, sel = [FALL], [FALL], []
     for start, offset in zip(starts, offsets):
         ref += [start, start + HIGH]
         line += [start + offset, start + offset + HIGH]
         sel += [start + SEL_RISE, start + HIGH]
-    return dict(ref=ref, line=line, sel=sel, starts=starts, stop=starts[-1] + TAIL)
+    return dict(ref=ref, line=line, sel=sel, starts=starts, stop=starts[-1] + cycle - LEAD)
 
 
 def load(net, flavour, pfins, nfins):
@@ -307,7 +309,7 @@ def ref_bench(header, cells, stepping=False, method="trap"):
     """The reference edges of two compared cycles through refin and the mux with line low, as the compared runs
     drive them. The line edge stays out, since a die whose zero is far ahead of ref lets it reach x first."""
     level = ngspice.vdd(header)
-    edges = schedule([0.0, 0.0])
+    edges = schedule([0.0, 0.0], WINDOW)
     lines = ["* offset: reference path of the mux", header.strip(), cells, SOURCE, deck.TIES, f"vdd vdd 0 {level}",
              f"vdrv vdrv 0 {level}", *source("ref_pad", edges["ref"], level, high=True),
              *source("sel", edges["sel"], level, "source pfins=3 nfins=3"),
