@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit pump-gain pump-pulsed feedthrough offset duty bias-mismatch trim line-step crossings select behavioural logic flow model plant-case signoff release wire2 pending test plots datasheet
+.PHONY: all netlist loop unit pump-gain pump-pulsed feedthrough offset offset-shares duty bias-mismatch trim line-step crossings select behavioural logic flow model plant-case signoff release wire2 pending test plots datasheet
 
 all: netlist
 
@@ -65,9 +65,20 @@ release: netlist
 	@status=0; signoff run signoff/mdll.toml --release -j $(SIGNOFF_JOBS) || status=$$?; \
 	echo "still standing (signoff/pending):"; cat signoff/pending; exit $$status
 
-# static error over mismatch seeds at tt, outside CI for its time
+# static error over mismatch seeds at tt, 125 C
 offset: netlist
 	$(PYTHON) benches/offset.py --corner tt --temp 125
+
+OFFSET_DIR ?= /tmp/runs/offset-shares
+
+# each block's share of the static error, mismatched alone over the same seeds; outside CI for its time
+offset-shares: netlist
+	@mkdir -p $(OFFSET_DIR); status=0; for point in "tt 125" "ff -40"; do set -- $$point; \
+	for part in all opamp cp-sources cp-switches pfd injmux refin fbgate; do \
+		only=$$([ $$part = all ] || echo "--only $$part"); log=$(OFFSET_DIR)/$$1$$2-$$part.log; echo "== $$1 $$2 C, $$part"; \
+		$(PYTHON) benches/offset.py --corner $$1 --temp $$2 $$only --folder $(OFFSET_DIR)/$$1$$2-$$part > $$log 2>&1 || status=1; \
+		tail -8 $$log; \
+	done; done; exit $$status
 
 # duty over mismatch seeds at tt
 duty: netlist
