@@ -9,7 +9,7 @@ corner and temperature points ran (schematic).
 
 The failure is numerical, like the bias diode's start that the pump's other decks already carry
 for ss, -40 °C at codes 7 and 9. The idle sweep at the same point solves, and the same deck with
-``.nodeset v(icp)=0.3`` solves at every point, with 39.3 dB of amplifier gain and a phase margin of
+``.nodeset v(icp)=0.3`` solves at every point, with 35.3 to 40.7 dB of amplifier gain and a phase margin of
 66.7 to 72.7 degrees. The loop deck does not go through the bench's retry with that start. A scratch
 copy of the amplifier with 21 kΩ loads solved the deck without it, which shows how narrow the
 failure is rather than a cause.
