@@ -44,6 +44,10 @@ TAIL = CYCLE - LEAD
 
 # an edge is looked for within a quarter of WINDOW before and half of it after its source edge
 WINDOW = 400e-12
+
+# the first pulse after the operating point reads 24 aC above the cycles after it at ff, -40 C, which
+# then agree within 0.4 aC, so each run leads with a cycle that is not compared
+WARM_UP = 1
 SEL_RISE = -10e-12
 LINE_EDGE = 100e-12
 SPAN = 3e-12
@@ -407,17 +411,18 @@ def operating_point(path):
 
 
 def simulate(header, cells, folder, name, point, offsets, trim, start=None, keep=False, held=None):
-    """One run: the compared cycles' charges. With keep, also the run's operating point and the floating
-    nodes at the second compared edge, after a reset."""
+    """One run: the compared cycles' charges, after WARM_UP cycles at the first offset. With keep, also
+    the run's operating point and the floating nodes at the first compared edge, after a reset."""
     run_folder = Path(folder) / name
-    edges = run_tried(run_folder, name, lambda **options: testbench(header, cells, point, offsets, trim, start, keep,
+    cycles = [offsets[0]] * WARM_UP + list(offsets)
+    edges = run_tried(run_folder, name, lambda **options: testbench(header, cells, point, cycles, trim, start, keep,
                                                                     held=held, **options))
     probes = PROBES + [f"v({node})" for node in FLOATING] if keep else PROBES
     waves = read_waveforms(run_folder / "waves.txt", probes)
-    result = dict(charges=compared_charges(waves, len(offsets)).tolist())
+    result = dict(charges=compared_charges(waves, len(cycles))[WARM_UP:].tolist())
     if keep:
         result["start"] = operating_point(run_folder / "op.txt")
-        result["held"] = {node: float(np.interp(edges["starts"][1], waves["time"], waves[f"v({node})"]))
+        result["held"] = {node: float(np.interp(edges["starts"][WARM_UP], waves["time"], waves[f"v({node})"]))
                           for node in FLOATING}
     return result
 

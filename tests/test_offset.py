@@ -472,3 +472,22 @@ def test_run_tried_fails_when_every_retry_fails(monkeypatch):
     monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(ngspice.SimulationError, match="True gear"):
         offset.run_tried("", "x", lambda stepping=False, method="trap": (f"{stepping} {method}", {"stop": 1e-9}))
+
+
+def test_simulate_compares_the_cycles_after_the_warm_up(monkeypatch, tmp_path):
+    offsets = [3e-12, 9e-12]
+    cycles = [offsets[0]] * offset.WARM_UP + offsets
+    waves, edges = waves_for(cycles, zero=5e-12, slope=40e-6, ref_path=46e-12)
+    first = edges["starts"][0] + 60e-12
+    waves["charge"] = waves["charge"] + 500e-18 * (waves["time"] >= first)
+    built = []
+
+    def run_tried(folder, name, build):
+        built.append(build)
+        return edges
+
+    monkeypatch.setattr(offset, "run_tried", run_tried)
+    monkeypatch.setattr(offset, "read_waveforms", lambda path, probes: waves)
+    result = offset.simulate("", "", tmp_path, "run", 0.4, offsets, 1)
+    assert result["charges"] == pytest.approx([-80e-18, 160e-18], abs=1e-21)
+    assert len(built) == 1
