@@ -2033,7 +2033,12 @@ Every instance carries its own offset of 15 mV sigma over 20 fixed dies, each dr
 from the die, the cell and the instance name, so a die keeps its offsets across design changes.
 ``vctrl`` is held at ``vpre`` from the bias cell's divider. Each die is compared at two offsets of
 ``line`` against ``ref``, 3 ps either side of a centre that starts at the nominal die's zero, and a
-line through the two pump charges gives the offset of zero charge. Before the longer reset overlap
+line through the two pump charges gives the offset of zero charge. The compared cycles are 2 ns
+apart, and each run leads with one more cycle at the first offset that is not compared, so that both
+compared cycles follow a pulse as in the loop. A pulse at code 10, ss, 125 °C lifts ``rep`` by
+2 mV, which the replica loop takes back with a time constant of about 250 ps, and the first pulse
+after the operating point read 24 aC above the settled cycles at ff, -40 °C (failure note on the
+offset bench's replica recovery). Before the longer reset overlap
 (Pulsed charge) the charge rose up to four times faster around the overlap than 5 ps away, so a
 zero is taken only where that line crosses within 1 ps of the pair. The charge is now straight
 within 3 % from -30 to +30 ps at tt, 25 °C, code 1 (pump bench's pulsed run at those offsets on

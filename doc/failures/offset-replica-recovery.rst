@@ -16,3 +16,10 @@ The compared cycles are now 2 ns apart with windows of equal length. Against a w
 them, the second cycle's charge of one die (seed 4) moved by 14 aC at ss, 125 °C (0.07 ps), 1.3 aC
 at tt, 125 °C and 0.3 aC at ff, -40 °C, and the bench gives ss, 125 °C a figure (12.73 ps for the
 3-sigma die on commit 6081a38, schematic).
+
+With the cycles 2 ns apart, one die at ff, -40 °C then had no zero: each run's first cycle read
+about 50 aC above the second cycle of the run before at nearly the same offset. Five cycles at one
+offset gave -30.5, -54.3, -54.7, -54.9 and -54.9 aC (seed 18, amplifier mismatched alone), so the
+first pulse after the operating point differs from the settled ones. Each run now leads with one
+more cycle at its first offset that is not compared. At tt, 125 °C, seed 4, cycles 400 ps apart
+without it read the second cycle 26 aC (0.45 ps) below the same cycle 2 ns after a lead cycle.
