@@ -22,4 +22,4 @@ about 50 aC above the second cycle of the run before at nearly the same offset. 
 offset gave -30.5, -54.3, -54.7, -54.9 and -54.9 aC (seed 18, amplifier mismatched alone), so the
 first pulse after the operating point differs from the settled ones. Each run now leads with one
 more cycle at its first offset that is not compared. At tt, 125 °C, seed 4, cycles 400 ps apart
-without it read the second cycle 26 aC (0.45 ps) below the same cycle 2 ns after a lead cycle.
+without it read the second cycle 27 aC (0.45 ps) below the same cycle 2 ns after a lead cycle.
