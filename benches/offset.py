@@ -16,7 +16,7 @@ sys.path.insert(0, str(HERE.parent))
 
 from jalousie import deck, ngspice  # noqa: E402
 from jalousie.measure import MeasurementError, crossings, read_waveforms  # noqa: E402
-from jalousie.netlist import SIGMA, with_instance_mismatch  # noqa: E402
+from jalousie.netlist import SIGMA, merge_mismatched, with_instance_mismatch  # noqa: E402
 
 sys.path.append(str(HERE))
 from bias import subcircuit  # noqa: E402
@@ -505,9 +505,10 @@ def zero_search(header, cells, folder, name, point, trim, centre, slope, start, 
     raise MeasurementError(f"{name}: no zero of the charge within {SEARCHES} searches: {describe(points)}")
 
 
-def nominal_search(header, text, folder, point, trim):
-    """The circuit without mismatch, compared either side of its zero: the zero, the slope and the operating point."""
-    cells = path_cells(text)
+def nominal_search(header, text, folder, point, trim, units=False):
+    """The circuit without mismatch, compared either side of its zero: the zero, the slope and the operating point.
+    Parallel units are merged unless units is set, as in every die."""
+    cells = path_cells(text) if units else merge_mismatched(path_cells(text))
     offsets = [-NOMINAL_SPAN, NOMINAL_SPAN]
     first = simulate(header, cells, folder, "nominal_wide", point, offsets, trim, keep=True)
     wide = (first["charges"][1] - first["charges"][0]) / (2 * NOMINAL_SPAN)
@@ -517,9 +518,11 @@ def nominal_search(header, text, folder, point, trim):
     return result
 
 
-def seed_search(header, text, folder, seed, point, trim, nominal, mismatched=None):
-    """A die's zero and error, searched from the nominal zero."""
+def seed_search(header, text, folder, seed, point, trim, nominal, mismatched=None, units=False):
+    """A die's zero and error, searched from the nominal zero. Unless units is set, parallel units are merged
+    into one device at their mean offset."""
     cells = path_cells(text, seed, mismatched=mismatched)
+    cells = cells if units else merge_mismatched(cells)
     return zero_search(header, cells, folder, f"seed{seed}", point, trim, nominal["zero"], nominal["slope"],
                        nominal["start"], nominal["held"])
 
@@ -533,6 +536,7 @@ def main():
                         help="pump code in place of the loop's code at the corner")
     parser.add_argument("--only", action="append", choices=[cell for _, _, cell in BLOCKS] + list(PARTS),
                         help="offsets on this block alone (repeatable), for the share of each block")
+    parser.add_argument("--units", action="store_true", help="every parallel unit its own device, for a check of the merge")
     parser.add_argument("--folder", default="/tmp/runs/offset", help="run folder when SIGNOFF_DIR is unset")
     args = parser.parse_args()
 
@@ -544,11 +548,12 @@ def main():
         trim = trim_code(header) if args.trim is None else args.trim
         text = ngspice.netlist()
         point = lock_point(header, text, folder)
-        nominal = nominal_search(header, text, folder, point, trim)
+        nominal = nominal_search(header, text, folder, point, trim, args.units)
         seeds = list(SEEDS)[:args.seeds]
         mismatched = set(args.only) if args.only else None
         with ThreadPoolExecutor(WORKERS) as pool:
-            runs = list(pool.map(lambda seed: seed_search(header, text, folder, seed, point, trim, nominal, mismatched),
+            runs = list(pool.map(lambda seed: seed_search(header, text, folder, seed, point, trim, nominal, mismatched,
+                                                          args.units),
                                  seeds))
         results = dict(zip(seeds, runs))
         summary = statistics({seed: result["error"] for seed, result in results.items()})
@@ -559,7 +564,8 @@ def main():
 
     blocks_mismatched = ", ".join(sorted(mismatched)) if mismatched else "every block"
     print(f"static error of the injected edge, vctrl {point:.4f} V, bias {bias_current(header) * 1e6:.2f} uA, "
-          f"pump code {trim}, {len(seeds)} seeds at {SIGMA * 1e3:g} mV on {blocks_mismatched}, schematic")
+          f"pump code {trim}, {len(seeds)} seeds at {SIGMA * 1e3:g} mV on {blocks_mismatched}, "
+          f"{'every unit its own device' if args.units else 'parallel units merged at their mean offset'}, schematic")
     print(" seed   zero (ps)   slope (aC/ps)   runs   ref path (ps)   line path (ps)   error (ps)")
     for seed, result in [("nominal", nominal), *results.items()]:
         print(f"{seed:>8}  {result['zero'] * 1e12:9.3f}  {result['slope'] * 1e6:13.1f}  {result['searches']:5d}  "

@@ -39,6 +39,47 @@ def merge_parallel(text):
     return "\n".join(f"{line} m={count}" if count > 1 else line for line, count in zip(merged, counts))
 
 
+
+def merge_mismatched(text):
+    """Merge transistor instances that share every terminal, model and size into one device with m, whose
+    threshold offset is the mean of theirs.
+
+    Parallel units carry the sum of their currents, which to first order in the offsets is the current
+    of one device at their mean offset, so a mismatched run keeps each die's offsets at a fraction of
+    the evaluation cost. The second-order terms are left out.
+    """
+    merged, offsets, first = [], [], {}
+    for line in _lines(text):
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            first = {}
+        if not (bool(words) and words[0][0] in "Nn"):
+            merged.append(line)
+            offsets.append(None)
+            continue
+        if any(word.lower().startswith("m=") for word in words):
+            raise ValueError(f"an instance to merge must stand alone: {line.strip()}")
+        shifts = [word for word in words if word.lower().startswith("delvtrand=")]
+        if len(shifts) > 1:
+            raise ValueError(f"two offsets on one instance: {line.strip()}")
+        shift = float(shifts[0].split("=", 1)[1]) if shifts else 0.0
+        key = " ".join(word for word in words[1:] if not word.lower().startswith("delvtrand=")).lower()
+        if key in first:
+            offsets[first[key]].append(shift)
+            continue
+        first[key] = len(merged)
+        merged.append(" ".join(word for word in words if not word.lower().startswith("delvtrand=")))
+        offsets.append([shift])
+    out = []
+    for line, shifts in zip(merged, offsets):
+        if shifts is None:
+            out.append(line)
+            continue
+        count = f" m={len(shifts)}" if len(shifts) > 1 else ""
+        mean = float(np.mean(shifts))
+        out.append(f"{line}{count} delvtrand={mean:.6f}" if any(shifts) else f"{line}{count}")
+    return "\n".join(out)
+
 def devices(text):
     """Transistor instances in a netlist, each counted with its multiplier."""
     total = 0

@@ -116,3 +116,28 @@ def test_instance_mismatch_limits_a_cell_to_its_named_devices():
     assert [line for line in lines if "delvtrand=" in line] == [every.split("\n")[1]]
     switches = netlist.with_instance_mismatch(text, 5, devices={"one": r"Nsw\w*"})
     assert switches.count("delvtrand=") == 2 and "Nsrca a b 0 0 nmos_lvt l=21n nfin=1" in switches
+
+
+def test_merge_mismatched_averages_the_offsets_of_parallel_units():
+    text = (".subckt one a b\nNa a b 0 0 nmos_lvt l=21n nfin=1 delvtrand=0.010000\n"
+            "Nb a b 0 0 nmos_lvt l=21n nfin=1 delvtrand=-0.004000\nNc a b 0 0 nmos_lvt l=21n nfin=1 delvtrand=0.003000\n"
+            "Nd b a 0 0 nmos_lvt l=21n nfin=1 delvtrand=0.020000\n.ends")
+    merged = netlist.merge_mismatched(text).split("\n")
+    assert merged[1] == "Na a b 0 0 nmos_lvt l=21n nfin=1 m=3 delvtrand=0.003000"
+    assert merged[2] == "Nd b a 0 0 nmos_lvt l=21n nfin=1 delvtrand=0.020000"
+    assert netlist.devices("\n".join(merged)) == 4
+
+
+def test_merge_mismatched_keeps_cells_apart_and_plain_units_plain():
+    text = (".subckt one a b\nNa a b 0 0 nmos_lvt l=21n nfin=1\nNb a b 0 0 nmos_lvt l=21n nfin=1\n.ends\n"
+            ".subckt two a b\nNa a b 0 0 nmos_lvt l=21n nfin=1 delvtrand=0.001000\n.ends")
+    merged = netlist.merge_mismatched(text).split("\n")
+    assert merged[1] == "Na a b 0 0 nmos_lvt l=21n nfin=1 m=2"
+    assert merged[4] == "Na a b 0 0 nmos_lvt l=21n nfin=1 delvtrand=0.001000"
+
+
+@pytest.mark.parametrize("line", ["Na a b 0 0 nmos_lvt l=21n nfin=1 m=2",
+                                  "Na a b 0 0 nmos_lvt l=21n nfin=1 delvtrand=0.1 delvtrand=0.2"])
+def test_merge_mismatched_rejects_a_multiplied_or_doubly_shifted_instance(line):
+    with pytest.raises(ValueError):
+        netlist.merge_mismatched(f".subckt one a b\n{line}\n.ends")

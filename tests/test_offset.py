@@ -491,3 +491,16 @@ def test_simulate_compares_the_cycles_after_the_warm_up(monkeypatch, tmp_path):
     result = offset.simulate("", "", tmp_path, "run", 0.4, offsets, 1)
     assert result["charges"] == pytest.approx([-80e-18, 160e-18], abs=1e-21)
     assert len(built) == 1
+
+
+def test_seed_search_merges_parallel_units_unless_told_not_to(monkeypatch):
+    given = []
+    monkeypatch.setattr(offset, "zero_search", lambda header, cells, *args: given.append(cells) or {})
+    text = PATH + SELCNT + BIAS
+    offset.seed_search(text, text, "", 3, 0.4, 1, NOMINAL)
+    offset.seed_search(text, text, "", 3, 0.4, 1, NOMINAL, units=True)
+    merged, units = given
+    assert units == offset.path_cells(text, seed=3)
+    assert len([line for line in merged.splitlines() if line.startswith("N")]) < \
+        len([line for line in units.splitlines() if line.startswith("N")])
+    assert "m=" in merged and "delvtrand=" in merged
