@@ -45,6 +45,8 @@ RAMP = 10e-12
 RATIO_LIMITS = (0.9, 1.1)
 LOOP_CODES = {"tt": (1,), "ss": (10, 11), "ff": (0,)}
 LOCK_POINT = {"tt": 0.40, "ss": 0.38, "ff": 0.42}
+AMPLIFIER_OFFSETS = (-3e-3, 3e-3)
+OFFSET_CODES = (0, 1, 10, 15)
 TRIM = 1
 TRIM_BITS = 4
 # a start for the bias diode, for a deck that finds no operating point without it (ss, -40 C at codes 7 and 9)
@@ -297,16 +299,22 @@ def square(name, rises):
     return f"v{name} {name}_in 0 pwl({' '.join(points)})"
 
 
-def pulsed_run(header, folder, icp, point, code, offsets=OFFSETS):
+def pulsed_run(header, folder, icp, point, code, offsets=OFFSETS, amplifier=0.0):
     """The pump, its amplifier and the lock-window load driven by the pfd from two edges a set time apart.
 
     vctrl is held by a source through 100 ohm onto c_int, and the charge of a cycle is what leaves
     through the source plus what stays on c_int, so no charge is carried into the next cycle.
-    Returns the net charge of each offset's cycle and the widths of up and dn there.
+    amplifier is an offset in series with the amplifier's vctrl input, which holds vrep that far
+    above vctrl. Returns the net charge of each offset's cycle and the widths of up and dn there.
     """
     ref, fb = edge_times(offsets)
     stop = ref[-1] + PERIOD
     name = f"pulsed_{code}_{int(round(point * 1000))}"
+    if amplifier:
+        name += f"_amp{amplifier * 1e3:+g}mv".replace("+", "p").replace("-", "m")
+        replica = ["xamp vrep vctrlamp vpg iamp vdd vss opamp", f"vampoffset vctrlamp vctrl {amplifier:.6g}"]
+    else:
+        replica = ["xamp vrep vctrl vpg iamp vdd vss opamp"]
     nets = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "early", "late")
 
     # en starts low so that the operating point finds the pfd reset, which it can't at -40 C with
@@ -315,8 +323,8 @@ def pulsed_run(header, folder, icp, point, code, offsets=OFFSETS):
                       f"ven en 0 pwl(0 0 {FIRST_REF / 3:.4e} 0 {FIRST_REF / 3 + RAMP:.4e} {{vdd}})",
                       "xlockwin up dn early late vdd vss lockwin"]
                      + [f"cw{net} {net} vss {{cwire*cscale}}" for net in nets]
-                     + ["vacq_up acq_up_in 0 0", "vacq_dn acq_dn_in 0 0", "vpreset preset_in 0 0",
-                        "xamp vrep vctrl vpg iamp vdd vss opamp", f"vpre vpre 0 {point}", f"vhold hold 0 {point}",
+                     + ["vacq_up acq_up_in 0 0", "vacq_dn acq_dn_in 0 0", "vpreset preset_in 0 0"] + replica
+                     + [f"vpre vpre 0 {point}", f"vhold hold 0 {point}",
                         "rhold hold vctrl 100", "vcint vctrl cintb 0", "cint cintb 0 {7p*cscale}", ".options method=trap"])
     control = f"""set wr_singlescale
 set wr_vecnames
@@ -354,6 +362,26 @@ def pulsed_gain(header, folder, icp, point, code, offsets=OFFSETS):
     return dict(code=code, slope=slope, intercept=intercept, current=current, ratio=gain_ratio(slope, current),
                 segments=segment_slopes(offsets, charges), charges=charges, up=up, down=down, overlap=overlap,
                 match=(up_current + down_current) / current)
+
+
+def offset_sensitivity(amplifier, charges):
+    """Change of the mean cycle charge per volt of amplifier offset, from the lowest offset to the highest."""
+    if len(amplifier) != len(charges) or len(set(amplifier)) < 2:
+        raise MeasurementError(f"a sensitivity needs two distinct offsets, got {list(amplifier)}")
+    means = []
+    for offset, cycles in zip(amplifier, charges):
+        if len(cycles) == 0 or not all(math.isfinite(value) for value in cycles) or not math.isfinite(offset):
+            raise MeasurementError(f"no charge at {offset} V: {list(cycles)}")
+        means.append(float(np.mean(cycles)))
+    low, high = int(np.argmin(amplifier)), int(np.argmax(amplifier))
+    return (means[high] - means[low]) / (amplifier[high] - amplifier[low]), means
+
+
+def offset_charge(header, folder, icp, point, code, amplifier=AMPLIFIER_OFFSETS):
+    """Charge a cycle at equal edges with each offset at the amplifier's input, and its slope per volt."""
+    charges = [pulsed_run(header, folder, icp, point, code, (0.0, 0.0), offset)[0] for offset in amplifier]
+    slope, means = offset_sensitivity(amplifier, charges)
+    return dict(code=code, slope=slope, charges=means, spread=max(max(cycles) - min(cycles) for cycles in charges))
 
 
 def preset_settling(header, folder, icp, trim=TRIM):
@@ -489,6 +517,29 @@ def pulsed(header, folder, args, temperature):
     return 0
 
 
+def amplifier_offset(header, folder, args, temperature):
+    corner = args.corner or "signoff"
+    codes = args.codes or OFFSET_CODES
+    point = args.vctrl if args.vctrl is not None else LOCK_POINT.get(corner, VPRE)
+    print(f"charge at equal edges against the amplifier's offset, {' and '.join(f'{offset * 1e3:+g}' for offset in AMPLIFIER_OFFSETS)} mV, "
+          f"{corner} {temperature:g} C, vctrl {point:.2f} V, icp {float(args.icp) * 1e6:.2f} uA")
+    print(" code" + "".join(f"   Q at {offset * 1e3:+g} mV (aC)" for offset in AMPLIFIER_OFFSETS)
+          + "   dQ/dVos (aC/mV)   cycle spread (aC)   cpu (s)")
+    for code in codes:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            row = offset_charge(header, Path(folder) / f"code{code}", args.icp, point, code)
+        except (ngspice.SimulationError, MeasurementError, ValueError) as error:
+            print(f"  {code:3d}  FAILED: {error}")
+            return 1
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        cells = "".join(f"   {charge * 1e18:18.1f}" for charge in row["charges"])
+        print(f"  {code:3d}{cells}   {row['slope'] * 1e15:15.2f}   {row['spread'] * 1e18:17.1f}   {cpu:7.1f}")
+    print(f"runs in {folder}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corner_name", nargs="?", metavar="corner", help="tt, ss or ff; signoff's header when left out")
@@ -497,6 +548,8 @@ def main():
     parser.add_argument("--icp", help="bias current into icp and iamp, 5 uA scaled by T and cscale when left out")
     parser.add_argument("--trim", type=int, default=TRIM, help="gain-trim code, 0 to 15")
     parser.add_argument("--pulsed", action="store_true", help="only dQ/dw from pfd-shaped pulses against the DC current")
+    parser.add_argument("--amplifier-offset", action="store_true",
+                        help="only the charge at equal edges per mV in series with the amplifier's input")
     parser.add_argument("--codes", type=int, nargs="+", help="codes of the pulsed case, the loop's own at the corner when left out")
     parser.add_argument("--vctrl", type=float, help="vctrl of the pulsed case, the corner's lock point when left out")
     parser.add_argument("--dir", help="run folder")
@@ -518,6 +571,8 @@ def main():
 
     if args.pulsed:
         return pulsed(header, folder, args, temperature)
+    if args.amplifier_offset:
+        return amplifier_offset(header, folder, args, temperature)
 
     idle, vrep, vpg, held, acquisition = currents(header, folder, args.icp, args.trim)
     print(f"pump currents, {label}")

@@ -182,3 +182,40 @@ def test_pulsed_gain_takes_the_dc_current_at_its_own_point(monkeypatch):
     assert row["ratio"] == pytest.approx(1.1, rel=1e-6)
     assert row["overlap"] == pytest.approx(40e-12)
     assert row["match"] == pytest.approx(-0.5)
+
+
+# charge against the amplifier's offset
+
+def test_offset_sensitivity_of_a_known_line():
+    slope, means = pump.offset_sensitivity((-3e-3, 3e-3), [[-90e-18, -92e-18], [150e-18, 148e-18]])
+    assert slope == pytest.approx(40e-15)
+    assert means == pytest.approx([-91e-18, 149e-18])
+
+
+def test_offset_sensitivity_in_either_order():
+    slope, _ = pump.offset_sensitivity((3e-3, -3e-3), [[30e-18], [-30e-18]])
+    assert slope == pytest.approx(10e-15)
+
+
+@pytest.mark.parametrize("amplifier, charges", [((3e-3, 3e-3), [[1e-18], [2e-18]]), ((-3e-3,), [[1e-18]]),
+                                                ((-3e-3, 3e-3), [[1e-18], []]), ((-3e-3, 3e-3), [[1e-18], [float("nan")]])])
+def test_offset_sensitivity_rejects_too_few_or_garbled(amplifier, charges):
+    with pytest.raises(MeasurementError):
+        pump.offset_sensitivity(amplifier, charges)
+
+
+def test_amplifier_offset_sits_in_series_with_the_vctrl_input(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake(deck, folder, name, stop=None):
+        decks[name] = deck
+        raise ngspice.SimulationError(f"{name}: stop here")
+    monkeypatch.setattr(ngspice, "run", fake)
+    monkeypatch.setattr(ngspice, "netlist", lambda: "")
+    for offset in (0.0, 3e-3):
+        with pytest.raises(ngspice.SimulationError):
+            pump.pulsed_run(HEADER, tmp_path, "5u", 0.40, 1, (0.0,), offset)
+    plain, offset = decks["pulsed_1_400"], decks["pulsed_1_400_ampp3mv"]
+    assert "xamp vrep vctrl vpg iamp vdd vss opamp" in plain and "vampoffset" not in plain
+    assert "xamp vrep vctrlamp vpg iamp vdd vss opamp" in offset
+    assert "vampoffset vctrlamp vctrl 0.003" in offset
