@@ -28,17 +28,26 @@ T_REF = 4e-9
 C_INT = "2.6p"
 BIAS = 5e-6
 
-# short cycles, each with sel high around its edge as the select counter drives it, and the idle
-# current for the rest of each reference period. The run starts with ref and line high and lets
-# them fall first: a first edge from the low operating point came out up to 11 aC apart from the
-# next, and one after a fall within 1.5 aC. It stops before the last falling edges, which move well
-# under 1 aC.
-CYCLE = 400e-12
+# compared cycles half a reference period apart, each with sel high around its edge as the select
+# counter drives it, and the idle current for the rest of each period. The run starts with ref and
+# line high and lets them fall first: a first edge from the low operating point came out up to 11 aC
+# apart from the next, and one after a fall within 1.5 aC. A pulse at code 10, ss, 125 C lifts rep
+# by 2 mV, which decays with about 250 ps, so cycles 400 ps apart left the second 600 to 700 aC low
+# and no zero could be found. At 2 ns the second cycle reads within 14 aC (0.07 ps) of its charge
+# at a whole period.
+CYCLE = 2e-9
 FALL = 100e-12
 FIRST = 350e-12
 LEAD = 100e-12
 HIGH = 250e-12
-TAIL = 220e-12
+TAIL = CYCLE - LEAD
+
+# an edge is looked for within a quarter of WINDOW before and half of it after its source edge
+WINDOW = 400e-12
+
+# the first pulse after the operating point reads 24 aC above the cycles after it at ff, -40 C, which
+# then agree within 0.4 aC, so each run leads with a cycle that is not compared
+WARM_UP = 1
 SEL_RISE = -10e-12
 LINE_EDGE = 100e-12
 SPAN = 3e-12
@@ -80,6 +89,11 @@ BLOCKS = [("xrefin", "ref_pad ref ref_pfd vdd 0", "refin"),
           ("xamp", "rep vctrl vbp iamp vdd 0", "opamp"),
           ("xmux", "line ref sel selb x vdd 0", "injmux")]
 PATH_CELLS = [cell for _, _, cell in BLOCKS if cell != "fbgate"]
+
+# parts of a block for its share alone: the pump's current sources, sinks, bias and acquisition
+# devices, and its switches, drivers and trim gates
+PARTS = {"cp-sources": ("cp", r"N(r?src|r?sink|bias|acq)\w*"),
+         "cp-switches": ("cp", r"N(?!r?src|r?sink|bias|acq)\w*")}
 UNLOADED = {"vdd", "0", "tie_hi", "tie_lo", "pump", "vctrl"}
 PROBES = ["charge", "v(x)", "i(vmeter)"]
 
@@ -122,12 +136,18 @@ def path_cells(text, seed=None, sigma=SIGMA, mismatched=None):
     of cell names, limits the offsets to those cells.
     """
     cells = "\n".join([*(subcircuit(text, name) for name in PATH_CELLS), feedback_gate(text)])
-    unknown = set(mismatched or ()) - {cell for _, _, cell in BLOCKS}
+    unknown = set(mismatched or ()) - {cell for _, _, cell in BLOCKS} - set(PARTS)
     if unknown:
         raise ngspice.SimulationError(f"no block {', '.join(sorted(unknown))} under test")
     if seed is None:
         return cells
-    return with_instance_mismatch(cells, seed, sigma, mismatched)
+    if mismatched is None:
+        return with_instance_mismatch(cells, seed, sigma)
+    parts = [PARTS[name] for name in mismatched if name in PARTS]
+    whole = {name for name in mismatched if name not in PARTS}
+    if len({cell for cell, _ in parts}) != len(parts) or any(cell in whole for cell, _ in parts):
+        raise ngspice.SimulationError(f"a block and its parts, or two parts of one block: {', '.join(sorted(mismatched))}")
+    return with_instance_mismatch(cells, seed, sigma, whole | {cell for cell, _ in parts}, dict(parts))
 
 
 def trim_code(header):
@@ -187,18 +207,18 @@ def lock_point(header, text, folder):
     return ngspice.vdd(header) * bottom / (top + bottom)
 
 
-def schedule(offsets):
-    """Source edges for compared cycles whose line edge trails the reference edge by offsets[k].
+def schedule(offsets, cycle=CYCLE):
+    """Source edges for cycles whose line edge trails the reference edge by offsets[k], cycle apart.
 
     ref and line start high and fall at FALL; sel starts low.
     """
-    starts = [FIRST + cycle * CYCLE for cycle in range(len(offsets))]
+    starts = [FIRST + index * cycle for index in range(len(offsets))]
     ref, line, sel = [FALL], [FALL], []
     for start, offset in zip(starts, offsets):
         ref += [start, start + HIGH]
         line += [start + offset, start + offset + HIGH]
         sel += [start + SEL_RISE, start + HIGH]
-    return dict(ref=ref, line=line, sel=sel, starts=starts, stop=starts[-1] + TAIL)
+    return dict(ref=ref, line=line, sel=sel, starts=starts, stop=starts[-1] + cycle - LEAD)
 
 
 def load(net, flavour, pfins, nfins):
@@ -277,7 +297,7 @@ def testbench(header, cells, point, offsets, trim, start=None, write_op=False, s
 def line_bench(header, cells, stepping=False, method="trap"):
     """One line edge through the mux with sel low, the ring's own edge, on the same cells, loads and source."""
     level = ngspice.vdd(header)
-    stop = LINE_EDGE + CYCLE / 2
+    stop = LINE_EDGE + WINDOW / 2
     lines = ["* offset: line path of the mux", header.strip(), cells, SOURCE, deck.TIES, f"vdd vdd 0 {level}",
              f"vdrv vdrv 0 {level}", *source("line", [LINE_EDGE], level, "line_source"),
              "xgate line tie_hi fb vdd 0 fbgate", "xmux line tie_lo tie_lo tie_hi x vdd 0 injmux",
@@ -293,7 +313,7 @@ def ref_bench(header, cells, stepping=False, method="trap"):
     """The reference edges of two compared cycles through refin and the mux with line low, as the compared runs
     drive them. The line edge stays out, since a die whose zero is far ahead of ref lets it reach x first."""
     level = ngspice.vdd(header)
-    edges = schedule([0.0, 0.0])
+    edges = schedule([0.0, 0.0], WINDOW)
     lines = ["* offset: reference path of the mux", header.strip(), cells, SOURCE, deck.TIES, f"vdd vdd 0 {level}",
              f"vdrv vdrv 0 {level}", *source("ref_pad", edges["ref"], level, high=True),
              *source("sel", edges["sel"], level, "source pfins=3 nfins=3"),
@@ -344,13 +364,13 @@ def first_edge(edges, start, stop):
 def reference_delay(waves, edges, level):
     """Mean delay from each compared reference edge at its source to x falling."""
     falls = crossings(waves["time"], waves["v(x)"], level / 2, "fall")
-    return float(np.mean([first_edge(falls, start - CYCLE / 4, start + CYCLE / 2) - start for start in edges["starts"]]))
+    return float(np.mean([first_edge(falls, start - WINDOW / 4, start + WINDOW / 2) - start for start in edges["starts"]]))
 
 
 def line_delay(waves, level):
     """Delay from the line source's edge to x falling in the line-path run."""
     falls = crossings(waves["time"], waves["v(x)"], level / 2, "fall")
-    return first_edge(falls, LINE_EDGE - CYCLE / 4, LINE_EDGE + CYCLE / 2) - LINE_EDGE
+    return first_edge(falls, LINE_EDGE - WINDOW / 4, LINE_EDGE + WINDOW / 2) - LINE_EDGE
 
 
 def compared_charges(waves, count):
@@ -391,17 +411,18 @@ def operating_point(path):
 
 
 def simulate(header, cells, folder, name, point, offsets, trim, start=None, keep=False, held=None):
-    """One run: the compared cycles' charges. With keep, also the run's operating point and the floating
-    nodes at the second compared edge, after a reset."""
+    """One run: the compared cycles' charges, after WARM_UP cycles at the first offset. With keep, also
+    the run's operating point and the floating nodes at the first compared edge, after a reset."""
     run_folder = Path(folder) / name
-    edges = run_tried(run_folder, name, lambda **options: testbench(header, cells, point, offsets, trim, start, keep,
+    cycles = [offsets[0]] * WARM_UP + list(offsets)
+    edges = run_tried(run_folder, name, lambda **options: testbench(header, cells, point, cycles, trim, start, keep,
                                                                     held=held, **options))
     probes = PROBES + [f"v({node})" for node in FLOATING] if keep else PROBES
     waves = read_waveforms(run_folder / "waves.txt", probes)
-    result = dict(charges=compared_charges(waves, len(offsets)).tolist())
+    result = dict(charges=compared_charges(waves, len(cycles))[WARM_UP:].tolist())
     if keep:
         result["start"] = operating_point(run_folder / "op.txt")
-        result["held"] = {node: float(np.interp(edges["starts"][1], waves["time"], waves[f"v({node})"]))
+        result["held"] = {node: float(np.interp(edges["starts"][WARM_UP], waves["time"], waves[f"v({node})"]))
                           for node in FLOATING}
     return result
 
@@ -510,7 +531,7 @@ def main():
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first seeds only, for a quick look")
     parser.add_argument("--trim", type=int, choices=range(16), metavar="0..15",
                         help="pump code in place of the loop's code at the corner")
-    parser.add_argument("--only", action="append", choices=[cell for _, _, cell in BLOCKS],
+    parser.add_argument("--only", action="append", choices=[cell for _, _, cell in BLOCKS] + list(PARTS),
                         help="offsets on this block alone (repeatable), for the share of each block")
     parser.add_argument("--folder", default="/tmp/runs/offset", help="run folder when SIGNOFF_DIR is unset")
     args = parser.parse_args()

@@ -63,7 +63,7 @@ NETLIST = PATH + SELCNT + BIAS
 def waves_for(offsets, zero, slope, ref_path, idle=0.0):
     """Synthetic run: each cycle's charge steps after its edge by slope times (offset - zero), x falls after each edge."""
     edges = offset.schedule(offsets)
-    time = np.linspace(0.0, edges["stop"], 20001)
+    time = np.linspace(0.0, edges["stop"], 400001)
     charge = idle * time
     x = np.full_like(time, LEVEL)
     for start, shift in zip(edges["starts"], offsets):
@@ -236,7 +236,8 @@ def test_schedule_starts_high_and_pulses_sel_around_each_edge():
     assert edges["ref"][1::2] == pytest.approx(edges["starts"])
     assert edges["line"][1::2] == pytest.approx([edges["starts"][0] + 1e-12, edges["starts"][1] + 2e-12])
     assert edges["sel"][0::2] == pytest.approx([start + offset.SEL_RISE for start in edges["starts"]])
-    assert edges["starts"][-1] < edges["stop"] < edges["ref"][-1]
+    assert edges["starts"][-1] < edges["ref"][-1] < edges["stop"]
+    assert np.diff(offset.windows(2)) == pytest.approx([offset.CYCLE] * 2)
 
 
 def test_testbench_places_each_block_once():
@@ -317,6 +318,25 @@ def test_path_cells_mismatch_only_the_blocks_named():
     assert sum("delvtrand=" in line for line in gate.splitlines()) == len(offset.GATE_DEVICES)
     with pytest.raises(ngspice.SimulationError):
         offset.path_cells(NETLIST, seed=3, mismatched={"selcnt"})
+
+
+
+PUMP = PATH.replace("Ncp1 a b", "Nsrca a b").replace("Ncp2 a b", "Nswup a b")
+
+
+@pytest.mark.parametrize("part, device", [("cp-sources", "Nsrca"), ("cp-switches", "Nswup")])
+def test_path_cells_mismatch_one_part_of_the_pump(part, device):
+    text = PUMP + SELCNT + BIAS
+    cells = offset.path_cells(text, seed=3, mismatched={part})
+    assert [line.split()[0] for line in cells.splitlines() if "delvtrand=" in line] == [device]
+    whole = offset.path_cells(text, seed=3, mismatched={"cp"})
+    assert [line for line in cells.splitlines() if line.startswith(device)] == \
+        [line for line in whole.splitlines() if line.startswith(device)]
+
+
+def test_path_cells_reject_a_block_with_its_part():
+    with pytest.raises(ngspice.SimulationError):
+        offset.path_cells(PUMP + SELCNT + BIAS, seed=3, mismatched={"cp", "cp-sources"})
 
 
 def fake_runs(monkeypatch, charge):
@@ -452,3 +472,22 @@ def test_run_tried_fails_when_every_retry_fails(monkeypatch):
     monkeypatch.setattr(ngspice, "run", run)
     with pytest.raises(ngspice.SimulationError, match="True gear"):
         offset.run_tried("", "x", lambda stepping=False, method="trap": (f"{stepping} {method}", {"stop": 1e-9}))
+
+
+def test_simulate_compares_the_cycles_after_the_warm_up(monkeypatch, tmp_path):
+    offsets = [3e-12, 9e-12]
+    cycles = [offsets[0]] * offset.WARM_UP + offsets
+    waves, edges = waves_for(cycles, zero=5e-12, slope=40e-6, ref_path=46e-12)
+    first = edges["starts"][0] + 60e-12
+    waves["charge"] = waves["charge"] + 500e-18 * (waves["time"] >= first)
+    built = []
+
+    def run_tried(folder, name, build):
+        built.append(build)
+        return edges
+
+    monkeypatch.setattr(offset, "run_tried", run_tried)
+    monkeypatch.setattr(offset, "read_waveforms", lambda path, probes: waves)
+    result = offset.simulate("", "", tmp_path, "run", 0.4, offsets, 1)
+    assert result["charges"] == pytest.approx([-80e-18, 160e-18], abs=1e-21)
+    assert len(built) == 1
