@@ -49,7 +49,8 @@ AMPLIFIER_OFFSETS = (-3e-3, 3e-3)
 OFFSET_CODES = (0, 1, 10, 15)
 TRIM = 1
 TRIM_BITS = 4
-# a start for the bias diode, for a deck that finds no operating point without it (ss, -40 C at codes 7 and 9)
+# a start for the bias diode, for a deck that finds no operating point without it (ss, -40 C at codes 7
+# and 9, and the replica loop's ac deck at 0.46 V)
 ICP_START = 0.3
 
 
@@ -468,7 +469,7 @@ let loopdb = db(loop)
 let loopphase = 180/pi*cph(loop)
 let amplifierdb = db(amplifier)
 wrdata {name}.txt loopdb loopphase amplifierdb"""
-        ngspice.run(deck(f"* pump: replica loop at {point} V", header, body, control, icp, trim), folder, name)
+        run_deck(deck(f"* pump: replica loop at {point} V", header, body, control, icp, trim), folder, name)
         frequency, gain, phase, amplifier = [], [], [], []
         for line in (Path(folder) / f"{name}.txt").read_text().split("\n"):
             fields = line.split()

@@ -219,3 +219,21 @@ def test_amplifier_offset_sits_in_series_with_the_vctrl_input(tmp_path, monkeypa
     assert "xamp vrep vctrl vpg iamp vdd vss opamp" in plain and "vampoffset" not in plain
     assert "xamp vrep vctrlamp vpg iamp vdd vss opamp" in offset
     assert "vampoffset vctrlamp vctrl 0.003" in offset
+
+
+def test_replica_loop_runs_again_with_a_start_for_the_bias_diode(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(deck, folder, name, stop=None):
+        decks.append(deck)
+        if ".nodeset" not in deck:
+            raise ngspice.SimulationError(f"{name}: no operating point")
+        rows = "".join(f"{frequency:g} {gain:g} 0 -90 0 30\n" for frequency, gain in ((1e6, 20.0), (1e8, -20.0)))
+        (Path(folder) / f"{name}.txt").write_text(rows)
+        return ""
+    monkeypatch.setattr(ngspice, "run", fake)
+    monkeypatch.setattr(ngspice, "netlist", lambda: "")
+    rows = pump.replica_loop(HEADER, tmp_path, "5u")
+    assert len(rows) == len(pump.POINTS) and len(decks) == 2 * len(pump.POINTS)
+    assert all(f".nodeset v(icp)={pump.ICP_START}" in deck for deck in decks[1::2])
+    assert rows[0][0] == 20.0 and rows[0][3] == pytest.approx(90.0)
