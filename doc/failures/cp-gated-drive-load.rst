@@ -105,3 +105,108 @@ In the pulsed case the sizes kept give -1.8 to -2.1 ps at codes 0 and 1 at 125 �
 A first stage whose load does not depend on the code is needed before the sizes can be set. A
 first stage for each group, or a third stage that buffers the shared one, would do it, and neither
 was tried.
+
+Group buffers
+-------------
+
+The shared first stages now drive only a buffer for each group, one 1p/1n inverter a quarter on the
+group's own node, and the gated stages of each group take their input from that node. An inverter
+swings its output at every code, so the load on ``upmid``, ``upbmid``, ``dnmid`` and ``dnbmid`` (36
+fins each) no longer follows the enables, and a group's gated stages load only their own buffer. The
+PFD's load is unchanged. Since the buffer inverts, the up steering is now driven from the ``up`` line
+and the up dump from ``upb``, and the down steering from ``dnb`` and the down dump from ``dn``. The
+gated stages are 1p/2n on ``updrive`` and ``upbdrive``, 3p/2n on ``dndrive`` and 4p/1n on
+``dnbdrive``.
+
+At tt, 125 °C with equal edges, every drive net's edges at code 15 lie within 0.33 ps of those at
+code 0. The pulsed case gives the following (schematic, commit 6d8bac7, 86 to 127 CPU-s a code):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - ratio, codes 0, 1, 10, 15
+     - Q at 0, codes 0, 1, 10, 15 (aC)
+   * - tt, -40 °C
+     - 1.029, 1.034, 1.050, 1.059
+     - -46, -62, -223, -301
+   * - tt, 125 °C
+     - 1.041, 1.046, 1.065, 1.076
+     - -20, -26, -100, -117
+   * - ss, -40 °C
+     - 1.027, 1.032, 1.047, 1.055
+     - -105, -142, -499, -680
+   * - ss, 125 °C
+     - 1.035, 1.039, 1.056, 1.065
+     - -36, -48, -176, -218
+   * - ff, -40 °C
+     - 1.033, 1.036, 1.053, 1.062
+     - -18, -24, -93, -124
+   * - ff, 125 °C
+     - 1.047, 1.051, 1.070, 1.081
+     - -9, -12, -51, -57
+
+The DC sweep at ff, 125 °C, code 15 now solves without a start for the bias diode. The equal-edge
+charge over the DC current is the same at every code of a point to within 0.2 ps. At the codes the
+loop settles on it is -0.49 ps at tt, 125 °C (code 1), -0.29 and -0.96 ps at ff (code 0) and -0.93
+and -4.19 ps at ss, 125 °C and -40 °C (code 10), against an aim of 0.5 ps. The spread over the
+corners is not resolved by the two rounds of sizing that were run.
+
+The charge per mV at the amplifier's input (``--amplifier-offset``, ±3 mV, 86 to 101 CPU-s a code)
+follows the number of conducting quarters to within about 15 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - code 0 (aC/mV)
+     - code 1 (aC/mV)
+     - code 10 (aC/mV)
+     - code 15 (aC/mV)
+   * - tt, 125 °C
+     - 5.84
+     - 8.22
+     - 30.88
+     - 42.84
+   * - ff, -40 °C
+     - 6.58
+     - 9.18
+     - 32.83
+     - 45.60
+
+The trim bench (40 to 71 CPU-s a point) stays within the figures of fa77b2b at five points. At tt,
+-40 °C its idle sweep settled in a wrong state at code 10 (``cp-trim-idle-state.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - ratio error (%)
+     - up against down (%)
+     - vrep less vctrl (mV)
+     - idle (nA)
+   * - tt, 125 °C
+     - 0.006
+     - 0.020
+     - 0.25
+     - 0.55
+   * - ss, -40 °C
+     - 0.005
+     - 0.006
+     - 0.09
+     - 0.04
+   * - ss, 125 °C
+     - 0.004
+     - 0.127
+     - 0.56
+     - 3.15
+   * - ff, -40 °C
+     - 0.007
+     - 0.008
+     - 0.05
+     - 0.08
+   * - ff, 125 °C
+     - 0.007
+     - 0.027
+     - 0.34
+     - 0.50
