@@ -52,6 +52,7 @@ TRIM_BITS = 4
 # a start for the bias diode, for a deck that finds no operating point without it (ss, -40 C at codes 7
 # and 9, and the replica loop's ac deck at 0.46 V)
 ICP_START = 0.3
+REPLICA_LIMIT = 10e-3
 
 
 def trim_levels(code):
@@ -84,13 +85,19 @@ cwvpg vpg vss {{cwire*cscale}}
 """
 
 
-def run_deck(text, folder, name, stop=None):
+def with_start(text):
+    return text.replace("\n.control\n", f"\n.nodeset v(icp)={ICP_START}\n.control\n", 1)
+
+
+def run_deck(text, folder, name, stop=None, start=False):
     """Run a pump deck; one that fails is run once more with a start for the bias diode."""
+    if start:
+        return ngspice.run(with_start(text), folder, name, stop=stop)
     try:
         return ngspice.run(text, folder, name, stop=stop)
     except ngspice.SimulationError as error:
         print(f"{name}: {error}; run again with .nodeset v(icp)={ICP_START}")
-        hinted = text.replace("\n.control\n", f"\n.nodeset v(icp)={ICP_START}\n.control\n", 1)
+        hinted = with_start(text)
         if hinted == text:
             raise
         return ngspice.run(hinted, folder, name, stop=stop)
@@ -136,7 +143,7 @@ def sweep(header, folder, icp, codes=(TRIM,), points=POINTS, acquisition=None):
     def order(chosen):
         return [(code, point) for code in chosen for point in points]
 
-    def run(name, title, body, probes, chosen):
+    def run(name, title, body, probes, chosen, start=False):
         cases = order(chosen)
         stimulus = [trim_levels(chosen[0]), schedule("ctrlset", "vctrlset", [point for _, point in cases]),
                     "vctrl vctrl vctrlset 0", f"vpre vpre 0 {VPRE}", "vcase case 0 0"]
@@ -150,7 +157,7 @@ def sweep(header, folder, icp, codes=(TRIM,), points=POINTS, acquisition=None):
             control += [f"alter vtrim{bit} dc = {supply if code >> bit & 1 else 0}" for bit in range(TRIM_BITS)]
             control += [f"dc vcase {turn * len(points)} {(turn + 1) * len(points) - 1} 1",
                         f"wrdata {name}_{turn}.txt {' '.join(probes)}"]
-        run_deck(deck(title, header, "\n".join([body] + stimulus), "\n".join(control), icp, None), folder, name)
+        run_deck(deck(title, header, "\n".join([body] + stimulus), "\n".join(control), icp, None), folder, name, start=start)
         columns = [[] for _ in probes]
         for turn in range(len(chosen)):
             for column, values in zip(columns, table(Path(folder) / f"{name}_{turn}.txt", len(probes), turn * len(points),
@@ -159,9 +166,15 @@ def sweep(header, folder, icp, codes=(TRIM,), points=POINTS, acquisition=None):
         return columns
 
     cases = order(codes)
-    found = dict(zip(("idle", "vrep", "vpg"), run("idle", "* pump: idle operating points",
-                                                  levels(upb=1, dnb=1) + "\nxamp vrep vctrl vpg iamp vdd vss opamp",
-                                                  ["i(vctrl)", "v(vrep)", "v(vpg)"], codes)))
+    idle = ("idle", "* pump: idle operating points", levels(upb=1, dnb=1) + "\nxamp vrep vctrl vpg iamp vdd vss opamp",
+            ["i(vctrl)", "v(vrep)", "v(vpg)"], codes)
+    found = dict(zip(("idle", "vrep", "vpg"), run(*idle)))
+
+    # the idle sweep can settle without an error in a state with vpg near vdd (tt, -40 C, code 10),
+    # so a replica far from vctrl runs it again with the start for the bias diode
+    if any(abs(rep - point) > REPLICA_LIMIT for rep, (_, point) in zip(found["vrep"], cases)):
+        print(f"idle: vrep more than {REPLICA_LIMIT * 1e3:g} mV from vctrl; run again with .nodeset v(icp)={ICP_START}")
+        found = dict(zip(("idle", "vrep", "vpg"), run(*idle, start=True)))
 
     # a steady single-sided state leaves the pump current of the idle side's dump path in vrep,
     # so the loop is opened and its idle bias held, as it stays over a pulse of tens of ps

@@ -237,3 +237,26 @@ def test_replica_loop_runs_again_with_a_start_for_the_bias_diode(tmp_path, monke
     assert len(rows) == len(pump.POINTS) and len(decks) == 2 * len(pump.POINTS)
     assert all(f".nodeset v(icp)={pump.ICP_START}" in deck for deck in decks[1::2])
     assert rows[0][0] == 20.0 and rows[0][3] == pytest.approx(90.0)
+
+
+def test_sweep_runs_idle_again_when_vrep_strays(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(deck, folder, name, stop=None):
+        decks.append((name, deck))
+        columns = 3 if name == "idle" else 1
+        for turn in range(2):
+            rows = ["case " + " ".join(f"c{column}" for column in range(columns))]
+            for k, point in enumerate(pump.POINTS):
+                case = turn * len(pump.POINTS) + k
+                stray = 0.03 if name == "idle" and turn == 1 and ".nodeset" not in deck else 0.0
+                values = [1e-12, point + stray, 0.45] if columns == 3 else [(1 if name == "up_alone" else -1) * 5e-5]
+                rows.append(f"{case} " + " ".join(f"{value:.9g}" for value in values))
+            (Path(folder) / f"{name}_{turn}.txt").write_text("\n".join(rows) + "\n")
+        return ""
+    monkeypatch.setattr(ngspice, "run", fake)
+    monkeypatch.setattr(ngspice, "netlist", lambda: "")
+    cases, found = pump.sweep(HEADER, tmp_path, "5u", (9, 10), pump.POINTS, acquisition=())
+    idle = [deck for name, deck in decks if name == "idle"]
+    assert len(idle) == 2 and ".nodeset" not in idle[0] and f".nodeset v(icp)={pump.ICP_START}" in idle[1]
+    assert found["vrep"] == pytest.approx([point for _, point in cases])

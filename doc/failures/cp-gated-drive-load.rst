@@ -174,8 +174,9 @@ follows the number of conducting quarters to within about 15 %:
      - 32.83
      - 45.60
 
-The trim bench (40 to 71 CPU-s a point) stays within the figures of fa77b2b at five points. At tt,
--40 °C its idle sweep settled in a wrong state at code 10 (``cp-trim-idle-state.rst``).
+The trim bench (40 to 110 CPU-s a point) stays within the figures of fa77b2b. At tt, -40 °C its idle
+sweep first settled in a wrong state at code 10, and the row below is from the sweep that runs it
+again with a start for the bias diode (``cp-trim-idle-state.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +186,11 @@ The trim bench (40 to 71 CPU-s a point) stays within the figures of fa77b2b at f
      - up against down (%)
      - vrep less vctrl (mV)
      - idle (nA)
+   * - tt, -40 °C
+     - 0.004
+     - 0.004
+     - 0.05
+     - 0.05
    * - tt, 125 °C
      - 0.006
      - 0.020

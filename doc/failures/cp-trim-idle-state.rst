@@ -13,6 +13,9 @@ same idle deck with ``.nodeset v(icp)=0.3`` gives ``vpg`` at 0.449, 0.447 and 0.
 the same solution as before at the other codes. The bench's retry does not catch it, since the deck
 does not fail.
 
-Not mended. The sweep needs a check that the idle state has ``vrep`` near ``vctrl`` at every case, and
-a run with the start for the bias diode where it has not. The other five trim points gave figures in
-line with fa77b2b.
+The pump bench's sweep now runs the idle deck again with that start when ``vrep`` lies more than
+10 mV from ``vctrl`` at any case. The trim bench at tt, -40 °C then gives a ratio error of 0.004 %, a
+match of 0.004 %, ``vrep`` within 0.05 mV of ``vctrl`` and an idle current of at most 0.05 nA (110
+CPU-s), and at ss, 125 °C, where no case strays, the same figures as before. Note that the check sees
+only a state that moves ``vrep``. At 0.40 V the wrong state held ``vrep`` within 0.6 mV with ``vpg``
+60 mV high, and it was caught only because the sweep had started at 0.34 V.
