@@ -182,3 +182,81 @@ def test_pulsed_gain_takes_the_dc_current_at_its_own_point(monkeypatch):
     assert row["ratio"] == pytest.approx(1.1, rel=1e-6)
     assert row["overlap"] == pytest.approx(40e-12)
     assert row["match"] == pytest.approx(-0.5)
+
+
+# charge against the amplifier's offset
+
+def test_offset_sensitivity_of_a_known_line():
+    slope, means = pump.offset_sensitivity((-3e-3, 3e-3), [[-90e-18, -92e-18], [150e-18, 148e-18]])
+    assert slope == pytest.approx(40e-15)
+    assert means == pytest.approx([-91e-18, 149e-18])
+
+
+def test_offset_sensitivity_in_either_order():
+    slope, _ = pump.offset_sensitivity((3e-3, -3e-3), [[30e-18], [-30e-18]])
+    assert slope == pytest.approx(10e-15)
+
+
+@pytest.mark.parametrize("amplifier, charges", [((3e-3, 3e-3), [[1e-18], [2e-18]]), ((-3e-3,), [[1e-18]]),
+                                                ((-3e-3, 3e-3), [[1e-18], []]), ((-3e-3, 3e-3), [[1e-18], [float("nan")]])])
+def test_offset_sensitivity_rejects_too_few_or_garbled(amplifier, charges):
+    with pytest.raises(MeasurementError):
+        pump.offset_sensitivity(amplifier, charges)
+
+
+def test_amplifier_offset_sits_in_series_with_the_vctrl_input(tmp_path, monkeypatch):
+    decks = {}
+
+    def fake(deck, folder, name, stop=None):
+        decks[name] = deck
+        raise ngspice.SimulationError(f"{name}: stop here")
+    monkeypatch.setattr(ngspice, "run", fake)
+    monkeypatch.setattr(ngspice, "netlist", lambda: "")
+    for offset in (0.0, 3e-3):
+        with pytest.raises(ngspice.SimulationError):
+            pump.pulsed_run(HEADER, tmp_path, "5u", 0.40, 1, (0.0,), offset)
+    plain, offset = decks["pulsed_1_400"], decks["pulsed_1_400_ampp3mv"]
+    assert "xamp vrep vctrl vpg iamp vdd vss opamp" in plain and "vampoffset" not in plain
+    assert "xamp vrep vctrlamp vpg iamp vdd vss opamp" in offset
+    assert "vampoffset vctrlamp vctrl 0.003" in offset
+
+
+def test_replica_loop_runs_again_with_a_start_for_the_bias_diode(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(deck, folder, name, stop=None):
+        decks.append(deck)
+        if ".nodeset" not in deck:
+            raise ngspice.SimulationError(f"{name}: no operating point")
+        rows = "".join(f"{frequency:g} {gain:g} 0 -90 0 30\n" for frequency, gain in ((1e6, 20.0), (1e8, -20.0)))
+        (Path(folder) / f"{name}.txt").write_text(rows)
+        return ""
+    monkeypatch.setattr(ngspice, "run", fake)
+    monkeypatch.setattr(ngspice, "netlist", lambda: "")
+    rows = pump.replica_loop(HEADER, tmp_path, "5u")
+    assert len(rows) == len(pump.POINTS) and len(decks) == 2 * len(pump.POINTS)
+    assert all(f".nodeset v(icp)={pump.ICP_START}" in deck for deck in decks[1::2])
+    assert rows[0][0] == 20.0 and rows[0][3] == pytest.approx(90.0)
+
+
+def test_sweep_runs_idle_again_when_vrep_strays(tmp_path, monkeypatch):
+    decks = []
+
+    def fake(deck, folder, name, stop=None):
+        decks.append((name, deck))
+        columns = 3 if name == "idle" else 1
+        for turn in range(2):
+            rows = ["case " + " ".join(f"c{column}" for column in range(columns))]
+            for k, point in enumerate(pump.POINTS):
+                case = turn * len(pump.POINTS) + k
+                stray = 0.03 if name == "idle" and turn == 1 and ".nodeset" not in deck else 0.0
+                values = [1e-12, point + stray, 0.45] if columns == 3 else [(1 if name == "up_alone" else -1) * 5e-5]
+                rows.append(f"{case} " + " ".join(f"{value:.9g}" for value in values))
+            (Path(folder) / f"{name}_{turn}.txt").write_text("\n".join(rows) + "\n")
+        return ""
+    monkeypatch.setattr(ngspice, "run", fake)
+    monkeypatch.setattr(ngspice, "netlist", lambda: "")
+    cases, found = pump.sweep(HEADER, tmp_path, "5u", (9, 10), pump.POINTS, acquisition=())
+    idle = [deck for name, deck in decks if name == "idle"]
+    assert len(idle) == 2 and ".nodeset" not in idle[0] and f".nodeset v(icp)={pump.ICP_START}" in idle[1]
+    assert found["vrep"] == pytest.approx([point for _, point in cases])
