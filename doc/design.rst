@@ -295,33 +295,16 @@ replica branches are grouped the same way. A group is switched at its gates only
 gate ties its gates to ``icp`` or ``vpg`` while its bit is high, and a pull-down or pull-up turns it
 off. The drop in each resistor, the current density and the headroom of every unit are the same at
 every code. Each group has its own steering pair, dump switch and replica switch on its own nodes
-(4 lvt fins up and 2 slvt fins down a quarter), so every code sees the switch drop of code 1.
-
-A group that is off holds all of its switches open, with its up nodes parked at ``vss`` and its down
-nodes at ``vdd`` by 1-fin rvt devices, in the pump and in the replica alike. Between pulses the
-steering nodes of the groups that are on idle at ``rep``, which the amplifier holds at ``vctrl`` plus
-its offset, and every pulse shares their charge with ``vctrl``. With every group's switches toggling
-the pump turned the amplifier's offset into about 40 aC of ``vctrl`` charge per mV at every code,
-while only (3 + code)/4 of code 1's current flows (review R41). Parked groups take no part, so the
-charge follows the code. Each line is buffered by a shared lvt inverter, which keeps the PFD's load
-at 10, 11, 6 and 5 fins on ``up``, ``upb``, ``dn`` and ``dnb``. That inverter drives one 1p/1n lvt
-buffer a quarter on each group's own node, and the buffer drives the group's gated second stages,
-one a quarter (nand2 on the up lines, nor2 on the down lines, enabled by the group's bit and tied on
-in the base). The crossing of the extra inversion puts the up steering on ``up`` and the down
-steering on ``dnb``. A gate that is enabled swings its output against its input and so loads its
-driver more than one that is off, and with the gated stages on the shared inverters the edges
-moved by up to 9.7 ps between codes 0 and 15 (failure note on the gated drive's load). Behind the
-group buffers every drive net lies within 0.33 ps of its code-0 edge at code 15 (tt, 125 °C, equal
-edges, schematic, commit 6d8bac7). The off slvt groups leak at 125 °C and move ``vpg`` by up to 12 mV between codes 0 and 15, so
+(4 lvt fins up and 2 slvt fins down a quarter), so every code sees the switch drop of code 1. Two
+lvt inverters buffer each of ``up``, ``upb``, ``dn`` and ``dnb``, which leaves the PFD about its old
+load. The off slvt groups leak at 125 °C and move ``vpg`` by up to 12 mV between codes 0 and 15, so
 the acquisition source takes its gate from a diode fed by a copy of the acquisition sink, and both
 acquisition currents follow ``icp`` alone.
 
 The trim bench (``benches/trim.py``, ``make trim``, outside CI) sweeps every code at 0.34, 0.40 and
 0.46 V with the replica loop closed, then up alone and down alone with ``vpg`` and ``vrep`` held, and
-takes the acquisition currents at codes 0 and 15. The worst of -40 and 125 °C at each corner, with
-the groups parked and the group buffers (schematic, commit 6d8bac7, tt, -40 °C on 487680a, whose
-sweep restarts an idle deck that settles with ``vrep`` more than 10 mV from ``vctrl``), beside the
-shared drive of commit ca741f6:
+takes the acquisition currents at codes 0 and 15. The worst of -40 and 125 °C at each corner
+(schematic, on the circuit of commit ca741f6):
 
 .. list-table::
    :header-rows: 1
@@ -330,30 +313,28 @@ shared drive of commit ca741f6:
      - tt
      - ss
      - ff
-     - tt, ss, ff before
    * - ratio of each code to code 1, worst error (%)
-     - 0.006
-     - 0.005
-     - 0.007
-     - 0.078, 0.123, 0.114
+     - 0.078
+     - 0.123
+     - 0.114
    * - up against down, worst (%)
-     - 0.020
-     - 0.127
-     - 0.027
-     - 0.067, 0.254, 0.028
+     - 0.067
+     - 0.254
+     - 0.028
+   * - acquisition current, change from code 0 to 15 (%)
+     - 0.001
+     - 0.005
+     - 0.004
    * - ``vrep`` less ``vctrl``, worst (mV)
-     - 0.25
-     - 0.56
-     - 0.34
-     - 0.75, 1.14, 0.40
+     - 0.75
+     - 1.14
+     - 0.40
    * - idle current into ``vctrl``, worst (nA)
-     - 0.55
-     - 3.15
-     - 0.50
-     - 0.53, 3.25, 0.33
+     - 0.53
+     - 3.25
+     - 0.33
 
-The acquisition currents changed by at most 0.005 % from code 0 to 15 with the groups parked
-(commit fa77b2b), as before. Code 1 gives 39.33 µA at 0.40 V at tt, 25 °C, against 39.22 µA before the trim.
+Code 1 gives 39.33 µA at 0.40 V at tt, 25 °C, against 39.22 µA before the trim.
 
 Pulsed charge
 ~~~~~~~~~~~~~
@@ -453,77 +434,6 @@ to +30 ps gives 39.2 to 40.3 aC for each picosecond between neighbouring offsets
 bench, at the loop's own code and lock point (Model bench). The pump's up and down mismatch now
 acts for two to three times longer, and the static error under mismatch that it leaves is no longer
 divided by a steep slope (Duty and static error under mismatch).
-
-The table above is the shared drive, before the groups were parked. With the groups parked and the
-group buffers (schematic, commit 6d8bac7) the ratio stays within 1.027 to 1.081 at codes 0, 1, 10
-and 15 at both temperature ends of every corner, and the equal-edge charge, divided by the DC
-current, stays within 0.2 ps from code to code at each point:
-
-.. list-table::
-   :header-rows: 1
-
-   * - point
-     - ratio, codes 0, 1, 10, 15
-     - Q at 0, codes 0, 1, 10, 15 (aC)
-   * - tt, -40 °C
-     - 1.029, 1.034, 1.050, 1.059
-     - -46, -62, -223, -301
-   * - tt, 125 °C
-     - 1.041, 1.046, 1.065, 1.076
-     - -20, -26, -100, -117
-   * - ss, -40 °C
-     - 1.027, 1.032, 1.047, 1.055
-     - -105, -142, -499, -680
-   * - ss, 125 °C
-     - 1.035, 1.039, 1.056, 1.065
-     - -36, -48, -176, -218
-   * - ff, -40 °C
-     - 1.033, 1.036, 1.053, 1.062
-     - -18, -24, -93, -124
-   * - ff, 125 °C
-     - 1.047, 1.051, 1.070, 1.081
-     - -9, -12, -51, -57
-
-At the codes that the loop settles on the equal-edge charge is worth -0.49 ps at tt (code 1),
--0.29 and -0.96 ps at ff (code 0, 125 and -40 °C) and -0.93 and -4.19 ps at ss (code 10), against
-0.5 ps (review R46). The down steering conducts for about 4 ps less than its pulse at ss and 0.5 ps
-more at ff, and no sizing of the gated stages tried in three rounds closed that spread (failure
-notes on the gated drive's load and on the group buffers' settling).
-
-The pump bench's offset case (``--amplifier-offset``) forces +3 and -3 mV in series with the
-amplifier's input at equal edges and prints the charge per millivolt that reaches ``vctrl``:
-
-.. list-table::
-   :header-rows: 1
-
-   * - point, drive
-     - code 0 (aC/mV)
-     - code 1 (aC/mV)
-     - code 10 (aC/mV)
-     - code 15 (aC/mV)
-   * - tt, 125 °C, every group toggling
-     - 39.5
-     - 39.3
-     - 42.1
-     - 42.7
-   * - tt, 125 °C, groups parked
-     - 5.84
-     - 8.22
-     - 30.88
-     - 42.84
-   * - ff, -40 °C, every group toggling
-     - 40.5
-     - 40.4
-     - 44.0
-     - 45.1
-   * - ff, -40 °C, groups parked
-     - 6.58
-     - 9.18
-     - 32.83
-     - 45.60
-
-The parked pump's figures follow (3 + code)/4 within about 15 % (schematic, commits ae864fd and
-6d8bac7).
 
 Select window
 -------------
