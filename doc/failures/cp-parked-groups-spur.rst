@@ -47,8 +47,8 @@ The charge per millivolt at the amplifier's input, at equal edges (pump bench's 
 
 With the amplifier of 64 input units the offset bench then gave a 3-sigma die of 9.61, 8.08, 10.67,
 7.96, 9.97 and 7.49 ps at tt, ss and ff, -40 and 125 °C (commit b20b4b7, parallel units merged). The
-equal-edge charge, though, moved with the corner: -0.49 ps of ``Icp`` at tt, code 1, -0.29 and
--0.96 ps at ff, code 0, and -0.93 and -4.19 ps at ss, code 10, where the down steering conducts about
+equal-edge charge, though, moved with the corner: -0.49 ps of ``Icp`` at tt, 125 °C, code 1, -0.29 and
+-0.96 ps at ff, code 0 (125 and -40 °C), and -0.93 and -4.19 ps at ss, code 10, where the down steering conducts about
 4 ps less than its pulse. Three rounds of sizing the gated stages did not close that spread. In the
 transistor loop at ss, N = 18 (``signoff sim ... loop --corner ss``, schematic) the injected edge
 moved from +1.24 to -1.77 ps from the ring's own, in the same direction as the -2.14 ps period
