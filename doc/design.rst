@@ -2055,6 +2055,14 @@ reference path's delay to ``x`` less that zero and the line path's delay, each p
 own short run on the die's cells. The node between the PFD's reset pull-ups floats between resets,
 so every run starts it at the nominal die's value after a reset.
 
+Parallel units with the same terminals run as one device at the mean of their offsets, which is the
+sum of their currents to first order and cuts a run's CPU to about a quarter. Every unit keeps its
+own draw, so the merge does not change a die. At tt, 125 °C the merged bench gave a 3-sigma die of
+11.24 ps (mean +1.77 ps, sigma 3.16 ps) against 11.19 ps (+2.02, 3.06) with every unit its own
+device, and the dies' errors differed by 0.73 ps rms and at most 1.55 ps (``--units``, commit
+ee77343, schematic). For the amplifier's weak-inversion input pair the left-out second-order term
+is about 0.8 mV sigma against its 2.65 mV, an estimate.
+
 The bench prints the mean, sigma, the worst die and ``error_3sigma_ps``, the static error of a
 3-sigma die, which is the mean's magnitude plus three sigma. With 20 dies sigma carries about 16 % of
 sampling error. Against runs at 1 aC with the pair 1 ps either side of the zero, a die's zero sat up
