@@ -575,7 +575,7 @@ The design at commit 99c58bb was read as netlists, the loop and offset logs at e
 pending list, the manual and the failure notes, and run from a clean clone. The loop's jitter
 transfer was computed at the loop's measured G with an edge-level reference written apart from the
 project's code. R41, R46 and R47 rest on that reading and on the project's own figures, not on new
-runs. R44 is built. The others are open and stand in ``signoff/pending``.
+runs. R43 and R44 are built, and R41 in part. The others are open and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -588,16 +588,19 @@ runs. R44 is built. The others are open and stand in ``signoff/pending``.
      - test or run
    * - R41
      - critical
-     - The 3-sigma die's static error is 12.45 to 63.55 ps against 5 ps, up from 7.36 to 33.71 ps
-       before the pump's pulsed charge was mended. The amplifier's offset alone gives sigma 5.09 ps
-       at tt, 125 °C, because every trim group's steering switches toggle at every code and share
-       their nodes' charge with ``vctrl`` at each pulse.
-     - Take the loop-gain trim out of the switching path, or park the off groups, then a larger and
-       cascoded amplifier input pair, some source degeneration and an overlap near 20 to 25 ps.
-       Not built (row ``static_error_mismatch``, key ``offset-mux-gate``).
-     - The pump's pulsed case with ±3 mV forced at the amplifier's input at codes 0, 1, 10 and 15,
-       and the ``offset`` bench with each block mismatched alone at tt, 125 °C and ff, -40 °C. Not
-       built.
+     - Under 15 mV of threshold mismatch the injected edge of a 3-sigma die sat 12.17 to 62.92 ps
+       from the ring's own edge, against 5 ps. Mismatched alone, the amplifier gave a sigma of
+       5.09 ps at tt, 125 °C and 16.6 ps at ff, -40 °C, because its offset moves ``rep`` and every
+       trim group's steering nodes carry that difference into ``vctrl`` at each pulse, about 40 aC
+       per mV at every code.
+     - The amplifier's input pair is 64 lvt units a side and its loads 32 slvt units, all at 168 nm,
+       which cuts its offset from about 8 to 3 mV sigma. Parking the off groups behind group
+       buffers cut the charge to 6 to 9 aC per mV at codes 0 and 1 with dQ/dw held, but moved the
+       ss loop's spur to -34.79 dBc and was not kept. The row stays missed (row
+       ``static_error_mismatch``, keys ``cp-pulse-charge``, ``pfd-copy-load``).
+     - The ``offset`` bench with each block mismatched alone at tt, 125 °C and ff, -40 °C
+       (``make offset-shares``) and the pump bench's ``--amplifier-offset`` case at codes 0, 1, 10
+       and 15 (Duty and static error under mismatch, failure note on the parked trim groups).
    * - R42
      - major
      - Peaking passes on the model's G, not on the loop's. The loop's first correction of a 5 ps step
@@ -609,10 +612,13 @@ runs. R44 is built. The others are open and stand in ``signoff/pending``.
        and the pump's pulsed case from -30 to +30 ps. Not built.
    * - R43
      - major
-     - The ``offset`` bench gives no figure at ss, 125 °C, where the nominal die's charge does not
-       rise with the offset between compared cycles.
-     - Measure each die's zero on settled cycles. Not built (key ``offset-zero``).
-     - The ``offset`` bench at ss, 125 °C gives a figure.
+     - At ss, 125 °C the offset bench found no zero for the nominal die. Its two compared cycles
+       were 400 ps apart, the last window ended before the pulse did, and a pulse at code 10 lifts
+       ``rep`` by 2 mV, which takes about 250 ps a time constant to recover.
+     - The compared cycles are 2 ns apart with windows of equal length, and each run leads with a
+       cycle that is not compared. A die without a zero still fails the bench.
+     - The ``offset`` bench gives a figure at both temperature ends of every corner, ss, 125 °C
+       included (failure note on the offset bench's replica recovery).
    * - R44
      - major
      - CI had 9 CPU-minutes left (141.1 of 150) with the flow bench, its fault and the datasheet's
@@ -630,12 +636,14 @@ runs. R44 is built. The others are open and stand in ``signoff/pending``.
      - A unit test that reads the benches' imports. Not built.
    * - R46
      - major
-     - The dies' mean static error is +3.36 to +8.02 ps, set by the toggling steering pairs and the
-       PFD input copies' plain-inverter load.
-     - Scale the shared charge with the code (R41) and load each copy with a replica of the starved
-       stage. Not built (key ``cp-pulse-charge``).
-     - The pump's equal-edge charge within 0.5 ps of ``Icp`` at every code and corner, and the loop's
-       ``static_error_ps`` within 1 ps at every corner.
+     - The dies' mean static error was +3.3 to +7.9 ps. The toggling steering pairs leave charge at
+       equal edges that differs by corner and code, and the PFD's input copies drive a plain
+       inverter where ``x`` drives the delay line's starved stage.
+     - Not built. With the groups parked the equal-edge charge no longer depends on the code but
+       still spreads from -0.3 ps of ``Icp`` at ff to -4.2 ps at ss, -40 °C. The copies' load is
+       open (keys ``cp-pulse-charge``, ``pfd-copy-load``).
+     - The pump's pulsed case prints the equal-edge charge at codes 0, 1, 10 and 15, and the loop
+       bench prints ``static_error_ps`` at every corner.
    * - R47
      - major
      - The 30 ps step also measures the mux's injection error, 1.36 to 1.64 ps for late references,
