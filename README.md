@@ -115,7 +115,7 @@ logic bench's plants at tt, ss and ff, `tests/cases/plant_*.json`, measured on t
 (the pump's charge per picosecond of PFD pulse against its DC current at every code, every corner and
 both temperature ends, outside CI for its time), `make feedthrough` (reference steps with the pump idle
 at tt, ss and ff, review R40, outside CI for its time), `make duty` and
-`make offset` (the mismatch benches at tt, 125 °C, which also run in the sign-off at every corner), `make bias-mismatch` (the bias over 20 mismatch dies at both temperature ends of every corner, outside CI for its CPU), `make trim`
+`make offset` (the mismatch benches at tt, 125 °C, which also run in the sign-off at every corner), `make offset-shares` (the static error under mismatch with each block mismatched alone at tt, 125 °C and ff, -40 °C, outside CI for its CPU), `make bias-mismatch` (the bias over 20 mismatch dies at both temperature ends of every corner, outside CI for its CPU), `make trim`
 (the pump at every trim code at tt), `make line-step` (the ring's period after a `vctrl` step at tt),
 `make crossings` (each block's shortest bench at the crossings of the corners), `make wire2` (the
 whole sign-off with every wire load doubled, standing in for layout), `make plots` (the PNG
