@@ -502,6 +502,15 @@ wrdata {name}.txt loopdb loopphase amplifierdb"""
     return rows
 
 
+
+def timed(measure, *args):
+    """measure(*args) and the CPU seconds of the simulations that it ran."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    row = measure(*args)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return row, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
 def pulsed(header, folder, args, temperature):
     corner = args.corner or "signoff"
     codes = args.codes or LOOP_CODES.get(corner, (TRIM,))
@@ -511,14 +520,11 @@ def pulsed(header, folder, args, temperature):
     print(" code   dQ/dw (uA)   DC (uA)   ratio   neighbour slopes / DC       overlap (ps)   Q at 0 (aC)   up-dn (%)   cpu (s)")
     ratios = []
     for code in codes:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            row = pulsed_gain(header, Path(folder) / f"code{code}", args.icp, point, code)
+            row, cpu = timed(pulsed_gain, header, Path(folder) / f"code{code}", args.icp, point, code)
         except (ngspice.SimulationError, MeasurementError, ValueError) as error:
             print(f"  {code:3d}  FAILED: {error}")
             return 1
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         ratios.append(row["ratio"])
         verdict = "" if RATIO_LIMITS[0] <= row["ratio"] <= RATIO_LIMITS[1] else \
             f"   miss, outside {RATIO_LIMITS[0]:g} to {RATIO_LIMITS[1]:g}"
@@ -540,14 +546,11 @@ def amplifier_offset(header, folder, args, temperature):
     print(" code" + "".join(f"   Q at {offset * 1e3:+g} mV (aC)" for offset in AMPLIFIER_OFFSETS)
           + "   dQ/dVos (aC/mV)   cycle spread (aC)   cpu (s)")
     for code in codes:
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            row = offset_charge(header, Path(folder) / f"code{code}", args.icp, point, code)
+            row, cpu = timed(offset_charge, header, Path(folder) / f"code{code}", args.icp, point, code)
         except (ngspice.SimulationError, MeasurementError, ValueError) as error:
             print(f"  {code:3d}  FAILED: {error}")
             return 1
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         cells = "".join(f"   {charge * 1e18:18.1f}" for charge in row["charges"])
         print(f"  {code:3d}{cells}   {row['slope'] * 1e15:15.2f}   {row['spread'] * 1e18:17.1f}   {cpu:7.1f}")
     print(f"runs in {folder}")
