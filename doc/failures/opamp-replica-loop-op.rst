@@ -14,5 +14,6 @@ for ss, -40 °C at codes 7 and 9. The idle sweep at the same point solves, and t
 copy of the amplifier with 21 kΩ loads solved the deck without it, which shows how narrow the
 failure is rather than a cause.
 
-Not mended in the amplifier. The loop deck needs the same retry with a start for ``icp`` as the
-bench's other decks.
+Not mended in the amplifier. The loop deck now goes through the bench's retry with a start for
+``icp`` like the other decks (commit e5e0feb). On the pump of commit 6d8bac7 it solved every point
+at ss, -40 °C without the retry, so the retry is exercised only by its unit test.
