@@ -1,7 +1,7 @@
 Charge pump: gated quarter drivers load the shared first stage by the code
 ==========================================================================
 
-Each trim group that is off now holds its steering, dump and replica switches open, with its up
+The pump described here, with its off trim groups parked, was built on commits fa77b2b to 6d8bac7 and not kept, because it moved the ss loop's spur over its limit (failure note on the parked trim groups). Each trim group that is off holds its steering, dump and replica switches open, with its up
 nodes parked at ``vss`` and its down nodes at ``vdd`` by 1-fin rvt devices. Every quarter has its
 own second stage behind the shared first inverter of each line: a nand2 on ``updrive`` and
 ``upbdrive`` and a nor2 on ``dndrive`` and ``dnbdrive``, enabled by the group's bit and tied on in
@@ -109,7 +109,7 @@ was tried.
 Group buffers
 -------------
 
-The shared first stages now drive only a buffer for each group, one 1p/1n inverter a quarter on the
+The shared first stages then drove only a buffer for each group, one 1p/1n inverter a quarter on the
 group's own node, and the gated stages of each group take their input from that node. An inverter
 swings its output at every code, so the load on ``upmid``, ``upbmid``, ``dnmid`` and ``dnbmid`` (36
 fins each) no longer follows the enables, and a group's gated stages load only their own buffer. The
@@ -146,7 +146,7 @@ code 0. The pulsed case gives the following (schematic, commit 6d8bac7, 86 to 12
      - 1.047, 1.051, 1.070, 1.081
      - -9, -12, -51, -57
 
-The DC sweep at ff, 125 °C, code 15 now solves without a start for the bias diode. The equal-edge
+The DC sweep at ff, 125 °C, code 15 solved without a start for the bias diode. The equal-edge
 charge over the DC current is the same at every code of a point to within 0.2 ps. At the codes the
 loop settles on it is -0.49 ps at tt, 125 °C (code 1), -0.29 and -0.96 ps at ff (code 0) and -0.93
 and -4.19 ps at ss, 125 °C and -40 °C (code 10), against an aim of 0.5 ps. The spread over the

@@ -1,7 +1,7 @@
 Charge pump: a strong dnb group buffer left dnbmid unsettled within a pulse
 ==========================================================================
 
-Each trim group now has its own buffer behind the shared first stage of each line, one inverter a
+The pump described here, with its off trim groups parked, was built on commits fa77b2b to 6d8bac7 and not kept, because it moved the ss loop's spur over its limit (failure note on the parked trim groups). Each trim group had its own buffer behind the shared first stage of each line, one inverter a
 quarter, and the gated stages of a side take their input from the other line's buffers because the
 added stage inverts. With every buffer at 1p/1n a quarter, the edges of the drive nets at tt, 125 °C
 agreed within 0.33 ps between codes 0 and 15 at equal edges, but the equal-edge charge was -184 aC at
@@ -29,7 +29,7 @@ put 72 fins on ``dnbmid``, which the 5-fin first stage could not settle within a
 0.61 V at equal edges). A longer pulse let the node swing further, so the down steering's conduction
 grew faster than the pulse.
 
-Every group buffer is now 1p/1n, which leaves 36 fins on each shared node. The charge is set on the
+Every group buffer was then made 1p/1n, which leaves 36 fins on each shared node. The charge is set on the
 gated stages instead, with 2 n fins a quarter on ``dndrive`` and 1 p fin on ``upbdrive``. At tt,
 125 °C, code 1 this gave a ratio of 1.046 and -25.7 aC at equal edges (the 1-fin ``dnbbuf`` alone gave
 1.045 and -244 aC).
