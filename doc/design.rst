@@ -2065,10 +2065,9 @@ is about 0.8 mV sigma against its 2.65 mV, an estimate.
 
 The bench prints the mean, sigma, the worst die and ``error_3sigma_ps``, the static error of a
 3-sigma die, which is the mean's magnitude plus three sigma. With 20 dies sigma carries about 16 % of
-sampling error. Against runs at 1 aC with the pair 1 ps either side of the zero, a die's zero sat up
-to 1.3 ps late at tt, 125 °C while the nominal die's agreed within 0.1 ps, so the mean is likely read
-about 1 ps low. The rehearsal of CI on commit efbba32 gave (schematic), beside the 3-sigma die of
-commit 6e9de49, before the longer reset overlap:
+sampling error. The rehearsal of CI on commit cfa738b gave (schematic, parallel units merged),
+beside the same bench on the circuits before the amplifier of 64 input units (commit dede979, every
+unit its own device, cycles a reference period apart and no lead cycle):
 
 .. list-table::
    :header-rows: 1
@@ -2083,76 +2082,141 @@ commit 6e9de49, before the longer reset overlap:
      - CPU (s)
    * - tt, -40 °C
      - 1
-     - +4.91
-     - 9.06
-     - +23.23
-     - 32.10
-     - 13.74
-     - 187
+     - +1.70
+     - 4.53
+     - +10.77
+     - 15.29
+     - 31.31
+     - 132
    * - tt, 125 °C
      - 1
-     - +3.61
-     - 4.84
-     - +14.20
-     - 18.12
-     - 7.38
-     - 135
+     - +1.77
+     - 3.16
+     - +9.78
+     - 11.24
+     - 18.07
+     - 58
    * - ss, -40 °C
      - 10
-     - +3.36
-     - 3.03
-     - +8.23
-     - 12.45
-     - 7.36
-     - 164
+     - +2.99
+     - 2.73
+     - +9.53
+     - 11.17
+     - 12.17
+     - 114
    * - ss, 125 °C
      - 10
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - stopped
+     - +3.47
+     - 2.82
+     - +9.01
+     - 11.94
+     - 12.83
+     - 55
    * - ff, -40 °C
      - 0
-     - +8.02
-     - 18.51
-     - +43.17
-     - 63.55
-     - 33.71
-     - 310
+     - +3.87
+     - 8.78
+     - +25.91
+     - 30.22
+     - 62.92
+     - 103
    * - ff, 125 °C
      - 0
-     - +6.50
-     - 9.38
-     - +26.36
-     - 34.63
-     - 10.29
-     - 172
+     - +3.29
+     - 4.53
+     - +13.17
+     - 16.89
+     - 34.97
+     - 75
 
-At ss, 125 °C the nominal die's charge fell between the two compared cycles of each of its three
-runs, by 634 to 716 aC, more than the 6 ps between them raises it, and the bench stopped plainly
-(key ``offset-zero``). The pump runs at code 10 there, 188 µA through a 67 ps overlap, inside
-cycles of 400 ps, so the second cycle likely carries what the first left; that was not shown.
+Every point now gives a figure. ss, 125 °C had none while the compared cycles were 400 ps apart
+(failure note on the offset bench's replica recovery).
 
-The figures are 1.7 to 3.4 times those before the longer overlap, and the worst die is seed 4 at
-four points of five. A die's error is its charge at the nominal zero divided by the slope of its
-charge about its own zero. At tt, 125 °C that slope was 105 to 271 aC/ps before, 2.0 to 5.2 times
-the DC current, and is now 47.5 to 65.8 aC/ps, while error times slope spreads alike, a sigma of
-308 aC before and 270 aC now (offset bench at that point on 735dd07 and e0eb7c7). So the longer
-overlap does not add mismatch charge: the pump's steep slope near zero no longer divides it down.
-With one block mismatched at a time at the same point on e0eb7c7, the amplifier alone gave a sigma of
-5.09 ps (a 3-sigma die of 19.15 ps), the pump alone 1.26 ps (5.63 ps) and the PFD alone 1.10 ps
-(5.07 ps); the receiver, the mux and the copies of the mux were not run alone. The amplifier's offset
-is nearly the whole figure. That it acts through the pump's output conductance while both currents
-flow in the overlap is an inference from its size: 270 aC over the 50.7 ps overlap is 5.3 µA, about
-a tenth of the current (failure note on the pulsed gain).
+A die's error is its charge at the nominal zero divided by the slope of its charge about its own
+zero, so each block's share can be estimated. The amplifier's share is the charge that its offset
+moves into ``vctrl`` at each pulse over ``Icp``: 39.3 aC/mV times 2.97 mV over 52 µA is 2.2 ps at tt,
+125 °C, code 1, and 40.5 aC/mV times 3.41 mV over about 19 µA is 7.3 ps at ff, -40 °C, code 0. The
+pump's own sources and sinks act through the reset overlap, t_ov times their mismatch ΔI/Icp, and
+the PFD, the mux, the receiver and the ``fb`` gate through the spread of their path delays. The
+``offset`` bench with each block mismatched alone over the same 20 dies (``make offset-shares``,
+outside CI for its time) gave these sigmas, beside the same bench on the circuits before the new
+amplifier (commit 48704fb, every unit its own device, cycles 400 ps apart) and on the pump with its
+off groups parked (commit b20b4b7, not kept, below):
 
-Before the longer overlap, with one block mismatched at a time over the first 10 dies at tt, 25 °C
-and before the mux was built from units, the amplifier gave 1.5 ps sigma, the mux 1.35 ps, the PFD
-0.86 ps, the pump 0.56 ps, and the receiver and the copies of the mux 0.80 ps together. The
-amplifier's input pair in 32 units cut its share then, but took the loop's start at ss over its
-1 mV check, and is back at 16 (failure note on the 32-unit input pair).
+.. list-table::
+   :header-rows: 1
+
+   * - block mismatched
+     - tt, 125 °C before (ps)
+     - tt, 125 °C (ps)
+     - tt, 125 °C parked (ps)
+     - ff, -40 °C before (ps)
+     - ff, -40 °C (ps)
+     - ff, -40 °C parked (ps)
+   * - every block
+     - 4.84
+     - 3.16
+     - 2.48
+     - 18.51
+     - 8.78
+     - 3.29
+   * - amplifier
+     - 5.09
+     - 2.18
+     - 0.46
+     - 16.62
+     - 7.56
+     - 1.11
+   * - pump sources and sinks
+     - 1.21
+     - 1.52
+     - 1.48
+     - 2.31
+     - 2.04
+     - 2.64
+   * - pump switches and drivers
+     - 0.70
+     - 0.80
+     - 1.13
+     - 1.22
+     - 1.41
+     - 0.79
+   * - PFD
+     - 1.10
+     - 1.24
+     - 1.14
+     - 2.02
+     - 2.32
+     - 0.73
+   * - mux
+     - 0.88
+     - 0.95
+     - 0.99
+     - 1.33
+     - no figure
+     - 0.62
+   * - receiver
+     - 0.42
+     - 0.47
+     - 0.39
+     - 0.86
+     - 0.75
+     - 0.28
+   * - ``fb`` gate
+     - 0.84
+     - 0.92
+     - 0.88
+     - 1.15
+     - 1.04
+     - 0.66
+
+With the mux alone at ff, -40 °C one die's charge read 40 aC apart between two runs at nearly the
+same offset, about 2 ps of its slope at code 0, and the bench stopped without a figure. The
+amplifier's share follows the estimate within 4 %. Through the 50.7 and 33.7 ps overlaps the pump's
+sources and sinks stand for a ΔI/Icp of 3.0 % sigma at tt, 125 °C (code 1, 16 units a side) and
+6.1 % at ff, -40 °C (code 0, 12 units). The amplifier is still the share to take at ff, where the
+shared drive turns its 3.4 mV into 7.6 ps at 19 µA. Parking the off groups takes it to 1.1 ps, and
+then the pump's own sources and sinks lead at every point.
 
 Attempts on the mismatch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2169,7 +2233,7 @@ Attempts on the mismatch rows
 #. The delay line's inverters and starvers and the mux's devices in units (failure note on the
    starver units). 47.88 to 51.96 % at the worst point (rehearsal of CI on 6e9de49).
 
-``static_error_mismatch`` is still missed after six attempts:
+``static_error_mismatch`` is still missed after nine attempts:
 
 #. The receiver's gate copy, the PFD's reset and evaluate devices and the pump's steering switches in
    units (failure note on static error under mismatch beyond 5 ps). 6.8 to 12.6 ps on e9ffad9, when
@@ -2184,12 +2248,39 @@ Attempts on the mismatch rows
 #. The pump's pulsed charge brought to its DC current by the longer reset overlap (Pulsed charge),
    which was expected to take away the dies whose charge rises slowly with the offset. It made
    the slope honest and the figure larger: 12.45 to 63.55 ps (rehearsal of CI on efbba32).
+#. The amplifier's input pair in 64 lvt units a side and its loads in 32 slvt units, all at 168 nm
+   (Sequence). Its offset falls from 7.4 to 8.7 mV sigma to 3.0 to 3.4 mV, and the figure from
+   18.07 to 11.24 ps at tt, 125 °C and from 62.92 to 30.22 ps at ff, -40 °C (offset bench on
+   commits dede979 and ee77343). This is the design.
+#. The off trim groups parked, with every quarter's gated second stage behind the shared first
+   inverter of each line. The charge per millivolt of the amplifier's offset fell from about 40 to
+   6 to 9 aC at codes 0 and 1, and the figure to 8.17 ps at tt, 125 °C and 10.12 ps at ff, -40 °C
+   (commit fa77b2b with the new amplifier, every unit its own device). An enabled gate loads the
+   shared inverter more than a disabled one, so dQ/dw reached 1.19 times the DC current at codes 10
+   and 15, and it was not kept (failure note on the gated drive's load).
+#. The same with a buffer a quarter on each group's own node (commit 6d8bac7). dQ/dw stays within
+   1.027 to 1.081 of the DC current at every code tried, and the figure is 7.49 to 10.67 ps at the
+   six points (commit b20b4b7). Its equal-edge charge spreads from -0.3 ps of ``Icp`` at ff to
+   -4.2 ps at ss, -40 °C, which moved the ss loop's injected edge to -1.77 ps and its spur to
+   -34.79 dBc against -35 dBc, so it was not kept (failure note on the parked trim groups).
 
-``static_error_mismatch`` stays missed with its best figure, 7.36 to 33.71 ps on 6e9de49, read through
-a pump slope two to five times its DC current, and 12.45 to 63.55 ps now. The amplifier's offset,
-about 19 ps of a 3-sigma die at tt, 125 °C on its own, is the share to take next: a larger input
-pair with its systematic offset held under the loop's 1 mV start check, or a pump whose output
-conductance turns less of the offset into current.
+``static_error_mismatch`` stays missed. Its best figure on the design is 11.17 to 30.22 ps at the six
+points (rehearsal of CI on cfa738b), and 7.49 to 10.67 ps on the parked pump, which loses the ss
+spur.
+
+For 5 ps a 3-sigma die needs its mean within about 0.5 ps and a sigma of 1.5 ps, about 0.55 ps for
+each of the seven blocks in the shares table. On the parked pump the sigma is 2.48 ps at tt, 125 °C
+and 3.29 ps at ff, -40 °C. Offsets fall with the square root of the area. Through today's overlaps
+the pump's sources and sinks need their ΔI/Icp at 1.1 % at tt and 1.6 % at ff, against 2.9 and
+7.8 %, which is seven and twenty-four times their units. With an overlap near 20 ps they need 2.75 %,
+about once and eight times, but R35 allows that overlap only if the currents still settle inside
+it. The PFD and the pump's switches and drivers need about four times their area, the mux about
+three times, which adds the same factor to the load on ``line`` and ``ref`` and slows the ring, and
+the ``fb`` gate about two and a half times. The amplifier's share at ff halves with twice the pump
+current in the same units and twice C_int (15.6 pF) for the same G. The equal-edge charge must also
+follow the corner within about 1 ps at the loop's code, which neither drive of the parked groups
+did. The pump's current and power need not change otherwise, but every added gate lengthens the
+drive's edges, which the pulsed charge must still follow.
 
 Crossings
 ---------
