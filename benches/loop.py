@@ -58,6 +58,9 @@ FEED_STEPS = ((4, 10e-12), (16, -10e-12))
 FEED_COUNT = 10
 REPLICA_LIMIT = 1e-3
 
+# 10 Gohm on every node for an operating point that fails without it
+HELD_SHUNT = 1e10
+
 # share of a ring period over N cycles that the select window follows (review R3)
 REACH = 0.25
 
@@ -198,7 +201,13 @@ def held_point(cells, header, folder, mult, band, level, bias_state, trim=TRIM):
                         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12", "tran 1p 1p",
                         "wrdata point.txt all", "let reached = time[length(time)-1]", "print reached", ".endc", ".end"])
     where = Path(folder) / "point"
-    ngspice.run(bench, where, "point", stop=1e-12)
+    try:
+        ngspice.run(bench, where, "point", stop=1e-12)
+    except ngspice.SimulationError:
+        # at ff, N = 18 with the amplifier of 64 input units every stepping failed at the reference
+        # driver, and 10 Gohm on every node, as the offset bench carries, found the same point as a
+        # start for icp
+        ngspice.run(bench.replace(".control", f".options rshunt={HELD_SHUNT:g}\n.control", 1), where, "point", stop=1e-12)
     point = measure.final_values(where / "point.txt")
     missing = [node for node in ("vdd", "vctrl", "xdut.icp", "xdut.iline", "xdut.rep", "xdut.xline.tgate") if node not in point]
     if missing:
