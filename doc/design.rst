@@ -54,7 +54,7 @@ hand-written SPICE and holds C_int and the wire load of the nets between blocks.
    * - ``opamp``
      - single-stage amplifier of the replica loop
      - ``inp inn out ibias``
-     - 196
+     - 44
    * - ``bias``
      - weak-inversion beta multiplier with a switched-capacitor resistor clocked by ``ref``, start-up,
        the delay line's tail feed, and the preset level from a divider of the supply
@@ -1163,18 +1163,12 @@ the edge until ``rep`` stays within 1 mV of ``vctrl`` and ``vctrl`` within 1 mV 
      - 24.2
      - 24.7
 
-The amplifier's input pair is 64 lvt units a side and its loads 32 slvt units a side on 24 kΩ, all
-of one fin at 168 nm, so that its random offset falls to 2.97 to 3.41 mV sigma (7.36 to 8.71 mV
-with 16 input units at 42 nm and 4 load units, 40 dies with every instance mismatched at tt and ff,
--40 and 125 °C, schematic, commit 7b5560f). The long units keep the tail's headroom: 64 units at
-42 nm raised the tail by 45 mV and left ``rep`` 5.14 mV from ``vctrl`` at ss, 125 °C, 0.50 V, and lvt
-loads moved the mirror 27 to 37 mV against the slvt sources' ``vpg`` over temperature (failure note
-on the amplifier's short units). The loads sit 0.11 to 0.13 V from ``vdd`` at ff, 125 °C, which leaves
-no room for a cascode. The drain difference between the two halves sets ``rep`` less ``vctrl``,
-which the pump bench holds within 0.21 mV from 0.34 to 0.46 V at every corner and temperature
-end. At ss, 125 °C, 0.50 V the up sources leave saturation and ``rep`` stays 2.46 mV below
-``vctrl`` (2.60 mV with the old amplifier), which is the compliance edge of R18. The settling times
-in the table moved by at most 2.3 ns with the new amplifier (pump bench at code 1, commit 7b5560f). In the chip ``vpre`` comes from the bias block's
+The amplifier's loads are four 1-fin slvt devices a side on 21 kΩ, which put its mirror node at the
+``vpg`` that the pump needs at ss, 125 °C. Its gain is only 15 to 29 when hot, so the drain
+difference between its two halves sets ``rep`` less ``vctrl``. The pump bench holds that within
+0.23 mV from 0.34 to 0.46 V at every corner and temperature end. At ss, 125 °C, 0.50 V the up
+sources leave saturation, the replica loop has 16.9 dB of gain, and ``rep`` stays 2.89 mV below
+``vctrl``, which is the compliance edge of R18. In the chip ``vpre`` comes from the bias block's
 divider, whose 3.4 kΩ lengthens the preset, and this bench does not include it. The controller
 waits 16 reference cycles (64 ns) after the last preset or acquisition pulse before it raises
 ``inj_en``, which covers 58.1 ns at ss, -40 °C.
