@@ -1,7 +1,7 @@
 Replica amplifier: the pump bench's loop deck found no operating point at ss, -40 °C
 ====================================================================================
 
-The amplifier described here, with 64 input units at 168 nm, was built on commit 7b5560f and not kept (failure note on the 64-unit amplifier's cold start). With the amplifier in 64 input units and 32 load units a side at 168 nm (commit 7b5560f), the pump
+The amplifiers with 64 input units described here, tried up to commit 7b5560f, were not kept (failure note on the 64-unit amplifier's cold start). With the amplifier in 64 input units and 32 load units a side at 168 nm (commit 7b5560f), the pump
 bench at ss, -40 °C stopped in its replica-loop case at 0.46 V. The AC deck's operating point failed
 through gmin and source stepping and the transient fallback ("trouble with node icp"), and the bench
 printed no loop figures there. Every other case at that point and the whole bench at the other five

@@ -1,7 +1,7 @@
 Replica amplifier: 64 short input units lost the gain at the top of the compliance
 ==================================================================================
 
-The amplifier described here, with 64 input units at 168 nm, was built on commit 7b5560f and not kept (failure note on the 64-unit amplifier's cold start). The input pair was first split into 64 one-fin lvt units a side at 42 nm, as before, with 16 slvt
+The amplifiers with 64 input units described here, tried up to commit 7b5560f, were not kept (failure note on the 64-unit amplifier's cold start). The input pair was first split into 64 one-fin lvt units a side at 42 nm, as before, with 16 slvt
 load units a side at 42 nm on 30 kΩ. Over 40 seeds at tt, -40 °C the offset fell from 7.97 to 3.57
 mV sigma, but at ss, 125 °C, 0.50 V ``rep`` ended 5.14 mV below ``vctrl``, against 2.60 mV with the
 16-unit pair (pump's idle replica loop, schematic, on ae864fd and a scratch copy of the amplifier).
