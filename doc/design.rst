@@ -2054,8 +2054,8 @@ sum of their currents to first order and cuts a run's CPU to about a quarter. Ev
 own draw, so the merge does not change a die. At tt, 125 °C the merged bench gave a 3-sigma die of
 11.24 ps (mean +1.77 ps, sigma 3.16 ps) against 11.19 ps (+2.02, 3.06) with every unit its own
 device, and the dies' errors differed by 0.73 ps rms and at most 1.55 ps (``--units``, commit
-ee77343, schematic). For the amplifier's weak-inversion input pair the left-out second-order term
-is about 0.8 mV sigma against its 2.65 mV, an estimate.
+ee77343 with the amplifier of 64 input units, schematic). For that amplifier's weak-inversion input
+pair the left-out second-order term is about 0.8 mV sigma against its 2.65 mV, an estimate.
 
 The bench prints the mean, sigma, the worst die and ``error_3sigma_ps``, the static error of a
 3-sigma die, which is the mean's magnitude plus three sigma. With 20 dies sigma carries about 16 % of
@@ -2133,20 +2133,21 @@ moves into ``vctrl`` at each pulse over ``Icp``: 39.3 aC/mV times 2.97 mV over 5
 pump's own sources and sinks act through the reset overlap, t_ov times their mismatch ΔI/Icp, and
 the PFD, the mux, the receiver and the ``fb`` gate through the spread of their path delays. The
 ``offset`` bench with each block mismatched alone over the same 20 dies (``make offset-shares``,
-outside CI for its time) gave these sigmas, beside the same bench on the circuits before the new
-amplifier (commit 48704fb, every unit its own device, cycles 400 ps apart) and on the pump with its
-off groups parked (commit b20b4b7, not kept, below):
+outside CI for its time) gave these sigmas on the design (commit 48704fb, every unit its own
+device, cycles 400 ps apart), with the amplifier of 64 input units (commit ed38196, parallel units
+merged) and with that amplifier and the off groups parked (commit b20b4b7), neither of them kept
+(Attempts on the mismatch rows):
 
 .. list-table::
    :header-rows: 1
 
    * - block mismatched
-     - tt, 125 °C before (ps)
-     - tt, 125 °C (ps)
-     - tt, 125 °C parked (ps)
-     - ff, -40 °C before (ps)
-     - ff, -40 °C (ps)
-     - ff, -40 °C parked (ps)
+     - tt, 125 °C, design (ps)
+     - tt, 125 °C, 64 units (ps)
+     - tt, 125 °C, parked (ps)
+     - ff, -40 °C, design (ps)
+     - ff, -40 °C, 64 units (ps)
+     - ff, -40 °C, parked (ps)
    * - every block
      - 4.84
      - 3.16
@@ -2208,9 +2209,10 @@ With the mux alone at ff, -40 °C one die's charge read 40 aC apart between two 
 same offset, about 2 ps of its slope at code 0, and the bench stopped without a figure. The
 amplifier's share follows the estimate within 4 %. Through the 50.7 and 33.7 ps overlaps the pump's
 sources and sinks stand for a ΔI/Icp of 3.0 % sigma at tt, 125 °C (code 1, 16 units a side) and
-6.1 % at ff, -40 °C (code 0, 12 units). The amplifier is still the share to take at ff, where the
-shared drive turns its 3.4 mV into 7.6 ps at 19 µA. Parking the off groups takes it to 1.1 ps, and
-then the pump's own sources and sinks lead at every point.
+6.1 % at ff, -40 °C (code 0, 12 units). The amplifier is the share to take, 16.6 ps at ff, -40 °C
+on the design. The larger amplifier leaves 7.6 ps there, where the shared drive turns its 3.4 mV
+into charge at 19 µA. Parking the off groups takes it to 1.1 ps, and then the pump's own sources and
+sinks lead at every point.
 
 Attempts on the mismatch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2243,9 +2245,10 @@ Attempts on the mismatch rows
    which was expected to take away the dies whose charge rises slowly with the offset. It made
    the slope honest and the figure larger: 12.45 to 63.55 ps (rehearsal of CI on efbba32).
 #. The amplifier's input pair in 64 lvt units a side and its loads in 32 slvt units, all at 168 nm
-   (Sequence). Its offset falls from 7.4 to 8.7 mV sigma to 3.0 to 3.4 mV, and the figure from
-   18.07 to 11.24 ps at tt, 125 °C and from 62.92 to 30.22 ps at ff, -40 °C (offset bench on
-   commits dede979 and ee77343). This is the design.
+   (commit 7b5560f). Its offset fell from 7.4 to 8.7 mV sigma to 3.0 to 3.4 mV, and the figure to
+   11.17 to 30.22 ps at the six points (rehearsal of CI on cfa738b). The model bench's cold start at
+   ss, N = 16 then ended without lock, so it was not kept (failure note on the 64-unit amplifier's
+   cold start).
 #. The off trim groups parked, with every quarter's gated second stage behind the shared first
    inverter of each line. The charge per millivolt of the amplifier's offset fell from about 40 to
    6 to 9 aC at codes 0 and 1, and the figure to 8.17 ps at tt, 125 °C and 10.12 ps at ff, -40 °C
