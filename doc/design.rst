@@ -2128,8 +2128,9 @@ Every point now gives a figure. ss, 125 °C had none while the compared cycles w
 
 A die's error is its charge at the nominal zero divided by the slope of its charge about its own
 zero, so each block's share can be estimated. The amplifier's share is the charge that its offset
-moves into ``vctrl`` at each pulse over ``Icp``: 39.3 aC/mV times 2.97 mV over 52 µA is 2.2 ps at tt,
-125 °C, code 1, and 40.5 aC/mV times 3.41 mV over about 19 µA is 7.3 ps at ff, -40 °C, code 0. The
+moves into ``vctrl`` at each pulse over ``Icp``: 39.3 aC/mV times 7.36 mV over 52 µA is 5.6 ps at tt,
+125 °C, code 1, and 40.5 aC/mV times 8.71 mV over about 19 µA is 18.6 ps at ff, -40 °C, code 0, and
+with the 64-unit amplifier's 2.97 and 3.41 mV, 2.2 and 7.3 ps. The
 pump's own sources and sinks act through the reset overlap, t_ov times their mismatch ΔI/Icp, and
 the PFD, the mux, the receiver and the ``fb`` gate through the spread of their path delays. The
 ``offset`` bench with each block mismatched alone over the same 20 dies (``make offset-shares``,
@@ -2207,7 +2208,7 @@ merged) and with that amplifier and the off groups parked (commit b20b4b7), neit
 
 With the mux alone at ff, -40 °C one die's charge read 40 aC apart between two runs at nearly the
 same offset, about 2 ps of its slope at code 0, and the bench stopped without a figure. The
-amplifier's share follows the estimate within 4 %. Through the 50.7 and 33.7 ps overlaps the pump's
+amplifier's share follows the estimate within 12 %. Through the 50.7 and 33.7 ps overlaps the pump's
 sources and sinks stand for a ΔI/Icp of 3.0 % sigma at tt, 125 °C (code 1, 16 units a side) and
 6.1 % at ff, -40 °C (code 0, 12 units). The amplifier is the share to take, 16.6 ps at ff, -40 °C
 on the design. The larger amplifier leaves 7.6 ps there, where the shared drive turns its 3.4 mV
