@@ -575,7 +575,7 @@ The design at commit 99c58bb was read as netlists, the loop and offset logs at e
 pending list, the manual and the failure notes, and run from a clean clone. The loop's jitter
 transfer was computed at the loop's measured G with an edge-level reference written apart from the
 project's code. R41, R46 and R47 rest on that reading and on the project's own figures, not on new
-runs. R43 and R44 are built, and R41 in part. The others are open and stand in ``signoff/pending``.
+runs. R43 and R44 are built. The others are open and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -593,11 +593,12 @@ runs. R43 and R44 are built, and R41 in part. The others are open and stand in `
        5.09 ps at tt, 125 °C and 16.6 ps at ff, -40 °C, because its offset moves ``rep`` and every
        trim group's steering nodes carry that difference into ``vctrl`` at each pulse, about 40 aC
        per mV at every code.
-     - The amplifier's input pair is 64 lvt units a side and its loads 32 slvt units, all at 168 nm,
-       which cuts its offset from about 8 to 3 mV sigma. Parking the off groups behind group
-       buffers cut the charge to 6 to 9 aC per mV at codes 0 and 1 with dQ/dw held, but moved the
-       ss loop's spur to -34.79 dBc and was not kept. The row stays missed (row
-       ``static_error_mismatch``, keys ``cp-pulse-charge``, ``pfd-copy-load``).
+     - Not built. An amplifier of 64 input units at 168 nm cut its offset from about 8 to 3 mV
+       sigma, but the model bench's cold start at ss, N = 16 then ended without lock. Parking the
+       off groups behind group buffers cut the charge to 6 to 9 aC per mV at codes 0 and 1 with
+       dQ/dw held, but moved the ss loop's spur to -34.79 dBc. Neither was kept, and the row stays
+       missed (row ``static_error_mismatch``, keys ``controller-perturbed``, ``cp-pulse-charge``,
+       ``pfd-copy-load``).
      - The ``offset`` bench with each block mismatched alone at tt, 125 °C and ff, -40 °C
        (``make offset-shares``) and the pump bench's ``--amplifier-offset`` case at codes 0, 1, 10
        and 15 (Duty and static error under mismatch, failure note on the parked trim groups).
