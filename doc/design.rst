@@ -2059,9 +2059,9 @@ pair the left-out second-order term is about 0.8 mV sigma against its 2.65 mV, a
 
 The bench prints the mean, sigma, the worst die and ``error_3sigma_ps``, the static error of a
 3-sigma die, which is the mean's magnitude plus three sigma. With 20 dies sigma carries about 16 % of
-sampling error. The rehearsal of CI on commit cfa738b gave (schematic, parallel units merged),
-beside the same bench on the circuits before the amplifier of 64 input units (commit dede979, every
-unit its own device, cycles a reference period apart and no lead cycle):
+sampling error. The rehearsal of CI on commit 90bc70b gave (schematic, parallel units merged),
+beside the same bench with the amplifier of 64 input units, which was not kept (rehearsal of CI on
+cfa738b):
 
 .. list-table::
    :header-rows: 1
@@ -2072,56 +2072,56 @@ unit its own device, cycles a reference period apart and no lead cycle):
      - sigma (ps)
      - worst die (ps)
      - 3-sigma die (ps)
-     - before (ps)
+     - 64 units (ps)
      - CPU (s)
    * - tt, -40 °C
      - 1
-     - +1.70
-     - 4.53
-     - +10.77
+     - +4.33
+     - 7.87
+     - +19.72
+     - 27.94
      - 15.29
-     - 31.31
-     - 132
+     - 98
    * - tt, 125 °C
      - 1
-     - +1.77
-     - 3.16
-     - +9.78
+     - +3.34
+     - 4.83
+     - +12.99
+     - 17.83
      - 11.24
-     - 18.07
-     - 58
+     - 75
    * - ss, -40 °C
      - 10
-     - +2.99
-     - 2.73
-     - +9.53
+     - +3.59
+     - 2.98
+     - +8.37
+     - 12.54
      - 11.17
-     - 12.17
-     - 114
+     - 87
    * - ss, 125 °C
      - 10
-     - +3.47
-     - 2.82
-     - +9.01
+     - +3.89
+     - 2.97
+     - +8.80
+     - 12.81
      - 11.94
-     - 12.83
-     - 55
+     - 66
    * - ff, -40 °C
      - 0
-     - +3.87
-     - 8.78
-     - +25.91
+     - +8.80
+     - 16.02
+     - +34.67
+     - 56.86
      - 30.22
-     - 62.92
-     - 103
+     - 146
    * - ff, 125 °C
      - 0
-     - +3.29
-     - 4.53
-     - +13.17
+     - +6.27
+     - 8.91
+     - +24.53
+     - 32.99
      - 16.89
-     - 34.97
-     - 75
+     - 92
 
 Every point now gives a figure. ss, 125 °C had none while the compared cycles were 400 ps apart
 (failure note on the offset bench's replica recovery).
@@ -2262,9 +2262,10 @@ Attempts on the mismatch rows
    -4.2 ps at ss, -40 °C, which moved the ss loop's injected edge to -1.77 ps and its spur to
    -34.79 dBc against -35 dBc, so it was not kept (failure note on the parked trim groups).
 
-``static_error_mismatch`` stays missed. Its best figure on the design is 11.17 to 30.22 ps at the six
-points (rehearsal of CI on cfa738b), and 7.49 to 10.67 ps on the parked pump, which loses the ss
-spur.
+``static_error_mismatch`` stays missed. On the design it is 12.54 to 56.86 ps at the six points
+(rehearsal of CI on 90bc70b). Its best figure is 7.49 to 10.67 ps on the parked pump with the
+64-unit amplifier, which loses the ss spur, and 11.17 to 30.22 ps with that amplifier alone, which
+loses the cold start at ss.
 
 For 5 ps a 3-sigma die needs its mean within about 0.5 ps and a sigma of 1.5 ps, about 0.55 ps for
 each of the seven blocks in the shares table. On the parked pump the sigma is 2.48 ps at tt, 125 °C
