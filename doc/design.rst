@@ -435,6 +435,13 @@ bench, at the loop's own code and lock point (Model bench). The pump's up and do
 acts for two to three times longer, and the static error under mismatch that it leaves is no longer
 divided by a steep slope (Duty and static error under mismatch).
 
+The pump bench's offset case (``benches/pump.py --amplifier-offset``) forces +3 and -3 mV in series
+with the amplifier's input at equal edges and prints the charge per millivolt that reaches
+``vctrl``. Every group's switches toggle at every code, so it is 39.3 to 42.7 aC/mV at tt, 125 °C
+and 40.4 to 45.1 aC/mV at ff, -40 °C over codes 0, 1, 10 and 15 (schematic, commit ae864fd), about
+31 aC/mV more than the quarters that conduct at code 1 would share (review R41, failure note on
+the parked trim groups).
+
 Select window
 -------------
 
