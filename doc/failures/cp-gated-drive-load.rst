@@ -176,7 +176,7 @@ follows the number of conducting quarters to within about 15 %:
 
 The trim bench (40 to 110 CPU-s a point) stays within the figures of fa77b2b. At tt, -40 °C its idle
 sweep first settled in a wrong state at code 10, and the row below is from the sweep that runs it
-again with a start for the bias diode (``cp-trim-idle-state.rst``).
+again with a start for the bias diode (failure note on the trim bench's idle state).
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,5 @@
 Charge pump: a strong dnb group buffer left dnbmid unsettled within a pulse
-==========================================================================
+===========================================================================
 
 The pump described here, with its off trim groups parked, was built on commits fa77b2b to 6d8bac7 and not kept, because it moved the ss loop's spur over its limit (failure note on the parked trim groups). Each trim group had its own buffer behind the shared first stage of each line, one inverter a
 quarter, and the gated stages of a side take their input from the other line's buffers because the

@@ -1,5 +1,5 @@
 Charge pump: the trim bench's idle sweep settled in a wrong state at tt, -40 °C, code 10
-=====================================================================================
+========================================================================================
 
 The pump described here, with its off trim groups parked, was built on commits fa77b2b to 6d8bac7 and not kept, because it moved the ss loop's spur over its limit (failure note on the parked trim groups). With the group buffers (commit 6d8bac7), the trim bench at tt, -40 °C reported a ratio error of
 99.99 %, a match of 200 % and ``vrep`` 33.8 mV from ``vctrl`` (schematic). Every code but 10 gave the

@@ -11,7 +11,7 @@ search picks is 0.04 to 0.07 % at ss, 0.16 to 0.23 % at tt and 0.29 to 0.38 % at
 band, N and the side of ``vpre``. At ff, N = 18, a trim of 33 cycles took the ring from +7.7 % to
 -4.8 %, and the later windows swung between +5.4 % and -4.8 % until the 4 final windows ran out
 (run ``/tmp/runs/acq/trace0``). At ss each trim moved the ring by a quarter of the assumed step. The
-drift estimate took up the rest, as in ``logic-drift-gain.rst``, and failed the same way.
+drift estimate took up the rest, as in the failure note on the drift gain, and failed the same way.
 
 The acquisition now learns its gain from the windows it measures. It starts from the 0.21 % prior
 and replaces it where a trim was large enough for its effect to stand clear of the count

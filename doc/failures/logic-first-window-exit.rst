@@ -15,6 +15,6 @@ acquisition showed the ring at -1.19 % at the end of the window after a count of
 The acquisition now ends only from the second final window on, so every exit carries a learnt drift
 into its last trim. At 20 nA all 60 seeds on the synthetic table then locked (run
 ``/tmp/runs/logic/sweep/b20``), and after the change to the drift estimate in
-``logic-drift-gain.rst`` so did 90 seeds on each table, with the hand-over within 0.6 % (runs
+the failure note on the drift gain, so did 90 seeds on each table, with the hand-over within 0.6 % (runs
 ``s20`` and ``u20``). The cold start takes one final window longer, 2.2 to 2.5 µs against 1.7 to
 1.9 µs.
