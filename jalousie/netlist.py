@@ -16,6 +16,24 @@ def _transistor(words):
     return bool(words) and words[0][0] in "Nn" and not any(word.lower().startswith("m=") for word in words)
 
 
+def _gather(text, key):
+    """Lines of text as (line, members), each set of lines with the same key within a subcircuit gathered
+    under its first. key(words) gives None for a line that stands alone."""
+    groups, first = [], {}
+    for line in _lines(text):
+        words = line.split()
+        if words and words[0].lower() in (".subckt", ".ends"):
+            first = {}
+        name = key(words)
+        if name is not None and name in first:
+            groups[first[name]][1].append(words)
+            continue
+        if name is not None:
+            first[name] = len(groups)
+        groups.append((line, [words]))
+    return groups
+
+
 def merge_parallel(text):
     """Merge transistor instances that share every terminal, model and size into one device with m.
 
@@ -23,21 +41,23 @@ def merge_parallel(text):
     and BSIM-CMG scales every current and charge by m, so one device gives the same circuit at a
     fraction of the evaluation cost.
     """
-    merged, counts, first = [], [], {}
-    for line in _lines(text):
-        words = line.split()
-        if words and words[0].lower() in (".subckt", ".ends"):
-            first = {}
-        key = " ".join(words[1:]).lower() if _transistor(words) else None
-        if key is not None and key in first:
-            counts[first[key]] += 1
-            continue
-        if key is not None:
-            first[key] = len(merged)
-        merged.append(line)
-        counts.append(1)
-    return "\n".join(f"{line} m={count}" if count > 1 else line for line, count in zip(merged, counts))
+    groups = _gather(text, lambda words: " ".join(words[1:]).lower() if _transistor(words) else None)
+    return "\n".join(f"{line} m={len(members)}" if len(members) > 1 else line for line, members in groups)
 
+
+def _shift(word):
+    return word.lower().startswith("delvtrand=")
+
+
+def _unshifted(words):
+    """The instance's words without its threshold offset, or None for a line that is not a transistor."""
+    if not (words and words[0][0] in "Nn"):
+        return None
+    if any(word.lower().startswith("m=") for word in words):
+        raise ValueError(f"an instance to merge must stand alone: {' '.join(words)}")
+    if sum(_shift(word) for word in words) > 1:
+        raise ValueError(f"two offsets on one instance: {' '.join(words)}")
+    return " ".join(word for word in words[1:] if not _shift(word)).lower()
 
 
 def merge_mismatched(text):
@@ -48,37 +68,18 @@ def merge_mismatched(text):
     of one device at their mean offset, so a mismatched run keeps each die's offsets at a fraction of
     the evaluation cost. The second-order terms are left out.
     """
-    merged, offsets, first = [], [], {}
-    for line in _lines(text):
-        words = line.split()
-        if words and words[0].lower() in (".subckt", ".ends"):
-            first = {}
-        if not (bool(words) and words[0][0] in "Nn"):
-            merged.append(line)
-            offsets.append(None)
-            continue
-        if any(word.lower().startswith("m=") for word in words):
-            raise ValueError(f"an instance to merge must stand alone: {line.strip()}")
-        shifts = [word for word in words if word.lower().startswith("delvtrand=")]
-        if len(shifts) > 1:
-            raise ValueError(f"two offsets on one instance: {line.strip()}")
-        shift = float(shifts[0].split("=", 1)[1]) if shifts else 0.0
-        key = " ".join(word for word in words[1:] if not word.lower().startswith("delvtrand=")).lower()
-        if key in first:
-            offsets[first[key]].append(shift)
-            continue
-        first[key] = len(merged)
-        merged.append(" ".join(word for word in words if not word.lower().startswith("delvtrand=")))
-        offsets.append([shift])
     out = []
-    for line, shifts in zip(merged, offsets):
-        if shifts is None:
+    for line, members in _gather(text, _unshifted):
+        words = members[0]
+        if not (words and words[0][0] in "Nn"):
             out.append(line)
             continue
+        shifts = [next((float(word.split("=", 1)[1]) for word in unit if _shift(word)), 0.0) for unit in members]
         count = f" m={len(shifts)}" if len(shifts) > 1 else ""
-        mean = float(np.mean(shifts))
-        out.append(f"{line}{count} delvtrand={mean:.6f}" if any(shifts) else f"{line}{count}")
+        merged = " ".join(word for word in words if not _shift(word)) + count
+        out.append(f"{merged} delvtrand={float(np.mean(shifts)):.6f}" if any(shifts) else merged)
     return "\n".join(out)
+
 
 def devices(text):
     """Transistor instances in a netlist, each counted with its multiplier."""
