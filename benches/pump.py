@@ -502,13 +502,19 @@ wrdata {name}.txt loopdb loopphase amplifierdb"""
     return rows
 
 
-
-def timed(measure, *args):
-    """measure(*args) and the CPU seconds of the simulations that it ran."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    row = measure(*args)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return row, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+def code_rows(measure, header, folder, icp, point, codes):
+    """(code, row, CPU seconds) of measure at each code. A code that fails is printed and yields a row of
+    None, and no code after it runs."""
+    for code in codes:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            row = measure(header, Path(folder) / f"code{code}", icp, point, code)
+        except (ngspice.SimulationError, MeasurementError, ValueError) as error:
+            print(f"  {code:3d}  FAILED: {error}")
+            yield code, None, 0.0
+            return
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        yield code, row, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 def pulsed(header, folder, args, temperature):
@@ -519,11 +525,8 @@ def pulsed(header, folder, args, temperature):
           f"{corner} {temperature:g} C, vctrl {point:.2f} V, icp {float(args.icp) * 1e6:.2f} uA")
     print(" code   dQ/dw (uA)   DC (uA)   ratio   neighbour slopes / DC       overlap (ps)   Q at 0 (aC)   up-dn (%)   cpu (s)")
     ratios = []
-    for code in codes:
-        try:
-            row, cpu = timed(pulsed_gain, header, Path(folder) / f"code{code}", args.icp, point, code)
-        except (ngspice.SimulationError, MeasurementError, ValueError) as error:
-            print(f"  {code:3d}  FAILED: {error}")
+    for code, row, cpu in code_rows(pulsed_gain, header, folder, args.icp, point, codes):
+        if row is None:
             return 1
         ratios.append(row["ratio"])
         verdict = "" if RATIO_LIMITS[0] <= row["ratio"] <= RATIO_LIMITS[1] else \
@@ -545,11 +548,8 @@ def amplifier_offset(header, folder, args, temperature):
           f"{corner} {temperature:g} C, vctrl {point:.2f} V, icp {float(args.icp) * 1e6:.2f} uA")
     print(" code" + "".join(f"   Q at {offset * 1e3:+g} mV (aC)" for offset in AMPLIFIER_OFFSETS)
           + "   dQ/dVos (aC/mV)   cycle spread (aC)   cpu (s)")
-    for code in codes:
-        try:
-            row, cpu = timed(offset_charge, header, Path(folder) / f"code{code}", args.icp, point, code)
-        except (ngspice.SimulationError, MeasurementError, ValueError) as error:
-            print(f"  {code:3d}  FAILED: {error}")
+    for code, row, cpu in code_rows(offset_charge, header, folder, args.icp, point, codes):
+        if row is None:
             return 1
         cells = "".join(f"   {charge * 1e18:18.1f}" for charge in row["charges"])
         print(f"  {code:3d}{cells}   {row['slope'] * 1e15:15.2f}   {row['spread'] * 1e18:17.1f}   {cpu:7.1f}")
