@@ -5,7 +5,7 @@ SIGNOFF_JOBS ?= 5
 BLOCKS := $(patsubst xschem/%.sch,%,$(wildcard xschem/*.sch))
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
 
-.PHONY: all netlist loop unit pump-gain pump-pulsed feedthrough offset offset-shares duty bias-mismatch trim line-step crossings select behavioural logic flow model plant-case signoff release wire2 pending test plots datasheet
+.PHONY: all netlist loop unit pump-gain pump-pulsed feedthrough offset offset-shares duty bias-mismatch trim line-step crossings select behavioural logic flow model plant-case plant-hot signoff release wire2 pending test plots datasheet
 
 all: netlist
 
@@ -56,6 +56,17 @@ model: netlist
 # the logic bench's plant at tt, measured on the blocks
 plant-case: netlist
 	for corner in tt ss ff; do $(PYTHON) benches/model.py --corner $$corner --parameters tests/cases/plant_$$corner.json || exit 1; done
+
+PLANT_DIR ?= /tmp/runs/plant-hot
+
+# the logic bench's plants at 125 C and both supply ends of every process, measured on the blocks
+plant-hot: netlist
+	@mkdir -p $(PLANT_DIR); rm -f $(PLANT_DIR)/failed; \
+	for point in "tt 0.665" "tt 0.735" "ss 0.665" "ss 0.735" "ff 0.665" "ff 0.735"; do \
+		set -- $$point; name=$$1_$$(echo $$2 | tr . v); \
+		( $(PYTHON) benches/model.py --corner $$1 --temp 125 --vdd $$2 --parameters tests/cases/plant_hot_$$name.json \
+			--folder $(PLANT_DIR)/$$name > $(PLANT_DIR)/$$name.log 2>&1 || echo $$name >> $(PLANT_DIR)/failed ) & \
+	done; wait; if [ -s $(PLANT_DIR)/failed ]; then echo "no plant at: $$(cat $(PLANT_DIR)/failed)"; exit 1; fi
 
 signoff: netlist
 	signoff run signoff/mdll.toml -j $(SIGNOFF_JOBS)

@@ -228,6 +228,8 @@ def main():
     parser.add_argument("--loop", action="store_true", help="go on to the transistor loop and the comparison")
     parser.add_argument("--mult", type=int, default=int(os.environ.get("SIGNOFF_MULT", 18)))
     parser.add_argument("--parameters", type=Path, help="write the plant's parameters measured at the corner here and stop")
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's, with --parameters")
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's, with --parameters")
     options = parser.parse_args()
     if options.loop:
         import loop
@@ -238,7 +240,9 @@ def main():
     corner = options.corner or os.environ.get("SIGNOFF_CORNER", "tt")
     folder = Path(options.folder or ngspice.ROOT / "build" / "runs" / f"model-{corner}")
     folder.mkdir(parents=True, exist_ok=True)
-    header = ngspice.header(options.corner)
+    if (options.temp is not None or options.vdd is not None) and not (options.parameters and options.corner):
+        parser.error("--temp and --vdd move a plant's corner, so they need --corner and --parameters")
+    header = ngspice.header(options.corner, temp=options.temp, vdd=options.vdd)
     cells = netlists.merge_parallel(ngspice.netlist())
     started = time.process_time()
     spent = {}
@@ -248,7 +252,9 @@ def main():
     parameters, icp, idle, bias_figures, bias = measure_blocks(header, cells, folder)
     spent["blocks"], mark = cpu() - mark, cpu()
     if options.parameters:
-        parameters.dump(options.parameters)
+        command = ["benches/model.py", "--corner", corner, "--parameters", str(options.parameters)]
+        command += [f"--{name} {value:g}" for name, value in (("temp", options.temp), ("vdd", options.vdd)) if value is not None]
+        parameters.dump(options.parameters, generator=f"written by {' '.join(command)} (schematic)")
         print(f"plant parameters at {corner} written to {options.parameters}")
         return 0
     gains = loop_gains(header, cells, folder, parameters, icp, bias)

@@ -27,7 +27,7 @@ def corner(name):
     raise SimulationError(f"no corner {name} in {LIMITS.name}")
 
 
-def header(name=None, temp=None):
+def header(name=None, temp=None, vdd=None):
     """Models, temperature and corner parameters. Under signoff, its own header is used."""
     given = os.environ.get("SIGNOFF_HEADER")
     if given and name is None:
@@ -41,6 +41,10 @@ def header(name=None, temp=None):
         text = "\n".join(lines) + "\n"
     if temp is not None:
         text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    if vdd is not None:
+        text, found = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={float(vdd):g}", text)
+        if found != 1:
+            raise SimulationError("the header must set vdd once")
     return wire_scaled(text, os.environ.get("JALOUSIE_WIRE", "1"))
 
 

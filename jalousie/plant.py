@@ -19,6 +19,9 @@ TRIM_MEASURED = 1
 # fields that a plant file may leave out
 OPTIONAL = {"icp_pulsed"}
 
+# a measured plant file names the command that wrote it under this key
+GENERATOR = "generator"
+
 
 def trim_scale(code):
     if code not in range(16):
@@ -84,6 +87,8 @@ class Parameters:
             raise ParameterError(f"{path}: not JSON: {error}") from None
         if not isinstance(table, dict):
             raise ParameterError(f"{path}: expected an object")
+        if not isinstance(table.pop(GENERATOR, ""), str):
+            raise ParameterError(f"{path}: {GENERATOR} must be text")
         # a plant measured before the pump's pulsed case has no icp_pulsed and takes the DC current
         names = {field.name for field in fields(cls)}
         missing, unknown = sorted(names - set(table) - OPTIONAL), sorted(set(table) - names)
@@ -91,8 +96,9 @@ class Parameters:
             raise ParameterError(f"{path}: missing {missing}, unknown {unknown}")
         return cls(**table)
 
-    def dump(self, path):
-        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+    def dump(self, path, generator=None):
+        table = ({GENERATOR: generator} if generator else {}) | asdict(self)
+        Path(path).write_text(json.dumps(table, indent=1) + "\n")
 
     def _band(self, band):
         if band not in range(len(self.frequency)):

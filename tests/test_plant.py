@@ -81,6 +81,17 @@ def test_load_dump_round_trip(tmp_path):
     assert Parameters.load(tmp_path / "plant.json") == p
 
 
+def test_load_skips_the_generator_note(tmp_path):
+    p = parameters(leakage=-5e-9)
+    p.dump(tmp_path / "plant.json", generator="made by a bench")
+    assert json.loads((tmp_path / "plant.json").read_text())["generator"] == "made by a bench"
+    assert Parameters.load(tmp_path / "plant.json") == p
+    table = json.loads((tmp_path / "plant.json").read_text()) | {"generator": 3}
+    (tmp_path / "number.json").write_text(json.dumps(table))
+    with pytest.raises(ParameterError, match="generator"):
+        Parameters.load(tmp_path / "number.json")
+
+
 @pytest.mark.parametrize("text", ["", "{", '{"icp": 4e-5}', "[1, 2]", "not json"])
 def test_load_rejects_garbled_file(tmp_path, text):
     (tmp_path / "plant.json").write_text(text)

@@ -35,3 +35,11 @@ def test_garbled_factor_fails(factor):
 def test_missing_or_doubtful_wire_load_fails(text):
     with pytest.raises(ngspice.SimulationError):
         ngspice.wire_scaled(text, "2")
+
+
+def test_header_at_another_supply_and_temperature(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text = ngspice.header("ff", temp=125, vdd=0.665)
+    assert ".param vdd=0.665\n" in text and ".temp 125\n" in text
+    assert "7nm_FF.pm" in text and ".param rscale=0.8" in text
+    assert ngspice.vdd(ngspice.header("ff")) == 0.735
