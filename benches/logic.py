@@ -19,7 +19,9 @@ PARAMETERS = ROOT / "tests" / "cases" / "plant_tt.json"
 SYNTHESIS = ("read_slang rtl/*.sv --top mdll_ctrl; synth -top mdll_ctrl; check -assert; "
              "select -assert-none t:$dlatch t:$_DLATCH_*")
 CASES = ["reset", "cold_start_14", "cold_start_16", "cold_start_18", "cold_start_ss_14", "cold_start_ss_16",
-         "cold_start_ss_18", "cold_start_ff_14", "cold_start_ff_16", "cold_start_ff_18", "unreachable_fast",
+         "cold_start_ss_18", "cold_start_ff_14", "cold_start_ff_16", "cold_start_ff_18",
+         *[f"cold_start_hot_{corner}_{supply}_{mult}" for corner in ("tt", "ss", "ff") for supply in ("0v665", "0v735")
+           for mult in (14, 16, 18)], "unreachable_fast",
          "unreachable_slow", "lock_timeout", "search_errors", "reference_held", "locked_writes", "missing_pulse",
          "hot_leakage", "hot_leakage_ss", "monitor"]
 STRESS = "stress "

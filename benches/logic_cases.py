@@ -332,6 +332,21 @@ for corner_value, base_seed in (("ss", 110), ("ff", 120)):
         globals()[corner_cold.__name__] = cocotb.test(skip=bool(COLD_PARAMETERS))(corner_cold)
 
 
+# cold starts on plants measured at 125 C at both supply ends of every process
+HOT_PLANTS = ("tt_0v665", "tt_0v735", "ss_0v665", "ss_0v735", "ff_0v665", "ff_0v735")
+
+for point_index, point_value in enumerate(HOT_PLANTS):
+    for mult_value in (14, 16, 18):
+        async def hot_cold(dut, point=point_value, mult=mult_value, seed=200 + 10 * point_index + mult_value):
+            async def body(tally):
+                corner, supply = point.split("_")
+                return await cold_start(dut, tally, corner_parameters(f"hot_{point}"), mult, seed,
+                                        f"cold {corner} {supply.replace('v', '.')} V 125 C N={mult}")
+            await run_case(dut, f"cold_start_hot_{point}_{mult}", body)
+        hot_cold.__name__ = hot_cold.__qualname__ = f"cold_start_hot_{point_value}_{mult_value}"
+        globals()[hot_cold.__name__] = cocotb.test(skip=bool(COLD_PARAMETERS))(hot_cold)
+
+
 @cocotb.test(skip=not COLD_PARAMETERS)
 async def cold_start_single(dut):
     async def body(tally):
