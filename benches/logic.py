@@ -138,7 +138,7 @@ def main():
             figures, failed = cold_start(folder, arguments.cold_start, arguments.mult, arguments.band)
             lock_us = figures.get("lock_us")
             print(f"lock_us = {lock_us:.3f}" if lock_us is not None else f"no lock at N = {arguments.mult}")
-            for name in ("icp_trim", "band", "gain", "gain_untrimmed"):
+            for name in ("icp_trim", "band", "gain", "gain_untrimmed", "vctrl_from_vpre_mv"):
                 if name in figures:
                     print(f"{name} = {figures[name]:.6g}")
             print(f"cold_start_failures = {failed}")

@@ -299,7 +299,8 @@ async def cold_start(dut, tally, parameters, mult, seed, label, band=None):
     code, used = bands >> 8 & 0xF, bands & 0xF
     gain = parameters.gain(mult, used, world.plant.vctrl, code)
     tally.figures |= {"icp_trim": code, "band": used, "gain": gain,
-                      "gain_untrimmed": parameters.gain(mult, used, world.plant.vctrl)}
+                      "gain_untrimmed": parameters.gain(mult, used, world.plant.vctrl),
+                      "vctrl_from_vpre_mv": (world.plant.vctrl - parameters.vpre) * 1e3}
     tally.check(f"{label}: loop gain after the pump trim", GAIN_RANGE[0] <= gain <= GAIN_RANGE[1],
                 f"G {gain:.3f} at code {code}, band {used}")
     await world.advance(1100)

@@ -54,6 +54,8 @@ module sequencer (
   localparam logic [11:0] GAIN_MIN = 12'd192;
   localparam logic [11:0] GAIN_MAX = 12'd2560;
   localparam logic signed [23:0] DRIFT_LIMIT = 24'sd7936;
+  // 20 mV of vctrl, the span of the range rows, at the largest acquisition step (0.222 mV at ff, 125 C)
+  localparam int SPAN_CYCLES   = 90;
 
   logic [2:0]  phase;
   logic [8:0]  timer;
@@ -87,6 +89,7 @@ module sequencer (
   logic [3:0]  slow_band;
   logic        cal_done, cal_pending, cal_after, cal_older, cal_solved;
   logic [11:0] cal_gain;
+  logic signed [9:0] reach;
 
   logic        long_window;
   logic [8:0]  window_cycles;
@@ -223,9 +226,10 @@ module sequencer (
     // exit only once a drift has been learnt, from the second final window on. A window inside one
     // count can still hand over a leaky ring outside the capture range.
     exit_window = window >= 3'd3 && error_magnitude <= 13'd1 && (drift_known || !retuned) && !cal_pending;
-    // an edge band fails only when the error points past the bank: band 0 still slow, band 15 still fast
-    capture_fail = window == 3'd0 && edge_band && 20'(error_magnitude) * 20'd100 > 20'(target)
-                && (band == 4'd0 ? error_q < 0 : error_q > 0);
+    // an edge band fails only when its error still points past the bank by more than 1 % (band 0
+    // slow, band 15 fast) after the acquisition has moved vctrl across the span towards the target
+    capture_fail = edge_band && 20'(error_magnitude) * 20'd100 > 20'(target)
+                && (band == 4'd0 ? error_q < 0 && reach <= -10'(SPAN_CYCLES) : error_q > 0 && reach >= 10'(SPAN_CYCLES));
     budget_spent = window == 3'(LAST_WINDOW) && !exit_window;
 
     // drift of the idle ring, learnt between final windows whose trim taught no gain. Later
@@ -572,6 +576,17 @@ module sequencer (
         default: ;
       endcase
     end
+
+  // net acquisition cycles since the preset released vctrl from vpre, acq_dn counting up
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reach <= '0;
+    else if (preset)
+      reach <= '0;
+    else if (acq_dn && reach != 10'sd511)
+      reach <= reach + 10'sd1;
+    else if (acq_up && reach != -10'sd512)
+      reach <= reach - 10'sd1;
 
   // cycles since the last preset or acquisition pulse, for the pump's replica
   always_ff @(posedge clk or negedge rst_n)
