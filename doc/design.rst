@@ -218,6 +218,8 @@ The band search runs with ``vctrl`` held at ``vpre``, so the lock point sits wit
 band step of ``vpre``: 0.3974 to 0.4019 V at tt (``model`` bench). Half the largest band step, 3.6 %,
 at the least gain of the delay line, 0.38 %/mV at band 8 at ss, 125 °C, is 9 mV (``line`` bench), so
 the lock point stays within 0.37 to 0.43 V at every corner, 40 mV inside the pump's compliance.
+On an edge band the acquisition may take ``vctrl`` up to 20 mV from ``vpre`` (Sequence), 0.36 to
+0.44 V, which leaves 60 mV to either end of the compliance.
 
 With ``K = d ln f/d vctrl = α/(2·n·U_T)`` at balance, where ``α = d ln f/d ln I1``, and
 ``N·T_ring = T_ref`` at lock,
@@ -255,35 +257,73 @@ plate.
 
 The ``line`` bench runs the bias block for the corner's ``vpre`` and tail feed, closes the delay line
 through the mux and measures the free-running frequency in every band at ``vpre`` and 20 mV either
-side of it, twice the farthest that a lock point sits from ``vpre``. The range and overlap rows are judged over that
-window. The figures below are the free-running frequencies at ``vpre`` from the first runs of the control
-path at each corner's own temperature (``/tmp/lead-runs/line-*``). Targets of 3.5 to 4.5 GHz fall on
-bands 4 to 10 at tt, 4 to 9 at ss, 125 °C and 0 to 5 at ff, -40 °C. The steps exceed 5 % only between
-the fastest bands.
+side of it. The range and overlap rows are judged over that window. The table gives the free-running
+frequencies at ``vpre`` that the ``model`` bench measures for its plant on the same decks (schematic,
+commit a140435): at each corner's own temperature, and at 125 °C at both supply ends of every process
+(``make plant-hot``). The steps exceed 5 % only between the fastest bands.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - point
      - ``vpre`` (V)
      - band 0 at ``vpre`` (GHz)
      - band 15 at ``vpre`` (GHz)
      - band steps at ``vpre`` (%)
-   * - tt, 25 °C
+     - bands nearest 3.5, 4.0 and 4.5 GHz
+   * - tt, 25 °C, 0.70 V
      - 0.400
-     - 5.904
-     - 2.857
-     - 3.3 to 7.1
-   * - ss, 125 °C
+     - 5.841
+     - 2.853
+     - 3.3 to 6.9
+     - 10, 7, 5
+   * - ss, 125 °C, 0.665 V
      - 0.380
-     - 5.561
-     - 2.835
-     - 3.2 to 6.7
-   * - ff, -40 °C
+     - 5.661
+     - 2.890
+     - 3.3 to 6.7
+     - 10, 7, 5
+   * - ff, -40 °C, 0.735 V
      - 0.420
-     - 4.657
-     - 2.290
-     - 3.1 to 6.9
+     - 4.549
+     - 2.283
+     - 3.1 to 6.5
+     - 5, 2, 0
+   * - tt, 125 °C, 0.665 V
+     - 0.380
+     - 6.233
+     - 3.381
+     - 3.0 to 5.9
+     - 14, 10, 7
+   * - tt, 125 °C, 0.735 V
+     - 0.420
+     - 6.546
+     - 3.497
+     - 3.0 to 6.0
+     - 15, 11, 8
+   * - ss, 125 °C, 0.735 V
+     - 0.420
+     - 6.106
+     - 3.086
+     - 3.3 to 6.9
+     - 12, 8, 6
+   * - ff, 125 °C, 0.665 V
+     - 0.380
+     - 6.295
+     - 3.664
+     - 2.6 to 5.0
+     - 15, 12, 8
+   * - ff, 125 °C, 0.735 V
+     - 0.420
+     - 6.383
+     - 3.669
+     - 2.7 to 5.1
+     - 15, 12, 9
+
+At ff, 125 °C band 15 sits 4.7 to 4.8 % above 3.5 GHz at ``vpre``, and at tt, 125 °C, 0.735 V it
+sits at the target, so N = 14 locks on band 15 with ``vctrl`` up to about 5 mV below ``vpre``
+(Sequence). There the bank reaches 3.5 GHz only below ``vpre``, inside the window of the range
+rows. At ff, -40 °C band 0 sits 1.1 % above 4.5 GHz.
 
 Charge pump
 -----------
@@ -1115,8 +1155,15 @@ All cycle counts are ``ref`` cycles.
    The acquisition ends when a final window from the third one on has ``|e|`` ≤ 1 count, unless a
    single trim has just changed ``k`` before any drift was learnt. A last trim then removes that
    window's error and the drift expected until the hand-over (0.625 of a window interval). After 5
-   final windows without an exit, the calibration's one included, ``cal_fail`` is set. If the search ended on band 0 still slow, or
-   on band 15 still fast, by more than 1 % in the first window, ``cal_fail`` is set at once.
+   final windows without an exit, the calibration's one included, ``cal_fail`` is set.
+
+   On an edge band, the band 0 or 15 that the search ended on without a nearer slow band, the
+   acquisition may move ``vctrl`` across the 20 mV either side of ``vpre`` over which the range rows
+   are judged. The sequencer counts the net acquisition cycles since ``preset`` fell, ``acq_dn``
+   counting up. When a window finds band 0 still slow, or band 15 still fast, by more than 1 % and
+   that count has reached 90 cycles towards the target, ``cal_fail`` is set at once. 90 cycles are
+   20 mV at the largest acquisition step of the measured plants (0.222 mV a cycle at ff, 0.735 V,
+   125 °C) and 11.4 mV at the smallest (0.127 mV at ff, -40 °C).
 #. Hand-over. ``inj_en`` and ``free_run`` fall as the acquisition ends, so the counter is held at
    zero with ``sel`` high, the ring follows ``ref``, and no edge of its own is in flight when the
    counter is released. At least 16 cycles after ``preset`` fell or
@@ -1235,16 +1282,57 @@ cold start and prints ``lock_us``, the time from the release of ``rst_n`` to ``l
    * - cold start at ss and ff
      - the cold-start rules at N = 14, 16 and 18 on the plants measured at ss, 125 °C and ff, -40 °C
        (``tests/cases/plant_ss.json`` and ``plant_ff.json``)
+   * - cold start at 125 °C
+     - the cold-start rules at N = 14, 16 and 18 on the plants measured at 125 °C at 0.665 and
+       0.735 V for tt, ss and ff (``tests/cases/plant_hot_*.json``, ``make plant-hot``), where band 15
+       runs 4.7 to 4.8 % fast at ``vpre`` at ff
    * - hot leakage
      - exit within one count, lock within 4 µs and no ``cal_fail``, at 5 nA and 20 nA discharging,
        N = 14 and 18, on the tt plant, and at 20 nA on the ss plant at N = 14 and 18
    * - monitor
      - ±1 % and ±0.25 % output frequency errors while locked at every N
 
+The cold starts at 125 °C all lock within 4 µs (logic bench on commit c9c645a, plants from the
+schematic blocks). Band 15 at ff is the edge band of the Sequence, and it locks about 5 mV below
+``vpre``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - N = 14: lock (µs), band, ``vctrl`` less ``vpre`` (mV)
+     - N = 16
+     - N = 18
+   * - tt, 0.665 V, 125 °C
+     - 3.15, 14, +0.9
+     - 3.14, 10, -0.7
+     - 3.13, 7, -3.2
+   * - tt, 0.735 V, 125 °C
+     - 3.15, 15, +0.1
+     - 3.17, 11, -1.0
+     - 3.15, 8, +0.1
+   * - ss, 0.665 V, 125 °C
+     - 3.16, 10, +0.4
+     - 3.21, 7, -3.6
+     - 3.69, 5, +4.0
+   * - ss, 0.735 V, 125 °C
+     - 3.69, 12, +4.3
+     - 3.20, 8, -3.7
+     - 3.10, 6, -1.8
+   * - ff, 0.665 V, 125 °C
+     - 3.25, 15, -5.3
+     - 3.67, 12, +0.4
+     - 3.10, 8, -1.5
+   * - ff, 0.735 V, 125 °C
+     - 3.76, 15, -4.9
+     - 3.07, 12, +0.0
+     - 3.10, 8, -1.9
+
 The plan's hot leakage is 5 nA at 125 °C, and the pump bench measures 0.86 nA at ss, 125 °C. Cases
 at 20 nA are stress cases. Their misses are printed as ``stress_misses`` and would be listed in
-``signoff/pending``, and only the other checks count into ``failures``. With the plants measured on
-the pair-driven delay line no stress case misses (the rehearsal of CI on commit 0c2c9cd). With ``inj_en`` and
+``signoff/pending``, and only the other checks count into ``failures``. Three stress checks miss on
+the tt plant at 20 nA: N = 18 hands over 2.2 % off and never locks, and N = 14 locks in 4.45 µs
+(key ``logic-stress``). With ``inj_en`` and
 ``free_run`` both low the plant's ring follows the reference, and with ``free_run`` high nothing is
 injected, so a search or an acquisition in the wrong mode fails the cold-start checks.
 

@@ -364,7 +364,11 @@ Found while building the logic
        count, and the trim cap is 127 cycles (the logic's failure notes).
      - The logic bench's cold starts on the plants measured at ss and ff, and the ``lock_time`` row
        from the cold start at every corner.
-
+   * - R48
+     - critical
+     - At ff, 125 °C band 15 runs 4.7 % fast at ``vpre``, so N = 14 ended in ``cal_fail``.
+     - An edge band fails only after 20 mV of acquisition trim.
+     - The logic bench's cold starts at 125 °C.
 
 Review of the changed control path
 ----------------------------------
@@ -541,7 +545,8 @@ but not carried in the model, and R37 is open.
      - No figure from a start that does not lock, at least 20 counts of signal in the gain
        measurement, an edge-band tolerance of about 5 %, and a trim range over 0.7 to 1.4 times the
        fitted gain.
-     - Not built. The perturbed cold-start set of the logic bench is open.
+     - Not built, but for the edge-band rule (R48). The perturbed cold-start set of the logic bench
+       is open.
    * - R38
      - major
      - The duty and offset benches ran outside CI for time, and the offset bench stopped at one seed

@@ -111,7 +111,8 @@ open, and prints what still stands in `signoff/pending`.
 
 Other targets: `make netlist`, `make select` (the select-window test at tt, outside CI for its time),
 `make plant-case` (the
-logic bench's plants at tt, ss and ff, `tests/cases/plant_*.json`, measured on the blocks), `make pump-pulsed`
+logic bench's plants at tt, ss and ff, `tests/cases/plant_*.json`, measured on the blocks), `make plant-hot`
+(its plants at 125 °C at both supply ends of every process, `tests/cases/plant_hot_*.json`), `make pump-pulsed`
 (the pump's charge per picosecond of PFD pulse against its DC current at every code, every corner and
 both temperature ends, outside CI for its time), `make feedthrough` (reference steps with the pump idle
 at tt, ss and ff, review R40, outside CI for its time), `make duty` and
