@@ -1495,7 +1495,7 @@ parallel-prefix adders replace the platform's full-adder chains (``ADDER_MAP_FIL
 the trim arithmetic of the acquisition is registered, without a cycle more in any phase. Neither
 change alone closes 250 MHz at the slow corner (failure note on the trim arithmetic's timing).
 
-In the rehearsal of CI on commit 89cc261 the flow bench gave:
+In the rehearsal of CI on commit 68ea96a the flow bench gave:
 
 .. list-table::
    :header-rows: 1
@@ -1504,29 +1504,29 @@ In the rehearsal of CI on commit 89cc261 the flow bench gave:
      - slow corner
      - fast corner
    * - setup slack, worst group (ns)
-     - +0.651 (``mon_clk``; ``ref`` +0.789)
-     - +0.967
+     - +0.651 (``mon_clk``; ``ref`` +0.713)
+     - +0.968
    * - hold slack, worst group (ns)
      - +0.064
-     - +0.015
+     - +0.017
    * - routing and antenna violations
      - 0
      -
    * - cells after synthesis, of them flops
-     - 6,739, 468
+     - 7,354, 478
      -
    * - design area
-     - 854 µm² at 43 % utilisation
+     - 907 µm² at 42 % utilisation
      -
    * - power of the clock tree and the flops' clock pins (mW)
      -
-     - 0.346
+     - 0.358
    * - CPU of the bench
-     - 823 s, of which 610 s detailed routing and 36 s global routing
+     - 791 s, of which 585 s detailed routing
      -
 
 The flow's repair aims for 20 ps of hold margin on its estimated wires, and with the extracted wires
-the fast corner keeps 15 ps. The power figure is OpenSTA's with the clocks running and every data
+the fast corner keeps 17 ps. The power figure is OpenSTA's with the clocks running and every data
 input held (``mon_clk`` at 800 MHz), which leaves only the clock tree and the flops' clock pins. It is
 a floor for the locked controller, whose monitor counter and synchroniser also toggle. OpenSTA's
 default activity, which keeps every register output switching, gave 11 to 19 mW on the first routed
@@ -2793,24 +2793,16 @@ Doubled wire load
 -----------------
 
 ``make wire2`` runs every bench of the sign-off with every estimated wire load doubled, the stand-in
-for layout on this kit. On commit 6e8d39e, whose circuits are those of 3fc4ada (``--only spec``,
-schematic), the range, prescaler, peaking, jitter and ``bandwidth_high`` rows hold. The duty rows
-move by under 0.05 % where they have a figure, and at ff, -40 °C the duty bench stops because one
-die's duty moves 0.267 % over its three cycles. The 3-sigma die under mismatch reads 10.19 to
-38.47 ps. At ss the controller's cold start around the plant ends on a code that gives 2.69 MHz, and
-at ff one cold start ends without lock, so ``lock_time`` has no figure there (review R37). The pump
-bench inside the loop bench could not find its operating point at tt and ss (``icp``, timestep too
-small in the transient that ngspice falls back to), so every loop row has no figure at tt and ss
-(failure note on the pump's operating point at twice the wire load). At ff the loop locks with a
-static error of +1.10 ps, a spur of -48.39 dBc and an agreement of 15.1 %. The README gives every
-row at 1x and 2x.
-
-With the delay line and the mux built from units, the ``duty`` and ``offset`` benches were run again
-at twice the wire load (``JALOUSIE_WIRE=2`` on 6e9de49, every corner at both temperature ends,
-schematic). The duty rows hold at five points (48.08 to 51.53 %), within 0.1 % of 1x, and at ff,
--40 °C the bench stops again on a die whose duty moves 0.26 % over three cycles. The 3-sigma die
-reads 8.30 to 16.79 ps, and there is no figure at ff, -40 °C, where one die's charge keeps one sign
-over five searches, or at ss, 125 °C. The other rows were not run again.
+for layout on this kit. On commit 68ea96a (schematic) the range, prescaler, peaking, jitter,
+``bandwidth_high``, ``lock_time`` and logic rows hold, and the loop locks at every corner with a
+static error of +0.61 to +1.28 ps and a spur of -48.52 dBc at worst. The duty rows hold at five
+points (48.08 to 51.53 %), and at ff, -40 °C the duty bench stops because one die's duty moves
+0.259 % over its three cycles against the 0.25 % that it needs. The 3-sigma die under mismatch reads
+15.05 to 59.09 ps. At ss the controller's cold start around the plant ends on a code that gives
+2.78 MHz (review R37). At ff, -40 °C band 0 runs 3.3 % slow at ``vpre``, and the cold start at
+N = 18 locks on it with ``vctrl`` 1.9 mV above ``vpre`` (Sequence). The model's agreement reads
+20.9 to 124.1 %, the largest on the 5 ps step at ff, which was not looked into. The README gives
+every row at 1x and 2x.
 
 Not built yet
 -------------
