@@ -322,30 +322,31 @@ for mult_value, seed_value in ((14, 11), (16, 12), (18, 13)):
     globals()[cold.__name__] = cocotb.test(skip=bool(COLD_PARAMETERS))(cold)
 
 
+def plant_cold_start(plant, label, mult, seed):
+    """A cold-start case around tests/cases/plant_PLANT.json."""
+    name = f"cold_start_{plant}_{mult}"
+
+    async def case(dut):
+        async def body(tally):
+            return await cold_start(dut, tally, corner_parameters(plant), mult, seed, f"{label} N={mult}")
+        await run_case(dut, name, body)
+    case.__name__ = case.__qualname__ = name
+    globals()[name] = cocotb.test(skip=bool(COLD_PARAMETERS))(case)
+
+
 # cold starts on the measured slow and fast plants
 for corner_value, base_seed in (("ss", 110), ("ff", 120)):
     for mult_value in (14, 16, 18):
-        async def corner_cold(dut, corner=corner_value, mult=mult_value, seed=base_seed + mult_value):
-            async def body(tally):
-                return await cold_start(dut, tally, corner_parameters(corner), mult, seed, f"cold {corner} N={mult}")
-            await run_case(dut, f"cold_start_{corner}_{mult}", body)
-        corner_cold.__name__ = corner_cold.__qualname__ = f"cold_start_{corner_value}_{mult_value}"
-        globals()[corner_cold.__name__] = cocotb.test(skip=bool(COLD_PARAMETERS))(corner_cold)
-
+        plant_cold_start(corner_value, f"cold {corner_value}", mult_value, base_seed + mult_value)
 
 # cold starts on plants measured at 125 C at both supply ends of every process
 HOT_PLANTS = ("tt_0v665", "tt_0v735", "ss_0v665", "ss_0v735", "ff_0v665", "ff_0v735")
 
 for point_index, point_value in enumerate(HOT_PLANTS):
+    corner_value, supply_value = point_value.split("_")
     for mult_value in (14, 16, 18):
-        async def hot_cold(dut, point=point_value, mult=mult_value, seed=200 + 10 * point_index + mult_value):
-            async def body(tally):
-                corner, supply = point.split("_")
-                return await cold_start(dut, tally, corner_parameters(f"hot_{point}"), mult, seed,
-                                        f"cold {corner} {supply.replace('v', '.')} V 125 C N={mult}")
-            await run_case(dut, f"cold_start_hot_{point}_{mult}", body)
-        hot_cold.__name__ = hot_cold.__qualname__ = f"cold_start_hot_{point_value}_{mult_value}"
-        globals()[hot_cold.__name__] = cocotb.test(skip=bool(COLD_PARAMETERS))(hot_cold)
+        plant_cold_start(f"hot_{point_value}", f"cold {corner_value} {supply_value.replace('v', '.')} V 125 C",
+                         mult_value, 200 + 10 * point_index + mult_value)
 
 
 @cocotb.test(skip=not COLD_PARAMETERS)
