@@ -259,8 +259,8 @@ The ``line`` bench runs the bias block for the corner's ``vpre`` and tail feed, 
 through the mux and measures the free-running frequency in every band at ``vpre`` and 20 mV either
 side of it. The range and overlap rows are judged over that window. The table gives the free-running
 frequencies at ``vpre`` that the ``model`` bench measures for its plant on the same decks (schematic,
-commit a140435): at each corner's own temperature, and at 125 °C at both supply ends of every process
-(``make plant-hot``). The steps exceed 5 % only between the fastest bands.
+commit a140435): at each corner's own temperature (``benches/model.py --corner C --parameters``), and
+at 125 °C at both supply ends of every process (``make plant-hot``). The steps exceed 5 % only between the fastest bands.
 
 .. list-table::
    :header-rows: 1

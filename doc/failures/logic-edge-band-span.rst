@@ -17,6 +17,7 @@ acquisition step of the measured plants (0.222 mV a cycle at ff, 0.735 V, 125 °
 in 3.25 µs at 0.665 V and 3.76 µs at 0.735 V with ``vctrl`` 5.3 and 4.9 mV below ``vpre``, and the
 cases with every band 10 % fast or slow still end in ``cal_fail`` (logic bench). The cold starts at
 N = 14, 16 and 18 on the plants of tt, ss and ff at 125 °C and both supply ends stay in the logic bench.
-At twice the wire load the same rule lets the cold start at ff, -40 °C, N = 18 lock on band 0, which
-runs 3.3 % slow at ``vpre`` there, with ``vctrl`` 1.9 mV above ``vpre``. It had ended without lock
-(``make wire2`` on commit 68ea96a).
+At twice the wire load the cold start at ff, -40 °C, N = 18 now locks on band 0, which runs 3.3 %
+slow at ``vpre`` there, with ``vctrl`` 1.9 mV above ``vpre`` (``make wire2`` on commit 68ea96a). It
+had ended without lock on 99c58bb. That the old rule's first window caused that is inferred from the
+band's error at ``vpre``; the old rule was not run again at twice the wire load.
